@@ -1,0 +1,137 @@
+# usrc_mini sizing: the short hand analysis behind the spine cell.
+#
+# Sourced by tclsh (netlist generation, benches, spec rows) and by Magic (layout):
+# pure Tcl, no tcllib. `usrc_mini::sizing` returns one dict; every W and L used by the
+# netlist and the layout comes from it, so the two cannot drift.
+#
+# Hand analysis (the numbers are recomputed below, from the kit's own coefficients):
+#
+# 1. Unit current. The unary MSB unit is I_REF/2 = 8 uA = 16 LSB (LSB 0.5 uA). Each unit
+#    source is split into two halves of 4 uA on a 2x2 common centroid (A B / B A). The
+#    diode-connected reference carries I_REF = 16 uA in four halves, two at each end of the
+#    active rows (R A B R / R B A R), so its centroid coincides with A's and B's.
+#
+# 2. Mismatch budget (Pelgrom). For the 15 unary units of 16 LSB each, the INL at code k of
+#    15 against the end-point line has variance k(15-k)/15 (16 sigma_U)^2 (LSB^2), largest at
+#    k = 7..8: sigma_INL = 16 sqrt(56/15) sigma_U = 30.9 sigma_U. Giving the MSB units 80 %
+#    of the INL variance (the binary half, seen through the 15:1 divider, and the divider
+#    ratio share the rest) and asking 3 sigma_INL <= 0.5 LSB:
+#        sigma_U,max = 0.5 sqrt(0.8) / (3 * 30.9)   (relative, single unit)
+#    A single device's drain current mismatch is
+#        sigma(I)/I = sqrt( (gm/I * A_VT)^2 + A_beta^2 ) / sqrt(W L)
+#    with A_VT and A_beta read from the kit's mismatch file (delvto_mm, factuo_mm). In the
+#    model both are per instance and scale with 1/sqrt(m W L), so two halves in parallel
+#    behave as one device of twice the area.
+#
+# 3. Overdrive. gm/I = 2/Vov in strong inversion. Vov is set by the compliance budget
+#    below; W/L follows from the square law I_half = k'/2 (W/L) Vov^2 with k' measured at
+#    tt, 27 C on an L = 9 um hv nmos near 4 uA (local fit of sqrt(I) vs VGS: 81 uA/V^2,
+#    Vov 0.31 V at W/L = 1). The benches measure the real current; the mirror ratio, not
+#    W/L, sets it.
+#
+# 4. Compliance. NMOS sinks feed the TIA's summing nodes. With R_F carrying the full scale
+#    split between the two sides, the outputs sit (I_FS R_F)/2 = 1 V above the summing nodes
+#    on average and swing 2 V: at VDD = 3.0 V and 0.3 V output headroom the summing nodes
+#    must sit at or below 0.7 V. The unit must stay within 0.1 % of its current down to
+#    0.6 V (0.1 V for TIA input offset and common-mode error). The stack is
+#        V_comp = V_DS,src(set by UCAS) + Vov_cas + I R_on,sw ~ 0.35 + 0.15 + 0.02 V
+#    so the source may take Vov ~ 0.3 V: the hand budget chooses Vov_design = 0.30 V.
+#    PMOS sources would match better per area at the same current, but their higher
+#    overdrive does not fit the same headroom from VDD: NMOS stays.
+#
+# 5. Output resistance. Across codes the summing nodes may move by 0.1 V (twice the 50 mV
+#    output common-mode window); the 15 units together may then shift by at most 0.1 LSB:
+#        15 * (0.1 V / R_out) <= 0.1 * 0.5 uA  ->  R_out >= 30 MOhm per unit.
+#    A cascode gives R_out ~ gm_c r_o,c r_o,s (a few hundred MOhm): the row is a floor.
+#
+# 6. Switch leakage. An off switch must leak less than 1 % of an LSB (5 nA) at 125 C.
+
+namespace eval usrc_mini {}
+
+# Kit mismatch coefficients: hv nmos delvto_mm (V um) and factuo_mm (relative um).
+proc usrc_mini::kit_mismatch {kitdir} {
+    set f [file join $kitdir libs.tech ngspice models sg13g2_moshv_mismatch.lib]
+    if {![file readable $f]} {
+        error "nokit: $f not readable (is \$PDK_ROOT/ihp-sg13g2 the IHP SG13G2 kit?)"
+    }
+    set fh [open $f]; set lines [split [read $fh] \n]; close $fh
+    set got {}
+    set n 0
+    foreach line $lines {
+        incr n
+        if {[regexp {^\s*\.param\s+sg13g2_hv_nmos_(delvto|factuo)_mm\s*=\s*(\S+)} $line -> k v]} {
+            if {![string is double -strict $v]} {
+                error "$f:$n: hv nmos ${k}_mm is not a number: $v"
+            }
+            dict set got $k $v
+        }
+    }
+    foreach k {delvto factuo} {
+        if {![dict exists $got $k]} { error "$f: no sg13g2_hv_nmos_${k}_mm line" }
+    }
+    # delvto_mm is the 1-sigma VT shift of a 1 um^2 device in V; factuo_mm the 1-sigma
+    # relative mobility factor of a 1 um^2 device.
+    return [dict create A_VT [dict get $got delvto] A_beta [dict get $got factuo]]
+}
+
+proc usrc_mini::round_to {x grid} {
+    return [expr {$grid * ceil($x / $grid - 1e-9)}]
+}
+
+# Returns the sizing dict. kitdir defaults to $PDK_ROOT/ihp-sg13g2.
+proc usrc_mini::sizing {{kitdir ""}} {
+    if {$kitdir eq ""} {
+        if {![info exists ::env(PDK_ROOT)]} { error "nokit: PDK_ROOT is not set" }
+        set kitdir [file join $::env(PDK_ROOT) ihp-sg13g2]
+    }
+    set mm [kit_mismatch $kitdir]
+    set A_VT   [dict get $mm A_VT]      ;# V um
+    set A_beta [dict get $mm A_beta]    ;# 1 um
+
+    # chain
+    set I_REF   16e-6
+    set I_UNIT  [expr {$I_REF / 2.0}]   ;# 8 uA = 16 LSB
+    set I_LSB   [expr {$I_UNIT / 16.0}]
+    set I_HALF  [expr {$I_UNIT / 2.0}]
+
+    # mismatch budget (section 2)
+    set sig_inl_per_sigU [expr {16.0 * sqrt(7.0 * 8.0 / 15.0)}]
+    set sigU_max  [expr {0.5 * sqrt(0.8) / (3.0 * $sig_inl_per_sigU)}]
+    set margin    1.25
+    set sigU_des  [expr {$sigU_max / $margin}]
+
+    # overdrive and square law (sections 3, 4)
+    set Vov   0.30
+    set kp    81e-6                      ;# A/V^2, tt 27 C, L 9 um, near 4 uA
+    set gm_I  [expr {2.0 / $Vov}]
+    set Aeff  [expr {hypot($gm_I * $A_VT, $A_beta)}]   ;# relative um
+    set WL_unit [expr {($Aeff / $sigU_des) ** 2}]     ;# um^2, two halves
+    set WL_half [expr {$WL_unit / 2.0}]
+    set WoverL  [expr {2.0 * $I_HALF / ($kp * $Vov * $Vov)}]
+    set W_half  [round_to [expr {sqrt($WL_half * $WoverL)}] 0.1]
+    set L_half  [round_to [expr {sqrt($WL_half / $WoverL)}] 0.1]
+
+    # valid range of the hv nmos model per finger (kit: L 0.45-10 um, W 0.3-10 um)
+    foreach {name v lo hi} [list W $W_half 0.3 10.0 L $L_half 0.45 10.0] {
+        if {$v < $lo || $v > $hi} {
+            error "usrc_mini sizing: $name = $v um outside the hv nmos model range $lo..$hi um"
+        }
+    }
+    set sigU_pred [expr {$Aeff / sqrt(2.0 * $W_half * $L_half)}]
+
+    return [dict create \
+        I_REF $I_REF I_UNIT $I_UNIT I_LSB $I_LSB I_HALF $I_HALF \
+        A_VT $A_VT A_beta $A_beta gm_I $gm_I Vov $Vov kp $kp \
+        sigU_max $sigU_max sigU_design $sigU_des sigU_pred $sigU_pred \
+        sigpair_max [expr {sqrt(2.0) * $sigU_max}] \
+        sigpair_pred [expr {sqrt(2.0) * $sigU_pred}] \
+        WL_unit_min $WL_unit \
+        w_s $W_half l_s $L_half \
+        w_c 10.0 l_c 0.5 \
+        w_sw 4.0 l_sw 0.45 \
+        rows 2 cols 4 \
+        placement {{R A B R} {R B A R}} \
+        ring 1 \
+        V_SUM 0.70 V_COMP_MAX 0.60 R_OUT_MIN 30e6 I_LEAK_MAX 5e-9 \
+    ]
+}
