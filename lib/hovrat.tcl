@@ -160,3 +160,72 @@ proc hovrat::write_file {path text} {
     set fh [open $path w]; puts -nonewline $fh $text; close $fh
     return $path
 }
+
+# ---------------------------------------------------------------- result files
+
+# Write a step's result dict to path (see docs/flow.md), one key a line.
+proc hovrat::write_result {path result} {
+    file mkdir [file dirname $path]
+    set tmp $path.tmp
+    set fh [open $tmp w]
+    dict for {k v} $result { puts $fh [list $k $v] }
+    close $fh
+    file rename -force $tmp $path
+    return $path
+}
+
+# Read a result dict; an error names the file (and the line for a malformed one).
+proc hovrat::read_result {path} {
+    if {![file readable $path]} { error "$path: no result (has the step run?)" }
+    set fh [open $path]; set lines [split [read $fh] \n]; close $fh
+    set d {}
+    set n 0
+    set buf ""
+    set start 0
+    foreach line $lines {
+        incr n
+        if {$buf eq ""} {
+            if {[string trim $line] eq ""} continue
+            set start $n
+        }
+        append buf $line \n
+        if {![info complete $buf]} continue
+        if {[catch {llength $buf} len] || $len != 2} {
+            error "$path:$start: a result line is 'key value', got: [string trim $buf]"
+        }
+        dict set d [lindex $buf 0] [lindex $buf 1]
+        set buf ""
+    }
+    if {$buf ne ""} { error "$path:$start: unbalanced braces" }
+    return $d
+}
+
+# Seconds since an earlier [clock milliseconds].
+proc hovrat::since {t0} {
+    return [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+
+# Run a command with its output in logfile; returns the exit code (never raises on a
+# non-zero exit). A missing program raises "missing tool: ...".
+proc hovrat::run {logfile args} {
+    need_tool [lindex $args 0]
+    file mkdir [file dirname $logfile]
+    set rc [catch {exec {*}$args >& $logfile} msg opts]
+    if {$rc == 0} { return 0 }
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} { return [lindex $ec 2] }
+    error "[lindex $args 0]: $msg"
+}
+
+# An ngspice run folder: .spiceinit with absolute OSDI paths and one thread.
+proc hovrat::spice_rundir {dir} {
+    set k [kitdir]
+    file mkdir $dir
+    set fh [open [file join $dir .spiceinit] w]
+    puts $fh "set num_threads=1"
+    foreach o {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $fh "osdi [file join $k libs.tech ngspice osdi $o.osdi]"
+    }
+    close $fh
+    return $dir
+}
