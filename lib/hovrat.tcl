@@ -210,7 +210,7 @@ proc hovrat::since {t0} {
 proc hovrat::run {logfile args} {
     need_tool [lindex $args 0]
     file mkdir [file dirname $logfile]
-    set rc [catch {exec {*}$args >& $logfile} msg opts]
+    set rc [catch {exec {*}$args >& $logfile < /dev/null} msg opts]
     if {$rc == 0} { return 0 }
     set ec [dict get $opts -errorcode]
     if {[lindex $ec 0] eq "CHILDSTATUS"} { return [lindex $ec 2] }
@@ -228,4 +228,269 @@ proc hovrat::spice_rundir {dir} {
     }
     close $fh
     return $dir
+}
+
+# ---------------------------------------------------------------- the spec table
+
+namespace eval hovrat {
+    variable row_keys_required {cell kind brief limit unit side stat bench figure netlists cond}
+    variable row_keys_optional {fig why}
+    variable kinds  {binding stretch}
+    variable sides  {min max}
+    variable stats  {typical worst sigma mean+3sigma count sign-off}
+    variable units  {uA 1e6 nA 1e9 A 1 V 1 mV 1e3 MOhm 1e-6 Ohm 1 % 100 LSB 1 mW 1e3 us 1e6
+                     dB 1 dBFS 1 mm2 1 count 1}
+    variable kit_corners {tt ss ff sf fs}
+    variable netlist_kinds {schematic rc layout}
+}
+
+proc hovrat::spec_file {} { return [file join [root] spec spec.tcl] }
+
+# Parse the spec table. Returns a dict:
+#   conditions {name value ...}  rows {id rowdict ...}  order {id ...}  file path
+# Each rowdict carries its line as `line`. Errors: "<file>:<line>: <what>".
+proc hovrat::spec_load {{path ""}} {
+    variable row_keys_required; variable row_keys_optional
+    variable kinds; variable sides; variable stats; variable units; variable netlist_kinds
+    if {$path eq ""} { set path [spec_file] }
+    if {![file readable $path]} { error "$path: spec table not readable" }
+    set fh [open $path]; set lines [split [read $fh] \n]; close $fh
+    set conds {}; set clines {}; set rows {}; set order {}
+    set buf ""; set start 0; set n 0
+    foreach line $lines {
+        incr n
+        if {$buf eq ""} {
+            set t [string trim $line]
+            if {$t eq "" || [string index $t 0] eq "#"} continue
+            set start $n
+        }
+        append buf $line \n
+        if {![info complete $buf]} continue
+        # a backslash-newline continues the command
+        if {[regexp {\\\n$} $buf]} continue
+        set cmd [string map [list "\\\n" " "] $buf]
+        set buf ""
+        if {[catch {llength $cmd}]} { error "$path:$start: not a Tcl list: [string trim $cmd]" }
+        set words [lrange $cmd 0 end]
+        switch -- [lindex $words 0] {
+            condition {
+                if {[llength $words] != 3} {
+                    error "$path:$start: condition takes a name and one value, got [llength $words] words"
+                }
+                set name [lindex $words 1]
+                if {[dict exists $conds $name]} { error "$path:$start: condition $name given twice" }
+                dict set conds $name [lindex $words 2]
+                dict set clines $name $start
+            }
+            row {
+                set id [lindex $words 1]
+                if {$id eq "" || ![regexp {^[a-z][a-z0-9_]*$} $id]} {
+                    error "$path:$start: row id '$id' must be lower case letters, digits and _"
+                }
+                if {[dict exists $rows $id]} {
+                    error "$path:$start: row $id already defined at line [dict get $rows $id line]"
+                }
+                set kv [lrange $words 2 end]
+                if {[llength $kv] % 2} { error "$path:$start: row $id: keys and values do not pair up" }
+                set r [dict create line $start]
+                foreach {k v} $kv {
+                    if {$k ni $row_keys_required && $k ni $row_keys_optional} {
+                        error "$path:$start: row $id: unknown key '$k'"
+                    }
+                    if {[dict exists $r $k]} { error "$path:$start: row $id: key $k given twice" }
+                    dict set r $k $v
+                }
+                foreach k $row_keys_required {
+                    if {![dict exists $r $k]} { error "$path:$start: row $id: missing key '$k'" }
+                }
+                set chk [list \
+                    kind  $kinds  side $sides  stat $stats  unit [dict keys $units]]
+                foreach {k allowed} $chk {
+                    if {[dict get $r $k] ni $allowed} {
+                        error "$path:$start: row $id: $k '[dict get $r $k]' is not one of: [join $allowed {, }]"
+                    }
+                }
+                foreach k {limit fig} {
+                    if {[dict exists $r $k] && ![string is double -strict [dict get $r $k]]} {
+                        error "$path:$start: row $id: $k '[dict get $r $k]' is not a number"
+                    }
+                }
+                foreach nl [dict get $r netlists] {
+                    if {$nl ni $netlist_kinds} {
+                        error "$path:$start: row $id: netlist '$nl' is not one of: [join $netlist_kinds {, }]"
+                    }
+                }
+                if {[dict exists $r fig]} {
+                    set f [dict get $r fig]; set l [dict get $r limit]
+                    if {$f == 0 || $l / $f > 2.0 || $l / $f < 0.5} {
+                        error "$path:$start: row $id: limit $l is more than a factor 2 from the brief's $f"
+                    }
+                }
+                dict set rows $id $r
+                lappend order $id
+            }
+            default {
+                error "$path:$start: unknown command '[lindex $words 0]' (condition or row)"
+            }
+        }
+    }
+    if {$buf ne ""} { error "$path:$start: unbalanced braces or quotes" }
+    spec_check_conditions $path $conds $clines
+    return [dict create conditions $conds rows $rows order $order file $path]
+}
+
+proc hovrat::spec_check_conditions {path conds clines} {
+    variable kit_corners
+    foreach k {corners corners_ci temps supplies mc_samples_full mc_samples_ci seed_base
+               mc_corner mc_temp mc_supply v_sum i_ref netlists top_temp} {
+        if {![dict exists $conds $k]} { error "$path: condition $k is missing" }
+    }
+    set at [lambda {k} {upvar path path clines clines; return "$path:[dict get $clines $k]"}]
+    foreach k {corners corners_ci mc_corner} {
+        foreach c [dict get $conds $k] {
+            if {$c ni $kit_corners} {
+                error "[apply $at $k]: condition $k: unknown corner '$c' (the kit has: [join $kit_corners {, }])"
+            }
+        }
+    }
+    set top [dict get $conds top_temp]
+    foreach k {temps mc_temp} {
+        foreach t [dict get $conds $k] {
+            if {![string is double -strict $t]} { error "[apply $at $k]: condition $k: temperature '$t' is not a number" }
+            if {$t > $top} { error "[apply $at $k]: condition $k: $t C is above the kit's top modelled $top C" }
+        }
+    }
+    foreach k {supplies mc_supply v_sum i_ref} {
+        foreach v [dict get $conds $k] {
+            if {![string is double -strict $v]} { error "[apply $at $k]: condition $k: '$v' is not a number" }
+        }
+    }
+    foreach k {mc_samples_full mc_samples_ci seed_base} {
+        set v [dict get $conds $k]
+        if {![string is integer -strict $v] || $v < 0} { error "[apply $at $k]: condition $k: '$v' is not a count" }
+    }
+    foreach nl [dict get $conds netlists] {
+        if {$nl ni {schematic rc}} { error "[apply $at netlists]: condition netlists: '$nl' is not schematic or rc" }
+    }
+}
+
+proc hovrat::lambda {args body} { return [list $args $body] }
+
+# The conditions a bench runs in a mode (ci | full), as flow/sim.tcl wants them.
+proc hovrat::spec_conditions {mode {path ""}} {
+    set s [spec_load $path]
+    set c [dict get $s conditions]
+    switch -- $mode {
+        ci   { set corners [dict get $c corners_ci]; set n [dict get $c mc_samples_ci] }
+        full { set corners [dict get $c corners];    set n [dict get $c mc_samples_full] }
+        default { error "hovrat::spec_conditions: mode must be ci or full, got '$mode'" }
+    }
+    return [dict create corners $corners temps [dict get $c temps] \
+        supplies [dict get $c supplies] seed_base [dict get $c seed_base] samples $n \
+        mc_corner [dict get $c mc_corner] mc_temp [dict get $c mc_temp] \
+        mc_supply [dict get $c mc_supply] v_sum [dict get $c v_sum] \
+        i_ref [dict get $c i_ref] netlists [dict get $c netlists]]
+}
+
+# Value (SI) of a row's figure in the row's unit.
+proc hovrat::to_unit {row si} {
+    variable units
+    return [expr {$si * [dict get $units [dict get $row unit]]}]
+}
+
+# Verdict of one row on one SI value: dict {value v margin m verdict pass|fail}.
+# margin > 0 is inside the limit, in the row's unit.
+proc hovrat::verdict {row si} {
+    if {![string is double -strict $si]} {
+        error "row [dict get $row figure]: value '$si' is not a number"
+    }
+    set v [to_unit $row $si]
+    set l [dict get $row limit]
+    if {[dict get $row side] eq "min"} { set m [expr {$v - $l}] } else { set m [expr {$l - $v}] }
+    return [dict create value $v margin $m verdict [expr {$m >= 0 ? "pass" : "fail"}]]
+}
+
+# ---------------------------------------------------------------- results of rows
+
+# Where a step's result lives (below $HOVRAT_BUILD, default build/). Sign-off steps
+# (netlist `layout`) read variant `ok`.
+proc hovrat::build_dir {} {
+    if {[info exists ::env(HOVRAT_BUILD)] && $::env(HOVRAT_BUILD) ne ""} { return $::env(HOVRAT_BUILD) }
+    return [file join [root] build]
+}
+
+proc hovrat::result_path {cell bench netlist mode} {
+    set b [file join [build_dir] $cell]
+    if {$netlist eq "layout"} { return [file join $b $bench ok result.tcl] }
+    return [file join $b sim $mode $bench-$netlist result.tcl]
+}
+
+# The measurement of one row on one netlist: dict {state measured|missing|error ...}
+proc hovrat::row_measure {row netlist mode} {
+    set cell [dict get $row cell]
+    set bench [dict get $row bench]
+    if {$bench eq "-"} { return [dict create state missing why "no bench yet"] }
+    set p [result_path $cell $bench $netlist $mode]
+    if {![file exists $p]} { return [dict create state missing why "not run ([file tail [file dirname $p]])"] }
+    if {[catch {read_result $p} res]} { return [dict create state error why $res] }
+    set fig [dict get $row figure]
+    if {![dict exists $res figures $fig]} {
+        return [dict create state error why "$p: no figure '$fig'"]
+    }
+    set si [dict get $res figures $fig]
+    if {[catch {verdict $row $si} v]} { return [dict create state error why "$p: $v"] }
+    set where {}
+    if {[dict exists $res where $fig]} { set where [dict get $res where $fig] }
+    set secs [expr {[dict exists $res seconds] ? [dict get $res seconds] : ""}]
+    return [dict merge $v [dict create state measured si $si where $where path $p seconds $secs]]
+}
+
+# Every row with its measurements: list of {id row {netlist meas ...}}.
+proc hovrat::spec_status {mode {path ""}} {
+    set s [spec_load $path]
+    set out {}
+    foreach id [dict get $s order] {
+        set row [dict get $s rows $id]
+        set m {}
+        foreach nl [dict get $row netlists] { dict set m $nl [row_measure $row $nl $mode] }
+        lappend out [list $id $row $m]
+    }
+    return $out
+}
+
+# A row is met when every netlist it is gated on was measured and passes.
+proc hovrat::row_met {meas} {
+    dict for {nl m} $meas {
+        if {[dict get $m state] ne "measured" || [dict get $m verdict] ne "pass"} { return 0 }
+    }
+    return 1
+}
+
+# The unmet list: binding rows not yet measured or not met. List of {id why}.
+proc hovrat::unmet {mode {path ""}} {
+    set out {}
+    foreach item [spec_status $mode $path] {
+        lassign $item id row meas
+        if {[dict get $row kind] ne "binding" || [row_met $meas]} continue
+        set why {}
+        dict for {nl m} $meas {
+            switch -- [dict get $m state] {
+                measured {
+                    if {[dict get $m verdict] ne "pass"} {
+                        lappend why "$nl: [format %.4g [dict get $m value]] [dict get $row unit] misses [dict get $row side] [dict get $row limit]"
+                    }
+                }
+                default { lappend why "$nl: [dict get $m state] ([dict get $m why])" }
+            }
+        }
+        lappend out [list $id [dict get $row cell] [join $why {; }]]
+    }
+    return $out
+}
+
+proc hovrat::format_unmet {mode {path ""}} {
+    set u [unmet $mode $path]
+    set lines [list "unmet list ([llength $u] binding rows not yet measured or not met):"]
+    foreach r $u { lappend lines [format "  %-14s %-10s %s" {*}$r] }
+    return [join $lines \n]
 }

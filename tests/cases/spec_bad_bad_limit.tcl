@@ -1,0 +1,119 @@
+# Hovrat specification table: the only place limits and conditions live.
+#
+# Read by hovrat::spec_load (lib/hovrat.tcl), one command a line (a line may continue
+# inside braces); every error names this file and the line.
+#
+#   condition <name> <value>
+#   row <id> key value ...
+#
+# Row keys (all required unless marked):
+#   cell      the cell the row belongs to (dac = the whole converter, not built yet)
+#   kind      binding | stretch   (stretch rows are measured and printed, gate nothing)
+#   brief     the brief's figure, as the brief states it
+#   fig       (optional) the brief's number, in `unit`, where the brief gives one
+#   limit     the limit in force, in `unit` (stays at the brief's figure in issue 2; a
+#             revision is allowed once, at the first milestone, by a factor of 2 at most)
+#   unit      uA nA V mV MOhm % LSB mW us dB dBFS mm2 count
+#   side      min (value >= limit passes) | max (value <= limit passes)
+#   stat      typical | worst (over the bench's corners, temperatures, supplies)
+#             | sigma (Monte Carlo) | mean+3sigma (Monte Carlo) | count | sign-off
+#   bench     the step whose result.tcl holds the figure (- : no bench yet)
+#   figure    the figure's name in that result (SI units; see docs/flow.md)
+#   netlists  the netlists it is gated on: schematic rc | layout (sign-off steps)
+#   cond      the condition, in words (for the datasheet and the measurement plan)
+#   why       (optional) where a limit not in the brief comes from
+
+# ------------------------------------------------------------------ conditions
+condition corners         {tt ss ff sf fs}
+condition corners_ci      {tt ss ff}
+condition temps           {-40 27 125}
+condition supplies        {3.0 3.3 3.6}
+condition mc_samples_full 400
+condition mc_samples_ci   40
+condition seed_base       1000
+condition mc_corner       tt
+condition mc_temp         27
+condition mc_supply       3.3
+condition v_sum           0.70
+condition i_ref           16e-6
+condition netlists        {schematic rc}
+condition top_temp        125
+
+# ------------------------------------------------------------------ the DAC (brief rows)
+row dnl      cell dac kind binding brief {DNL <= 0.5 LSB} fig 0.5 limit half unit LSB side max \
+    stat mean+3sigma bench - figure dnl netlists {schematic rc} \
+    cond {all 256 codes, Monte Carlo mismatch, tt 27 C 3.3 V}
+row inl      cell dac kind binding brief {INL <= 0.5 LSB} fig 0.5 limit 0.5 unit LSB side max \
+    stat mean+3sigma bench - figure inl netlists {schematic rc} \
+    cond {end-point line, all 256 codes, Monte Carlo mismatch, tt 27 C 3.3 V}
+row fs_err   cell dac kind binding brief {full-scale error within 5 % across corners at -40 C and 125 C} fig 5 \
+    limit 5 unit % side max stat worst bench - figure fs_err netlists {schematic rc} \
+    cond {every corner at -40 C and 125 C (the kit's top modelled temperature), 3.0-3.6 V}
+row settling cell dac kind binding brief {settling to 1/2 LSB within 2.5 us after a full-scale step} fig 2.5 \
+    limit 2.5 unit us side max stat worst bench - figure t_settle netlists {schematic rc} \
+    cond {full-scale step, every corner, temperature and supply}
+row power    cell dac kind binding brief {total power <= 9.4 mW at any corner} fig 9.4 \
+    limit 9.4 unit mW side max stat worst bench - figure p_total netlists {schematic rc} \
+    cond {every corner, temperature and supply}
+row vocm     cell dac kind binding brief {output common mode within 50 mV of target} fig 50 \
+    limit 50 unit mV side max stat worst bench - figure vocm_err netlists {schematic rc} \
+    cond {every code, corner, temperature and supply}
+row sndr     cell dac kind stretch brief {SNDR >= 48 dB} fig 48 limit 48 unit dB side min \
+    stat typical bench - figure sndr netlists {schematic rc} \
+    cond {coherent FFT of a full-scale sine, tt 27 C 3.3 V}
+row sfdr     cell dac kind stretch brief {SFDR >= 55 dBFS} fig 55 limit 55 unit dBFS side min \
+    stat typical bench - figure sfdr netlists {schematic rc} \
+    cond {coherent FFT of a full-scale sine, tt 27 C 3.3 V}
+row area     cell dac kind stretch brief {area <= 0.23 mm2} fig 0.23 limit 0.23 unit mm2 side max \
+    stat typical bench - figure area netlists layout \
+    cond {DAC core with bias block, drawn}
+row iref_acc cell dac kind stretch brief {I_REF accuracy (no figure)} limit 5 unit % side max \
+    stat worst bench - figure iref_err netlists {schematic rc} \
+    cond {I_REF 16 uA after the 3-bit R_0 trim, every corner, temperature and supply} \
+    why {no figure in the brief: the 3-bit trim on R_0 should hold I_REF within 5 %}
+row mirror_rout cell dac kind stretch brief {mirror output resistance (no figure)} limit 1.9 \
+    unit MOhm side min stat worst bench - figure rout_fs netlists {schematic rc} \
+    cond {full scale (all sources on one side), at the summing-node voltage} \
+    why {the spine cell's 30 MOhm per 16-LSB unit, for the 16 units of full scale in parallel}
+
+# ------------------------------------------------------------------ the spine cell usrc_mini
+# Hand analysis: cells/usrc_mini/sizing.tcl (sections 1-6).
+row usrc_i_min  cell usrc_mini kind binding brief {unary unit 16 LSB = 8 uA (LSB 0.5 uA)} \
+    limit 7.92 unit uA side min stat worst bench dc figure i_unit_min netlists {schematic rc} \
+    cond {I_REF 16 uA ideal, both units, both switch states, outputs at v_sum} \
+    why {8 uA - 1 %: the mirror's systematic error (VDS matched by the cascoded reference)}
+row usrc_i_max  cell usrc_mini kind binding brief {unary unit 16 LSB = 8 uA (LSB 0.5 uA)} \
+    limit 8.08 unit uA side max stat worst bench dc figure i_unit_max netlists {schematic rc} \
+    cond {I_REF 16 uA ideal, both units, both switch states, outputs at v_sum} \
+    why {8 uA + 1 %}
+row usrc_leak   cell usrc_mini kind binding brief {(none: from the LSB)} \
+    limit 5 unit nA side max stat worst bench dc figure i_leak_max netlists {schematic rc} \
+    cond {off switch, its output at v_sum} \
+    why {1 % of an LSB (sizing.tcl section 6)}
+row usrc_ab_sys cell usrc_mini kind binding brief {(none: from DNL/INL)} \
+    limit 0.1 unit % side max stat worst bench dc figure ab_sys_max netlists {schematic rc} \
+    cond {|I_A - I_B| / I without mismatch: the layout's systematic error} \
+    why {common centroid: the systematic A-B error must stay 5 x below the random sigma budget}
+row usrc_sigma  cell usrc_mini kind binding brief {(none: from DNL/INL <= 0.5 LSB)} \
+    limit 0.68 unit % side max stat sigma bench mc figure sigma_pair netlists {schematic rc} \
+    cond {sigma of (I_A - I_B)/I over the Monte Carlo samples, tt_mismatch 27 C 3.3 V} \
+    why {Pelgrom budget: sqrt(2) x sigma_U,max = sqrt(2) x 0.48 % (sizing.tcl section 2)}
+row usrc_rout   cell usrc_mini kind binding brief {(none: from INL)} \
+    limit 30 unit MOhm side min stat worst bench rout figure rout_min netlists {schematic rc} \
+    cond {unit A on OUTP, dV/dI at v_sum} \
+    why {15 units x 0.1 V / R_out <= 0.1 LSB (sizing.tcl section 5)}
+row usrc_comp   cell usrc_mini kind binding brief {(none: from the 2 V output swing)} \
+    limit 0.60 unit V side max stat worst bench rout figure comp_max netlists {schematic rc} \
+    cond {lowest output voltage with the unit within 0.1 % of its value at 1.65 V} \
+    why {summing nodes at <= 0.7 V for 2 V per output at VDD 3.0 V (sizing.tcl section 4)}
+
+# sign-off gates of the spine cell
+row usrc_drc    cell usrc_mini kind binding brief {(sign-off)} limit 0 unit count side max \
+    stat sign-off bench drc figure violations netlists layout \
+    cond {KLayout deck, main and extra rules, no density}
+row usrc_lvs    cell usrc_mini kind binding brief {(sign-off)} limit 1 unit count side min \
+    stat sign-off bench lvs figure match netlists layout \
+    cond {KLayout deck, deep mode, pins and device sizes against the CDL form}
+row usrc_geom   cell usrc_mini kind binding brief {(sign-off)} limit 0 unit count side max \
+    stat sign-off bench geom figure faults netlists layout \
+    cond {dummy ring complete around the active array, no metal over the source devices}

@@ -1,0 +1,174 @@
+# test_spec.tcl: the spec table, its reader and the row gates.
+#  - the table loads; the brief's rows keep the brief's figures (issue 2: no revision yet)
+#  - malformed tables (generated into tests/cases/spec_bad_*.tcl) fail with file and line
+#  - every binding row of a built cell: a value just past its limit fails the gate, one
+#    just inside passes, end to end through result files and `report.tcl gates`
+#  - the unmet list holds every binding row of the DAC (not built yet)
+source [file join [file dirname [info script]] .. lib hovrat.tcl]
+source [file join [file dirname [info script]] testlib.tcl]
+
+set root [hovrat::root]
+set spec [hovrat::spec_load]
+set rows [dict get $spec rows]
+
+# ---- the table itself
+check spec_loads {[llength [dict get $spec order]] >= 20} "rows: [llength [dict get $spec order]]"
+foreach id [dict get $spec order] {
+    set r [dict get $rows $id]
+    if {[dict exists $r fig]} {
+        check "brief_figure_kept:$id" {[dict get $r limit] == [dict get $r fig]} \
+            "limit [dict get $r limit] vs the brief's [dict get $r fig]"
+    }
+}
+foreach need {dnl inl fs_err settling power vocm sndr sfdr area iref_acc mirror_rout} {
+    check "brief_row_present:$need" {[dict exists $rows $need]} "row $need missing"
+}
+# the mismatch row's limit is the sizing's budget (sizing.tcl section 2)
+source [file join $root cells usrc_mini sizing.tcl]
+set sz [usrc_mini::sizing [hovrat::kitdir]]
+set budget [expr {100.0 * [dict get $sz sigpair_max]}]
+check sigma_limit_is_sizing_budget \
+    {abs([dict get $rows usrc_sigma limit] - $budget) < 0.005} \
+    "spec [dict get $rows usrc_sigma limit] % vs sizing [format %.3f $budget] %"
+check sizing_predicts_inside_budget {[dict get $sz sigpair_pred] < [dict get $sz sigpair_max]} \
+    "predicted [dict get $sz sigpair_pred] vs budget [dict get $sz sigpair_max]"
+
+# ---- malformed tables: each one generated from the real table by one change
+set fh [open [hovrat::spec_file]]; set text [read $fh]; close $fh
+set lines [split $text \n]
+proc line_of {lines pattern} {
+    set i 0
+    foreach l $lines { incr i; if {[regexp -- $pattern $l]} { return $i } }
+    error "no line matches $pattern"
+}
+# name  pattern-of-the-line-to-change  replacement (regsub on that line)  expected message part
+set bad {
+    bad_side        {^row usrc_comp }      {side max}                {side mx}              {side 'mx'}
+    bad_kind        {^row usrc_rout }      {kind binding}            {kind bindng}          {kind 'bindng'}
+    bad_unit        {^row usrc_leak }      {unit nA}                 {unit nanoamp}         {unit 'nanoamp'}
+    bad_limit       {^row dnl }            {limit 0.5}               {limit half}           {limit 'half'}
+    unknown_key     {^row inl }            {stat mean\+3sigma}       {stat mean+3sigma colour red} {unknown key 'colour'}
+    missing_key     {^row usrc_sigma }     {side max }               {}                     {missing key 'side'}
+    past_factor2    {^row power }          {limit 9.4}               {limit 19.0}           {factor 2}
+    unknown_corner  {^condition corners_ci} {tt ss ff}               {tt ss xx}             {unknown corner 'xx'}
+    too_hot         {^condition temps}     {125}                     {150}                  {above the kit's top}
+    bad_count       {^condition mc_samples_ci} {40}                  {forty}                {not a count}
+    unknown_command {^row area }           {^row area }              {rwo area }            {unknown command 'rwo'}
+    duplicate_row   {^row sfdr }           {^row sfdr }              {row sndr }            {already defined}
+    unbalanced      {^row vocm }           {brief \{output}          {brief \{\{output}     {unbalanced}
+}
+file mkdir [file join $root tests cases]
+foreach {name pat from to want} $bad {
+    set ln [line_of $lines $pat]
+    # the command runs on while its lines end in a backslash
+    set last [expr {$ln - 1}]
+    while {[string index [lindex $lines $last] end] eq "\\"} { incr last }
+    set old [join [lrange $lines [expr {$ln - 1}] $last] \n]
+    set new [regsub -- $from $old $to]
+    if {$new eq $old} { error "case $name: '$from' not found in the command at line $ln" }
+    set l2 [lreplace $lines [expr {$ln - 1}] $last $new]
+    set f [file join $root tests cases spec_bad_$name.tcl]
+    hovrat::write_file $f [join $l2 \n]
+    set rc [catch {hovrat::spec_load $f} msg]
+    set rel "tests/cases/spec_bad_$name.tcl"
+    # a row spans several lines; the error names the line the command starts on
+    set okline [regexp -- "spec_bad_$name.tcl:(\\d+):" $msg -> got]
+    if {$name eq "unbalanced"} {
+        check "malformed:$name" {$rc && [string match "*$want*" $msg] && $okline} $msg
+    } else {
+        check "malformed:$name" {$rc && [string match "*$want*" $msg] && $okline && $got == $ln} \
+            "line $ln expected: $msg"
+    }
+    # the report names the file and line too, and exits 2 (not a gate failure)
+    if {$name eq "bad_side"} {
+        set r [run_tcl [list env HOVRAT_SPEC=$f] flow/report.tcl unmet ci]
+        check "malformed_report:$name" {[dict get $r rc] == 2 && [string match "*spec_bad_bad_side.tcl:$ln:*" [dict get $r out]]} \
+            [dict get $r out]
+    }
+}
+
+# ---- gates: just past and just inside every binding row of usrc_mini, end to end
+set cellrows {}
+foreach id [dict get $spec order] {
+    set r [dict get $rows $id]
+    if {[dict get $r cell] eq "usrc_mini" && [dict get $r kind] eq "binding"} { lappend cellrows $id }
+}
+check gate_rows_present {[llength $cellrows] >= 10} "usrc_mini rows: $cellrows"
+
+array set scale [dict get $hovrat::units]
+# write one result per bench with every figure at a chosen value
+proc fake_build {dir values} {
+    global rows
+    file delete -force $dir
+    set byres {}
+    dict for {id si} $values {
+        set r [dict get $rows $id]
+        foreach nl [dict get $r netlists] {
+            set p [hovrat::result_path usrc_mini [dict get $r bench] $nl ci]
+            dict set byres $p [dict get $r figure] $si
+        }
+    }
+    dict for {p figs} $byres {
+        hovrat::write_result $p [dict create step fake figures $figs seconds 0]
+    }
+}
+proc at {id where} {
+    # SI value just inside (in) or just past (out) the limit of row id
+    global rows scale
+    set r [dict get $rows $id]
+    set lim [dict get $r limit]
+    set s $scale([dict get $r unit])
+    set eps [expr {$lim == 0 ? 0.5 : 0.001 * abs($lim)}]
+    set sign [expr {([dict get $r side] eq "min") == ($where eq "in") ? 1 : -1}]
+    # a count is whole: inside is the limit itself, past is one more (or one less)
+    if {[dict get $r unit] eq "count"} { return [expr {$where eq "in" ? $lim : $lim + $sign}] }
+    return [expr {($lim + $sign * $eps) / $s}]
+}
+set fake [file join $root build tests fake]
+set ::env(HOVRAT_BUILD) $fake
+set inside {}
+foreach id $cellrows { dict set inside $id [at $id in] }
+fake_build $fake $inside
+set r [run_tcl [list env HOVRAT_BUILD=$fake] flow/report.tcl gates ci usrc_mini]
+check gates_all_inside_pass {[dict get $r rc] == 0} [dict get $r out]
+foreach id $cellrows {
+    set row [dict get $rows $id]
+    set v [dict replace $inside $id [at $id out]]
+    fake_build $fake $v
+    set r [run_tcl [list env HOVRAT_BUILD=$fake] flow/report.tcl gates ci usrc_mini]
+    check "gate_past_limit:$id:[dict get $row side]" \
+        {[dict get $r rc] == 1 && [string match "*$id*" [dict get $r out]]} [dict get $r out]
+    # the verdict in both directions, directly
+    check "verdict:$id:inside" {[dict get [hovrat::verdict $row [at $id in]] verdict] eq "pass"} ""
+    check "verdict:$id:past"   {[dict get [hovrat::verdict $row [at $id out]] verdict] eq "fail"} ""
+}
+# a gate also fails on a missing figure and on a missing netlist pair
+fake_build $fake [dict remove $inside usrc_rout]
+set r [run_tcl [list env HOVRAT_BUILD=$fake] flow/report.tcl gates ci usrc_mini]
+check gate_missing_figure_fails {[dict get $r rc] == 1} [dict get $r out]
+fake_build $fake $inside
+file delete -force [file dirname [hovrat::result_path usrc_mini mc rc ci]]
+set r [run_tcl [list env HOVRAT_BUILD=$fake] flow/report.tcl gates ci usrc_mini]
+check gate_missing_rc_run_fails {[dict get $r rc] == 1 && [string match "*usrc_sigma (rc)*" [dict get $r out]]} \
+    [dict get $r out]
+# every stretch row is printed but never gates: past its limit, `gates dac` ignores it
+foreach id [dict get $spec order] {
+    set row [dict get $rows $id]
+    if {[dict get $row kind] eq "stretch"} {
+        check "stretch_not_in_unmet:$id" {[lsearch -index 0 [hovrat::unmet ci] $id] < 0} ""
+    }
+}
+# the unmet list of the real table holds every binding DAC row (not built yet)
+fake_build $fake $inside
+set u [hovrat::unmet ci]
+foreach id [dict get $spec order] {
+    set row [dict get $rows $id]
+    if {[dict get $row cell] eq "dac" && [dict get $row kind] eq "binding"} {
+        check "unmet_holds:$id" {[lsearch -index 0 $u $id] >= 0} $u
+    }
+}
+check unmet_without_met_rows {[lsearch -index 0 $u usrc_rout] < 0} $u
+set r [run_tcl [list env HOVRAT_BUILD=$fake] flow/report.tcl release ci]
+check release_refused_while_unmet {[dict get $r rc] == 1} [dict get $r out]
+file delete -force $fake
+done
