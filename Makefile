@@ -26,7 +26,7 @@ BENCHSRC := flow/sim.tcl $(wildcard cells/$(CELL)/benches/*)
 # an error (exit 2: missing kit, tool or input) stops the build
 GATED = rc=0; $(1) || rc=$$?; [ $$rc -le 1 ]
 
-.PHONY: all test flow faults env unmet release clean
+.PHONY: all test flow env unmet release clean
 .DELETE_ON_ERROR:
 
 all: env
@@ -36,7 +36,7 @@ all: env
 	$(TCL) flow/report.tcl gates full $(CELL)
 
 test: env
-	$(MAKE) -j$(JOBS) MODE=ci flow faults
+	$(MAKE) -j$(JOBS) MODE=ci flow
 	$(TCL) flow/report.tcl datasheet ci $(CELL) $(B)/datasheet.ci.md
 	$(TCL) flow/report.tcl unmet ci
 	$(TCL) tests/run.tcl
@@ -58,9 +58,8 @@ SIMRESULTS := $(foreach b,$(BENCHES),$(foreach n,$(NETLISTS),$(B)/sim/$(MODE)/$(
 flow: $(B)/drc/ok/result.tcl $(B)/lvs/ok/result.tcl $(B)/geom/ok/result.tcl \
       $(B)/extract/result.tcl $(SIMRESULTS)
 
-faults: $(B)/drc/spacing_cut/result.tcl $(B)/lvs/gate_short/result.tcl \
-        $(B)/lvs/missized/result.tcl $(B)/geom/no_dummy/result.tcl \
-        $(B)/drc/no_dummy/result.tcl $(B)/lvs/no_dummy/result.tcl
+# the planted layout faults (gate_short, spacing_cut, no_dummy, missized) are built and
+# checked by tests/test_drc_lvs.tcl and tests/test_geom_extract.tcl in run folders of their own
 
 $(B)/netlist/$(CELL).sim.spice $(B)/netlist/$(CELL).cdl &: $(CELLSRC) $(LIB) flow/netlist.tcl
 	$(TCL) flow/netlist.tcl $(CELL) $(B)/netlist
@@ -90,3 +89,5 @@ $(B)/sim/$(MODE)/$(1)-rc/result.tcl: $(B)/extract/$(CELL).rc.spice $(BENCHSRC) $
 	$(TCL) flow/sim.tcl $(1) rc $(MODE) -out $$(@D)
 endef
 $(foreach b,$(BENCHES),$(eval $(call SIMRULE,$(b))))
+# rout_check brackets the compliance point that rout reported
+$(foreach n,$(NETLISTS),$(eval $(B)/sim/$(MODE)/rout_check-$(n)/result.tcl: $(B)/sim/$(MODE)/rout-$(n)/result.tcl))

@@ -21,7 +21,7 @@
 # Non-manhattan shapes on these layers are checked by their bounding box (conservative).
 #
 # Writes <rundir>/result.tcl (step geom; variant = the rundir's last folder name):
-#   figures {grid_rows R grid_cols C missing N metal_over_channel N metal2_over_active N
+#   figures {faults N grid_rows R grid_cols C missing N metal_over_channel N metal2_over_active N
 #            unit_devices N foreign_channels N offpitch N orientation_mixed N thickox_missing N}
 #   detail  positions of every fault (um; slot row 0 = lowest y, col 0 = lowest x)
 # Exit 0 pass, 1 fail, 2 error (missing/malformed file, no kit, bad arguments).
@@ -52,25 +52,31 @@ proc geom::inside {rects x y} {
     return 0
 }
 
-# Group sorted values into clusters no wider than tol; returns the cluster minima.
-proc geom::clusters {vals tol} {
-    set out {}
+# Lattice fit along one axis. Values closer than mindist (half a device: two devices cannot
+# be closer) form one column; its position is the lower median of its members, so one
+# displaced device does not move the lattice. The pitch is the lower median of the
+# steps between neighbouring columns. Returns {origin pitch} (pitch 0 with one column).
+proc geom::lattice {vals mindist} {
+    set groups {}
     foreach v [lsort -real $vals] {
-        if {![llength $out] || $v - [lindex $out end] > $tol} { lappend out $v }
+        if {![llength $groups] || $v - [lindex $groups end end] > $mindist} {
+            lappend groups [list $v]
+        } else {
+            lset groups end [concat [lindex $groups end] [list $v]]
+        }
     }
-    return $out
-}
-
-# Lattice fit along one axis: returns {origin pitch} (pitch 0 with a single cluster).
-proc geom::lattice {vals tol} {
-    set cl [clusters $vals $tol]
-    set x0 [lindex $cl 0]
+    set reps {}
+    foreach g $groups { lappend reps [lindex $g [expr {([llength $g] - 1) / 2}]] }
+    set steps {}
+    for {set i 1} {$i < [llength $reps]} {incr i} {
+        lappend steps [expr {[lindex $reps $i] - [lindex $reps $i-1]}]
+    }
     set p 0
-    for {set i 1} {$i < [llength $cl]} {incr i} {
-        set d [expr {[lindex $cl $i] - [lindex $cl $i-1]}]
-        if {$p == 0 || $d < $p} { set p $d }
+    if {[llength $steps]} {
+        set steps [lsort -real $steps]
+        set p [lindex $steps [expr {([llength $steps] - 1) / 2}]]
     }
-    return [list $x0 $p]
+    return [list [lindex $reps 0] $p]
 }
 
 # The check proper on a flattened layout. Returns {verdict figures detail}.
@@ -137,8 +143,9 @@ proc geom::check {flat sz} {
     } else {
         set xs {}; set ys {}
         foreach u $units { lappend xs [lindex $u 0 0]; lappend ys [lindex $u 0 1] }
-        lassign [lattice $xs $tol] x0 px
-        lassign [lattice $ys $tol] y0 py
+        set mind [expr {min($ws, $ls) / 2.0}]
+        lassign [lattice $xs $mind] x0 px
+        lassign [lattice $ys $mind] y0 py
         set filled {}
         foreach u $units {
             lassign [lindex $u 0] ux uy
@@ -282,15 +289,18 @@ proc geom::check {flat sz} {
                        metal_over_channel $moc metal2_over_active $m2a thickox_missing $tgo_missing] {
         if {[llength $v]} { lappend detail $k $v }
     }
-    set figures [list grid_rows $grid_rows grid_cols $grid_cols missing $missing \
+    # faults: every fault counted once (a wrong lattice size counts one more); the
+    # spec row usrc_geom reads this figure
+    set dims_bad [expr {($grid_rows != $R || $grid_cols != $C) ? 1 : 0}]
+    set faults [expr {$missing + [llength $extra_list] + [llength $offpitch_list] \
+        + [llength $foreign_in] + [llength $orient_list] + $n_moc + $n_m2a \
+        + [llength $tgo_missing] + $dims_bad}]
+    set figures [list faults $faults grid_rows $grid_rows grid_cols $grid_cols missing $missing \
         metal_over_channel $n_moc metal2_over_active $n_m2a \
         unit_devices $nunits extra [llength $extra_list] offpitch [llength $offpitch_list] \
         foreign_channels [llength $foreign_in] orientation_mixed [llength $orient_list] \
         thickox_missing [llength $tgo_missing]]
-    set pass [expr {$grid_rows == $R && $grid_cols == $C && $missing == 0 && $n_moc == 0 \
-        && $n_m2a == 0 && $nunits == $R * $C && [llength $extra_list] == 0 \
-        && [llength $offpitch_list] == 0 && [llength $foreign_in] == 0 \
-        && [llength $orient_list] == 0 && [llength $tgo_missing] == 0}]
+    set pass [expr {$faults == 0}]
     return [list [expr {$pass ? "pass" : "fail"}] $figures $detail]
 }
 

@@ -16,7 +16,7 @@ proc spec_path {} {
 proc fmtv {m unit} {
     if {[dict get $m state] ne "measured"} { return "-" }
     set v [dict get $m value]
-    return "[format %.4g $v] $unit"
+    return "[format %.5g $v] $unit"
 }
 
 proc where_text {m} {
@@ -70,10 +70,10 @@ proc datasheet {mode cell out} {
             set m [dict get $meas layout]
             set sch "[fmtv $m $unit] (layout)"
             set rc "[fmtv $m $unit] (layout)"
-            set mg [expr {[dict get $m state] eq "measured" ? [format %.4g [dict get $m margin]] : "-"}]
-            set margins $mg
+            set margins [expr {[dict get $m state] eq "measured" ? [format %.4g [dict get $m margin]] : "-"}]
             dict set times "[dict get $row bench] (layout)" [dict get $m seconds]
         } else {
+            array unset v; array unset mg
             foreach nl {schematic rc} {
                 if {![dict exists $meas $nl]} { set v($nl) "n/a"; set mg($nl) "-"; continue }
                 set m [dict get $meas $nl]
@@ -86,17 +86,36 @@ proc datasheet {mode cell out} {
             set sch $v(schematic); set rc $v(rc)
             set margins "$mg(schematic) / $mg(rc)"
         }
-        lappend L "| $id | [dict get $row kind] | [dict get $row cond] | $sch | $rc | $lim | $margins | $verdict | [dict get $row brief] |"
+        set cells [list $id [dict get $row kind] [dict get $row cond] $sch $rc $lim $margins \
+            $verdict [dict get $row brief]]
+        lappend L "| [join [lmap x $cells {string map {| \\|} $x}] { | }] |"
+    }
+    set szf [file join [hovrat::root] cells $cell sizing.tcl]
+    if {[file exists $szf]} {
+        source $szf
+        set sz [${cell}::sizing [hovrat::kitdir]]
+        lappend L "" "## Sizing (from the hand analysis)" ""
+        lappend L "| quantity | value |" "|---|---|"
+        foreach {k what} {w_s "array half W (um)" l_s "array half L (um)" w_c "cascode W (um)"
+                          l_c "cascode L (um)" w_sw "switch W (um)" l_sw "switch L (um)"
+                          Vov "design overdrive (V)" A_VT "kit A_VT (V um)" A_beta "kit A_beta (um)"
+                          sigpair_max "pair sigma budget" sigpair_pred "pair sigma predicted"} {
+            if {[dict exists $sz $k]} { lappend L "| $what | [format %.4g [dict get $sz $k]] |" }
+        }
     }
     lappend L "" "## Conditions of this run" ""
     set c [hovrat::spec_conditions $mode [spec_path]]
-    dict for {k v} $c { lappend L "- $k: $v" }
+    dict for {k val} $c { lappend L "- $k: $val" }
     lappend L "" "## Time each flow step took (a record, never a gate)" ""
     lappend L "| step | seconds |" "|---|---|"
     set tdir [file join [hovrat::build_dir] $cell times]
     foreach f [lsort [glob -nocomplain -directory $tdir *.tcl]] {
         set r [hovrat::read_result $f]
         dict set times [dict get $r step] [dict get $r seconds]
+    }
+    foreach f [glob -nocomplain -directory [file join [hovrat::build_dir] $cell sim $mode] */result.tcl] {
+        set r [hovrat::read_result $f]
+        dict set times "[dict get $r step] ([dict get $r netlist])" [dict get $r seconds]
     }
     set extract [file join [hovrat::build_dir] $cell extract result.tcl]
     if {[file exists $extract]} {

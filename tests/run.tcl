@@ -6,14 +6,25 @@ set dir [file join [hovrat::root] tests]
 set only $argv
 set pass 0; set fail 0
 set failed {}
+# A test may ask to be run several times with arguments: a header line
+#   # runs: {args of run 1} {args of run 2} ...
+set jobs {}
 foreach f [lsort [glob -directory $dir test_*.tcl]] {
-    set name [file rootname [file tail $f]]
-    if {[llength $only] && $name ni $only} continue
+    set base [file rootname [file tail $f]]
+    if {[llength $only] && $base ni $only} continue
+    set fh [open $f]; set head [read $fh 4000]; close $fh
+    if {[regexp -line {^# runs: (.*)$} $head -> runs]} {
+        foreach a $runs { lappend jobs $f "$base [join $a]" $a }
+    } else {
+        lappend jobs $f $base {}
+    }
+}
+foreach {f name targs} $jobs {
     puts "== $name"
     set t0 [clock milliseconds]
-    set log [file join [hovrat::root] build tests $name.log]
+    set log [file join [hovrat::root] build tests [regsub -all {[^A-Za-z0-9_.-]+} $name _].log]
     file mkdir [file dirname $log]
-    set rc [catch {exec tclsh $f < /dev/null |& tee $log >@ stdout} msg opts]
+    set rc [catch {exec tclsh $f {*}$targs < /dev/null |& tee $log >@ stdout} msg opts]
     set fh [open $log]; set out [read $fh]; close $fh
     set np 0; set nf 0
     foreach line [split $out \n] {

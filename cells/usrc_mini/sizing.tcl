@@ -1,8 +1,9 @@
 # usrc_mini sizing: the short hand analysis behind the spine cell.
 #
-# Sourced by tclsh (netlist generation, benches, spec rows) and by Magic (layout):
-# pure Tcl, no tcllib. `usrc_mini::sizing` returns one dict; every W and L used by the
-# netlist and the layout comes from it, so the two cannot drift.
+# Sourced by tclsh (netlist generation, benches) and by Magic (layout): pure Tcl, no
+# tcllib. `usrc_mini::sizing` returns one dict; every W and L used by the netlist and the
+# layout comes from it, so the two cannot drift. The limits this analysis derives live in
+# spec/spec.tcl only (rows usrc_*); tests/test_spec.tcl ties the mismatch row to it.
 #
 # Hand analysis (the numbers are recomputed below, from the kit's own coefficients):
 #
@@ -132,6 +133,5 @@ proc usrc_mini::sizing {{kitdir ""}} {
         rows 2 cols 4 \
         placement {{R A B R} {R B A R}} \
         ring 1 \
-        V_SUM 0.70 V_COMP_MAX 0.60 R_OUT_MIN 30e6 I_LEAK_MAX 5e-9 \
     ]
 }

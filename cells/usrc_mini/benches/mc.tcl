@@ -1,0 +1,86 @@
+# Bench mc: pair mismatch of units A and B by Monte Carlo (mos_<mc_corner>_mismatch at
+# mc_temp, mc_supply of the spec conditions: tt, 27 C, 3.3 V; S1). Sample k: `setseed seed_base+k; reset; op`. The samples are split into
+# contiguous chunks, one ngspice process each; -sample K runs sample K alone.
+# Figures: sigma_pair (sample std of (I_A - I_B)/((I_A + I_B)/2)), mean_pair, sigma_unit
+# (std of I_A/mean(I_A)). Writes samples.tcl (one line "k I_A I_B", %.9e) beside result.tcl.
+
+namespace eval usrc_bench::mc {}
+
+# The list of sample indices this run covers.
+proc usrc_bench::mc::indices {ctx} {
+    if {[dict get $ctx sample] ne ""} { return [list [dict get $ctx sample]] }
+    set n [dict get $ctx cond samples]
+    if {$n < 2} { error "mc: samples must be at least 2 for a standard deviation, got $n" }
+    set ks {}
+    for {set k 0} {$k < $n} {incr k} { lappend ks $k }
+    return $ks
+}
+
+proc usrc_bench::mc::jobs {ctx} {
+    set ks [indices $ctx]
+    set base [dict get $ctx cond seed_base]
+    set nch [expr {min([dict get $ctx maxjobs], [llength $ks])}]
+    set per [expr {int(ceil([llength $ks] / double($nch)))}]
+    set tpl [usrc_sim::readfile [file join [usrc_sim::benchdir] mc_sample.sp]]
+    set jobs {}
+    for {set i 0} {$i < [llength $ks]} {incr i $per} {
+        set chunk [lrange $ks $i [expr {$i + $per - 1}]]
+        set body {}
+        foreach k $chunk {
+            append body [string map [list {{K}} $k {{SEED}} [expr {$base + $k}]] $tpl]
+        }
+        set name [format "k%d-%d" [lindex $chunk 0] [lindex $chunk end]]
+        lappend jobs [dict create name $name deck [usrc_sim::deck $ctx mc.sp \
+            [dict create CHUNK $name SAMPLES $body SEED_BASE $base \
+                MCCORNER [dict get $ctx cond mc_corner] MCTEMP [dict get $ctx cond mc_temp] \
+                MCSUPPLY [dict get $ctx cond mc_supply] VDD0 [dict get $ctx cond mc_supply]]]]
+    }
+    return $jobs
+}
+
+proc usrc_bench::mc::reduce {ctx runs} {
+    set cond [dict get $ctx cond]
+    set base [dict get $cond seed_base]
+    set ks [indices $ctx]
+    set got {}
+    dict for {name run} $runs {
+        usrc_sim::rec $run end {}
+        foreach r [dict get $run records] {
+            if {[lindex [lindex $r 0] 0] ne "sample"} continue
+            lassign [lindex $r 0] - k seed
+            set v [usrc_sim::rec $run [lindex $r 0] {ia ib}]
+            dict set got $k [list [dict get $v ia] [dict get $v ib]]
+        }
+    }
+    set lines {}
+    set pair {}; set ia_l {}
+    foreach k $ks {
+        if {![dict exists $got $k]} { error "mc: sample $k missing from the logs" }
+        lassign [dict get $got $k] ia ib
+        # the printed form is the record: the figures use the same digits
+        set ia [format %.9e $ia]; set ib [format %.9e $ib]
+        lappend lines [list $k $ia $ib]
+        lappend pair [expr {($ia - $ib) / (($ia + $ib) / 2.0)}]
+        lappend ia_l $ia
+    }
+    hovrat::write_file [file join [dict get $ctx out] samples.tcl] "[join $lines \n]\n"
+    set mc [dict get $cond mc_corner]
+    set where [dict create corner $mc temp [dict get $cond mc_temp] \
+        vdd [dict get $cond mc_supply] state S1 section mos_${mc}_mismatch]
+    set conditions [dict create corners [list $mc] temps [list [dict get $cond mc_temp]] \
+        supplies [list [dict get $cond mc_supply]] seed_base $base samples [llength $ks]]
+    if {[llength $ks] == 1} {
+        lassign [lindex $lines 0] k ia ib
+        return [dict create conditions [dict merge $conditions [dict create sample $k]] \
+            figures [dict create i_a $ia i_b $ib] \
+            where [dict create i_a $where i_b $where] \
+            detail [dict create sample $k seed [expr {$base + $k}]]]
+    }
+    lassign [usrc_sim::meanstd $pair] mp sp
+    lassign [usrc_sim::meanstd $ia_l] ma sa
+    set figures [dict create sigma_pair $sp mean_pair $mp sigma_unit [expr {$sa / $ma}]]
+    return [dict create conditions $conditions figures $figures \
+        where [dict create sigma_pair $where mean_pair $where sigma_unit $where] \
+        detail [dict create samples_file [file join [dict get $ctx out] samples.tcl] \
+            mean_i_a $ma]]
+}

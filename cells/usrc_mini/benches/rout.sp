@@ -1,0 +1,52 @@
+* usrc_mini bench rout, corner {{CORNER}}: unit A steered to OUTP (S1); V(OUTP) swept
+* {{VLO}}..{{VHI}} V in {{VSTEP}} V steps (compliance), operating points at v_sum -/+ {{DV}} V
+* (output resistance) and at {{VREF}} V (the compliance reference current).
+.lib {{MODELLIB}} mos_{{CORNER}}
+.include {{NETLIST}}
+{{OPTIONS}}
+.options reltol=1e-7 abstol=1e-16 vntol=1e-11
+{{BIAS}}
+VDA da 0 dc 3.3
+VDAB dab 0 dc 0
+VDB db 0 dc 0
+VDBB dbb 0 dc 3.3
+VOUTP outp 0 dc {{VSUM}}
+VOUTN outn 0 dc {{VSUM}}
+
+.control
+set numdgt=12
+set wr_singlescale
+foreach t {{TEMPS}}
+  option temp=$t
+  foreach v {{SUPPLIES}}
+    alter vdd dc=$v
+    alter vda dc=$v
+    alter vdbb dc=$v
+    destroy all
+    dc voutp {{VLO}} {{VHI}} {{VSTEP}}
+    let ip = -i(voutp)
+    wrdata sweep_{$t}_{$v}.dat ip
+    destroy all
+    alter voutp dc={{VM}}
+    op
+    let ip = -i(voutp)
+    echo "@ {{CORNER}} $t $v lo"
+    print ip
+    destroy all
+    alter voutp dc={{VP}}
+    op
+    let ip = -i(voutp)
+    echo "@ {{CORNER}} $t $v hi"
+    print ip
+    destroy all
+    alter voutp dc={{VREF}}
+    op
+    let ip = -i(voutp)
+    echo "@ {{CORNER}} $t $v ref"
+    print ip
+    alter voutp dc={{VSUM}}
+  end
+end
+echo "@ end"
+.endc
+.end

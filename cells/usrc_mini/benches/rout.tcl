@@ -1,0 +1,89 @@
+# Bench rout: output resistance at v_sum (central difference of two operating points,
+# +-10 mV) and compliance voltage (lowest V(OUTP) where I(OUTP) >= (1 - 0.001) I(1.65 V),
+# interpolated on a 5 mV sweep 0.1..2.0 V), unit A in S1, over corners x temps x supplies.
+# Deck: rout.sp.
+
+namespace eval usrc_bench::rout {
+    variable vlo 0.1
+    variable vhi 2.0
+    variable vstep 0.005
+    variable dv 0.010
+    variable vref 1.65
+    variable tol 0.001
+}
+
+proc usrc_bench::rout::jobs {ctx} {
+    variable vlo; variable vhi; variable vstep; variable dv; variable vref
+    set vs [dict get $ctx cond v_sum]
+    set jobs {}
+    foreach c [dict get $ctx cond corners] {
+        set map [dict create CORNER $c VLO $vlo VHI $vhi VSTEP $vstep DV $dv VREF $vref \
+            VM [format %.6g [expr {$vs - $dv}]] VP [format %.6g [expr {$vs + $dv}]]]
+        lappend jobs [dict create name $c deck [usrc_sim::deck $ctx rout.sp $map]]
+    }
+    return $jobs
+}
+
+# Compliance from sweep rows {v i}: the lowest v where i >= thr, interpolated linearly
+# between the last point below and the first at or above. Returns "" if never reached.
+proc usrc_bench::rout::compliance {rows thr} {
+    set pv ""; set pi ""
+    foreach row $rows {
+        lassign $row v i
+        if {$i >= $thr} {
+            if {$pv eq ""} { return $v }
+            return [expr {$pv + ($thr - $pi) * ($v - $pv) / ($i - $pi)}]
+        }
+        set pv $v; set pi $i
+    }
+    return ""
+}
+
+proc usrc_bench::rout::reduce {ctx runs} {
+    variable dv; variable tol; variable vstep; variable vlo; variable vhi
+    set cond [dict get $ctx cond]
+    set acc {}
+    set table {}
+    foreach c [dict get $cond corners] {
+        set run [dict get $runs $c]
+        usrc_sim::rec $run end {}
+        foreach t [dict get $cond temps] {
+            foreach v [dict get $cond supplies] {
+                set where [list corner $c temp $t vdd $v state S1]
+                set ilo [dict get [usrc_sim::rec $run "$c $t $v lo" ip] ip]
+                set ihi [dict get [usrc_sim::rec $run "$c $t $v hi" ip] ip]
+                set iref [dict get [usrc_sim::rec $run "$c $t $v ref" ip] ip]
+                if {$ihi <= $ilo} {
+                    set rout Inf
+                } else {
+                    set rout [expr {2.0 * $dv / ($ihi - $ilo)}]
+                }
+                set f [file join [dict get $run dir] sweep_${t}_${v}.dat]
+                set rows [usrc_sim::wrdata $f]
+                set npts [expr {int(round(($vhi - $vlo) / $vstep)) + 1}]
+                if {[llength $rows] != $npts} {
+                    error "$f: [llength $rows] sweep points, expected $npts"
+                }
+                set thr [expr {(1.0 - $tol) * $iref}]
+                set comp [compliance $rows $thr]
+                if {$comp eq ""} {
+                    error "$f: I(OUTP) never reaches (1 - $tol) I(1.65 V) = $thr A"
+                }
+                if {$rout ne "Inf"} { usrc_sim::worst acc rout_min $rout $where min }
+                usrc_sim::worst acc comp_max $comp $where max
+                lappend table [list $c $t $v $rout $comp $iref]
+            }
+        }
+    }
+    if {![dict exists $acc rout_min]} { error "rout: no condition with a positive output conductance" }
+    set figures [dict create rout_min [lindex [dict get $acc rout_min] 0] \
+                             comp_max [lindex [dict get $acc comp_max] 0]]
+    set where [dict create rout_min [lindex [dict get $acc rout_min] 1] \
+                           comp_max [lindex [dict get $acc comp_max] 1]]
+    return [dict create \
+        conditions [dict create corners [dict get $cond corners] temps [dict get $cond temps] \
+            supplies [dict get $cond supplies] seed_base {} samples 0] \
+        figures $figures where $where \
+        detail [dict create columns {corner temp vdd rout comp i_ref165} table $table \
+            sweep [list $vlo $vhi $vstep] dv $dv tol $tol]]
+}

@@ -1,0 +1,462 @@
+# usrc_mini layout: Magic batch script (kit device generators, own routing).
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+#         cells/usrc_mini/layout.tcl
+#
+# env HOVRAT_VARIANT  ok | gate_short | spacing_cut | no_dummy | missized   (default ok)
+# env HOVRAT_OUT      output folder (default build/usrc_mini/layout/<variant>)
+# Writes HOVRAT_OUT/usrc_mini.gds and the .mag files; top cell usrc_mini.
+# Fault sizes (for boundary tests; defaults are the planted faults):
+# env HOVRAT_MISSIZE  relative W error of XMA1 in `missized` (default 0.10; W is rounded
+#                     to the 10 nm grid a centred device needs)
+# env HOVRAT_CUT_GAP  Metal1 gap of `spacing_cut` in um (default 0.17 = M1.b - 0.01)
+#
+# Floorplan (um, origin = centre of array device row 0 / column 0):
+#
+#   +-------------------------------------------+--------------------------+
+#   | p+ ring                                   |                          |
+#   |   D  D  D  D  D  D     row 3 (dummies)    |  cascodes   switches     |
+#   |   D  R  A  B  R  D     row 2              |  CR1 CA CB CR2  SAP SAN SBP SBN
+#   |   D  R  B  A  R  D     row 1              |  (M3 tracks from the     |
+#   |   D  D  D  D  D  D     row 0              |   array's middle gap)    |
+#   +-------------------------------------------+--------------------------+
+#
+# Array devices: L along x (gate poly vertical stripe), W along y, drain column on the left,
+# source column on the right, poly contacts top and bottom; all in the same orientation.
+# Routing of the array (no metal over any channel, no Metal2+ over any array Activ):
+#   - Metal1: each active device's source column is widened into the column gap on its
+#     right and runs to the dummy row next to it (row 1 down, row 2 up); dummies are framed
+#     in Metal1 (D, S, G tied) and strapped to the p+ ring: VSS is all Metal1.
+#   - Metal1: the gate contacts facing the middle row gap (row 1 top, row 2 bottom) are one
+#     UMIRR plate between the rows; it is lifted to the M3 UMIRR track above each column.
+#   - Metal2: each drain column has a Metal1 stub into the column gap on its left, a Via1 and
+#     a vertical Metal2 track in the gap to the middle row gap (row 1 up, row 2 down);
+#     Metal3: NA, NR, UMIRR, NB tracks in the middle row gap run out to the cascodes.
+#   Every A, B and R half has the same drain route shape; the two halves of each source use
+#   one gap track of each kind, so A, B and R see the same wiring.
+
+# ------------------------------------------------------------------ setup
+set here [file dirname [file normalize [info script]]]
+set root [file normalize [file join $here .. ..]]
+source [file join $root lib hovrat.tcl]
+source [file join $root cells usrc_mini sizing.tcl]
+
+set variant ok
+if {[info exists ::env(HOVRAT_VARIANT)] && $::env(HOVRAT_VARIANT) ne ""} {
+    set variant $::env(HOVRAT_VARIANT)
+}
+if {$variant ni {ok gate_short spacing_cut no_dummy missized}} {
+    puts stderr "layout.tcl: unknown HOVRAT_VARIANT '$variant' (ok gate_short spacing_cut no_dummy missized)"
+    exit 2
+}
+if {[info exists ::env(HOVRAT_OUT)] && $::env(HOVRAT_OUT) ne ""} {
+    set out [file normalize $::env(HOVRAT_OUT)]
+} else {
+    set out [file join $root build usrc_mini layout $variant]
+}
+if {[catch {hovrat::kitdir; usrc_mini::sizing} S]} {
+    puts stderr "layout.tcl: $S"
+    exit 2
+}
+file mkdir $out
+foreach f [glob -nocomplain -directory $out usrc_mini.mag usrc_mini.gds sg13_hv_nmos_*.mag] {
+    file delete $f
+}
+cd $out
+
+namespace eval lay {
+    variable S
+    variable variant
+    variable G {}   ;# device geometry per instance
+}
+set lay::S $S
+set lay::variant $variant
+set lay::missize 0.10
+set lay::cutgap 0.17
+foreach {var envname} {missize HOVRAT_MISSIZE cutgap HOVRAT_CUT_GAP} {
+    if {[info exists ::env($envname)] && $::env($envname) ne ""} {
+        if {![string is double -strict $::env($envname)]} {
+            puts stderr "layout.tcl: $envname=$::env($envname) is not a number"
+            exit 2
+        }
+        set lay::$var $::env($envname)
+    }
+}
+
+# ------------------------------------------------------------------ drawing primitives
+# All coordinates in um; the Magic grid is 5 nm, every value below is on it.
+proc lay::um {v} { return [format %.3fum $v] }
+
+proc lay::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# A cut of `via` (via1 | via2) at (x, y): 0.2 um square in Magic, which the kit's output
+# rules turn into one 0.19 um cut. The metal below and the metal above get 0.3 x 0.5 um
+# pads (area rules M1.d 0.09, M2.d/M3.d 0.144 um2; end-of-line enclosure 0.05 um), long
+# side vertical (v) or horizontal (h), each chosen to lie along the wire it lands on.
+proc lay::via {via x y lodir hidir} {
+    lassign [dict get {via1 {metal1 metal2} via2 {metal2 metal3}} $via] lo hi
+    foreach layer [list $lo $hi] dir [list $lodir $hidir] {
+        if {$dir eq "v"} { set hw 0.15; set hh 0.25 } else { set hw 0.25; set hh 0.15 }
+        rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+    }
+    rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Metal1 -> Metal3 stack at (x, y) (Via1 and Via2 stacked on one Metal2 pad): the Metal1
+# pad runs along a contact column (vertical), the Metal3 pad along a track (horizontal).
+proc lay::stack13 {x y} {
+    via via1 $x $y v v
+    via via2 $x $y v h
+}
+
+proc lay::pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+# ------------------------------------------------------------------ one device
+# Place a kit sg13_hv_nmos (one finger, no vias from the generator: all routing is drawn
+# here) with its centre at (x, y). Records the terminal geometry, taken from the
+# generator's drawing rules (sg13g2::mos_draw, checked against the placed bounding box):
+#   S/D contact columns centred at x -+ (l/2 + 0.19), Metal1 0.26 um wide,
+#   y -+ (w/2 - 0.07); poly contact Metal1 strips y -+ (w/2 + 0.14 .. w/2 + 0.30),
+#   x -+ (l/2 - 0.02); device box -+ (l/2 + 0.34) x -+ (w/2 + 0.37) (w/2 + 0.18 below
+#   without the bottom contact). botc 0 (periphery): top poly contact only, as an
+#   unconnected bottom contact strip of a short device is below the Metal1 area rule.
+proc lay::mos {inst w l x y {botc 1}} {
+    variable G
+    set hx [expr {$l / 2.0 + 0.34}]
+    set hy [expr {$w / 2.0 + 0.37}]                 ;# poly end with a poly contact
+    set hb [expr {$botc ? $hy : $w / 2.0 + 0.18}]   ;# plain poly end-cap below
+    box values [um [expr {$x - $hx}]] [um [expr {$y - $hb}]] [um [expr {$x - $hx}]] [um [expr {$y - $hb}]]
+    magic::gencell sg13g2::sg13_hv_nmos $inst w $w l $l nf 1 m 1 guard 0 \
+        topc 1 botc $botc viasrc 0 viadrn 0 viagate 0 conn_gates 0
+    select cell $inst
+    set got [box values]
+    select clear
+    set want [list [expr {$x - $hx}] [expr {$y - $hb}] [expr {$x + $hx}] [expr {$y + $hy}]]
+    foreach a $got b $want {
+        if {abs($a - $b) > 0.003} {
+            error "lay::mos $inst: generator box {$got} is not the expected {$want}:\
+                   kit generator changed?"
+        }
+    }
+    set sd [expr {$l / 2.0 + 0.19}]
+    dict set G $inst [dict create x $x y $y w $w l $l \
+        dx [expr {$x - $sd}] sx [expr {$x + $sd}] \
+        coltop [expr {$y + $w / 2.0 - 0.07}] colbot [expr {$y - $w / 2.0 + 0.07}] \
+        gtop [expr {$y + $w / 2.0 + 0.22}] gbot [expr {$y - $w / 2.0 - 0.22}] \
+        ghx [expr {$l / 2.0 - 0.02}] hx $hx hy $hy]
+    return [dict get $G $inst]
+}
+
+proc lay::g {inst key} { variable G; return [dict get $G $inst $key] }
+
+# ------------------------------------------------------------------ the array
+# Pitches: column gap 2.6 um between Activ edges (VSS Metal1 + two Metal2 drain tracks),
+# row pitch w + 2.6 um (four Metal3 tracks in the middle row gap, 0.25 um clear of Activ).
+proc lay::array_geometry {} {
+    variable S
+    # the routing plan below is for two active rows (one shared middle gap) in one dummy ring
+    if {[dict get $S rows] != 2 || [dict get $S ring] != 1} {
+        error "layout.tcl draws 2 active rows in 1 dummy ring; sizing has rows\
+               [dict get $S rows] ring [dict get $S ring]"
+    }
+    set w [dict get $S w_s]; set l [dict get $S l_s]
+    set gx 2.6
+    set px [expr {$l + 0.68 + $gx}]
+    set py [expr {$w + 2.6}]
+    set nr [expr {[dict get $S rows] + 2 * [dict get $S ring]}]
+    set nc [expr {[dict get $S cols] + 2 * [dict get $S ring]}]
+    return [dict create w $w l $l px $px py $py gx $gx nr $nr nc $nc \
+        hx [expr {$l / 2.0 + 0.34}] hy [expr {$w / 2.0 + 0.37}] \
+        ym [expr {($nr - 1) * $py / 2.0}]]
+}
+
+# Role of grid cell (r, c): {D} dummy, or {A|B|R name} from the sizing placement
+# (first placement row = top active row). Instance names follow the source netlist.
+proc lay::array_roles {} {
+    variable S
+    set ring [dict get $S ring]
+    set rows [dict get $S rows]; set cols [dict get $S cols]
+    set nr [expr {$rows + 2 * $ring}]; set nc [expr {$cols + 2 * $ring}]
+    set roles {}
+    set cnt [dict create A 0 B 0 R 0]
+    set nd 0
+    for {set r [expr {$nr - 1}]} {$r >= 0} {incr r -1} {
+        for {set c 0} {$c < $nc} {incr c} {
+            set ar [expr {$nr - 1 - $r - $ring}]   ;# placement row index, top first
+            set ac [expr {$c - $ring}]
+            if {$ar < 0 || $ar >= $rows || $ac < 0 || $ac >= $cols} {
+                dict set roles $r,$c [list D XMD[incr nd]]
+            } else {
+                set k [lindex [dict get $S placement] $ar $ac]
+                dict incr cnt $k
+                dict set roles $r,$c [list $k XM$k[dict get $cnt $k]]
+            }
+        }
+    }
+    return $roles
+}
+
+# Dummy: Metal1 frame around the channel tying D, S and G, strapped to the ring side(s)
+# it faces. ring: dict with x1 y1 x2 y2 (inner edge of the ring).
+proc lay::dummy_wiring {inst r c A ring} {
+    set x [g $inst x]; set y [g $inst y]; set w [g $inst w]; set l [g $inst l]
+    set xo [expr {$l / 2.0 + 0.32}]; set xi [expr {$l / 2.0 + 0.06}]
+    set yo [expr {$w / 2.0 + 0.30}]; set yi [expr {$w / 2.0 + 0.14}]
+    rect metal1 [expr {$x - $xo}] [expr {$y - $yo}] [expr {$x - $xi}] [expr {$y + $yo}]
+    rect metal1 [expr {$x + $xi}] [expr {$y - $yo}] [expr {$x + $xo}] [expr {$y + $yo}]
+    rect metal1 [expr {$x - $xo}] [expr {$y + $yi}] [expr {$x + $xo}] [expr {$y + $yo}]
+    rect metal1 [expr {$x - $xo}] [expr {$y - $yo}] [expr {$x + $xo}] [expr {$y - $yi}]
+    set nr [dict get $A nr]; set nc [dict get $A nc]
+    if {$r == 0} {
+        rect metal1 [expr {$x - 1.0}] [dict get $ring y1] [expr {$x + 1.0}] [expr {$y - $yi}]
+    } elseif {$r == $nr - 1} {
+        rect metal1 [expr {$x - 1.0}] [expr {$y + $yi}] [expr {$x + 1.0}] [dict get $ring y2]
+    } elseif {$c == 0} {
+        rect metal1 [dict get $ring x1] [expr {$y - 0.5}] [expr {$x - $xi}] [expr {$y + 0.5}]
+    } else {
+        rect metal1 [expr {$x + $xi}] [expr {$y - 0.5}] [dict get $ring x2] [expr {$y + 0.5}]
+    }
+}
+
+# Active half device. down: 1 in the lower active row (its source strap runs down to the
+# dummy row below, its drain track up), 0 in the upper one (mirror image). The source
+# column is widened by a 0.4 um Metal1 strap in the gap on its right, which runs to the
+# next dummy row's Metal1 frame (VSS); the drain gets a Metal1 stub at height ys into the
+# gap on its left, a Via1, a vertical Metal2 track (left track for the lower row, right
+# track for the upper) and a Via2 onto the Metal3 net track at height tracky.
+# Returns the x of its Metal2 track.
+proc lay::active_wiring {inst down ys tracky A} {
+    set x [g $inst x]; set l [g $inst l]
+    set py [dict get $A py]; set gx [dict get $A gx]
+    set xs [expr {$x + $l / 2.0 + 0.32}]          ;# right edge of the source column
+    if {$down} {
+        rect metal1 $xs [expr {[g $inst coltop] - $py}] [expr {$xs + 0.4}] [g $inst coltop]
+    } else {
+        rect metal1 $xs [g $inst colbot] [expr {$xs + 0.4}] [expr {[g $inst colbot] + $py}]
+    }
+    # column gap to the left: VSS strap 0 .. 0.4, tracks at 0.9 .. 1.2 and 1.6 .. 1.9,
+    # next Activ at 2.6 (um from the left device's Activ edge)
+    set xg [expr {$x - $l / 2.0 - 0.34 - $gx}]
+    set tx [expr {$xg + ($down ? 1.05 : 1.75)}]
+    rect metal1 [expr {$tx - 0.15}] [expr {$ys - 0.15}] [expr {$x - $l / 2.0 - 0.06}] [expr {$ys + 0.15}]
+    via via1 $tx $ys h v
+    rect metal2 [expr {$tx - 0.15}] [expr {min($ys, $tracky) - 0.15}] \
+                [expr {$tx + 0.15}] [expr {max($ys, $tracky) + 0.15}]
+    via via2 $tx $tracky v h
+    return $tx
+}
+
+proc lay::draw_array {} {
+    variable S
+    variable variant
+    variable missize
+    set A [array_geometry]
+    set roles [array_roles]
+    set w [dict get $A w]; set l [dict get $A l]
+    set px [dict get $A px]; set py [dict get $A py]
+    set nr [dict get $A nr]; set nc [dict get $A nc]
+    set ym [dict get $A ym]
+    # Metal3 net tracks in the middle row gap
+    set track [dict create NA [expr {$ym - 0.9}] NR [expr {$ym - 0.3}] \
+                           UMIRR [expr {$ym + 0.3}] NB [expr {$ym + 0.9}]]
+    dict set A track $track
+    # inner edge of the p+ ring: 1.2 um clear of the device boxes
+    set ring [dict create x1 [expr {-[dict get $A hx] - 1.2}] y1 [expr {-[dict get $A hy] - 1.2}] \
+        x2 [expr {($nc - 1) * $px + [dict get $A hx] + 1.2}] y2 [expr {($nr - 1) * $py + [dict get $A hy] + 1.2}]]
+    dict set A ring $ring
+    # fault variants that touch the array
+    set skip {}
+    if {$variant eq "no_dummy"} { set skip XMD2 }   ;# top row, second column
+    set wide {}
+    if {$variant eq "missized"} { set wide XMA1 }
+    set rlo [dict get $S ring]                       ;# lower active row
+    set xs {}
+    dict for {rc role} $roles {
+        lassign [split $rc ,] r c
+        lassign $role kind inst
+        if {$inst in $skip} continue
+        set x [expr {$c * $px}]; set y [expr {$r * $py}]
+        set wi $w
+        if {$inst in $wide} {
+            # wider than the netlist by missize (10 %); grown away from the middle row gap
+            # so that the routing there is unchanged (drain stub at the row's height)
+            set wi [expr {round($w * (1.0 + $missize) / 0.01) * 0.01}]
+            set y [expr {$y + ($r == $rlo ? -1 : 1) * ($wi - $w) / 2.0}]
+        }
+        mos $inst $wi $l $x $y
+        if {$kind eq "D"} {
+            dummy_wiring $inst $r $c $A $ring
+        } else {
+            set tx [active_wiring $inst [expr {$r == $rlo}] [expr {$r * $py}] \
+                        [dict get $track N$kind] $A]
+            lappend xs N$kind $tx
+        }
+    }
+    # Metal3 net tracks: from the leftmost drain via to the right ring side and beyond
+    # (the periphery extends them); UMIRR plate and its lifts.
+    foreach net {NA NR NB} {
+        set x0 [tcl::mathfunc::min {*}[lmap {n x} $xs { if {$n ne $net} continue; set x }]]
+        dict set A m3start $net [expr {$x0 - 0.25}]
+    }
+    # UMIRR: Metal1 plate across the facing gate contacts of the active columns
+    set c1 [dict get $S ring]; set c2 [expr {$c1 + [dict get $S cols] - 1}]
+    set r1 $rlo; set r2 [expr {$r1 + 1}]
+    rect metal1 [expr {$c1 * $px - ($l / 2.0 - 0.02)}] [expr {$r1 * $py + $w / 2.0 + 0.14}] \
+                [expr {$c2 * $px + ($l / 2.0 - 0.02)}] [expr {$r2 * $py - $w / 2.0 - 0.14}]
+    set ux {}
+    for {set c $c1} {$c <= $c2} {incr c} {
+        stack13 [expr {$c * $px}] [dict get $track UMIRR]
+        lappend ux [expr {$c * $px}]
+    }
+    dict set A m3start UMIRR [expr {[lindex $ux 0] - 0.25}]
+    return $A
+}
+
+# ------------------------------------------------------------------ p+ ring
+# A 0.6 um p+ substrate tie (hv p+ diffusion, contact strip, Metal1) on the rectangle
+# x1 y1 x2 y2 (inner edge).
+proc lay::ring {x1 y1 x2 y2} {
+    set t 0.6
+    foreach {a b c d} [list \
+        [expr {$x1 - $t}] [expr {$y1 - $t}] [expr {$x2 + $t}] $y1 \
+        [expr {$x1 - $t}] $y2 [expr {$x2 + $t}] [expr {$y2 + $t}] \
+        [expr {$x1 - $t}] $y1 $x1 $y2 \
+        $x2 $y1 [expr {$x2 + $t}] $y2] {
+        rect hvpsd $a $b $c $d
+        rect metal1 $a $b $c $d
+    }
+    # contact strips 0.16 um wide in the middle of each side (cut rows by the kit rules)
+    set m [expr {$t / 2.0}]
+    foreach {a b c d} [list \
+        [expr {$x1 - $t + 0.15}] [expr {$y1 - $m - 0.08}] [expr {$x2 + $t - 0.15}] [expr {$y1 - $m + 0.08}] \
+        [expr {$x1 - $t + 0.15}] [expr {$y2 + $m - 0.08}] [expr {$x2 + $t - 0.15}] [expr {$y2 + $m + 0.08}] \
+        [expr {$x1 - $m - 0.08}] [expr {$y1 - $t + 0.15}] [expr {$x1 - $m + 0.08}] [expr {$y2 + $t - 0.15}] \
+        [expr {$x2 + $m - 0.08}] [expr {$y1 - $t + 0.15}] [expr {$x2 + $m + 0.08}] [expr {$y2 + $t - 0.15}]] {
+        rect hvpsc $a $b $c $d
+    }
+}
+
+# ------------------------------------------------------------------ periphery
+# Cascodes (left, CR1 CA CB CR2) and switches (right, SAP SAN SBP SBN) in one row centred
+# on the array's middle row gap, right of the array ring. Metal3 tracks (y from the middle
+# gap): NA -0.9, NR -0.3, UMIRR +0.3, NB +0.9, CA +1.5, CB -1.5 over the cascodes;
+# OUTN -0.3 and OUTP +0.3 over the switches. Every connection is a Metal1 -> Metal3 stack
+# on a device contact column. Gates: UCAS Metal1 across the cascodes' top poly contacts;
+# switch gates on Metal1 pads above each switch.
+proc lay::draw_periphery {A x0} {
+    variable S
+    variable variant
+    set ym [dict get $A ym]
+    set wc [dict get $S w_c]; set lc [dict get $S l_c]
+    set ww [dict get $S w_sw]; set lw [dict get $S l_sw]
+    set T [dict merge [dict get $A track] [dict create CA [expr {$ym + 1.5}] CB [expr {$ym - 1.5}] \
+                OUTN [expr {$ym - 0.3}] OUTP [expr {$ym + 0.3}]]]
+    set pitch 2.5
+    set x [expr {$x0 + 2.0}]
+    # inst d g s
+    set casc {XMCR1 UMIRR UCAS NR  XMCA CA UCAS NA  XMCB CB UCAS NB  XMCR2 UMIRR UCAS NR}
+    set sw   {XSAP OUTP DA CA  XSAN OUTN DAB CA  XSBP OUTP DB CB  XSBN OUTN DBB CB}
+    set ends {}
+    foreach {inst d gn s} $casc {
+        mos $inst $wc $lc $x $ym 0
+        stack13 [g $inst dx] [dict get $T $d]
+        stack13 [g $inst sx] [dict get $T $s]
+        dict lappend ends $d [g $inst dx]; dict lappend ends $s [g $inst sx]
+        set x [expr {$x + $pitch}]
+    }
+    # UCAS: Metal1 across the top poly contacts (0.21 um above the S/D columns)
+    set first [lindex $casc 0]; set last [lindex $casc end-3]
+    set gy [g $first gtop]
+    rect metal1 [expr {[g $first x] - [g $first ghx]}] [expr {$gy - 0.08}] \
+                [expr {[g $last x] + [g $last ghx]}] [expr {$gy + 0.08}]
+    set x [expr {$x + 0.5}]
+    set gpads {}
+    foreach {inst d gn s} $sw {
+        mos $inst $ww $lw $x $ym 0
+        stack13 [g $inst dx] [dict get $T $d]
+        stack13 [g $inst sx] [dict get $T $s]
+        dict lappend ends $d [g $inst dx]; dict lappend ends $s [g $inst sx]
+        # gate: Metal1 riser from the top poly contact to a 0.5 x 0.5 um pin pad
+        set gx [g $inst x]; set gy [g $inst gtop]
+        rect metal1 [expr {$gx - [g $inst ghx]}] [expr {$gy - 0.08}] [expr {$gx + [g $inst ghx]}] [expr {$gy + 0.08}]
+        rect metal1 [expr {$gx - 0.1}] $gy [expr {$gx + 0.1}] [expr {$gy + 1.5}]
+        pin $gn metal1 [expr {$gx - 0.25}] [expr {$gy + 1.5}] [expr {$gx + 0.25}] [expr {$gy + 2.0}]
+        dict set gpads $gn [list $gx [expr {$gy + 1.75}]]
+        set x [expr {$x + $pitch}]
+    }
+    set xend [expr {$x - $pitch + 1.5}]
+    # Metal3 tracks: array start (if any) or first stack, to the last stack / cell edge
+    foreach net [dict keys $ends] {
+        set xs [dict get $ends $net]
+        set a [expr {[dict exists $A m3start $net] ? [dict get $A m3start $net] : [tcl::mathfunc::min {*}$xs] - 0.25}]
+        set b [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+        if {$net in {OUTP OUTN}} { set b $xend }
+        set y [dict get $T $net]
+        rect metal3 $a [expr {$y - 0.15}] $b [expr {$y + 0.15}]
+    }
+    # pins on Metal3 / Metal1
+    foreach net {OUTP OUTN} {
+        set y [dict get $T $net]
+        pin $net metal3 [expr {$xend - 0.5}] [expr {$y - 0.15}] $xend [expr {$y + 0.15}]
+    }
+    set y [dict get $T UMIRR]
+    set xu [expr {[dict get $A m3start UMIRR] + 0.25}]
+    pin UMIRR metal3 [expr {$xu + 1.0}] [expr {$y - 0.15}] [expr {$xu + 1.5}] [expr {$y + 0.15}]
+    set gy [g $first gtop]
+    pin UCAS metal1 [expr {[g $first x] - 0.25}] [expr {$gy - 0.08}] [expr {[g $first x] + 0.25}] [expr {$gy + 0.08}]
+    # fault: DA and DAB gate pads shorted by a Metal1 strap
+    if {$variant eq "gate_short"} {
+        lassign [dict get $gpads DA] xa ya
+        lassign [dict get $gpads DAB] xb yb
+        rect metal1 $xa [expr {$ya - 0.1}] $xb [expr {$yb + 0.1}]
+    }
+    return $xend
+}
+
+# ------------------------------------------------------------------ top
+# Any error: message and exit 1 (no GDS is left, the old one was deleted above).
+if {[catch {
+    box values 0 0 0 0
+    load usrc_mini
+    box values 0 0 0 0
+
+    set A [lay::draw_array]
+    set ring [dict get $A ring]
+    set xr [expr {[dict get $ring x2] + 0.6}]          ;# outer edge of the array ring's right side
+    set xend [lay::draw_periphery $A $xr]
+    # p+ rings: around the array, and around the whole cell (sharing the array ring's left,
+    # top and bottom sides); one Metal1 VSS net.
+    lay::ring [dict get $ring x1] [dict get $ring y1] [dict get $ring x2] [dict get $ring y2]
+    lay::ring $xr [dict get $ring y1] [expr {$xend + 1.2}] [dict get $ring y2]
+    lay::pin VSS metal1 [dict get $ring x1] [expr {[dict get $ring y1] - 0.6}] \
+                        [expr {[dict get $ring x1] + 2.0}] [dict get $ring y1]
+
+    # fault: two Metal1 tabs below the ring, 0.17 um apart (M1.b is 0.18 um)
+    if {$variant eq "spacing_cut"} {
+        set y0 [expr {[dict get $ring y1] - 0.6}]
+        set xt [expr {[dict get $ring x1] + 4.0}]
+        set xt2 [expr {$xt + 0.5 + $lay::cutgap}]
+        lay::rect metal1 $xt [expr {$y0 - 1.0}] [expr {$xt + 0.5}] $y0
+        lay::rect metal1 $xt2 [expr {$y0 - 1.0}] [expr {$xt2 + 0.5}] $y0
+    }
+} msg]} {
+    puts stderr "layout.tcl ($variant): $msg\n$::errorInfo"
+    exit 1
+}
+
+select top cell
+puts "usrc_mini ($variant): [box values] um"
+# GDS first (a drc check before gds write dropped layers, kit-notes), then the .mag files
+gds write [file join $out usrc_mini.gds]
+writeall force
+quit -noprompt

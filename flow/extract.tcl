@@ -1,0 +1,537 @@
+# extract.tcl: Magic R+C parasitic extraction of usrc_mini for re-simulation.
+#
+#   tclsh flow/extract.tcl <gds> <outdir> [topcell]
+#   tclsh flow/extract.tcl -verify <rc.spice> <outdir>     (checks only, on a given netlist)
+#
+# Magic (batch, the kit's magicrc) reads the GDS, flattens the top cell (subcell labels
+# dropped, top-level labels and ports kept), extracts with the ngspice() style, then
+#   extract do resistance; extract all; ext2sim; extresist all (tolerance 10);
+#   ext2spice cthresh 0 rthresh 0, extresist off  -> <outdir>/usrc_mini.c.spice (C only)
+#   ext2spice cthresh 0 rthresh 0, extresist on   -> R network for usrc_mini.rc.spice
+# Before ext2spice the .ext file is scanned for infinite/NaN capacitances (Magic computes
+# them for shapes closer than a cap rule's offset, i.e. a spacing error) and the run stops
+# with an error: ext2spice otherwise loops forever on them (seen on a test layout).
+# The netlists are rewritten so that they drop into the schematic benches:
+#   - `.subckt usrc_mini <pins>` in the pin order of cells/usrc_mini/usrc_mini.sp;
+#   - every MOS gets pre_layout=0: Magic extracts the gate-poly to contact/metal coupling
+#     and writes as/ad/ps/pd from the drawn diffusion, so the model's pre-layout
+#     estimates (pre_layout=1: outer fringe cfrw, longer lov/dlq) would count them twice;
+#     pre_layout only changes charge/capacitance terms, not the DC current;
+#   - capacitors: Magic 8.3.629's RC output lumps each resistive net's whole capacitance
+#     (coupling included) to the substrate and keeps some coupling caps as well (up to
+#     1.5x per net measured); the RC netlist therefore takes Magic's R network and devices
+#     and every capacitor of the C-only extraction, once, on one node of the net's R
+#     network (see ext::merge_caps). ccap_total of the RC and C-only netlists are equal;
+#     Magic's own RC-mode total is kept as figure ccap_total_magic_rc for the record;
+#   - a substrate node Magic calls 0 becomes VSS (no global node inside the subckt; with
+#     the cell's p+ tap Magic already names the substrate VSS);
+#   - no model library is included (the benches load the kit models).
+# Magic's hv MOS carry no ng/m: the model defaults ng=1 m=1 hold (all devices one finger).
+# The dummies (D=G=S=B=VSS) come out with one merged S/D terminal (as=ps=0 on the other:
+# the model then computes its own, harmless on an all-VSS device); they are the 16
+# extraction warnings (figure magic_ext_warnings).
+# No rppd/rsil in this cell, so no floating resistor bodies and no head-resistance double
+# count; metal resistors are plain R; the op converges without .option rshunt.
+#
+# Verification (all must hold for verdict pass):
+#   - device count and the multiset of (model, W, L) equal the schematic's (the sim form
+#     of cells/usrc_mini/usrc_mini.sp with sizing.tcl, generated here, not read from the
+#     netlist step); pins equal the schematic's, in order; pre_layout=0 on every MOS;
+#     no .lib/.include;
+#   - ngspice op (tt, 27 C, own .spiceinit, one thread) of schematic and RC netlists in one
+#     bench: I_REF 16 uA into UMIRR, UCAS from a 4 uA diode-connected hv nmos w=1u l=4u,
+#     OUTP/OUTN at 0.7 V, DAB=DBB=0. Case 1 DA=DB=3.3 V: I(OUTP)=A+B. Case 2 DB=0,
+#     DBB=3.3 V: I(OUTP)=A, I(OUTN)=B. A, B and A+B of the RC netlist within 0.5 % of the
+#     schematic's, and each within 10 % of I_UNIT (a wrong mirror or swapped switch fails).
+# Result <outdir>/result.tcl: step extract, verdict, seconds, figures {devices N
+# rc_elements N ccap_total F r_elements N c_elements N c_only_ccap_total F I_A_rc A ...}.
+# Exit 0 pass, 1 fail, 2 error (missing file/tool/kit named).
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. lib hovrat.tcl]
+
+namespace eval ext {
+    variable cell usrc_mini
+    variable tol_rel 0.005
+}
+
+# SPICE number with an optional scale suffix (f p n u m k meg g t) and unit letters.
+proc ext::num {s} {
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?[a-z]*$} $s -> v sfx]} {
+        error "not a SPICE number: $s"
+    }
+    set m [dict get {"" 1 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} \
+        [string tolower $sfx]]
+    return [expr {$v * $m}]
+}
+
+# Join continuation lines; returns a list of logical lines.
+proc ext::lines {text} {
+    set out {}
+    foreach l [split $text \n] {
+        if {[string index $l 0] eq "+" && [llength $out]} {
+            lset out end "[lindex $out end] [string range $l 1 end]"
+        } else {
+            lappend out $l
+        }
+    }
+    return $out
+}
+
+# Summary of a netlist's subckt: pins, devices {name model w l}, R and C counts, C total.
+proc ext::summary {text subckt} {
+    set pins {}; set devs {}; set nr 0; set nc 0; set ctot 0.0; set inside 0
+    foreach l [lines $text] {
+        set t [string trim $l]
+        if {$t eq "" || [string index $t 0] eq "*"} continue
+        set toks [regexp -all -inline {\S+} $t]
+        set k [string tolower [lindex $toks 0]]
+        if {$k eq ".subckt"} {
+            if {[lindex $toks 1] eq $subckt} { set inside 1; set pins [lrange $toks 2 end] }
+            continue
+        }
+        if {$k eq ".ends"} { set inside 0; continue }
+        if {!$inside} continue
+        switch -- [string toupper [string index $t 0]] {
+            X {
+                set pos {}; set p {}
+                foreach tok [lrange $toks 1 end] {
+                    if {[regexp {^(\w+)=(.*)$} $tok -> a b]} { dict set p [string tolower $a] $b } else { lappend pos $tok }
+                }
+                set model [lindex $pos end]
+                set w [expr {[dict exists $p w] ? [num [dict get $p w]] : 0}]
+                set l [expr {[dict exists $p l] ? [num [dict get $p l]] : 0}]
+                set m [expr {[dict exists $p m] ? [num [dict get $p m]] : 1}]
+                set ng [expr {[dict exists $p ng] ? [num [dict get $p ng]] : 1}]
+                lappend devs [list [lindex $toks 0] $model $w $l $m $ng [lrange $pos 0 end-1] $p]
+            }
+            R { incr nr }
+            C { incr nc; set ctot [expr {$ctot + [num [lindex $toks 3]]}] }
+        }
+    }
+    return [dict create pins $pins devices $devs r $nr c $nc ctot $ctot]
+}
+
+# Multiset key of a device: model, W and L in nm (m and ng expanded into copies).
+proc ext::devkeys {devs} {
+    set keys {}
+    foreach d $devs {
+        lassign $d name model w l m ng
+        for {set i 0} {$i < round($m)} {incr i} {
+            lappend keys [format "%s w=%.0fn l=%.0fn" $model [expr {$w * 1e9}] [expr {$l * 1e9}]]
+        }
+    }
+    return [lsort $keys]
+}
+
+# Rewrite Magic's netlist: subckt name and pin order, pre_layout=0, node 0 -> VSS.
+proc ext::rewrite {text flatname pins src} {
+    set out {}
+    set found 0
+    set magpins {}
+    lappend out "* usrc_mini post-layout netlist ([expr {[string match *rc* $src] ? {R+C} : {C only}}]) from Magic"
+    lappend out "* written by flow/extract.tcl; MOS carry pre_layout=0 (parasitics come from the layout);"
+    lappend out "* the substrate node of Magic's parasitic caps is VSS; no model library included."
+    foreach l [lines $text] {
+        set t [string trim $l]
+        set toks [regexp -all -inline {\S+} $t]
+        if {[string tolower [lindex $toks 0]] eq ".subckt"} {
+            if {[lindex $toks 1] ne $flatname} { error "$src: unexpected subckt [lindex $toks 1] (want $flatname)" }
+            set magpins [lrange $toks 2 end]
+            set found 1
+            lappend out ".subckt usrc_mini [join $pins]"
+            continue
+        }
+        if {$t eq "" || [string index $t 0] eq "*"} { lappend out $l; continue }
+        if {[string index $t 0] eq "."} { lappend out $l; continue }
+        # replace node 0 (Magic's substrate) by VSS in node positions
+        set new {}
+        foreach tok $toks {
+            if {$tok eq "0"} { lappend new VSS } else { lappend new $tok }
+        }
+        set c [string toupper [string index $t 0]]
+        if {$c eq "C" || $c eq "R"} {
+            # name n1 n2 value: only nodes 1 and 2 were candidates; value 0 is not a node
+            set new [lreplace $new 3 3 [lindex $toks 3]]
+        }
+        if {$c eq "X" && [lsearch -regexp $toks {^sg13_(hv|lv)_[np]mos$}] >= 0} {
+            if {[lsearch -regexp $toks {^pre_layout=}] < 0} { lappend new pre_layout=0 }
+        }
+        lappend out [join $new]
+    }
+    if {!$found} { error "$src: no .subckt $flatname in Magic's netlist" }
+    set missing {}
+    foreach p $pins { if {$p ni $magpins} { lappend missing $p } }
+    set extra {}
+    foreach p $magpins { if {$p ni $pins} { lappend extra $p } }
+    return [list [join $out \n] $missing $extra $magpins]
+}
+
+# Magic 8.3's extresist/ext2spice (measured on this kit) lumps every resistive net's
+# total capacitance, coupling included, to the substrate at its rnodes and still writes
+# the coupling caps between nets whose name survives: per-net capacitance came out up to
+# 1.5x the C-only extraction. So the RC netlist keeps Magic's R network and devices, drops
+# Magic's RC-mode capacitors, and takes every capacitor of the C-only extraction (ground
+# and coupling, each counted once), placing a net's capacitors on one node of its R
+# network (the net's own name where it survives, else its most-connected .tN/.nN node).
+# Returns {text ccap_magic_rc floating_nodes}.
+proc ext::merge_caps {rctext ctext} {
+    set body {}
+    set refs {}
+    set cmagic 0.0
+    foreach l [lines $rctext] {
+        set t [string trim $l]
+        set c [string toupper [string index $t 0]]
+        if {$c eq "C"} {
+            set cmagic [expr {$cmagic + [num [lindex [regexp -all -inline {\S+} $t] 3]]}]
+            continue
+        }
+        lappend body $l
+        if {$c eq "R" || $c eq "X"} {
+            set toks [regexp -all -inline {\S+} $t]
+            set nodes [expr {$c eq "R" ? [lrange $toks 1 2] : [lrange $toks 1 4]}]
+            foreach n $nodes { dict incr refs $n }
+        }
+        if {[string tolower [lindex [regexp -all -inline {\S+} $t] 0]] eq ".subckt"} {
+            foreach n [lrange [regexp -all -inline {\S+} $t] 2 end] { dict incr refs $n 0 }
+        }
+    }
+    # node map for the C-only names
+    set map {}
+    set floating {}
+    set caps {}
+    set k 0
+    foreach l [lines $ctext] {
+        set toks [regexp -all -inline {\S+} [string trim $l]]
+        if {[string toupper [string index [lindex $toks 0] 0]] ne "C"} continue
+        set new {}
+        foreach n [lrange $toks 1 2] {
+            if {![dict exists $map $n]} {
+                if {[dict exists $refs $n] || $n eq "0"} {
+                    dict set map $n $n
+                } else {
+                    set base [regsub {#$} $n {}]
+                    set best {}; set bc -1
+                    foreach m [lsort [dict keys $refs]] {
+                        if {[string first "$base." $m] == 0 && [regexp {^[tn]\d+$} [string range $m [string length "$base."] end]]} {
+                            if {[dict get $refs $m] > $bc} { set best $m; set bc [dict get $refs $m] }
+                        }
+                    }
+                    if {$best eq ""} {
+                        dict set map $n $n
+                        lappend floating $n
+                    } else {
+                        dict set map $n $best
+                    }
+                }
+            }
+            lappend new [dict get $map $n]
+        }
+        lappend caps "Cx[incr k] [join $new] [lindex $toks 3]"
+    }
+    # insert the capacitors before .ends
+    set out {}
+    foreach l $body {
+        if {[string tolower [lindex [regexp -all -inline {\S+} $l] 0]] eq ".ends"} {
+            lappend out "* capacitors of the C-only extraction (see flow/extract.tcl)"
+            lappend out {*}$caps
+        }
+        lappend out $l
+    }
+    return [list [join $out \n] $cmagic [lsort -unique $floating]]
+}
+
+proc ext::magic_script {gds top flat dir} {
+    return [string map [list @GDS@ $gds @TOP@ $top @FLAT@ $flat @DIR@ $dir] {
+crashbackups stop
+gds read @GDS@
+if {[lsearch [cellname list allcells] @TOP@] < 0} {
+    puts "EXTRACT-ERROR: no cell @TOP@ in @GDS@"
+    quit -noprompt
+}
+load @TOP@
+select top cell
+flatten -nolabels -dotoplabels @FLAT@
+load @FLAT@
+cellname delete @TOP@
+select top cell
+cd @DIR@
+extract style ngspice()
+extract do resistance
+extract all
+set fh [open @DIR@/@FLAT@.ext]
+set bad {}
+foreach line [split [read $fh] \n] {
+    set v 0
+    if {![regexp {^cap "[^"]*" "[^"]*" (\S+)} $line -> v]} { regexp {^node "[^"]*" \S+ (\S+)} $line -> v }
+    if {![string is double -strict $v] || [string match -nocase *inf* $v] || [string match -nocase *nan* $v] || $v < 0} {
+        lappend bad [string range $line 0 80]
+    }
+}
+close $fh
+if {[llength $bad]} {
+    puts "EXTRACT-ERROR: Magic computed [llength $bad] infinite, NaN or negative capacitances (shapes closer than a cap rule offset: a spacing error?); ext2spice would hang or write them: [lrange $bad 0 4]"
+    quit -noprompt
+}
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice format ngspice
+ext2spice scale off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist off
+ext2spice -o @DIR@/magic_c.spice
+ext2spice extresist on
+ext2spice -o @DIR@/magic_rc.spice
+puts "EXTRACT-DONE"
+quit -noprompt
+}]
+}
+
+# Write and run the verification bench for one netlist; returns dict of currents.
+proc ext::bench {dir netfile kit tag} {
+    hovrat::spice_rundir $dir
+    set lib [file join $kit libs.tech ngspice models cornerMOShv.lib]
+    set cir [file join $dir $tag.cir]
+    set body [string map [list @LIB@ $lib @NET@ $netfile] {* extract verification bench: unit currents, tt 27 C
+.lib @LIB@ mos_tt
+.include @NET@
+Iref 0 UMIRR 16u
+Icas 0 UCAS 4u
+XMBC UCAS UCAS 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
+VDA DA 0 3.3
+VDAB DAB 0 0
+VDB DB 0 3.3
+VDBB DBB 0 0
+VOP OUTP 0 0.7
+VON OUTN 0 0.7
+VVSS VSS 0 0
+X1 UMIRR UCAS DA DAB DB DBB OUTP OUTN VSS usrc_mini
+.control
+set num_threads=1
+op
+let iop1 = -i(vop)
+let ion1 = -i(von)
+let vmirr = v(umirr)
+echo "RES iop1 $&iop1"
+echo "RES ion1 $&ion1"
+echo "RES vumirr $&vmirr"
+alter vdb dc=0
+alter vdbb dc=3.3
+op
+let iop2 = -i(vop)
+let ion2 = -i(von)
+echo "RES iop2 $&iop2"
+echo "RES ion2 $&ion2"
+quit
+.endc
+.end
+}]
+    hovrat::write_file $cir $body
+    set log [file join $dir $tag.log]
+    set pwd [pwd]
+    cd $dir
+    set rc [catch {hovrat::run $log ngspice -b $tag.cir} ec]
+    cd $pwd
+    if {$rc} { error "ngspice: $ec; see $log" }
+    set fh [open $log]; set txt [read $fh]; close $fh
+    set res {}
+    foreach l [split $txt \n] {
+        if {[regexp {^RES (\w+) (\S+)} $l -> k v]} { dict set res $k $v }
+    }
+    foreach k {iop1 ion1 iop2 ion2} {
+        if {![dict exists $res $k] || ![string is double -strict [dict get $res $k]]} {
+            error "$log: ngspice gave no $k (exit $ec); see the log"
+        }
+    }
+    return $res
+}
+
+# Check one netlist text (subckt usrc_mini) against the schematic: pins, devices (model,
+# W, L), pre_layout=0, and the DC bench. Adds figures/detail with suffix tag; returns ok.
+proc ext::check_netlist {text sch tag figvar detvar} {
+    upvar 1 $figvar fig $detvar det
+    variable cell
+    set ok 1
+    set s [summary $text $cell]
+    if {![llength [dict get $s pins]] && ![llength [dict get $s devices]]} {
+        dict lappend det no_subckt_$tag $cell
+        return 0
+    }
+    set missing {}
+    foreach p [dict get $sch pins] { if {$p ni [dict get $s pins]} { lappend missing $p } }
+    if {[dict get $s pins] ne [dict get $sch pins]} {
+        set ok 0
+        dict set det pins_$tag [list want [dict get $sch pins] got [dict get $s pins] missing $missing]
+    }
+    set ks [devkeys [dict get $sch devices]]
+    set kl [devkeys [dict get $s devices]]
+    if {$ks ne $kl} {
+        set ok 0
+        set cs {}; set cl {}; set d1 {}
+        foreach k $ks { dict incr cs $k }
+        foreach k $kl { dict incr cl $k }
+        foreach k [lsort -unique [concat $ks $kl]] {
+            set a [expr {[dict exists $cs $k] ? [dict get $cs $k] : 0}]
+            set b [expr {[dict exists $cl $k] ? [dict get $cl $k] : 0}]
+            if {$a != $b} { lappend d1 [list $k schematic $a layout $b] }
+        }
+        dict set det devices_differ_$tag $d1
+    }
+    foreach d [dict get $s devices] {
+        set p [lindex $d 7]
+        if {![dict exists $p pre_layout] || [dict get $p pre_layout] ne "0"} {
+            set ok 0; dict lappend det no_pre_layout_0_$tag [lindex $d 0]
+        }
+    }
+    foreach l [lines $text] {
+        if {[regexp -nocase {^\s*\.(lib|include|inc)\s} $l]} { set ok 0; dict lappend det includes_models_$tag $l }
+    }
+    return [list $ok $s]
+}
+
+# The DC comparison of an RC netlist file with the schematic (both in the same bench).
+proc ext::dc_check {outdir kit schfile netfile sz figvar detvar} {
+    upvar 1 $figvar fig $detvar det
+    variable tol_rel
+    set ok 1
+    set vdir [file join $outdir verify]
+    set rs [bench $vdir $schfile $kit sch]
+    set rr [bench $vdir $netfile $kit rc]
+    foreach {name key} {I_AB iop1 I_A iop2 I_B ion2} {
+        set a [dict get $rs $key]; set b [dict get $rr $key]
+        set rel [expr {$a != 0 ? ($b - $a) / $a : 1.0}]
+        dict set fig ${name}_sch [format %.6g $a]
+        dict set fig ${name}_rc [format %.6g $b]
+        dict set fig ${name}_rel [format %.3g $rel]
+        if {abs($rel) > $tol_rel} { set ok 0; dict lappend det dc_mismatch [list $name rel [format %.3g $rel] limit $tol_rel] }
+        set want [expr {($name eq "I_AB" ? 2 : 1) * [dict get $sz I_UNIT]}]
+        if {abs($b / $want - 1.0) > 0.10} { set ok 0; dict lappend det dc_off_nominal [list $name $b want $want] }
+    }
+    dict set fig I_OUTN_case1_rc [format %.4g [dict get $rr ion1]]
+    return $ok
+}
+
+proc ext::schematic {outdir kit} {
+    variable cell
+    source [file join [hovrat::root] cells $cell sizing.tcl]
+    set sz [usrc_mini::sizing $kit]
+    set src [file join [hovrat::root] cells $cell $cell.sp]
+    set schtext [hovrat::netlist $src $sz sim]
+    set schfile [hovrat::write_file [file join $outdir verify $cell.sch.spice] $schtext\n]
+    return [list $sz $schfile [summary $schtext $cell]]
+}
+
+proc ext::main {argv} {
+    variable cell
+    set t0 [clock milliseconds]
+    set verify_only 0
+    if {[lindex $argv 0] eq "-verify"} { set verify_only 1; set argv [lrange $argv 1 end] }
+    if {[llength $argv] < 2 || [llength $argv] > 3 || ($verify_only && [llength $argv] != 2)} {
+        puts stderr "usage: tclsh flow/extract.tcl <gds> <outdir> \[topcell\]"
+        puts stderr "       tclsh flow/extract.tcl -verify <rc.spice> <outdir>"
+        return 2
+    }
+    lassign $argv input outdir top
+    if {$top eq ""} { set top $cell }
+    set input [file normalize $input]
+    set outdir [file normalize $outdir]
+    set variant [expr {$verify_only ? "verify" : [file tail [file dirname $input]]}]
+    set res [dict create step extract variant $variant]
+    set fig {}
+    set det {}
+    set rc [catch {
+        set kit [hovrat::kitdir]
+        hovrat::need_tool ngspice
+        if {![file exists $input]} { error "missing file: $input (has the [expr {$verify_only ? {extract} : {layout}}] step run?)" }
+        file mkdir $outdir
+        lassign [schematic $outdir $kit] sz schfile sch
+        dict set fig devices_schematic [llength [dict get $sch devices]]
+        set ok 1
+        if {$verify_only} {
+            set fh [open $input]; set text [read $fh]; close $fh
+            lassign [check_netlist $text $sch rc fig det] okn s
+            set ok [expr {$ok && $okn}]
+            dict set fig devices [llength [dict get $s devices]]
+            dict set fig rc_elements [expr {[dict get $s r] + [dict get $s c]}]
+            dict set fig ccap_total [format %.4g [dict get $s ctot]]
+            set rcfile $input
+        } else {
+            hovrat::need_tool magic
+            set mdir [file join $outdir magic]
+            file mkdir $mdir
+            foreach f [glob -nocomplain -directory $mdir *.ext *.spice *.sim *.nodes] { file delete $f }
+            set flat ${top}_flat
+            set script [hovrat::write_file [file join $mdir extract.tcl] [magic_script $input $top $flat $mdir]]
+            set mlog [file join $mdir magic.log]
+            set pwd [pwd]
+            cd $mdir
+            set mfail [catch {hovrat::run $mlog magic -dnull -noconsole \
+                -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] $script} mrc]
+            cd $pwd
+            if {$mfail} { error "magic: $mrc; see $mlog" }
+            set fh [open $mlog]; set mtxt [read $fh]; close $fh
+            if {[regexp {EXTRACT-ERROR: ([^\n]*)} $mtxt -> m]} { error $m }
+            if {![string match *EXTRACT-DONE* $mtxt] || ![file exists [file join $mdir magic_rc.spice]]} {
+                error "magic did not finish (exit $mrc); see $mlog"
+            }
+            if {[regexp {: (\d+) warnings} $mtxt -> nw]} { dict set fig magic_ext_warnings $nw } else { dict set fig magic_ext_warnings 0 }
+            set pins [dict get $sch pins]
+            foreach {tag mf of} [list rc magic_rc.spice $cell.rc.spice c magic_c.spice $cell.c.spice] {
+                set fh [open [file join $mdir $mf]]; set mt [read $fh]; close $fh
+                if {$tag eq "rc"} {
+                    set fh [open [file join $mdir magic_c.spice]]; set ct [read $fh]; close $fh
+                    lassign [merge_caps $mt $ct] mt cmagic floating
+                    dict set fig ccap_total_magic_rc [format %.4g $cmagic]
+                    if {[llength $floating]} { dict set det cap_only_nodes $floating }
+                }
+                lassign [rewrite $mt $flat $pins [file join $mdir $mf]] text missing extra magpins
+                hovrat::write_file [file join $outdir $of] $text\n
+                if {[llength $missing]} { set ok 0; dict set det pins_missing_$tag $missing }
+                if {[llength $extra]} { dict set det ports_not_in_schematic_$tag $extra }
+                lassign [check_netlist $text $sch $tag fig det] okn s
+                set ok [expr {$ok && $okn}]
+                if {$tag eq "rc"} {
+                    dict set fig devices [llength [dict get $s devices]]
+                    dict set fig rc_elements [expr {[dict get $s r] + [dict get $s c]}]
+                    dict set fig r_elements [dict get $s r]
+                    dict set fig c_elements [dict get $s c]
+                    dict set fig ccap_total [format %.4g [dict get $s ctot]]
+                } else {
+                    dict set fig c_only_elements [dict get $s c]
+                    dict set fig c_only_ccap_total [format %.4g [dict get $s ctot]]
+                }
+            }
+            set rcfile [file join $outdir $cell.rc.spice]
+        }
+        set okdc [dc_check $outdir $kit $schfile $rcfile $sz fig det]
+        set verdict [expr {$ok && $okdc ? "pass" : "fail"}]
+    } msg]
+    if {$rc} {
+        dict set res verdict fail
+        dict set res seconds [hovrat::since $t0]
+        dict set res figures $fig
+        dict set res detail [concat [list error $msg input $input] $det]
+        catch {hovrat::write_result [file join $outdir result.tcl] $res}
+        puts stderr "extract: error: $msg"
+        return 2
+    }
+    dict set res verdict $verdict
+    dict set res seconds [hovrat::since $t0]
+    dict set res conditions {corners {mos_tt} temps {27} supplies {DA 3.3 OUTP 0.7 OUTN 0.7}}
+    dict set res figures $fig
+    set d [list input $input netlist $rcfile pre_layout 0 substrate_node VSS]
+    if {!$verify_only} { lappend d c_netlist [file join $outdir $cell.c.spice] }
+    dict set res detail [concat $d $det]
+    hovrat::write_result [file join $outdir result.tcl] $res
+    puts "extract $variant: $verdict ($fig) [dict get $res seconds] s"
+    if {[llength $det]} { puts "  detail: $det" }
+    return [expr {$verdict eq "pass" ? 0 : 1}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [ext::main $argv]
+}

@@ -1,0 +1,470 @@
+# flow/sim.tcl: the simulation benches of the spine cell usrc_mini (ngspice).
+#
+#   tclsh flow/sim.tcl <bench> <schematic|rc> <ci|full> ?-netlist FILE? ?-out DIR? ?-sample K?
+#
+# bench: dc rout mc (main benches), dc_check rout_check mc_check (independent checks).
+# Netlists: schematic = build/usrc_mini/netlist/usrc_mini.sim.spice (generated here when
+# missing or older than its sources); rc = build/usrc_mini/extract/usrc_mini.rc.spice
+# (flow/extract.tcl). -netlist FILE overrides the file (planted faults; the result's
+# variant is the file name up to its first dot), -out DIR the output folder (default
+# [hovrat::result_path]: build/usrc_mini/sim/<mode>/<bench>-<netlist>/), -sample K (mc
+# only) runs sample K alone (default folder .../mc-<netlist>-k<K>/). rout_check reads
+# bench rout's result from the sibling folder rout-<netlist>/.
+#
+# Each bench is cells/usrc_mini/benches/<bench>.tcl (jobs and reduction) with its deck
+# templates cells/usrc_mini/benches/*.sp (filled by string map). One ngspice process per
+# corner, each in its own run folder (hovrat::spice_rundir) under <out>/run/<job>/, at
+# most -jobs N (default 3, or $HOVRAT_SIM_JOBS) at a time; temperatures and supplies are
+# looped inside the decks' .control sections. Result: <out>/result.tcl (docs/flow.md).
+# Exit 0 when the bench ran (verdicts belong to the spec table), 2 on any error.
+
+namespace eval usrc_sim {
+    variable here [file dirname [file normalize [info script]]]
+    variable benches {dc rout mc dc_check rout_check mc_check}
+    variable maxjobs 3
+}
+
+if {[info commands hovrat::root] eq ""} {
+    source [file join $usrc_sim::here .. lib hovrat.tcl]
+}
+source [file join [hovrat::root] cells usrc_mini sizing.tcl]
+
+# ---------------------------------------------------------------- conditions
+# The spec table's reader hovrat::spec_conditions (lib/hovrat.tcl, reading spec/spec.tcl).
+# The stub below stands in only where that reader is absent; a test may define its own
+# before it calls usrc_sim::main.
+if {[info commands hovrat::spec_conditions] eq ""} {
+    proc hovrat::spec_conditions {mode} {
+        set common {temps {-40 27 125} supplies {3.0 3.3 3.6} seed_base 1000
+                    mc_corner tt mc_temp 27 mc_supply 3.3
+                    v_sum 0.70 i_ref 16e-6 netlists {schematic rc}}
+        switch -- $mode {
+            ci   { return [dict merge $common {corners {tt ss ff} samples 40}] }
+            full { return [dict merge $common {corners {tt ss ff sf fs} samples 400}] }
+            default { error "spec_conditions: mode must be ci or full, got '$mode'" }
+        }
+    }
+}
+
+# ---------------------------------------------------------------- helpers for benches
+
+proc usrc_sim::benchdir {} { return [file join [hovrat::root] cells usrc_mini benches] }
+
+proc usrc_sim::readfile {path} {
+    set fh [open $path]; set t [read $fh]; close $fh; return $t
+}
+
+# Fill a deck template (cells/usrc_mini/benches/<name>) with the tokens {{KEY}} of map
+# (a dict KEY value) plus the common ones of the context. A token left unfilled is an
+# error naming the template and line.
+proc usrc_sim::deck {ctx name map} {
+    set tfile [file join [benchdir] $name]
+    if {![file readable $tfile]} { error "$tfile: deck template missing" }
+    set common [dict create \
+        MODELLIB [dict get $ctx modellib] \
+        NETLIST  [dict get $ctx netlist] \
+        OPTIONS  [dict get $ctx spice_options] \
+        IREF     [dict get $ctx cond i_ref] \
+        ICAS     4e-6 \
+        VDD0     3.3 \
+        VSUM     [dict get $ctx cond v_sum] \
+        TEMPS    [dict get $ctx cond temps] \
+        SUPPLIES [dict get $ctx cond supplies] \
+        BENCH    [dict get $ctx bench] \
+    ]
+    set bias [usrc_sim::readfile [file join [benchdir] bias.sp]]
+    set m {}
+    dict for {k v} [dict merge $common $map] { lappend m "{{$k}}" $v }
+    # BIAS first (it carries tokens of its own), then everything else
+    set text [string map [list "{{BIAS}}" $bias] [usrc_sim::readfile $tfile]]
+    set text [string map $m $text]
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[regexp {\{\{(\w+)\}\}} $line -> tok]} {
+            error "$tfile: token {{$tok}} left unfilled (deck line $n)"
+        }
+    }
+    return $text
+}
+
+# Records of an ngspice log: every "@ tag ..." line opens a record, the "name = value"
+# lines after it (print output) fill it. Returns a list of {tag values}.
+proc usrc_sim::records {log} {
+    set recs {}
+    set tag ""
+    set vals {}
+    foreach line [split [usrc_sim::readfile $log] \n] {
+        set line [string trim [string map {\r ""} $line]]
+        if {[regexp {^@ (.*)$} $line -> t]} {
+            if {$tag ne ""} { lappend recs [list $tag $vals] }
+            set tag [string trim $t]; set vals {}
+        } elseif {$tag ne "" && [regexp {^([A-Za-z_][\w().@\[\]]*) = (\S+)$} $line -> k v]} {
+            if {[string is double -strict $v]} { dict set vals $k $v }
+        }
+    }
+    if {$tag ne ""} { lappend recs [list $tag $vals] }
+    return $recs
+}
+
+# The values of the record whose tag is tag; each name in need must be there, else an
+# error naming the log (the simulation failed silently at that point).
+proc usrc_sim::rec {run tag need} {
+    foreach r [dict get $run records] {
+        if {[lindex $r 0] eq $tag} {
+            set vals [lindex $r 1]
+            foreach k $need {
+                if {![dict exists $vals $k]} {
+                    error "[dict get $run log]: record '$tag' has no value $k (analysis failed?)"
+                }
+            }
+            return $vals
+        }
+    }
+    error "[dict get $run log]: no record '$tag' (ngspice stopped early?)"
+}
+
+# Two-column (or more) numeric data written by wrdata (wr_singlescale, no names).
+proc usrc_sim::wrdata {path} {
+    if {![file readable $path]} { error "$path: ngspice wrote no data (analysis failed?)" }
+    set rows {}
+    set n 0
+    foreach line [split [usrc_sim::readfile $path] \n] {
+        incr n
+        set t [string trim $line]
+        if {$t eq ""} continue
+        set row [regexp -all -inline {\S+} $t]
+        foreach x $row {
+            if {![string is double -strict $x]} { error "$path:$n: not a number: $x" }
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Numeric equality of two condition values written as text (27 vs 27.0, 3.3 vs 3.30).
+proc usrc_sim::same {a b} { return [expr {abs($a - $b) < 1e-9}] }
+
+# Mean and sample standard deviation of a list.
+proc usrc_sim::meanstd {xs} {
+    set n [llength $xs]
+    if {$n == 0} { error "meanstd: no samples" }
+    set s 0.0
+    foreach x $xs { set s [expr {$s + $x}] }
+    set m [expr {$s / $n}]
+    if {$n < 2} { return [list $m 0.0] }
+    set q 0.0
+    foreach x $xs { set q [expr {$q + ($x - $m) ** 2}] }
+    return [list $m [expr {sqrt($q / ($n - 1))}]]
+}
+
+# Keeps the worst case: figure name, value, where-dict, kind max|min.
+proc usrc_sim::worst {varname name value where kind} {
+    upvar 1 $varname acc
+    if {![dict exists $acc $name]} {
+        dict set acc $name [list $value $where]
+        return
+    }
+    set old [lindex [dict get $acc $name] 0]
+    if {($kind eq "max" && $value > $old) || ($kind eq "min" && $value < $old)} {
+        dict set acc $name [list $value $where]
+    }
+}
+
+# ---------------------------------------------------------------- ngspice job pool
+
+# jobs: list of dicts {name N deck TEXT ?files {name text ...}?}. Each runs in
+# <out>/run/<name>/ (cleared first: only this bench's own run folder). Returns a dict
+# name -> {dir D log L records R}. Any failure raises an error naming the log.
+proc usrc_sim::run_jobs {ctx jobs} {
+    variable maxjobs
+    variable pool
+    set ngspice [hovrat::need_tool ngspice]
+    set runroot [file join [dict get $ctx out] run]
+    set queue {}
+    foreach j $jobs {
+        set name [dict get $j name]
+        set dir [file join $runroot $name]
+        file delete -force $dir
+        hovrat::spice_rundir $dir
+        hovrat::write_file [file join $dir deck.sp] [dict get $j deck]
+        lappend queue [list $name $dir]
+    }
+    array unset pool
+    set pool(running) 0
+    set pool(done) {}
+    set results {}
+    set cwd [pwd]
+    while {[llength $queue] > 0 || $pool(running) > 0} {
+        while {[llength $queue] > 0 && $pool(running) < $maxjobs} {
+            lassign [lindex $queue 0] name dir
+            set queue [lrange $queue 1 end]
+            cd $dir
+            set ch [open |[list $ngspice -b deck.sp 2>@1] r]
+            cd $cwd
+            set log [open [file join $dir ngspice.log] w]
+            fconfigure $ch -translation binary
+            fconfigure $log -translation binary
+            incr pool(running)
+            fcopy $ch $log -command [list usrc_sim::job_done $name $dir $ch $log]
+        }
+        vwait usrc_sim::pool(running)
+    }
+    set errs {}
+    foreach {name dir rc} $pool(done) {
+        set log [file join $dir ngspice.log]
+        set bad {}
+        foreach line [split [usrc_sim::readfile $log] \n] {
+            if {[regexp -nocase {^\s*(error|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix)} $line]} {
+                lappend bad [string trim $line]
+            }
+        }
+        if {$rc != 0 || [llength $bad] > 0} {
+            lappend errs "ngspice run $name failed (exit $rc), log $log: [join [lrange $bad 0 2] {; }]"
+            continue
+        }
+        dict set results $name [dict create dir $dir log $log records [usrc_sim::records $log]]
+    }
+    if {[llength $errs] > 0} { error [join $errs \n] }
+    return $results
+}
+
+proc usrc_sim::job_done {name dir ch log args} {
+    variable pool
+    close $log
+    fconfigure $ch -blocking 1
+    set rc 0
+    if {[catch {close $ch} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { set rc [lindex $ec 2] } else { set rc 1 }
+    }
+    lappend pool(done) $name $dir $rc
+    incr pool(running) -1
+}
+
+# ---------------------------------------------------------------- netlists
+
+# The netlist file of a kind, made when needed (schematic) or required (rc).
+proc usrc_sim::netlist_file {kind} {
+    set root [hovrat::root]
+    switch -- $kind {
+        schematic {
+            set f [file join $root build usrc_mini netlist usrc_mini.sim.spice]
+            set src [file join $root cells usrc_mini usrc_mini.sp]
+            set siz [file join $root cells usrc_mini sizing.tcl]
+            if {![file exists $f] || [file mtime $f] < [file mtime $src]
+                    || [file mtime $f] < [file mtime $siz]} {
+                hovrat::write_file $f \
+                    "[hovrat::netlist $src [usrc_mini::sizing [hovrat::kitdir]] sim]\n"
+            }
+            return $f
+        }
+        rc {
+            set f [file join $root build usrc_mini extract usrc_mini.rc.spice]
+            if {![file exists $f]} {
+                error "$f: no R+C extracted netlist (run flow/extract.tcl first)"
+            }
+            return $f
+        }
+    }
+    error "netlist kind must be schematic or rc, got '$kind'"
+}
+
+# Check that a netlist file defines .subckt usrc_mini with the pins in order.
+proc usrc_sim::check_netlist {f} {
+    if {![file exists $f]} { error "$f: netlist file not found" }
+    if {![file readable $f]} { error "$f: netlist file not readable" }
+    set want {UMIRR UCAS DA DAB DB DBB OUTP OUTN VSS}
+    set lines [split [usrc_sim::readfile $f] \n]
+    set n 0
+    set start 0
+    set toks {}
+    foreach line $lines {
+        incr n
+        if {$start == 0} {
+            if {[regexp -nocase {^\s*\.subckt\s+usrc_mini(\s|$)} $line]} {
+                set start $n
+                set toks [lrange [regexp -all -inline {\S+} $line] 2 end]
+            }
+        } elseif {[regexp {^\s*\+(.*)$} $line -> rest]} {
+            lappend toks {*}[regexp -all -inline {\S+} $rest]
+        } else {
+            break
+        }
+    }
+    if {$start == 0} { error "$f: no .subckt usrc_mini in the netlist" }
+    set pins {}
+    foreach t $toks {
+        if {[string first = $t] >= 0} break
+        lappend pins [string toupper $t]
+    }
+    if {$pins ne $want} {
+        error "$f:$start: .subckt usrc_mini pins are {$pins}, the benches expect {$want}"
+    }
+}
+
+# ---------------------------------------------------------------- main
+
+proc usrc_sim::usage {} {
+    return "usage: tclsh flow/sim.tcl <bench> <schematic|rc> <ci|full> ?-netlist FILE? ?-out DIR? ?-sample K? ?-jobs N?\n  bench: $usrc_sim::benches"
+}
+
+proc usrc_sim::check_conditions {cond mode kitdir} {
+    foreach k {corners temps supplies seed_base samples v_sum i_ref} {
+        if {![dict exists $cond $k]} {
+            error "hovrat::spec_conditions $mode: no '$k' in the conditions"
+        }
+    }
+    set lib [file join $kitdir libs.tech ngspice models cornerMOShv.lib]
+    set sections {}
+    foreach line [split [usrc_sim::readfile $lib] \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(mos_\w+)\s*$} $line -> s]} {
+            lappend sections [string tolower $s]
+        }
+    }
+    if {[llength [dict get $cond corners]] == 0} { error "spec conditions ($mode): no corner" }
+    foreach c [dict get $cond corners] {
+        if {![regexp {^\w+$} $c] || "mos_[string tolower $c]" ni $sections} {
+            error "unknown corner '$c' (spec conditions, mode $mode): \$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib has no section mos_$c"
+        }
+    }
+    foreach k {temps supplies} {
+        if {[llength [dict get $cond $k]] == 0} { error "spec conditions ($mode): no $k" }
+        foreach v [dict get $cond $k] {
+            if {![string is double -strict $v]} {
+                error "spec conditions ($mode): $k value '$v' is not a number"
+            }
+        }
+    }
+    foreach v [dict get $cond temps] {
+        if {$v < -55 || $v > 125} { error "spec conditions ($mode): temperature $v C outside the models' -55..125 C" }
+    }
+    foreach {k d} {mc_corner tt mc_temp 27 mc_supply 3.3} {
+        if {![dict exists $cond $k]} { dict set cond $k $d }
+    }
+    set c [dict get $cond mc_corner]
+    if {![regexp {^\w+$} $c] || "mos_[string tolower $c]_mismatch" ni $sections} {
+        error "unknown Monte Carlo corner '$c' (spec conditions, mode $mode): cornerMOShv.lib has no section mos_${c}_mismatch"
+    }
+    foreach k {mc_temp mc_supply} {
+        if {![string is double -strict [dict get $cond $k]]} {
+            error "spec conditions ($mode): $k '[dict get $cond $k]' is not a number"
+        }
+    }
+    return $cond
+    foreach k {seed_base samples} {
+        if {![string is integer -strict [dict get $cond $k]] || [dict get $cond $k] < 0} {
+            error "spec conditions ($mode): $k '[dict get $cond $k]' is not a count"
+        }
+    }
+    foreach k {v_sum i_ref} {
+        if {![string is double -strict [dict get $cond $k]]} {
+            error "spec conditions ($mode): $k '[dict get $cond $k]' is not a number"
+        }
+    }
+}
+
+proc usrc_sim::main {argv} {
+    variable benches
+    variable maxjobs
+    set t0 [clock milliseconds]
+    if {[info exists ::env(HOVRAT_SIM_JOBS)] && [string is integer -strict $::env(HOVRAT_SIM_JOBS)]} {
+        set maxjobs $::env(HOVRAT_SIM_JOBS)
+    }
+    if {[llength $argv] < 3} { error [usage] }
+    lassign $argv bench kind mode
+    if {$bench ni $benches} { error "unknown bench '$bench'\n[usage]" }
+    if {$kind ni {schematic rc}} { error "netlist must be schematic or rc, got '$kind'\n[usage]" }
+    if {$mode ni {ci full}} { error "mode must be ci or full, got '$mode'\n[usage]" }
+    set opts [dict create -netlist "" -out "" -sample "" -jobs ""]
+    foreach {k v} [lrange $argv 3 end] {
+        if {![dict exists $opts $k]} { error "unknown option '$k'\n[usage]" }
+        if {$v eq ""} { error "option $k needs a value\n[usage]" }
+        dict set opts $k $v
+    }
+    if {[dict get $opts -jobs] ne ""} {
+        set j [dict get $opts -jobs]
+        if {![string is integer -strict $j] || $j < 1} { error "-jobs: '$j' is not a count" }
+        set maxjobs $j
+    }
+    set sample [dict get $opts -sample]
+    if {$sample ne ""} {
+        if {$bench ne "mc"} { error "-sample is for the mc bench only" }
+        if {![string is integer -strict $sample] || $sample < 0} {
+            error "-sample: '$sample' is not a sample index"
+        }
+    }
+
+    set kitdir [hovrat::kitdir]
+    set cond [check_conditions [hovrat::spec_conditions $mode] $mode $kitdir]
+    if {[dict exists $cond netlists] && $kind ni [dict get $cond netlists]} {
+        error "netlist '$kind' is not in the spec conditions' netlists {[dict get $cond netlists]}"
+    }
+    if {$sample ne "" && $sample >= [dict get $cond samples]} {
+        error "-sample $sample: mode $mode has samples 0..[expr {[dict get $cond samples] - 1}]"
+    }
+
+    set variant ok
+    if {[dict get $opts -netlist] ne ""} {
+        set nl [file normalize [dict get $opts -netlist]]
+        set std [file join [hovrat::root] build usrc_mini \
+            [dict get {schematic netlist rc extract} $kind] \
+            [dict get {schematic usrc_mini.sim.spice rc usrc_mini.rc.spice} $kind]]
+        if {$nl ne [file normalize $std]} {
+            set variant [lindex [split [file tail $nl] .] 0]
+        }
+    } else {
+        set nl [file normalize [netlist_file $kind]]
+    }
+    check_netlist $nl
+
+    set out [dict get $opts -out]
+    if {$out eq ""} {
+        # where the spec table's reader looks (hovrat::result_path), else the brief's place
+        if {[info commands ::hovrat::result_path] ne ""} {
+            set out [file dirname [hovrat::result_path usrc_mini $bench $kind $mode]]
+        } else {
+            set out [file join [hovrat::root] build usrc_mini sim $bench-$kind]
+        }
+        if {$sample ne ""} { append out -k$sample }
+    }
+    set out [file normalize $out]
+
+    set options ""
+    if {$kind eq "rc"} { set options ".option rshunt=1e15" }
+    set ctx [dict create bench $bench kind $kind mode $mode variant $variant \
+        netlist $nl out $out sample $sample cond $cond kitdir $kitdir \
+        sizing [usrc_mini::sizing $kitdir] maxjobs $maxjobs \
+        modellib [file join $kitdir libs.tech ngspice models cornerMOShv.lib] \
+        spice_options $options]
+
+    set bfile [file join [benchdir] $bench.tcl]
+    if {![file readable $bfile]} { error "$bfile: bench script missing" }
+    source $bfile
+    # a failed run must not leave the previous figures looking current: keep them aside
+    set rfile [file join $out result.tcl]
+    if {[file exists $rfile]} { file rename -force $rfile [file join $out result.prev.tcl] }
+    set jobs [usrc_bench::${bench}::jobs $ctx]
+    set runs [run_jobs $ctx $jobs]
+    set red [usrc_bench::${bench}::reduce $ctx $runs]
+
+    set result [dict create step $bench netlist $kind variant $variant mode $mode \
+        seconds [hovrat::since $t0] netlist_file $nl \
+        conditions [dict merge [dict get $red conditions] \
+            [dict create v_sum [dict get $cond v_sum] i_ref [dict get $cond i_ref]]] \
+        figures [dict get $red figures] \
+        where [dict get $red where] \
+        detail [dict get $red detail]]
+    hovrat::write_result [file join $out result.tcl] $result
+    puts "$bench $kind $mode ($variant): [dict get $result seconds] s -> [file join $out result.tcl]"
+    dict for {k v} [dict get $red figures] { puts [format "  %-16s %s" $k $v] }
+    return 0
+}
+
+if {![info exists ::usrc_sim_noauto]} {
+    if {[catch {usrc_sim::main $::argv} msg]} {
+        puts stderr "sim.tcl: $msg"
+        exit 2
+    }
+    exit 0
+}

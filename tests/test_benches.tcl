@@ -1,0 +1,296 @@
+# runs: {-netlist schematic -reuse} {-netlist rc -reuse}
+# tests/test_benches.tcl: the usrc_mini simulation benches against their independent
+# checks, repeatability of the Monte Carlo, planted faults and error handling.
+#
+#   tclsh tests/test_benches.tcl ?-netlist schematic|rc? ?-mode ci|full? ?-reuse?
+#
+# Runs the six benches (flow/sim.tcl) into their usual folders build/usrc_mini/sim/
+# <mode>/<bench>-<netlist>/ (hovrat::result_path; with -reuse, reads what is there), then
+# the extra runs into build/usrc_mini/sim/<mode>/test-<netlist>/. Prints "PASS name" / "FAIL name: why" lines;
+# exits 1 on any FAIL.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib hovrat.tcl]
+source [file join $root cells usrc_mini sizing.tcl]
+
+set kind schematic
+set mode ci
+set reuse 0
+set usage "usage: tclsh tests/test_benches.tcl ?-netlist schematic|rc? ?-mode ci|full? ?-reuse?"
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    switch -- [lindex $argv $i] {
+        -netlist { set kind [lindex $argv [incr i]] }
+        -mode    { set mode [lindex $argv [incr i]] }
+        -reuse   { set reuse 1 }
+        default  { puts stderr $usage; exit 2 }
+    }
+}
+if {$kind ni {schematic rc} || $mode ni {ci full}} { puts stderr $usage; exit 2 }
+
+set fails 0
+proc pass {name} { puts "PASS $name" }
+proc fail {name why} { global fails; incr fails; puts "FAIL $name: $why" }
+proc check {name cond why} { if {$cond} { pass $name } else { fail $name $why } }
+
+set sim [file join $root flow sim.tcl]
+set tclsh [info nameofexecutable]
+# the benches' folders: where the spec table's reader looks (as flow/sim.tcl writes)
+if {[info commands ::hovrat::result_path] ne ""} {
+    set simroot [file dirname [file dirname [hovrat::result_path usrc_mini dc $kind $mode]]]
+} else {
+    set simroot [file join $root build usrc_mini sim]
+}
+set testout [file join $simroot test-$kind]
+
+# Run flow/sim.tcl; returns {exitcode output}.
+proc sim {args} {
+    global sim tclsh root
+    set rc [catch {exec $tclsh $sim {*}$args 2>@1} out opts]
+    if {$rc == 0} { return [list 0 $out] }
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} { return [list [lindex $ec 2] $out] }
+    return [list 99 $out]
+}
+
+# Run a tclsh script text with an environment change; returns {exitcode output}.
+proc tcl_with_env {envmod script args} {
+    global tclsh
+    # (never unset the whole env array: Tcl then stops passing changes to children)
+    set saved {}
+    foreach {k v} $envmod {
+        dict set saved $k [expr {[info exists ::env($k)] ? [list 1 $::env($k)] : [list 0 {}]}]
+        if {$v eq ""} { unset -nocomplain ::env($k) } else { set ::env($k) $v }
+    }
+    set rc [catch {exec $tclsh {*}$args << $script 2>@1} out opts]
+    dict for {k sv} $saved {
+        if {[lindex $sv 0]} { set ::env($k) [lindex $sv 1] } else { unset -nocomplain ::env($k) }
+    }
+    if {$rc == 0} { return [list 0 $out] }
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} { return [list [lindex $ec 2] $out] }
+    return [list 99 $out]
+}
+
+proc result {bench {dir ""}} {
+    global simroot kind
+    if {$dir eq ""} { set dir [file join $simroot $bench-$kind] }
+    return [hovrat::read_result [file join $dir result.tcl]]
+}
+
+proc fig {res name} {
+    if {![dict exists $res figures $name]} { error "no figure $name" }
+    return [dict get $res figures $name]
+}
+
+proc relclose {a b tol} {
+    set m [expr {max(abs($a), abs($b))}]
+    if {$m == 0} { return 1 }
+    return [expr {abs($a - $b) / $m <= $tol}]
+}
+
+proc readfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+
+# ---------------------------------------------------------------- the benches
+set order {dc rout mc dc_check rout_check mc_check}
+set ran {}
+foreach b $order {
+    if {$reuse && [file exists [file join $simroot $b-$kind result.tcl]]} {
+        lappend ran $b
+        continue
+    }
+    lassign [sim $b $kind $mode] rc out
+    if {$rc == 0} {
+        pass "run_$b"
+        lappend ran $b
+    } else {
+        fail "run_$b" "exit $rc: [string range $out 0 600]"
+    }
+}
+if {[llength $ran] != [llength $order]} {
+    puts "FAIL benches: not every bench ran; the comparisons are skipped"
+    exit 1
+}
+foreach b $order { set R($b) [result $b] }
+
+# every result records what the spec conditions say for this mode
+set ::usrc_sim_noauto 1
+source $sim
+set cond [hovrat::spec_conditions $mode]
+foreach b {dc rout dc_check rout_check} {
+    set c [dict get $R($b) conditions]
+    set ok 1
+    foreach k {corners temps supplies} {
+        if {[dict get $c $k] ne [dict get $cond $k]} { set ok 0 }
+    }
+    check "conditions_$b" $ok "ran {$c}, spec {$cond}"
+}
+foreach b {mc mc_check} {
+    set c [dict get $R($b) conditions]
+    set ok [expr {[dict get $c corners] eq [dict get $cond mc_corner] \
+        && [dict get $c temps] == [dict get $cond mc_temp] \
+        && [dict get $c supplies] == [dict get $cond mc_supply]}]
+    if {$b eq "mc"} {
+        set ok [expr {$ok && [dict get $c seed_base] == [dict get $cond seed_base] \
+            && [dict get $c samples] == [dict get $cond samples]}]
+    }
+    check conditions_$b $ok "ran {$c}, spec {$cond}"
+}
+foreach b $order {
+    set c [dict get $R($b) conditions]
+    check "conditions_vsum_iref_$b" [expr {[dict exists $c v_sum] && [dict exists $c i_ref] \
+        && abs([dict get $c v_sum] - [dict get $cond v_sum]) < 1e-12 \
+        && abs([dict get $c i_ref] - [dict get $cond i_ref]) < 1e-15}] "ran {$c}"
+}
+foreach b $order {
+    check "netlist_$b" [expr {[dict get $R($b) netlist] eq $kind && [dict get $R($b) step] eq $b}] \
+        "step [dict get $R($b) step] netlist [dict get $R($b) netlist]"
+}
+
+# ---------------------------------------------------------------- main vs check
+foreach k {i_unit_min i_unit_max} {
+    set a [fig $R(dc) $k]; set b [fig $R(dc_check) $k]
+    check "agree_$k" [relclose $a $b 0.001] "dc $a, dc_check $b (limit 0.1 %)"
+    set wa [dict get $R(dc) where $k]; set wb [dict get $R(dc_check) where $k]
+    check "agree_where_$k" [expr {[dict get $wa corner] eq [dict get $wb corner] \
+        && [dict get $wa temp] == [dict get $wb temp] && [dict get $wa vdd] == [dict get $wb vdd]}] \
+        "dc at {$wa}, dc_check at {$wb}"
+}
+set a [fig $R(dc) i_leak_max]; set b [fig $R(dc_check) i_leak_max]
+check agree_i_leak_max [expr {(abs($a) < 1e-12 && abs($b) < 1e-12) \
+    || ($a > 0 && $b > 0 && max($a, $b) / min($a, $b) <= 1.5)}] \
+    "dc $a, dc_check $b (limit factor 1.5, or both below 1 pA)"
+set a [fig $R(dc) ab_sys_max]; set b [fig $R(dc_check) ab_sys_max]
+check agree_ab_sys_max [expr {abs($a - $b) <= 5e-4}] "dc $a, dc_check $b (limit 0.05 % absolute)"
+check state_sense [expr {[fig $R(dc_check) state_sense] == 1}] \
+    "dc_check state_sense [fig $R(dc_check) state_sense]"
+set a [fig $R(rout) rout_min]; set b [fig $R(rout_check) rout_min]
+check agree_rout_min [relclose $a $b 0.10] "rout $a, rout_check (AC) $b (limit 10 %)"
+check comp_bracket [expr {[fig $R(rout_check) comp_bracket] == 1}] \
+    "comp_max [fig $R(rout) comp_max]: [dict get $R(rout_check) detail comp_check]"
+set s [fig $R(mc) sigma_pair]; set p [fig $R(mc_check) sigma_pair_pred]
+check agree_sigma_pair [expr {$s >= 0.65 * $p && $s <= 1.5 * $p}] \
+    "mc sigma_pair $s, Pelgrom prediction $p (ratio [format %.3f [expr {$s / $p}]], limits 0.65..1.5)"
+# a sanity bound on the typical unit current: 8 uA = I_REF / 2 within 1 %
+set typ [fig $R(dc) i_unit_typ]
+check i_unit_typ [expr {abs($typ / 8e-6 - 1) < 0.01}] "i_unit_typ $typ, expected 8 uA within 1 %"
+# min below max in both routes
+foreach b {dc dc_check} {
+    check "min_le_max_$b" [expr {[fig $R($b) i_unit_min] <= [fig $R($b) i_unit_max]}] \
+        "i_unit_min [fig $R($b) i_unit_min] > i_unit_max [fig $R($b) i_unit_max]"
+}
+
+# ---------------------------------------------------------------- Monte Carlo repeatability
+set rep [file join $testout mc-repeat]
+lassign [sim mc $kind $mode -out $rep] rc out
+if {$rc != 0} {
+    fail mc_repeat "exit $rc: $out"
+} else {
+    set r2 [result mc $rep]
+    set same 1
+    foreach k {sigma_pair mean_pair sigma_unit} {
+        if {[fig $r2 $k] ne [fig $R(mc) $k]} { set same 0 }
+    }
+    set f1 [file join $simroot mc-$kind samples.tcl]
+    set f2 [file join $rep samples.tcl]
+    check mc_repeat [expr {$same && [readfile $f1] eq [readfile $f2]}] \
+        "second run differs: [dict get $r2 figures] vs [dict get $R(mc) figures]"
+}
+set lines [split [string trim [readfile [file join $simroot mc-$kind samples.tcl]]] \n]
+set n [llength $lines]
+check mc_sample_count [expr {$n == [dict get $cond samples]}] "$n samples in samples.tcl"
+foreach K [lsort -unique -integer [list 0 [expr {$n / 2 + 1}] [expr {$n - 1}]]] {
+    set d [file join $testout mc-k$K]
+    lassign [sim mc $kind $mode -sample $K -out $d] rc out
+    if {$rc != 0} { fail mc_sample_$K "exit $rc: $out"; continue }
+    set alone [string trim [readfile [file join $d samples.tcl]]]
+    set full [lindex $lines $K]
+    check mc_sample_$K [expr {$alone eq $full}] "alone '$alone', in the full run '$full'"
+}
+# a sample's draw differs from its neighbour's (the seed is really used)
+check mc_samples_differ [expr {[lindex $lines 0] ne [lindex $lines 1] \
+    && [lrange [lindex $lines 0] 1 end] ne [lrange [lindex $lines 1] 1 end]}] \
+    "samples 0 and 1 identical"
+
+# ---------------------------------------------------------------- planted faults
+set siz [usrc_mini::sizing [hovrat::kitdir]]
+set src [file join $root cells usrc_mini usrc_mini.sp]
+set cases [file join $root tests cases]
+if {$kind eq "schematic"} {
+    set ws [dict get $siz w_s]
+    set wide [file join $cases usrc_mini_wideA1.sim.spice]
+    hovrat::write_file $wide "[hovrat::netlist $src $siz sim [dict create XMA1 [dict create w [expr {1.1 * $ws}]]]]\n"
+    lassign [sim dc $kind $mode -netlist $wide -out [file join $testout dc-wideA1]] rc out
+    if {$rc != 0} {
+        fail fault_wideA1 "exit $rc: $out"
+    } else {
+        set rw [result dc [file join $testout dc-wideA1]]
+        check fault_wideA1_i_unit_max [expr {[fig $rw i_unit_max] > 8.08e-6}] \
+            "XMA1 10 % wider: i_unit_max [fig $rw i_unit_max] not above 8.08e-6"
+        check fault_wideA1_ab_sys_max [expr {[fig $rw ab_sys_max] > 0.001}] \
+            "XMA1 10 % wider: ab_sys_max [fig $rw ab_sys_max] not above 0.001"
+        check fault_wideA1_variant [expr {[dict get $rw variant] eq "usrc_mini_wideA1"}] \
+            "variant [dict get $rw variant]"
+    }
+    # switch gates of unit A swapped (DA drives the OUTN switch): the check must see it
+    set good [hovrat::netlist $src $siz sim]
+    set swapped [regsub -line {^(XSAP OUTP) DA } $good {\1 DAB }]
+    set swapped [regsub -line {^(XSAN OUTN) DAB } $swapped {\1 DA }]
+    if {$swapped eq $good} { fail fault_swapA "could not plant the swap" }
+    set sw [file join $cases usrc_mini_swapA.sim.spice]
+    hovrat::write_file $sw "$swapped\n"
+    lassign [sim dc_check $kind $mode -netlist $sw -out [file join $testout dc_check-swapA]] rc out
+    if {$rc != 0} {
+        fail fault_swapA "exit $rc: $out"
+    } else {
+        set rs [result dc_check [file join $testout dc_check-swapA]]
+        check fault_swapA_state_sense [expr {[fig $rs state_sense] == -1}] \
+            "DA/DAB swapped: state_sense [fig $rs state_sense], expected -1"
+    }
+}
+check good_i_unit_max [expr {[fig $R(dc) i_unit_max] <= 8.08e-6}] \
+    "good netlist i_unit_max [fig $R(dc) i_unit_max] above 8.08e-6"
+check good_ab_sys_max [expr {[fig $R(dc) ab_sys_max] <= 0.001}] \
+    "good netlist ab_sys_max [fig $R(dc) ab_sys_max] above 0.001"
+
+# ---------------------------------------------------------------- errors
+set missing [file join $cases no_such_netlist.spice]
+lassign [sim dc $kind $mode -netlist $missing -out [file join $testout dc-missing]] rc out
+check error_missing_netlist [expr {$rc == 2 && [string first $missing $out] >= 0}] \
+    "exit $rc, message: $out"
+
+set bad [file join $cases usrc_mini_badpins.sim.spice]
+hovrat::write_file $bad "* pins in the wrong order\n.subckt usrc_mini UMIRR UCAS DAB DA DB DBB OUTP OUTN VSS\n.ends\n"
+lassign [sim dc $kind $mode -netlist $bad -out [file join $testout dc-badpins]] rc out
+check error_bad_pins [expr {$rc == 2 && [string first "$bad:2:" $out] >= 0}] \
+    "exit $rc, message: $out"
+
+set script [string map [list @SIM@ $sim @OUT@ [file join $testout dc-xx] @KIND@ $kind] {
+    set ::usrc_sim_noauto 1
+    source {@SIM@}
+    proc hovrat::spec_conditions {mode} {
+        return {corners {tt xx} temps {27} supplies {3.3} seed_base 1000 samples 4
+                v_sum 0.70 i_ref 16e-6 netlists {schematic rc}}
+    }
+    if {[catch {usrc_sim::main {dc @KIND@ ci -out {@OUT@}}} msg]} {
+        puts stderr "sim.tcl: $msg"
+        exit 2
+    }
+    exit 0
+}]
+lassign [tcl_with_env {} $script] rc out
+check error_unknown_corner [expr {$rc == 2 && [string match "*unknown corner 'xx'*" $out]}] \
+    "exit $rc, message: $out"
+
+lassign [tcl_with_env [list PDK_ROOT [file join $testout no_kit_here]] "" $sim dc $kind $mode \
+    -out [file join $testout dc-nokit]] rc out
+check error_nokit [expr {$rc == 2 && [string match "*nokit*" $out]}] "exit $rc, message: $out"
+
+lassign [tcl_with_env [list PATH [file join $testout no_tools_here]] "" $sim dc $kind $mode \
+    -out [file join $testout dc-notool]] rc out
+check error_no_ngspice [expr {$rc == 2 && [string match "*ngspice*" $out]}] "exit $rc, message: $out"
+
+lassign [sim nosuchbench $kind $mode] rc out
+check error_unknown_bench [expr {$rc == 2 && [string match "*nosuchbench*" $out]}] "exit $rc, message: $out"
+
+puts [expr {$fails == 0 ? "ALL PASS" : "$fails FAIL"}]
+exit [expr {$fails == 0 ? 0 : 1}]
