@@ -30,21 +30,9 @@ if {[info commands hovrat::root] eq ""} {
 source [file join [hovrat::root] cells usrc_mini sizing.tcl]
 
 # ---------------------------------------------------------------- conditions
-# The spec table's reader hovrat::spec_conditions (lib/hovrat.tcl, reading spec/spec.tcl).
-# The stub below stands in only where that reader is absent; a test may define its own
-# before it calls usrc_sim::main.
-if {[info commands hovrat::spec_conditions] eq ""} {
-    proc hovrat::spec_conditions {mode} {
-        set common {temps {-40 27 125} supplies {3.0 3.3 3.6} seed_base 1000
-                    mc_corner tt mc_temp 27 mc_supply 3.3
-                    v_sum 0.70 i_ref 16e-6 netlists {schematic rc}}
-        switch -- $mode {
-            ci   { return [dict merge $common {corners {tt ss ff} samples 40}] }
-            full { return [dict merge $common {corners {tt ss ff sf fs} samples 400}] }
-            default { error "spec_conditions: mode must be ci or full, got '$mode'" }
-        }
-    }
-}
+# From the spec table only: hovrat::spec_conditions (lib/hovrat.tcl) reads spec/spec.tcl,
+# which validates every value with its file and line; check_conditions below adds what
+# only the kit can tell (does cornerMOShv.lib have the section).
 
 # ---------------------------------------------------------------- helpers for benches
 
@@ -310,7 +298,7 @@ proc usrc_sim::usage {} {
 }
 
 proc usrc_sim::check_conditions {cond mode kitdir} {
-    foreach k {corners temps supplies seed_base samples v_sum i_ref} {
+    foreach k {corners temps supplies seed_base samples v_sum i_ref mc_corner mc_temp mc_supply} {
         if {![dict exists $cond $k]} {
             error "hovrat::spec_conditions $mode: no '$k' in the conditions"
         }
@@ -328,40 +316,11 @@ proc usrc_sim::check_conditions {cond mode kitdir} {
             error "unknown corner '$c' (spec conditions, mode $mode): \$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib has no section mos_$c"
         }
     }
-    foreach k {temps supplies} {
-        if {[llength [dict get $cond $k]] == 0} { error "spec conditions ($mode): no $k" }
-        foreach v [dict get $cond $k] {
-            if {![string is double -strict $v]} {
-                error "spec conditions ($mode): $k value '$v' is not a number"
-            }
-        }
-    }
-    foreach v [dict get $cond temps] {
-        if {$v < -55 || $v > 125} { error "spec conditions ($mode): temperature $v C outside the models' -55..125 C" }
-    }
-    foreach {k d} {mc_corner tt mc_temp 27 mc_supply 3.3} {
-        if {![dict exists $cond $k]} { dict set cond $k $d }
-    }
     set c [dict get $cond mc_corner]
     if {![regexp {^\w+$} $c] || "mos_[string tolower $c]_mismatch" ni $sections} {
         error "unknown Monte Carlo corner '$c' (spec conditions, mode $mode): cornerMOShv.lib has no section mos_${c}_mismatch"
     }
-    foreach k {mc_temp mc_supply} {
-        if {![string is double -strict [dict get $cond $k]]} {
-            error "spec conditions ($mode): $k '[dict get $cond $k]' is not a number"
-        }
-    }
     return $cond
-    foreach k {seed_base samples} {
-        if {![string is integer -strict [dict get $cond $k]] || [dict get $cond $k] < 0} {
-            error "spec conditions ($mode): $k '[dict get $cond $k]' is not a count"
-        }
-    }
-    foreach k {v_sum i_ref} {
-        if {![string is double -strict [dict get $cond $k]]} {
-            error "spec conditions ($mode): $k '[dict get $cond $k]' is not a number"
-        }
-    }
 }
 
 proc usrc_sim::main {argv} {
@@ -451,7 +410,9 @@ proc usrc_sim::main {argv} {
     set result [dict create step $bench netlist $kind variant $variant mode $mode \
         seconds [hovrat::since $t0] netlist_file $nl \
         conditions [dict merge [dict get $red conditions] \
-            [dict create v_sum [dict get $cond v_sum] i_ref [dict get $cond i_ref]]] \
+            [dict create v_sum [dict get $cond v_sum] i_ref [dict get $cond i_ref]] \
+            [expr {$bench in {rout rout_check} ? [dict create comp_vref [dict get $cond comp_vref] \
+                comp_drop [dict get $cond comp_drop]] : {}}]] \
         figures [dict get $red figures] \
         where [dict get $red where] \
         detail [dict get $red detail]]

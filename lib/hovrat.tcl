@@ -342,7 +342,7 @@ proc hovrat::spec_load {{path ""}} {
 proc hovrat::spec_check_conditions {path conds clines} {
     variable kit_corners
     foreach k {corners corners_ci temps supplies mc_samples_full mc_samples_ci seed_base
-               mc_corner mc_temp mc_supply v_sum i_ref netlists top_temp} {
+               mc_corner mc_temp mc_supply v_sum i_ref comp_vref comp_drop netlists top_temp} {
         if {![dict exists $conds $k]} { error "$path: condition $k is missing" }
     }
     set at [lambda {k} {upvar path path clines clines; return "$path:[dict get $clines $k]"}]
@@ -360,7 +360,7 @@ proc hovrat::spec_check_conditions {path conds clines} {
             if {$t > $top} { error "[apply $at $k]: condition $k: $t C is above the kit's top modelled $top C" }
         }
     }
-    foreach k {supplies mc_supply v_sum i_ref} {
+    foreach k {supplies mc_supply v_sum i_ref comp_vref comp_drop} {
         foreach v [dict get $conds $k] {
             if {![string is double -strict $v]} { error "[apply $at $k]: condition $k: '$v' is not a number" }
         }
@@ -389,7 +389,8 @@ proc hovrat::spec_conditions {mode {path ""}} {
         supplies [dict get $c supplies] seed_base [dict get $c seed_base] samples $n \
         mc_corner [dict get $c mc_corner] mc_temp [dict get $c mc_temp] \
         mc_supply [dict get $c mc_supply] v_sum [dict get $c v_sum] \
-        i_ref [dict get $c i_ref] netlists [dict get $c netlists]]
+        i_ref [dict get $c i_ref] comp_vref [dict get $c comp_vref] \
+        comp_drop [dict get $c comp_drop] netlists [dict get $c netlists]]
 }
 
 # Value (SI) of a row's figure in the row's unit.

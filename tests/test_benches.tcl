@@ -71,6 +71,13 @@ proc tcl_with_env {envmod script args} {
     return [list 99 $out]
 }
 
+# the verdict of the spec table's row id on an SI value (the gate the flow applies)
+set spec_rows [dict get [hovrat::spec_load] rows]
+proc gate {id si} {
+    global spec_rows
+    return [dict get [hovrat::verdict [dict get $spec_rows $id] $si] verdict]
+}
+
 proc result {bench {dir ""}} {
     global simroot kind
     if {$dir eq ""} { set dir [file join $simroot $bench-$kind] }
@@ -224,10 +231,10 @@ if {$kind eq "schematic"} {
         fail fault_wideA1 "exit $rc: $out"
     } else {
         set rw [result dc [file join $testout dc-wideA1]]
-        check fault_wideA1_i_unit_max [expr {[fig $rw i_unit_max] > 8.08e-6}] \
-            "XMA1 10 % wider: i_unit_max [fig $rw i_unit_max] not above 8.08e-6"
-        check fault_wideA1_ab_sys_max [expr {[fig $rw ab_sys_max] > 0.001}] \
-            "XMA1 10 % wider: ab_sys_max [fig $rw ab_sys_max] not above 0.001"
+        check fault_wideA1_i_unit_max [expr {[gate usrc_i_max [fig $rw i_unit_max]] eq "fail"}] \
+            "XMA1 10 % wider: i_unit_max [fig $rw i_unit_max] passes the gate usrc_i_max"
+        check fault_wideA1_ab_sys_max [expr {[gate usrc_ab_sys [fig $rw ab_sys_max]] eq "fail"}] \
+            "XMA1 10 % wider: ab_sys_max [fig $rw ab_sys_max] passes the gate usrc_ab_sys"
         check fault_wideA1_variant [expr {[dict get $rw variant] eq "usrc_mini_wideA1"}] \
             "variant [dict get $rw variant]"
     }
@@ -247,10 +254,10 @@ if {$kind eq "schematic"} {
             "DA/DAB swapped: state_sense [fig $rs state_sense], expected -1"
     }
 }
-check good_i_unit_max [expr {[fig $R(dc) i_unit_max] <= 8.08e-6}] \
-    "good netlist i_unit_max [fig $R(dc) i_unit_max] above 8.08e-6"
-check good_ab_sys_max [expr {[fig $R(dc) ab_sys_max] <= 0.001}] \
-    "good netlist ab_sys_max [fig $R(dc) ab_sys_max] above 0.001"
+check good_i_unit_max [expr {[gate usrc_i_max [fig $R(dc) i_unit_max]] eq "pass"}] \
+    "good netlist i_unit_max [fig $R(dc) i_unit_max] fails the gate usrc_i_max"
+check good_ab_sys_max [expr {[gate usrc_ab_sys [fig $R(dc) ab_sys_max]] eq "pass"}] \
+    "good netlist ab_sys_max [fig $R(dc) ab_sys_max] fails the gate usrc_ab_sys"
 
 # ---------------------------------------------------------------- errors
 set missing [file join $cases no_such_netlist.spice]
@@ -269,6 +276,7 @@ set script [string map [list @SIM@ $sim @OUT@ [file join $testout dc-xx] @KIND@ 
     source {@SIM@}
     proc hovrat::spec_conditions {mode} {
         return {corners {tt xx} temps {27} supplies {3.3} seed_base 1000 samples 4
+                mc_corner tt mc_temp 27 mc_supply 3.3
                 v_sum 0.70 i_ref 16e-6 netlists {schematic rc}}
     }
     if {[catch {usrc_sim::main {dc @KIND@ ci -out {@OUT@}}} msg]} {

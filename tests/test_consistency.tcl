@@ -64,6 +64,12 @@ foreach b $benches {
                 check "$k:$b-$nl" 0 "the result does not record $k"
             }
         }
+        if {$b in {rout rout_check}} {
+            foreach k {comp_vref comp_drop} {
+                check "$k:$b-$nl" {[dict exists $got $k] && abs([dict get $got $k] - [dict get $want $k]) < 1e-12} \
+                    "ran [expr {[dict exists $got $k] ? [dict get $got $k] : {nothing}}], spec [dict get $want $k]"
+            }
+        }
         if {$b eq "mc"} {
             check "mc_samples:$b-$nl" {[dict get $got samples] == [dict get $want samples]} \
                 "ran [dict get $got samples], spec [dict get $want samples]"
@@ -75,5 +81,20 @@ foreach b $benches {
                 [dict get $r netlist_file]
         }
     }
+}
+
+# the hand analysis (sizing.tcl) against the simulated operating point it assumed
+source [file join $root cells usrc_mini sizing.tcl]
+set sz [usrc_mini::sizing [hovrat::kitdir]]
+foreach nl [dict get $c netlists] {
+    set p [hovrat::result_path usrc_mini mc_check $nl $mode]
+    if {![file exists $p]} continue
+    set r [hovrat::read_result $p]
+    set gmid [dict get $r figures gm_id]
+    check "hand_gm_over_id:$nl" {abs($gmid / [dict get $sz gm_I] - 1.0) < 0.15} \
+        "hand 2/Vov = [format %.3g [dict get $sz gm_I]] /V, simulated [format %.3g $gmid] /V"
+    set pred [dict get $r figures sigma_pair_pred]
+    check "hand_sigma_pair:$nl" {abs($pred / [dict get $sz sigpair_pred] - 1.0) < 0.15} \
+        "hand [format %.3g [dict get $sz sigpair_pred]], from simulated gm/Id [format %.3g $pred]"
 }
 done

@@ -35,6 +35,10 @@ condition mc_corner       tt
 condition mc_temp         27
 condition mc_supply       3.3
 condition v_sum           0.70
+# compliance: the lowest output voltage at which the unit stays within comp_drop of its
+# current at comp_vref (row usrc_comp)
+condition comp_vref       1.65
+condition comp_drop       0.001
 condition i_ref           16e-6
 condition netlists        {schematic rc}
 condition top_temp        125

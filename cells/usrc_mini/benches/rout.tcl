@@ -1,6 +1,7 @@
 # Bench rout: output resistance at v_sum (central difference of two operating points,
-# +-10 mV) and compliance voltage (lowest V(OUTP) where I(OUTP) >= (1 - 0.001) I(1.65 V),
-# interpolated on a 5 mV sweep 0.1..2.0 V), unit A in S1, over corners x temps x supplies.
+# +-10 mV) and compliance voltage (lowest V(OUTP) where I(OUTP) >= (1 - comp_drop)
+# I(comp_vref), both from spec/spec.tcl, interpolated on a 5 mV sweep 0.1..2.0 V), unit A
+# in S1, over corners x temps x supplies.
 # Deck: rout.sp.
 
 namespace eval usrc_bench::rout {
@@ -8,12 +9,11 @@ namespace eval usrc_bench::rout {
     variable vhi 2.0
     variable vstep 0.005
     variable dv 0.010
-    variable vref 1.65
-    variable tol 0.001
 }
 
 proc usrc_bench::rout::jobs {ctx} {
-    variable vlo; variable vhi; variable vstep; variable dv; variable vref
+    variable vlo; variable vhi; variable vstep; variable dv
+    set vref [dict get $ctx cond comp_vref]
     set vs [dict get $ctx cond v_sum]
     set jobs {}
     foreach c [dict get $ctx cond corners] {
@@ -40,7 +40,8 @@ proc usrc_bench::rout::compliance {rows thr} {
 }
 
 proc usrc_bench::rout::reduce {ctx runs} {
-    variable dv; variable tol; variable vstep; variable vlo; variable vhi
+    variable dv; variable vstep; variable vlo; variable vhi
+    set tol [dict get $ctx cond comp_drop]
     set cond [dict get $ctx cond]
     set acc {}
     set table {}
@@ -67,7 +68,7 @@ proc usrc_bench::rout::reduce {ctx runs} {
                 set thr [expr {(1.0 - $tol) * $iref}]
                 set comp [compliance $rows $thr]
                 if {$comp eq ""} {
-                    error "$f: I(OUTP) never reaches (1 - $tol) I(1.65 V) = $thr A"
+                    error "$f: I(OUTP) never reaches (1 - $tol) I(comp_vref) = $thr A"
                 }
                 if {$rout ne "Inf"} { usrc_sim::worst acc rout_min $rout $where min }
                 usrc_sim::worst acc comp_max $comp $where max

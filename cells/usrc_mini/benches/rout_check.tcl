@@ -1,13 +1,11 @@
 # Check rout_check: output resistance by another route (AC small signal at 1 kHz instead
 # of a DC central difference), at every condition; and comp_check: at the condition
 # where bench rout reported comp_max, operating points 20 mV below and above comp_max
-# must fall below and above the 0.1 % threshold (figure comp_bracket 1, else 0).
+# must fall below and above the comp_drop threshold (spec/spec.tcl) (figure comp_bracket 1, else 0).
 # Decks: rout_check.sp (one process per corner), comp_check.sp (one process).
 # Reads bench rout's result from the sibling folder rout-<netlist>/ of the output folder.
 
 namespace eval usrc_bench::rout_check {
-    variable vref 1.65
-    variable tol 0.001
     variable delta 0.020
 }
 
@@ -25,7 +23,8 @@ proc usrc_bench::rout_check::rout_result {ctx} {
 }
 
 proc usrc_bench::rout_check::jobs {ctx} {
-    variable vref; variable delta
+    variable delta
+    set vref [dict get $ctx cond comp_vref]
     lassign [rout_result $ctx] f r
     set comp [dict get $r figures comp_max]
     set w [dict get $r where comp_max]
@@ -41,7 +40,8 @@ proc usrc_bench::rout_check::jobs {ctx} {
 }
 
 proc usrc_bench::rout_check::reduce {ctx runs} {
-    variable tol; variable delta
+    variable delta
+    set tol [dict get $ctx cond comp_drop]
     set cond [dict get $ctx cond]
     set acc {}
     set table {}
