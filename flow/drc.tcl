@@ -16,16 +16,6 @@ source [file join $root lib hovrat.tcl]
 
 namespace eval drc {}
 
-# The last error-looking lines of a log, for a message that names the cause.
-proc drc::log_tail {log {n 3}} {
-    if {[catch {open $log} fh]} { return "no log $log" }
-    set lines [split [string trim [read $fh]] \n]; close $fh
-    set err [lsearch -all -inline -regexp $lines {(?i)error|not exist|no such|exception}]
-    set pick [expr {[llength $err] ? $err : $lines}]
-    set pick [lmap l [lrange $pick end-[expr {$n - 1}] end] { string range $l 0 199 }]
-    return "[join $pick { | }] (log $log)"
-}
-
 # Violations per rule from a KLayout report database: {rule count ...} (count summed over
 # item multiplicities), or an error if the file is not a report database.
 proc drc::lyrdb_counts {path} {
@@ -74,7 +64,7 @@ proc drc::main {argv} {
         # main + extra rules are merged into <gds stem>_<top>_full.lyrdb
         set report [file join $kdir [file rootname [file tail $gds]]_${top}_full.lyrdb]
         if {![file exists $report]} {
-            error "KLayout DRC wrote no merged report (exit $rc): [drc::log_tail $log]"
+            error "KLayout DRC wrote no merged report (exit $rc): [hovrat::log_tail $log]"
         }
         set counts [drc::lyrdb_counts $report]
         set n 0

@@ -21,15 +21,6 @@ source [file join $root lib hovrat.tcl]
 
 namespace eval lvs {}
 
-proc lvs::log_tail {log {n 3}} {
-    if {[catch {open $log} fh]} { return "no log $log" }
-    set lines [split [string trim [read $fh]] \n]; close $fh
-    set err [lsearch -all -inline -regexp $lines {(?i)error|not exist|no such|exception}]
-    set pick [expr {[llength $err] ? $err : $lines}]
-    set pick [lmap l [lrange $pick end-[expr {$n - 1}] end] { string range $l 0 199 }]
-    return "[join $pick { | }] (log $log)"
-}
-
 # Read a .lvsdb (KLayout short format). Returns a dict:
 #   status    top circuit pair status (1 match, X mismatch, 0 no match, W warning, ...)
 #   circuits  {layout schematic status ...}
@@ -141,10 +132,10 @@ proc lvs::main {argv} {
         file mkdir $kdir
         set rc [hovrat::run $log $py [file join $kit libs.tech klayout tech lvs run_lvs.py] \
             --layout=$gds --netlist=$cdl --topcell=$top --run_dir=$kdir --run_mode=deep]
-        if {$rc != 0} { error "run_lvs.py exit $rc: [lvs::log_tail $log]" }
+        if {$rc != 0} { error "run_lvs.py exit $rc: [hovrat::log_tail $log]" }
         set fh [open $log]; set ltext [read $fh]; close $fh
         if {![regexp {Comparison mode: (PASS|FAIL)[^|\n]*} $ltext outcome word]} {
-            error "run_lvs.py gave no comparison outcome: [lvs::log_tail $log]"
+            error "run_lvs.py gave no comparison outcome: [hovrat::log_tail $log]"
         }
         set outcome [string trim $outcome]
         set dbs [glob -nocomplain -directory $kdir *.lvsdb]

@@ -217,6 +217,16 @@ proc hovrat::run {logfile args} {
     error "[lindex $args 0]: $msg"
 }
 
+# The last error-looking lines of a tool's log, for a message that names the cause.
+proc hovrat::log_tail {log {n 3}} {
+    if {[catch {open $log} fh]} { return "no log $log" }
+    set lines [split [string trim [read $fh]] \n]; close $fh
+    set err [lsearch -all -inline -regexp $lines {(?i)error|not exist|no such|exception}]
+    set pick [expr {[llength $err] ? $err : $lines}]
+    set pick [lmap l [lrange $pick end-[expr {$n - 1}] end] { string range $l 0 199 }]
+    return "[join $pick { | }] (log $log)"
+}
+
 # An ngspice run folder: .spiceinit with absolute OSDI paths and one thread.
 proc hovrat::spice_rundir {dir} {
     set k [kitdir]

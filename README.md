@@ -59,4 +59,12 @@ cut while it holds a row (`make release` refuses). A miss on a row of a cell tha
 
 ## Packages
 
-Glue is plain Tcl 8.6 with tcllib (Debian `tcllib`); no package is fetched at run time.
+The glue is plain Tcl 8.6 (`tclsh`); `.ci/run` makes sure Debian's `tcl`, `tcllib` and
+`make` are there (apt-get, only when missing). The EDA tools and the kit are used where
+the machine has them; no package is fetched at run time.
+
+## What a run costs (8-core machine, measured December 2026)
+
+`make test` from a clean `build/`: about 80 s on 8 cores, 141 s for the whole `.ci/run`
+on 2 cores. KLayout DRC of the cell about 14 s (one thread), LVS about 5 s, Magic R+C
+extraction about 2 s; `make` (400 Monte Carlo samples, 5 corners) about 3 minutes.
