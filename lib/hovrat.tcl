@@ -503,5 +503,21 @@ proc hovrat::format_unmet {mode {path ""}} {
     set u [unmet $mode $path]
     set lines [list "unmet list ([llength $u] binding rows not yet measured or not met):"]
     foreach r $u { lappend lines [format "  %-14s %-10s %s" {*}$r] }
+    # stretch rows: measured and printed, never gating
+    lappend lines "stretch rows (printed, gate nothing):"
+    foreach item [spec_status $mode $path] {
+        lassign $item id row meas
+        if {[dict get $row kind] ne "stretch"} continue
+        set vals {}
+        dict for {nl m} $meas {
+            if {[dict get $m state] eq "measured"} {
+                lappend vals "$nl [format %.4g [dict get $m value]] [dict get $row unit] ([dict get $m verdict])"
+            } else {
+                lappend vals "$nl not measured"
+            }
+        }
+        set lim "[expr {[dict get $row side] eq {min} ? {>=} : {<=}}] [dict get $row limit] [dict get $row unit]"
+        lappend lines [format "  %-14s %-10s %-14s %s" $id [dict get $row cell] $lim [join $vals {; }]]
+    }
     return [join $lines \n]
 }
