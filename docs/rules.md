@@ -21,7 +21,7 @@ Field:
 - Never rely on $PDK (it says sky130A). Set PDK=ihp-sg13g2 where a kit script wants it.
 
 Workplace:
-- Don't compile with -march=native. Install packages only from Debian/PyPI by the name the
+- Don't compile for the host's native architecture (gcc 12.2 miscompiles under it). Install packages only from Debian/PyPI by the name the
   project uses; never fetch other projects' sources or data.
 - End only processes you started, by PID (kill PID); never pkill -f or killall.
 - One run folder per worker (build/<cell>/<step>/<variant or corner>/), one thread per ngspice
