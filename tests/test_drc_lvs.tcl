@@ -68,9 +68,23 @@ proc job_done {name ch lf} {
     set ::jobevent $name
 }
 
+# The flow's own sign-off of the ok cell (make's build/usrc_mini/<step>/ok), when it is
+# there and newer than the layout script, is read instead of run a second time.
+set reuse_ok {}
+foreach step {drc lvs} {
+    set f [file join build usrc_mini $step ok result.tcl]
+    if {[file exists $f] && [file mtime $f] >= [file mtime [file join cells usrc_mini layout.tcl]]
+        && [file mtime $f] >= [file mtime [file join flow $step.tcl]]} {
+        dict set reuse_ok $step [file dirname $f]
+    }
+}
+
 proc result {step c} {
-    global T
+    global T reuse_ok
     set f [file join $T $step $c result.tcl]
+    if {$c eq "ok" && [dict exists $reuse_ok $step]} {
+        set f [file join [dict get $reuse_ok $step] result.tcl]
+    }
     if {[catch {hovrat::read_result $f} r]} { return {} }
     return $r
 }
@@ -122,13 +136,13 @@ dict for {c code} $codes {
 # --------------------------------------------------------------- DRC and LVS
 set jobs {}
 foreach c $drc_cases {
-    if {$c ni $built} continue
+    if {$c ni $built || ($c eq "ok" && [dict exists $reuse_ok drc])} continue
     dict set jobs drc/$c [dict create env [dict create HOVRAT_VARIANT $c] \
         log [file join $T drc $c.log] \
         cmd [list tclsh flow/drc.tcl [file join $T layout $c usrc_mini.gds] usrc_mini [file join $T drc $c]]]
 }
 foreach c $lvs_cases {
-    if {$c ni $built} continue
+    if {$c ni $built || ($c eq "ok" && [dict exists $reuse_ok lvs])} continue
     dict set jobs lvs/$c [dict create env [dict create HOVRAT_VARIANT $c] \
         log [file join $T lvs $c.log] \
         cmd [list tclsh flow/lvs.tcl [file join $T layout $c usrc_mini.gds] $cdl usrc_mini [file join $T lvs $c]]]
@@ -144,6 +158,11 @@ foreach step {drc lvs} {
 set t0 [clock milliseconds]
 set codes [run_jobs $jobs]
 puts "drc+lvs: [hovrat::since $t0] s"
+dict for {step dir} $reuse_ok {
+    set r [hovrat::read_result [file join $dir result.tcl]]
+    dict set codes $step/ok [expr {[dict get $r verdict] eq "pass" ? 0 : 1}]
+    puts "$step ok: the flow's run in $dir"
+}
 
 proc code {job} { global codes; expr {[dict exists $codes $job] ? [dict get $codes $job] : "not run"} }
 
