@@ -67,4 +67,4 @@ the machine has them; no package is fetched at run time.
 
 `make test` from a clean `build/`: about 80 s on 8 cores, 141 s for the whole `.ci/run`
 on 2 cores. KLayout DRC of the cell about 14 s (one thread), LVS about 5 s, Magic R+C
-extraction about 2 s; `make` (400 Monte Carlo samples, 5 corners) about 3 minutes.
+extraction about 2 s; `make` (400 Monte Carlo samples, 5 corners) about 45 s on 8 cores.
