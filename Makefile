@@ -14,7 +14,8 @@ KIT      := $(PDK_ROOT)/ihp-sg13g2
 MAGIC    := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK := ihp-sg13g2
 
-FAULTS   := gate_short spacing_cut no_dummy missized
+# planted layout faults and their just-inside twins (cells/usrc_mini/layout.tcl)
+VARIANTS := gate_short spacing_cut spacing_at_rule no_dummy missized missized_1step
 BENCHES  := dc rout mc dc_check rout_check mc_check
 NETLISTS := schematic rc
 LIB      := lib/hovrat.tcl
@@ -26,7 +27,7 @@ BENCHSRC := flow/sim.tcl $(wildcard cells/$(CELL)/benches/*)
 # an error (exit 2: missing kit, tool or input) stops the build
 GATED = rc=0; $(1) || rc=$$?; [ $$rc -le 1 ]
 
-.PHONY: all test flow env unmet release clean
+.PHONY: all test flow variants env unmet release clean
 .DELETE_ON_ERROR:
 
 all: env
@@ -36,7 +37,7 @@ all: env
 	$(TCL) flow/report.tcl gates full $(CELL)
 
 test: env
-	$(MAKE) -j$(JOBS) MODE=ci flow
+	$(MAKE) -j$(JOBS) MODE=ci flow variants
 	$(TCL) flow/report.tcl datasheet ci $(CELL) $(B)/datasheet.ci.md
 	$(TCL) flow/report.tcl unmet ci
 	$(TCL) tests/run.tcl
@@ -58,8 +59,9 @@ SIMRESULTS := $(foreach b,$(BENCHES),$(foreach n,$(NETLISTS),$(B)/sim/$(MODE)/$(
 flow: $(B)/drc/ok/result.tcl $(B)/lvs/ok/result.tcl $(B)/geom/ok/result.tcl \
       $(B)/extract/result.tcl $(SIMRESULTS)
 
-# the planted layout faults (gate_short, spacing_cut, no_dummy, missized) are built and
-# checked by tests/test_drc_lvs.tcl and tests/test_geom_extract.tcl in run folders of their own
+# the layouts of the planted faults, built once here; tests/test_drc_lvs.tcl and
+# tests/test_geom_extract.tcl run their gates on them
+variants: $(foreach v,$(VARIANTS),$(B)/layout/$(v)/$(CELL).gds)
 
 $(B)/netlist/$(CELL).sim.spice $(B)/netlist/$(CELL).cdl &: $(CELLSRC) $(LIB) flow/netlist.tcl
 	$(TCL) flow/netlist.tcl $(CELL) $(B)/netlist

@@ -2,8 +2,9 @@
 #
 #   tclsh tests/test_drc_lvs.tcl
 #
-# Builds every layout variant (one run folder each, build/usrc_mini/test/layout/<case>),
-# runs flow/drc.tcl and flow/lvs.tcl (at most 4 at once) and checks, per case:
+# Reads the layout variants that `make variants` built (build/usrc_mini/layout/<case>; the
+# ok cell's DRC and LVS are the flow's own), runs flow/drc.tcl and flow/lvs.tcl on them
+# (at most 4 at once, run folders build/usrc_mini/test/<step>/<case>) and checks, per case:
 #   ok               DRC pass with 0 violations, LVS match
 #   spacing_cut      DRC fail, on M1.b                 (gap 0.17 um, rule 0.18 um)
 #   spacing_at_rule  DRC pass                          (same tabs, gap exactly 0.18 um)
@@ -94,40 +95,17 @@ if {[catch {hovrat::kitdir; hovrat::python_exe; hovrat::need_tool magic; hovrat:
     puts "FAIL setup: $msg"
     exit 1
 }
-set cdl [hovrat::write_file [file join build usrc_mini netlist usrc_mini.cdl] \
-    [hovrat::netlist [file join cells usrc_mini usrc_mini.sp] [usrc_mini::sizing] cdl]]
-
-# case -> layout variant and fault size
-set cases {
-    ok              {variant ok}
-    spacing_cut     {variant spacing_cut}
-    spacing_at_rule {variant spacing_cut HOVRAT_CUT_GAP 0.18}
-    gate_short      {variant gate_short}
-    missized        {variant missized}
-    missized_1step  {variant missized HOVRAT_MISSIZE 0.0011}
-    no_dummy        {variant no_dummy}
-}
+# the flow's CDL and layouts (make flow variants)
+set L [file join build usrc_mini layout]
+set cdl [file join build usrc_mini netlist usrc_mini.cdl]
+if {![file exists $cdl]} { puts "FAIL setup: no $cdl (run make flow first)"; exit 1 }
 set drc_cases {ok spacing_cut spacing_at_rule gate_short missized no_dummy}
 set lvs_cases {ok gate_short missized missized_1step}
-
-# --------------------------------------------------------------- layouts
-set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-set jobs {}
-dict for {c spec} $cases {
-    set jenv [dict create HOVRAT_VARIANT [dict get $spec variant] \
-        HOVRAT_OUT [file normalize [file join $T layout $c]]]
-    dict for {k v} $spec { if {$k ne "variant"} { dict set jenv $k $v } }
-    dict set jobs $c [dict create env $jenv log [file join $T layout $c.log] \
-        cmd [list magic -dnull -noconsole -rcfile $rc [file join cells usrc_mini layout.tcl]]]
-}
-set t0 [clock milliseconds]
-set codes [run_jobs $jobs]
-puts "layouts: [hovrat::since $t0] s"
 set built {}
-dict for {c code} $codes {
-    set gds [file join $T layout $c usrc_mini.gds]
-    if {$code != 0 || ![file exists $gds]} {
-        report layout_$c 0 "layout.tcl exit $code, see [file join $T layout $c.log]"
+foreach c [lsort -unique [concat $drc_cases $lvs_cases]] {
+    set gds [file join $L $c usrc_mini.gds]
+    if {![file exists $gds]} {
+        report layout_$c 0 "no $gds (run make variants first)"
     } else {
         lappend built $c
     }
@@ -139,17 +117,17 @@ foreach c $drc_cases {
     if {$c ni $built || ($c eq "ok" && [dict exists $reuse_ok drc])} continue
     dict set jobs drc/$c [dict create env [dict create HOVRAT_VARIANT $c] \
         log [file join $T drc $c.log] \
-        cmd [list tclsh flow/drc.tcl [file join $T layout $c usrc_mini.gds] usrc_mini [file join $T drc $c]]]
+        cmd [list tclsh flow/drc.tcl [file join $L $c usrc_mini.gds] usrc_mini [file join $T drc $c]]]
 }
 foreach c $lvs_cases {
     if {$c ni $built || ($c eq "ok" && [dict exists $reuse_ok lvs])} continue
     dict set jobs lvs/$c [dict create env [dict create HOVRAT_VARIANT $c] \
         log [file join $T lvs $c.log] \
-        cmd [list tclsh flow/lvs.tcl [file join $T layout $c usrc_mini.gds] $cdl usrc_mini [file join $T lvs $c]]]
+        cmd [list tclsh flow/lvs.tcl [file join $L $c usrc_mini.gds] $cdl usrc_mini [file join $T lvs $c]]]
 }
 # a kit that is not there: both gates must stop with exit 2 and say nokit
 foreach step {drc lvs} {
-    set args [list [file join $T layout ok usrc_mini.gds]]
+    set args [list [file join $L ok usrc_mini.gds]]
     if {$step eq "lvs"} { lappend args $cdl }
     lappend args usrc_mini [file join $T $step nokit]
     dict set jobs $step/nokit [dict create env [dict create PDK_ROOT [file join $T no_such_kit]] \

@@ -55,14 +55,11 @@ set fh [open $good]; set lines [split [read $fh] \n]; close $fh
 set i [lsearch -regexp $lines {^XMA1 }]
 source [file join $root cells usrc_mini sizing.tcl]
 set sz [usrc_mini::sizing [hovrat::kitdir]]
-foreach {name newline want} {
-    unknown_ref  {XMA1 NA UMIRR VSS VSS sg13_hv_nmos w=@w_unit l=@l_s ng=1 m=1} {@w_unit is not a sizing value}
-    ideal_source {VX NA VSS 1.0}                                               {only X-calls}
-    bad_model    {XMA1 NA UMIRR VSS VSS nfet_ideal w=@w_s l=@l_s}               {not a kit device}
-    three_nodes  {XMA1 NA UMIRR VSS sg13_hv_nmos w=@w_s l=@l_s}                 {4 nodes}
-    bad_number   {XMA1 NA UMIRR VSS VSS sg13_hv_nmos w=nine l=@l_s}             {neither a number}
-} {
-    set f [file join $root tests cases netlist_bad_$name.sp]
+# the cases: tests/cases/netlist_bad.tcl (a replacement for the XMA1 line each); the
+# changed netlists are written to build/tests/cases/ at run time, never committed
+source [file join $root tests cases netlist_bad.tcl]
+foreach {name newline want} $netlist_bad {
+    set f [file join $root build tests cases netlist_bad_$name.sp]
     hovrat::write_file $f [join [lreplace $lines $i $i $newline] \n]
     set rc [catch {hovrat::netlist $f $sz sim} msg]
     set ln [expr {$i + 1}]

@@ -4,8 +4,9 @@
 #   tclsh tests/test_geom_extract.tcl
 #
 # Everything is written below build/usrc_mini/test/geom_extract/ (never committed):
-#   layout/<case>/   the real cell from cells/usrc_mini/layout.tcl (ok, no_dummy, missized,
-#                    missized_1step) built here, one run folder each
+# The real cell's layouts (ok, no_dummy, missized, missized_1step) are the ones `make flow
+# variants` built in build/usrc_mini/layout/<case>/, and the ok cell's extraction is the
+# flow's own (build/usrc_mini/extract/): neither is run a second time here.
 #   cases/<case>.gds synthetic layouts from the small GDSII writer below: a 4 x 6 grid of
 #                    unit devices (Activ 1/0, GatPoly 5/0, ThickGateOx 44/0) placed through
 #                    AREF, SREF, 90-degree rotation and mirroring, with one fault each
@@ -323,48 +324,30 @@ if {[catch {hovrat::kitdir; hovrat::need_tool magic; hovrat::need_tool ngspice} 
     check setup_tools 0 $msg
     done
 }
-set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-set layouts {
-    ok             {HOVRAT_VARIANT ok}
-    no_dummy       {HOVRAT_VARIANT no_dummy}
-    missized       {HOVRAT_VARIANT missized}
-    missized_1step {HOVRAT_VARIANT missized HOVRAT_MISSIZE 0.0011}
+set L [file join build usrc_mini layout]
+foreach c {ok no_dummy missized missized_1step} {
+    check layout_$c {[file exists [file join $L $c usrc_mini.gds]]} "no $L/$c/usrc_mini.gds (run make flow variants first)"
 }
-set t0 [clock milliseconds]
-foreach {c envs} $layouts {
-    set out [file normalize [file join $T layout $c]]
-    file delete -force $out
-    file mkdir $out
-    set e [list HOVRAT_OUT=$out]
-    foreach {k v} $envs { lappend e $k=$v }
-    set rc [catch {exec env {*}$e magic -dnull -noconsole -rcfile $rcfile \
-        [file join cells usrc_mini layout.tcl] < /dev/null >& [file join $out magic.log]} msg]
-    check layout_$c {[file exists [file join $out usrc_mini.gds]]} "layout.tcl: $msg (see $out/magic.log)"
-}
-puts "layouts: [hovrat::since $t0] s"
 
 set t0 [clock milliseconds]
-lassign [geom [file join $T layout ok usrc_mini.gds] cell_ok] rc res out
+lassign [geom [file join $L ok usrc_mini.gds] cell_ok] rc res out
 check geom_cell_ok {$rc == 0 && [fig $res grid_rows] == 4 && [fig $res grid_cols] == 6 && [fig $res unit_devices] == 24 \
     && [fig $res metal_over_channel] == 0 && [fig $res metal2_over_active] == 0} "exit $rc: $out"
-lassign [geom [file join $T layout no_dummy usrc_mini.gds] cell_no_dummy] rc res out
+lassign [geom [file join $L no_dummy usrc_mini.gds] cell_no_dummy] rc res out
 check geom_cell_no_dummy {$rc == 1 && [fig $res faults] == 1 && [fig $res missing] == 1 && [fig $res unit_devices] == 23} "exit $rc: $out"
-lassign [geom [file join $T layout missized usrc_mini.gds] cell_missized] rc res out
+lassign [geom [file join $L missized usrc_mini.gds] cell_missized] rc res out
 check geom_cell_missized {$rc == 1 && [fig $res missing] == 1 && [fig $res foreign_channels] == 1} "exit $rc: $out"
-lassign [geom [file join $T layout missized_1step usrc_mini.gds] cell_missized_1step] rc res out
+lassign [geom [file join $L missized_1step usrc_mini.gds] cell_missized_1step] rc res out
 check geom_cell_missized_1step {$rc == 1 && [fig $res missing] == 1} "exit $rc: $out"
 puts "geometry of the cell: [hovrat::since $t0] s"
 
 # ---------------------------------------------------------------- extraction
-set t0 [clock milliseconds]
-set xd [file join $T extract ok]
-file delete -force $xd
-set r [run_tcl {} flow/extract.tcl [file join $T layout ok usrc_mini.gds] $xd usrc_mini]
+# the flow's extraction of the ok cell (make flow)
+set xd [file join build usrc_mini extract]
 set res {}
 catch {set res [hovrat::read_result [file join $xd result.tcl]]}
-check extract_ok {[dict get $r rc] == 0 && [dict exists $res verdict] && [dict get $res verdict] eq "pass"} \
-    "exit [dict get $r rc]: [dict get $r out]"
-puts "extraction: [hovrat::since $t0] s"
+check extract_ok {[dict exists $res verdict] && [dict get $res verdict] eq "pass"} \
+    "no passing result in $xd (run make flow first): $res"
 set rcnet [file join $xd usrc_mini.rc.spice]
 if {[file exists $rcnet]} {
     set fh [open $rcnet]; set text [read $fh]; close $fh
@@ -463,7 +446,7 @@ if {[file exists $rcnet]} {
 # extraction of a layout whose device differs from the schematic fails on the W/L compare
 set xd [file join $T extract missized]
 file delete -force $xd
-set r [run_tcl {} flow/extract.tcl [file join $T layout missized usrc_mini.gds] $xd usrc_mini]
+set r [run_tcl {} flow/extract.tcl [file join $L missized usrc_mini.gds] $xd usrc_mini]
 set res {}
 catch {set res [hovrat::read_result [file join $xd result.tcl]]}
 check extract_missized {[dict get $r rc] == 1 && [dict exists $res detail devices_differ_rc]} "exit [dict get $r rc]: [dict get $r out]"
@@ -480,9 +463,9 @@ foreach {name gap want} {close_m3_40nm 40 2 close_m3_100nm 100 1} {
     set okmsg [expr {$want == 2 ? [string match "*infinite, NaN or negative capacitances*" [dict get $r out]] : ![string match "*infinite*" [dict get $r out]]}]
     check extract_cap_guard_$name {[dict get $r rc] == $want && $okmsg} "exit [dict get $r rc] (want $want): [string range [dict get $r out] 0 300]"
 }
-set r [run_tcl {env PDK_ROOT=/nonexistent} flow/extract.tcl [file join $T layout ok usrc_mini.gds] [file join $T extract nokit] usrc_mini]
+set r [run_tcl {env PDK_ROOT=/nonexistent} flow/extract.tcl [file join $L ok usrc_mini.gds] [file join $T extract nokit] usrc_mini]
 check extract_nokit {[dict get $r rc] == 2 && [string match "*nokit*" [dict get $r out]]} "exit [dict get $r rc]: [dict get $r out]"
-set r [run_tcl {env PDK_ROOT=/nonexistent} flow/geomcheck.tcl [file join $T layout ok usrc_mini.gds] [file join $T geom nokit] usrc_mini]
+set r [run_tcl {env PDK_ROOT=/nonexistent} flow/geomcheck.tcl [file join $L ok usrc_mini.gds] [file join $T geom nokit] usrc_mini]
 check geom_nokit {[dict get $r rc] == 2 && [string match "*nokit*" [dict get $r out]]} "exit [dict get $r rc]: [dict get $r out]"
 
 done

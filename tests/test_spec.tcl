@@ -1,6 +1,7 @@
 # test_spec.tcl: the spec table, its reader and the row gates.
 #  - the table loads; the brief's rows keep the brief's figures (issue 2: no revision yet)
-#  - malformed tables (generated into tests/cases/spec_bad_*.tcl) fail with file and line
+#  - malformed tables (tests/cases/spec_bad.tcl, written out to build/tests/cases/) fail
+#    with file and line
 #  - every binding row of a built cell: a value just past its limit fails the gate, one
 #    just inside passes, end to end through result files and `report.tcl gates`
 #  - the unmet list holds every binding row of the DAC (not built yet)
@@ -41,23 +42,11 @@ proc line_of {lines pattern} {
     foreach l $lines { incr i; if {[regexp -- $pattern $l]} { return $i } }
     error "no line matches $pattern"
 }
-# name  pattern-of-the-line-to-change  replacement (regsub on that line)  expected message part
-set bad {
-    bad_side        {^row usrc_comp }      {side max}                {side mx}              {side 'mx'}
-    bad_kind        {^row usrc_rout }      {kind binding}            {kind bindng}          {kind 'bindng'}
-    bad_unit        {^row usrc_leak }      {unit nA}                 {unit nanoamp}         {unit 'nanoamp'}
-    bad_limit       {^row dnl }            {limit 0.5}               {limit half}           {limit 'half'}
-    unknown_key     {^row inl }            {stat mean\+3sigma}       {stat mean+3sigma colour red} {unknown key 'colour'}
-    missing_key     {^row usrc_sigma }     {side max }               {}                     {missing key 'side'}
-    past_factor2    {^row power }          {limit 9.4}               {limit 19.0}           {factor 2}
-    unknown_corner  {^condition corners_ci} {tt ss ff}               {tt ss xx}             {unknown corner 'xx'}
-    too_hot         {^condition temps}     {125}                     {150}                  {above the kit's top}
-    bad_count       {^condition mc_samples_ci} {40}                  {forty}                {not a count}
-    unknown_command {^row area }           {^row area }              {rwo area }            {unknown command 'rwo'}
-    duplicate_row   {^row sfdr }           {^row sfdr }              {row sndr }            {already defined}
-    unbalanced      {^row vocm }           {brief \{output}          {brief \{\{output}     {unbalanced}
-}
-file mkdir [file join $root tests cases]
+# the cases: tests/cases/spec_bad.tcl (one change each to the real table); the changed
+# tables are written to build/tests/cases/ at run time, never committed
+source [file join $root tests cases spec_bad.tcl]
+set casedir [file join $root build tests cases]
+file mkdir $casedir
 foreach {name pat from to want} $bad {
     set ln [line_of $lines $pat]
     # the command runs on while its lines end in a backslash
@@ -67,10 +56,9 @@ foreach {name pat from to want} $bad {
     set new [regsub -- $from $old $to]
     if {$new eq $old} { error "case $name: '$from' not found in the command at line $ln" }
     set l2 [lreplace $lines [expr {$ln - 1}] $last $new]
-    set f [file join $root tests cases spec_bad_$name.tcl]
+    set f [file join $casedir spec_bad_$name.tcl]
     hovrat::write_file $f [join $l2 \n]
     set rc [catch {hovrat::spec_load $f} msg]
-    set rel "tests/cases/spec_bad_$name.tcl"
     # a row spans several lines; the error names the line the command starts on
     set okline [regexp -- "spec_bad_$name.tcl:(\\d+):" $msg -> got]
     if {$name eq "unbalanced"} {

@@ -3,13 +3,17 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         cells/usrc_mini/layout.tcl
 #
-# env HOVRAT_VARIANT  ok | gate_short | spacing_cut | no_dummy | missized   (default ok)
+# env HOVRAT_VARIANT  the layout variant (default ok); the planted faults and their
+#                     just-inside twins:
+#     ok               the cell
+#     gate_short       DA and DAB strapped together in Metal1          (LVS must fail)
+#     spacing_cut      two Metal1 tabs 0.17 um apart, M1.b - 0.01 um   (DRC must fail)
+#     spacing_at_rule  the same tabs exactly 0.18 um apart             (DRC must pass)
+#     no_dummy         ring dummy XMD2 left out                        (geometry must fail)
+#     missized         XMA1 drawn 10 % wider than the netlist          (LVS must fail)
+#     missized_1step   XMA1 drawn one 10 nm step wider                 (LVS must fail)
 # env HOVRAT_OUT      output folder (default build/usrc_mini/layout/<variant>)
 # Writes HOVRAT_OUT/usrc_mini.gds and the .mag files; top cell usrc_mini.
-# Fault sizes (for boundary tests; defaults are the planted faults):
-# env HOVRAT_MISSIZE  relative W error of XMA1 in `missized` (default 0.10; W is rounded
-#                     to the 10 nm grid a centred device needs)
-# env HOVRAT_CUT_GAP  Metal1 gap of `spacing_cut` in um (default 0.17 = M1.b - 0.01)
 #
 # Floorplan (um, origin = centre of array device row 0 / column 0):
 #
@@ -45,8 +49,18 @@ set variant ok
 if {[info exists ::env(HOVRAT_VARIANT)] && $::env(HOVRAT_VARIANT) ne ""} {
     set variant $::env(HOVRAT_VARIANT)
 }
-if {$variant ni {ok gate_short spacing_cut no_dummy missized}} {
-    puts stderr "layout.tcl: unknown HOVRAT_VARIANT '$variant' (ok gate_short spacing_cut no_dummy missized)"
+# variant -> {drawing missize cutgap}: the drawing that carries the fault and its size
+set variants {
+    ok              {ok          0.10   0.17}
+    gate_short      {gate_short  0.10   0.17}
+    spacing_cut     {spacing_cut 0.10   0.17}
+    spacing_at_rule {spacing_cut 0.10   0.18}
+    no_dummy        {no_dummy    0.10   0.17}
+    missized        {missized    0.10   0.17}
+    missized_1step  {missized    0.0011 0.17}
+}
+if {![dict exists $variants $variant]} {
+    puts stderr "layout.tcl: unknown HOVRAT_VARIANT '$variant' ([dict keys $variants])"
     exit 2
 }
 if {[info exists ::env(HOVRAT_OUT)] && $::env(HOVRAT_OUT) ne ""} {
@@ -70,18 +84,7 @@ namespace eval lay {
     variable G {}   ;# device geometry per instance
 }
 set lay::S $S
-set lay::variant $variant
-set lay::missize 0.10
-set lay::cutgap 0.17
-foreach {var envname} {missize HOVRAT_MISSIZE cutgap HOVRAT_CUT_GAP} {
-    if {[info exists ::env($envname)] && $::env($envname) ne ""} {
-        if {![string is double -strict $::env($envname)]} {
-            puts stderr "layout.tcl: $envname=$::env($envname) is not a number"
-            exit 2
-        }
-        set lay::$var $::env($envname)
-    }
-}
+lassign [dict get $variants $variant] lay::variant lay::missize lay::cutgap
 
 # ------------------------------------------------------------------ drawing primitives
 # All coordinates in um; the Magic grid is 5 nm, every value below is on it.

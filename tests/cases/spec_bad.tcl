@@ -1,0 +1,20 @@
+# spec_bad.tcl: malformed spec tables for tests/test_spec.tcl. Each case changes one
+# command of spec/spec.tcl (found by the pattern of its first line): the regsub `from` ->
+# `to` on that command; the reader must fail naming the file, the command's first line and
+# the `want` text.
+# name            first-line pattern      from                      to                     want
+set bad {
+    bad_side        {^row usrc_comp }      {side max}                {side mx}              {side 'mx'}
+    bad_kind        {^row usrc_rout }      {kind binding}            {kind bindng}          {kind 'bindng'}
+    bad_unit        {^row usrc_leak }      {unit nA}                 {unit nanoamp}         {unit 'nanoamp'}
+    bad_limit       {^row dnl }            {limit 0.5}               {limit half}           {limit 'half'}
+    unknown_key     {^row inl }            {stat mean\+3sigma}       {stat mean+3sigma colour red} {unknown key 'colour'}
+    missing_key     {^row usrc_sigma }     {side max }               {}                     {missing key 'side'}
+    past_factor2    {^row power }          {limit 9.4}               {limit 19.0}           {factor 2}
+    unknown_corner  {^condition corners_ci} {tt ss ff}               {tt ss xx}             {unknown corner 'xx'}
+    too_hot         {^condition temps}     {125}                     {150}                  {above the kit's top}
+    bad_count       {^condition mc_samples_ci} {40}                  {forty}                {not a count}
+    unknown_command {^row area }           {^row area }              {rwo area }            {unknown command 'rwo'}
+    duplicate_row   {^row sfdr }           {^row sfdr }              {row sndr }            {already defined}
+    unbalanced      {^row vocm }           {brief \{output}          {brief \{\{output}     {unbalanced}
+}

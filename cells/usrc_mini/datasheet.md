@@ -7,10 +7,10 @@ positive inside the limit. `brief` is the brief's figure, printed beside the lim
 
 | row | kind | condition | schematic | post-layout (R+C) | limit | margin (sch / rc) | verdict | brief |
 |---|---|---|---|---|---|---|---|---|
-| usrc_i_min | binding | I_REF 16 uA ideal, both units, both switch states, outputs at v_sum | 7.9985 uA (corner ss, temp -40, vdd 3.0, state S1, unit A) | 7.9985 uA (corner ss, temp -40, vdd 3.0, state S2, unit A) | >= 7.92 uA | 0.07854 / 0.07853 | pass | unary unit 16 LSB = 8 uA (LSB 0.5 uA) |
+| usrc_i_min | binding | I_REF 16 uA ideal, both units, both switch states, outputs at v_sum | 7.9985 uA (corner ss, temp -40, vdd 3.0, state S1, unit A) | 7.9985 uA (corner ss, temp -40, vdd 3.0, state S1, unit A) | >= 7.92 uA | 0.07854 / 0.07853 | pass | unary unit 16 LSB = 8 uA (LSB 0.5 uA) |
 | usrc_i_max | binding | I_REF 16 uA ideal, both units, both switch states, outputs at v_sum | 7.9996 uA (corner ff, temp 125, vdd 3.6, state S1, unit A) | 7.9996 uA (corner ff, temp 125, vdd 3.6, state S1, unit B) | <= 8.08 uA | 0.08035 / 0.08037 | pass | unary unit 16 LSB = 8 uA (LSB 0.5 uA) |
 | usrc_leak | binding | off switch, its output at v_sum | 0.00011102 nA (corner ff, temp 125, vdd 3.0, state S3, side OUTN) | 0.00011247 nA (corner ff, temp 125, vdd 3.0, state S3, side OUTN) | <= 5 nA | 5 / 5 | pass | (none: from the LSB) |
-| usrc_ab_sys | binding | \|I_A - I_B\| / I without mismatch: the layout's systematic error | 2.5011e-11 % (corner ff, temp -40, vdd 3.3, state S1) | 3.3507e-05 % (corner ff, temp -40, vdd 3.0, state S2) | <= 0.1 % | 0.1 / 0.09997 | pass | (none: from DNL/INL) |
+| usrc_ab_sys | binding | \|I_A - I_B\| / I without mismatch: the layout's systematic error | 2.5011e-11 % (corner ff, temp -40, vdd 3.3, state S1) | 3.3507e-05 % (corner ff, temp -40, vdd 3.6, state S1) | <= 0.1 % | 0.1 / 0.09997 | pass | (none: from DNL/INL) |
 | usrc_sigma | binding | sigma of (I_A - I_B)/I over the Monte Carlo samples, tt_mismatch 27 C 3.3 V | 0.54466 % (corner tt, temp 27, vdd 3.3, state S1, section mos_tt_mismatch) | 0.55776 % (corner tt, temp 27, vdd 3.3, state S1, section mos_tt_mismatch) | <= 0.68 % | 0.1353 / 0.1222 | pass | (none: from DNL/INL <= 0.5 LSB) |
 | usrc_rout | binding | unit A on OUTP, dV/dI at v_sum | 126.51 MOhm (corner ss, temp 125, vdd 3.0, state S1) | 125.76 MOhm (corner ss, temp 125, vdd 3.0, state S1) | >= 30 MOhm | 96.51 / 95.76 | pass | (none: from INL) |
 | usrc_comp | binding | lowest output voltage with the unit within 0.1 % of its value at 1.65 V | 0.5359 V (corner ss, temp 125, vdd 3.0, state S1) | 0.5367 V (corner ss, temp 125, vdd 3.0, state S1) | <= 0.60 V | 0.0641 / 0.0633 | pass | (none: from the 2 V output swing) |
@@ -54,20 +54,26 @@ positive inside the limit. `brief` is the brief's figure, printed beside the lim
 
 | step | seconds |
 |---|---|
-| dc (rc) | 14.8 |
-| dc (schematic) | 4.8 |
-| dc_check (rc) | 32.7 |
-| dc_check (schematic) | 21.6 |
-| drc (layout) | 28.9 |
-| extract (R+C) | 3.8 |
-| geom (layout) | 0.4 |
-| layout-ok | 1.6 |
-| lvs (layout) | 8.5 |
-| mc (rc) | 35.2 |
-| mc (schematic) | 28.5 |
-| mc_check (rc) | 0.9 |
-| mc_check (schematic) | 0.5 |
-| rout (rc) | 26.9 |
-| rout (schematic) | 13.7 |
-| rout_check (rc) | 2.1 |
-| rout_check (schematic) | 2.9 |
+| dc (rc) | 18.4 |
+| dc (schematic) | 9.5 |
+| dc_check (rc) | 42.2 |
+| dc_check (schematic) | 29.1 |
+| drc (layout) | 18.8 |
+| extract (R+C) | 3.2 |
+| geom (layout) | 0.6 |
+| layout-gate_short | 0.8 |
+| layout-missized | 1.5 |
+| layout-missized_1step | 1.0 |
+| layout-no_dummy | 1.3 |
+| layout-ok | 0.9 |
+| layout-spacing_at_rule | 1.3 |
+| layout-spacing_cut | 1.2 |
+| lvs (layout) | 9.0 |
+| mc (rc) | 40.3 |
+| mc (schematic) | 31.1 |
+| mc_check (rc) | 1.1 |
+| mc_check (schematic) | 0.7 |
+| rout (rc) | 32.9 |
+| rout (schematic) | 19.5 |
+| rout_check (rc) | 2.0 |
+| rout_check (schematic) | 2.5 |
