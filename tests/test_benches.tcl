@@ -177,9 +177,11 @@ check comp_bracket [expr {[fig $R(rout_check) comp_bracket] == 1}] \
 set s [fig $R(mc) sigma_pair]; set p [fig $R(mc_check) sigma_pair_pred]
 check agree_sigma_pair [expr {$s >= 0.65 * $p && $s <= 1.5 * $p}] \
     "mc sigma_pair $s, Pelgrom prediction $p (ratio [format %.3f [expr {$s / $p}]], limits 0.65..1.5)"
-# a sanity bound on the typical unit current: 8 uA = I_REF / 2 within 1 %
+# the typical unit current: 8 uA = I_REF / 2 within 1 %, and the same by the check route
 set typ [fig $R(dc) i_unit_typ]
 check i_unit_typ [expr {abs($typ / 8e-6 - 1) < 0.01}] "i_unit_typ $typ, expected 8 uA within 1 %"
+set b [fig $R(dc_check) i_unit_typ]
+check agree_i_unit_typ [relclose $typ $b 0.001] "dc $typ, dc_check $b (limit 0.1 %)"
 # min below max in both routes
 foreach b {dc dc_check} {
     check "min_le_max_$b" [expr {[fig $R($b) i_unit_min] <= [fig $R($b) i_unit_max]}] \

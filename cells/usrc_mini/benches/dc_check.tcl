@@ -69,6 +69,7 @@ proc usrc_bench::dc_check::reduce {ctx runs} {
     set acc {}
     set table {}
     set sense 1
+    set typ ""
     foreach c [dict get $cond corners] {
         set run [dict get $runs $c]
         usrc_sim::rec $run end {}
@@ -105,6 +106,9 @@ proc usrc_bench::dc_check::reduce {ctx runs} {
                 foreach d $steps {
                     if {!($d > $half)} { set sense -1 }
                 }
+                if {$c eq "tt" && $t == 27 && $v == 3.3} {
+                    set typ [expr {($ip(S1) + $in(S1) + $ip(S2) + $in(S2)) / 4.0}]
+                }
                 lappend table [list $c $t $v $ip(S1) $in(S1) $ip(S2) $in(S2) $ip(S3) $in(S3) $ip(S4) $in(S4)]
             }
         }
@@ -114,6 +118,10 @@ proc usrc_bench::dc_check::reduce {ctx runs} {
     foreach k {i_unit_min i_unit_max i_leak_max ab_sys_max} {
         dict set figures $k [lindex [dict get $acc $k] 0]
         dict set where $k [lindex [dict get $acc $k] 1]
+    }
+    if {$typ ne ""} {
+        dict set figures i_unit_typ $typ
+        dict set where i_unit_typ {corner tt temp 27 vdd 3.3 state {S1 S2}}
     }
     dict set figures state_sense $sense
     dict set where state_sense {corner all temp all vdd all}

@@ -54,10 +54,10 @@ positive inside the limit. `brief` is the brief's figure, printed beside the lim
 
 | step | seconds |
 |---|---|
-| dc (rc) | 18.4 |
-| dc (schematic) | 9.5 |
-| dc_check (rc) | 42.2 |
-| dc_check (schematic) | 29.1 |
+| dc (rc) | 21.6 |
+| dc (schematic) | 10.0 |
+| dc_check (rc) | 39.3 |
+| dc_check (schematic) | 27.5 |
 | drc (layout) | 18.8 |
 | extract (R+C) | 3.2 |
 | geom (layout) | 0.6 |
@@ -69,11 +69,11 @@ positive inside the limit. `brief` is the brief's figure, printed beside the lim
 | layout-spacing_at_rule | 1.3 |
 | layout-spacing_cut | 1.2 |
 | lvs (layout) | 9.0 |
-| mc (rc) | 40.3 |
-| mc (schematic) | 31.1 |
+| mc (rc) | 38.8 |
+| mc (schematic) | 32.2 |
 | mc_check (rc) | 1.1 |
-| mc_check (schematic) | 0.7 |
-| rout (rc) | 32.9 |
-| rout (schematic) | 19.5 |
-| rout_check (rc) | 2.0 |
-| rout_check (schematic) | 2.5 |
+| mc_check (schematic) | 0.5 |
+| rout (rc) | 30.9 |
+| rout (schematic) | 19.0 |
+| rout_check (rc) | 2.2 |
+| rout_check (schematic) | 2.7 |
