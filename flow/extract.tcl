@@ -43,9 +43,12 @@
 #     OUTP/OUTN at 0.7 V, DAB=DBB=0. Case 1 DA=DB=3.3 V: I(OUTP)=A+B. Case 2 DB=0,
 #     DBB=3.3 V: I(OUTP)=A, I(OUTN)=B. A, B and A+B of the RC netlist within 0.5 % of the
 #     schematic's, and each within 10 % of I_UNIT (a wrong mirror or swapped switch fails).
-# Result <outdir>/result.tcl: step extract, verdict, seconds, figures {devices N
-# rc_elements N ccap_total F r_elements N c_elements N c_only_ccap_total F I_A_rc A ...}.
-# Exit 0 pass, 1 fail, 2 error (missing file/tool/kit named).
+# Result <outdir>/result.tcl: step extract, verdict, seconds, figures {verified 1|0 devices N
+# rc_elements N ccap_total F r_elements N c_elements N c_only_ccap_total F I_A_rc A ...}
+# (spec row usrc_ext gates `verified`).
+# Exit 0 pass; 1 fail (the verification above, or an extraction that went wrong because of
+# the layout: Magic's error, a netlist ngspice cannot run; recorded with verdict fail and
+# the reason as detail error); 2 error (missing file, tool or kit named: stops the build).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib hovrat.tcl]
@@ -511,14 +514,24 @@ proc ext::main {argv} {
         set verdict [expr {$ok && $okdc ? "pass" : "fail"}]
     } msg]
     if {$rc} {
+        # a missing tool, kit or input stops the build (exit 2); anything else went wrong
+        # because of the layout (Magic's extraction error, a netlist ngspice cannot run,
+        # no subckt): a failed gate, recorded like DRC, LVS and geometry (exit 1)
+        set stop [regexp {^(nokit|missing tool|missing file|bad input)} $msg]
         dict set res verdict fail
         dict set res seconds [hovrat::since $t0]
+        dict set fig verified 0
         dict set res figures $fig
         dict set res detail [concat [list error $msg input $input] $det]
         catch {hovrat::write_result [file join $outdir result.tcl] $res}
-        puts stderr "extract: error: $msg"
-        return 2
+        if {$stop} {
+            puts stderr "extract: error: $msg"
+            return 2
+        }
+        puts stderr "extract $variant: fail: $msg"
+        return 1
     }
+    dict set fig verified [expr {$verdict eq "pass"}]
     dict set res verdict $verdict
     dict set res seconds [hovrat::since $t0]
     dict set res conditions {corners {mos_tt} temps {27} supplies {DA 3.3 OUTP 0.7 OUTN 0.7}}

@@ -1,10 +1,10 @@
 # geomcheck.tcl: the array geometry check that extraction and LVS cannot see.
 #
-#   tclsh flow/geomcheck.tcl <gds> <rundir> [topcell]
+#   tclsh flow/geomcheck.tcl ?-nocentroid? <gds> <rundir> [topcell]
 #
 # Reads the GDS with flow/gds.tcl (independently of the layout script), flattens the top
 # cell and checks the unit-source array against cells/usrc_mini/sizing.tcl
-# (w_s, l_s, rows, cols, ring):
+# (w_s, l_s, rows, cols, ring, placement):
 #
 #  (a) grid    every channel (GatPoly 5/0 AND Activ 1/0) of the unit size w_s x l_s (within
 #              half the 5 nm drawing grid) sits on one rectangular lattice of
@@ -18,13 +18,36 @@
 #              unit channel (a shared edge is not an overlap).
 #  (c) metal2  no Metal2 or higher overlaps the Activ region (the connected Activ shape:
 #              channel plus source/drain) of any array device.
+#  (d) centroid  which unit (A, B, the reference R, or a ring dummy D) each lattice device
+#              belongs to, from connectivity: Magic extracts the flattened GDS (no
+#              parasitics, run folder <rundir>/magic) and each unit device is followed from
+#              its drain through its cascode to the pin UMIRR (R) or to the switch pair
+#              gated by the pins DA/DAB (A) or DB/DBB (B) (geom::unit_of). The role matrix
+#              must equal the placement (D in the ring) and the centroids of A, B and R
+#              (means of their channel centres) must lie on the array centre within half
+#              the 5 nm grid (2.5 nm), which also puts them within 5 nm of each other.
+#              The placement is the variant's own from cells/usrc_mini/variants.tcl, else
+#              the sizing's; the variant is $HOVRAT_VARIANT, else the rundir's last folder
+#              name, and must be one of variants.tcl (an unknown one is an error). Only
+#              -nocentroid (the synthetic test layouts, which have no nets) skips this
+#              part, refused for a variant of variants.tcl, and the result records it as
+#              skipped (centroid_checked 0).
 # Non-manhattan shapes on these layers are checked by their bounding box (conservative).
 #
-# Writes <rundir>/result.tcl (step geom; variant = the rundir's last folder name):
+# Writes <rundir>/result.tcl (step geom, variant):
 #   figures {faults N grid_rows R grid_cols C missing N metal_over_channel N metal2_over_active N
-#            unit_devices N foreign_channels N offpitch N orientation_mixed N thickox_missing N}
-#   detail  positions of every fault (um; slot row 0 = lowest y, col 0 = lowest x)
-# Exit 0 pass, 1 fail, 2 error (missing/malformed file, no kit, bad arguments).
+#            unit_devices N foreign_channels N offpitch N orientation_mixed N thickox_missing N
+#            centroid_checked 0|1 centroid_offset_max m centroid_spread m centroid_faults N
+#            placement_mismatch N units_unidentified N}
+#     faults counts every fault once: (a)-(c) as before, plus centroid_faults and
+#     placement_mismatch (units_unidentified are part of placement_mismatch); the spec row
+#     usrc_geom reads it
+#     (lengths in metres, as every figure)
+#   detail  positions of every fault (um; slot row 0 = lowest y, col 0 = lowest x);
+#           centroid {placement tol_um centre {x y} centroids {A {devices expected x y dx dy
+#           ok} ..} roles {top row first ..} placement_mismatch {..} units_unidentified {..}}
+# Exit 0 pass, 1 fail, 2 error (missing/malformed file, no kit, no magic, unknown variant,
+# bad arguments).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib hovrat.tcl]
@@ -37,6 +60,9 @@ namespace eval geom {
 }
 
 proc geom::um {dbu v} { return [expr {round($v * $dbu * 1e4) / 1e4}] }
+
+# A length in dbu as a figure: metres (SI, as every result figure), to 0.1 nm.
+proc geom::si {dbu v} { return [expr {round($v * $dbu * 1e4) / 1e10}] }
 
 proc geom::umbox {dbu r} {
     set o {}
@@ -137,6 +163,8 @@ proc geom::check {flat sz} {
     set missing_list {}; set extra_list {}; set offpitch_list {}; set foreign_in {}
     set orient_list {}
     set slot_of {}
+    set slotbb {}
+    set lat {}
     if {$nunits == 0} {
         set missing [expr {$R * $C}]
         lappend detail grid [list error "no channel of the unit size [dict get $sz w_s] x [dict get $sz l_s] um found"]
@@ -163,6 +191,7 @@ proc geom::check {flat sz} {
                 continue
             }
             dict set filled "$ky,$kx" [lindex $u 2]
+            dict set slotbb "$ky,$kx" [lindex $u 0]
             dict lappend slot_of [lindex $u 0] $ky $kx
             if {$kx + 1 > $grid_cols} { set grid_cols [expr {$kx + 1}] }
             if {$ky + 1 > $grid_rows} { set grid_rows [expr {$ky + 1}] }
@@ -203,6 +232,7 @@ proc geom::check {flat sz} {
                 lappend foreign_in [list bbox [umbox $dbu $bb] w $w l $l why $why]
             }
         }
+        set lat [dict create x0 $x0 y0 $y0 px $px py $py R $R C $C slots $slotbb]
         lappend detail grid [list rows $grid_rows cols $grid_cols expected [list $R $C] \
             origin [list [um $dbu $x0] [um $dbu $y0]] pitch [list [um $dbu $px] [um $dbu $py]] \
             orientation $maj unit_devices $nunits]
@@ -301,26 +331,337 @@ proc geom::check {flat sz} {
         foreign_channels [llength $foreign_in] orientation_mixed [llength $orient_list] \
         thickox_missing [llength $tgo_missing]]
     set pass [expr {$faults == 0}]
-    return [list [expr {$pass ? "pass" : "fail"}] $figures $detail]
+    return [list [expr {$pass ? "pass" : "fail"}] $figures $detail $lat]
+}
+
+# ---------------------------------------------------------------- (d) common centroid
+#
+# Which unit each array device belongs to is read from the silicon's connectivity: Magic
+# extracts the flattened GDS (own run folder <rundir>/magic, no parasitics) and the .ext
+# device lines give each device's position and terminal nets. A unit device (gate on the
+# pin UMIRR, one terminal on VSS) is followed through its drain net to the cascode(s)
+# whose source it is (gate on the pin UCAS), and on from the cascode's drain:
+#   to the pin UMIRR                                  -> R (the diode-connected reference)
+#   to a switch pair whose gates are the pins DA, DAB -> A;  DB, DBB -> B
+# A ring dummy has gate, source and drain on VSS (D). Anything else is unidentified (?),
+# with the reason: a missing pin or a broken path is a fault, never skipped.
+
+# Magic batch script: read the GDS, flatten the top cell (top-level labels and ports kept,
+# subcell labels dropped), extract connectivity only into dir.
+proc geom::magic_script {gds top flat dir} {
+    return [string map [list @GDS@ $gds @TOP@ $top @FLAT@ $flat @DIR@ $dir] {
+crashbackups stop
+gds read {@GDS@}
+if {[lsearch [cellname list allcells] {@TOP@}] < 0} {
+    puts "GEOM-ERROR: no cell @TOP@ in @GDS@"
+    quit -noprompt
+}
+load {@TOP@}
+select top cell
+flatten -nolabels -dotoplabels {@FLAT@}
+load {@FLAT@}
+cellname delete {@TOP@}
+select top cell
+cd {@DIR@}
+extract style ngspice()
+extract no capacitance
+extract no coupling
+extract no resistance
+extract no length
+extract all
+puts "GEOM-EXTRACT-DONE"
+quit -noprompt
+}]
+}
+
+# Read a Magic .ext file: dict
+#   unit_um  um per .ext coordinate unit (from the `scale` line: lscale in centimicrons)
+#   ports    port (pin) names
+#   devices  list of dicts {model x y gate terms line}: (x, y) the lower-left corner of the
+#            gate area in .ext units, gate and terms (source/drain, Magic's order) net names
+proc geom::read_ext {path} {
+    if {![file readable $path]} { error "missing file: $path (Magic wrote no extraction)" }
+    set fh [open $path]; set lines [split [read $fh] \n]; close $fh
+    set n 0
+    set unit {}
+    set ports {}
+    set devs {}
+    foreach line $lines {
+        incr n
+        set tok [regexp -all -inline {"[^"]*"|\S+} $line]
+        switch -- [lindex $tok 0] {
+            scale {
+                set ls [lindex $tok 3]
+                if {![string is double -strict $ls] || $ls <= 0} { error "$path:$n: bad scale line: $line" }
+                set unit [expr {$ls * 0.01}]
+            }
+            port { lappend ports [string trim [lindex $tok 1] \"] }
+            device {
+                # device <class> <model> llx lly urx ury <params> "sub" "gate" p a "t1" p a ...
+                lassign [lrange $tok 2 4] model x y
+                if {![string is integer -strict $x] || ![string is integer -strict $y]} {
+                    error "$path:$n: device line without a position: $line"
+                }
+                set j 7
+                while {$j < [llength $tok] && [string index [lindex $tok $j] 0] ne "\""} { incr j }
+                set nets {}
+                for {incr j} {$j < [llength $tok]} {incr j 3} {
+                    set nm [lindex $tok $j]
+                    if {[string index $nm 0] ne "\""} { error "$path:$n: cannot read the terminals of: $line" }
+                    lappend nets [string trim $nm \"]
+                }
+                if {[llength $nets] < 3} { error "$path:$n: device with [llength $nets] terminals: $line" }
+                lappend devs [dict create model $model x $x y $y gate [lindex $nets 0] \
+                    terms [lrange $nets 1 end] line $n]
+            }
+        }
+    }
+    if {$unit eq ""} { error "$path: no scale line (not a Magic .ext file?)" }
+    return [dict create unit_um $unit ports $ports devices $devs]
+}
+
+# The unit of device i: {role why} with role D, R, A, B or ? (why says what broke).
+proc geom::unit_of {devs i ports} {
+    foreach p {VSS UMIRR UCAS} {
+        if {$p ni $ports} { return [list ? "no pin $p in the extraction"] }
+    }
+    set d [lindex $devs $i]
+    set g [dict get $d gate]
+    set terms [dict get $d terms]
+    if {$g eq "VSS" && [lsort -unique $terms] eq "VSS"} { return {D {}} }
+    if {$g ne "UMIRR"} { return [list ? "gate on $g, not on the pin UMIRR"] }
+    set drain [lsearch -all -inline -not -exact $terms VSS]
+    if {[llength $terms] != 2 || [llength $drain] != 1} {
+        return [list ? "terminals {$terms}: want one on VSS and one drain"]
+    }
+    set n [lindex $drain 0]
+    # cascodes: the other devices on the drain net (the unit's other halves share it)
+    set cs {}
+    set ncas 0
+    for {set k 0} {$k < [llength $devs]} {incr k} {
+        if {$k == $i} continue
+        set e [lindex $devs $k]
+        if {[dict get $e gate] eq "UMIRR" || $n ni [dict get $e terms]} continue
+        if {[dict get $e gate] ne "UCAS"} {
+            return [list ? "device at [dict get $e x],[dict get $e y] on drain net $n has its gate on [dict get $e gate], not on the pin UCAS"]
+        }
+        set other [lsearch -all -inline -not -exact [dict get $e terms] $n]
+        if {[llength $other] != 1} { return [list ? "cascode on $n has terminals {[dict get $e terms]}"] }
+        lappend cs [lindex $other 0]
+        incr ncas
+    }
+    if {!$ncas} { return [list ? "drain net $n reaches no cascode"] }
+    set cs [lsort -unique $cs]
+    if {$cs eq "UMIRR"} { return {R {}} }
+    if {"UMIRR" in $cs} { return [list ? "the cascodes of $n end on UMIRR and on {$cs}"] }
+    # switches: devices on a cascode drain, other than cascodes and unit devices
+    set gates {}
+    foreach e $devs {
+        if {[dict get $e gate] in {UCAS UMIRR}} continue
+        foreach t [dict get $e terms] { if {$t in $cs} { lappend gates [dict get $e gate]; break } }
+    }
+    set gates [lsort -unique $gates]
+    foreach {u pair} {A {DA DAB} B {DB DBB}} {
+        if {$gates eq $pair} {
+            foreach p $pair {
+                if {$p ni $ports} { return [list ? "switch gate $p is not a pin"] }
+            }
+            return [list $u {}]
+        }
+    }
+    return [list ? "the switches on {$cs} have gates {$gates}, want the pins DA DAB or DB DBB"]
+}
+
+# The common-centroid check. lat: the lattice from geom::check (dbu); ext: geom::read_ext;
+# placement: rows of unit letters, top active row first. Unit centroids are the means of
+# the channel centres (from the GDS) of the slot devices the extraction assigns to the
+# unit; the array centre is the centre of the (rows+2 ring) x (cols+2 ring) lattice.
+# Returns {figures detail}; figures:
+#   centroid_checked    1
+#   centroid_offset_max largest |dx| or |dy| of a unit centroid from the array centre (m)
+#   centroid_spread     largest |dx| or |dy| between two unit centroids (m)
+#                       (both -1 when no device lattice was found: no centroid to give)
+#   centroid_faults     units whose centroid is off the centre by more than tol (half the
+#                       5 nm grid) or that have no or not all of their devices; when none
+#                       is, 1 if the spread exceeds tol
+#   placement_mismatch  lattice slots whose extracted role differs from the placement
+#                       (D in the ring; unidentified devices included)
+#   units_unidentified  slot devices whose unit could not be traced (also in the above)
+proc geom::centroid {lat sz placement ext dbu} {
+    set tol [expr {0.0025 / $dbu}]
+    set ring [dict get $sz ring]
+    set rows [dict get $sz rows]; set cols [dict get $sz cols]
+    set units {}
+    set want_n {}
+    foreach prow $placement { foreach k $prow { dict incr want_n $k } }
+    set units [lsort [dict keys $want_n]]
+    set detail [list placement $placement tol_um 0.0025]
+    if {![dict size $lat]} {
+        return [list [list centroid_checked 1 centroid_offset_max -1 centroid_spread -1 \
+            centroid_faults [llength $units] placement_mismatch 0 units_unidentified 0] \
+            [concat $detail [list centroid_error "no device lattice found"]]]
+    }
+    set R [dict get $lat R]; set C [dict get $lat C]
+    set slots [dict get $lat slots]
+    set f [expr {[dict get $ext unit_um] / $dbu}]     ;# dbu per .ext unit
+    set devs [dict get $ext devices]
+    set ports [dict get $ext ports]
+    # the array centre from the lattice (channel centres: all unit channels are one size)
+    set bb0 [lindex [dict values $slots] 0]
+    set cw [expr {[lindex $bb0 2] - [lindex $bb0 0]}]; set ch [expr {[lindex $bb0 3] - [lindex $bb0 1]}]
+    set xc [expr {[dict get $lat x0] + ($C - 1) * [dict get $lat px] / 2.0 + $cw / 2.0}]
+    set yc [expr {[dict get $lat y0] + ($R - 1) * [dict get $lat py] / 2.0 + $ch / 2.0}]
+    # devices into slots
+    set inslot {}
+    for {set i 0} {$i < [llength $devs]} {incr i} {
+        set x [expr {round([dict get [lindex $devs $i] x] * $f)}]
+        set y [expr {round([dict get [lindex $devs $i] y] * $f)}]
+        dict for {rc bb} $slots {
+            lassign $bb a b c d
+            if {$x >= $a && $x <= $c && $y >= $b && $y <= $d} { dict lappend inslot $rc $i }
+        }
+    }
+    set roles {}; set why {}
+    dict for {rc bb} $slots {
+        set ids [expr {[dict exists $inslot $rc] ? [dict get $inslot $rc] : {}}]
+        if {[llength $ids] != 1} {
+            dict set roles $rc ?
+            dict set why $rc "[llength $ids] extracted devices at this channel"
+            continue
+        }
+        lassign [unit_of $devs [lindex $ids 0] $ports] role w
+        dict set roles $rc $role
+        if {$role eq "?"} { dict set why $rc $w }
+    }
+    # expected roles and the role matrix (top row first, - for an empty slot)
+    set mism {}; set unid {}; set matrix {}
+    for {set r [expr {$R - 1}]} {$r >= 0} {incr r -1} {
+        set mrow {}
+        for {set c 0} {$c < $C} {incr c} {
+            set ar [expr {$ring + $rows - 1 - $r}]; set ac [expr {$c - $ring}]
+            set want [expr {$ar < 0 || $ar >= $rows || $ac < 0 || $ac >= $cols ? "D" : [lindex $placement $ar $ac]}]
+            if {![dict exists $roles $r,$c]} { lappend mrow -; continue }
+            set got [dict get $roles $r,$c]
+            lappend mrow $got
+            if {$got ne $want} {
+                set bb [dict get $slots $r,$c]
+                set e [list row $r col $c want $want got $got \
+                    x [um $dbu [expr {([lindex $bb 0] + [lindex $bb 2]) / 2.0}]] \
+                    y [um $dbu [expr {([lindex $bb 1] + [lindex $bb 3]) / 2.0}]]]
+                if {$got eq "?"} { lappend e why [dict get $why $r,$c]; lappend unid $e }
+                lappend mism $e
+            }
+        }
+        lappend matrix $mrow
+    }
+    # centroids
+    set cen {}; set nbad 0; set offmax 0.0; set have {}
+    foreach u $units {
+        set sx 0.0; set sy 0.0; set n 0
+        dict for {rc role} $roles {
+            if {$role ne $u} continue
+            set bb [dict get $slots $rc]
+            set sx [expr {$sx + ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
+            set sy [expr {$sy + ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
+            incr n
+        }
+        set e [list devices $n expected [dict get $want_n $u]]
+        set bad [expr {$n != [dict get $want_n $u]}]
+        if {$n} {
+            set dx [expr {$sx / $n - $xc}]; set dy [expr {$sy / $n - $yc}]
+            set off [expr {max(abs($dx), abs($dy))}]
+            if {$off > $offmax} { set offmax $off }
+            if {$off > $tol} { set bad 1 }
+            lappend e x [um $dbu [expr {$sx / $n}]] y [um $dbu [expr {$sy / $n}]] \
+                dx [um $dbu $dx] dy [um $dbu $dy]
+            dict set have $u [list $dx $dy]
+        }
+        lappend e ok [expr {!$bad}]
+        incr nbad $bad
+        lappend cen $u $e
+    }
+    set spread 0.0
+    foreach u [dict keys $have] {
+        foreach v [dict keys $have] {
+            lassign [dict get $have $u] ux uy; lassign [dict get $have $v] vx vy
+            set s [expr {max(abs($ux - $vx), abs($uy - $vy))}]
+            if {$s > $spread} { set spread $s }
+        }
+    }
+    set cfaults [expr {$nbad ? $nbad : ($spread > $tol ? 1 : 0)}]
+    lappend detail centre [list x [um $dbu $xc] y [um $dbu $yc]] centroids $cen roles $matrix
+    if {[llength $mism]} { lappend detail placement_mismatch $mism }
+    if {[llength $unid]} { lappend detail units_unidentified $unid }
+    set figures [list centroid_checked 1 centroid_offset_max [si $dbu $offmax] \
+        centroid_spread [si $dbu $spread] centroid_faults $cfaults \
+        placement_mismatch [llength $mism] units_unidentified [llength $unid]]
+    return [list $figures $detail]
+}
+
+# Magic extraction of the GDS in <dir>; returns the geom::read_ext dict.
+proc geom::extract {gdsf top dir} {
+    set kit [hovrat::kitdir]
+    hovrat::need_tool magic
+    file delete -force $dir
+    file mkdir $dir
+    set flat ${top}_geomflat
+    set script [hovrat::write_file [file join $dir geomext.tcl] [magic_script [file normalize $gdsf] $top $flat $dir]]
+    set log [file join $dir magic.log]
+    set rc [hovrat::run $log magic -dnull -noconsole -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] $script]
+    set fh [open $log]; set txt [read $fh]; close $fh
+    if {[regexp {GEOM-ERROR: ([^\n]*)} $txt -> m]} { error "magic: $m (see $log)" }
+    if {![string match *GEOM-EXTRACT-DONE* $txt]} { error "magic did not finish (exit $rc); see $log" }
+    return [read_ext [file join $dir $flat.ext]]
 }
 
 proc geom::main {argv} {
     set t0 [clock milliseconds]
+    set docentroid 1
+    if {[lindex $argv 0] eq "-nocentroid"} { set docentroid 0; set argv [lrange $argv 1 end] }
     if {[llength $argv] < 2 || [llength $argv] > 3} {
-        puts stderr "usage: tclsh flow/geomcheck.tcl <gds> <rundir> \[topcell\]"
+        puts stderr "usage: tclsh flow/geomcheck.tcl ?-nocentroid? <gds> <rundir> \[topcell\]"
         return 2
     }
     lassign $argv gdsf rundir topname
-    set variant [file tail [file normalize $rundir]]
+    set rundir [file normalize $rundir]
+    set variant [expr {[info exists ::env(HOVRAT_VARIANT)] && $::env(HOVRAT_VARIANT) ne ""
+                       ? $::env(HOVRAT_VARIANT) : [file tail $rundir]}]
     set res [dict create step geom variant $variant]
     if {[catch {
         if {![file exists $gdsf]} { error "missing file: $gdsf (has the layout step run?)" }
         source [file join [hovrat::root] cells usrc_mini sizing.tcl]
         set sz [usrc_mini::sizing [hovrat::kitdir]]
+        source [file join [hovrat::root] cells usrc_mini variants.tcl]
+        if {!$docentroid && $variant in [usrc_mini::variant_names]} {
+            error "-nocentroid given for the layout variant $variant: the centroid part of a\
+                   variant of $usrc_mini::variant_file is never skipped"
+        }
+        if {$docentroid} {
+            # the placement drawn: the variant's own (variants.tcl) or the sizing's
+            set v [usrc_mini::variant $variant]
+            set placement [expr {[llength [dict get $v placement]] ? [dict get $v placement] : [dict get $sz placement]}]
+            if {[llength $placement] != [dict get $sz rows]
+                || [lsort -unique [lmap row $placement {llength $row}]] ne [dict get $sz cols]} {
+                error "$usrc_mini::variant_file: variant $variant: placement {$placement} is not\
+                       [dict get $sz rows] rows of [dict get $sz cols]"
+            }
+        }
         set lib [gds::read $gdsf]
         set top [gds::topcell $lib $topname]
         set flat [gds::flatten $lib $top]
-        lassign [check $flat $sz] verdict figures detail
+        lassign [check $flat $sz] verdict figures detail lat
+        if {$docentroid} {
+            set ext [extract $gdsf $top [file join $rundir magic]]
+            lassign [centroid $lat $sz $placement $ext [dict get $flat dbu_uu]] cfig cdet
+            set figures [concat $figures $cfig]
+            lappend detail centroid $cdet
+            dict set figures faults [expr {[dict get $figures faults] + [dict get $cfig centroid_faults] \
+                + [dict get $cfig placement_mismatch]}]
+        } else {
+            dict set figures centroid_checked 0
+            lappend detail centroid {skipped {-nocentroid given}}
+        }
+        set verdict [expr {[dict get $figures faults] == 0 ? "pass" : "fail"}]
     } msg]} {
         dict set res verdict fail
         dict set res seconds [hovrat::since $t0]
@@ -338,6 +679,12 @@ proc geom::main {argv} {
     if {$verdict ne "pass"} {
         foreach {k v} $detail {
             if {$k eq "grid"} continue
+            if {$k eq "centroid"} {
+                foreach kk {centroids placement_mismatch units_unidentified centroid_error} {
+                    if {[dict exists $v $kk]} { puts "  centroid $kk: [dict get $v $kk]" }
+                }
+                continue
+            }
             foreach f [lrange $v 0 5] { puts "  $k: $f" }
             if {[llength $v] > 6} { puts "  $k: ... [expr {[llength $v] - 6}] more" }
         }

@@ -1,17 +1,20 @@
 # report.tcl: the unmet list, the gates of the built cells, the datasheet, the release check.
 #
 #   tclsh flow/report.tcl unmet     <ci|full>
-#   tclsh flow/report.tcl gates     <ci|full> <cell>     exit 1 when a row of the cell misses
+#   tclsh flow/report.tcl gates     <ci|full> ?cell?     exit 1 when a binding row of a built
+#                                                        cell (all built cells by default) misses
 #   tclsh flow/report.tcl datasheet <ci|full> <cell> <out.md>
+#   tclsh flow/report.tcl times     <ci|full> <cell> <out.md>   flow step times (a record)
 #   tclsh flow/report.tcl release   <ci|full>            exit 1 while the unmet list holds a row
+#                                                        or a built cell misses a gate
 #
-# HOVRAT_SPEC overrides the spec table (tests use it for malformed tables).
+# HOVRAT_SPEC overrides the spec table (tests use it for altered tables). The datasheet
+# holds only what the seeds and the table determine (no times, no dates), so the same
+# seed gives a byte-identical file; step times go to the separate `times` report.
 
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
 
-proc spec_path {} {
-    return [expr {[info exists ::env(HOVRAT_SPEC)] ? $::env(HOVRAT_SPEC) : ""}]
-}
+proc spec_path {} { return [hovrat::spec_file] }
 
 proc fmtv {m unit} {
     if {[dict get $m state] ne "measured"} { return "-" }
@@ -26,24 +29,6 @@ proc where_text {m} {
     return " ([join $parts {, }])"
 }
 
-# Gate the rows of one cell: returns the list of misses (empty when all pass).
-proc gates {mode cell} {
-    set miss {}
-    foreach item [hovrat::spec_status $mode [spec_path]] {
-        lassign $item id row meas
-        if {[dict get $row cell] ne $cell || [dict get $row kind] ne "binding"} continue
-        dict for {nl m} $meas {
-            set st [dict get $m state]
-            if {$st ne "measured"} {
-                lappend miss "$id ($nl): $st: [dict get $m why]"
-            } elseif {[dict get $m verdict] ne "pass"} {
-                lappend miss "$id ($nl): [format %.4g [dict get $m value]] [dict get $row unit] misses [dict get $row side] [dict get $row limit]"
-            }
-        }
-    }
-    return $miss
-}
-
 proc datasheet {mode cell out} {
     set s [hovrat::spec_load [spec_path]]
     set status [hovrat::spec_status $mode [spec_path]]
@@ -56,7 +41,6 @@ proc datasheet {mode cell out} {
     lappend L ""
     lappend L "| row | kind | condition | schematic | post-layout (R+C) | limit | margin (sch / rc) | verdict | brief |"
     lappend L "|---|---|---|---|---|---|---|---|---|"
-    set times {}
     foreach item $status {
         lassign $item id row meas
         if {[dict get $row cell] ne $cell} continue
@@ -71,7 +55,6 @@ proc datasheet {mode cell out} {
             set sch "[fmtv $m $unit] (layout)"
             set rc "[fmtv $m $unit] (layout)"
             set margins [expr {[dict get $m state] eq "measured" ? [format %.4g [dict get $m margin]] : "-"}]
-            dict set times "[dict get $row bench] (layout)" [dict get $m seconds]
         } else {
             array unset v; array unset mg
             foreach nl {schematic rc} {
@@ -79,9 +62,6 @@ proc datasheet {mode cell out} {
                 set m [dict get $meas $nl]
                 set v($nl) "[fmtv $m $unit][where_text $m]"
                 set mg($nl) [expr {[dict get $m state] eq "measured" ? [format %.4g [dict get $m margin]] : "-"}]
-                if {[dict get $m state] eq "measured"} {
-                    dict set times "[dict get $row bench] ($nl)" [dict get $m seconds]
-                }
             }
             set sch $v(schematic); set rc $v(rc)
             set margins "$mg(schematic) / $mg(rc)"
@@ -103,57 +83,96 @@ proc datasheet {mode cell out} {
             if {[dict exists $sz $k]} { lappend L "| $what | [format %.4g [dict get $sz $k]] |" }
         }
     }
-    lappend L "" "## Conditions of this run" ""
+    lappend L "" "## Conditions of this run (spec table, mode $mode)" ""
     set c [hovrat::spec_conditions $mode [spec_path]]
     dict for {k val} $c { lappend L "- $k: $val" }
-    lappend L "" "## Time each flow step took (a record, never a gate)" ""
-    lappend L "| step | seconds |" "|---|---|"
-    set tdir [file join [hovrat::build_dir] $cell times]
-    foreach f [lsort [glob -nocomplain -directory $tdir *.tcl]] {
+    lappend L "" "## Conditions the benches ran (read back from ngspice: model section of the deck," \
+        "sensor temperature, supply; I_REF and v_sum of the deck)" ""
+    lappend L "| bench | netlist | sections | temps (C) | supplies (V) | I_REF (A) | v_sum (V) | samples |" \
+        "|---|---|---|---|---|---|---|---|"
+    set simdir [file join [hovrat::build_dir] $cell sim $mode]
+    foreach f [lsort [glob -nocomplain -directory $simdir */result.tcl]] {
+        if {[catch {hovrat::read_result $f} r] || ![dict exists $r conditions]} continue
+        set rc [dict get $r conditions]
+        set cols [list [dict get $r step] [dict get $r netlist]]
+        foreach k {sections temps supplies i_ref v_sum samples} {
+            lappend cols [expr {[dict exists $rc $k] ? [dict get $rc $k] : "-"}]
+        }
+        lappend L "| [join $cols { | }] |"
+    }
+    lappend L ""
+    hovrat::write_file $out [join $L \n]
+}
+
+# The time each flow step took (a record, never a gate): its own file, never the datasheet.
+proc times {mode cell out} {
+    set times {}
+    set b [file join [hovrat::build_dir] $cell]
+    foreach f [lsort [glob -nocomplain -directory [file join $b times] *.tcl]] {
         set r [hovrat::read_result $f]
         dict set times [dict get $r step] [dict get $r seconds]
     }
-    foreach f [glob -nocomplain -directory [file join [hovrat::build_dir] $cell sim $mode] */result.tcl] {
+    foreach f [lsort [glob -nocomplain -directory [file join $b sim $mode] */result.tcl]] {
         set r [hovrat::read_result $f]
         dict set times "[dict get $r step] ([dict get $r netlist])" [dict get $r seconds]
     }
-    set extract [file join [hovrat::build_dir] $cell extract result.tcl]
-    if {[file exists $extract]} {
-        dict set times "extract (R+C)" [dict get [hovrat::read_result $extract] seconds]
+    foreach step {drc lvs geom extract} {
+        foreach f [list [file join $b $step ok result.tcl] [file join $b $step result.tcl]] {
+            if {[file exists $f]} { dict set times "$step (ok)" [dict get [hovrat::read_result $f] seconds] }
+        }
     }
+    set L [list "# $cell: time of each flow step (mode $mode; a record, never a gate)" "" \
+        "| step | seconds |" "|---|---|"]
     foreach k [lsort [dict keys $times]] { lappend L "| $k | [dict get $times $k] |" }
-    lappend L ""
-    hovrat::write_file $out [join $L \n]
+    hovrat::write_file $out "[join $L \n]\n"
 }
 
 set cmd [lindex $argv 0]
 set mode [lindex $argv 1]
 if {$mode ni {ci full}} {
-    puts stderr "usage: tclsh flow/report.tcl unmet|gates|datasheet|release ci|full ?cell? ?out?"
+    puts stderr "usage: tclsh flow/report.tcl unmet|gates|datasheet|times|release ci|full ?cell? ?out?"
     exit 2
 }
 if {[catch {
     switch -- $cmd {
         unmet { puts [hovrat::format_unmet $mode [spec_path]] }
         gates {
-            set cell [lindex $argv 2]
-            set miss [gates $mode $cell]
-            if {[llength $miss]} {
-                puts "gates of $cell: [llength $miss] missed"
-                foreach m $miss { puts "  $m" }
-                exit 1
+            set cells [lrange $argv 2 end]
+            if {![llength $cells]} { set cells [hovrat::built_cells] }
+            set bad 0
+            foreach cell $cells {
+                set miss [hovrat::gate_misses $mode $cell [spec_path]]
+                if {[llength $miss]} {
+                    puts "gates of $cell: [llength $miss] missed"
+                    foreach m $miss { puts "  $m" }
+                    set bad 1
+                } else {
+                    puts "gates of $cell: all binding rows met"
+                }
             }
-            puts "gates of $cell: all binding rows met"
+            if {$bad} { exit 1 }
         }
         datasheet {
             lassign [lrange $argv 2 3] cell out
             datasheet $mode $cell $out
             puts "datasheet: $out"
         }
+        times {
+            lassign [lrange $argv 2 3] cell out
+            times $mode $cell $out
+            puts "times: $out"
+        }
         release {
             set u [hovrat::unmet $mode [spec_path]]
             puts [hovrat::format_unmet $mode [spec_path]]
-            if {[llength $u]} { puts "no release while the unmet list holds a row"; exit 1 }
+            set miss 0
+            foreach cell [hovrat::built_cells] {
+                incr miss [llength [hovrat::gate_misses $mode $cell [spec_path]]]
+            }
+            if {[llength $u] || $miss} {
+                puts "no release while the unmet list holds a row or a built cell misses a gate"
+                exit 1
+            }
         }
         default { error "unknown command '$cmd'" }
     }

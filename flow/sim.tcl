@@ -1,6 +1,7 @@
 # flow/sim.tcl: the simulation benches of the spine cell usrc_mini (ngspice).
 #
 #   tclsh flow/sim.tcl <bench> <schematic|rc> <ci|full> ?-netlist FILE? ?-out DIR? ?-sample K?
+#                      ?-jobs N? ?-benchdir DIR? ?-runs DIR?
 #
 # bench: dc rout mc (main benches), dc_check rout_check mc_check (independent checks).
 # Netlists: schematic = build/usrc_mini/netlist/usrc_mini.sim.spice (generated here when
@@ -8,15 +9,26 @@
 # (flow/extract.tcl). -netlist FILE overrides the file (planted faults; the result's
 # variant is the file name up to its first dot), -out DIR the output folder (default
 # [hovrat::result_path]: build/usrc_mini/sim/<mode>/<bench>-<netlist>/), -sample K (mc
-# only) runs sample K alone (default folder .../mc-<netlist>-k<K>/). rout_check reads
-# bench rout's result from the sibling folder rout-<netlist>/.
+# only) runs sample K alone (default folder .../mc-<netlist>-k<K>/).
 #
 # Each bench is cells/usrc_mini/benches/<bench>.tcl (jobs and reduction) with its deck
-# templates cells/usrc_mini/benches/*.sp (filled by string map). One ngspice process per
+# templates cells/usrc_mini/benches/*.sp (filled by string map). -benchdir DIR takes the
+# bench scripts and templates from DIR instead (the tests' mutated copies); -runs DIR
+# skips ngspice and reduces the logs already in DIR/run/<job>/ (a re-reduction of an
+# earlier run, e.g. by a mutated bench script: nothing is simulated again).
+#
+# Conditions are read back from what ngspice ran, never copied from the spec table:
+# every deck carries the bench-only temperature sensor of bias.sp (an ideal 1 kOhm
+# resistor with tc1 1e-3/K at 1 V: T = 27 + (1 / (I R0) - 1) / tc1) and prints its current
+# `its` and the supply `vdd` with each record (usrc_sim::readback); the corner is the
+# section of the `.lib` line of the deck that ran (usrc_sim::deck_sections); I_REF and
+# v_sum are the values of the deck's IREF and VOUTP/VOUTN lines (usrc_sim::deck_value). One ngspice process per
 # corner, each in its own run folder (hovrat::spice_rundir) under <out>/run/<job>/, at
 # most -jobs N (default 3, or $HOVRAT_SIM_JOBS) at a time; temperatures and supplies are
 # looped inside the decks' .control sections. Result: <out>/result.tcl (docs/flow.md).
-# Exit 0 when the bench ran (verdicts belong to the spec table), 2 on any error.
+# Exit 0 when the bench ran (verdicts belong to the spec table), 1 when it could not run
+# because the extraction gate failed (a result without figures is recorded, naming it),
+# 2 on any error.
 
 namespace eval usrc_sim {
     variable here [file dirname [file normalize [info script]]]
@@ -36,7 +48,11 @@ source [file join [hovrat::root] cells usrc_mini sizing.tcl]
 
 # ---------------------------------------------------------------- helpers for benches
 
-proc usrc_sim::benchdir {} { return [file join [hovrat::root] cells usrc_mini benches] }
+proc usrc_sim::benchdir {} {
+    variable benchdir_override
+    if {[info exists benchdir_override] && $benchdir_override ne ""} { return $benchdir_override }
+    return [file join [hovrat::root] cells usrc_mini benches]
+}
 
 proc usrc_sim::readfile {path} {
     set fh [open $path]; set t [read $fh]; close $fh; return $t
@@ -146,17 +162,107 @@ proc usrc_sim::meanstd {xs} {
     return [list $m [expr {sqrt($q / ($n - 1))}]]
 }
 
-# Keeps the worst case: figure name, value, where-dict, kind max|min.
-proc usrc_sim::worst {varname name value where kind} {
+# Keeps the worst case: figure name, value, where-dict, kind max|min. Ties are broken
+# deterministically: a later value replaces the kept one only when it is worse by more
+# than res (absolute, in the figure's SI unit; default 0) plus 1e-9 of its size, so
+# values equal within numerical noise keep the first condition in the benches' fixed
+# loop order (corner, temperature, supply, state as listed in the spec and the bench).
+proc usrc_sim::worst {varname name value where kind {res 0.0}} {
     upvar 1 $varname acc
     if {![dict exists $acc $name]} {
         dict set acc $name [list $value $where]
         return
     }
     set old [lindex [dict get $acc $name] 0]
-    if {($kind eq "max" && $value > $old) || ($kind eq "min" && $value < $old)} {
+    set tie [expr {$res + 1e-9 * max(abs($value), abs($old))}]
+    if {($kind eq "max" && $value > $old + $tie) || ($kind eq "min" && $value < $old - $tie)} {
         dict set acc $name [list $value $where]
     }
+}
+
+# ---------------------------------------------------------------- conditions read back
+namespace eval usrc_sim {
+    # the temperature sensor of bias.sp: R0 at tnom, tc1
+    variable ts_r0 1000.0
+    variable ts_tc1 1e-3
+    variable ts_tnom 27.0
+}
+
+# Temperature and supply of one record, from the sensor current `its` and `vdd` printed
+# with it: dict {temp T vdd V} (T rounded to 0.01 C, V to 0.1 mV, as text).
+proc usrc_sim::readback {vals {where ""}} {
+    variable ts_r0; variable ts_tc1; variable ts_tnom
+    foreach k {its vdd} {
+        if {![dict exists $vals $k]} {
+            error "$where: the record carries no '$k' (the deck must print its and vdd with every record)"
+        }
+    }
+    set i [dict get $vals its]
+    if {!($i > 0)} { error "$where: temperature sensor current $i is not positive" }
+    set t [expr {$ts_tnom + (1.0 / ($i * $ts_r0) - 1.0) / $ts_tc1}]
+    return [dict create temp [format %.6g [expr {round($t * 100.0) / 100.0}]] \
+        vdd [format %.6g [expr {round([dict get $vals vdd] * 1e4) / 1e4}]]]
+}
+
+# The model sections of a run's deck (its `.lib <file> <section>` lines), in order.
+proc usrc_sim::deck_sections {run} {
+    set f [file join [dict get $run dir] deck.sp]
+    set secs {}
+    foreach line [split [usrc_sim::readfile $f] \n] {
+        if {[regexp -nocase {^\s*\.lib\s+\S+\s+(\S+)\s*$} $line -> sec]} { lappend secs [string tolower $sec] }
+    }
+    if {![llength $secs]} { error "$f: no .lib section in the deck that ran" }
+    return $secs
+}
+
+# The corner a run ran: the cornerMOShv section without its mos_ prefix and _mismatch
+# suffix; the full section name is kept as `section` by usrc_sim::ran.
+proc usrc_sim::deck_corner {run} {
+    set sec [lindex [usrc_sim::deck_sections $run] 0]
+    if {![regexp {^mos_(\w+?)(_mismatch)?$} $sec -> c]} {
+        error "[file join [dict get $run dir] deck.sp]: model section '$sec' is not a cornerMOShv.lib section"
+    }
+    return $c
+}
+
+# The value of an element line of the deck that ran: `<name> n1 n2 dc <value>` (the first
+# line whose first word is name, case-insensitive). Error naming the deck if none.
+proc usrc_sim::deck_value {run name} {
+    set f [file join [dict get $run dir] deck.sp]
+    foreach line [split [usrc_sim::readfile $f] \n] {
+        set toks [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $toks 0] $name]} {
+            set i [lsearch -nocase $toks dc]
+            if {$i > 0 && [string is double -strict [lindex $toks $i+1]]} { return [lindex $toks $i+1] }
+        }
+    }
+    error "$f: no line '$name ... dc <value>' in the deck that ran"
+}
+
+# Accumulate what a record ran: corner (and section) of its run, read-back temperature and
+# supply. ranvar is a dict of lists; usrc_sim::ran_conditions turns it into the result's
+# conditions. Returns the read-back {corner c temp t vdd v} for a where-dict.
+proc usrc_sim::ran {ranvar run vals {tag ""}} {
+    upvar 1 $ranvar acc
+    set rb [usrc_sim::readback $vals "[dict get $run log]: record '$tag'"]
+    set c [usrc_sim::deck_corner $run]
+    foreach {k v} [list corners $c sections [lindex [usrc_sim::deck_sections $run] 0] \
+                       temps [dict get $rb temp] supplies [dict get $rb vdd]] {
+        if {![dict exists $acc $k] || $v ni [dict get $acc $k]} { dict lappend acc $k $v }
+    }
+    return [dict create corner $c temp [dict get $rb temp] vdd [dict get $rb vdd]]
+}
+
+# The conditions dict of a result from the accumulated read-back (plus seed_base and
+# samples, which the bench states).
+proc usrc_sim::ran_conditions {ranacc {seed_base {}} {samples 0}} {
+    set out {}
+    foreach k {corners sections temps supplies} {
+        dict set out $k [expr {[dict exists $ranacc $k] ? [dict get $ranacc $k] : {}}]
+    }
+    dict set out seed_base $seed_base
+    dict set out samples $samples
+    return $out
 }
 
 # ---------------------------------------------------------------- ngspice job pool
@@ -200,18 +306,40 @@ proc usrc_sim::run_jobs {ctx jobs} {
     }
     set errs {}
     foreach {name dir rc} $pool(done) {
-        set log [file join $dir ngspice.log]
-        set bad {}
-        foreach line [split [usrc_sim::readfile $log] \n] {
-            if {[regexp -nocase {^\s*(error|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix)} $line]} {
-                lappend bad [string trim $line]
-            }
+        if {[catch {usrc_sim::collect $name $dir $rc} run]} { lappend errs $run; continue }
+        dict set results $name $run
+    }
+    if {[llength $errs] > 0} { error [join $errs \n] }
+    return $results
+}
+
+# One finished ngspice run folder -> {dir log records}; an error naming the log when
+# ngspice failed (exit code, or an error line in its log).
+proc usrc_sim::collect {name dir rc} {
+    set log [file join $dir ngspice.log]
+    if {![file exists $log]} { error "ngspice run $name: no log $log" }
+    set bad {}
+    foreach line [split [usrc_sim::readfile $log] \n] {
+        if {[regexp -nocase {^\s*(error|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix)} $line]} {
+            lappend bad [string trim $line]
         }
-        if {$rc != 0 || [llength $bad] > 0} {
-            lappend errs "ngspice run $name failed (exit $rc), log $log: [join [lrange $bad 0 2] {; }]"
-            continue
-        }
-        dict set results $name [dict create dir $dir log $log records [usrc_sim::records $log]]
+    }
+    if {$rc != 0 || [llength $bad] > 0} {
+        error "ngspice run $name failed (exit $rc), log $log: [join [lrange $bad 0 2] {; }]"
+    }
+    return [dict create dir $dir log $log records [usrc_sim::records $log]]
+}
+
+# -runs DIR: the runs of the jobs' names as an earlier simulation left them in DIR/run/.
+proc usrc_sim::reuse_runs {dir jobs} {
+    set results {}
+    set errs {}
+    foreach j $jobs {
+        set name [dict get $j name]
+        set d [file join $dir run $name]
+        if {![file isdirectory $d]} { lappend errs "-runs: no run folder $d for job $name"; continue }
+        if {[catch {usrc_sim::collect $name $d 0} run]} { lappend errs $run; continue }
+        dict set results $name $run
     }
     if {[llength $errs] > 0} { error [join $errs \n] }
     return $results
@@ -232,12 +360,16 @@ proc usrc_sim::job_done {name dir ch log args} {
 
 # ---------------------------------------------------------------- netlists
 
-# The netlist file of a kind, made when needed (schematic) or required (rc).
+# The netlist file of a kind, made when needed (schematic) or required (rc). An rc netlist
+# that is missing because the extraction gate failed raises "upstream: ..." (the bench then
+# records a result without figures and exits 1: the failure stays a gate result, and the
+# build goes on to name it); missing for any other reason it is an error.
 proc usrc_sim::netlist_file {kind} {
     set root [hovrat::root]
+    set b [file join [hovrat::build_dir] usrc_mini]
     switch -- $kind {
         schematic {
-            set f [file join $root build usrc_mini netlist usrc_mini.sim.spice]
+            set f [file join $b netlist usrc_mini.sim.spice]
             set src [file join $root cells usrc_mini usrc_mini.sp]
             set siz [file join $root cells usrc_mini sizing.tcl]
             if {![file exists $f] || [file mtime $f] < [file mtime $src]
@@ -248,8 +380,14 @@ proc usrc_sim::netlist_file {kind} {
             return $f
         }
         rc {
-            set f [file join $root build usrc_mini extract usrc_mini.rc.spice]
+            set f [file join $b extract usrc_mini.rc.spice]
             if {![file exists $f]} {
+                set r [file join $b extract result.tcl]
+                if {[file exists $r] && ![catch {hovrat::read_result $r} res]
+                        && [dict exists $res verdict] && [dict get $res verdict] eq "fail"} {
+                    set why [expr {[dict exists $res detail error] ? [dict get $res detail error] : "see $r"}]
+                    error "upstream: the extraction gate failed and wrote no R+C netlist ($why)"
+                }
                 error "$f: no R+C extracted netlist (run flow/extract.tcl first)"
             }
             return $f
@@ -294,7 +432,7 @@ proc usrc_sim::check_netlist {f} {
 # ---------------------------------------------------------------- main
 
 proc usrc_sim::usage {} {
-    return "usage: tclsh flow/sim.tcl <bench> <schematic|rc> <ci|full> ?-netlist FILE? ?-out DIR? ?-sample K? ?-jobs N?\n  bench: $usrc_sim::benches"
+    return "usage: tclsh flow/sim.tcl <bench> <schematic|rc> <ci|full> ?-netlist FILE? ?-out DIR? ?-sample K? ?-jobs N? ?-benchdir DIR? ?-runs DIR?\n  bench: $usrc_sim::benches"
 }
 
 proc usrc_sim::check_conditions {cond mode kitdir} {
@@ -335,7 +473,7 @@ proc usrc_sim::main {argv} {
     if {$bench ni $benches} { error "unknown bench '$bench'\n[usage]" }
     if {$kind ni {schematic rc}} { error "netlist must be schematic or rc, got '$kind'\n[usage]" }
     if {$mode ni {ci full}} { error "mode must be ci or full, got '$mode'\n[usage]" }
-    set opts [dict create -netlist "" -out "" -sample "" -jobs ""]
+    set opts [dict create -netlist "" -out "" -sample "" -jobs "" -benchdir "" -runs ""]
     foreach {k v} [lrange $argv 3 end] {
         if {![dict exists $opts $k]} { error "unknown option '$k'\n[usage]" }
         if {$v eq ""} { error "option $k needs a value\n[usage]" }
@@ -345,6 +483,16 @@ proc usrc_sim::main {argv} {
         set j [dict get $opts -jobs]
         if {![string is integer -strict $j] || $j < 1} { error "-jobs: '$j' is not a count" }
         set maxjobs $j
+    }
+    if {[dict get $opts -benchdir] ne ""} {
+        set bd [file normalize [dict get $opts -benchdir]]
+        if {![file isdirectory $bd]} { error "-benchdir: $bd is not a folder" }
+        set ::usrc_sim::benchdir_override $bd
+    }
+    set reuse [dict get $opts -runs]
+    if {$reuse ne ""} {
+        set reuse [file normalize $reuse]
+        if {![file isdirectory [file join $reuse run]]} { error "-runs: $reuse/run is not a folder of ngspice runs" }
     }
     set sample [dict get $opts -sample]
     if {$sample ne ""} {
@@ -366,14 +514,25 @@ proc usrc_sim::main {argv} {
     set variant ok
     if {[dict get $opts -netlist] ne ""} {
         set nl [file normalize [dict get $opts -netlist]]
-        set std [file join [hovrat::root] build usrc_mini \
+        set std [file join [hovrat::build_dir] usrc_mini \
             [dict get {schematic netlist rc extract} $kind] \
             [dict get {schematic usrc_mini.sim.spice rc usrc_mini.rc.spice} $kind]]
         if {$nl ne [file normalize $std]} {
             set variant [lindex [split [file tail $nl] .] 0]
         }
     } else {
-        set nl [file normalize [netlist_file $kind]]
+        if {[catch {netlist_file $kind} nl]} {
+            if {![string match upstream:* $nl]} { error $nl }
+            # the extraction gate failed: record it as this bench's result (no figures)
+            set out [dict get $opts -out]
+            if {$out eq ""} { set out [file dirname [hovrat::result_path usrc_mini $bench $kind $mode]] }
+            hovrat::write_result [file join $out result.tcl] [dict create step $bench netlist $kind \
+                variant ok mode $mode seconds [hovrat::since $t0] upstream_failed $nl \
+                conditions {} figures {} where {} detail [dict create error $nl]]
+            puts stderr "sim.tcl: $bench $kind: $nl"
+            return 1
+        }
+        set nl [file normalize $nl]
     }
     check_netlist $nl
 
@@ -383,7 +542,7 @@ proc usrc_sim::main {argv} {
         if {[info commands ::hovrat::result_path] ne ""} {
             set out [file dirname [hovrat::result_path usrc_mini $bench $kind $mode]]
         } else {
-            set out [file join [hovrat::root] build usrc_mini sim $bench-$kind]
+            set out [file join [hovrat::build_dir] usrc_mini sim $bench-$kind]
         }
         if {$sample ne ""} { append out -k$sample }
     }
@@ -404,18 +563,27 @@ proc usrc_sim::main {argv} {
     set rfile [file join $out result.tcl]
     if {[file exists $rfile]} { file rename -force $rfile [file join $out result.prev.tcl] }
     set jobs [usrc_bench::${bench}::jobs $ctx]
-    set runs [run_jobs $ctx $jobs]
+    if {$reuse ne ""} {
+        set runs [reuse_runs $reuse $jobs]
+    } else {
+        set runs [run_jobs $ctx $jobs]
+    }
     set red [usrc_bench::${bench}::reduce $ctx $runs]
 
+    # conditions: what the reduction read back, plus I_REF and v_sum from the deck that ran
+    set conds [dict get $red conditions]
+    set run0 [dict get $runs [lindex [dict keys $runs] 0]]
+    if {![dict exists $conds i_ref]} { dict set conds i_ref [deck_value $run0 IREF] }
+    if {![dict exists $conds v_sum]} {
+        if {![catch {deck_value $run0 VOUTN} vs]} { dict set conds v_sum $vs }
+    }
     set result [dict create step $bench netlist $kind variant $variant mode $mode \
         seconds [hovrat::since $t0] netlist_file $nl \
-        conditions [dict merge [dict get $red conditions] \
-            [dict create v_sum [dict get $cond v_sum] i_ref [dict get $cond i_ref]] \
-            [expr {$bench in {rout rout_check} ? [dict create comp_vref [dict get $cond comp_vref] \
-                comp_drop [dict get $cond comp_drop]] : {}}]] \
+        conditions $conds \
         figures [dict get $red figures] \
         where [dict get $red where] \
         detail [dict get $red detail]]
+    if {$reuse ne ""} { dict set result reduced_from $reuse }
     hovrat::write_result [file join $out result.tcl] $result
     puts "$bench $kind $mode ($variant): [dict get $result seconds] s -> [file join $out result.tcl]"
     dict for {k v} [dict get $red figures] { puts [format "  %-16s %s" $k $v] }
@@ -423,9 +591,9 @@ proc usrc_sim::main {argv} {
 }
 
 if {![info exists ::usrc_sim_noauto]} {
-    if {[catch {usrc_sim::main $::argv} msg]} {
-        puts stderr "sim.tcl: $msg"
+    if {[catch {usrc_sim::main $::argv} rc]} {
+        puts stderr "sim.tcl: $rc"
         exit 2
     }
-    exit 0
+    exit $rc
 }

@@ -10,7 +10,7 @@ if {[catch {hovrat::run $log {*}$cmd} rc]} {
     puts stderr "$step: $rc"
     exit 2
 }
-hovrat::write_result [file join [hovrat::root] build $cell times $step.tcl] \
+hovrat::write_result [file join [hovrat::build_dir] $cell times $step.tcl] \
     [dict create step $step seconds [hovrat::since $t0] rc $rc]
 if {$rc != 0} { puts stderr "$step: exit $rc, see $log" }
 exit $rc

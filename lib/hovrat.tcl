@@ -56,6 +56,18 @@ proc hovrat::python_exe {} {
 
 # ---------------------------------------------------------------- netlists
 
+# A length in um as the netlists write it (%g plus the unit u): tests build the lines they
+# expect with it, so a resize in sizing.tcl moves both and a drift between them fails.
+proc hovrat::um_text {v} { return [format %gu $v] }
+
+# The two lines the netlist writer makes of one kit MOS: sim (X-call) and cdl form.
+proc hovrat::mos_lines {inst nodes model w l {ng 1} {m 1}} {
+    return [list \
+        [format "%s %s %s w=%s l=%s ng=%d m=%d" $inst [join $nodes] $model [um_text $w] [um_text $l] $ng $m] \
+        [format "M%s %s %s W=%s L=%s" [string range $inst 1 end] [join $nodes] $model \
+            [um_text [expr {$w * $m}]] [um_text $l]]]
+}
+
 # Read a source netlist (X-calls, @name placeholders) and write it in one of two forms:
 #   sim  X-calls of the kit subcircuits, w/l in um with a unit
 #   cdl  element letters for KLayout LVS: M d g s b model W= L= (total W = w * m)
@@ -113,13 +125,8 @@ proc hovrat::netlist {srcfile sizing form {overrides {}}} {
                 set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
                 set m  [expr {[dict exists $params m] ? [dict get $params m] : 1}]
                 set w [dict get $params w]; set l [dict get $params l]
-                if {$form eq "sim"} {
-                    lappend out [format "%s %s %s w=%gu l=%gu ng=%d m=%d" \
-                        $inst [join $nodes] $model $w $l $ng $m]
-                } else {
-                    lappend out [format "M%s %s %s W=%gu L=%gu" \
-                        [string range $inst 1 end] [join $nodes] $model [expr {$w * $m}] $l]
-                }
+                lappend out [lindex [mos_lines $inst $nodes $model $w $l $ng $m] \
+                    [expr {$form eq "sim" ? 0 : 1}]]
             }
             rppd - rsil - rhigh {
                 if {[llength $nodes] != 3} { error "$srcfile:$n: $inst: a resistor takes 3 nodes" }
@@ -254,7 +261,23 @@ namespace eval hovrat {
     variable netlist_kinds {schematic rc layout}
 }
 
-proc hovrat::spec_file {} { return [file join [root] spec spec.tcl] }
+# The spec table: spec/spec.tcl, or $HOVRAT_SPEC when set (the tests' altered tables; every
+# reader of the table, benches included, then reads the same file).
+proc hovrat::spec_file {} {
+    if {[info exists ::env(HOVRAT_SPEC)] && $::env(HOVRAT_SPEC) ne ""} { return $::env(HOVRAT_SPEC) }
+    return [file join [root] spec spec.tcl]
+}
+
+# A cell is built when its folder cells/<cell>/ exists: its binding rows are gated by
+# `make test` (a miss fails); rows of cells not built yet go to the unmet list.
+proc hovrat::cell_built {cell} {
+    return [file isdirectory [file join [root] cells $cell]]
+}
+
+# The built cells, sorted.
+proc hovrat::built_cells {} {
+    return [lsort [lmap d [glob -nocomplain -types d -directory [file join [root] cells] *] {file tail $d}]]
+}
 
 # Parse the spec table. Returns a dict:
 #   conditions {name value ...}  rows {id rowdict ...}  order {id ...}  file path
@@ -432,7 +455,15 @@ proc hovrat::build_dir {} {
 
 proc hovrat::result_path {cell bench netlist mode} {
     set b [file join [build_dir] $cell]
-    if {$netlist eq "layout"} { return [file join $b $bench ok result.tcl] }
+    if {$netlist eq "layout"} {
+        # a sign-off step with layout variants keeps the cell's result in <step>/ok/; a
+        # step run on the cell alone (extract) in <step>/
+        set p [file join $b $bench ok result.tcl]
+        if {![file exists $p] && [file exists [file join $b $bench result.tcl]]} {
+            set p [file join $b $bench result.tcl]
+        }
+        return $p
+    }
     return [file join $b sim $mode $bench-$netlist result.tcl]
 }
 
@@ -477,12 +508,33 @@ proc hovrat::row_met {meas} {
     return 1
 }
 
-# The unmet list: binding rows not yet measured or not met. List of {id why}.
+# The misses of the binding rows of one built cell: list of "id (netlist): why" (empty
+# when every row is measured and met). `make test` fails on any (tests/test_gates.tcl).
+proc hovrat::gate_misses {mode cell {path ""}} {
+    set miss {}
+    foreach item [spec_status $mode $path] {
+        lassign $item id row meas
+        if {[dict get $row cell] ne $cell || [dict get $row kind] ne "binding"} continue
+        dict for {nl m} $meas {
+            set st [dict get $m state]
+            if {$st ne "measured"} {
+                lappend miss "$id ($nl): $st: [dict get $m why]"
+            } elseif {[dict get $m verdict] ne "pass"} {
+                lappend miss "$id ($nl): [format %.4g [dict get $m value]] [dict get $row unit] misses [dict get $row side] [dict get $row limit]"
+            }
+        }
+    }
+    return $miss
+}
+
+# The unmet list: binding rows of blocks not built yet (hovrat::cell_built), not yet
+# measured or not met. List of {id cell why}. A binding row of a built cell is never
+# here: it is gated, and a miss fails `make test`.
 proc hovrat::unmet {mode {path ""}} {
     set out {}
     foreach item [spec_status $mode $path] {
         lassign $item id row meas
-        if {[dict get $row kind] ne "binding" || [row_met $meas]} continue
+        if {[dict get $row kind] ne "binding" || [cell_built [dict get $row cell]] || [row_met $meas]} continue
         set why {}
         dict for {nl m} $meas {
             switch -- [dict get $m state] {
@@ -501,8 +553,19 @@ proc hovrat::unmet {mode {path ""}} {
 
 proc hovrat::format_unmet {mode {path ""}} {
     set u [unmet $mode $path]
-    set lines [list "unmet list ([llength $u] binding rows not yet measured or not met):"]
+    set lines [list "unmet list ([llength $u] binding rows of blocks not built yet):"]
     foreach r $u { lappend lines [format "  %-14s %-10s %s" {*}$r] }
+    # the built cells: their binding rows are gates (a miss fails make test), not unmet rows
+    set cells {}
+    foreach item [spec_status $mode $path] {
+        set cell [dict get [lindex $item 1] cell]
+        if {[cell_built $cell] && $cell ni $cells} { lappend cells $cell }
+    }
+    foreach cell [lsort $cells] {
+        set miss [gate_misses $mode $cell $path]
+        lappend lines "gates of built cell $cell: [expr {[llength $miss] ? "[llength $miss] MISSED (make test fails)" : "all binding rows met"}]"
+        foreach m $miss { lappend lines "  $m" }
+    }
     # stretch rows: measured and printed, never gating
     lappend lines "stretch rows (printed, gate nothing):"
     foreach item [spec_status $mode $path] {

@@ -81,15 +81,16 @@ row mirror_rout cell dac kind stretch brief {mirror output resistance (no figure
     why {the spine cell's 30 MOhm per 16-LSB unit, for the 16 units of full scale in parallel}
 
 # ------------------------------------------------------------------ the spine cell usrc_mini
-# Hand analysis: cells/usrc_mini/sizing.tcl (sections 1-6).
+# Hand analysis: cells/usrc_mini/sizing.tcl (sections 1-7); each limit below is computed
+# there (sizing dict key `limits`) and tests/test_spec.tcl ties the two.
 row usrc_i_min  cell usrc_mini kind binding brief {unary unit 16 LSB = 8 uA (LSB 0.5 uA)} \
     limit 7.92 unit uA side min stat worst bench dc figure i_unit_min netlists {schematic rc} \
     cond {I_REF 16 uA ideal, both units, both switch states, outputs at v_sum} \
-    why {8 uA - 1 %: the mirror's systematic error (VDS matched by the cascoded reference)}
+    why {8 uA - 1 %: the mirror's systematic error (VDS matched by the cascoded reference; sizing.tcl section 7)}
 row usrc_i_max  cell usrc_mini kind binding brief {unary unit 16 LSB = 8 uA (LSB 0.5 uA)} \
     limit 8.08 unit uA side max stat worst bench dc figure i_unit_max netlists {schematic rc} \
     cond {I_REF 16 uA ideal, both units, both switch states, outputs at v_sum} \
-    why {8 uA + 1 %}
+    why {8 uA + 1 % (sizing.tcl section 7)}
 row usrc_leak   cell usrc_mini kind binding brief {(none: from the LSB)} \
     limit 5 unit nA side max stat worst bench dc figure i_leak_max netlists {schematic rc} \
     cond {off switch, its output at v_sum} \
@@ -97,7 +98,7 @@ row usrc_leak   cell usrc_mini kind binding brief {(none: from the LSB)} \
 row usrc_ab_sys cell usrc_mini kind binding brief {(none: from DNL/INL)} \
     limit 0.1 unit % side max stat worst bench dc figure ab_sys_max netlists {schematic rc} \
     cond {|I_A - I_B| / I without mismatch: the layout's systematic error} \
-    why {common centroid: the systematic A-B error must stay 5 x below the random sigma budget}
+    why {common centroid: the systematic A-B error must stay 5 x below the random single-unit budget (sizing.tcl section 7)}
 row usrc_sigma  cell usrc_mini kind binding brief {(none: from DNL/INL <= 0.5 LSB)} \
     limit 0.68 unit % side max stat sigma bench mc figure sigma_pair netlists {schematic rc} \
     cond {sigma of (I_A - I_B)/I over the Monte Carlo samples, tt_mismatch 27 C 3.3 V} \
@@ -113,11 +114,14 @@ row usrc_comp   cell usrc_mini kind binding brief {(none: from the 2 V output sw
 
 # sign-off gates of the spine cell
 row usrc_drc    cell usrc_mini kind binding brief {(sign-off)} limit 0 unit count side max \
-    stat sign-off bench drc figure violations netlists layout \
-    cond {KLayout deck, main and extra rules, no density}
+    stat sign-off bench drc figure faults netlists layout \
+    cond {KLayout deck, main, extra and antenna rules (FEOL and BEOL), no density}
 row usrc_lvs    cell usrc_mini kind binding brief {(sign-off)} limit 1 unit count side min \
     stat sign-off bench lvs figure match netlists layout \
     cond {KLayout deck, deep mode, pins and device sizes against the CDL form}
 row usrc_geom   cell usrc_mini kind binding brief {(sign-off)} limit 0 unit count side max \
     stat sign-off bench geom figure faults netlists layout \
-    cond {dummy ring complete around the active array, no metal over the source devices}
+    cond {dummy ring complete around the active array, no metal over the source devices, A B and R on one common centroid in the sizing's placement}
+row usrc_ext    cell usrc_mini kind binding brief {(sign-off)} limit 1 unit count side min \
+    stat sign-off bench extract figure verified netlists layout \
+    cond {Magic R+C extraction: pins, devices and sizes equal the schematic's; DC unit currents within 0.5 % of the schematic's}

@@ -1,7 +1,11 @@
 # run.tcl: run every tests/test_*.tcl (each prints `PASS name` / `FAIL name: why` lines),
 # then print the count as `N passed, N failed` and exit 1 on any failure.
 #   tclsh tests/run.tcl ?test_name ...?
+# Logs and the summary go to build/tests/ ($HOVRAT_TESTS_OUT when set: a nested run of
+# the tests by a test keeps its logs apart).
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
+set logdir [file join [hovrat::root] build tests]
+if {[info exists ::env(HOVRAT_TESTS_OUT)] && $::env(HOVRAT_TESTS_OUT) ne ""} { set logdir $::env(HOVRAT_TESTS_OUT) }
 set dir [file join [hovrat::root] tests]
 set only $argv
 set pass 0; set fail 0
@@ -22,7 +26,7 @@ foreach f [lsort [glob -directory $dir test_*.tcl]] {
 foreach {f name targs} $jobs {
     puts "== $name"
     set t0 [clock milliseconds]
-    set log [file join [hovrat::root] build tests [regsub -all {[^A-Za-z0-9_.-]+} $name _].log]
+    set log [file join $logdir [regsub -all {[^A-Za-z0-9_.-]+} $name _].log]
     file mkdir [file dirname $log]
     set rc [catch {exec tclsh $f {*}$targs < /dev/null |& tee $log >@ stdout} msg opts]
     set fh [open $log]; set out [read $fh]; close $fh
@@ -47,6 +51,6 @@ if {[llength $failed]} {
     foreach f $failed { puts "  $f" }
 }
 set summary "$pass passed, $fail failed"
-hovrat::write_file [file join [hovrat::root] build tests summary.txt] "$summary\n"
+hovrat::write_file [file join $logdir summary.txt] "$summary\n"
 puts $summary
 exit [expr {$fail > 0}]

@@ -1,6 +1,6 @@
 # runs: {-netlist schematic -reuse} {-netlist rc -reuse}
 # tests/test_benches.tcl: the usrc_mini simulation benches against their independent
-# checks, repeatability of the Monte Carlo, planted faults and error handling.
+# checks (tests/agree_*.tcl), repeatability of the Monte Carlo and error handling.
 #
 #   tclsh tests/test_benches.tcl ?-netlist schematic|rc? ?-mode ci|full? ?-reuse?
 #
@@ -119,73 +119,26 @@ if {[llength $ran] != [llength $order]} {
 }
 foreach b $order { set R($b) [result $b] }
 
-# every result records what the spec conditions say for this mode
 set ::usrc_sim_noauto 1
 source $sim
 set cond [hovrat::spec_conditions $mode]
-foreach b {dc rout dc_check rout_check} {
-    set c [dict get $R($b) conditions]
-    set ok 1
-    foreach k {corners temps supplies} {
-        if {[dict get $c $k] ne [dict get $cond $k]} { set ok 0 }
-    }
-    check "conditions_$b" $ok "ran {$c}, spec {$cond}"
-}
-foreach b {mc mc_check} {
-    set c [dict get $R($b) conditions]
-    set ok [expr {[dict get $c corners] eq [dict get $cond mc_corner] \
-        && [dict get $c temps] == [dict get $cond mc_temp] \
-        && [dict get $c supplies] == [dict get $cond mc_supply]}]
-    if {$b eq "mc"} {
-        set ok [expr {$ok && [dict get $c seed_base] == [dict get $cond seed_base] \
-            && [dict get $c samples] == [dict get $cond samples]}]
-    }
-    check conditions_$b $ok "ran {$c}, spec {$cond}"
-}
-foreach b $order {
-    set c [dict get $R($b) conditions]
-    check "conditions_vsum_iref_$b" [expr {[dict exists $c v_sum] && [dict exists $c i_ref] \
-        && abs([dict get $c v_sum] - [dict get $cond v_sum]) < 1e-12 \
-        && abs([dict get $c i_ref] - [dict get $cond i_ref]) < 1e-15}] "ran {$c}"
-}
+# (what each bench ran against the spec table: tests/test_consistency.tcl)
 foreach b $order {
     check "netlist_$b" [expr {[dict get $R($b) netlist] eq $kind && [dict get $R($b) step] eq $b}] \
         "step [dict get $R($b) step] netlist [dict get $R($b) netlist]"
 }
 
 # ---------------------------------------------------------------- main vs check
-foreach k {i_unit_min i_unit_max} {
-    set a [fig $R(dc) $k]; set b [fig $R(dc_check) $k]
-    check "agree_$k" [relclose $a $b 0.001] "dc $a, dc_check $b (limit 0.1 %)"
-    set wa [dict get $R(dc) where $k]; set wb [dict get $R(dc_check) where $k]
-    check "agree_where_$k" [expr {[dict get $wa corner] eq [dict get $wb corner] \
-        && [dict get $wa temp] == [dict get $wb temp] && [dict get $wa vdd] == [dict get $wb vdd]}] \
-        "dc at {$wa}, dc_check at {$wb}"
-}
-set a [fig $R(dc) i_leak_max]; set b [fig $R(dc_check) i_leak_max]
-check agree_i_leak_max [expr {(abs($a) < 1e-12 && abs($b) < 1e-12) \
-    || ($a > 0 && $b > 0 && max($a, $b) / min($a, $b) <= 1.5)}] \
-    "dc $a, dc_check $b (limit factor 1.5, or both below 1 pA)"
-set a [fig $R(dc) ab_sys_max]; set b [fig $R(dc_check) ab_sys_max]
-check agree_ab_sys_max [expr {abs($a - $b) <= 5e-4}] "dc $a, dc_check $b (limit 0.05 % absolute)"
-check state_sense [expr {[fig $R(dc_check) state_sense] == 1}] \
-    "dc_check state_sense [fig $R(dc_check) state_sense]"
-set a [fig $R(rout) rout_min]; set b [fig $R(rout_check) rout_min]
-check agree_rout_min [relclose $a $b 0.10] "rout $a, rout_check (AC) $b (limit 10 %)"
-check comp_bracket [expr {[fig $R(rout_check) comp_bracket] == 1}] \
-    "comp_max [fig $R(rout) comp_max]: [dict get $R(rout_check) detail comp_check]"
-set s [fig $R(mc) sigma_pair]; set p [fig $R(mc_check) sigma_pair_pred]
-check agree_sigma_pair [expr {$s >= 0.65 * $p && $s <= 1.5 * $p}] \
-    "mc sigma_pair $s, Pelgrom prediction $p (ratio [format %.3f [expr {$s / $p}]], limits 0.65..1.5)"
-# the typical unit current: 8 uA = I_REF / 2 within 1 %, and the same by the check route
-set typ [fig $R(dc) i_unit_typ]
-check i_unit_typ [expr {abs($typ / 8e-6 - 1) < 0.01}] "i_unit_typ $typ, expected 8 uA within 1 %"
-set b [fig $R(dc_check) i_unit_typ]
-check agree_i_unit_typ [relclose $typ $b 0.001] "dc $typ, dc_check $b (limit 0.1 %)"
-# min below max in both routes
-foreach b {dc dc_check} {
-    check "min_le_max_$b" [expr {[fig $R($b) i_unit_min] <= [fig $R($b) i_unit_max]}] \
-        "i_unit_min [fig $R($b) i_unit_min] > i_unit_max [fig $R($b) i_unit_max]"
+# Each figure against its independent check: tests/agree_dc.tcl (dc vs dc_check) and
+# tests/agree_rout_mc.tcl (rout vs rout_check, mc vs mc_check). Each returns a list of
+# {name ok why}; the mutation proofs (tests/test_mut_*.tcl) apply the same procs to
+# results of mutated bench copies.
+source [file join $root tests agree_dc.tcl]
+source [file join $root tests agree_rout_mc.tcl]
+foreach c [concat [agree::dc $R(dc) $R(dc_check)] [agree::rout $R(rout) $R(rout_check)] \
+                  [agree::mc $R(mc) $R(mc_check)]] {
+    lassign $c name ok why
+    check $name $ok $why
 }
 
 # ---------------------------------------------------------------- Monte Carlo repeatability
@@ -220,48 +173,10 @@ check mc_samples_differ [expr {[lindex $lines 0] ne [lindex $lines 1] \
     && [lrange [lindex $lines 0] 1 end] ne [lrange [lindex $lines 1] 1 end]}] \
     "samples 0 and 1 identical"
 
-# ---------------------------------------------------------------- planted faults
-set siz [usrc_mini::sizing [hovrat::kitdir]]
-set src [file join $root cells usrc_mini usrc_mini.sp]
-set cases [file join $root tests cases]
-if {$kind eq "schematic"} {
-    set ws [dict get $siz w_s]
-    set wide [file join $cases usrc_mini_wideA1.sim.spice]
-    hovrat::write_file $wide "[hovrat::netlist $src $siz sim [dict create XMA1 [dict create w [expr {1.1 * $ws}]]]]\n"
-    lassign [sim dc $kind $mode -netlist $wide -out [file join $testout dc-wideA1]] rc out
-    if {$rc != 0} {
-        fail fault_wideA1 "exit $rc: $out"
-    } else {
-        set rw [result dc [file join $testout dc-wideA1]]
-        check fault_wideA1_i_unit_max [expr {[gate usrc_i_max [fig $rw i_unit_max]] eq "fail"}] \
-            "XMA1 10 % wider: i_unit_max [fig $rw i_unit_max] passes the gate usrc_i_max"
-        check fault_wideA1_ab_sys_max [expr {[gate usrc_ab_sys [fig $rw ab_sys_max]] eq "fail"}] \
-            "XMA1 10 % wider: ab_sys_max [fig $rw ab_sys_max] passes the gate usrc_ab_sys"
-        check fault_wideA1_variant [expr {[dict get $rw variant] eq "usrc_mini_wideA1"}] \
-            "variant [dict get $rw variant]"
-    }
-    # switch gates of unit A swapped (DA drives the OUTN switch): the check must see it
-    set good [hovrat::netlist $src $siz sim]
-    set swapped [regsub -line {^(XSAP OUTP) DA } $good {\1 DAB }]
-    set swapped [regsub -line {^(XSAN OUTN) DAB } $swapped {\1 DA }]
-    if {$swapped eq $good} { fail fault_swapA "could not plant the swap" }
-    set sw [file join $cases usrc_mini_swapA.sim.spice]
-    hovrat::write_file $sw "$swapped\n"
-    lassign [sim dc_check $kind $mode -netlist $sw -out [file join $testout dc_check-swapA]] rc out
-    if {$rc != 0} {
-        fail fault_swapA "exit $rc: $out"
-    } else {
-        set rs [result dc_check [file join $testout dc_check-swapA]]
-        check fault_swapA_state_sense [expr {[fig $rs state_sense] == -1}] \
-            "DA/DAB swapped: state_sense [fig $rs state_sense], expected -1"
-    }
-}
-check good_i_unit_max [expr {[gate usrc_i_max [fig $R(dc) i_unit_max]] eq "pass"}] \
-    "good netlist i_unit_max [fig $R(dc) i_unit_max] fails the gate usrc_i_max"
-check good_ab_sys_max [expr {[gate usrc_ab_sys [fig $R(dc) ab_sys_max]] eq "pass"}] \
-    "good netlist ab_sys_max [fig $R(dc) ab_sys_max] fails the gate usrc_ab_sys"
+# (planted faults of the dc benches: tests/test_mut_dc.tcl)
 
 # ---------------------------------------------------------------- errors
+set cases [file join $root tests cases]
 set missing [file join $cases no_such_netlist.spice]
 lassign [sim dc $kind $mode -netlist $missing -out [file join $testout dc-missing]] rc out
 check error_missing_netlist [expr {$rc == 2 && [string first $missing $out] >= 0}] \

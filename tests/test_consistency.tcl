@@ -1,8 +1,10 @@
 # test_consistency.tcl: what the benches actually ran equals the spec table's values, so
-# the table cannot drift from what is simulated: corners, temperatures, supplies, Monte
-# Carlo seed base and sample count, the summing-node voltage and I_REF, and the netlist
-# pairs (every row's bench ran on every netlist the row is gated on, the rc run on the
-# extracted netlist).
+# the table cannot drift from what is simulated: corners (model sections of the decks that
+# ran), temperatures and supplies (read back by the decks' sensor), Monte Carlo seed base
+# and sample count, the summing-node voltage and I_REF (of the decks that ran), and the
+# netlist pairs (every row's bench ran on every netlist the row is gated on, the rc run on
+# the extracted netlist). The comparison is tests/consist.tcl (shared with the mutation
+# proofs).
 #   tclsh tests/test_consistency.tcl ?mode?      (mode: ci, the default, or full)
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
 source [file join [file dirname [info script]] testlib.tcl]
@@ -18,64 +20,27 @@ regexp -line {^BENCHES\s*:=\s*(.*)$} $mk -> benches
 regexp -line {^NETLISTS\s*:=\s*(.*)$} $mk -> mknets
 check makefile_netlists_are_spec {[lsort $mknets] eq [lsort [dict get $c netlists]]} "Makefile: $mknets"
 
-proc same_set {a b} {
-    set a [lsort -real $a]; set b [lsort -real $b]
-    if {[llength $a] != [llength $b]} { return 0 }
-    foreach x $a y $b { if {abs($x - $y) > 1e-9} { return 0 } }
-    return 1
-}
-
 # every row's bench is one the flow runs
 dict for {id row} [dict get $spec rows] {
     set b [dict get $row bench]
     if {$b eq "-" || [dict get $row cell] ne "usrc_mini"} continue
     if {"layout" in [dict get $row netlists]} {
-        check "row_bench_run:$id" {$b in {drc lvs geom}} "bench $b"
+        check "row_bench_run:$id" {$b in {drc lvs geom extract}} "bench $b"
     } else {
         check "row_bench_run:$id" {$b in $benches} "bench $b not in the Makefile's BENCHES: $benches"
     }
 }
 
+source [file join $root tests consist.tcl]
 foreach b $benches {
     foreach nl [dict get $c netlists] {
         set p [hovrat::result_path usrc_mini $b $nl $mode]
         if {![check "ran:$b-$nl" {[file exists $p]} "no $p"]} continue
         set r [hovrat::read_result $p]
-        set got [dict get $r conditions]
         check "netlist_recorded:$b-$nl" {[dict get $r netlist] eq $nl} "result says [dict get $r netlist]"
-        if {[string match mc* $b]} {
-            set wc [list [dict get $want mc_corner]]
-            set wt [list [dict get $want mc_temp]]
-            set ws [list [dict get $want mc_supply]]
-        } else {
-            set wc [dict get $want corners]
-            set wt [dict get $want temps]
-            set ws [dict get $want supplies]
-        }
-        check "corners:$b-$nl" {[lsort [dict get $got corners]] eq [lsort $wc]} \
-            "ran [dict get $got corners], spec $wc"
-        check "temps:$b-$nl" {[same_set [dict get $got temps] $wt]} "ran [dict get $got temps], spec $wt"
-        check "supplies:$b-$nl" {[same_set [dict get $got supplies] $ws]} "ran [dict get $got supplies], spec $ws"
-        foreach k {v_sum i_ref} {
-            if {[dict exists $got $k]} {
-                check "$k:$b-$nl" {abs([dict get $got $k] - [dict get $want $k]) < 1e-12} \
-                    "ran [dict get $got $k], spec [dict get $want $k]"
-            } elseif {![string match mc_check* $b]} {
-                check "$k:$b-$nl" 0 "the result does not record $k"
-            }
-        }
-        if {$b in {rout rout_check}} {
-            foreach k {comp_vref comp_drop} {
-                check "$k:$b-$nl" {[dict exists $got $k] && abs([dict get $got $k] - [dict get $want $k]) < 1e-12} \
-                    "ran [expr {[dict exists $got $k] ? [dict get $got $k] : {nothing}}], spec [dict get $want $k]"
-            }
-        }
-        if {$b eq "mc"} {
-            check "mc_samples:$b-$nl" {[dict get $got samples] == [dict get $want samples]} \
-                "ran [dict get $got samples], spec [dict get $want samples]"
-            check "mc_seed_base:$b-$nl" {[dict get $got seed_base] == [dict get $want seed_base]} \
-                "ran [dict get $got seed_base], spec [dict get $want seed_base]"
-        }
+        # the conditions read back from what ngspice ran, against the spec table
+        set bad [consist::result $b $r $want]
+        check "conditions_ran:$b-$nl" {[llength $bad] == 0} [join $bad {; }]
         if {$nl eq "rc" && [dict exists $r netlist_file]} {
             check "rc_is_extracted:$b" {[string match *extract/usrc_mini.rc.spice [dict get $r netlist_file]]} \
                 [dict get $r netlist_file]

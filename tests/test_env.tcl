@@ -65,14 +65,40 @@ foreach {name newline want} $netlist_bad {
     set ln [expr {$i + 1}]
     check "netlist_malformed:$name" {$rc && [string match "*netlist_bad_$name.sp:$ln:*$want*" $msg]} $msg
 }
-# the two forms of the good netlist agree device by device
+# the two forms of the good netlist agree device by device, and every device line is the
+# one the sizing dict gives (expected lines built from the source netlist's own @names and
+# the sizing values with the writer's formatting, hovrat::mos_lines: no width written here)
 set sim [hovrat::netlist $good $sz sim]
 set cdl [hovrat::netlist $good $sz cdl]
+set ndev 0
+set bad {}
+foreach line $lines {
+    if {![regexp {^(X\S+)\s+(.*?)\s+(sg13_hv_[np]mos)\s+(.*)$} $line -> inst nodes model params]} continue
+    incr ndev
+    set p {}
+    foreach kv $params {
+        lassign [split $kv =] k v
+        if {[regexp {^@(\w+)$} $v -> ref]} { set v [dict get $sz $ref] }
+        dict set p $k $v
+    }
+    lassign [hovrat::mos_lines $inst $nodes $model [dict get $p w] [dict get $p l] \
+        [dict get $p ng] [dict get $p m]] want_sim want_cdl
+    if {[lsearch -exact [split $sim \n] $want_sim] < 0} { lappend bad "sim: $want_sim" }
+    if {[lsearch -exact [split $cdl \n] $want_cdl] < 0} { lappend bad "cdl: $want_cdl" }
+}
 set ns [regexp -all -line {^X\S+ .* sg13_hv_nmos } $sim]
 set nc [regexp -all -line {^M\S+ .* sg13_hv_nmos } $cdl]
-check netlist_forms_same_devices {$ns == $nc && $ns == 32} "sim $ns, cdl $nc devices"
-check netlist_cdl_sizes {[regexp -line "^MMA1 NA UMIRR VSS VSS sg13_hv_nmos W=[dict get $sz w_s]u L=[dict get $sz l_s]u$" $cdl]} \
-    [lindex [regexp -inline -line {^MMA1 .*$} $cdl] 0]
+check netlist_forms_same_devices {$ns == $nc && $ns == $ndev && $ndev > 0} "sim $ns, cdl $nc, source $ndev devices"
+check netlist_sizes_from_sizing {[llength $bad] == 0} "lines not written: [lrange $bad 0 3]"
+# proof: a resize in the sizing dict moves the netlist with it (still passes), a netlist
+# drifting from the sizing (one device written at another width) is caught
+set sz2 [dict replace $sz w_s [expr {[dict get $sz w_s] + 0.35}]]
+set sim2 [hovrat::netlist $good $sz2 sim]
+set want2 [lindex [hovrat::mos_lines XMA1 {NA UMIRR VSS VSS} sg13_hv_nmos [dict get $sz2 w_s] [dict get $sz2 l_s]] 0]
+check netlist_resize_follows {[lsearch -exact [split $sim2 \n] $want2] >= 0} "resized: no line '$want2'"
+set drift [hovrat::netlist $good $sz sim [dict create XMA1 [dict create w [expr {[dict get $sz w_s] + 0.01}]]]]
+set want [lindex [hovrat::mos_lines XMA1 {NA UMIRR VSS VSS} sg13_hv_nmos [dict get $sz w_s] [dict get $sz l_s]] 0]
+check netlist_drift_caught {[lsearch -exact [split $drift \n] $want] < 0} "a 10 nm drift still gives '$want'"
 # an override (planted fault) changes exactly one device
 set wide [hovrat::netlist $good $sz sim [dict create XMA1 [dict create w [expr {1.1 * [dict get $sz w_s]}]]]]
 set diff 0

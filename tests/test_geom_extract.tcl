@@ -4,8 +4,9 @@
 #   tclsh tests/test_geom_extract.tcl
 #
 # Everything is written below build/usrc_mini/test/geom_extract/ (never committed):
-# The real cell's layouts (ok, no_dummy, missized, missized_1step) are the ones `make flow
-# variants` built in build/usrc_mini/layout/<case>/, and the ok cell's extraction is the
+# The real cell's layouts (ok, no_dummy, missized, missized_1step, placement_swap,
+# placement_mirror) are the ones `make flow variants` built in
+# build/usrc_mini/layout/<case>/, and the ok cell's extraction is the
 # flow's own (build/usrc_mini/extract/): neither is run a second time here.
 #   cases/<case>.gds synthetic layouts from the small GDSII writer below: a 4 x 6 grid of
 #                    unit devices (Activ 1/0, GatPoly 5/0, ThickGateOx 44/0) placed through
@@ -13,12 +14,21 @@
 #   geom/<case>/, extract/<case>/   the step outputs
 # Each case prints `PASS name` or `FAIL name: why`; exit 1 if any failed.
 #
+# The real layouts (and a copy of ok with its DA pin label renamed) also run the
+# common-centroid part (unit of each array device from Magic's connectivity); the synthetic
+# ones skip it with -nocentroid, and are shown to fail without it.
 # Gates and their boundary cases (inside passes, just past fails):
 #   unit size     tolerance half the 5 nm grid: W +2 nm pass, W +5 nm / L -5 nm fail
 #   lattice       position +2 nm pass, +5 nm fail
 #   metal/channel Metal1 abutting the channel edge pass, 1 nm over fail; each metal level
 #   metal2/activ  Metal2 abutting the Activ edge pass, 1 nm over fail
 #   ring          complete grid pass; a corner, an edge, an inner device missing fail
+#   centroid      A, B, R centroids on the array centre within 2.5 nm: one half moved 4 nm
+#                 (centroid 2 nm) pass, 6 nm (3 nm) fail, along x and y (geom::centroid on a
+#                 synthetic extraction); placement_swap (R A B R / R A B R) fails with A and B
+#                 half a column pitch off, its mirror twin (R B A R / R A B R) passes; the
+#                 role matrix against the declared placement: swap and mirror checked as the
+#                 cell fail on 2 and 4 slots; a missing pin leaves units unidentified (fail)
 #   extraction    devices and W/L exact; DC within 0.5 %: a source resistor that moves I_A
 #                 by about 0.6 % (170 Ohm) fails, one that moves it by 0.44 % (125 Ohm) passes
 
@@ -200,11 +210,23 @@ proc make_case {name opts} {
     return [gw::write [file join $T cases $name.gds] [gw::lib $cells]]
 }
 
+# geom: the synthetic cases have no nets (no contacts, metal or pins), so they skip the
+# common-centroid part explicitly (-nocentroid); geomv runs the full check, centroid part
+# included, as the flow does, on a layout variant of cells/usrc_mini/variants.tcl.
 proc geom {gds case} {
     global T
     set dir [file join $T geom $case]
     file delete -force $dir
-    set r [run_tcl {} flow/geomcheck.tcl $gds $dir usrc_mini]
+    set r [run_tcl {} flow/geomcheck.tcl -nocentroid $gds $dir usrc_mini]
+    set res {}
+    catch {set res [hovrat::read_result [file join $dir result.tcl]]}
+    return [list [dict get $r rc] $res [dict get $r out]]
+}
+proc geomv {gds case variant} {
+    global T
+    set dir [file join $T geom $case]
+    file delete -force $dir
+    set r [run_tcl [list env HOVRAT_VARIANT=$variant] flow/geomcheck.tcl $gds $dir usrc_mini]
     set res {}
     catch {set res [hovrat::read_result [file join $dir result.tcl]]}
     return [list [dict get $r rc] $res [dict get $r out]]
@@ -274,9 +296,26 @@ foreach {case spec} $cases {
     if {$want == 0 && [dict exists $res verdict] && [dict get $res verdict] ne "pass"} { lappend bad "verdict [dict get $res verdict]" }
     if {[fig $res faults] eq "" || ($want == 0) != ([fig $res faults] == 0)} { lappend bad "faults=[fig $res faults]" }
     if {$want == 1 && (![dict exists $res verdict] || [dict get $res verdict] ne "fail")} { lappend bad "verdict not fail" }
+    # the skipped centroid part is recorded as skipped, not as passed
+    if {[fig $res centroid_checked] ne "0" || ![dict exists $res detail centroid skipped]} { lappend bad "centroid part not recorded as skipped" }
     check geom_$case {![llength $bad]} "[join $bad {; }] :: [string range $out 0 300]"
 }
 puts "synthetic cases: [hovrat::since $t0] s"
+
+# without -nocentroid the synthetic grid (devices, but no nets and no pins) cannot pass: every
+# slot's unit is unidentified, named, and fails the gate
+lassign [geomv [file join $T cases grid_complete.gds] centroid_no_nets ok] rc res out
+set why [expr {[dict exists $res detail centroid units_unidentified] ? [lindex [dict get $res detail centroid units_unidentified] 0] : {}}]
+check geom_centroid_no_nets {$rc == 1 && [fig $res centroid_checked] == 1 && [fig $res units_unidentified] == 24
+    && [fig $res placement_mismatch] == 24 && [fig $res faults] >= 24 && [dict exists $why why]} "exit $rc: [string range $out 0 300]"
+# -nocentroid is refused for a layout variant of the cell (the flow can never skip it)
+set r [run_tcl {env HOVRAT_VARIANT=ok} flow/geomcheck.tcl -nocentroid [file join $T cases grid_complete.gds] [file join $T geom nocentroid_ok] usrc_mini]
+check geom_nocentroid_refused {[dict get $r rc] == 2 && [string match "*-nocentroid given for the layout variant ok*" [dict get $r out]]} \
+    "exit [dict get $r rc]: [dict get $r out]"
+# a variant geomcheck does not know is an error, not a skipped check
+set r [run_tcl {env HOVRAT_VARIANT=no_such_variant} flow/geomcheck.tcl [file join $T cases grid_complete.gds] [file join $T geom unknown_variant] usrc_mini]
+check geom_unknown_variant {[dict get $r rc] == 2 && [string match "*variants.tcl: unknown layout variant 'no_such_variant'*" [dict get $r out]]} \
+    "exit [dict get $r rc]: [dict get $r out]"
 
 # fault positions are named: the missing corner dummy is slot row 0 col 0 at (0,0)
 set r [hovrat::read_result [file join $T geom dummy_missing_corner result.tcl]]
@@ -297,7 +336,7 @@ lassign [geom $badlen badlen] rc res out
 check gds_bad_record {$rc == 2 && [string match "*badlen.gds: byte offset 6: bad record length 3*" $out]} "exit $rc: $out"
 lassign [geom [file join $T cases no_such.gds] nofile] rc res out
 check geom_missing_file {$rc == 2 && [string match "*missing file*no_such.gds*" $out]} "exit $rc: $out"
-set r [run_tcl {} flow/geomcheck.tcl $good [file join $T geom wrongtop] no_such_cell]
+set r [run_tcl {} flow/geomcheck.tcl -nocentroid $good [file join $T geom wrongtop] no_such_cell]
 check geom_missing_topcell {[dict get $r rc] == 2 && [string match "*no cell named no_such_cell*" [dict get $r out]]} "[dict get $r rc]: [dict get $r out]"
 
 # reader details: AREF expansion, rotation and mirroring land on the drawn coordinates
@@ -325,22 +364,144 @@ if {[catch {hovrat::kitdir; hovrat::need_tool magic; hovrat::need_tool ngspice} 
     done
 }
 set L [file join build usrc_mini layout]
-foreach c {ok no_dummy missized missized_1step} {
+foreach c {ok no_dummy missized missized_1step placement_swap placement_mirror} {
     check layout_$c {[file exists [file join $L $c usrc_mini.gds]]} "no $L/$c/usrc_mini.gds (run make flow variants first)"
 }
 
+# The common centroid, expected independently of geomcheck's lattice fit: layout.tcl puts
+# the centre of device row 0 / column 0 at the origin, column pitch l_s + 0.68 + 2.6 um and
+# row pitch w_s + 2.6 um (lay::array_geometry), 4 x 6 slots: the array centre is at
+# (2.5 px, 1.5 py); a unit whose two halves sit in one column is half a pitch off it.
+set PXU [expr {[dict get $SZ l_s] + 0.68 + 2.6}]
+set PYU [expr {[dict get $SZ w_s] + 2.6}]
+proc cen {res u k} {
+    if {[dict exists $res detail centroid centroids $u $k]} { return [dict get $res detail centroid centroids $u $k] }
+    return ""
+}
+proc near {a b {tol 0.001}} { expr {$a ne "" && $b ne "" && abs($a - $b) <= $tol} }
+
 set t0 [clock milliseconds]
-lassign [geom [file join $L ok usrc_mini.gds] cell_ok] rc res out
+lassign [geomv [file join $L ok usrc_mini.gds] cell_ok ok] rc res out
 check geom_cell_ok {$rc == 0 && [fig $res grid_rows] == 4 && [fig $res grid_cols] == 6 && [fig $res unit_devices] == 24 \
     && [fig $res metal_over_channel] == 0 && [fig $res metal2_over_active] == 0} "exit $rc: $out"
-lassign [geom [file join $L no_dummy usrc_mini.gds] cell_no_dummy] rc res out
-check geom_cell_no_dummy {$rc == 1 && [fig $res faults] == 1 && [fig $res missing] == 1 && [fig $res unit_devices] == 23} "exit $rc: $out"
-lassign [geom [file join $L missized usrc_mini.gds] cell_missized] rc res out
+set ce [expr {[dict exists $res detail centroid centre] ? [dict get $res detail centroid centre] : {x {} y {}}}]
+check geom_cell_ok_centroid {[fig $res centroid_checked] == 1 && [fig $res centroid_faults] == 0 && [fig $res placement_mismatch] == 0
+    && [fig $res units_unidentified] == 0 && [fig $res centroid_offset_max] == 0 && [fig $res centroid_spread] == 0
+    && [near [dict get $ce x] [expr {2.5 * $PXU}]] && [near [dict get $ce y] [expr {1.5 * $PYU}]]
+    && [cen $res A devices] == 2 && [cen $res B devices] == 2 && [cen $res R devices] == 4
+    && [near [cen $res A x] [expr {2.5 * $PXU}]] && [near [cen $res B y] [expr {1.5 * $PYU}]]
+    && [dict get $res detail centroid roles] eq {{D D D D D D} {D R A B R D} {D R B A R D} {D D D D D D}}} \
+    "figures [dict get $res figures] centroid [expr {[dict exists $res detail centroid] ? [dict get $res detail centroid] : {}}]"
+
+# planted fault: A and B halves in one column each (R A B R / R A B R), wiring by role, LVS
+# and DRC clean (tests/test_drc_lvs.tcl): only the centroid check can see it. A sits half a
+# column pitch left of the centre, B half a pitch right, R on it.
+lassign [geomv [file join $L placement_swap usrc_mini.gds] cell_placement_swap placement_swap] rc res out
+check geom_cell_placement_swap {$rc == 1 && [fig $res centroid_faults] == 2 && [fig $res placement_mismatch] == 0
+    && [fig $res missing] == 0 && [fig $res faults] == 2
+    && [near [expr {[fig $res centroid_offset_max] * 1e6}] [expr {$PXU / 2}]] && [near [expr {[fig $res centroid_spread] * 1e6}] $PXU]
+    && [near [cen $res A dx] [expr {-$PXU / 2}]] && [near [cen $res B dx] [expr {$PXU / 2}]]
+    && [cen $res A ok] == 0 && [cen $res B ok] == 0 && [cen $res R ok] == 1 && [near [cen $res R dx] 0]
+    && [near [cen $res A dy] 0] && [string match "*centroid*" $out]} "exit $rc: $out"
+# its just-inside twin: the mirror image R B A R / R A B R is common centroid and passes
+lassign [geomv [file join $L placement_mirror usrc_mini.gds] cell_placement_mirror placement_mirror] rc res out
+check geom_cell_placement_mirror {$rc == 0 && [fig $res faults] == 0 && [fig $res centroid_faults] == 0
+    && [fig $res placement_mismatch] == 0 && [fig $res centroid_offset_max] == 0
+    && [dict get $res detail centroid roles] eq {{D D D D D D} {D R B A R D} {D R A B R D} {D D D D D D}}} "exit $rc: $out"
+# the role matrix must follow the declared placement: the same two layouts checked as the
+# cell (sizing placement R A B R / R B A R) fail on it, naming the slots
+lassign [geomv [file join $L placement_swap usrc_mini.gds] swap_as_ok ok] rc res out
+set mm [expr {[dict exists $res detail centroid placement_mismatch] ? [dict get $res detail centroid placement_mismatch] : {}}]
+check geom_placement_vs_sizing_swap {$rc == 1 && [fig $res placement_mismatch] == 2 && [fig $res centroid_faults] == 2
+    && [lsort [lmap e $mm {list [dict get $e row] [dict get $e col] [dict get $e want] [dict get $e got]}]] eq {{1 2 B A} {1 3 A B}}} \
+    "exit $rc: figures [fig $res placement_mismatch] mismatch $mm"
+lassign [geomv [file join $L placement_mirror usrc_mini.gds] mirror_as_ok ok] rc res out
+check geom_placement_vs_sizing_mirror {$rc == 1 && [fig $res placement_mismatch] == 4 && [fig $res centroid_faults] == 0} "exit $rc: $out"
+
+# a pin the unit identification needs is missing: the ok layout with its DA label renamed
+# DQ (GDS STRING record "DA" -> "DQ"); the two A halves are unidentified, named, and fail
+set fh [open [file join $L ok usrc_mini.gds] rb]; set data [read $fh]; close $fh
+set rec [binary format Sucu2 6 {25 6}]
+set nda [llength [regexp -all -inline [string map {\\ \\\\} $rec]DA $data]]
+set nopin [gw::write [file join $T cases ok_no_DA_pin.gds] [string map [list ${rec}DA ${rec}DQ] $data]]
+lassign [geomv $nopin cell_no_DA_pin ok] rc res out
+set un [expr {[dict exists $res detail centroid units_unidentified] ? [dict get $res detail centroid units_unidentified] : {}}]
+check geom_cell_no_DA_pin {$nda >= 1 && $rc == 1 && [fig $res units_unidentified] == 2 && [fig $res placement_mismatch] == 2
+    && [cen $res A devices] == 0 && [cen $res A ok] == 0 && [cen $res B ok] == 1
+    && [lsort -unique [lmap e $un {dict get $e want}]] eq "A" && [string match "*DA*" [dict get [lindex $un 0] why]]} \
+    "$nda DA records; exit $rc: $un"
+
+# no_dummy: the missing dummy is the fault; the R half below it loses its source strap
+# (the Metal1 path to VSS ran through the dummy's frame): the connectivity sees that too
+lassign [geomv [file join $L no_dummy usrc_mini.gds] cell_no_dummy no_dummy] rc res out
+set un [expr {[dict exists $res detail centroid units_unidentified] ? [dict get $res detail centroid units_unidentified] : {}}]
+check geom_cell_no_dummy {$rc == 1 && [fig $res missing] == 1 && [fig $res unit_devices] == 23
+    && [fig $res units_unidentified] == 1 && [dict get [lindex $un 0] row] == 2 && [dict get [lindex $un 0] col] == 1
+    && [dict get [lindex $un 0] want] eq "R" && [string match "*want one on VSS*" [dict get [lindex $un 0] why]]
+    && [fig $res faults] == [fig $res missing] + [fig $res centroid_faults] + [fig $res placement_mismatch]} "exit $rc: $out"
+lassign [geomv [file join $L missized usrc_mini.gds] cell_missized missized] rc res out
 check geom_cell_missized {$rc == 1 && [fig $res missing] == 1 && [fig $res foreign_channels] == 1} "exit $rc: $out"
-lassign [geom [file join $L missized_1step usrc_mini.gds] cell_missized_1step] rc res out
+lassign [geomv [file join $L missized_1step usrc_mini.gds] cell_missized_1step missized_1step] rc res out
 check geom_cell_missized_1step {$rc == 1 && [fig $res missing] == 1} "exit $rc: $out"
 puts "geometry of the cell: [hovrat::since $t0] s"
 
+# ---------------------------------------------------------------- centroid tolerance
+# geom::centroid on a synthetic lattice and extraction (1 nm dbu, the test's own devices and
+# nets): the tolerance is half the 5 nm grid. One of the two A halves moved by 4 nm moves
+# A's centroid 2 nm (pass), by 6 nm 3 nm (fail), along x and along y; centroid_offset_max
+# (metres) is compared in um.
+source [file join $root flow geomcheck.tcl]
+proc cen_synth {placement drawn {shift {}} {ports {VSS UMIRR UCAS DA DAB DB DBB OUTP OUTN}}} {
+    global SZ PX PY
+    set W [expr {round([dict get $SZ w_s] * 1000)}]
+    set L [expr {round([dict get $SZ l_s] * 1000)}]
+    set slots {}; set devs {}
+    for {set r 0} {$r < 4} {incr r} {
+        for {set c 0} {$c < 6} {incr c} {
+            lassign [expr {[dict exists $shift $r,$c] ? [dict get $shift $r,$c] : {0 0}}] dx dy
+            set x [expr {$c * $PX + $dx}]; set y [expr {$r * $PY + $dy}]
+            dict set slots $r,$c [list $x $y [expr {$x + $L}] [expr {$y + $W}]]
+            set role [expr {$r >= 1 && $r <= 2 && $c >= 1 && $c <= 4 ? [lindex $drawn [expr {2 - $r}] [expr {$c - 1}]] : "D"}]
+            if {$role eq "D"} {
+                lappend devs [dict create model sg13_hv_nmos x $x y $y gate VSS terms {VSS VSS}]
+            } else {
+                lappend devs [dict create model sg13_hv_nmos x $x y $y gate UMIRR terms [list N$role VSS]]
+            }
+        }
+    }
+    set x 200000
+    foreach {g t} {UCAS {CA NA} UCAS {CB NB} UCAS {UMIRR NR} UCAS {UMIRR NR}
+                   DA {OUTP CA} DAB {OUTN CA} DB {OUTP CB} DBB {OUTN CB}} {
+        lappend devs [dict create model sg13_hv_nmos x [incr x 5000] y 0 gate $g terms $t]
+    }
+    set lat [dict create x0 0 y0 0 px $PX py $PY R 4 C 6 slots $slots]
+    lassign [geom::centroid $lat {ring 1 rows 2 cols 4} $placement \
+        [dict create unit_um 0.001 ports $ports devices $devs] 0.001] figs det
+    return [list $figs $det]
+}
+set P {{R A B R} {R B A R}}
+foreach {name drawn shift ports want_cf want_mm want_off} [list \
+    ok          $P {}              {} 0 0 0 \
+    a_x_4nm     $P {2,2 {4 0}}     {} 0 0 0.002 \
+    a_x_6nm     $P {2,2 {6 0}}     {} 1 0 0.003 \
+    a_y_4nm     $P {1,3 {0 4}}     {} 0 0 0.002 \
+    a_y_6nm     $P {1,3 {0 6}}     {} 1 0 0.003 \
+    r_x_neg_6nm $P {2,1 {-6 0}}    {} 0 0 0.0015 \
+    r_2x_6nm    $P {2,1 {-6 0} 1,1 {-6 0}} {} 1 0 0.003 \
+    drawn_swap  {{R A B R} {R A B R}} {} {} 2 2 [expr {$PX / 2000.0}] \
+    no_pin_DB   $P {}              {VSS UMIRR UCAS DA DAB DBB OUTP OUTN} 1 2 0 \
+    no_pin_UCAS $P {}              {VSS UMIRR DA DAB DB DBB OUTP OUTN} 3 24 {} \
+] {
+    if {[llength $ports] == 0} { set ports {VSS UMIRR UCAS DA DAB DB DBB OUTP OUTN} }
+    if {[catch {cen_synth $P $drawn $shift $ports} got]} {
+        check geom_centroid_tol_$name 0 "error: $got"
+        continue
+    }
+    lassign $got figs det
+    set off [dict get $figs centroid_offset_max]
+    check geom_centroid_tol_$name {[dict get $figs centroid_faults] == $want_cf && [dict get $figs placement_mismatch] == $want_mm
+        && ($want_off eq "" ? $off == 0 : abs($off * 1e6 - $want_off) < 1e-9)} "figures $figs"
+}
 # ---------------------------------------------------------------- extraction
 # the flow's extraction of the ok cell (make flow)
 set xd [file join build usrc_mini extract]
@@ -356,15 +517,24 @@ if {[file exists $rcnet]} {
     set xl [lsearch -all -inline -regexp [split $text \n] {^X}]
     set nmos [lsearch -all -inline $xl *sg13_hv_nmos*]
     set nopre [lsearch -all -inline -not $nmos *pre_layout=0*]
-    check extract_devices {[llength $xl] == 32 && [llength $nmos] == 32 && ![llength $nopre]} \
-        "[llength $xl] X lines, [llength $nmos] hv nmos, [llength $nopre] without pre_layout=0"
-    set units 0; set casc 0; set sw 0
-    foreach l $nmos {
-        if {[string match "*w=[dict get $SZ w_s]u l=[dict get $SZ l_s]u*" $l]} { incr units }
-        if {[string match "*w=[dict get $SZ w_c]u l=[dict get $SZ l_c]u*" $l] || [string match "*w=10u l=0.5u*" $l]} { incr casc }
-        if {[string match "*w=4u l=0.45u*" $l]} { incr sw }
+    # expectations from the schematic (source netlist + sizing, the writer's own W/L text:
+    # hovrat::um_text), never written here: a legitimate resize moves both sides
+    set schem [hovrat::netlist [file join $root cells usrc_mini usrc_mini.sp] $SZ sim]
+    proc wl_classes {lines} {
+        set cls {}
+        foreach l $lines {
+            if {![regexp {\mw=([0-9.eE+-]+)u\M.*\ml=([0-9.eE+-]+)u\M} $l -> w l]} { dict incr cls "unparsed"; continue }
+            dict incr cls "w=[hovrat::um_text $w] l=[hovrat::um_text $l]"
+        }
+        return $cls
     }
-    check extract_sizes {$units == 24 && $casc == 4 && $sw == 4} "units $units cascodes $casc switches $sw"
+    set want [wl_classes [lsearch -all -inline -regexp [split $schem \n] {^X.* sg13_hv_nmos }]]
+    set nwant 0
+    dict for {k n} $want { incr nwant $n }
+    check extract_devices {[llength $xl] == $nwant && [llength $nmos] == $nwant && ![llength $nopre]} \
+        "[llength $xl] X lines, [llength $nmos] hv nmos (schematic $nwant), [llength $nopre] without pre_layout=0"
+    set got [wl_classes $nmos]
+    check extract_sizes {[lsort -stride 2 $got] eq [lsort -stride 2 $want]} "extracted {$got}, schematic {$want}"
     check extract_no_models {![regexp -nocase -line {^\s*\.(lib|include|inc)\s} $text]} "model library included"
     set node0 {}
     foreach l [split $text \n] {
@@ -379,7 +549,7 @@ if {[file exists $rcnet]} {
     check extract_no_node0 {![llength $node0]} "node 0 inside the subckt: [lrange $node0 0 2]"
     set nr [llength [lsearch -all -regexp [split $text \n] {^R}]]
     set nc [llength [lsearch -all -regexp [split $text \n] {^C}]]
-    check extract_figures {[fig $res devices] == 32 && [fig $res rc_elements] == $nr + $nc && $nr > 0 && $nc > 0 \
+    check extract_figures {[fig $res devices] == $nwant && [fig $res rc_elements] == $nr + $nc && $nr > 0 && $nc > 0 \
         && [fig $res ccap_total] > 1e-15 && [fig $res ccap_total] < 1e-11 \
         && abs([fig $res ccap_total] / [fig $res c_only_ccap_total] - 1) < 1e-3} \
         "figures [dict get $res figures] (R $nr C $nc)"
@@ -453,19 +623,20 @@ check extract_missized {[dict get $r rc] == 1 && [dict exists $res detail device
 set r [run_tcl {} flow/extract.tcl [file join $T cases no_such.gds] [file join $T extract nofile] usrc_mini]
 check extract_missing_file {[dict get $r rc] == 2 && [string match "*missing file*no_such.gds*" [dict get $r out]]} "exit [dict get $r rc]: [dict get $r out]"
 # Magic's infinite coupling cap (two Metal3 shapes 40 nm apart, below the cap rule's
-# offset) stops the extraction with an error instead of hanging ext2spice; at 100 nm the
-# run completes (and fails its own gate: the test layout is not the cell)
-foreach {name gap want} {close_m3_40nm 40 2 close_m3_100nm 100 1} {
+# offset) stops the extraction with a failed gate (exit 1, the reason recorded) instead of
+# hanging ext2spice; at 100 nm the run completes (and fails its own gate: the test layout
+# is not the cell)
+foreach {name gap want} {close_m3_40nm 40 1 close_m3_100nm 100 1} {
     set top [gw::box 30 0 0 0 1000 10000][gw::box 30 0 [expr {1000 + $gap}] 0 [expr {2000 + $gap}] 10000]
     append top [gw::text 30 25 500 5000 A][gw::text 30 25 [expr {1500 + $gap}] 5000 B]
     set g [gw::write [file join $T cases $name.gds] [gw::lib [list usrc_mini $top]]]
     set r [run_tcl {} flow/extract.tcl $g [file join $T extract $name] usrc_mini]
-    set okmsg [expr {$want == 2 ? [string match "*infinite, NaN or negative capacitances*" [dict get $r out]] : ![string match "*infinite*" [dict get $r out]]}]
+    set okmsg [expr {$gap == 40 ? [string match "*infinite, NaN or negative capacitances*" [dict get $r out]] : ![string match "*infinite*" [dict get $r out]]}]
     check extract_cap_guard_$name {[dict get $r rc] == $want && $okmsg} "exit [dict get $r rc] (want $want): [string range [dict get $r out] 0 300]"
 }
 set r [run_tcl {env PDK_ROOT=/nonexistent} flow/extract.tcl [file join $L ok usrc_mini.gds] [file join $T extract nokit] usrc_mini]
 check extract_nokit {[dict get $r rc] == 2 && [string match "*nokit*" [dict get $r out]]} "exit [dict get $r rc]: [dict get $r out]"
-set r [run_tcl {env PDK_ROOT=/nonexistent} flow/geomcheck.tcl [file join $L ok usrc_mini.gds] [file join $T geom nokit] usrc_mini]
+set r [run_tcl {env PDK_ROOT=/nonexistent HOVRAT_VARIANT=ok} flow/geomcheck.tcl [file join $L ok usrc_mini.gds] [file join $T geom nokit] usrc_mini]
 check geom_nokit {[dict get $r rc] == 2 && [string match "*nokit*" [dict get $r out]]} "exit [dict get $r rc]: [dict get $r out]"
 
 done

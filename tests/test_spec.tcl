@@ -24,13 +24,38 @@ foreach id [dict get $spec order] {
 foreach need {dnl inl fs_err settling power vocm sndr sfdr area iref_acc mirror_rout} {
     check "brief_row_present:$need" {[dict exists $rows $need]} "row $need missing"
 }
-# the mismatch row's limit is the sizing's budget (sizing.tcl section 2)
+# every limit the hand analysis derives (sizing.tcl, dict key limits: row -> SI value) is
+# the spec table's limit of that row, within 0.5 % (the table's rounding); a limit moved in
+# the table alone (loosened or tightened by 2) fails
 source [file join $root cells usrc_mini sizing.tcl]
 set sz [usrc_mini::sizing [hovrat::kitdir]]
-set budget [expr {100.0 * [dict get $sz sigpair_max]}]
-check sigma_limit_is_sizing_budget \
-    {abs([dict get $rows usrc_sigma limit] - $budget) < 0.005} \
-    "spec [dict get $rows usrc_sigma limit] % vs sizing [format %.3f $budget] %"
+proc limit_ties {rows sz} {
+    set out {}
+    dict for {id si} [dict get $sz limits] {
+        if {![dict exists $rows $id]} { lappend out [list $id 0 "no row $id in the table"]; continue }
+        set r [dict get $rows $id]
+        set want [hovrat::to_unit $r $si]
+        set got [dict get $r limit]
+        lappend out [list $id [expr {abs($got - $want) <= 0.005 * abs($want)}] \
+            "spec limit $got [dict get $r unit], sizing.tcl [format %.5g $want] [dict get $r unit]"]
+    }
+    return $out
+}
+foreach t [limit_ties $rows $sz] {
+    lassign $t id ok why
+    check "limit_is_sizing:$id" {$ok} $why
+}
+check limits_cover_rows {[llength [dict keys [dict get $sz limits]]] >= 7} [dict keys [dict get $sz limits]]
+# proof: each limit loosened by 2 (and tightened by 2) in a copy of the table fails its tie
+foreach id [dict keys [dict get $sz limits]] {
+    set r [dict get $rows $id]
+    foreach {how f} {loosened 2.0 tightened 0.5} {
+        set k [expr {[dict get $r side] eq "max" ? $f : 1.0 / $f}]
+        set r2 [dict replace $rows $id [dict replace $r limit [expr {[dict get $r limit] * $k}]]]
+        set t [lsearch -index 0 -inline [limit_ties $r2 $sz] $id]
+        check "limit_tie_catches_$how:$id" {![lindex $t 1]} "limit x $k still tied: [lindex $t 2]"
+    }
+}
 check sizing_predicts_inside_budget {[dict get $sz sigpair_pred] < [dict get $sz sigpair_max]} \
     "predicted [dict get $sz sigpair_pred] vs budget [dict get $sz sigpair_max]"
 
@@ -81,7 +106,7 @@ foreach id [dict get $spec order] {
     set r [dict get $rows $id]
     if {[dict get $r cell] eq "usrc_mini" && [dict get $r kind] eq "binding"} { lappend cellrows $id }
 }
-check gate_rows_present {[llength $cellrows] >= 10} "usrc_mini rows: $cellrows"
+check gate_rows_present {[llength $cellrows] >= 11} "usrc_mini rows: $cellrows"
 
 array set scale [dict get $hovrat::units]
 # write one result per bench with every figure at a chosen value

@@ -3,15 +3,19 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         cells/usrc_mini/layout.tcl
 #
-# env HOVRAT_VARIANT  the layout variant (default ok); the planted faults and their
-#                     just-inside twins:
+# env HOVRAT_VARIANT  the layout variant (default ok), from cells/usrc_mini/variants.tcl
+#                     (the one table of variants, also read by flow/geomcheck.tcl):
 #     ok               the cell
 #     gate_short       DA and DAB strapped together in Metal1          (LVS must fail)
 #     spacing_cut      two Metal1 tabs 0.17 um apart, M1.b - 0.01 um   (DRC must fail)
 #     spacing_at_rule  the same tabs exactly 0.18 um apart             (DRC must pass)
+#     feol_sliver      isolated GatPoly stripe 0.125 um wide, Gat.a 0.13 (DRC must fail)
+#     feol_at_rule     the same stripe exactly 0.13 um wide            (DRC must pass)
 #     no_dummy         ring dummy XMD2 left out                        (geometry must fail)
 #     missized         XMA1 drawn 10 % wider than the netlist          (LVS must fail)
 #     missized_1step   XMA1 drawn one 10 nm step wider                 (LVS must fail)
+#     placement_swap   array R A B R / R A B R, no common centroid     (geometry must fail)
+#     placement_mirror array R B A R / R A B R, common centroid        (geometry must pass)
 # env HOVRAT_OUT      output folder (default build/usrc_mini/layout/<variant>)
 # Writes HOVRAT_OUT/usrc_mini.gds and the .mag files; top cell usrc_mini.
 #
@@ -49,18 +53,9 @@ set variant ok
 if {[info exists ::env(HOVRAT_VARIANT)] && $::env(HOVRAT_VARIANT) ne ""} {
     set variant $::env(HOVRAT_VARIANT)
 }
-# variant -> {drawing missize cutgap}: the drawing that carries the fault and its size
-set variants {
-    ok              {ok          0.10   0.17}
-    gate_short      {gate_short  0.10   0.17}
-    spacing_cut     {spacing_cut 0.10   0.17}
-    spacing_at_rule {spacing_cut 0.10   0.18}
-    no_dummy        {no_dummy    0.10   0.17}
-    missized        {missized    0.10   0.17}
-    missized_1step  {missized    0.0011 0.17}
-}
-if {![dict exists $variants $variant]} {
-    puts stderr "layout.tcl: unknown HOVRAT_VARIANT '$variant' ([dict keys $variants])"
+source [file join $root cells usrc_mini variants.tcl]
+if {[catch {usrc_mini::variant $variant} V]} {
+    puts stderr "layout.tcl: $V"
     exit 2
 }
 if {[info exists ::env(HOVRAT_OUT)] && $::env(HOVRAT_OUT) ne ""} {
@@ -80,11 +75,32 @@ cd $out
 
 namespace eval lay {
     variable S
-    variable variant
+    variable variant    ;# the drawing (variants.tcl), not the variant's name
+    variable missize
+    variable cutgap
+    variable sliver
     variable G {}   ;# device geometry per instance
 }
+# the variant's drawing and sizes; its placement replaces the sizing's when it has one
+# (same rows and columns, same number of halves per unit: the netlist is unchanged)
+set lay::variant [dict get $V drawing]
+set lay::missize [dict get $V params missize]
+set lay::cutgap [dict get $V params cutgap]
+set lay::sliver [dict get $V params sliver]
+if {[llength [dict get $V placement]]} {
+    set want {}; set got {}
+    foreach row [dict get $S placement] { foreach k $row { dict incr want $k } }
+    foreach row [dict get $V placement] { foreach k $row { dict incr got $k } }
+    if {[llength [dict get $V placement]] != [dict get $S rows]
+        || [lsort -unique [lmap row [dict get $V placement] {llength $row}]] ne [dict get $S cols]
+        || [lsort -stride 2 $want] ne [lsort -stride 2 $got]} {
+        puts stderr "layout.tcl: variant $variant: placement {[dict get $V placement]} does not\
+            rearrange the sizing's {[dict get $S placement]}"
+        exit 2
+    }
+    dict set S placement [dict get $V placement]
+}
 set lay::S $S
-lassign [dict get $variants $variant] lay::variant lay::missize lay::cutgap
 
 # ------------------------------------------------------------------ drawing primitives
 # All coordinates in um; the Magic grid is 5 nm, every value below is on it.
@@ -445,12 +461,21 @@ if {[catch {
                         [expr {[dict get $ring x1] + 2.0}] [dict get $ring y1]
 
     # fault: two Metal1 tabs below the ring, 0.17 um apart (M1.b is 0.18 um)
-    if {$variant eq "spacing_cut"} {
+    if {$lay::variant eq "spacing_cut"} {
         set y0 [expr {[dict get $ring y1] - 0.6}]
         set xt [expr {[dict get $ring x1] + 4.0}]
         set xt2 [expr {$xt + 0.5 + $lay::cutgap}]
         lay::rect metal1 $xt [expr {$y0 - 1.0}] [expr {$xt + 0.5}] $y0
         lay::rect metal1 $xt2 [expr {$y0 - 1.0}] [expr {$xt2 + 0.5}] $y0
+    }
+    # fault: an isolated GatPoly stripe below the ring, sliver um wide and 2 um long
+    # (Gat.a: min. GatPoly width 0.13 um; 2 x 0.125 = 0.25 um2 is above the Gat.e area
+    # rule 0.09 um2; 0.6 um clear of the ring's p+ Activ, Gat.d is 0.07 um; no gate, so
+    # no antenna ratio)
+    if {$lay::variant eq "feol_sliver"} {
+        set y0 [expr {[dict get $ring y1] - 0.6}]
+        set xs [expr {[dict get $ring x1] + 8.0}]
+        lay::rect poly $xs [expr {$y0 - 2.6}] [expr {$xs + $lay::sliver}] [expr {$y0 - 0.6}]
     }
 } msg]} {
     puts stderr "layout.tcl ($variant): $msg\n$::errorInfo"

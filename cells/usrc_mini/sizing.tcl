@@ -2,8 +2,10 @@
 #
 # Sourced by tclsh (netlist generation, benches) and by Magic (layout): pure Tcl, no
 # tcllib. `usrc_mini::sizing` returns one dict; every W and L used by the netlist and the
-# layout comes from it, so the two cannot drift. The limits this analysis derives live in
-# spec/spec.tcl only (rows usrc_*); tests/test_spec.tcl ties the mismatch row to it.
+# layout comes from it, so the two cannot drift. The limits this analysis derives are
+# computed here (dict key `limits`: row id -> SI value) and written in spec/spec.tcl (rows
+# usrc_*); tests/test_spec.tcl ties each row's limit to its value here, so a limit
+# loosened in the table alone fails.
 #
 # Hand analysis (the numbers are recomputed below, from the kit's own coefficients):
 #
@@ -46,6 +48,13 @@
 #    A cascode gives R_out ~ gm_c r_o,c r_o,s (a few hundred MOhm): the row is a floor.
 #
 # 6. Switch leakage. An off switch must leak less than 1 % of an LSB (5 nA) at 125 C.
+#
+# 7. Unit current window. The mirror's systematic error (VDS matched by the cascoded
+#    reference) must stay within 1 % of I_UNIT: 7.92..8.08 uA. The window catches a wrong
+#    mirror ratio or bias; the matching between units is rows 2 and the A-B error below.
+#    The layout's systematic A-B error (common centroid) must stay 5 x below the random
+#    single-unit budget sigma_U,max: 0.48 % / 5 = 0.096 %, taken as 0.1 % (one
+#    significant digit).
 
 namespace eval usrc_mini {}
 
@@ -120,6 +129,24 @@ proc usrc_mini::sizing {{kitdir ""}} {
     }
     set sigU_pred [expr {$Aeff / sqrt(2.0 * $W_half * $L_half)}]
 
+    # limits derived by this analysis (sections 4-7), SI units, keyed by spec row
+    set tol_unit 0.01                                   ;# section 7
+    set vdd_min 3.0; set headroom 0.3; set swing 2.0    ;# section 4
+    set v_sum_max [expr {$vdd_min - $headroom - $swing}]
+    set v_tia_err 0.1
+    set n_unary 15; set dv_sum 0.1; set inl_share 0.1   ;# section 5
+    set ab_raw [expr {$sigU_max / 5.0}]
+    set ab_lim [expr {double([format %.1g $ab_raw])}]
+    set limits [dict create \
+        usrc_i_min  [expr {$I_UNIT * (1.0 - $tol_unit)}] \
+        usrc_i_max  [expr {$I_UNIT * (1.0 + $tol_unit)}] \
+        usrc_leak   [expr {0.01 * $I_LSB}] \
+        usrc_ab_sys $ab_lim \
+        usrc_sigma  [expr {sqrt(2.0) * $sigU_max}] \
+        usrc_rout   [expr {$n_unary * $dv_sum / ($inl_share * $I_LSB)}] \
+        usrc_comp   [expr {$v_sum_max - $v_tia_err}] \
+    ]
+
     return [dict create \
         I_REF $I_REF I_UNIT $I_UNIT I_LSB $I_LSB I_HALF $I_HALF \
         A_VT $A_VT A_beta $A_beta gm_I $gm_I Vov $Vov kp $kp \
@@ -133,5 +160,7 @@ proc usrc_mini::sizing {{kitdir ""}} {
         rows 2 cols 4 \
         placement {{R A B R} {R B A R}} \
         ring 1 \
+        v_sum_max $v_sum_max ab_sys_raw $ab_raw \
+        limits $limits \
     ]
 }

@@ -3,6 +3,8 @@
 * S2 DA=0 DAB=1 DB=1 DBB=0  (OUTP = I_B, OUTN = I_A)
 * S3 DA=1 DAB=0 DB=1 DBB=0  (both to OUTP, OUTN = leakage of two off switches)
 * S4 DA=0 DAB=1 DB=0 DBB=1  (both to OUTN, OUTP = leakage of two off switches)
+* Every record prints the sensor current its and the supply vdd of bias.sp with the
+* currents: the reduction reads the temperature and supply back from them.
 .lib {{MODELLIB}} mos_{{CORNER}}
 .include {{NETLIST}}
 {{OPTIONS}}
@@ -30,8 +32,10 @@ foreach t {{TEMPS}}
     op
     let ip = -i(voutp)
     let in = -i(voutn)
+    let its = -i(vtsens)
+    let vdd = v(vdd)
     echo "@ {{CORNER}} $t $v S1"
-    print ip in
+    print ip in its vdd
     alter vda dc=0
     alter vdab dc=$v
     alter vdb dc=$v
@@ -40,8 +44,10 @@ foreach t {{TEMPS}}
     op
     let ip = -i(voutp)
     let in = -i(voutn)
+    let its = -i(vtsens)
+    let vdd = v(vdd)
     echo "@ {{CORNER}} $t $v S2"
-    print ip in
+    print ip in its vdd
     alter vda dc=$v
     alter vdab dc=0
     alter vdb dc=$v
@@ -50,8 +56,10 @@ foreach t {{TEMPS}}
     op
     let ip = -i(voutp)
     let in = -i(voutn)
+    let its = -i(vtsens)
+    let vdd = v(vdd)
     echo "@ {{CORNER}} $t $v S3"
-    print ip in
+    print ip in its vdd
     alter vda dc=0
     alter vdab dc=$v
     alter vdb dc=0
@@ -60,8 +68,10 @@ foreach t {{TEMPS}}
     op
     let ip = -i(voutp)
     let in = -i(voutn)
+    let its = -i(vtsens)
+    let vdd = v(vdd)
     echo "@ {{CORNER}} $t $v S4"
-    print ip in
+    print ip in its vdd
   end
 end
 echo "@ end"

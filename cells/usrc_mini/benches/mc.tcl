@@ -3,6 +3,9 @@
 # contiguous chunks, one ngspice process each; -sample K runs sample K alone.
 # Figures: sigma_pair (sample std of (I_A - I_B)/((I_A + I_B)/2)), mean_pair, sigma_unit
 # (std of I_A/mean(I_A)). Writes samples.tcl (one line "k I_A I_B", %.9e) beside result.tcl.
+# Conditions read back from what ran: the model section of the decks (mos_<corner>_mismatch),
+# temperature and supply of every sample (sensor), the seed of every sample (the deck's
+# setseed line; seed_base = seed - k must be one number), the sample count (records).
 
 namespace eval usrc_bench::mc {}
 
@@ -27,7 +30,7 @@ proc usrc_bench::mc::jobs {ctx} {
         set chunk [lrange $ks $i [expr {$i + $per - 1}]]
         set body {}
         foreach k $chunk {
-            append body [string map [list {{K}} $k {{SEED}} [expr {$base + $k}]] $tpl]
+            append body [string map [list "{{K}}" $k "{{SEED}}" [expr {$base + $k}]] $tpl]
         }
         set name [format "k%d-%d" [lindex $chunk 0] [lindex $chunk end]]
         lappend jobs [dict create name $name deck [usrc_sim::deck $ctx mc.sp \
@@ -38,20 +41,57 @@ proc usrc_bench::mc::jobs {ctx} {
     return $jobs
 }
 
+# The seeds the deck of a run set before each sample: dict k -> N (`setseed N` lines that
+# precede the sample's echo in the deck that ran).
+proc usrc_bench::mc::deck_seeds {run} {
+    set f [file join [dict get $run dir] deck.sp]
+    set seeds {}
+    set cur ""
+    set n 0
+    foreach line [split [usrc_sim::readfile $f] \n] {
+        incr n
+        if {[regexp {^\s*setseed\s+(\S+)} $line -> s]} {
+            if {![string is integer -strict $s]} { error "$f:$n: setseed '$s' is not an integer" }
+            set cur $s
+        } elseif {[regexp {^\s*echo\s+"@ sample (\d+)} $line -> k]} {
+            if {$cur eq ""} { error "$f:$n: sample $k has no setseed before it" }
+            dict set seeds $k $cur
+            set cur ""
+        }
+    }
+    return $seeds
+}
+
 proc usrc_bench::mc::reduce {ctx runs} {
-    set cond [dict get $ctx cond]
-    set base [dict get $cond seed_base]
     set ks [indices $ctx]
     set got {}
+    set ranacc {}
+    set where ""
+    set bases {}
     dict for {name run} $runs {
         usrc_sim::rec $run end {}
+        set seeds [deck_seeds $run]
         foreach r [dict get $run records] {
             if {[lindex [lindex $r 0] 0] ne "sample"} continue
             lassign [lindex $r 0] - k seed
-            set v [usrc_sim::rec $run [lindex $r 0] {ia ib}]
+            set v [usrc_sim::rec $run [lindex $r 0] {ia ib its vdd}]
+            # what ran: model section and corner of the deck, sensor temperature, supply
+            set w [usrc_sim::ran ranacc $run $v [lindex $r 0]]
+            if {$where eq ""} {
+                set where $w
+            } elseif {$w ne $where} {
+                error "[dict get $run log]: sample $k ran at {$w}, sample [lindex [dict keys $got] 0] at {$where}"
+            }
+            # the seed of the deck that ran (its setseed line), not the one the bench meant
+            if {![dict exists $seeds $k]} { error "[dict get $run dir]/deck.sp: no setseed for sample $k" }
+            set s [dict get $seeds $k]
+            if {$s != $seed} { error "[dict get $run dir]/deck.sp: sample $k echoes seed $seed, ran setseed $s" }
+            dict set bases [expr {$s - $k}] 1
             dict set got $k [list [dict get $v ia] [dict get $v ib]]
         }
     }
+    if {[dict size $bases] != 1} { error "mc: the samples ran with seed bases {[dict keys $bases]} (setseed base+k)" }
+    set base [lindex [dict keys $bases] 0]
     set lines {}
     set pair {}; set ia_l {}
     foreach k $ks {
@@ -63,12 +103,12 @@ proc usrc_bench::mc::reduce {ctx runs} {
         lappend pair [expr {($ia - $ib) / (($ia + $ib) / 2.0)}]
         lappend ia_l $ia
     }
+    if {[dict size $got] != [llength $ks]} {
+        error "mc: the logs hold [dict size $got] samples, this run covers [llength $ks]"
+    }
     hovrat::write_file [file join [dict get $ctx out] samples.tcl] "[join $lines \n]\n"
-    set mc [dict get $cond mc_corner]
-    set where [dict create corner $mc temp [dict get $cond mc_temp] \
-        vdd [dict get $cond mc_supply] state S1 section mos_${mc}_mismatch]
-    set conditions [dict create corners [list $mc] temps [list [dict get $cond mc_temp]] \
-        supplies [list [dict get $cond mc_supply]] seed_base $base samples [llength $ks]]
+    set conditions [usrc_sim::ran_conditions $ranacc $base [dict size $got]]
+    set where [dict merge $where [dict create state S1 section [lindex [dict get $conditions sections] 0]]]
     if {[llength $ks] == 1} {
         lassign [lindex $lines 0] k ia ib
         return [dict create conditions [dict merge $conditions [dict create sample $k]] \

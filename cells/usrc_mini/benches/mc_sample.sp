@@ -5,5 +5,7 @@ destroy all
 op
 let ia = -i(voutp)
 let ib = -i(voutn)
+let its = -i(vtsens)
+let vdd = v(vdd)
 echo "@ sample {{K}} {{SEED}}"
-print ia ib
+print ia ib its vdd

@@ -1,0 +1,70 @@
+# mutlib.tcl: what the mutation proofs share (sourced by tests/test_mut_*.tcl).
+#
+#   mut::copy_benches name {file from to ...}
+#       a copy of cells/usrc_mini/benches in build/tests/mut/<name>/benches with each
+#       (regexp) mutation applied once to its file; an error when a pattern is not found
+#       (the mutation would silently test nothing)
+#   mut::sim args          runs tclsh flow/sim.tcl args -> {rc output}
+#   mut::rereduce bench kind mode benchdir runsdir out
+#       reduces the ngspice logs already in runsdir/run/ with the bench scripts of benchdir
+#       (flow/sim.tcl -benchdir -runs): no simulation; returns the result dict, or an error
+#   mut::simdir bench kind mode   the flow's own result folder of a bench
+#   mut::repeat bench kind mode out
+#       simulates the bench again into out/repeat-<bench> and compares figures and
+#       where-dicts byte for byte with the flow's own result: list of {name ok why}
+source [file join [file dirname [info script]] .. lib hovrat.tcl]
+
+namespace eval mut {
+    variable root [hovrat::root]
+}
+
+proc mut::copy_benches {name mutations} {
+    variable root
+    set src [file join $root cells usrc_mini benches]
+    set dst [file join [hovrat::build_dir] tests mut $name benches]
+    file delete -force $dst
+    file mkdir [file dirname $dst]
+    file copy $src $dst
+    foreach {f from to} $mutations {
+        set p [file join $dst $f]
+        set fh [open $p]; set t [read $fh]; close $fh
+        set n [regsub -- $from $t $to t2]
+        if {$n == 0} { error "mutation $name: pattern '$from' not found in $f" }
+        hovrat::write_file $p $t2
+    }
+    return $dst
+}
+
+proc mut::sim {args} {
+    variable root
+    set rc [catch {exec [info nameofexecutable] [file join $root flow sim.tcl] {*}$args < /dev/null 2>@1} out opts]
+    if {$rc == 0} { return [list 0 $out] }
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} { return [list [lindex $ec 2] $out] }
+    return [list 99 $out]
+}
+
+proc mut::simdir {bench kind mode} {
+    return [file dirname [hovrat::result_path usrc_mini $bench $kind $mode]]
+}
+
+proc mut::rereduce {bench kind mode benchdir runsdir out} {
+    lassign [mut::sim $bench $kind $mode -benchdir $benchdir -runs $runsdir -out $out] rc msg
+    if {$rc != 0} { error "re-reduction of $bench failed (exit $rc): [string range $msg 0 400]" }
+    return [hovrat::read_result [file join $out result.tcl]]
+}
+
+proc mut::repeat {bench kind mode out} {
+    set p [file join [mut::simdir $bench $kind $mode] result.tcl]
+    if {![file exists $p]} { return [list [list repeat_where_$bench 0 "no flow result $p"]] }
+    set first [hovrat::read_result $p]
+    set d [file join $out repeat-$bench]
+    lassign [mut::sim $bench $kind $mode -out $d] rc msg
+    if {$rc != 0} { return [list [list repeat_where_$bench 0 "exit $rc: [string range $msg 0 400]"]] }
+    set again [hovrat::read_result [file join $d result.tcl]]
+    return [list \
+        [list repeat_where_$bench [expr {[dict get $again where] eq [dict get $first where]}] \
+            "where differs: {[dict get $again where]} vs the flow's {[dict get $first where]}"] \
+        [list repeat_figures_$bench [expr {[dict get $again figures] eq [dict get $first figures]}] \
+            "figures differ: {[dict get $again figures]} vs the flow's {[dict get $first figures]}"]]
+}

@@ -1,0 +1,69 @@
+# test_repro.tcl: datasheets are reproducible: the same seeds give a byte-identical file.
+#   tclsh tests/test_repro.tcl
+# Copies the sign-off results of the flow's own tree (layouts, DRC, LVS, geometry, netlists:
+# gates whose figures are counts) into build/tests/repro/ and runs make there for the
+# rest (R+C extraction and every bench, both netlists, ci mode), then writes the datasheet
+# of both trees and compares them byte for byte. The datasheet holds no time, date or
+# path; ties between worst-case conditions are broken in a fixed order (flow/sim.tcl
+# usrc_sim::worst), so any difference is a reproducibility fault, named by its first line.
+source [file join [file dirname [info script]] .. lib hovrat.tcl]
+source [file join [file dirname [info script]] testlib.tcl]
+set root [hovrat::root]
+cd $root
+
+# ties: usrc_sim::worst keeps the first condition among values equal within noise
+set ::usrc_sim_noauto 1
+source [file join $root flow sim.tcl]
+set acc {}
+usrc_sim::worst acc f 1.0 first max
+usrc_sim::worst acc f [expr {1.0 + 1e-12}] second max
+check tie_keeps_first {[lindex [dict get $acc f] 1] eq "first"} "kept [dict get $acc f]"
+usrc_sim::worst acc f 1.001 third max
+check worse_replaces {[lindex [dict get $acc f] 1] eq "third"} "kept [dict get $acc f]"
+set acc {}
+usrc_sim::worst acc g 2.0e-13 first max 1e-6
+usrc_sim::worst acc g 3.0e-13 second max 1e-6
+check tie_within_res_keeps_first {[lindex [dict get $acc g] 1] eq "first"} "kept [dict get $acc g]"
+usrc_sim::worst acc g 5.0e-6 third max 1e-6
+check beyond_res_replaces {[lindex [dict get $acc g] 1] eq "third"} "kept [dict get $acc g]"
+set acc {}
+usrc_sim::worst acc h 1.0 first min
+usrc_sim::worst acc h [expr {1.0 - 1e-12}] second min
+usrc_sim::worst acc h 0.9 third min
+check min_ties_and_replaces {[lindex [dict get $acc h] 1] eq "third"} "kept [dict get $acc h]"
+set main [hovrat::build_dir]
+set rep [file join $main tests repro]
+file delete -force $rep
+file mkdir [file join $rep usrc_mini]
+foreach d {netlist layout/ok drc/ok lvs/ok geom/ok} {
+    set src [file join $main usrc_mini $d]
+    if {![file isdirectory $src]} { check repro_setup 0 "no $src (run make test first)"; done }
+    file mkdir [file dirname [file join $rep usrc_mini $d]]
+    exec cp -a $src [file join $rep usrc_mini $d]
+}
+set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 2}]
+set rc [catch {exec make -s -C $root BUILD=$rep MODE=ci -j$jobs flow < /dev/null 2>@1} out]
+check repro_flow_ran {$rc == 0} [string range $out end-600 end]
+set a [file join $rep datasheet.main.md]
+set b [file join $rep datasheet.repro.md]
+set r1 [run_tcl [list env HOVRAT_BUILD=$main] flow/report.tcl datasheet ci usrc_mini $a]
+set r2 [run_tcl [list env HOVRAT_BUILD=$rep] flow/report.tcl datasheet ci usrc_mini $b]
+check repro_datasheets_written {[dict get $r1 rc] == 0 && [dict get $r2 rc] == 0} "[dict get $r1 out] [dict get $r2 out]"
+proc readf {f} { set fh [open $f rb]; set t [read $fh]; close $fh; return $t }
+set ta [readf $a]; set tb [readf $b]
+set first ""
+foreach la [split $ta \n] lb [split $tb \n] {
+    if {$la ne $lb} { set first "main: $la | repro: $lb"; break }
+}
+check datasheet_byte_identical {$ta eq $tb} $first
+# nothing in it that changes from run to run by itself: no time, no date, no path of
+# this machine (the checkout, the build folder, the kit)
+set bad {}
+foreach line [split $ta \n] {
+    if {[regexp -nocase {seconds|\m20[0-9][0-9]-[0-9][0-9]-} $line]} { lappend bad $line }
+    foreach p [list $root $main $::env(PDK_ROOT)] {
+        if {$p ne "" && [string first $p $line] >= 0} { lappend bad $line }
+    }
+}
+check datasheet_no_times_or_paths {![llength $bad]} [lindex $bad 0]
+done

@@ -1,21 +1,56 @@
 # The flow: steps, files and the result format
 
-Everything a step writes goes below `build/` (ignored). `B = build/usrc_mini`.
+Everything a step writes goes below `build/` (ignored; `make BUILD=dir` moves it, and
+`$HOVRAT_BUILD` tells the scripts). `B = build/usrc_mini`.
 
 | step | script | input | output |
 |---|---|---|---|
 | netlist | `lib/hovrat.tcl` `hovrat::netlist` | `cells/usrc_mini/usrc_mini.sp`, `sizing.tcl` | `B/netlist/usrc_mini.sim.spice`, `B/netlist/usrc_mini.cdl` |
-| layout | `cells/usrc_mini/layout.tcl` (Magic, batch) | `sizing.tcl` | `B/layout/<variant>/usrc_mini.gds` |
+| layout | `cells/usrc_mini/layout.tcl` (Magic, batch) | `sizing.tcl`, `variants.tcl` | `B/layout/<variant>/usrc_mini.gds` |
 | drc | `flow/drc.tcl` | GDS | `B/drc/<variant>/result.tcl` |
 | lvs | `flow/lvs.tcl` | GDS + CDL | `B/lvs/<variant>/result.tcl` |
-| geometry | `flow/geomcheck.tcl` (reads GDS in Tcl) | GDS + sizing | `B/geom/<variant>/result.tcl` |
-| extract | `flow/extract.tcl` (Magic R+C) | GDS | `B/extract/usrc_mini.rc.spice` |
-| benches | `flow/sim.tcl` + `cells/usrc_mini/benches/*.tcl` | sim netlist or RC netlist | `B/sim/<bench>-<netlist>/result.tcl` |
-| datasheet | `flow/datasheet.tcl` | `spec/spec.tcl` + all result.tcl | `cells/usrc_mini/datasheet.md` |
+| geometry | `flow/geomcheck.tcl` (reads GDS in Tcl, its own Magic extraction for the nets) | GDS + sizing | `B/geom/<variant>/result.tcl` |
+| extract | `flow/extract.tcl` (Magic R+C) | GDS (`EXTRACT_FROM`, default ok) | `B/extract/result.tcl`, `B/extract/usrc_mini.rc.spice` |
+| benches | `flow/sim.tcl` + `cells/usrc_mini/benches/*.tcl` | sim netlist or RC netlist | `B/sim/<mode>/<bench>-<netlist>/result.tcl` |
+| datasheet | `flow/report.tcl datasheet` | `spec/spec.tcl` + all result.tcl | `cells/usrc_mini/datasheet.md` (make), `B/datasheet.ci.md` (make test) |
+| times | `flow/report.tcl times` | all result.tcl | `B/times.<mode>.md` (a record, never in the datasheet) |
+| gates | `flow/report.tcl gates`, `tests/test_gates.tcl` | spec + results | exit 1 / FAIL lines on a miss |
 
-Layout variants: `ok` (the cell) and the planted faults `gate_short` (DA and DAB shorted in
-metal), `spacing_cut` (one spacing below the rule), `no_dummy` (one ring dummy left out),
-`missized` (one array device drawn 10 % wider than the netlist says).
+Layout variants (declared in `cells/usrc_mini/variants.tcl`, read by `layout.tcl` and
+`geomcheck.tcl`): `ok` (the cell) and the planted faults with their just-inside twins, each
+caught by the gate the declaration names:
+
+| variant | fault | gate that must catch it | its twin (must pass) |
+|---|---|---|---|
+| gate_short | DA and DAB strapped in Metal1 | LVS | - |
+| spacing_cut | two Metal1 tabs 0.17 um apart (M1.b 0.18) | DRC M1.b | spacing_at_rule (0.18 um) |
+| feol_sliver | GatPoly stripe 0.125 um wide (Gat.a 0.13) | DRC Gat.a | feol_at_rule (0.13 um) |
+| no_dummy | ring dummy XMD2 left out | geometry | - |
+| missized | XMA1 drawn 10 % wide | LVS (size), extraction | - |
+| missized_1step | XMA1 drawn one 10 nm step wide | LVS (size) | - |
+| placement_swap | array R A B R / R A B R | geometry (centroid) | placement_mirror (R B A R / R A B R, declared placement) |
+
+DRC (`flow/drc.tcl`) runs the kit deck's main, extra and antenna rules (FEOL and BEOL) on one
+thread and reads from the deck's own log which tables ran: detail `tables {main 1 extra 1
+antenna 1 feol 1 beol 1}`, figure `tables_off`; figure `faults` = violations + tables_off
+(row usrc_drc). The geometry check (`flow/geomcheck.tcl`) finds each array device's unit
+by connectivity from its own Magic extraction (drain -> cascode -> UMIRR for R, -> switch
+pair gated by DA/DAB for A, DB/DBB for B) and requires the A, B and R centroids on the
+array centre within half the 5 nm grid and the roles in the declared placement (figures
+`centroid_offset_max`, `centroid_spread` in m, `centroid_faults`, `placement_mismatch`,
+all inside `faults`, row usrc_geom).
+
+## Gates
+
+Every sign-off step is a gate with its own result: exit 0 pass, 1 fail (recorded in its
+result.tcl with verdict fail; make goes on), 2 error (a missing tool, kit or input: make
+stops). This holds for DRC, LVS, geometry and the R+C extraction (row `usrc_ext`, figure
+`verified`). When the extraction wrote no R+C netlist the rc benches record that (a result
+without figures, `upstream_failed`, exit 1) and their rows fail by name.
+
+`make test` gates every binding row of every built cell (a folder in `cells/`) on the
+results it just produced (`tests/test_gates.tcl`): a miss or a missing figure is a FAIL.
+The unmet list holds only the binding rows of blocks not built yet.
 
 ## result.tcl
 
@@ -25,11 +60,29 @@ Every step writes one Tcl dict (plain `key value` text, read with `hovrat::read_
     netlist   schematic | rc           (benches only)
     variant   ok | <fault name>
     verdict   pass | fail              (sign-off steps: their own gate)
-    seconds   wall time of the step (a record, never a gate)
-    conditions {corners {..} temps {..} supplies {..} seed_base N samples N}
+    seconds   wall time of the step (a record, never a gate, never in the datasheet)
+    conditions {corners {..} sections {..} temps {..} supplies {..} i_ref A v_sum V
+               seed_base N samples N ...}   what ngspice RAN, read back (below)
     figures   {name value name value ...}   SI units (A, V, Ohm, relative)
     where     {name {corner c temp t vdd v ...} ...}   condition of each worst-case figure
-    detail    {...}   step-specific (violations per rule, LVS messages, ...)
+    detail    {...}   step-specific (violations per rule, tables run, LVS messages, ...)
+
+Conditions are read back from what ngspice ran, never copied from the spec table: the
+model section of each deck's `.lib` line, the temperature of a bench-only sensor resistor
+(tc1 1e-3/K) and the supply printed with every record, I_REF and v_sum from the deck that
+ran. `tests/test_consistency.tcl` compares them with the spec table's values.
+
+Worst cases keep the first condition of the fixed loop order among values equal within
+numerical noise (`usrc_sim::worst`), so the same seeds give a byte-identical datasheet
+(`tests/test_repro.tcl`).
 
 The spec table (`spec/spec.tcl`) names, per row, the bench and figure it is read from; the
 datasheet and the gates read figures only from these files.
+
+## Mutation proofs
+
+Each independent check is proved by a mutation it must catch: `tests/test_mut_*.tcl` apply
+a mutation to a copy of the benches (`tests/mutlib.tcl`) and re-reduce the flow's own
+ngspice runs (`flow/sim.tcl -benchdir DIR -runs DIR`: nothing simulated again) or re-run a
+bench, then show the agreement (`tests/agree_*.tcl`) or consistency check
+(`tests/consist.tcl`) fails.

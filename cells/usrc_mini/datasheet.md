@@ -7,16 +7,17 @@ positive inside the limit. `brief` is the brief's figure, printed beside the lim
 
 | row | kind | condition | schematic | post-layout (R+C) | limit | margin (sch / rc) | verdict | brief |
 |---|---|---|---|---|---|---|---|---|
-| usrc_i_min | binding | I_REF 16 uA ideal, both units, both switch states, outputs at v_sum | 7.9985 uA (corner ss, temp -40, vdd 3.0, state S1, unit A) | 7.9985 uA (corner ss, temp -40, vdd 3.0, state S1, unit A) | >= 7.92 uA | 0.07854 / 0.07853 | pass | unary unit 16 LSB = 8 uA (LSB 0.5 uA) |
+| usrc_i_min | binding | I_REF 16 uA ideal, both units, both switch states, outputs at v_sum | 7.9985 uA (corner ss, temp -40, vdd 3, state S1, unit A) | 7.9985 uA (corner ss, temp -40, vdd 3, state S1, unit A) | >= 7.92 uA | 0.07854 / 0.07853 | pass | unary unit 16 LSB = 8 uA (LSB 0.5 uA) |
 | usrc_i_max | binding | I_REF 16 uA ideal, both units, both switch states, outputs at v_sum | 7.9996 uA (corner ff, temp 125, vdd 3.6, state S1, unit A) | 7.9996 uA (corner ff, temp 125, vdd 3.6, state S1, unit B) | <= 8.08 uA | 0.08035 / 0.08037 | pass | unary unit 16 LSB = 8 uA (LSB 0.5 uA) |
-| usrc_leak | binding | off switch, its output at v_sum | 0.00011102 nA (corner ff, temp 125, vdd 3.0, state S3, side OUTN) | 0.00011247 nA (corner ff, temp 125, vdd 3.0, state S3, side OUTN) | <= 5 nA | 5 / 5 | pass | (none: from the LSB) |
-| usrc_ab_sys | binding | \|I_A - I_B\| / I without mismatch: the layout's systematic error | 2.5011e-11 % (corner ff, temp -40, vdd 3.3, state S1) | 3.3507e-05 % (corner ff, temp -40, vdd 3.6, state S1) | <= 0.1 % | 0.1 / 0.09997 | pass | (none: from DNL/INL) |
+| usrc_leak | binding | off switch, its output at v_sum | 0.00011063 nA (corner tt, temp 125, vdd 3, state S3, side OUTN) | 0.00011213 nA (corner tt, temp 125, vdd 3, state S3, side OUTN) | <= 5 nA | 5 / 5 | pass | (none: from the LSB) |
+| usrc_ab_sys | binding | \|I_A - I_B\| / I without mismatch: the layout's systematic error | 0 % (corner tt, temp -40, vdd 3, state S1) | 3.1871e-05 % (corner tt, temp -40, vdd 3, state S1) | <= 0.1 % | 0.1 / 0.09997 | pass | (none: from DNL/INL) |
 | usrc_sigma | binding | sigma of (I_A - I_B)/I over the Monte Carlo samples, tt_mismatch 27 C 3.3 V | 0.54466 % (corner tt, temp 27, vdd 3.3, state S1, section mos_tt_mismatch) | 0.55776 % (corner tt, temp 27, vdd 3.3, state S1, section mos_tt_mismatch) | <= 0.68 % | 0.1353 / 0.1222 | pass | (none: from DNL/INL <= 0.5 LSB) |
-| usrc_rout | binding | unit A on OUTP, dV/dI at v_sum | 126.51 MOhm (corner ss, temp 125, vdd 3.0, state S1) | 125.76 MOhm (corner ss, temp 125, vdd 3.0, state S1) | >= 30 MOhm | 96.51 / 95.76 | pass | (none: from INL) |
-| usrc_comp | binding | lowest output voltage with the unit within 0.1 % of its value at 1.65 V | 0.5359 V (corner ss, temp 125, vdd 3.0, state S1) | 0.5367 V (corner ss, temp 125, vdd 3.0, state S1) | <= 0.60 V | 0.0641 / 0.0633 | pass | (none: from the 2 V output swing) |
-| usrc_drc | binding | KLayout deck, main and extra rules, no density | 0 count (layout) | 0 count (layout) | <= 0 count | 0 | pass | (sign-off) |
+| usrc_rout | binding | unit A on OUTP, dV/dI at v_sum | 126.51 MOhm (corner ss, temp 125, vdd 3, state S1) | 125.76 MOhm (corner ss, temp 125, vdd 3, state S1) | >= 30 MOhm | 96.51 / 95.76 | pass | (none: from INL) |
+| usrc_comp | binding | lowest output voltage with the unit within 0.1 % of its value at 1.65 V | 0.5359 V (corner ss, temp 125, vdd 3, state S1) | 0.5367 V (corner ss, temp 125, vdd 3, state S1) | <= 0.60 V | 0.0641 / 0.0633 | pass | (none: from the 2 V output swing) |
+| usrc_drc | binding | KLayout deck, main, extra and antenna rules (FEOL and BEOL), no density | 0 count (layout) | 0 count (layout) | <= 0 count | 0 | pass | (sign-off) |
 | usrc_lvs | binding | KLayout deck, deep mode, pins and device sizes against the CDL form | 1 count (layout) | 1 count (layout) | >= 1 count | 0 | pass | (sign-off) |
-| usrc_geom | binding | dummy ring complete around the active array, no metal over the source devices | 0 count (layout) | 0 count (layout) | <= 0 count | 0 | pass | (sign-off) |
+| usrc_geom | binding | dummy ring complete around the active array, no metal over the source devices, A B and R on one common centroid in the sizing's placement | 0 count (layout) | 0 count (layout) | <= 0 count | 0 | pass | (sign-off) |
+| usrc_ext | binding | Magic R+C extraction: pins, devices and sizes equal the schematic's; DC unit currents within 0.5 % of the schematic's | 1 count (layout) | 1 count (layout) | >= 1 count | 0 | pass | (sign-off) |
 
 ## Sizing (from the hand analysis)
 
@@ -34,7 +35,7 @@ positive inside the limit. `brief` is the brief's figure, printed beside the lim
 | pair sigma budget | 0.006819 |
 | pair sigma predicted | 0.0054 |
 
-## Conditions of this run
+## Conditions of this run (spec table, mode full)
 
 - corners: tt ss ff sf fs
 - temps: -40 27 125
@@ -50,30 +51,20 @@ positive inside the limit. `brief` is the brief's figure, printed beside the lim
 - comp_drop: 0.001
 - netlists: schematic rc
 
-## Time each flow step took (a record, never a gate)
+## Conditions the benches ran (read back from ngspice: model section of the deck,
+sensor temperature, supply; I_REF and v_sum of the deck)
 
-| step | seconds |
-|---|---|
-| dc (rc) | 21.6 |
-| dc (schematic) | 10.0 |
-| dc_check (rc) | 39.3 |
-| dc_check (schematic) | 27.5 |
-| drc (layout) | 18.8 |
-| extract (R+C) | 3.2 |
-| geom (layout) | 0.6 |
-| layout-gate_short | 0.8 |
-| layout-missized | 1.5 |
-| layout-missized_1step | 1.0 |
-| layout-no_dummy | 1.3 |
-| layout-ok | 0.9 |
-| layout-spacing_at_rule | 1.3 |
-| layout-spacing_cut | 1.2 |
-| lvs (layout) | 9.0 |
-| mc (rc) | 38.8 |
-| mc (schematic) | 32.2 |
-| mc_check (rc) | 1.1 |
-| mc_check (schematic) | 0.5 |
-| rout (rc) | 30.9 |
-| rout (schematic) | 19.0 |
-| rout_check (rc) | 2.2 |
-| rout_check (schematic) | 2.7 |
+| bench | netlist | sections | temps (C) | supplies (V) | I_REF (A) | v_sum (V) | samples |
+|---|---|---|---|---|---|---|---|
+| dc | rc | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 |
+| dc | schematic | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 |
+| dc_check | rc | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 |
+| dc_check | schematic | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 |
+| mc | rc | mos_tt_mismatch | 27 | 3.3 | 1.6e-5 | 0.7 | 400 |
+| mc | schematic | mos_tt_mismatch | 27 | 3.3 | 1.6e-5 | 0.7 | 400 |
+| mc_check | rc | mos_tt mos_tt_mismatch | 27 | 3.3 | 1.6e-5 | 0.7 | 400 |
+| mc_check | schematic | mos_tt mos_tt_mismatch | 27 | 3.3 | 1.6e-5 | 0.7 | 400 |
+| rout | rc | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 |
+| rout | schematic | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 |
+| rout_check | rc | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 |
+| rout_check | schematic | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 |
