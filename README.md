@@ -71,8 +71,12 @@ The glue is plain Tcl 8.6 (`tclsh`); `.ci/run` makes sure Debian's `tcl`, `tclli
 `make` are there (apt-get, only when missing). The EDA tools and the kit are used where
 the machine has them; no package is fetched at run time.
 
-## What a run costs (8-core machine, measured December 2026)
+## What a run costs (measured December 2026)
 
-`make test` from a clean `build/`: about 80 s on 8 cores, 141 s for the whole `.ci/run`
-on 2 cores. KLayout DRC of the cell about 14 s (one thread), LVS about 5 s, Magic R+C
-extraction about 2 s; `make` (400 Monte Carlo samples, 5 corners) about 45 s on 8 cores.
+`make test` from a clean `build/`: 167 s on 8 cores; the whole `.ci/run` on a fresh clone
+pinned to 2 cores (taskset) 286 s, of which the tests' own DRC/LVS runs of the planted
+faults take 95 s. KLayout DRC of the cell (main, extra and antenna rules, one thread)
+about 16 s, LVS about 5 s, Magic R+C extraction about 3 s. `make` (400 Monte Carlo
+samples, 5 corners) after `make test`: 41 s on 8 cores. Step times of a run are in
+`build/usrc_mini/times.<mode>.md` (never in the datasheet, which must be byte-identical
+for the same seeds).
