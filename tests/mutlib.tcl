@@ -9,6 +9,14 @@
 #       reduces the ngspice logs already in runsdir/run/ with the bench scripts of benchdir
 #       (flow/sim.tcl -benchdir -runs): no simulation; returns the result dict, or an error
 #   mut::simdir bench kind mode   the flow's own result folder of a bench
+#   mut::mode argv script  the -mode ci|full argument of a proof script (default ci)
+#   mut::failing checks    the names of the failing comparisons of a list of {name ok why}
+#   mut::prove name bench muts base mode out agree
+#       one mutation proof on both netlists: a copy of the benches with the mutations
+#       muts (as copy_benches), the flow's runs of bench re-reduced by it, put in place of
+#       bench in the control pair base (dict kind -> bench -> result) and judged by the
+#       command prefix agree (pair dict -> list of {name ok why}): the proof passes when
+#       some comparison fails. Returns a list of {mut_<name>_<kind> ok why}.
 #   mut::repeat bench kind mode out
 #       simulates the bench again into out/repeat-<bench> and compares figures and
 #       where-dicts byte for byte with the flow's own result: list of {name ok why}
@@ -67,4 +75,42 @@ proc mut::repeat {bench kind mode out} {
             "where differs: {[dict get $again where]} vs the flow's {[dict get $first where]}"] \
         [list repeat_figures_$bench [expr {[dict get $again figures] eq [dict get $first figures]}] \
             "figures differ: {[dict get $again figures]} vs the flow's {[dict get $first figures]}"]]
+}
+
+proc mut::mode {argv script} {
+    set mode ci
+    foreach {k v} $argv {
+        switch -- $k {
+            -mode { set mode $v }
+            default { puts stderr "usage: tclsh tests/$script ?-mode ci|full?"; exit 2 }
+        }
+    }
+    if {$mode ni {ci full}} { puts stderr "mode must be ci or full"; exit 2 }
+    return $mode
+}
+
+proc mut::failing {checks} {
+    set f {}
+    foreach c $checks { if {![lindex $c 1]} { lappend f [lindex $c 0] } }
+    return $f
+}
+
+proc mut::prove {name bench muts base mode out agree} {
+    if {[catch {mut::copy_benches $name $muts} bd]} { return [list [list mut_$name 0 $bd]] }
+    set out_l {}
+    foreach kind {schematic rc} {
+        set tag mut_${name}_$kind
+        if {![dict exists $base $kind]} { lappend out_l [list $tag 0 "no control pair for $kind"]; continue }
+        if {[catch {mut::rereduce $bench $kind $mode $bd [mut::simdir $bench $kind $mode] \
+                [file join $out $name $bench-$kind]} res]} {
+            lappend out_l [list $tag 0 $res]
+            continue
+        }
+        set pair [dict get $base $kind]
+        dict set pair $bench $res
+        if {[catch {mut::failing [{*}$agree $pair]} f]} { lappend out_l [list $tag 0 "agreement error: $f"]; continue }
+        if {[llength $f]} { puts "  $name ($kind) caught by: $f" }
+        lappend out_l [list $tag [expr {[llength $f] > 0}] "the agreement accepts the mutated $bench"]
+    }
+    return $out_l
 }

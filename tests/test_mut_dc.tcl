@@ -19,14 +19,7 @@ source [file join [file dirname [info script]] consist.tcl]
 set root [hovrat::root]
 source [file join $root cells usrc_mini sizing.tcl]
 
-set mode ci
-foreach {k v} $argv {
-    switch -- $k {
-        -mode { set mode $v }
-        default { puts stderr "usage: tclsh tests/test_mut_dc.tcl ?-mode ci|full?"; exit 2 }
-    }
-}
-if {$mode ni {ci full}} { puts stderr "mode must be ci or full"; exit 2 }
+set mode [mut::mode $argv test_mut_dc.tcl]
 
 set out [file join [hovrat::build_dir] tests mut_dc]
 set cases [file join $root tests cases]
@@ -49,12 +42,6 @@ proc runbench {bench netlist tag} {
         return ""
     }
     return [hovrat::read_result [file join $d result.tcl]]
-}
-# The names of the failing comparisons of a list of {name ok why}.
-proc failing {checks} {
-    set f {}
-    foreach c $checks { if {![lindex $c 1]} { lappend f [lindex $c 0] } }
-    return $f
 }
 
 # ---------------------------------------------------------------- planted netlists
@@ -184,7 +171,7 @@ foreach kind {schematic rc} {
         dict set base $kind $b $res
     }
     if {!$ok} continue
-    set f [failing [agree::dc [dict get $base $kind dc] [dict get $base $kind dc_check]]]
+    set f [mut::failing [agree::dc [dict get $base $kind dc] [dict get $base $kind dc_check]]]
     check mut_control_agree_$kind {[llength $f] == 0} "the unmutated re-reduction disagrees: $f"
     # the re-reduction gives the flow's own figures (the flow's results are current)
     foreach b {dc dc_check} {
@@ -218,23 +205,11 @@ set mutations {
         dc_check.tcl {variable pairs \{A \{0 1\} B \{2 3\}\}} {variable pairs {A {2 3} B {0 1}}}
     }
 }
+proc agree_dc_pair {pair} { return [agree::dc [dict get $pair dc] [dict get $pair dc_check]] }
 foreach {name bench muts} $mutations {
-    if {[catch {mut::copy_benches $name $muts} bd]} { check mut_$name 0 $bd; continue }
-    foreach kind {schematic rc} {
-        if {![dict exists $base $kind dc] || ![dict exists $base $kind dc_check]} {
-            check mut_${name}_$kind 0 "no control re-reduction for $kind"
-            continue
-        }
-        if {[catch {mut::rereduce $bench $kind $mode $bd [mut::simdir $bench $kind $mode] \
-                [file join $out $name $bench-$kind]} res]} {
-            check mut_${name}_$kind 0 $res
-            continue
-        }
-        set pair [dict get $base $kind]
-        dict set pair $bench $res
-        set f [failing [agree::dc [dict get $pair dc] [dict get $pair dc_check]]]
-        if {[llength $f]} { puts "  $name ($kind) caught by: $f" }
-        check mut_${name}_$kind {[llength $f] > 0} "agree::dc accepts the mutated $bench"
+    foreach c [mut::prove $name $bench $muts $base $mode $out agree_dc_pair] {
+        lassign $c cname ok why
+        check $cname {$ok} $why
     }
 }
 
@@ -249,14 +224,14 @@ if {[dict exists $leakruns leak10n]} {
             [file join $out dc_offside_swap ctl-dc]} ctl_dc]} {
         check mut_dc_offside_swap_control 0 $ctl_dc
     } else {
-        set f0 [failing [agree::dc_leak $ctl_dc $chk]]
+        set f0 [mut::failing [agree::dc_leak $ctl_dc $chk]]
         check mut_dc_offside_swap_control {[llength $f0] == 0} "unmutated re-reduction of the leaky run disagrees: $f0"
     }
     if {[catch {mut::rereduce dc schematic $mode $bd [file join $out dc-leak10n] \
             [file join $out dc_offside_swap dc]} res]} {
         check mut_dc_offside_swap_leak10n 0 $res
     } else {
-        set f [failing [agree::dc_leak $res $chk]]
+        set f [mut::failing [agree::dc_leak $res $chk]]
         if {[llength $f]} { puts "  dc_offside_swap (leak10n) caught by: $f" }
         check mut_dc_offside_swap_leak10n {[llength $f] > 0} "agree::dc_leak accepts dc's swapped off sides"
     }

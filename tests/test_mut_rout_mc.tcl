@@ -16,25 +16,12 @@ source [file join [file dirname [info script]] mutlib.tcl]
 source [file join [file dirname [info script]] agree_rout_mc.tcl]
 source [file join [file dirname [info script]] consist.tcl]
 
-set mode ci
-foreach {k v} $argv {
-    switch -- $k {
-        -mode { set mode $v }
-        default { puts stderr "usage: tclsh tests/test_mut_rout_mc.tcl ?-mode ci|full?"; exit 2 }
-    }
-}
-if {$mode ni {ci full}} { puts stderr "mode must be ci or full"; exit 2 }
+set mode [mut::mode $argv test_mut_rout_mc.tcl]
 
 set out [file join [hovrat::build_dir] tests mut_rout_mc]
 set want [hovrat::spec_conditions $mode]
 set benches {rout rout_check mc mc_check}
 
-# The names of the failing comparisons of a list of {name ok why}.
-proc failing {checks} {
-    set f {}
-    foreach c $checks { if {![lindex $c 1]} { lappend f [lindex $c 0] } }
-    return $f
-}
 proc agree_of {pair} {
     return [concat [agree::rout [dict get $pair rout] [dict get $pair rout_check]] \
                    [agree::mc [dict get $pair mc] [dict get $pair mc_check]]]
@@ -64,7 +51,7 @@ foreach kind {schematic rc} {
         check mut_control_consist_$b-$kind {[llength $bad] == 0} [join $bad {; }]
     }
     if {[dict exists $base $kind] && [dict size [dict get $base $kind]] == [llength $benches]} {
-        set f [failing [agree_of [dict get $base $kind]]]
+        set f [mut::failing [agree_of [dict get $base $kind]]]
         check mut_control_agree_$kind {[llength $f] == 0} "the unmutated re-reduction disagrees: $f"
     }
 }
@@ -107,22 +94,9 @@ set mutations {
     }
 }
 foreach {name bench what muts} $mutations {
-    if {[catch {mut::copy_benches $name $muts} bd]} { check mut_$name 0 $bd; continue }
-    foreach kind {schematic rc} {
-        if {![dict exists $base $kind] || [dict size [dict get $base $kind]] != [llength $benches]} {
-            check mut_${name}_$kind 0 "no control re-reduction for $kind"
-            continue
-        }
-        if {[catch {mut::rereduce $bench $kind $mode $bd [mut::simdir $bench $kind $mode] \
-                [file join $out $name $bench-$kind]} res]} {
-            check mut_${name}_$kind 0 $res
-            continue
-        }
-        set pair [dict get $base $kind]
-        dict set pair $bench $res
-        set f [failing [agree_of $pair]]
-        if {[llength $f]} { puts "  $name ($kind) caught by: $f" }
-        check mut_${name}_$kind {[llength $f] > 0} "$what: agree::rout/agree::mc accept it"
+    foreach c [mut::prove $name $bench $muts $base $mode $out agree_of] {
+        lassign $c cname ok why
+        check $cname {$ok} "$what: $why"
     }
 }
 
