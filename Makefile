@@ -1,58 +1,57 @@
-# Hovrat: the flow of the spine cell usrc_mini, and its tests.
-#   make        the main job: every step, full corner set, 400 Monte Carlo samples,
-#               writes cells/usrc_mini/datasheet.md; fails when a binding row of a built
-#               cell misses
+# Hovrat: the flow of every cell, and the tests.
+#   make        the main job: every step of every cell, full corner set, 400 Monte Carlo
+#               samples, writes cells/<cell>/datasheet.md; fails when a binding row of a
+#               built cell misses
 #   make test   the short forms (ci corner set, 40 samples), the planted faults and the
 #               tests, including the gates of every built cell on the results just made
 #               (tests/test_gates.tcl); ends with `N passed, N failed`
+#   make CELL=x / make test CELL=x   the same for one cell
 # The kit is expected at $PDK_ROOT/ihp-sg13g2.
 #
-# BUILD (default build) is where everything is written; EXTRACT_FROM (default ok) is the
-# layout variant the R+C extraction and the rc benches take (the tests point it at a
-# planted fault to prove that a failing extraction is a recorded gate result).
+# A cell is a folder cells/<cell>/ with its declaration cell.tcl (pins, benches, netlists;
+# layout variants in variants.tcl), read here through flow/cellinfo.tcl: this file names
+# no cell. BUILD (default build) is where everything is written; EXTRACT_FROM (default
+# ok) is the layout variant the R+C extraction and the rc benches take (the tests point it
+# at a planted fault to prove that a failing extraction is a recorded gate result).
 
 SHELL    := /bin/bash
-CELL     := usrc_mini
 BUILD    ?= build
-B        := $(BUILD)/$(CELL)
 MODE     ?= full
 JOBS     ?= $(shell nproc 2>/dev/null || echo 2)
 TCL      := tclsh
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 MAGIC    := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 EXTRACT_FROM ?= ok
+CELLS    := $(patsubst cells/%/cell.tcl,%,$(wildcard cells/*/cell.tcl))
+CELL     ?= $(CELLS)
 export PDK := ihp-sg13g2
 export HOVRAT_BUILD := $(abspath $(BUILD))
 
-# planted layout faults and their just-inside twins (cells/usrc_mini/layout.tcl)
-VARIANTS := gate_short spacing_cut spacing_at_rule no_dummy missized missized_1step \
-            feol_sliver feol_at_rule placement_swap placement_mirror
-BENCHES  := dc rout mc dc_check rout_check mc_check
-NETLISTS := schematic rc
 LIB      := lib/hovrat.tcl
 SPEC     := spec/spec.tcl
-CELLSRC  := cells/$(CELL)/sizing.tcl cells/$(CELL)/$(CELL).sp
-BENCHSRC := flow/sim.tcl $(wildcard cells/$(CELL)/benches/*)
-LAYSRC   := cells/$(CELL)/layout.tcl $(wildcard cells/$(CELL)/variants.tcl)
 
 # a step's own gate may fail (exit 1: recorded in its result.tcl and gated later);
 # an error (exit 2: missing kit, tool or input) stops the build
 GATED = rc=0; $(1) || rc=$$?; [ $$rc -le 1 ]
+# one field of a cell's declaration (flow/cellinfo.tcl); an empty answer stops make
+cellinfo = $(or $(shell $(TCL) flow/cellinfo.tcl $(1) $(2)),$(error cells/$(1)/cell.tcl: no $(2) (see tclsh flow/cellinfo.tcl $(1) $(2))))
 
 .PHONY: all test flow variants env unmet gates release clean
 .DELETE_ON_ERROR:
 
 all: env
-	$(MAKE) -j$(JOBS) MODE=full flow
-	$(TCL) flow/report.tcl datasheet full $(CELL) cells/$(CELL)/datasheet.md
-	$(TCL) flow/report.tcl times full $(CELL) $(B)/times.full.md
+	$(MAKE) -j$(JOBS) MODE=full CELL="$(CELL)" flow
+	for c in $(CELL); do \
+	  $(TCL) flow/report.tcl datasheet full $$c cells/$$c/datasheet.md && \
+	  $(TCL) flow/report.tcl times full $$c $(BUILD)/$$c/times.full.md || exit 1; done
 	$(TCL) flow/report.tcl unmet full
-	$(TCL) flow/report.tcl gates full
+	$(TCL) flow/report.tcl gates full $(CELL)
 
 test: env
-	$(MAKE) -j$(JOBS) MODE=ci flow variants
-	$(TCL) flow/report.tcl datasheet ci $(CELL) $(B)/datasheet.ci.md
-	$(TCL) flow/report.tcl times ci $(CELL) $(B)/times.ci.md
+	$(MAKE) -j$(JOBS) MODE=ci CELL="$(CELL)" flow variants
+	for c in $(CELL); do \
+	  $(TCL) flow/report.tcl datasheet ci $$c $(BUILD)/$$c/datasheet.ci.md && \
+	  $(TCL) flow/report.tcl times ci $$c $(BUILD)/$$c/times.ci.md || exit 1; done
 	$(TCL) flow/report.tcl unmet ci
 	$(TCL) tests/run.tcl
 
@@ -63,7 +62,7 @@ unmet:
 	@$(TCL) flow/report.tcl unmet $(MODE)
 
 gates:
-	$(TCL) flow/report.tcl gates $(MODE)
+	$(TCL) flow/report.tcl gates $(MODE) $(CELL)
 
 release:
 	$(TCL) flow/report.tcl release full
@@ -71,42 +70,54 @@ release:
 clean:
 	rm -rf $(BUILD)
 
-SIMRESULTS := $(foreach b,$(BENCHES),$(foreach n,$(NETLISTS),$(B)/sim/$(MODE)/$(b)-$(n)/result.tcl))
+flow: $(foreach c,$(CELL),flow-$(c))
+variants: $(foreach c,$(CELL),variants-$(c))
 
-flow: $(B)/drc/ok/result.tcl $(B)/lvs/ok/result.tcl $(B)/geom/ok/result.tcl \
-      $(B)/extract/result.tcl $(SIMRESULTS)
+# ------------------------------------------------------------------ the rules of one cell
+# $(1) the cell. The layouts of the planted faults are built once by variants-<cell>;
+# tests/test_drc_lvs.tcl and tests/test_geom_extract.tcl run their gates on them.
+define CELLRULES
+B_$(1)        := $(BUILD)/$(1)
+BENCHES_$(1)  := $(call cellinfo,$(1),benches)
+NETLISTS_$(1) := $(call cellinfo,$(1),netlists)
+FAULTS_$(1)   := $(shell $(TCL) flow/cellinfo.tcl $(1) faults)
+SRC_$(1)      := cells/$(1)/cell.tcl cells/$(1)/sizing.tcl cells/$(1)/$(1).sp
+LAYSRC_$(1)   := cells/$(1)/layout.tcl $(wildcard cells/$(1)/variants.tcl)
+BENCHSRC_$(1) := flow/sim.tcl $(wildcard cells/$(1)/benches/*)
 
-# the layouts of the planted faults, built once here; tests/test_drc_lvs.tcl and
-# tests/test_geom_extract.tcl run their gates on them
-variants: $(foreach v,$(VARIANTS),$(B)/layout/$(v)/$(CELL).gds)
+.PHONY: flow-$(1) variants-$(1)
+flow-$(1): $$(B_$(1))/drc/ok/result.tcl $$(B_$(1))/lvs/ok/result.tcl $$(B_$(1))/geom/ok/result.tcl \
+      $$(B_$(1))/extract/result.tcl \
+      $$(foreach b,$$(BENCHES_$(1)),$$(foreach n,$$(NETLISTS_$(1)),$$(B_$(1))/sim/$$(MODE)/$$(b)-$$(n)/result.tcl))
+variants-$(1): $$(foreach v,$$(FAULTS_$(1)),$$(B_$(1))/layout/$$(v)/$(1).gds)
 
-$(B)/netlist/$(CELL).sim.spice $(B)/netlist/$(CELL).cdl &: $(CELLSRC) $(LIB) flow/netlist.tcl
-	$(TCL) flow/netlist.tcl $(CELL) $(B)/netlist
+$$(B_$(1))/netlist/$(1).sim.spice $$(B_$(1))/netlist/$(1).cdl &: $$(SRC_$(1)) $(LIB) flow/netlist.tcl
+	$(TCL) flow/netlist.tcl $(1) $$(B_$(1))/netlist
 
-$(B)/layout/%/$(CELL).gds: $(LAYSRC) $(CELLSRC) $(LIB)
-	mkdir -p $(@D)
-	HOVRAT_VARIANT=$* HOVRAT_OUT=$(abspath $(@D)) \
-	  $(TCL) flow/timed.tcl $(CELL) layout-$* $(@D)/magic.log $(MAGIC) cells/$(CELL)/layout.tcl
-	test -s $@
+$$(B_$(1))/layout/%/$(1).gds: $$(LAYSRC_$(1)) $$(SRC_$(1)) $(LIB)
+	mkdir -p $$(@D)
+	HOVRAT_VARIANT=$$* HOVRAT_OUT=$$(abspath $$(@D)) \
+	  $(TCL) flow/timed.tcl $(1) layout-$$* $$(@D)/magic.log $(MAGIC) cells/$(1)/layout.tcl
+	test -s $$@
 
-$(B)/drc/%/result.tcl: $(B)/layout/%/$(CELL).gds flow/drc.tcl $(LIB)
-	$(call GATED,HOVRAT_VARIANT=$* $(TCL) flow/drc.tcl $< $(CELL) $(@D))
+$$(B_$(1))/drc/%/result.tcl: $$(B_$(1))/layout/%/$(1).gds flow/drc.tcl $(LIB)
+	$$(call GATED,HOVRAT_VARIANT=$$* $(TCL) flow/drc.tcl $$< $(1) $$(@D))
 
-$(B)/lvs/%/result.tcl: $(B)/layout/%/$(CELL).gds $(B)/netlist/$(CELL).cdl flow/lvs.tcl $(LIB)
-	$(call GATED,HOVRAT_VARIANT=$* $(TCL) flow/lvs.tcl $< $(B)/netlist/$(CELL).cdl $(CELL) $(@D))
+$$(B_$(1))/lvs/%/result.tcl: $$(B_$(1))/layout/%/$(1).gds $$(B_$(1))/netlist/$(1).cdl flow/lvs.tcl $(LIB)
+	$$(call GATED,HOVRAT_VARIANT=$$* $(TCL) flow/lvs.tcl $$< $$(B_$(1))/netlist/$(1).cdl $(1) $$(@D))
 
-$(B)/geom/%/result.tcl: $(B)/layout/%/$(CELL).gds flow/geomcheck.tcl flow/gds.tcl $(LIB) $(CELLSRC) $(LAYSRC)
-	$(call GATED,HOVRAT_VARIANT=$* $(TCL) flow/geomcheck.tcl $< $(@D) $(CELL))
+$$(B_$(1))/geom/%/result.tcl: $$(B_$(1))/layout/%/$(1).gds flow/geomcheck.tcl flow/gds.tcl $(LIB) $$(SRC_$(1)) $$(LAYSRC_$(1))
+	$$(call GATED,HOVRAT_VARIANT=$$* $(TCL) flow/geomcheck.tcl $$< $$(@D) $(1))
 
-# a failing extraction is a recorded gate result (row usrc_ext); when it wrote no R+C
-# netlist the rc benches record that instead of figures (exit 1), and the build goes on
-$(B)/extract/result.tcl $(B)/extract/$(CELL).rc.spice &: $(B)/layout/$(EXTRACT_FROM)/$(CELL).gds flow/extract.tcl $(LIB)
-	$(call GATED,$(TCL) flow/extract.tcl $< $(B)/extract $(CELL))
+# a failing extraction is a recorded gate result; when it wrote no R+C netlist the rc
+# benches record that instead of figures (exit 1), and the build goes on
+$$(B_$(1))/extract/result.tcl $$(B_$(1))/extract/$(1).rc.spice &: $$(B_$(1))/layout/$(EXTRACT_FROM)/$(1).gds \
+      flow/extract.tcl $(LIB) $$(SRC_$(1)) $$(wildcard cells/$(1)/extract_check.sp)
+	$$(call GATED,$(TCL) flow/extract.tcl $$< $$(B_$(1))/extract $(1))
 
-define SIMRULE
-$(B)/sim/$(MODE)/$(1)-schematic/result.tcl: $(B)/netlist/$(CELL).sim.spice $(BENCHSRC) $(SPEC) $(LIB)
-	$$(call GATED,$(TCL) flow/sim.tcl $(1) schematic $(MODE) -out $$(@D))
-$(B)/sim/$(MODE)/$(1)-rc/result.tcl: $(B)/extract/result.tcl $(BENCHSRC) $(SPEC) $(LIB)
-	$$(call GATED,$(TCL) flow/sim.tcl $(1) rc $(MODE) -out $$(@D))
+$$(B_$(1))/sim/$$(MODE)/%-schematic/result.tcl: $$(B_$(1))/netlist/$(1).sim.spice $$(BENCHSRC_$(1)) $(SPEC) $(LIB)
+	$$(call GATED,$(TCL) flow/sim.tcl $(1) $$* schematic $$(MODE) -out $$(@D))
+$$(B_$(1))/sim/$$(MODE)/%-rc/result.tcl: $$(B_$(1))/extract/result.tcl $$(BENCHSRC_$(1)) $(SPEC) $(LIB)
+	$$(call GATED,$(TCL) flow/sim.tcl $(1) $$* rc $$(MODE) -out $$(@D))
 endef
-$(foreach b,$(BENCHES),$(eval $(call SIMRULE,$(b))))
+$(foreach c,$(CELLS),$(eval $(call CELLRULES,$(c))))

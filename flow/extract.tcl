@@ -1,18 +1,21 @@
-# extract.tcl: Magic R+C parasitic extraction of usrc_mini for re-simulation.
+# extract.tcl: Magic R+C parasitic extraction of a cell for re-simulation.
 #
-#   tclsh flow/extract.tcl <gds> <outdir> [topcell]
-#   tclsh flow/extract.tcl -verify <rc.spice> <outdir>     (checks only, on a given netlist)
+#   tclsh flow/extract.tcl <gds> <outdir> <cell>
+#   tclsh flow/extract.tcl -verify <rc.spice> <outdir> <cell>   (checks only, on a given netlist)
+#
+# The cell (its top cell in the GDS, its subckt) declares its pins and the DC verification
+# bench in cells/<cell>/cell.tcl (hovrat::cell, key extract).
 #
 # Magic (batch, the kit's magicrc) reads the GDS, flattens the top cell (subcell labels
 # dropped, top-level labels and ports kept), extracts with the ngspice() style, then
 #   extract do resistance; extract all; ext2sim; extresist all (tolerance 10);
-#   ext2spice cthresh 0 rthresh 0, extresist off  -> <outdir>/usrc_mini.c.spice (C only)
-#   ext2spice cthresh 0 rthresh 0, extresist on   -> R network for usrc_mini.rc.spice
+#   ext2spice cthresh 0 rthresh 0, extresist off  -> <outdir>/<cell>.c.spice (C only)
+#   ext2spice cthresh 0 rthresh 0, extresist on   -> R network for <cell>.rc.spice
 # Before ext2spice the .ext file is scanned for infinite/NaN capacitances (Magic computes
 # them for shapes closer than a cap rule's offset, i.e. a spacing error) and the run stops
 # with an error: ext2spice otherwise loops forever on them (seen on a test layout).
 # The netlists are rewritten so that they drop into the schematic benches:
-#   - `.subckt usrc_mini <pins>` in the pin order of cells/usrc_mini/usrc_mini.sp;
+#   - `.subckt <cell> <pins>` in the pin order of cells/<cell>/<cell>.sp;
 #   - every MOS gets pre_layout=0: Magic extracts the gate-poly to contact/metal coupling
 #     and writes as/ad/ps/pd from the drawn diffusion, so the model's pre-layout
 #     estimates (pre_layout=1: outer fringe cfrw, longer lov/dlq) would count them twice;
@@ -30,22 +33,21 @@
 # The dummies (D=G=S=B=VSS) come out with one merged S/D terminal (as=ps=0 on the other:
 # the model then computes its own, harmless on an all-VSS device); they are the 16
 # extraction warnings (figure magic_ext_warnings).
-# No rppd/rsil in this cell, so no floating resistor bodies and no head-resistance double
-# count; metal resistors are plain R; the op converges without .option rshunt.
+# Resistor bodies (rppd, rsil) float in DC in Magic's netlist: a bench on it needs
+# `.option rshunt` (flow/sim.tcl sets it for rc); metal resistors are plain R.
 #
 # Verification (all must hold for verdict pass):
 #   - device count and the multiset of (model, W, L) equal the schematic's (the sim form
-#     of cells/usrc_mini/usrc_mini.sp with sizing.tcl, generated here, not read from the
+#     of cells/<cell>/<cell>.sp with its sizing.tcl, generated here, not read from the
 #     netlist step); pins equal the schematic's, in order; pre_layout=0 on every MOS;
 #     no .lib/.include;
-#   - ngspice op (tt, 27 C, own .spiceinit, one thread) of schematic and RC netlists in one
-#     bench: I_REF 16 uA into UMIRR, UCAS from a 4 uA diode-connected hv nmos w=1u l=4u,
-#     OUTP/OUTN at 0.7 V, DAB=DBB=0. Case 1 DA=DB=3.3 V: I(OUTP)=A+B. Case 2 DB=0,
-#     DBB=3.3 V: I(OUTP)=A, I(OUTN)=B. A, B and A+B of the RC netlist within 0.5 % of the
-#     schematic's, and each within 10 % of I_UNIT (a wrong mirror or swapped switch fails).
+#   - the cell's DC bench (cell.tcl extract deck, own .spiceinit, one thread) on the
+#     schematic and the RC netlist: each declared figure of the RC netlist within 0.5 % of
+#     the schematic's and within 10 % of its declared nominal (a wrong mirror or a swapped
+#     switch fails).
 # Result <outdir>/result.tcl: step extract, verdict, seconds, figures {verified 1|0 devices N
-# rc_elements N ccap_total F r_elements N c_elements N c_only_ccap_total F I_A_rc A ...}
-# (spec row usrc_ext gates `verified`).
+# rc_elements N ccap_total F r_elements N c_elements N c_only_ccap_total F <figure>_rc ...}
+# (the cell's extraction row gates `verified`).
 # Exit 0 pass; 1 fail (the verification above, or an extraction that went wrong because of
 # the layout: Magic's error, a netlist ngspice cannot run; recorded with verdict fail and
 # the reason as detail error); 2 error (missing file, tool or kit named: stops the build).
@@ -54,7 +56,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib hovrat.tcl]
 
 namespace eval ext {
-    variable cell usrc_mini
+    variable cell ""       ;# the cell of this run (ext::main)
+    variable decl {}       ;# its declaration (hovrat::cell)
     variable tol_rel 0.005
 }
 
@@ -132,7 +135,8 @@ proc ext::rewrite {text flatname pins src} {
     set out {}
     set found 0
     set magpins {}
-    lappend out "* usrc_mini post-layout netlist ([expr {[string match *rc* $src] ? {R+C} : {C only}}]) from Magic"
+    variable cell
+    lappend out "* $cell post-layout netlist ([expr {[string match *rc* $src] ? {R+C} : {C only}}]) from Magic"
     lappend out "* written by flow/extract.tcl; MOS carry pre_layout=0 (parasitics come from the layout);"
     lappend out "* the substrate node of Magic's parasitic caps is VSS; no model library included."
     foreach l [lines $text] {
@@ -142,7 +146,7 @@ proc ext::rewrite {text flatname pins src} {
             if {[lindex $toks 1] ne $flatname} { error "$src: unexpected subckt [lindex $toks 1] (want $flatname)" }
             set magpins [lrange $toks 2 end]
             set found 1
-            lappend out ".subckt usrc_mini [join $pins]"
+            lappend out ".subckt $cell [join $pins]"
             continue
         }
         if {$t eq "" || [string index $t 0] eq "*"} { lappend out $l; continue }
@@ -294,46 +298,17 @@ quit -noprompt
 }]
 }
 
-# Write and run the verification bench for one netlist; returns dict of currents.
+# Write and run the cell's verification bench (cell.tcl extract deck: tokens @LIB@ @NET@,
+# `RES key value` lines) on one netlist; returns dict key -> value.
 proc ext::bench {dir netfile kit tag} {
+    variable cell; variable decl
     hovrat::spice_rundir $dir
     set lib [file join $kit libs.tech ngspice models cornerMOShv.lib]
+    set tpl [file join [dict get $decl dir] [dict get $decl extract deck]]
+    if {![file readable $tpl]} { error "bad input: $tpl: the extraction check deck of $cell is missing" }
+    set fh [open $tpl]; set text [read $fh]; close $fh
     set cir [file join $dir $tag.cir]
-    set body [string map [list @LIB@ $lib @NET@ $netfile] {* extract verification bench: unit currents, tt 27 C
-.lib @LIB@ mos_tt
-.include @NET@
-Iref 0 UMIRR 16u
-Icas 0 UCAS 4u
-XMBC UCAS UCAS 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
-VDA DA 0 3.3
-VDAB DAB 0 0
-VDB DB 0 3.3
-VDBB DBB 0 0
-VOP OUTP 0 0.7
-VON OUTN 0 0.7
-VVSS VSS 0 0
-X1 UMIRR UCAS DA DAB DB DBB OUTP OUTN VSS usrc_mini
-.control
-set num_threads=1
-op
-let iop1 = -i(vop)
-let ion1 = -i(von)
-let vmirr = v(umirr)
-echo "RES iop1 $&iop1"
-echo "RES ion1 $&ion1"
-echo "RES vumirr $&vmirr"
-alter vdb dc=0
-alter vdbb dc=3.3
-op
-let iop2 = -i(vop)
-let ion2 = -i(von)
-echo "RES iop2 $&iop2"
-echo "RES ion2 $&ion2"
-quit
-.endc
-.end
-}]
-    hovrat::write_file $cir $body
+    hovrat::write_file $cir [string map [list @LIB@ $lib @NET@ $netfile] $text]
     set log [file join $dir $tag.log]
     set pwd [pwd]
     cd $dir
@@ -345,7 +320,12 @@ quit
     foreach l [split $txt \n] {
         if {[regexp {^RES (\w+) (\S+)} $l -> k v]} { dict set res $k $v }
     }
-    foreach k {iop1 ion1 iop2 ion2} {
+    set keys {}
+    dict for {name spec} [dict get $decl extract figures] { lappend keys [lindex $spec 0] }
+    if {[dict exists $decl extract record]} {
+        dict for {name key} [dict get $decl extract record] { lappend keys $key }
+    }
+    foreach k $keys {
         if {![dict exists $res $k] || ![string is double -strict [dict get $res $k]]} {
             error "$log: ngspice gave no $k (exit $ec); see the log"
         }
@@ -353,7 +333,7 @@ quit
     return $res
 }
 
-# Check one netlist text (subckt usrc_mini) against the schematic: pins, devices (model,
+# Check one netlist text (subckt <cell>) against the schematic: pins, devices (model,
 # W, L), pre_layout=0, and the DC bench. Adds figures/detail with suffix tag; returns ok.
 proc ext::check_netlist {text sch tag figvar detvar} {
     upvar 1 $figvar fig $detvar det
@@ -399,29 +379,36 @@ proc ext::check_netlist {text sch tag figvar detvar} {
 # The DC comparison of an RC netlist file with the schematic (both in the same bench).
 proc ext::dc_check {outdir kit schfile netfile sz figvar detvar} {
     upvar 1 $figvar fig $detvar det
-    variable tol_rel
+    variable tol_rel; variable decl
     set ok 1
     set vdir [file join $outdir verify]
     set rs [bench $vdir $schfile $kit sch]
     set rr [bench $vdir $netfile $kit rc]
-    foreach {name key} {I_AB iop1 I_A iop2 I_B ion2} {
+    # each declared figure: R+C against the schematic within tol_rel, and within 10 % of
+    # its nominal value (factor x sizing value: a wrong mirror or swapped switch fails)
+    dict for {name spec} [dict get $decl extract figures] {
+        lassign $spec key nominal
         set a [dict get $rs $key]; set b [dict get $rr $key]
         set rel [expr {$a != 0 ? ($b - $a) / $a : 1.0}]
         dict set fig ${name}_sch [format %.6g $a]
         dict set fig ${name}_rc [format %.6g $b]
         dict set fig ${name}_rel [format %.3g $rel]
         if {abs($rel) > $tol_rel} { set ok 0; dict lappend det dc_mismatch [list $name rel [format %.3g $rel] limit $tol_rel] }
-        set want [expr {($name eq "I_AB" ? 2 : 1) * [dict get $sz I_UNIT]}]
+        lassign $nominal factor szkey
+        set want [expr {$factor * [dict get $sz $szkey]}]
         if {abs($b / $want - 1.0) > 0.10} { set ok 0; dict lappend det dc_off_nominal [list $name $b want $want] }
     }
-    dict set fig I_OUTN_case1_rc [format %.4g [dict get $rr ion1]]
+    if {[dict exists $decl extract record]} {
+        dict for {name key} [dict get $decl extract record] {
+            dict set fig ${name}_rc [format %.4g [dict get $rr $key]]
+        }
+    }
     return $ok
 }
 
 proc ext::schematic {outdir kit} {
     variable cell
-    source [file join [hovrat::root] cells $cell sizing.tcl]
-    set sz [usrc_mini::sizing $kit]
+    set sz [hovrat::cell_sizing $cell $kit]
     set src [file join [hovrat::root] cells $cell $cell.sp]
     set schtext [hovrat::netlist $src $sz sim]
     set schfile [hovrat::write_file [file join $outdir verify $cell.sch.spice] $schtext\n]
@@ -430,16 +417,17 @@ proc ext::schematic {outdir kit} {
 
 proc ext::main {argv} {
     variable cell
+    variable decl
     set t0 [clock milliseconds]
     set verify_only 0
     if {[lindex $argv 0] eq "-verify"} { set verify_only 1; set argv [lrange $argv 1 end] }
-    if {[llength $argv] < 2 || [llength $argv] > 3 || ($verify_only && [llength $argv] != 2)} {
-        puts stderr "usage: tclsh flow/extract.tcl <gds> <outdir> \[topcell\]"
-        puts stderr "       tclsh flow/extract.tcl -verify <rc.spice> <outdir>"
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh flow/extract.tcl <gds> <outdir> <cell>"
+        puts stderr "       tclsh flow/extract.tcl -verify <rc.spice> <outdir> <cell>"
         return 2
     }
-    lassign $argv input outdir top
-    if {$top eq ""} { set top $cell }
+    lassign $argv input outdir cell
+    set top $cell
     set input [file normalize $input]
     set outdir [file normalize $outdir]
     set variant [expr {$verify_only ? "verify" : [file tail [file dirname $input]]}]
@@ -447,6 +435,10 @@ proc ext::main {argv} {
     set fig {}
     set det {}
     set rc [catch {
+        set decl [hovrat::cell $cell]
+        if {![dict exists $decl extract deck] || ![dict exists $decl extract figures]} {
+            error "bad input: cells/$cell/cell.tcl declares no extract deck and figures"
+        }
         set kit [hovrat::kitdir]
         hovrat::need_tool ngspice
         if {![file exists $input]} { error "missing file: $input (has the [expr {$verify_only ? {extract} : {layout}}] step run?)" }

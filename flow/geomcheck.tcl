@@ -1,12 +1,13 @@
 # geomcheck.tcl: the array geometry check that extraction and LVS cannot see.
 #
-#   tclsh flow/geomcheck.tcl ?-nocentroid? <gds> <rundir> [topcell]
+#   tclsh flow/geomcheck.tcl ?-nocentroid? <gds> <rundir> <cell>
 #
 # Reads the GDS with flow/gds.tcl (independently of the layout script), flattens the top
-# cell and checks the unit-source array against cells/usrc_mini/sizing.tcl
-# (w_s, l_s, rows, cols, ring, placement):
+# cell <cell> and checks its unit-source array against the cell's sizing: the unit W and
+# L, active rows and cols, dummy ring depth and placement, under the sizing keys the cell
+# declares (cells/<cell>/cell.tcl, geom sizing; hovrat::cell):
 #
-#  (a) grid    every channel (GatPoly 5/0 AND Activ 1/0) of the unit size w_s x l_s (within
+#  (a) grid    every channel (GatPoly 5/0 AND Activ 1/0) of the unit size W x L (within
 #              half the 5 nm drawing grid) sits on one rectangular lattice of
 #              (rows+2*ring) x (cols+2*ring) slots (rows along y, cols along x) at a uniform
 #              pitch, every slot holds exactly one, all have the same orientation (gate
@@ -18,17 +19,18 @@
 #              unit channel (a shared edge is not an overlap).
 #  (c) metal2  no Metal2 or higher overlaps the Activ region (the connected Activ shape:
 #              channel plus source/drain) of any array device.
-#  (d) centroid  which unit (A, B, the reference R, or a ring dummy D) each lattice device
-#              belongs to, from connectivity: Magic extracts the flattened GDS (no
+#  (d) centroid  which unit (each unit of the placement, or a ring dummy D) each lattice
+#              device belongs to, from connectivity: Magic extracts the flattened GDS (no
 #              parasitics, run folder <rundir>/magic) and each unit device is followed from
-#              its drain through its cascode to the pin UMIRR (R) or to the switch pair
-#              gated by the pins DA/DAB (A) or DB/DBB (B) (geom::unit_of). The role matrix
-#              must equal the placement (D in the ring) and the centroids of A, B and R
-#              (means of their channel centres) must lie on the array centre within half
-#              the 5 nm grid (2.5 nm), which also puts them within 5 nm of each other.
-#              The placement is the variant's own from cells/usrc_mini/variants.tcl, else
-#              the sizing's; the variant is $HOVRAT_VARIANT, else the rundir's last folder
-#              name, and must be one of variants.tcl (an unknown one is an error). Only
+#              its drain through its cascode to the mirror pin (the reference) or to the
+#              switch pair gated by a unit's pins (geom::unit_of; the pins are the cell's
+#              declaration, geom nets). The role matrix must equal the placement (D in the
+#              ring) and the unit centroids (means of their channel centres) must lie on
+#              the array centre within half the 5 nm grid (2.5 nm), which also puts them
+#              within 5 nm of each other. The placement is the variant's own from
+#              cells/<cell>/variants.tcl, else the sizing's; the variant is $HOVRAT_VARIANT,
+#              else the rundir's last folder name, and must be one of variants.tcl (an
+#              unknown one is an error). Only
 #              -nocentroid (the synthetic test layouts, which have no nets) skips this
 #              part, refused for a variant of variants.tcl, and the result records it as
 #              skipped (centroid_checked 0).
@@ -40,8 +42,8 @@
 #            centroid_checked 0|1 centroid_offset_max m centroid_spread m centroid_faults N
 #            placement_mismatch N units_unidentified N}
 #     faults counts every fault once: (a)-(c) as before, plus centroid_faults and
-#     placement_mismatch (units_unidentified are part of placement_mismatch); the spec row
-#     usrc_geom reads it
+#     placement_mismatch (units_unidentified are part of placement_mismatch); the cell's
+#     geometry row reads it
 #     (lengths in metres, as every figure)
 #   detail  positions of every fault (um; slot row 0 = lowest y, col 0 = lowest x);
 #           centroid {placement tol_um centre {x y} centroids {A {devices expected x y dx dy
@@ -113,8 +115,8 @@ proc geom::check {flat sz} {
     set dbu [dict get $flat dbu_uu]            ;# um per dbu
     set grid_dbu [expr {0.005 / $dbu}]         ;# the 5 nm drawing grid in dbu
     set tol [expr {$grid_dbu / 2.0}]
-    set ws [expr {[dict get $sz w_s] / $dbu}]
-    set ls [expr {[dict get $sz l_s] / $dbu}]
+    set ws [expr {[dict get $sz w] / $dbu}]
+    set ls [expr {[dict get $sz l] / $dbu}]
     set R [expr {[dict get $sz rows] + 2 * [dict get $sz ring]}]
     set C [expr {[dict get $sz cols] + 2 * [dict get $sz ring]}]
 
@@ -167,7 +169,7 @@ proc geom::check {flat sz} {
     set lat {}
     if {$nunits == 0} {
         set missing [expr {$R * $C}]
-        lappend detail grid [list error "no channel of the unit size [dict get $sz w_s] x [dict get $sz l_s] um found"]
+        lappend detail grid [list error "no channel of the unit size [dict get $sz w] x [dict get $sz l] um found"]
     } else {
         set xs {}; set ys {}
         foreach u $units { lappend xs [lindex $u 0 0]; lappend ys [lindex $u 0 1] }
@@ -320,7 +322,7 @@ proc geom::check {flat sz} {
         if {[llength $v]} { lappend detail $k $v }
     }
     # faults: every fault counted once (a wrong lattice size counts one more); the
-    # spec row usrc_geom reads this figure
+    # the cell's geometry row reads this figure
     set dims_bad [expr {($grid_rows != $R || $grid_cols != $C) ? 1 : 0}]
     set faults [expr {$missing + [llength $extra_list] + [llength $offpitch_list] \
         + [llength $foreign_in] + [llength $orient_list] + $n_moc + $n_m2a \
@@ -338,12 +340,13 @@ proc geom::check {flat sz} {
 #
 # Which unit each array device belongs to is read from the silicon's connectivity: Magic
 # extracts the flattened GDS (own run folder <rundir>/magic, no parasitics) and the .ext
-# device lines give each device's position and terminal nets. A unit device (gate on the
-# pin UMIRR, one terminal on VSS) is followed through its drain net to the cascode(s)
-# whose source it is (gate on the pin UCAS), and on from the cascode's drain:
-#   to the pin UMIRR                                  -> R (the diode-connected reference)
-#   to a switch pair whose gates are the pins DA, DAB -> A;  DB, DBB -> B
-# A ring dummy has gate, source and drain on VSS (D). Anything else is unidentified (?),
+# device lines give each device's position and terminal nets. The pins come from the
+# cell's declaration (geom nets: ground, mirror, cascode, reference, pairs). A unit device
+# (gate on the mirror pin, one terminal on ground) is followed through its drain net to the
+# cascode(s) whose source it is (gate on the cascode pin), and on from the cascode's drain:
+#   to the mirror pin                                 -> the reference (diode-connected)
+#   to a switch pair whose gates are a unit's pins    -> that unit
+# A ring dummy has gate, source and drain on ground (D). Anything else is unidentified (?),
 # with the reason: a missing pin or a broken path is a fault, never skipped.
 
 # Magic batch script: read the GDS, flatten the top cell (top-level labels and ports kept,
@@ -420,19 +423,21 @@ proc geom::read_ext {path} {
     return [dict create unit_um $unit ports $ports devices $devs]
 }
 
-# The unit of device i: {role why} with role D, R, A, B or ? (why says what broke).
-proc geom::unit_of {devs i ports} {
-    foreach p {VSS UMIRR UCAS} {
+# The unit of device i: {role why} with role D, a unit name or ? (why says what broke).
+# nets: the cell's geom nets {ground G mirror M cascode C reference R pairs {U {p q} ..}}.
+proc geom::unit_of {devs i ports nets} {
+    set gnd [dict get $nets ground]; set mir [dict get $nets mirror]; set cas [dict get $nets cascode]
+    foreach p [list $gnd $mir $cas] {
         if {$p ni $ports} { return [list ? "no pin $p in the extraction"] }
     }
     set d [lindex $devs $i]
     set g [dict get $d gate]
     set terms [dict get $d terms]
-    if {$g eq "VSS" && [lsort -unique $terms] eq "VSS"} { return {D {}} }
-    if {$g ne "UMIRR"} { return [list ? "gate on $g, not on the pin UMIRR"] }
-    set drain [lsearch -all -inline -not -exact $terms VSS]
+    if {$g eq $gnd && [lsort -unique $terms] eq $gnd} { return {D {}} }
+    if {$g ne $mir} { return [list ? "gate on $g, not on the pin $mir"] }
+    set drain [lsearch -all -inline -not -exact $terms $gnd]
     if {[llength $terms] != 2 || [llength $drain] != 1} {
-        return [list ? "terminals {$terms}: want one on VSS and one drain"]
+        return [list ? "terminals {$terms}: want one on $gnd and one drain"]
     }
     set n [lindex $drain 0]
     # cascodes: the other devices on the drain net (the unit's other halves share it)
@@ -441,9 +446,9 @@ proc geom::unit_of {devs i ports} {
     for {set k 0} {$k < [llength $devs]} {incr k} {
         if {$k == $i} continue
         set e [lindex $devs $k]
-        if {[dict get $e gate] eq "UMIRR" || $n ni [dict get $e terms]} continue
-        if {[dict get $e gate] ne "UCAS"} {
-            return [list ? "device at [dict get $e x],[dict get $e y] on drain net $n has its gate on [dict get $e gate], not on the pin UCAS"]
+        if {[dict get $e gate] eq $mir || $n ni [dict get $e terms]} continue
+        if {[dict get $e gate] ne $cas} {
+            return [list ? "device at [dict get $e x],[dict get $e y] on drain net $n has its gate on [dict get $e gate], not on the pin $cas"]
         }
         set other [lsearch -all -inline -not -exact [dict get $e terms] $n]
         if {[llength $other] != 1} { return [list ? "cascode on $n has terminals {[dict get $e terms]}"] }
@@ -452,28 +457,29 @@ proc geom::unit_of {devs i ports} {
     }
     if {!$ncas} { return [list ? "drain net $n reaches no cascode"] }
     set cs [lsort -unique $cs]
-    if {$cs eq "UMIRR"} { return {R {}} }
-    if {"UMIRR" in $cs} { return [list ? "the cascodes of $n end on UMIRR and on {$cs}"] }
+    if {$cs eq $mir} { return [list [dict get $nets reference] {}] }
+    if {$mir in $cs} { return [list ? "the cascodes of $n end on $mir and on {$cs}"] }
     # switches: devices on a cascode drain, other than cascodes and unit devices
     set gates {}
     foreach e $devs {
-        if {[dict get $e gate] in {UCAS UMIRR}} continue
+        if {[dict get $e gate] in [list $cas $mir]} continue
         foreach t [dict get $e terms] { if {$t in $cs} { lappend gates [dict get $e gate]; break } }
     }
     set gates [lsort -unique $gates]
-    foreach {u pair} {A {DA DAB} B {DB DBB}} {
-        if {$gates eq $pair} {
+    dict for {u pair} [dict get $nets pairs] {
+        if {$gates eq [lsort $pair]} {
             foreach p $pair {
                 if {$p ni $ports} { return [list ? "switch gate $p is not a pin"] }
             }
             return [list $u {}]
         }
     }
-    return [list ? "the switches on {$cs} have gates {$gates}, want the pins DA DAB or DB DBB"]
+    return [list ? "the switches on {$cs} have gates {$gates}, want the pins of a unit: [dict get $nets pairs]"]
 }
 
-# The common-centroid check. lat: the lattice from geom::check (dbu); ext: geom::read_ext;
-# placement: rows of unit letters, top active row first. Unit centroids are the means of
+# The common-centroid check. lat: the lattice from geom::check (dbu); sz: the array
+# {ring rows cols ..}; ext: geom::read_ext; placement: rows of unit names, top active row
+# first; nets: the cell's geom nets (geom::unit_of). Unit centroids are the means of
 # the channel centres (from the GDS) of the slot devices the extraction assigns to the
 # unit; the array centre is the centre of the (rows+2 ring) x (cols+2 ring) lattice.
 # Returns {figures detail}; figures:
@@ -487,7 +493,7 @@ proc geom::unit_of {devs i ports} {
 #   placement_mismatch  lattice slots whose extracted role differs from the placement
 #                       (D in the ring; unidentified devices included)
 #   units_unidentified  slot devices whose unit could not be traced (also in the above)
-proc geom::centroid {lat sz placement ext dbu} {
+proc geom::centroid {lat sz placement ext dbu nets} {
     set tol [expr {0.0025 / $dbu}]
     set ring [dict get $sz ring]
     set rows [dict get $sz rows]; set cols [dict get $sz cols]
@@ -529,7 +535,7 @@ proc geom::centroid {lat sz placement ext dbu} {
             dict set why $rc "[llength $ids] extracted devices at this channel"
             continue
         }
-        lassign [unit_of $devs [lindex $ids 0] $ports] role w
+        lassign [unit_of $devs [lindex $ids 0] $ports $nets] role w
         dict set roles $rc $role
         if {$role eq "?"} { dict set why $rc $w }
     }
@@ -614,45 +620,66 @@ proc geom::extract {gdsf top dir} {
     return [read_ext [file join $dir $flat.ext]]
 }
 
+# The array of a cell: {w l rows cols ring placement} from its sizing dict, under the
+# sizing keys the cell declares (cell.tcl geom sizing).
+proc geom::array_of {decl sz} {
+    set f [file join [dict get $decl dir] cell.tcl]
+    if {![dict exists $decl geom sizing] || ![dict exists $decl geom nets]} {
+        error "bad input: $f declares no geom sizing and nets"
+    }
+    set arr {}
+    dict for {k key} [dict get $decl geom sizing] {
+        if {![dict exists $sz $key]} { error "$f: geom sizing $k: the sizing has no key '$key'" }
+        dict set arr $k [dict get $sz $key]
+    }
+    foreach k {w l rows cols ring placement} {
+        if {![dict exists $arr $k]} { error "$f: geom sizing names no '$k'" }
+    }
+    return $arr
+}
+
 proc geom::main {argv} {
     set t0 [clock milliseconds]
     set docentroid 1
     if {[lindex $argv 0] eq "-nocentroid"} { set docentroid 0; set argv [lrange $argv 1 end] }
-    if {[llength $argv] < 2 || [llength $argv] > 3} {
-        puts stderr "usage: tclsh flow/geomcheck.tcl ?-nocentroid? <gds> <rundir> \[topcell\]"
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh flow/geomcheck.tcl ?-nocentroid? <gds> <rundir> <cell>"
         return 2
     }
-    lassign $argv gdsf rundir topname
+    lassign $argv gdsf rundir cell
     set rundir [file normalize $rundir]
     set variant [expr {[info exists ::env(HOVRAT_VARIANT)] && $::env(HOVRAT_VARIANT) ne ""
                        ? $::env(HOVRAT_VARIANT) : [file tail $rundir]}]
     set res [dict create step geom variant $variant]
     if {[catch {
         if {![file exists $gdsf]} { error "missing file: $gdsf (has the layout step run?)" }
-        source [file join [hovrat::root] cells usrc_mini sizing.tcl]
-        set sz [usrc_mini::sizing [hovrat::kitdir]]
-        source [file join [hovrat::root] cells usrc_mini variants.tcl]
-        if {!$docentroid && $variant in [usrc_mini::variant_names]} {
+        set decl [hovrat::cell $cell]
+        set sz [array_of $decl [hovrat::cell_sizing $cell]]
+        set vfile [file join [dict get $decl dir] variants.tcl]
+        if {!$docentroid && $variant in [dict get $decl variants]} {
             error "-nocentroid given for the layout variant $variant: the centroid part of a\
-                   variant of $usrc_mini::variant_file is never skipped"
+                   variant of $vfile is never skipped"
         }
         if {$docentroid} {
+            if {$variant ni [dict get $decl variants]} {
+                error "$vfile: unknown layout variant '$variant' (known: [dict get $decl variants])"
+            }
             # the placement drawn: the variant's own (variants.tcl) or the sizing's
-            set v [usrc_mini::variant $variant]
+            set v [::${cell}::variant $variant]
             set placement [expr {[llength [dict get $v placement]] ? [dict get $v placement] : [dict get $sz placement]}]
             if {[llength $placement] != [dict get $sz rows]
                 || [lsort -unique [lmap row $placement {llength $row}]] ne [dict get $sz cols]} {
-                error "$usrc_mini::variant_file: variant $variant: placement {$placement} is not\
+                error "$vfile: variant $variant: placement {$placement} is not\
                        [dict get $sz rows] rows of [dict get $sz cols]"
             }
         }
         set lib [gds::read $gdsf]
-        set top [gds::topcell $lib $topname]
+        set top [gds::topcell $lib $cell]
         set flat [gds::flatten $lib $top]
         lassign [check $flat $sz] verdict figures detail lat
         if {$docentroid} {
             set ext [extract $gdsf $top [file join $rundir magic]]
-            lassign [centroid $lat $sz $placement $ext [dict get $flat dbu_uu]] cfig cdet
+            lassign [centroid $lat $sz $placement $ext [dict get $flat dbu_uu] [dict get $decl geom nets]] cfig cdet
             set figures [concat $figures $cfig]
             lappend detail centroid $cdet
             dict set figures faults [expr {[dict get $figures faults] + [dict get $cfig centroid_faults] \

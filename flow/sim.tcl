@@ -1,18 +1,19 @@
-# flow/sim.tcl: the simulation benches of the spine cell usrc_mini (ngspice).
+# flow/sim.tcl: the simulation benches of a cell (ngspice).
 #
-#   tclsh flow/sim.tcl <bench> <schematic|rc> <ci|full> ?-netlist FILE? ?-out DIR? ?-sample K?
-#                      ?-jobs N? ?-benchdir DIR? ?-runs DIR?
+#   tclsh flow/sim.tcl <cell> <bench> <schematic|rc> <ci|full> ?-netlist FILE? ?-out DIR?
+#                      ?-sample K? ?-jobs N? ?-benchdir DIR? ?-runs DIR?
 #
-# bench: dc rout mc (main benches), dc_check rout_check mc_check (independent checks).
-# Netlists: schematic = build/usrc_mini/netlist/usrc_mini.sim.spice (generated here when
-# missing or older than its sources); rc = build/usrc_mini/extract/usrc_mini.rc.spice
+# The cell declares its pins, benches and netlists in cells/<cell>/cell.tcl (hovrat::cell).
+# Netlists: schematic = build/<cell>/netlist/<cell>.sim.spice (generated here when
+# missing or older than its sources); rc = build/<cell>/extract/<cell>.rc.spice
 # (flow/extract.tcl). -netlist FILE overrides the file (planted faults; the result's
 # variant is the file name up to its first dot), -out DIR the output folder (default
-# [hovrat::result_path]: build/usrc_mini/sim/<mode>/<bench>-<netlist>/), -sample K (mc
-# only) runs sample K alone (default folder .../mc-<netlist>-k<K>/).
+# [hovrat::result_path]: build/<cell>/sim/<mode>/<bench>-<netlist>/), -sample K (a bench
+# with samples) runs sample K alone (default folder .../<bench>-<netlist>-k<K>/).
 #
-# Each bench is cells/usrc_mini/benches/<bench>.tcl (jobs and reduction) with its deck
-# templates cells/usrc_mini/benches/*.sp (filled by string map). -benchdir DIR takes the
+# Each bench is cells/<cell>/benches/<bench>.tcl (namespace hbench::<bench>: jobs and
+# reduce) with its deck templates cells/<cell>/benches/*.sp (filled by string map; the
+# template bias.sp is the {{BIAS}} token). -benchdir DIR takes the
 # bench scripts and templates from DIR instead (the tests' mutated copies); -runs DIR
 # skips ngspice and reduces the logs already in DIR/run/<job>/ (a re-reduction of an
 # earlier run, e.g. by a mutated bench script: nothing is simulated again).
@@ -20,9 +21,10 @@
 # Conditions are read back from what ngspice ran, never copied from the spec table:
 # every deck carries the bench-only temperature sensor of bias.sp (an ideal 1 kOhm
 # resistor with tc1 1e-3/K at 1 V: T = 27 + (1 / (I R0) - 1) / tc1) and prints its current
-# `its` and the supply `vdd` with each record (usrc_sim::readback); the corner is the
-# section of the `.lib` line of the deck that ran (usrc_sim::deck_sections); I_REF and
-# v_sum are the values of the deck's IREF and VOUTP/VOUTN lines (usrc_sim::deck_value). One ngspice process per
+# `its` and the supply `vdd` with each record (hsim::readback); the corner is the
+# section of the `.lib` line of the deck that ran (hsim::deck_sections); I_REF and
+# v_sum are the values of the deck elements the cell declares (cell.tcl `conditions`,
+# hsim::deck_value). One ngspice process per
 # corner, each in its own run folder (hovrat::spice_rundir) under <out>/run/<job>/, at
 # most -jobs N (default 3, or $HOVRAT_SIM_JOBS) at a time; temperatures and supplies are
 # looped inside the decks' .control sections. Result: <out>/result.tcl (docs/flow.md).
@@ -30,16 +32,15 @@
 # because the extraction gate failed (a result without figures is recorded, naming it),
 # 2 on any error.
 
-namespace eval usrc_sim {
+namespace eval hsim {
     variable here [file dirname [file normalize [info script]]]
-    variable benches {dc rout mc dc_check rout_check mc_check}
     variable maxjobs 3
+    variable cell ""       ;# the cell of this run (hsim::main)
 }
 
 if {[info commands hovrat::root] eq ""} {
-    source [file join $usrc_sim::here .. lib hovrat.tcl]
+    source [file join $hsim::here .. lib hovrat.tcl]
 }
-source [file join [hovrat::root] cells usrc_mini sizing.tcl]
 
 # ---------------------------------------------------------------- conditions
 # From the spec table only: hovrat::spec_conditions (lib/hovrat.tcl) reads spec/spec.tcl,
@@ -48,20 +49,21 @@ source [file join [hovrat::root] cells usrc_mini sizing.tcl]
 
 # ---------------------------------------------------------------- helpers for benches
 
-proc usrc_sim::benchdir {} {
+proc hsim::benchdir {} {
     variable benchdir_override
     if {[info exists benchdir_override] && $benchdir_override ne ""} { return $benchdir_override }
-    return [file join [hovrat::root] cells usrc_mini benches]
+    variable cell
+    return [file join [hovrat::root] cells $cell benches]
 }
 
-proc usrc_sim::readfile {path} {
+proc hsim::readfile {path} {
     set fh [open $path]; set t [read $fh]; close $fh; return $t
 }
 
-# Fill a deck template (cells/usrc_mini/benches/<name>) with the tokens {{KEY}} of map
+# Fill a deck template (cells/<cell>/benches/<name>) with the tokens {{KEY}} of map
 # (a dict KEY value) plus the common ones of the context. A token left unfilled is an
 # error naming the template and line.
-proc usrc_sim::deck {ctx name map} {
+proc hsim::deck {ctx name map} {
     set tfile [file join [benchdir] $name]
     if {![file readable $tfile]} { error "$tfile: deck template missing" }
     set common [dict create \
@@ -76,11 +78,11 @@ proc usrc_sim::deck {ctx name map} {
         SUPPLIES [dict get $ctx cond supplies] \
         BENCH    [dict get $ctx bench] \
     ]
-    set bias [usrc_sim::readfile [file join [benchdir] bias.sp]]
+    set bias [hsim::readfile [file join [benchdir] bias.sp]]
     set m {}
     dict for {k v} [dict merge $common $map] { lappend m "{{$k}}" $v }
     # BIAS first (it carries tokens of its own), then everything else
-    set text [string map [list "{{BIAS}}" $bias] [usrc_sim::readfile $tfile]]
+    set text [string map [list "{{BIAS}}" $bias] [hsim::readfile $tfile]]
     set text [string map $m $text]
     set n 0
     foreach line [split $text \n] {
@@ -94,11 +96,11 @@ proc usrc_sim::deck {ctx name map} {
 
 # Records of an ngspice log: every "@ tag ..." line opens a record, the "name = value"
 # lines after it (print output) fill it. Returns a list of {tag values}.
-proc usrc_sim::records {log} {
+proc hsim::records {log} {
     set recs {}
     set tag ""
     set vals {}
-    foreach line [split [usrc_sim::readfile $log] \n] {
+    foreach line [split [hsim::readfile $log] \n] {
         set line [string trim [string map {\r ""} $line]]
         if {[regexp {^@ (.*)$} $line -> t]} {
             if {$tag ne ""} { lappend recs [list $tag $vals] }
@@ -113,7 +115,7 @@ proc usrc_sim::records {log} {
 
 # The values of the record whose tag is tag; each name in need must be there, else an
 # error naming the log (the simulation failed silently at that point).
-proc usrc_sim::rec {run tag need} {
+proc hsim::rec {run tag need} {
     foreach r [dict get $run records] {
         if {[lindex $r 0] eq $tag} {
             set vals [lindex $r 1]
@@ -129,11 +131,11 @@ proc usrc_sim::rec {run tag need} {
 }
 
 # Two-column (or more) numeric data written by wrdata (wr_singlescale, no names).
-proc usrc_sim::wrdata {path} {
+proc hsim::wrdata {path} {
     if {![file readable $path]} { error "$path: ngspice wrote no data (analysis failed?)" }
     set rows {}
     set n 0
-    foreach line [split [usrc_sim::readfile $path] \n] {
+    foreach line [split [hsim::readfile $path] \n] {
         incr n
         set t [string trim $line]
         if {$t eq ""} continue
@@ -147,10 +149,10 @@ proc usrc_sim::wrdata {path} {
 }
 
 # Numeric equality of two condition values written as text (27 vs 27.0, 3.3 vs 3.30).
-proc usrc_sim::same {a b} { return [expr {abs($a - $b) < 1e-9}] }
+proc hsim::same {a b} { return [expr {abs($a - $b) < 1e-9}] }
 
 # Mean and sample standard deviation of a list.
-proc usrc_sim::meanstd {xs} {
+proc hsim::meanstd {xs} {
     set n [llength $xs]
     if {$n == 0} { error "meanstd: no samples" }
     set s 0.0
@@ -167,7 +169,7 @@ proc usrc_sim::meanstd {xs} {
 # than res (absolute, in the figure's SI unit; default 0) plus 1e-9 of its size, so
 # values equal within numerical noise keep the first condition in the benches' fixed
 # loop order (corner, temperature, supply, state as listed in the spec and the bench).
-proc usrc_sim::worst {varname name value where kind {res 0.0}} {
+proc hsim::worst {varname name value where kind {res 0.0}} {
     upvar 1 $varname acc
     if {![dict exists $acc $name]} {
         dict set acc $name [list $value $where]
@@ -181,7 +183,7 @@ proc usrc_sim::worst {varname name value where kind {res 0.0}} {
 }
 
 # ---------------------------------------------------------------- conditions read back
-namespace eval usrc_sim {
+namespace eval hsim {
     # the temperature sensor of bias.sp: R0 at tnom, tc1
     variable ts_r0 1000.0
     variable ts_tc1 1e-3
@@ -190,7 +192,7 @@ namespace eval usrc_sim {
 
 # Temperature and supply of one record, from the sensor current `its` and `vdd` printed
 # with it: dict {temp T vdd V} (T rounded to 0.01 C, V to 0.1 mV, as text).
-proc usrc_sim::readback {vals {where ""}} {
+proc hsim::readback {vals {where ""}} {
     variable ts_r0; variable ts_tc1; variable ts_tnom
     foreach k {its vdd} {
         if {![dict exists $vals $k]} {
@@ -205,10 +207,10 @@ proc usrc_sim::readback {vals {where ""}} {
 }
 
 # The model sections of a run's deck (its `.lib <file> <section>` lines), in order.
-proc usrc_sim::deck_sections {run} {
+proc hsim::deck_sections {run} {
     set f [file join [dict get $run dir] deck.sp]
     set secs {}
-    foreach line [split [usrc_sim::readfile $f] \n] {
+    foreach line [split [hsim::readfile $f] \n] {
         if {[regexp -nocase {^\s*\.lib\s+\S+\s+(\S+)\s*$} $line -> sec]} { lappend secs [string tolower $sec] }
     }
     if {![llength $secs]} { error "$f: no .lib section in the deck that ran" }
@@ -216,9 +218,9 @@ proc usrc_sim::deck_sections {run} {
 }
 
 # The corner a run ran: the cornerMOShv section without its mos_ prefix and _mismatch
-# suffix; the full section name is kept as `section` by usrc_sim::ran.
-proc usrc_sim::deck_corner {run} {
-    set sec [lindex [usrc_sim::deck_sections $run] 0]
+# suffix; the full section name is kept as `section` by hsim::ran.
+proc hsim::deck_corner {run} {
+    set sec [lindex [hsim::deck_sections $run] 0]
     if {![regexp {^mos_(\w+?)(_mismatch)?$} $sec -> c]} {
         error "[file join [dict get $run dir] deck.sp]: model section '$sec' is not a cornerMOShv.lib section"
     }
@@ -227,9 +229,9 @@ proc usrc_sim::deck_corner {run} {
 
 # The value of an element line of the deck that ran: `<name> n1 n2 dc <value>` (the first
 # line whose first word is name, case-insensitive). Error naming the deck if none.
-proc usrc_sim::deck_value {run name} {
+proc hsim::deck_value {run name} {
     set f [file join [dict get $run dir] deck.sp]
-    foreach line [split [usrc_sim::readfile $f] \n] {
+    foreach line [split [hsim::readfile $f] \n] {
         set toks [regexp -all -inline {\S+} $line]
         if {[string equal -nocase [lindex $toks 0] $name]} {
             set i [lsearch -nocase $toks dc]
@@ -240,13 +242,13 @@ proc usrc_sim::deck_value {run name} {
 }
 
 # Accumulate what a record ran: corner (and section) of its run, read-back temperature and
-# supply. ranvar is a dict of lists; usrc_sim::ran_conditions turns it into the result's
+# supply. ranvar is a dict of lists; hsim::ran_conditions turns it into the result's
 # conditions. Returns the read-back {corner c temp t vdd v} for a where-dict.
-proc usrc_sim::ran {ranvar run vals {tag ""}} {
+proc hsim::ran {ranvar run vals {tag ""}} {
     upvar 1 $ranvar acc
-    set rb [usrc_sim::readback $vals "[dict get $run log]: record '$tag'"]
-    set c [usrc_sim::deck_corner $run]
-    foreach {k v} [list corners $c sections [lindex [usrc_sim::deck_sections $run] 0] \
+    set rb [hsim::readback $vals "[dict get $run log]: record '$tag'"]
+    set c [hsim::deck_corner $run]
+    foreach {k v} [list corners $c sections [lindex [hsim::deck_sections $run] 0] \
                        temps [dict get $rb temp] supplies [dict get $rb vdd]] {
         if {![dict exists $acc $k] || $v ni [dict get $acc $k]} { dict lappend acc $k $v }
     }
@@ -255,7 +257,7 @@ proc usrc_sim::ran {ranvar run vals {tag ""}} {
 
 # The conditions dict of a result from the accumulated read-back (plus seed_base and
 # samples, which the bench states).
-proc usrc_sim::ran_conditions {ranacc {seed_base {}} {samples 0}} {
+proc hsim::ran_conditions {ranacc {seed_base {}} {samples 0}} {
     set out {}
     foreach k {corners sections temps supplies} {
         dict set out $k [expr {[dict exists $ranacc $k] ? [dict get $ranacc $k] : {}}]
@@ -270,7 +272,7 @@ proc usrc_sim::ran_conditions {ranacc {seed_base {}} {samples 0}} {
 # jobs: list of dicts {name N deck TEXT ?files {name text ...}?}. Each runs in
 # <out>/run/<name>/ (cleared first: only this bench's own run folder). Returns a dict
 # name -> {dir D log L records R}. Any failure raises an error naming the log.
-proc usrc_sim::run_jobs {ctx jobs} {
+proc hsim::run_jobs {ctx jobs} {
     variable maxjobs
     variable pool
     set ngspice [hovrat::need_tool ngspice]
@@ -300,13 +302,13 @@ proc usrc_sim::run_jobs {ctx jobs} {
             fconfigure $ch -translation binary
             fconfigure $log -translation binary
             incr pool(running)
-            fcopy $ch $log -command [list usrc_sim::job_done $name $dir $ch $log]
+            fcopy $ch $log -command [list hsim::job_done $name $dir $ch $log]
         }
-        vwait usrc_sim::pool(running)
+        vwait hsim::pool(running)
     }
     set errs {}
     foreach {name dir rc} $pool(done) {
-        if {[catch {usrc_sim::collect $name $dir $rc} run]} { lappend errs $run; continue }
+        if {[catch {hsim::collect $name $dir $rc} run]} { lappend errs $run; continue }
         dict set results $name $run
     }
     if {[llength $errs] > 0} { error [join $errs \n] }
@@ -315,11 +317,11 @@ proc usrc_sim::run_jobs {ctx jobs} {
 
 # One finished ngspice run folder -> {dir log records}; an error naming the log when
 # ngspice failed (exit code, or an error line in its log).
-proc usrc_sim::collect {name dir rc} {
+proc hsim::collect {name dir rc} {
     set log [file join $dir ngspice.log]
     if {![file exists $log]} { error "ngspice run $name: no log $log" }
     set bad {}
-    foreach line [split [usrc_sim::readfile $log] \n] {
+    foreach line [split [hsim::readfile $log] \n] {
         if {[regexp -nocase {^\s*(error|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix)} $line]} {
             lappend bad [string trim $line]
         }
@@ -327,25 +329,25 @@ proc usrc_sim::collect {name dir rc} {
     if {$rc != 0 || [llength $bad] > 0} {
         error "ngspice run $name failed (exit $rc), log $log: [join [lrange $bad 0 2] {; }]"
     }
-    return [dict create dir $dir log $log records [usrc_sim::records $log]]
+    return [dict create dir $dir log $log records [hsim::records $log]]
 }
 
 # -runs DIR: the runs of the jobs' names as an earlier simulation left them in DIR/run/.
-proc usrc_sim::reuse_runs {dir jobs} {
+proc hsim::reuse_runs {dir jobs} {
     set results {}
     set errs {}
     foreach j $jobs {
         set name [dict get $j name]
         set d [file join $dir run $name]
         if {![file isdirectory $d]} { lappend errs "-runs: no run folder $d for job $name"; continue }
-        if {[catch {usrc_sim::collect $name $d 0} run]} { lappend errs $run; continue }
+        if {[catch {hsim::collect $name $d 0} run]} { lappend errs $run; continue }
         dict set results $name $run
     }
     if {[llength $errs] > 0} { error [join $errs \n] }
     return $results
 }
 
-proc usrc_sim::job_done {name dir ch log args} {
+proc hsim::job_done {name dir ch log args} {
     variable pool
     close $log
     fconfigure $ch -blocking 1
@@ -364,23 +366,34 @@ proc usrc_sim::job_done {name dir ch log args} {
 # that is missing because the extraction gate failed raises "upstream: ..." (the bench then
 # records a result without figures and exits 1: the failure stays a gate result, and the
 # build goes on to name it); missing for any other reason it is an error.
-proc usrc_sim::netlist_file {kind} {
+# The standard netlist file of a kind (where the netlist and extract steps write it).
+proc hsim::std_netlist {kind} {
+    variable cell
+    set b [file join [hovrat::build_dir] $cell]
+    switch -- $kind {
+        schematic { return [file join $b netlist $cell.sim.spice] }
+        rc        { return [file join $b extract $cell.rc.spice] }
+    }
+    error "netlist kind must be schematic or rc, got '$kind'"
+}
+
+proc hsim::netlist_file {kind} {
+    variable cell
     set root [hovrat::root]
-    set b [file join [hovrat::build_dir] usrc_mini]
+    set b [file join [hovrat::build_dir] $cell]
+    set f [std_netlist $kind]
     switch -- $kind {
         schematic {
-            set f [file join $b netlist usrc_mini.sim.spice]
-            set src [file join $root cells usrc_mini usrc_mini.sp]
-            set siz [file join $root cells usrc_mini sizing.tcl]
+            set src [file join $root cells $cell $cell.sp]
+            set siz [file join $root cells $cell sizing.tcl]
             if {![file exists $f] || [file mtime $f] < [file mtime $src]
                     || [file mtime $f] < [file mtime $siz]} {
                 hovrat::write_file $f \
-                    "[hovrat::netlist $src [usrc_mini::sizing [hovrat::kitdir]] sim]\n"
+                    "[hovrat::netlist $src [hovrat::cell_sizing $cell] sim]\n"
             }
             return $f
         }
         rc {
-            set f [file join $b extract usrc_mini.rc.spice]
             if {![file exists $f]} {
                 set r [file join $b extract result.tcl]
                 if {[file exists $r] && ![catch {hovrat::read_result $r} res]
@@ -393,22 +406,22 @@ proc usrc_sim::netlist_file {kind} {
             return $f
         }
     }
-    error "netlist kind must be schematic or rc, got '$kind'"
 }
 
-# Check that a netlist file defines .subckt usrc_mini with the pins in order.
-proc usrc_sim::check_netlist {f} {
+# Check that a netlist file defines .subckt <cell> with the cell's declared pins in order.
+proc hsim::check_netlist {f decl} {
+    set cell [dict get $decl name]
     if {![file exists $f]} { error "$f: netlist file not found" }
     if {![file readable $f]} { error "$f: netlist file not readable" }
-    set want {UMIRR UCAS DA DAB DB DBB OUTP OUTN VSS}
-    set lines [split [usrc_sim::readfile $f] \n]
+    set want [dict get $decl pins]
+    set lines [split [hsim::readfile $f] \n]
     set n 0
     set start 0
     set toks {}
     foreach line $lines {
         incr n
         if {$start == 0} {
-            if {[regexp -nocase {^\s*\.subckt\s+usrc_mini(\s|$)} $line]} {
+            if {[regexp -nocase "^\\s*\\.subckt\\s+${cell}(\\s|\$)" $line]} {
                 set start $n
                 set toks [lrange [regexp -all -inline {\S+} $line] 2 end]
             }
@@ -418,24 +431,24 @@ proc usrc_sim::check_netlist {f} {
             break
         }
     }
-    if {$start == 0} { error "$f: no .subckt usrc_mini in the netlist" }
+    if {$start == 0} { error "$f: no .subckt $cell in the netlist" }
     set pins {}
     foreach t $toks {
         if {[string first = $t] >= 0} break
         lappend pins [string toupper $t]
     }
     if {$pins ne $want} {
-        error "$f:$start: .subckt usrc_mini pins are {$pins}, the benches expect {$want}"
+        error "$f:$start: .subckt $cell pins are {$pins}, the benches expect {$want}"
     }
 }
 
 # ---------------------------------------------------------------- main
 
-proc usrc_sim::usage {} {
-    return "usage: tclsh flow/sim.tcl <bench> <schematic|rc> <ci|full> ?-netlist FILE? ?-out DIR? ?-sample K? ?-jobs N? ?-benchdir DIR? ?-runs DIR?\n  bench: $usrc_sim::benches"
+proc hsim::usage {} {
+    return "usage: tclsh flow/sim.tcl <cell> <bench> <schematic|rc> <ci|full> ?-netlist FILE? ?-out DIR? ?-sample K? ?-jobs N? ?-benchdir DIR? ?-runs DIR?"
 }
 
-proc usrc_sim::check_conditions {cond mode kitdir} {
+proc hsim::check_conditions {cond mode kitdir} {
     foreach k {corners temps supplies seed_base samples v_sum i_ref mc_corner mc_temp mc_supply} {
         if {![dict exists $cond $k]} {
             error "hovrat::spec_conditions $mode: no '$k' in the conditions"
@@ -443,7 +456,7 @@ proc usrc_sim::check_conditions {cond mode kitdir} {
     }
     set lib [file join $kitdir libs.tech ngspice models cornerMOShv.lib]
     set sections {}
-    foreach line [split [usrc_sim::readfile $lib] \n] {
+    foreach line [split [hsim::readfile $lib] \n] {
         if {[regexp -nocase {^\s*\.lib\s+(mos_\w+)\s*$} $line -> s]} {
             lappend sections [string tolower $s]
         }
@@ -461,20 +474,25 @@ proc usrc_sim::check_conditions {cond mode kitdir} {
     return $cond
 }
 
-proc usrc_sim::main {argv} {
-    variable benches
+proc hsim::main {argv} {
     variable maxjobs
+    variable cell
     set t0 [clock milliseconds]
     if {[info exists ::env(HOVRAT_SIM_JOBS)] && [string is integer -strict $::env(HOVRAT_SIM_JOBS)]} {
         set maxjobs $::env(HOVRAT_SIM_JOBS)
     }
-    if {[llength $argv] < 3} { error [usage] }
-    lassign $argv bench kind mode
-    if {$bench ni $benches} { error "unknown bench '$bench'\n[usage]" }
-    if {$kind ni {schematic rc}} { error "netlist must be schematic or rc, got '$kind'\n[usage]" }
+    if {[llength $argv] < 4} { error [usage] }
+    lassign $argv cell bench kind mode
+    set decl [hovrat::cell $cell]
+    if {$bench ni [dict get $decl benches]} {
+        error "unknown bench '$bench' (cells/$cell/cell.tcl declares: [dict get $decl benches])\n[usage]"
+    }
+    if {$kind ni [dict get $decl netlists]} {
+        error "netlist must be one of [dict get $decl netlists], got '$kind'\n[usage]"
+    }
     if {$mode ni {ci full}} { error "mode must be ci or full, got '$mode'\n[usage]" }
     set opts [dict create -netlist "" -out "" -sample "" -jobs "" -benchdir "" -runs ""]
-    foreach {k v} [lrange $argv 3 end] {
+    foreach {k v} [lrange $argv 4 end] {
         if {![dict exists $opts $k]} { error "unknown option '$k'\n[usage]" }
         if {$v eq ""} { error "option $k needs a value\n[usage]" }
         dict set opts $k $v
@@ -487,7 +505,7 @@ proc usrc_sim::main {argv} {
     if {[dict get $opts -benchdir] ne ""} {
         set bd [file normalize [dict get $opts -benchdir]]
         if {![file isdirectory $bd]} { error "-benchdir: $bd is not a folder" }
-        set ::usrc_sim::benchdir_override $bd
+        set ::hsim::benchdir_override $bd
     }
     set reuse [dict get $opts -runs]
     if {$reuse ne ""} {
@@ -496,7 +514,6 @@ proc usrc_sim::main {argv} {
     }
     set sample [dict get $opts -sample]
     if {$sample ne ""} {
-        if {$bench ne "mc"} { error "-sample is for the mc bench only" }
         if {![string is integer -strict $sample] || $sample < 0} {
             error "-sample: '$sample' is not a sample index"
         }
@@ -514,10 +531,7 @@ proc usrc_sim::main {argv} {
     set variant ok
     if {[dict get $opts -netlist] ne ""} {
         set nl [file normalize [dict get $opts -netlist]]
-        set std [file join [hovrat::build_dir] usrc_mini \
-            [dict get {schematic netlist rc extract} $kind] \
-            [dict get {schematic usrc_mini.sim.spice rc usrc_mini.rc.spice} $kind]]
-        if {$nl ne [file normalize $std]} {
+        if {$nl ne [file normalize [std_netlist $kind]]} {
             set variant [lindex [split [file tail $nl] .] 0]
         }
     } else {
@@ -525,7 +539,7 @@ proc usrc_sim::main {argv} {
             if {![string match upstream:* $nl]} { error $nl }
             # the extraction gate failed: record it as this bench's result (no figures)
             set out [dict get $opts -out]
-            if {$out eq ""} { set out [file dirname [hovrat::result_path usrc_mini $bench $kind $mode]] }
+            if {$out eq ""} { set out [file dirname [hovrat::result_path $cell $bench $kind $mode]] }
             hovrat::write_result [file join $out result.tcl] [dict create step $bench netlist $kind \
                 variant ok mode $mode seconds [hovrat::since $t0] upstream_failed $nl \
                 conditions {} figures {} where {} detail [dict create error $nl]]
@@ -534,48 +548,49 @@ proc usrc_sim::main {argv} {
         }
         set nl [file normalize $nl]
     }
-    check_netlist $nl
+    check_netlist $nl $decl
 
     set out [dict get $opts -out]
     if {$out eq ""} {
-        # where the spec table's reader looks (hovrat::result_path), else the brief's place
-        if {[info commands ::hovrat::result_path] ne ""} {
-            set out [file dirname [hovrat::result_path usrc_mini $bench $kind $mode]]
-        } else {
-            set out [file join [hovrat::build_dir] usrc_mini sim $bench-$kind]
-        }
+        # where the spec table's reader looks
+        set out [file dirname [hovrat::result_path $cell $bench $kind $mode]]
         if {$sample ne ""} { append out -k$sample }
     }
     set out [file normalize $out]
 
     set options ""
     if {$kind eq "rc"} { set options ".option rshunt=1e15" }
-    set ctx [dict create bench $bench kind $kind mode $mode variant $variant \
+    set ctx [dict create cell $cell bench $bench kind $kind mode $mode variant $variant \
         netlist $nl out $out sample $sample cond $cond kitdir $kitdir \
-        sizing [usrc_mini::sizing $kitdir] maxjobs $maxjobs \
+        sizing [hovrat::cell_sizing $cell $kitdir] maxjobs $maxjobs \
         modellib [file join $kitdir libs.tech ngspice models cornerMOShv.lib] \
         spice_options $options]
 
     set bfile [file join [benchdir] $bench.tcl]
     if {![file readable $bfile]} { error "$bfile: bench script missing" }
     source $bfile
+    if {$sample ne "" && [info commands hbench::${bench}::indices] eq ""} {
+        error "-sample: bench $bench draws no samples (its script has no hbench::${bench}::indices)"
+    }
     # a failed run must not leave the previous figures looking current: keep them aside
     set rfile [file join $out result.tcl]
     if {[file exists $rfile]} { file rename -force $rfile [file join $out result.prev.tcl] }
-    set jobs [usrc_bench::${bench}::jobs $ctx]
+    set jobs [hbench::${bench}::jobs $ctx]
     if {$reuse ne ""} {
         set runs [reuse_runs $reuse $jobs]
     } else {
         set runs [run_jobs $ctx $jobs]
     }
-    set red [usrc_bench::${bench}::reduce $ctx $runs]
+    set red [hbench::${bench}::reduce $ctx $runs]
 
-    # conditions: what the reduction read back, plus I_REF and v_sum from the deck that ran
+    # conditions: what the reduction read back, plus the deck values the cell declares
+    # (cell.tcl `conditions`: condition -> deck element) from the deck that ran
     set conds [dict get $red conditions]
     set run0 [dict get $runs [lindex [dict keys $runs] 0]]
-    if {![dict exists $conds i_ref]} { dict set conds i_ref [deck_value $run0 IREF] }
-    if {![dict exists $conds v_sum]} {
-        if {![catch {deck_value $run0 VOUTN} vs]} { dict set conds v_sum $vs }
+    if {[dict exists $decl conditions]} {
+        dict for {k elem} [dict get $decl conditions] {
+            if {![dict exists $conds $k] && ![catch {deck_value $run0 $elem} v]} { dict set conds $k $v }
+        }
     }
     set result [dict create step $bench netlist $kind variant $variant mode $mode \
         seconds [hovrat::since $t0] netlist_file $nl \
@@ -590,8 +605,8 @@ proc usrc_sim::main {argv} {
     return 0
 }
 
-if {![info exists ::usrc_sim_noauto]} {
-    if {[catch {usrc_sim::main $::argv} rc]} {
+if {![info exists ::hsim_noauto]} {
+    if {[catch {hsim::main $::argv} rc]} {
         puts stderr "sim.tcl: $rc"
         exit 2
     }

@@ -274,6 +274,47 @@ proc hovrat::cell_built {cell} {
     return [file isdirectory [file join [root] cells $cell]]
 }
 
+# A cell's declaration (cells/<cell>/cell.tcl, proc <cell>::cell) with its layout variants
+# (cells/<cell>/variants.tcl, proc <cell>::variant_names, when there): a dict with pins,
+# benches, netlists, variants and what the cell declares for geom and extract. The shared
+# flow takes every cell-specific name from here. Errors name the file.
+proc hovrat::cell {cell} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} { error "bad input: '$cell' is not a cell name" }
+    set dir [file join [root] cells $cell]
+    set f [file join $dir cell.tcl]
+    if {![file readable $f]} { error "bad input: $f: no cell declaration (cells/$cell/cell.tcl)" }
+    if {[info commands ::${cell}::cell] eq ""} { uplevel #0 [list source $f] }
+    if {[info commands ::${cell}::cell] eq ""} { error "$f: defines no proc ${cell}::cell" }
+    set d [::${cell}::cell]
+    foreach k {pins benches netlists} {
+        if {![dict exists $d $k] || ![llength [dict get $d $k]]} { error "$f: the declaration has no $k" }
+    }
+    foreach b [dict get $d benches] {
+        if {![file readable [file join $dir benches $b.tcl]]} {
+            error "$f: bench $b has no script [file join $dir benches $b.tcl]"
+        }
+    }
+    set v [file join $dir variants.tcl]
+    if {[file readable $v]} {
+        if {[info commands ::${cell}::variant_names] eq ""} { uplevel #0 [list source $v] }
+        dict set d variants [::${cell}::variant_names]
+    } else {
+        dict set d variants ok
+    }
+    dict set d name $cell
+    dict set d dir $dir
+    return $d
+}
+
+# The sizing dict of a cell (cells/<cell>/sizing.tcl, proc <cell>::sizing kitdir).
+proc hovrat::cell_sizing {cell {kitdir ""}} {
+    set f [file join [root] cells $cell sizing.tcl]
+    if {![file readable $f]} { error "bad input: $f: the cell has no sizing script" }
+    if {[info commands ::${cell}::sizing] eq ""} { uplevel #0 [list source $f] }
+    if {$kitdir eq ""} { set kitdir [kitdir] }
+    return [::${cell}::sizing $kitdir]
+}
+
 # The built cells, sorted.
 proc hovrat::built_cells {} {
     return [lsort [lmap d [glob -nocomplain -types d -directory [file join [root] cells] *] {file tail $d}]]

@@ -18,7 +18,7 @@
 #     value: the spread over the conditions is 1.4e-4).
 #   where-dicts of i_unit_min/max: same corner, temperature, supply (read back) and unit
 #     label A/B; i_leak_max: same corner, temperature, supply. Ties are made deterministic
-#     by both benches (usrc_sim::worst res, fixed job order): on the rc netlist unit B is
+#     by both benches (hsim::worst res, fixed job order): on the rc netlist unit B is
 #     the larger by 3e-7 (resolved by both routes); on the schematic A and B are equal to
 #     1e-13 and both routes keep the first unit they offer, A (dc: S1 at OUTP; dc_check:
 #     the first step of its gate table), so the label still follows each route's mapping.

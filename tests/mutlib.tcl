@@ -1,10 +1,10 @@
 # mutlib.tcl: what the mutation proofs share (sourced by tests/test_mut_*.tcl).
 #
 #   mut::copy_benches name {file from to ...}
-#       a copy of cells/usrc_mini/benches in build/tests/mut/<name>/benches with each
+#       a copy of cells/<cell>/benches in build/tests/mut/<name>/benches with each
 #       (regexp) mutation applied once to its file; an error when a pattern is not found
 #       (the mutation would silently test nothing)
-#   mut::sim args          runs tclsh flow/sim.tcl args -> {rc output}
+#   mut::sim args          runs tclsh flow/sim.tcl <cell> args -> {rc output}
 #   mut::rereduce bench kind mode benchdir runsdir out
 #       reduces the ngspice logs already in runsdir/run/ with the bench scripts of benchdir
 #       (flow/sim.tcl -benchdir -runs): no simulation; returns the result dict, or an error
@@ -24,11 +24,12 @@ source [file join [file dirname [info script]] .. lib hovrat.tcl]
 
 namespace eval mut {
     variable root [hovrat::root]
+    variable cell usrc_mini      ;# the cell whose benches the proofs mutate
 }
 
 proc mut::copy_benches {name mutations} {
-    variable root
-    set src [file join $root cells usrc_mini benches]
+    variable root; variable cell
+    set src [file join $root cells $cell benches]
     set dst [file join [hovrat::build_dir] tests mut $name benches]
     file delete -force $dst
     file mkdir [file dirname $dst]
@@ -44,8 +45,8 @@ proc mut::copy_benches {name mutations} {
 }
 
 proc mut::sim {args} {
-    variable root
-    set rc [catch {exec [info nameofexecutable] [file join $root flow sim.tcl] {*}$args < /dev/null 2>@1} out opts]
+    variable root; variable cell
+    set rc [catch {exec [info nameofexecutable] [file join $root flow sim.tcl] $cell {*}$args < /dev/null 2>@1} out opts]
     if {$rc == 0} { return [list 0 $out] }
     set ec [dict get $opts -errorcode]
     if {[lindex $ec 0] eq "CHILDSTATUS"} { return [list [lindex $ec 2] $out] }
@@ -53,7 +54,8 @@ proc mut::sim {args} {
 }
 
 proc mut::simdir {bench kind mode} {
-    return [file dirname [hovrat::result_path usrc_mini $bench $kind $mode]]
+    variable cell
+    return [file dirname [hovrat::result_path $cell $bench $kind $mode]]
 }
 
 proc mut::rereduce {bench kind mode benchdir runsdir out} {

@@ -45,7 +45,7 @@ set testout [file join $simroot test-$kind]
 # Run flow/sim.tcl; returns {exitcode output}.
 proc sim {args} {
     global sim tclsh root
-    set rc [catch {exec $tclsh $sim {*}$args 2>@1} out opts]
+    set rc [catch {exec $tclsh $sim usrc_mini {*}$args 2>@1} out opts]
     if {$rc == 0} { return [list 0 $out] }
     set ec [dict get $opts -errorcode]
     if {[lindex $ec 0] eq "CHILDSTATUS"} { return [list [lindex $ec 2] $out] }
@@ -119,7 +119,7 @@ if {[llength $ran] != [llength $order]} {
 }
 foreach b $order { set R($b) [result $b] }
 
-set ::usrc_sim_noauto 1
+set ::hsim_noauto 1
 source $sim
 set cond [hovrat::spec_conditions $mode]
 # (what each bench ran against the spec table: tests/test_consistency.tcl)
@@ -189,14 +189,14 @@ check error_bad_pins [expr {$rc == 2 && [string first "$bad:2:" $out] >= 0}] \
     "exit $rc, message: $out"
 
 set script [string map [list @SIM@ $sim @OUT@ [file join $testout dc-xx] @KIND@ $kind] {
-    set ::usrc_sim_noauto 1
+    set ::hsim_noauto 1
     source {@SIM@}
     proc hovrat::spec_conditions {mode} {
         return {corners {tt xx} temps {27} supplies {3.3} seed_base 1000 samples 4
                 mc_corner tt mc_temp 27 mc_supply 3.3
                 v_sum 0.70 i_ref 16e-6 netlists {schematic rc}}
     }
-    if {[catch {usrc_sim::main {dc @KIND@ ci -out {@OUT@}}} msg]} {
+    if {[catch {hsim::main {usrc_mini dc @KIND@ ci -out {@OUT@}}} msg]} {
         puts stderr "sim.tcl: $msg"
         exit 2
     }
@@ -206,13 +206,16 @@ lassign [tcl_with_env {} $script] rc out
 check error_unknown_corner [expr {$rc == 2 && [string match "*unknown corner 'xx'*" $out]}] \
     "exit $rc, message: $out"
 
-lassign [tcl_with_env [list PDK_ROOT [file join $testout no_kit_here]] "" $sim dc $kind $mode \
+lassign [tcl_with_env [list PDK_ROOT [file join $testout no_kit_here]] "" $sim usrc_mini dc $kind $mode \
     -out [file join $testout dc-nokit]] rc out
 check error_nokit [expr {$rc == 2 && [string match "*nokit*" $out]}] "exit $rc, message: $out"
 
-lassign [tcl_with_env [list PATH [file join $testout no_tools_here]] "" $sim dc $kind $mode \
+lassign [tcl_with_env [list PATH [file join $testout no_tools_here]] "" $sim usrc_mini dc $kind $mode \
     -out [file join $testout dc-notool]] rc out
 check error_no_ngspice [expr {$rc == 2 && [string match "*ngspice*" $out]}] "exit $rc, message: $out"
+
+lassign [sim dc $kind $mode -sample 0 -out [file join $testout dc-sample]] rc out
+check error_sample_without_samples [expr {$rc == 2 && [string match "*bench dc draws no samples*" $out]}] "exit $rc, message: $out"
 
 lassign [sim nosuchbench $kind $mode] rc out
 check error_unknown_bench [expr {$rc == 2 && [string match "*nosuchbench*" $out]}] "exit $rc, message: $out"

@@ -14,11 +14,19 @@ set spec [hovrat::spec_load]
 set c [dict get $spec conditions]
 set want [hovrat::spec_conditions $mode]
 
-# the benches the Makefile runs
-set fh [open [file join $root Makefile]]; set mk [read $fh]; close $fh
-regexp -line {^BENCHES\s*:=\s*(.*)$} $mk -> benches
-regexp -line {^NETLISTS\s*:=\s*(.*)$} $mk -> mknets
-check makefile_netlists_are_spec {[lsort $mknets] eq [lsort [dict get $c netlists]]} "Makefile: $mknets"
+# the benches and netlists the flow runs: the cell's declaration (the Makefile reads the
+# same through flow/cellinfo.tcl), against the spec table's netlists
+set decl [hovrat::cell usrc_mini]
+set benches [dict get $decl benches]
+check cell_netlists_are_spec {[lsort [dict get $decl netlists]] eq [lsort [dict get $c netlists]]} \
+    "cells/usrc_mini/cell.tcl: [dict get $decl netlists], spec: [dict get $c netlists]"
+set rc [catch {exec make -s -C $root -n flow MODE=$mode CELL=usrc_mini 2>@1} mk]
+foreach b $benches {
+    foreach nl [dict get $c netlists] {
+        check "make_runs:$b-$nl" {[string match "*flow/sim.tcl usrc_mini $b $nl $mode*" $mk] || [file exists [hovrat::result_path usrc_mini $b $nl $mode]]} \
+            "make -n flow does not run bench $b on $nl"
+    }
+}
 
 # every row's bench is one the flow runs
 dict for {id row} [dict get $spec rows] {
@@ -27,7 +35,7 @@ dict for {id row} [dict get $spec rows] {
     if {"layout" in [dict get $row netlists]} {
         check "row_bench_run:$id" {$b in {drc lvs geom extract}} "bench $b"
     } else {
-        check "row_bench_run:$id" {$b in $benches} "bench $b not in the Makefile's BENCHES: $benches"
+        check "row_bench_run:$id" {$b in $benches} "bench $b not among the cell's benches: $benches"
     }
 }
 

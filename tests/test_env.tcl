@@ -24,7 +24,7 @@ foreach pdk [list $fake /nonexistent-kit-root] {
     set r [run_tcl [list env PDK_ROOT=$pdk] flow/netlist.tcl usrc_mini build/tests/nokit-netlist]
     check "nokit_netlist:$tag" {[dict get $r rc] == 2 && [string match "*nokit*" [dict get $r out]]} [dict get $r out]
     if {[file exists flow/sim.tcl]} {
-        set r [run_tcl [list env PDK_ROOT=$pdk] flow/sim.tcl dc schematic ci -out build/tests/nokit-sim]
+        set r [run_tcl [list env PDK_ROOT=$pdk] flow/sim.tcl usrc_mini dc schematic ci -out build/tests/nokit-sim]
         check "nokit_sim:$tag" {[dict get $r rc] == 2 && [string match "*nokit*" [dict get $r out]]} [dict get $r out]
     }
 }
@@ -45,7 +45,7 @@ foreach t {magic netgen klayout ngspice} {
 set r [run_tcl [list env PYTHON_EXE=] flow/env.tcl]
 check missing_python_named {[dict get $r rc] == 1 && [string match "*PYTHON_EXE*" [dict get $r out]]} [dict get $r out]
 if {[file exists flow/sim.tcl]} {
-    set r [run_tcl [list env PATH=$bin] flow/sim.tcl dc schematic ci -out build/tests/notool-sim]
+    set r [run_tcl [list env PATH=$bin] flow/sim.tcl usrc_mini dc schematic ci -out build/tests/notool-sim]
     check missing_tool_sim {[dict get $r rc] == 2 && [string match "*ngspice*" [dict get $r out]]} [dict get $r out]
 }
 

@@ -61,10 +61,6 @@ check extract_fail_gates_named:unreadable {[dict get $g rc] == 1 \
     && [regexp {usrc_ext \(layout\): 0 count misses min 1} [dict get $g out]] \
     && [regexp {usrc_i_max \(rc\): error: [^\n]*no figure 'i_unit_max'} [dict get $g out]]} [dict get $g out]
 
-# ---- a missing input or kit stops: exit 2 (the build would stop)
-set r [run_tcl {} flow/extract.tcl [file join $T no_such.gds] [file join $T missing_input]]
-check extract_missing_input_stops {[dict get $r rc] == 2 && [string match "*missing file*" [dict get $r out]]} [dict get $r out]
-set r [run_tcl [list env PDK_ROOT=[file join $T nokit]] flow/extract.tcl \
-    [file join [hovrat::build_dir] usrc_mini layout ok usrc_mini.gds] [file join $T nokit_out]]
-check extract_nokit_stops {[dict get $r rc] == 2 && [string match "*nokit*" [dict get $r out]]} [dict get $r out]
+# (a missing input or kit stops with exit 2: extract_missing_file and extract_nokit in
+# tests/test_geom_extract.tcl)
 done

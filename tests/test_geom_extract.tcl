@@ -337,7 +337,11 @@ check gds_bad_record {$rc == 2 && [string match "*badlen.gds: byte offset 6: bad
 lassign [geom [file join $T cases no_such.gds] nofile] rc res out
 check geom_missing_file {$rc == 2 && [string match "*missing file*no_such.gds*" $out]} "exit $rc: $out"
 set r [run_tcl {} flow/geomcheck.tcl -nocentroid $good [file join $T geom wrongtop] no_such_cell]
-check geom_missing_topcell {[dict get $r rc] == 2 && [string match "*no cell named no_such_cell*" [dict get $r out]]} "[dict get $r rc]: [dict get $r out]"
+check geom_unknown_cell {[dict get $r rc] == 2 && [string match "*cells/no_such_cell/cell.tcl*" [dict get $r out]]} "[dict get $r rc]: [dict get $r out]"
+# a GDS without the cell's top cell: the synthetic case under another top name
+set othertop [gw::write [file join $T cases other_top.gds] [gw::lib [list not_the_cell [gw::box 1 0 0 0 1000 1000]]]]
+set r [run_tcl {} flow/geomcheck.tcl -nocentroid $othertop [file join $T geom wrongtop] usrc_mini]
+check geom_missing_topcell {[dict get $r rc] == 2 && [string match "*usrc_mini*" [dict get $r out]]} "[dict get $r rc]: [dict get $r out]"
 
 # reader details: AREF expansion, rotation and mirroring land on the drawn coordinates
 set lib [gds::read $good]
@@ -476,7 +480,8 @@ proc cen_synth {placement drawn {shift {}} {ports {VSS UMIRR UCAS DA DAB DB DBB 
     }
     set lat [dict create x0 0 y0 0 px $PX py $PY R 4 C 6 slots $slots]
     lassign [geom::centroid $lat {ring 1 rows 2 cols 4} $placement \
-        [dict create unit_um 0.001 ports $ports devices $devs] 0.001] figs det
+        [dict create unit_um 0.001 ports $ports devices $devs] 0.001 \
+        [dict get [hovrat::cell usrc_mini] geom nets]] figs det
     return [list $figs $det]
 }
 set P {{R A B R} {R B A R}}
@@ -605,7 +610,7 @@ if {[file exists $rcnet]} {
         }
         set pf [hovrat::write_file [file join $T extract $tag usrc_mini.rc.spice] [join $out \n]]
         set vd [file join $T extract $tag verify_run]
-        set r [run_tcl {} flow/extract.tcl -verify $pf $vd]
+        set r [run_tcl {} flow/extract.tcl -verify $pf $vd usrc_mini]
         set vr {}
         catch {set vr [hovrat::read_result [file join $vd result.tcl]]}
         check extract_dc_gate_$tag {[dict get $r rc] == $want && [fig $vr I_B_rel] ne "" && abs([fig $vr I_B_rel]) < 0.005} \
@@ -613,13 +618,8 @@ if {[file exists $rcnet]} {
     }
 }
 
-# extraction of a layout whose device differs from the schematic fails on the W/L compare
-set xd [file join $T extract missized]
-file delete -force $xd
-set r [run_tcl {} flow/extract.tcl [file join $L missized usrc_mini.gds] $xd usrc_mini]
-set res {}
-catch {set res [hovrat::read_result [file join $xd result.tcl]]}
-check extract_missized {[dict get $r rc] == 1 && [dict exists $res detail devices_differ_rc]} "exit [dict get $r rc]: [dict get $r out]"
+# (the extraction of the missized layout failing on the W/L compare, through make:
+# tests/test_extract_gate.tcl; a missing input below)
 set r [run_tcl {} flow/extract.tcl [file join $T cases no_such.gds] [file join $T extract nofile] usrc_mini]
 check extract_missing_file {[dict get $r rc] == 2 && [string match "*missing file*no_such.gds*" [dict get $r out]]} "exit [dict get $r rc]: [dict get $r out]"
 # Magic's infinite coupling cap (two Metal3 shapes 40 nm apart, below the cap rule's

@@ -140,7 +140,7 @@ foreach {name i want} $leaks {
 
 # ---------------------------------------------------------------- repeatability (ties)
 # A second simulation of the good schematic gives byte-identical figures and where-dicts
-# (worst-case ties broken by usrc_sim::worst res, iteration in the jobs' fixed order).
+# (worst-case ties broken by hsim::worst res, iteration in the jobs' fixed order).
 foreach b {dc dc_check} {
     foreach c [mut::repeat $b schematic $mode $out] {
         lassign $c name ok why
@@ -193,7 +193,7 @@ set mutations {
         dc.tcl {\[list \$ip\(S2\) B S2\] \[list \$in\(S2\) A S2\]} {[list $ip(S2) A S2] [list $in(S2) B S2]}
     }
     dc_min_for_max dc {
-        dc.tcl {(usrc_sim::worst acc i_unit_max \$i \[concat \$where state \$s unit \$u\]) max} {\1 min}
+        dc.tcl {(hsim::worst acc i_unit_max \$i \[concat \$where state \$s unit \$u\]) max} {\1 min}
     }
     dc_unit_x2 dc {
         dc.tcl {set ip\(\$s\) \[dict get \$r ip\]} {set ip($s) [expr {2.0 * [dict get $r ip]}]}

@@ -58,7 +58,7 @@ foreach kind {schematic rc} {
 
 # ---------------------------------------------------------------- repeatability (ties)
 # A second simulation of the good schematic gives byte-identical figures and where-dicts
-# (worst-case ties broken by usrc_sim::worst res, iteration in the jobs' fixed order).
+# (worst-case ties broken by hsim::worst res, iteration in the jobs' fixed order).
 # (bench mc: tests/test_benches.tcl mc_repeat)
 foreach b {rout rout_check mc_check} {
     foreach c [mut::repeat $b schematic $mode $out] {
@@ -72,7 +72,7 @@ foreach b {rout rout_check mc_check} {
 # agree::rout / agree::mc against the unmutated other bench must report a failure.
 set mutations {
     rout_min_for_max rout {(a) rout reports the minimum of comp over the conditions as comp_max} {
-        rout.tcl {(usrc_sim::worst acc comp_max \$comp \$where) max} {\1 min}
+        rout.tcl {(hsim::worst acc comp_max \$comp \$where) max} {\1 min}
     }
     rout_interp_sign rout {(b) sign flip in rout's interpolation of the compliance point} {
         rout.tcl {\$pv \+ \(\$thr - \$pi\) \*} {$pv - ($thr - $pi) *}

@@ -5,31 +5,31 @@
 # rest (R+C extraction and every bench, both netlists, ci mode), then writes the datasheet
 # of both trees and compares them byte for byte. The datasheet holds no time, date or
 # path; ties between worst-case conditions are broken in a fixed order (flow/sim.tcl
-# usrc_sim::worst), so any difference is a reproducibility fault, named by its first line.
+# hsim::worst), so any difference is a reproducibility fault, named by its first line.
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
 source [file join [file dirname [info script]] testlib.tcl]
 set root [hovrat::root]
 cd $root
 
-# ties: usrc_sim::worst keeps the first condition among values equal within noise
-set ::usrc_sim_noauto 1
+# ties: hsim::worst keeps the first condition among values equal within noise
+set ::hsim_noauto 1
 source [file join $root flow sim.tcl]
 set acc {}
-usrc_sim::worst acc f 1.0 first max
-usrc_sim::worst acc f [expr {1.0 + 1e-12}] second max
+hsim::worst acc f 1.0 first max
+hsim::worst acc f [expr {1.0 + 1e-12}] second max
 check tie_keeps_first {[lindex [dict get $acc f] 1] eq "first"} "kept [dict get $acc f]"
-usrc_sim::worst acc f 1.001 third max
+hsim::worst acc f 1.001 third max
 check worse_replaces {[lindex [dict get $acc f] 1] eq "third"} "kept [dict get $acc f]"
 set acc {}
-usrc_sim::worst acc g 2.0e-13 first max 1e-6
-usrc_sim::worst acc g 3.0e-13 second max 1e-6
+hsim::worst acc g 2.0e-13 first max 1e-6
+hsim::worst acc g 3.0e-13 second max 1e-6
 check tie_within_res_keeps_first {[lindex [dict get $acc g] 1] eq "first"} "kept [dict get $acc g]"
-usrc_sim::worst acc g 5.0e-6 third max 1e-6
+hsim::worst acc g 5.0e-6 third max 1e-6
 check beyond_res_replaces {[lindex [dict get $acc g] 1] eq "third"} "kept [dict get $acc g]"
 set acc {}
-usrc_sim::worst acc h 1.0 first min
-usrc_sim::worst acc h [expr {1.0 - 1e-12}] second min
-usrc_sim::worst acc h 0.9 third min
+hsim::worst acc h 1.0 first min
+hsim::worst acc h [expr {1.0 - 1e-12}] second min
+hsim::worst acc h 0.9 third min
 check min_ties_and_replaces {[lindex [dict get $acc h] 1] eq "third"} "kept [dict get $acc h]"
 set main [hovrat::build_dir]
 set rep [file join $main tests repro]

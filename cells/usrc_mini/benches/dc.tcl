@@ -4,33 +4,33 @@
 # every record prints its and vdd). The currents are the branch currents of the ideal
 # sources VOUTP/VOUTN that hold the outputs at v_sum (operating points).
 #
-# Conditions are read back (usrc_sim::ran): the corner from the deck's .lib section, the
+# Conditions are read back (hsim::ran): the corner from the deck's .lib section, the
 # temperature and supply from the sensor current and v(vdd) printed with each record. The
 # reduction walks the records the log holds, in log order; the loop's nominal text in a
 # record's tag only groups the four states of one condition.
 #
-# Worst cases keep ties deterministic (usrc_sim::worst res): i_unit 1e-13 A (1.2e-8: A and
+# Worst cases keep ties deterministic (hsim::worst res): i_unit 1e-13 A (1.2e-8: A and
 # B, equal to 1e-13 relative in the schematic, keep the first offered, unit A of S1; the smallest
 # real differences, A/B on the rc netlist and supply steps, are 2.7e-12 A), i_leak
 # 10 x abstol = 1e-14 A (leakage differences the operating point does not resolve),
 # ab_sys 1e-6 (reltol: the A/B difference is noise).
 
-namespace eval usrc_bench::dc {
+namespace eval hbench::dc {
     variable res_unit 1e-13
     variable res_leak 1e-14
     variable res_ab   1e-6
 }
 
-proc usrc_bench::dc::jobs {ctx} {
+proc hbench::dc::jobs {ctx} {
     set jobs {}
     foreach c [dict get $ctx cond corners] {
-        lappend jobs [dict create name $c deck [usrc_sim::deck $ctx dc.sp [dict create CORNER $c]]]
+        lappend jobs [dict create name $c deck [hsim::deck $ctx dc.sp [dict create CORNER $c]]]
     }
     return $jobs
 }
 
 # The records of a run grouped by condition, in log order: list of {label {S1 vals ...}}.
-proc usrc_bench::dc::groups {run} {
+proc hbench::dc::groups {run} {
     set order {}
     set g {}
     foreach r [dict get $run records] {
@@ -48,7 +48,7 @@ proc usrc_bench::dc::groups {run} {
 }
 
 # Per condition: on-currents A and B in S1 and S2, off-side currents in S3 and S4.
-proc usrc_bench::dc::reduce {ctx runs} {
+proc hbench::dc::reduce {ctx runs} {
     variable res_unit; variable res_leak; variable res_ab
     set acc {}
     set ran {}
@@ -61,7 +61,7 @@ proc usrc_bench::dc::reduce {ctx runs} {
     # jobs in their fixed order (the job names), so that ties keep the same first condition
     foreach job [dict get $ctx cond corners] {
         set run [dict get $runs $job]
-        usrc_sim::rec $run end {}
+        hsim::rec $run end {}
         lappend abstols [deck_abstol $run]
         foreach grp [groups $run] {
             lassign $grp label states
@@ -70,10 +70,10 @@ proc usrc_bench::dc::reduce {ctx runs} {
                 if {![dict exists $states $s]} {
                     error "[dict get $run log]: condition '$label' has no record $s"
                 }
-                set r [usrc_sim::rec $run "$label $s" {ip in its vdd}]
+                set r [hsim::rec $run "$label $s" {ip in its vdd}]
                 set ip($s) [dict get $r ip]
                 set in($s) [dict get $r in]
-                set w [usrc_sim::ran ran $run $r "$label $s"]
+                set w [hsim::ran ran $run $r "$label $s"]
                 if {$rb eq ""} {
                     set rb $w
                 } elseif {$w ne $rb} {
@@ -88,28 +88,28 @@ proc usrc_bench::dc::reduce {ctx runs} {
                          [list $ip(S2) B S2] [list $in(S2) A S2]]
             foreach o $on {
                 lassign $o i u s
-                usrc_sim::worst acc i_unit_min $i [concat $where state $s unit $u] min $res_unit
-                usrc_sim::worst acc i_unit_max $i [concat $where state $s unit $u] max $res_unit
+                hsim::worst acc i_unit_min $i [concat $where state $s unit $u] min $res_unit
+                hsim::worst acc i_unit_max $i [concat $where state $s unit $u] max $res_unit
             }
             # per off switch: the off side holds two off switches in parallel
             set lk3 [expr {abs($in(S3)) / 2.0}]
             set lk4 [expr {abs($ip(S4)) / 2.0}]
-            usrc_sim::worst acc i_leak_max $lk3 [concat $where state S3 side OUTN] max $res_leak
-            usrc_sim::worst acc i_leak_max $lk4 [concat $where state S4 side OUTP] max $res_leak
+            hsim::worst acc i_leak_max $lk3 [concat $where state S3 side OUTN] max $res_leak
+            hsim::worst acc i_leak_max $lk4 [concat $where state S4 side OUTP] max $res_leak
             lappend offside [list $c $t $v OUTN $in(S3)] [list $c $t $v OUTP $ip(S4)]
             # A/B systematic difference, relative to the mean, in both states
             set ab1 [expr {abs($ip(S1) - $in(S1)) / (($ip(S1) + $in(S1)) / 2.0)}]
             set ab2 [expr {abs($in(S2) - $ip(S2)) / (($ip(S2) + $in(S2)) / 2.0)}]
-            usrc_sim::worst acc ab_sys_max $ab1 [concat $where state S1] max $res_ab
-            usrc_sim::worst acc ab_sys_max $ab2 [concat $where state S2] max $res_ab
+            hsim::worst acc ab_sys_max $ab1 [concat $where state S1] max $res_ab
+            hsim::worst acc ab_sys_max $ab2 [concat $where state S2] max $res_ab
             # current conservation: every state's total against I_A + I_B of S1
             set ref [expr {$ip(S1) + $in(S1)}]
             foreach s {S2 S3 S4} {
                 set e [expr {abs($ip($s) + $in($s) - $ref) / $ref}]
-                usrc_sim::worst acc sum_err_max $e [concat $where state $s] max
+                hsim::worst acc sum_err_max $e [concat $where state $s] max
             }
             # typical: the condition that ran at tt, 27 C, 3.3 V (read back)
-            if {$c eq "tt" && [usrc_sim::same $t 27] && [usrc_sim::same $v 3.3]} {
+            if {$c eq "tt" && [hsim::same $t 27] && [hsim::same $v 3.3]} {
                 set typ [expr {($ip(S1) + $in(S1) + $ip(S2) + $in(S2)) / 4.0}]
                 set typwhere [concat $where state {{S1 S2}}]
             }
@@ -132,7 +132,7 @@ proc usrc_bench::dc::reduce {ctx runs} {
         dict set where $k [lindex [dict get $acc $k] 1]
     }
     return [dict create \
-        conditions [usrc_sim::ran_conditions $ran] \
+        conditions [hsim::ran_conditions $ran] \
         figures $figures where $where \
         detail [dict create columns {corner temp vdd ipS1 inS1 ipS2 inS2 inS3 ipS4} table $table \
             offside_columns {corner temp vdd side current} offside $offside \
@@ -142,9 +142,9 @@ proc usrc_bench::dc::reduce {ctx runs} {
 
 # The abstol of the deck that ran (its .options line): the agreement's floor for comparing
 # off-side currents relatively.
-proc usrc_bench::dc::deck_abstol {run} {
+proc hbench::dc::deck_abstol {run} {
     set f [file join [dict get $run dir] deck.sp]
-    if {![regexp -nocase -line {^\s*\.options?\s.*\mabstol=(\S+)} [usrc_sim::readfile $f] -> a]
+    if {![regexp -nocase -line {^\s*\.options?\s.*\mabstol=(\S+)} [hsim::readfile $f] -> a]
             || ![string is double -strict $a]} {
         error "$f: no abstol=<number> on an .options line of the deck that ran"
     }

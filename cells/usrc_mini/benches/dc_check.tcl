@@ -25,7 +25,7 @@
 #   - state_sense: +1 when every step moves more than half a unit to the side the gate
 #     table predicts (and takes it from the other side); else -1.
 #   - the conditions: corner from the deck that ran, temperature and supply read back from
-#     the sensor current and v(vdd) written beside the currents (usrc_sim::ran), v_sum the
+#     the sensor current and v(vdd) written beside the currents (hsim::ran), v_sum the
 #     voltage the stages actually held the outputs at, read back from the nodes in the
 #     states where no switch of that side is on (mean, to 1 uV; the largest departure of
 #     any sample from it, the on-currents through the stages' 10 Ohm, is detail
@@ -34,7 +34,7 @@
 # (|A - B| / mean at one side), state_sense. Detail: the raw off-side currents per
 # condition (offside) for tests/agree_dc.tcl. Deck: dc_check.sp.
 
-namespace eval usrc_bench::dc_check {
+namespace eval hbench::dc_check {
     variable w 0.5e-6      ;# s per state
     variable tr 10e-9      ;# s per edge
     variable tstep 10e-9
@@ -45,14 +45,14 @@ namespace eval usrc_bench::dc_check {
     variable states {W0 {0 1 0 1} W1 {1 0 0 1} W2 {1 0 1 0} W3 {0 1 1 0}}
     # the switch pairs: unit -> columns of the gates of its switch to OUTP and to OUTN
     variable pairs {A {0 1} B {2 3}}
-    # worst-case ties (usrc_sim::worst res), as bench dc (its own constants): i_unit
+    # worst-case ties (hsim::worst res), as bench dc (its own constants): i_unit
     # 1e-13 A (real differences here are >= 1.2e-12 A), i_leak 10 x abstol, ab_sys reltol
     variable res_unit 1e-13
     variable res_leak 1e-14
     variable res_ab   1e-6
 }
 
-proc usrc_bench::dc_check::pwl {col} {
+proc hbench::dc_check::pwl {col} {
     variable w; variable tr; variable states
     set pts {}
     set i 0
@@ -70,20 +70,20 @@ proc usrc_bench::dc_check::pwl {col} {
     return [join $pts " "]
 }
 
-proc usrc_bench::dc_check::jobs {ctx} {
+proc hbench::dc_check::jobs {ctx} {
     variable w; variable tr; variable tstep; variable rf; variable gain; variable states
     set jobs {}
     foreach c [dict get $ctx cond corners] {
         set map [dict create CORNER $c W $w TR $tr RF $rf GAIN $gain TSTEP $tstep \
             TSTOP [format %.9g [expr {[dict size $states] * $w}]] \
             PWL_DA [pwl 0] PWL_DAB [pwl 1] PWL_DB [pwl 2] PWL_DBB [pwl 3]]
-        lappend jobs [dict create name $c deck [usrc_sim::deck $ctx dc_check.sp $map]]
+        lappend jobs [dict create name $c deck [hsim::deck $ctx dc_check.sp $map]]
     }
     return $jobs
 }
 
 # The rows {t c1 c2 ...} interpolated linearly at each time of ts (ascending).
-proc usrc_bench::dc_check::sample {rows ts path} {
+proc hbench::dc_check::sample {rows ts path} {
     set out {}
     set prev ""
     set k 0
@@ -108,7 +108,7 @@ proc usrc_bench::dc_check::sample {rows ts path} {
     return $out
 }
 
-proc usrc_bench::dc_check::reduce {ctx runs} {
+proc hbench::dc_check::reduce {ctx runs} {
     variable w; variable rf; variable tsample; variable states; variable pairs
     variable gain
     variable res_unit; variable res_leak; variable res_ab
@@ -129,12 +129,12 @@ proc usrc_bench::dc_check::reduce {ctx runs} {
     # jobs in their fixed order (the job names), so that ties keep the same first condition
     foreach job [dict get $ctx cond corners] {
         set run [dict get $runs $job]
-        usrc_sim::rec $run end {}
+        hsim::rec $run end {}
         lappend abstols [deck_abstol $run]
         foreach r [dict get $run records] {
             if {![regexp {^(\S+) (\S+) (\S+) done$} [lindex $r 0] -> - tt vv]} continue
             set f [file join [dict get $run dir] tran_${tt}_${vv}.dat]
-            set smp [sample [usrc_sim::wrdata $f] $ts $f]
+            set smp [sample [hsim::wrdata $f] $ts $f]
             if {[llength [lindex $smp 0]] != 7} {
                 error "$f: expected 7 columns (time dp dn outp outn its vdd)"
             }
@@ -146,7 +146,7 @@ proc usrc_bench::dc_check::reduce {ctx runs} {
                 set vnode(OUTP,$s) $vop
                 set vnode(OUTN,$s) $von
                 lappend vall $vop $von
-                set wh [usrc_sim::ran ran $run [dict create its $its vdd $vdd] "[lindex $r 0] $s"]
+                set wh [hsim::ran ran $run [dict create its $its vdd $vdd] "[lindex $r 0] $s"]
                 if {$rb eq ""} {
                     set rb $wh
                 } elseif {$wh ne $rb} {
@@ -167,7 +167,7 @@ proc usrc_bench::dc_check::reduce {ctx runs} {
                     set raw [expr {$side eq "OUTP" ? $ip($s) : $in($s)}]
                     lappend vsum $vnode($side,$s)
                     lappend offside [list $c $t $v $side $raw]
-                    usrc_sim::worst acc i_leak_max [expr {abs($raw) / $noff}] \
+                    hsim::worst acc i_leak_max [expr {abs($raw) / $noff}] \
                         [concat $rb state $s side $side] max $res_leak
                 }
             }
@@ -206,18 +206,18 @@ proc usrc_bench::dc_check::reduce {ctx runs} {
             foreach o $units {
                 lassign $o i u side step
                 set wh [concat $rb step $step side $side unit $u]
-                usrc_sim::worst acc i_unit_min $i $wh min $res_unit
-                usrc_sim::worst acc i_unit_max $i $wh max $res_unit
+                hsim::worst acc i_unit_min $i $wh min $res_unit
+                hsim::worst acc i_unit_max $i $wh max $res_unit
                 dict lappend sum "$u $side" $i
             }
             # A/B systematic difference at each side (units averaged over their steps)
             foreach side {OUTP OUTN} {
                 set a [mean [dict get $sum "A $side"]]
                 set b [mean [dict get $sum "B $side"]]
-                usrc_sim::worst acc ab_sys_max [expr {abs($a - $b) / (($a + $b) / 2.0)}] \
+                hsim::worst acc ab_sys_max [expr {abs($a - $b) / (($a + $b) / 2.0)}] \
                     [concat $rb side $side] max $res_ab
             }
-            if {$c eq "tt" && [usrc_sim::same $t 27] && [usrc_sim::same $v 3.3]} {
+            if {$c eq "tt" && [hsim::same $t 27] && [hsim::same $v 3.3]} {
                 set all {}
                 foreach o $units { lappend all [lindex $o 0] }
                 set typ [mean $all]
@@ -254,7 +254,7 @@ proc usrc_bench::dc_check::reduce {ctx runs} {
     set cols {corner temp vdd}
     foreach s $names { lappend cols ip$s in$s }
     return [dict create \
-        conditions [dict merge [usrc_sim::ran_conditions $ran] [dict create v_sum $vs]] \
+        conditions [dict merge [hsim::ran_conditions $ran] [dict create v_sum $vs]] \
         figures $figures where $where \
         detail [dict create columns $cols table $table \
             offside_columns {corner temp vdd side current} offside $offside \
@@ -263,16 +263,16 @@ proc usrc_bench::dc_check::reduce {ctx runs} {
             abstol [tcl::mathfunc::max {*}$abstols]]]
 }
 
-proc usrc_bench::dc_check::mean {xs} {
+proc hbench::dc_check::mean {xs} {
     set s 0.0
     foreach x $xs { set s [expr {$s + $x}] }
     return [expr {$s / [llength $xs]}]
 }
 
 # The abstol of the deck that ran (its .options line), recorded for the agreement.
-proc usrc_bench::dc_check::deck_abstol {run} {
+proc hbench::dc_check::deck_abstol {run} {
     set f [file join [dict get $run dir] deck.sp]
-    if {![regexp -nocase -line {^\s*\.options?\s.*\mabstol=(\S+)} [usrc_sim::readfile $f] -> a]
+    if {![regexp -nocase -line {^\s*\.options?\s.*\mabstol=(\S+)} [hsim::readfile $f] -> a]
             || ![string is double -strict $a]} {
         error "$f: no abstol=<number> on an .options line of the deck that ran"
     }

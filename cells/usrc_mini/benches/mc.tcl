@@ -7,10 +7,10 @@
 # temperature and supply of every sample (sensor), the seed of every sample (the deck's
 # setseed line; seed_base = seed - k must be one number), the sample count (records).
 
-namespace eval usrc_bench::mc {}
+namespace eval hbench::mc {}
 
 # The list of sample indices this run covers.
-proc usrc_bench::mc::indices {ctx} {
+proc hbench::mc::indices {ctx} {
     if {[dict get $ctx sample] ne ""} { return [list [dict get $ctx sample]] }
     set n [dict get $ctx cond samples]
     if {$n < 2} { error "mc: samples must be at least 2 for a standard deviation, got $n" }
@@ -19,12 +19,12 @@ proc usrc_bench::mc::indices {ctx} {
     return $ks
 }
 
-proc usrc_bench::mc::jobs {ctx} {
+proc hbench::mc::jobs {ctx} {
     set ks [indices $ctx]
     set base [dict get $ctx cond seed_base]
     set nch [expr {min([dict get $ctx maxjobs], [llength $ks])}]
     set per [expr {int(ceil([llength $ks] / double($nch)))}]
-    set tpl [usrc_sim::readfile [file join [usrc_sim::benchdir] mc_sample.sp]]
+    set tpl [hsim::readfile [file join [hsim::benchdir] mc_sample.sp]]
     set jobs {}
     for {set i 0} {$i < [llength $ks]} {incr i $per} {
         set chunk [lrange $ks $i [expr {$i + $per - 1}]]
@@ -33,7 +33,7 @@ proc usrc_bench::mc::jobs {ctx} {
             append body [string map [list "{{K}}" $k "{{SEED}}" [expr {$base + $k}]] $tpl]
         }
         set name [format "k%d-%d" [lindex $chunk 0] [lindex $chunk end]]
-        lappend jobs [dict create name $name deck [usrc_sim::deck $ctx mc.sp \
+        lappend jobs [dict create name $name deck [hsim::deck $ctx mc.sp \
             [dict create CHUNK $name SAMPLES $body SEED_BASE $base \
                 MCCORNER [dict get $ctx cond mc_corner] MCTEMP [dict get $ctx cond mc_temp] \
                 MCSUPPLY [dict get $ctx cond mc_supply] VDD0 [dict get $ctx cond mc_supply]]]]
@@ -43,12 +43,12 @@ proc usrc_bench::mc::jobs {ctx} {
 
 # The seeds the deck of a run set before each sample: dict k -> N (`setseed N` lines that
 # precede the sample's echo in the deck that ran).
-proc usrc_bench::mc::deck_seeds {run} {
+proc hbench::mc::deck_seeds {run} {
     set f [file join [dict get $run dir] deck.sp]
     set seeds {}
     set cur ""
     set n 0
-    foreach line [split [usrc_sim::readfile $f] \n] {
+    foreach line [split [hsim::readfile $f] \n] {
         incr n
         if {[regexp {^\s*setseed\s+(\S+)} $line -> s]} {
             if {![string is integer -strict $s]} { error "$f:$n: setseed '$s' is not an integer" }
@@ -62,21 +62,21 @@ proc usrc_bench::mc::deck_seeds {run} {
     return $seeds
 }
 
-proc usrc_bench::mc::reduce {ctx runs} {
+proc hbench::mc::reduce {ctx runs} {
     set ks [indices $ctx]
     set got {}
     set ranacc {}
     set where ""
     set bases {}
     dict for {name run} $runs {
-        usrc_sim::rec $run end {}
+        hsim::rec $run end {}
         set seeds [deck_seeds $run]
         foreach r [dict get $run records] {
             if {[lindex [lindex $r 0] 0] ne "sample"} continue
             lassign [lindex $r 0] - k seed
-            set v [usrc_sim::rec $run [lindex $r 0] {ia ib its vdd}]
+            set v [hsim::rec $run [lindex $r 0] {ia ib its vdd}]
             # what ran: model section and corner of the deck, sensor temperature, supply
-            set w [usrc_sim::ran ranacc $run $v [lindex $r 0]]
+            set w [hsim::ran ranacc $run $v [lindex $r 0]]
             if {$where eq ""} {
                 set where $w
             } elseif {$w ne $where} {
@@ -107,7 +107,7 @@ proc usrc_bench::mc::reduce {ctx runs} {
         error "mc: the logs hold [dict size $got] samples, this run covers [llength $ks]"
     }
     hovrat::write_file [file join [dict get $ctx out] samples.tcl] "[join $lines \n]\n"
-    set conditions [usrc_sim::ran_conditions $ranacc $base [dict size $got]]
+    set conditions [hsim::ran_conditions $ranacc $base [dict size $got]]
     set where [dict merge $where [dict create state S1 section [lindex [dict get $conditions sections] 0]]]
     if {[llength $ks] == 1} {
         lassign [lindex $lines 0] k ia ib
@@ -116,8 +116,8 @@ proc usrc_bench::mc::reduce {ctx runs} {
             where [dict create i_a $where i_b $where] \
             detail [dict create sample $k seed [expr {$base + $k}]]]
     }
-    lassign [usrc_sim::meanstd $pair] mp sp
-    lassign [usrc_sim::meanstd $ia_l] ma sa
+    lassign [hsim::meanstd $pair] mp sp
+    lassign [hsim::meanstd $ia_l] ma sa
     set figures [dict create sigma_pair $sp mean_pair $mp sigma_unit [expr {$sa / $ma}]]
     return [dict create conditions $conditions figures $figures \
         where [dict create sigma_pair $where mean_pair $where sigma_unit $where] \

@@ -26,23 +26,23 @@
 # record, seeds (setseed lines of the decks), sample count, v_sum (the decks' summing-node
 # sources).
 
-namespace eval usrc_bench::mc_check {
+namespace eval hbench::mc_check {
     variable drel 0.01
     variable halves {xma1 xma2 xmb1 xmb2}
     variable rf 100e3
     variable gain 1e6
 }
 
-proc usrc_bench::mc_check::has_devices {ctx} {
+proc hbench::mc_check::has_devices {ctx} {
     variable halves
-    set text [usrc_sim::readfile [dict get $ctx netlist]]
+    set text [hsim::readfile [dict get $ctx netlist]]
     foreach h $halves {
         if {![regexp -nocase -line "^\\s*$h\\s" $text]} { return 0 }
     }
     return 1
 }
 
-proc usrc_bench::mc_check::jobs {ctx} {
+proc hbench::mc_check::jobs {ctx} {
     variable drel; variable halves; variable rf; variable gain
     set c [dict get $ctx cond]
     set iref [dict get $c i_ref]
@@ -60,13 +60,13 @@ proc usrc_bench::mc_check::jobs {ctx} {
         VDD0 [dict get $c mc_supply] \
         IREF_LO [format %.9g [expr {$iref * (1 - $drel)}]] \
         IREF_HI [format %.9g [expr {$iref * (1 + $drel)}]]]
-    set jobs [list [dict create name gm deck [usrc_sim::deck $ctx mc_check.sp $map]]]
+    set jobs [list [dict create name gm deck [hsim::deck $ctx mc_check.sp $map]]]
     # (a) the paired samples, interleaved over the processes
     set n [dict get $c samples]
     if {$n < 2} { error "mc_check: samples must be at least 2 for a standard deviation, got $n" }
     set base [dict get $c seed_base]
     set nch [expr {min([dict get $ctx maxjobs], $n)}]
-    set tpl [usrc_sim::readfile [file join [usrc_sim::benchdir] mc_check_sample.sp]]
+    set tpl [hsim::readfile [file join [hsim::benchdir] mc_check_sample.sp]]
     set vout0 [format %.6g [expr {[dict get $c v_sum] + $rf * $iref / 2.0}]]
     for {set j 0} {$j < $nch} {incr j} {
         set body {}
@@ -74,7 +74,7 @@ proc usrc_bench::mc_check::jobs {ctx} {
             append body [string map [list "{{K}}" $k "{{SEED}}" [expr {$base + $k}]] $tpl]
         }
         set name [format "pair%dof%d" $j $nch]
-        lappend jobs [dict create name $name deck [usrc_sim::deck $ctx mc_check_pair.sp \
+        lappend jobs [dict create name $name deck [hsim::deck $ctx mc_check_pair.sp \
             [dict create CHUNK $name SAMPLES $body SEED_BASE $base RF $rf GAIN $gain VOUT0 $vout0 \
                 MCCORNER [dict get $c mc_corner] MCTEMP [dict get $c mc_temp] \
                 MCSUPPLY [dict get $c mc_supply] VDD0 [dict get $c mc_supply]]]]
@@ -85,7 +85,7 @@ proc usrc_bench::mc_check::jobs {ctx} {
 # ---------------------------------------------------------------- own readers
 
 # A SPICE number with an optional scale suffix (f p n u m k meg g t), else "".
-proc usrc_bench::mc_check::spicenum {s} {
+proc hbench::mc_check::spicenum {s} {
     set s [string tolower [string trim $s "'\" "]]
     if {[string is double -strict $s]} { return [expr {double($s)}] }
     if {[regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])[a-z]*$} $s -> x u]} {
@@ -96,10 +96,10 @@ proc usrc_bench::mc_check::spicenum {s} {
 }
 
 # Logical lines (continuations joined) of a SPICE file: list of {lineno text}.
-proc usrc_bench::mc_check::spice_lines {f} {
+proc hbench::mc_check::spice_lines {f} {
     set out {}
     set n 0
-    foreach line [split [usrc_sim::readfile $f] \n] {
+    foreach line [split [hsim::readfile $f] \n] {
         incr n
         if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $out]} {
             lset out end 1 "[lindex $out end 1] $rest"
@@ -111,10 +111,10 @@ proc usrc_bench::mc_check::spice_lines {f} {
 }
 
 # The first `.lib <file> <section>` and `.include <file>` of a deck that ran.
-proc usrc_bench::mc_check::deck_files {run} {
+proc hbench::mc_check::deck_files {run} {
     set f [file join [dict get $run dir] deck.sp]
     set lib ""; set sec ""; set inc ""
-    foreach line [split [usrc_sim::readfile $f] \n] {
+    foreach line [split [hsim::readfile $f] \n] {
         if {$lib eq "" && [regexp -nocase {^\s*\.lib\s+(\S+)\s+(\S+)\s*$} $line -> lib sec]} continue
         if {$inc eq "" && [regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> inc]} continue
     }
@@ -128,7 +128,7 @@ proc usrc_bench::mc_check::deck_files {run} {
 # A_beta/sqrt(m*l*w*1e12), 1), w = agauss(w, sigma_W, 1), l = agauss(l, sigma_L, 1) (one
 # sigma: the third argument evaluates to 1 with mm_ok=1); any other form is an error
 # naming the file and line.
-proc usrc_bench::mc_check::kit_mismatch {libfile section} {
+proc hbench::mc_check::kit_mismatch {libfile section} {
     if {![file readable $libfile]} { error "nokit: $libfile not readable (is \$PDK_ROOT/ihp-sg13g2 the IHP SG13G2 kit?)" }
     set dir [file dirname $libfile]
     set in 0; set incs {}; set found 0
@@ -203,7 +203,7 @@ proc usrc_bench::mc_check::kit_mismatch {libfile section} {
 
 # The hv nmos devices of the usrc_mini subcircuit of a netlist whose gate is net gate:
 # list of {name w l m} (SI), gate net compared without an extraction suffix (.t<n>).
-proc usrc_bench::mc_check::gate_devices {netlist gate} {
+proc hbench::mc_check::gate_devices {netlist gate} {
     set in 0; set devs {}
     foreach l [spice_lines $netlist] {
         lassign $l n text
@@ -230,10 +230,10 @@ proc usrc_bench::mc_check::gate_devices {netlist gate} {
 
 # The seed each sample of a deck that ran was drawn with (its setseed line before the
 # sample's echo): dict k -> seed.
-proc usrc_bench::mc_check::seeds_ran {run} {
+proc hbench::mc_check::seeds_ran {run} {
     set f [file join [dict get $run dir] deck.sp]
     set out {}; set s ""; set n 0
-    foreach line [split [usrc_sim::readfile $f] \n] {
+    foreach line [split [hsim::readfile $f] \n] {
         incr n
         if {[regexp {^\s*setseed\s+(\d+)\s*$} $line -> s]} continue
         if {[regexp {^\s*echo\s+"@ pair (\d+)} $line -> k]} {
@@ -246,7 +246,7 @@ proc usrc_bench::mc_check::seeds_ran {run} {
 }
 
 # Mean and sample standard deviation (two passes).
-proc usrc_bench::mc_check::mean_sd {xs} {
+proc hbench::mc_check::mean_sd {xs} {
     set n [llength $xs]
     set m [expr {[tcl::mathop::+ 0.0 {*}$xs] / $n}]
     set q 0.0
@@ -256,18 +256,18 @@ proc usrc_bench::mc_check::mean_sd {xs} {
 
 # ---------------------------------------------------------------- reduction
 
-proc usrc_bench::mc_check::reduce {ctx runs} {
+proc hbench::mc_check::reduce {ctx runs} {
     variable halves
     set ranacc {}
     # (b) gm/Id at the Monte Carlo condition
     set run [dict get $runs gm]
-    usrc_sim::rec $run end {}
-    set nom [usrc_sim::rec $run nom {ia ib vg its vdd}]
-    set lo [usrc_sim::rec $run lo {ia ib vg its vdd}]
-    set hi [usrc_sim::rec $run hi {ia ib vg its vdd}]
-    set wgm [usrc_sim::ran ranacc $run $nom nom]
+    hsim::rec $run end {}
+    set nom [hsim::rec $run nom {ia ib vg its vdd}]
+    set lo [hsim::rec $run lo {ia ib vg its vdd}]
+    set hi [hsim::rec $run hi {ia ib vg its vdd}]
+    set wgm [hsim::ran ranacc $run $nom nom]
     foreach {tag r} [list lo $lo hi $hi] {
-        if {[usrc_sim::ran ranacc $run $r $tag] ne $wgm} { error "[dict get $run log]: record $tag ran at another condition than nom" }
+        if {[hsim::ran ranacc $run $r $tag] ne $wgm} { error "[dict get $run log]: record $tag ran at another condition than nom" }
     }
     set dvg [expr {[dict get $hi vg] - [dict get $lo vg]}]
     if {$dvg <= 0} { error "[dict get $run log]: V(UMIRR) does not rise with I_REF" }
@@ -277,13 +277,13 @@ proc usrc_bench::mc_check::reduce {ctx runs} {
     set dev {}
     if {[has_devices $ctx]} {
         foreach h $halves {
-            set v [usrc_sim::rec $run "dev $h" [list gm_$h id_$h its vdd]]
-            usrc_sim::ran ranacc $run $v "dev $h"
+            set v [hsim::rec $run "dev $h" [list gm_$h id_$h its vdd]]
+            hsim::ran ranacc $run $v "dev $h"
             dict set dev $h [expr {[dict get $v gm_$h] / [dict get $v id_$h]}]
         }
     }
-    set vsum [usrc_sim::deck_value $run VOUTN]
-    set iref [usrc_sim::deck_value $run IREF]
+    set vsum [hsim::deck_value $run VOUTN]
+    set iref [hsim::deck_value $run IREF]
 
     # (a) the paired samples
     set got {}
@@ -292,18 +292,18 @@ proc usrc_bench::mc_check::reduce {ctx runs} {
     set lib ""
     dict for {name prun} $runs {
         if {$name eq "gm"} continue
-        usrc_sim::rec $prun end {}
+        hsim::rec $prun end {}
         lassign [deck_files $prun] plib psec pnet
         if {$lib eq ""} { set lib $plib; set sec $psec; set net $pnet }
-        if {[usrc_sim::deck_value $prun VSUMR] != $vsum} {
-            error "[dict get $prun dir]/deck.sp: VSUMR [usrc_sim::deck_value $prun VSUMR], the gm deck's VOUTN $vsum"
+        if {[hsim::deck_value $prun VSUMR] != $vsum} {
+            error "[dict get $prun dir]/deck.sp: VSUMR [hsim::deck_value $prun VSUMR], the gm deck's VOUTN $vsum"
         }
         set seeds [seeds_ran $prun]
         foreach r [dict get $prun records] {
             if {[lindex [lindex $r 0] 0] ne "pair"} continue
             lassign [lindex $r 0] - k seed
-            set v [usrc_sim::rec $prun [lindex $r 0] {ua ub vsa vsb its vdd}]
-            set w [usrc_sim::ran ranacc $prun $v "pair $k"]
+            set v [hsim::rec $prun [lindex $r 0] {ua ub vsa vsb its vdd}]
+            set w [hsim::ran ranacc $prun $v "pair $k"]
             if {$wpair eq ""} { set wpair $w } elseif {$w ne $wpair} {
                 error "[dict get $prun log]: paired sample $k ran at {$w}, others at {$wpair}"
             }
@@ -361,7 +361,7 @@ proc usrc_bench::mc_check::reduce {ctx runs} {
     set shalf [expr {sqrt(($gmid * $svt) ** 2 + $sbeta ** 2 + $sw ** 2 + $sl ** 2)}]
     set pred [expr {sqrt(2.0) * $shalf / sqrt($nh)}]
 
-    set conditions [usrc_sim::ran_conditions $ranacc $base $n]
+    set conditions [hsim::ran_conditions $ranacc $base $n]
     dict set conditions v_sum $vsum
     set wp [dict merge $wpair [dict create state S2 section $sec]]
     set wg [dict merge $wgm {state S1}]

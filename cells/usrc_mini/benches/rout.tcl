@@ -2,18 +2,18 @@
 # +-10 mV) and compliance voltage (lowest V(OUTP) where I(OUTP) >= (1 - comp_drop)
 # I(comp_vref), both from spec/spec.tcl, interpolated on a 5 mV sweep 0.1..2.0 V), unit A
 # in S1, over corners x temps x supplies.
-# Deck: rout.sp. Conditions are read back from what ran (usrc_sim::ran): the corner of the
+# Deck: rout.sp. Conditions are read back from what ran (hsim::ran): the corner of the
 # deck, the temperature and supply of every record and sweep (sensor), comp_vref as the
 # V(OUTP) the reference operating point ran at; comp_drop is this reduction's threshold.
 
-namespace eval usrc_bench::rout {
+namespace eval hbench::rout {
     variable vlo 0.1
     variable vhi 2.0
     variable vstep 0.005
     variable dv 0.010
 }
 
-proc usrc_bench::rout::jobs {ctx} {
+proc hbench::rout::jobs {ctx} {
     variable vlo; variable vhi; variable vstep; variable dv
     set vref [dict get $ctx cond comp_vref]
     set vs [dict get $ctx cond v_sum]
@@ -21,14 +21,14 @@ proc usrc_bench::rout::jobs {ctx} {
     foreach c [dict get $ctx cond corners] {
         set map [dict create CORNER $c VLO $vlo VHI $vhi VSTEP $vstep DV $dv VREF $vref \
             VM [format %.6g [expr {$vs - $dv}]] VP [format %.6g [expr {$vs + $dv}]]]
-        lappend jobs [dict create name $c deck [usrc_sim::deck $ctx rout.sp $map]]
+        lappend jobs [dict create name $c deck [hsim::deck $ctx rout.sp $map]]
     }
     return $jobs
 }
 
 # Compliance from sweep rows {v i ...}: the lowest v where i >= thr, interpolated linearly
 # between the last point below and the first at or above. Returns "" if never reached.
-proc usrc_bench::rout::compliance {rows thr} {
+proc hbench::rout::compliance {rows thr} {
     set pv ""; set pi ""
     foreach row $rows {
         lassign $row v i
@@ -41,7 +41,7 @@ proc usrc_bench::rout::compliance {rows thr} {
     return ""
 }
 
-proc usrc_bench::rout::reduce {ctx runs} {
+proc hbench::rout::reduce {ctx runs} {
     variable dv; variable vstep; variable vlo; variable vhi
     # this reduction's own threshold (reported as the condition comp_drop)
     set tol [dict get $ctx cond comp_drop]
@@ -52,16 +52,16 @@ proc usrc_bench::rout::reduce {ctx runs} {
     set table {}
     foreach c [dict get $cond corners] {
         set run [dict get $runs $c]
-        usrc_sim::rec $run end {}
+        hsim::rec $run end {}
         foreach t [dict get $cond temps] {
             foreach v [dict get $cond supplies] {
-                set rlo [usrc_sim::rec $run "$c $t $v lo" {ip its vdd}]
-                set rhi [usrc_sim::rec $run "$c $t $v hi" {ip its vdd}]
-                set rref [usrc_sim::rec $run "$c $t $v ref" {ip vref its vdd}]
+                set rlo [hsim::rec $run "$c $t $v lo" {ip its vdd}]
+                set rhi [hsim::rec $run "$c $t $v hi" {ip its vdd}]
+                set rref [hsim::rec $run "$c $t $v ref" {ip vref its vdd}]
                 # the where-dict holds what ran: every record of the condition must agree
-                set w [usrc_sim::ran ranacc $run $rref "$c $t $v ref"]
+                set w [hsim::ran ranacc $run $rref "$c $t $v ref"]
                 foreach {tag r} [list lo $rlo hi $rhi] {
-                    set w2 [usrc_sim::ran ranacc $run $r "$c $t $v $tag"]
+                    set w2 [hsim::ran ranacc $run $r "$c $t $v $tag"]
                     if {$w2 ne $w} { error "[dict get $run log]: record '$c $t $v $tag' ran at {$w2}, the reference at {$w}" }
                 }
                 set where [dict merge $w {state S1}]
@@ -75,7 +75,7 @@ proc usrc_bench::rout::reduce {ctx runs} {
                     set rout [expr {2.0 * $dv / ($ihi - $ilo)}]
                 }
                 set f [file join [dict get $run dir] sweep_${t}_${v}.dat]
-                set rows [usrc_sim::wrdata $f]
+                set rows [hsim::wrdata $f]
                 set npts [expr {int(round(($vhi - $vlo) / $vstep)) + 1}]
                 if {[llength $rows] != $npts} {
                     error "$f: [llength $rows] sweep points, expected $npts"
@@ -83,7 +83,7 @@ proc usrc_bench::rout::reduce {ctx runs} {
                 # the sweep ran at the condition of the records (sensor in every row)
                 foreach row [list [lindex $rows 0] [lindex $rows end]] {
                     lassign $row - - its vdd
-                    set w2 [usrc_sim::ran ranacc $run [dict create its $its vdd $vdd] "sweep $f"]
+                    set w2 [hsim::ran ranacc $run [dict create its $its vdd $vdd] "sweep $f"]
                     if {$w2 ne $w} { error "$f: the sweep ran at {$w2}, the operating points at {$w}" }
                 }
                 set thr [expr {(1.0 - $tol) * $iref}]
@@ -91,10 +91,10 @@ proc usrc_bench::rout::reduce {ctx runs} {
                 if {$comp eq ""} {
                     error "$f: I(OUTP) never reaches (1 - $tol) I(comp_vref) = $thr A"
                 }
-                if {$rout ne "Inf"} { usrc_sim::worst acc rout_min $rout $where min }
+                if {$rout ne "Inf"} { hsim::worst acc rout_min $rout $where min }
                 # ties: conditions within 0.1 mV keep the first in loop order (rout_check's
                 # own search agrees per condition within 0.08 mV, measured: same rule there)
-                usrc_sim::worst acc comp_max $comp $where max 1e-4
+                hsim::worst acc comp_max $comp $where max 1e-4
                 lappend table [list [dict get $w corner] [dict get $w temp] [dict get $w vdd] \
                     $rout $comp $iref]
             }
@@ -107,7 +107,7 @@ proc usrc_bench::rout::reduce {ctx runs} {
                              comp_max [lindex [dict get $acc comp_max] 0]]
     set where [dict create rout_min [lindex [dict get $acc rout_min] 1] \
                            comp_max [lindex [dict get $acc comp_max] 1]]
-    set conditions [usrc_sim::ran_conditions $ranacc {} 0]
+    set conditions [hsim::ran_conditions $ranacc {} 0]
     dict set conditions comp_vref [format %.6g [lindex $vrefs 0]]
     dict set conditions comp_drop $tol
     return [dict create conditions $conditions figures $figures where $where \

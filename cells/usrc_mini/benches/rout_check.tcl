@@ -11,33 +11,33 @@
 #    another threshold is refused) and interpolates linearly inside the bracket. Worst
 #    case (max over the conditions) and its location are this check's own.
 # Deck: rout_check.sp (one ngspice process per corner; temperatures and supplies looped
-# in .control). Conditions are read back (usrc_sim::ran); comp_vref is the V(OUTP) the
+# in .control). Conditions are read back (hsim::ran); comp_vref is the V(OUTP) the
 # reference operating point ran at, comp_drop this reduction's threshold.
 
-namespace eval usrc_bench::rout_check {
+namespace eval hbench::rout_check {
     variable blo 0.1
     variable bhi 2.0
     variable nhalf 16
 }
 
-proc usrc_bench::rout_check::jobs {ctx} {
+proc hbench::rout_check::jobs {ctx} {
     variable blo; variable bhi; variable nhalf
     set jobs {}
     foreach c [dict get $ctx cond corners] {
         set map [dict create CORNER $c VREF [dict get $ctx cond comp_vref] \
             DROP [dict get $ctx cond comp_drop] BLO $blo BHI $bhi NHALF $nhalf]
-        lappend jobs [dict create name $c deck [usrc_sim::deck $ctx rout_check.sp $map]]
+        lappend jobs [dict create name $c deck [hsim::deck $ctx rout_check.sp $map]]
     }
     return $jobs
 }
 
 # The compliance of one condition from its records: reference current, threshold, final
 # bracket (checked), interpolation inside the bracket. Returns {comp thr iref vref v_lo v_hi}.
-proc usrc_bench::rout_check::bisected {run tag drop} {
+proc hbench::rout_check::bisected {run tag drop} {
     variable blo; variable bhi; variable nhalf
-    set ref [usrc_sim::rec $run "$tag ref" {iref vref its vdd}]
-    set lo [usrc_sim::rec $run "$tag blo" {ip vo its vdd}]
-    set hi [usrc_sim::rec $run "$tag bhi" {ip vo its vdd}]
+    set ref [hsim::rec $run "$tag ref" {iref vref its vdd}]
+    set lo [hsim::rec $run "$tag blo" {ip vo its vdd}]
+    set hi [hsim::rec $run "$tag bhi" {ip vo its vdd}]
     set iref [dict get $ref iref]
     set thr [expr {(1.0 - $drop) * $iref}]
     set vl [dict get $lo vo]; set il [dict get $lo ip]
@@ -57,7 +57,7 @@ proc usrc_bench::rout_check::bisected {run tag drop} {
     return [list $comp $thr $iref [dict get $ref vref] $vl $vh]
 }
 
-proc usrc_bench::rout_check::reduce {ctx runs} {
+proc hbench::rout_check::reduce {ctx runs} {
     variable blo; variable bhi; variable nhalf
     # this reduction's own threshold (reported as the condition comp_drop)
     set drop [dict get $ctx cond comp_drop]
@@ -69,25 +69,25 @@ proc usrc_bench::rout_check::reduce {ctx runs} {
     set width [expr {($bhi - $blo) / 2.0 ** $nhalf}]
     foreach c [dict get $cond corners] {
         set run [dict get $runs $c]
-        usrc_sim::rec $run end {}
+        hsim::rec $run end {}
         foreach t [dict get $cond temps] {
             foreach v [dict get $cond supplies] {
                 set tag "$c $t $v"
-                set ac [usrc_sim::rec $run "$tag ac" {yac its vdd}]
-                set w [usrc_sim::ran ranacc $run $ac "$tag ac"]
+                set ac [hsim::rec $run "$tag ac" {yac its vdd}]
+                set w [hsim::ran ranacc $run $ac "$tag ac"]
                 foreach k {ref blo bhi} {
-                    set w2 [usrc_sim::ran ranacc $run [usrc_sim::rec $run "$tag $k" {its vdd}] "$tag $k"]
+                    set w2 [hsim::ran ranacc $run [hsim::rec $run "$tag $k" {its vdd}] "$tag $k"]
                     if {$w2 ne $w} { error "[dict get $run log]: record '$tag $k' ran at {$w2}, the ac record at {$w}" }
                 }
                 set where [dict merge $w {state S1}]
                 set y [dict get $ac yac]
                 set rout [expr {$y > 0 ? 1.0 / $y : Inf}]
-                usrc_sim::worst acc rout_min $rout $where min
+                hsim::worst acc rout_min $rout $where min
                 lassign [bisected $run $tag $drop] comp thr iref vref vl vh
                 lappend vrefs $vref
                 # ties: conditions within 0.1 mV keep the first in loop order (bench rout
                 # agrees per condition within 0.08 mV, measured: same rule there)
-                usrc_sim::worst acc comp_max $comp $where max 1e-4
+                hsim::worst acc comp_max $comp $where max 1e-4
                 lappend table [list [dict get $w corner] [dict get $w temp] [dict get $w vdd] \
                     $rout $comp $iref $vl $vh]
             }
@@ -95,7 +95,7 @@ proc usrc_bench::rout_check::reduce {ctx runs} {
     }
     set vrefs [lsort -unique -real $vrefs]
     if {[llength $vrefs] != 1} { error "rout_check: the reference operating points ran at V(OUTP) = {$vrefs}" }
-    set conditions [usrc_sim::ran_conditions $ranacc {} 0]
+    set conditions [hsim::ran_conditions $ranacc {} 0]
     dict set conditions comp_vref [format %.6g [lindex $vrefs 0]]
     dict set conditions comp_drop $drop
     set figures {}; set where {}

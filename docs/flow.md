@@ -1,24 +1,33 @@
 # The flow: steps, files and the result format
 
 Everything a step writes goes below `build/` (ignored; `make BUILD=dir` moves it, and
-`$HOVRAT_BUILD` tells the scripts). `B = build/usrc_mini`.
+`$HOVRAT_BUILD` tells the scripts). `B = build/<cell>`.
+
+One flow serves every cell: a cell is a folder `cells/<cell>/` that declares what the flow
+needs in `cell.tcl` (proc `<cell>::cell`: pins in order, benches, netlists, the deck
+elements its conditions are read from, what the geometry check and the extraction check
+need), its layout variants in `variants.tcl`, its sizing in `sizing.tcl` (proc
+`<cell>::sizing`), its source netlist `<cell>.sp`, layout `layout.tcl` and benches in
+`benches/`. `lib/hovrat.tcl` (`hovrat::cell`, `hovrat::cell_sizing`) reads them; the
+Makefile reads the declaration through `flow/cellinfo.tcl`; no flow script and no
+Makefile line names a cell. `make CELL=x` and `make test CELL=x` run one cell.
 
 | step | script | input | output |
 |---|---|---|---|
-| netlist | `lib/hovrat.tcl` `hovrat::netlist` | `cells/usrc_mini/usrc_mini.sp`, `sizing.tcl` | `B/netlist/usrc_mini.sim.spice`, `B/netlist/usrc_mini.cdl` |
-| layout | `cells/usrc_mini/layout.tcl` (Magic, batch) | `sizing.tcl`, `variants.tcl` | `B/layout/<variant>/usrc_mini.gds` |
+| netlist | `flow/netlist.tcl` (`hovrat::netlist`) | `cells/<cell>/<cell>.sp`, `sizing.tcl` | `B/netlist/<cell>.sim.spice`, `B/netlist/<cell>.cdl` |
+| layout | `cells/<cell>/layout.tcl` (Magic, batch) | `sizing.tcl`, `variants.tcl` | `B/layout/<variant>/<cell>.gds` |
 | drc | `flow/drc.tcl` | GDS | `B/drc/<variant>/result.tcl` |
 | lvs | `flow/lvs.tcl` | GDS + CDL | `B/lvs/<variant>/result.tcl` |
 | geometry | `flow/geomcheck.tcl` (reads GDS in Tcl, its own Magic extraction for the nets) | GDS + sizing | `B/geom/<variant>/result.tcl` |
-| extract | `flow/extract.tcl` (Magic R+C) | GDS (`EXTRACT_FROM`, default ok) | `B/extract/result.tcl`, `B/extract/usrc_mini.rc.spice` |
-| benches | `flow/sim.tcl` + `cells/usrc_mini/benches/*.tcl` | sim netlist or RC netlist | `B/sim/<mode>/<bench>-<netlist>/result.tcl` |
-| datasheet | `flow/report.tcl datasheet` | `spec/spec.tcl` + all result.tcl | `cells/usrc_mini/datasheet.md` (make), `B/datasheet.ci.md` (make test) |
+| extract | `flow/extract.tcl` (Magic R+C; DC check with the cell's `extract_check.sp`) | GDS (`EXTRACT_FROM`, default ok) | `B/extract/result.tcl`, `B/extract/<cell>.rc.spice` |
+| benches | `flow/sim.tcl <cell> <bench> ...` + `cells/<cell>/benches/*.tcl` | sim netlist or RC netlist | `B/sim/<mode>/<bench>-<netlist>/result.tcl` |
+| datasheet | `flow/report.tcl datasheet` | `spec/spec.tcl` + all result.tcl | `cells/<cell>/datasheet.md` (make), `B/datasheet.ci.md` (make test) |
 | times | `flow/report.tcl times` | all result.tcl | `B/times.<mode>.md` (a record, never in the datasheet) |
 | gates | `flow/report.tcl gates`, `tests/test_gates.tcl` | spec + results | exit 1 / FAIL lines on a miss |
 
-Layout variants (declared in `cells/usrc_mini/variants.tcl`, read by `layout.tcl` and
-`geomcheck.tcl`): `ok` (the cell) and the planted faults with their just-inside twins, each
-caught by the gate the declaration names:
+Layout variants of usrc_mini (declared in `cells/usrc_mini/variants.tcl`, read by
+`layout.tcl` and `geomcheck.tcl`): `ok` (the cell) and the planted faults with their
+just-inside twins, each caught by the gate the declaration names:
 
 | variant | fault | gate that must catch it | its twin (must pass) |
 |---|---|---|---|
@@ -73,7 +82,7 @@ model section of each deck's `.lib` line, the temperature of a bench-only sensor
 ran. `tests/test_consistency.tcl` compares them with the spec table's values.
 
 Worst cases keep the first condition of the fixed loop order among values equal within
-numerical noise (`usrc_sim::worst`), so the same seeds give a byte-identical datasheet
+numerical noise (`hsim::worst`), so the same seeds give a byte-identical datasheet
 (`tests/test_repro.tcl`).
 
 The spec table (`spec/spec.tcl`) names, per row, the bench and figure it is read from; the
