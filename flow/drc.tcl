@@ -115,8 +115,7 @@ proc drc::main {argv} {
     }
     lassign $argv gds top rundir
     set rundir [file normalize $rundir]
-    set variant [expr {[info exists ::env(HOVRAT_VARIANT)] && $::env(HOVRAT_VARIANT) ne ""
-                       ? $::env(HOVRAT_VARIANT) : [file tail $rundir]}]
+    set variant [hovrat::variant_of $rundir]
     set res [dict create step drc variant $variant verdict fail seconds 0 figures {} detail {}]
     set resfile [file join $rundir result.tcl]
     file mkdir $rundir
@@ -151,11 +150,7 @@ proc drc::main {argv} {
             error "run_drc.py exit $rc disagrees with $n violations in $report (see $log)"
         }
     } msg]} {
-        dict set res seconds [hovrat::since $t0]
-        dict set res detail [dict create error $msg]
-        hovrat::write_result $resfile $res
-        puts stderr "drc: $msg"
-        return 2
+        return [hovrat::step_error $res $resfile $t0 drc $msg]
     }
     set tables [dict get $tb tables]
     set off [dict get $tb off]

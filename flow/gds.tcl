@@ -321,8 +321,7 @@ proc gds::poly_rects {pts} {
         }
     }
     set xs [lsort -integer -unique $xs]
-    set out {}
-    set prev {}
+    set slabs {}
     for {set k 0} {$k < [llength $xs] - 1} {incr k} {
         set xa [lindex $xs $k]; set xb [lindex $xs $k+1]
         set cross {}
@@ -349,7 +348,18 @@ proc gds::poly_rects {pts} {
                 }
             }
         }
-        # merge with the previous slab where the interval set is the same
+        lappend slabs [list $ivs $xa $xb]
+    }
+    return [slab_rects $slabs]
+}
+
+# Rectangles of a list of vertical slabs {y-intervals xa xb} (left to right): neighbour
+# slabs with the same intervals merged into one rectangle each.
+proc gds::slab_rects {slabs} {
+    set out {}
+    set prev {}
+    foreach sl $slabs {
+        lassign $sl ivs xa xb
         if {[llength $prev] && [lindex $prev 0] eq $ivs && [lindex $prev 2] == $xa} {
             lset prev 2 $xb
         } else {
@@ -359,8 +369,8 @@ proc gds::poly_rects {pts} {
     }
     if {[llength $prev]} { lappend out $prev }
     set rects {}
-    foreach s $out {
-        lassign $s ivs xa xb
+    foreach sl $out {
+        lassign $sl ivs xa xb
         foreach iv $ivs { lappend rects [list $xa [lindex $iv 0] $xb [lindex $iv 1]] }
     }
     return $rects
@@ -514,8 +524,7 @@ proc gds::union {rects} {
     set xs [lsort -integer -unique $xs]
     # sort by x1 so each slab only scans what can span it
     set rects [lsort -integer -index 0 $rects]
-    set out {}
-    set prev {}
+    set slabs {}
     for {set k 0} {$k < [llength $xs] - 1} {incr k} {
         set xa [lindex $xs $k]; set xb [lindex $xs $k+1]
         set ivs {}
@@ -532,20 +541,9 @@ proc gds::union {rects} {
                 lappend merged [list $a $b]
             }
         }
-        if {[llength $prev] && [lindex $prev 0] eq $merged && [lindex $prev 2] == $xa} {
-            lset prev 2 $xb
-        } else {
-            if {[llength $prev]} { lappend out $prev }
-            set prev [list $merged $xa $xb]
-        }
+        lappend slabs [list $merged $xa $xb]
     }
-    if {[llength $prev]} { lappend out $prev }
-    set res {}
-    foreach s $out {
-        lassign $s ivs xa xb
-        foreach iv $ivs { lappend res [list $xa [lindex $iv 0] $xb [lindex $iv 1]] }
-    }
-    return $res
+    return [slab_rects $slabs]
 }
 
 # Intersection of two rectangles, or {} when they share no area.

@@ -648,8 +648,7 @@ proc geom::main {argv} {
     }
     lassign $argv gdsf rundir cell
     set rundir [file normalize $rundir]
-    set variant [expr {[info exists ::env(HOVRAT_VARIANT)] && $::env(HOVRAT_VARIANT) ne ""
-                       ? $::env(HOVRAT_VARIANT) : [file tail $rundir]}]
+    set variant [hovrat::variant_of $rundir]
     set res [dict create step geom variant $variant]
     if {[catch {
         if {![file exists $gdsf]} { error "missing file: $gdsf (has the layout step run?)" }
@@ -690,12 +689,7 @@ proc geom::main {argv} {
         }
         set verdict [expr {[dict get $figures faults] == 0 ? "pass" : "fail"}]
     } msg]} {
-        dict set res verdict fail
-        dict set res seconds [hovrat::since $t0]
-        dict set res detail [list error $msg gds $gdsf]
-        catch {hovrat::write_result [file join $rundir result.tcl] $res}
-        puts stderr "geomcheck: error: $msg"
-        return 2
+        return [hovrat::step_error $res [file join $rundir result.tcl] $t0 geomcheck $msg [list gds $gdsf]]
     }
     dict set res verdict $verdict
     dict set res seconds [hovrat::since $t0]

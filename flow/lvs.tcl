@@ -109,8 +109,7 @@ proc lvs::main {argv} {
     }
     lassign $argv gds cdl top rundir
     set rundir [file normalize $rundir]
-    set variant [expr {[info exists ::env(HOVRAT_VARIANT)] && $::env(HOVRAT_VARIANT) ne ""
-                       ? $::env(HOVRAT_VARIANT) : [file tail $rundir]}]
+    set variant [hovrat::variant_of $rundir]
     set res [dict create step lvs variant $variant verdict fail seconds 0 figures {} detail {}]
     set resfile [file join $rundir result.tcl]
     file mkdir $rundir
@@ -149,11 +148,7 @@ proc lvs::main {argv} {
         }
         set match [expr {$word eq "PASS" && $dbmatch}]
     } msg]} {
-        dict set res seconds [hovrat::since $t0]
-        dict set res detail [dict create error $msg]
-        hovrat::write_result $resfile $res
-        puts stderr "lvs: $msg"
-        return 2
+        return [hovrat::step_error $res $resfile $t0 lvs $msg]
     }
     set sum [lvs::summary $db]
     dict set res verdict [expr {$match ? "pass" : "fail"}]

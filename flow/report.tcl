@@ -16,10 +16,26 @@ source [file join [file dirname [info script]] .. lib hovrat.tcl]
 
 proc spec_path {} { return [hovrat::spec_file] }
 
-proc fmtv {m unit} {
+# A value of a row as the datasheet prints it: 5 significant digits, or, for a row that
+# states its resolution (res: the numerical noise floor, in the row's unit), rounded to it
+# and "< res" below it, so that noise never changes the file.
+proc fmtnum {row v {digits 5}} {
+    if {[dict exists $row res]} {
+        set r [dict get $row res]
+        if {abs($v) < $r} { return "< $r" }
+        set v [expr {round($v / $r) * $r}]
+    }
+    return [format %.${digits}g $v]
+}
+
+proc fmtv {m row} {
     if {[dict get $m state] ne "measured"} { return "-" }
-    set v [dict get $m value]
-    return "[format %.5g $v] $unit"
+    return "[fmtnum $row [dict get $m value]] [dict get $row unit]"
+}
+
+proc fmtmargin {m row} {
+    if {[dict get $m state] ne "measured"} { return "-" }
+    return [fmtnum $row [dict get $m margin] 4]
 }
 
 proc where_text {m} {
@@ -52,16 +68,16 @@ proc datasheet {mode cell out} {
         if {[dict get $row kind] eq "stretch"} { set verdict "(stretch) $verdict" }
         if {[dict exists $meas layout]} {
             set m [dict get $meas layout]
-            set sch "[fmtv $m $unit] (layout)"
-            set rc "[fmtv $m $unit] (layout)"
-            set margins [expr {[dict get $m state] eq "measured" ? [format %.4g [dict get $m margin]] : "-"}]
+            set sch "[fmtv $m $row] (layout)"
+            set rc "[fmtv $m $row] (layout)"
+            set margins [fmtmargin $m $row]
         } else {
             array unset v; array unset mg
             foreach nl {schematic rc} {
                 if {![dict exists $meas $nl]} { set v($nl) "n/a"; set mg($nl) "-"; continue }
                 set m [dict get $meas $nl]
-                set v($nl) "[fmtv $m $unit][where_text $m]"
-                set mg($nl) [expr {[dict get $m state] eq "measured" ? [format %.4g [dict get $m margin]] : "-"}]
+                set v($nl) "[fmtv $m $row][where_text $m]"
+                set mg($nl) [fmtmargin $m $row]
             }
             set sch $v(schematic); set rc $v(rc)
             set margins "$mg(schematic) / $mg(rc)"

@@ -182,6 +182,21 @@ proc hsim::worst {varname name value where kind {res 0.0}} {
     }
 }
 
+# The resolution (SI) the spec table states for a figure of this bench (row key res, in
+# the row's unit), else default: one number serves the bench's worst-case ties and the
+# datasheet's rounding.
+proc hsim::row_res {ctx figure default} {
+    set s [hovrat::spec_load]
+    foreach id [dict get $s order] {
+        set r [dict get $s rows $id]
+        if {[dict get $r cell] eq [dict get $ctx cell] && [dict get $r bench] eq [dict get $ctx bench]
+                && [dict get $r figure] eq $figure && [dict exists $r res]} {
+            return [expr {[dict get $r res] / [dict get $hovrat::units [dict get $r unit]]}]
+        }
+    }
+    return $default
+}
+
 # ---------------------------------------------------------------- conditions read back
 namespace eval hsim {
     # the temperature sensor of bias.sp: R0 at tnom, tc1

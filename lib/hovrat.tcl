@@ -207,6 +207,24 @@ proc hovrat::read_result {path} {
     return $d
 }
 
+# The layout variant a sign-off step judges: $HOVRAT_VARIANT, else its run folder's name.
+proc hovrat::variant_of {rundir} {
+    if {[info exists ::env(HOVRAT_VARIANT)] && $::env(HOVRAT_VARIANT) ne ""} { return $::env(HOVRAT_VARIANT) }
+    return [file tail $rundir]
+}
+
+# A step that could not run (missing tool, kit or input): its result with verdict fail,
+# the seconds so far and detail {error msg ...extra}, the message on stderr; returns 2
+# (the exit code that stops the build).
+proc hovrat::step_error {res resfile t0 step msg {extra {}}} {
+    dict set res verdict fail
+    dict set res seconds [since $t0]
+    dict set res detail [concat [list error $msg] $extra]
+    catch {write_result $resfile $res}
+    puts stderr "$step: error: $msg"
+    return 2
+}
+
 # Seconds since an earlier [clock milliseconds].
 proc hovrat::since {t0} {
     return [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
@@ -251,7 +269,7 @@ proc hovrat::spice_rundir {dir} {
 
 namespace eval hovrat {
     variable row_keys_required {cell kind brief limit unit side stat bench figure netlists cond}
-    variable row_keys_optional {fig why}
+    variable row_keys_optional {fig why res}
     variable kinds  {binding stretch}
     variable sides  {min max}
     variable stats  {typical worst sigma mean+3sigma count sign-off}
@@ -384,10 +402,13 @@ proc hovrat::spec_load {{path ""}} {
                         error "$path:$start: row $id: $k '[dict get $r $k]' is not one of: [join $allowed {, }]"
                     }
                 }
-                foreach k {limit fig} {
+                foreach k {limit fig res} {
                     if {[dict exists $r $k] && ![string is double -strict [dict get $r $k]]} {
                         error "$path:$start: row $id: $k '[dict get $r $k]' is not a number"
                     }
+                }
+                if {[dict exists $r res] && [dict get $r res] <= 0} {
+                    error "$path:$start: row $id: res '[dict get $r res]' is not positive"
                 }
                 foreach nl [dict get $r netlists] {
                     if {$nl ni $netlist_kinds} {
@@ -568,14 +589,15 @@ proc hovrat::gate_misses {mode cell {path ""}} {
     return $miss
 }
 
-# The unmet list: binding rows of blocks not built yet (hovrat::cell_built), not yet
-# measured or not met. List of {id cell why}. A binding row of a built cell is never
-# here: it is gated, and a miss fails `make test`.
+# The unmet list: every binding row not yet measured or not met. List of {id cell why}.
+# A row of a built cell (hovrat::cell_built) is also a gate: it is listed with "GATE
+# MISSED" and fails `make test` (tests/test_gates.tcl), so a green CI lists only rows of
+# blocks not built yet.
 proc hovrat::unmet {mode {path ""}} {
     set out {}
     foreach item [spec_status $mode $path] {
         lassign $item id row meas
-        if {[dict get $row kind] ne "binding" || [cell_built [dict get $row cell]] || [row_met $meas]} continue
+        if {[dict get $row kind] ne "binding" || [row_met $meas]} continue
         set why {}
         dict for {nl m} $meas {
             switch -- [dict get $m state] {
@@ -587,16 +609,18 @@ proc hovrat::unmet {mode {path ""}} {
                 default { lappend why "$nl: [dict get $m state] ([dict get $m why])" }
             }
         }
-        lappend out [list $id [dict get $row cell] [join $why {; }]]
+        set why [join $why {; }]
+        if {[cell_built [dict get $row cell]]} { set why "GATE MISSED (built cell, make test fails): $why" }
+        lappend out [list $id [dict get $row cell] $why]
     }
     return $out
 }
 
 proc hovrat::format_unmet {mode {path ""}} {
     set u [unmet $mode $path]
-    set lines [list "unmet list ([llength $u] binding rows of blocks not built yet):"]
+    set lines [list "unmet list ([llength $u] binding rows not yet measured or not met):"]
     foreach r $u { lappend lines [format "  %-14s %-10s %s" {*}$r] }
-    # the built cells: their binding rows are gates (a miss fails make test), not unmet rows
+    # the built cells: their binding rows are gates (a miss fails make test)
     set cells {}
     foreach item [spec_status $mode $path] {
         set cell [dict get [lindex $item 1] cell]
@@ -605,7 +629,6 @@ proc hovrat::format_unmet {mode {path ""}} {
     foreach cell [lsort $cells] {
         set miss [gate_misses $mode $cell $path]
         lappend lines "gates of built cell $cell: [expr {[llength $miss] ? "[llength $miss] MISSED (make test fails)" : "all binding rows met"}]"
-        foreach m $miss { lappend lines "  $m" }
     }
     # stretch rows: measured and printed, never gating
     lappend lines "stretch rows (printed, gate nothing):"

@@ -22,6 +22,8 @@
 #   netlists  the netlists it is gated on: schematic rc | layout (sign-off steps)
 #   cond      the condition, in words (for the datasheet and the measurement plan)
 #   why       (optional) where a limit not in the brief comes from
+#   res       (optional) the figure's resolution in `unit` (its numerical noise floor):
+#             the datasheet rounds to it and prints "< res" below it
 
 # ------------------------------------------------------------------ conditions
 condition corners         {tt ss ff sf fs}
@@ -96,7 +98,7 @@ row usrc_leak   cell usrc_mini kind binding brief {(none: from the LSB)} \
     cond {off switch, its output at v_sum} \
     why {1 % of an LSB (sizing.tcl section 6)}
 row usrc_ab_sys cell usrc_mini kind binding brief {(none: from DNL/INL)} \
-    limit 0.1 unit % side max stat worst bench dc figure ab_sys_max netlists {schematic rc} \
+    limit 0.1 unit % side max stat worst bench dc figure ab_sys_max netlists {schematic rc} res 0.0001 \
     cond {|I_A - I_B| / I without mismatch: the layout's systematic error} \
     why {common centroid: the systematic A-B error must stay 5 x below the random single-unit budget (sizing.tcl section 7)}
 row usrc_sigma  cell usrc_mini kind binding brief {(none: from DNL/INL <= 0.5 LSB)} \

@@ -17,9 +17,6 @@
 #       bench in the control pair base (dict kind -> bench -> result) and judged by the
 #       command prefix agree (pair dict -> list of {name ok why}): the proof passes when
 #       some comparison fails. Returns a list of {mut_<name>_<kind> ok why}.
-#   mut::repeat bench kind mode out
-#       simulates the bench again into out/repeat-<bench> and compares figures and
-#       where-dicts byte for byte with the flow's own result: list of {name ok why}
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
 
 namespace eval mut {
@@ -62,21 +59,6 @@ proc mut::rereduce {bench kind mode benchdir runsdir out} {
     lassign [mut::sim $bench $kind $mode -benchdir $benchdir -runs $runsdir -out $out] rc msg
     if {$rc != 0} { error "re-reduction of $bench failed (exit $rc): [string range $msg 0 400]" }
     return [hovrat::read_result [file join $out result.tcl]]
-}
-
-proc mut::repeat {bench kind mode out} {
-    set p [file join [mut::simdir $bench $kind $mode] result.tcl]
-    if {![file exists $p]} { return [list [list repeat_where_$bench 0 "no flow result $p"]] }
-    set first [hovrat::read_result $p]
-    set d [file join $out repeat-$bench]
-    lassign [mut::sim $bench $kind $mode -out $d] rc msg
-    if {$rc != 0} { return [list [list repeat_where_$bench 0 "exit $rc: [string range $msg 0 400]"]] }
-    set again [hovrat::read_result [file join $d result.tcl]]
-    return [list \
-        [list repeat_where_$bench [expr {[dict get $again where] eq [dict get $first where]}] \
-            "where differs: {[dict get $again where]} vs the flow's {[dict get $first where]}"] \
-        [list repeat_figures_$bench [expr {[dict get $again figures] eq [dict get $first figures]}] \
-            "figures differ: {[dict get $again figures]} vs the flow's {[dict get $first figures]}"]]
 }
 
 proc mut::mode {argv script} {

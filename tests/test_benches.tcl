@@ -142,21 +142,7 @@ foreach c [concat [agree::dc $R(dc) $R(dc_check)] [agree::rout $R(rout) $R(rout_
 }
 
 # ---------------------------------------------------------------- Monte Carlo repeatability
-set rep [file join $testout mc-repeat]
-lassign [sim mc $kind $mode -out $rep] rc out
-if {$rc != 0} {
-    fail mc_repeat "exit $rc: $out"
-} else {
-    set r2 [result mc $rep]
-    set same 1
-    foreach k {sigma_pair mean_pair sigma_unit} {
-        if {[fig $r2 $k] ne [fig $R(mc) $k]} { set same 0 }
-    }
-    set f1 [file join $simroot mc-$kind samples.tcl]
-    set f2 [file join $rep samples.tcl]
-    check mc_repeat [expr {$same && [readfile $f1] eq [readfile $f2]}] \
-        "second run differs: [dict get $r2 figures] vs [dict get $R(mc) figures]"
-}
+# (a second full run gives the same samples byte for byte: tests/test_repro.tcl)
 set lines [split [string trim [readfile [file join $simroot mc-$kind samples.tcl]]] \n]
 set n [llength $lines]
 check mc_sample_count [expr {$n == [dict get $cond samples]}] "$n samples in samples.tcl"

@@ -35,10 +35,11 @@ foreach cell $cells {
     }
     check "gates_present:$cell" {$n > 0} "built cell $cell has no binding row in [hovrat::spec_file]"
 }
-# the unmet list holds no row of a built cell
+# the unmet list holds every binding row not met; with the built cells' gates met (above)
+# it holds only rows of blocks not built yet
 foreach u [hovrat::unmet $mode] {
     lassign $u id cell why
-    check "unmet_not_built:$id" {![hovrat::cell_built $cell]} "row $id of built cell $cell in the unmet list"
+    check "unmet_not_built:$id" {![hovrat::cell_built $cell]} "row $id of built cell $cell in the unmet list: $why"
 }
 
 if {![info exists ::env(HOVRAT_NESTED)]} {
@@ -72,6 +73,9 @@ if {![info exists ::env(HOVRAT_NESTED)]} {
         hovrat::write_file $f [join [lreplace $lines [expr {$ln - 1}] $last $new] \n]
         set miss [hovrat::gate_misses $mode [dict get $row cell] $f]
         check "flipped_side_fails:$id" {[lsearch -glob $miss "$id *"] >= 0} "side $to: misses {$miss}"
+        # and the unmet list that CI prints holds it, marked as a missed gate
+        set u [lsearch -index 0 -inline [hovrat::unmet $mode $f] $id]
+        check "flipped_side_in_unmet:$id" {[string match "GATE MISSED*" [lindex $u 2]]} "unmet entry: {$u}"
     }
     # one of them through the runner that `make test` calls
     set id [lindex $flipped 0]

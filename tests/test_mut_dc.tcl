@@ -138,15 +138,8 @@ foreach {name i want} $leaks {
     }
 }
 
-# ---------------------------------------------------------------- repeatability (ties)
-# A second simulation of the good schematic gives byte-identical figures and where-dicts
-# (worst-case ties broken by hsim::worst res, iteration in the jobs' fixed order).
-foreach b {dc dc_check} {
-    foreach c [mut::repeat $b schematic $mode $out] {
-        lassign $c name ok why
-        check $name {$ok} $why
-    }
-}
+# (repeatability: a second simulation of every bench gives byte-identical figures and
+# where-dicts: tests/test_repro.tcl)
 
 # ---------------------------------------------------------------- mutation proofs
 # Each mutation: a copy of the benches with one change, the flow's runs reduced again by

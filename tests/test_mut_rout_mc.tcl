@@ -56,16 +56,8 @@ foreach kind {schematic rc} {
     }
 }
 
-# ---------------------------------------------------------------- repeatability (ties)
-# A second simulation of the good schematic gives byte-identical figures and where-dicts
-# (worst-case ties broken by hsim::worst res, iteration in the jobs' fixed order).
-# (bench mc: tests/test_benches.tcl mc_repeat)
-foreach b {rout rout_check mc_check} {
-    foreach c [mut::repeat $b schematic $mode $out] {
-        lassign $c name ok why
-        check $name {$ok} $why
-    }
-}
+# (repeatability: a second simulation of every bench gives byte-identical figures and
+# where-dicts: tests/test_repro.tcl)
 
 # ---------------------------------------------------------------- mutation proofs
 # name bench what {file regexp replacement ...}; each is re-reduced on both netlists and

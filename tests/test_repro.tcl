@@ -1,9 +1,15 @@
-# test_repro.tcl: datasheets are reproducible: the same seeds give a byte-identical file.
+# test_repro.tcl: results and datasheets are reproducible: the same seeds give
+# byte-identical figures, worst-case conditions, Monte Carlo samples and datasheet.
 #   tclsh tests/test_repro.tcl
-# Copies the sign-off results of the flow's own tree (layouts, DRC, LVS, geometry, netlists:
-# gates whose figures are counts) into build/tests/repro/ and runs make there for the
-# rest (R+C extraction and every bench, both netlists, ci mode), then writes the datasheet
-# of both trees and compares them byte for byte. The datasheet holds no time, date or
+# Copies the sign-off results of the flow's own tree (layouts, DRC, LVS, geometry, netlists
+# and the R+C extraction) into build/tests/repro/ and runs make there for the rest (every
+# bench, both netlists, ci mode). The extraction is copied, not re-run: Magic 8.3's
+# extresist builds its R network in an order that changes from run to run (hash order),
+# so two extractions of one layout differ in their last digits and the noise-level figure
+# ab_sys (rc) in its fourth; the seeds make the simulations, not the extractor,
+# repeatable. Every bench's figures and
+# where-dicts (and the Monte Carlo samples file) must be byte-identical to the flow's own,
+# then the datasheets of both trees are written and compared byte for byte. The datasheet holds no time, date or
 # path; ties between worst-case conditions are broken in a fixed order (flow/sim.tcl
 # hsim::worst), so any difference is a reproducibility fault, named by its first line.
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
@@ -35,21 +41,36 @@ set main [hovrat::build_dir]
 set rep [file join $main tests repro]
 file delete -force $rep
 file mkdir [file join $rep usrc_mini]
-foreach d {netlist layout/ok drc/ok lvs/ok geom/ok} {
+foreach d {netlist layout/ok drc/ok lvs/ok geom/ok extract} {
     set src [file join $main usrc_mini $d]
     if {![file isdirectory $src]} { check repro_setup 0 "no $src (run make test first)"; done }
     file mkdir [file dirname [file join $rep usrc_mini $d]]
     exec cp -a $src [file join $rep usrc_mini $d]
 }
+proc readf {f} { set fh [open $f rb]; set t [read $fh]; close $fh; return $t }
 set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 2}]
 set rc [catch {exec make -s -C $root BUILD=$rep MODE=ci -j$jobs flow < /dev/null 2>@1} out]
 check repro_flow_ran {$rc == 0} [string range $out end-600 end]
+foreach f [lsort [glob -directory [file join $main usrc_mini sim ci] */result.tcl]] {
+    set run [file tail [file dirname $f]]
+    set g [file join $rep usrc_mini sim ci $run result.tcl]
+    if {![file exists $g]} { check repeat:$run 0 "the second run wrote no $g"; continue }
+    set r1 [hovrat::read_result $f]; set r2 [hovrat::read_result $g]
+    check repeat_figures:$run {[dict get $r1 figures] eq [dict get $r2 figures]} \
+        "{[dict get $r2 figures]} vs the flow's {[dict get $r1 figures]}"
+    check repeat_where:$run {[dict get $r1 where] eq [dict get $r2 where]} \
+        "{[dict get $r2 where]} vs the flow's {[dict get $r1 where]}"
+    set s1 [file join [file dirname $f] samples.tcl]
+    if {[file exists $s1]} {
+        set s2 [file join [file dirname $g] samples.tcl]
+        check repeat_samples:$run {[file exists $s2] && [readf $s1] eq [readf $s2]} "samples.tcl differs"
+    }
+}
 set a [file join $rep datasheet.main.md]
 set b [file join $rep datasheet.repro.md]
 set r1 [run_tcl [list env HOVRAT_BUILD=$main] flow/report.tcl datasheet ci usrc_mini $a]
 set r2 [run_tcl [list env HOVRAT_BUILD=$rep] flow/report.tcl datasheet ci usrc_mini $b]
 check repro_datasheets_written {[dict get $r1 rc] == 0 && [dict get $r2 rc] == 0} "[dict get $r1 out] [dict get $r2 out]"
-proc readf {f} { set fh [open $f rb]; set t [read $fh]; close $fh; return $t }
 set ta [readf $a]; set tb [readf $b]
 set first ""
 foreach la [split $ta \n] lb [split $tb \n] {
@@ -65,5 +86,10 @@ foreach line [split $ta \n] {
         if {$p ne "" && [string first $p $line] >= 0} { lappend bad $line }
     }
 }
+# a row with a stated resolution prints below it as "< res" (its noise never shows)
+set abrow [dict get [hovrat::spec_load] rows usrc_ab_sys]
+set abline [lindex [regexp -inline -line {^\| usrc_ab_sys .*$} $ta] 0]
+check datasheet_res_rounding {[string match "*< [dict get $abrow res] %*" $abline]} \
+    [lindex [regexp -inline -line {^\| usrc_ab_sys .*$} $ta] 0]
 check datasheet_no_times_or_paths {![llength $bad]} [lindex $bad 0]
 done

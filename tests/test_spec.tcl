@@ -49,7 +49,7 @@ check limits_cover_rows {[llength [dict keys [dict get $sz limits]]] >= 7} [dict
 # proof: each limit loosened by 2 (and tightened by 2) in a copy of the table fails its tie
 foreach id [dict keys [dict get $sz limits]] {
     set r [dict get $rows $id]
-    foreach {how f} {loosened 2.0 tightened 0.5} {
+    foreach {how f} {loosened 2.0 tightened 0.5 loosened_1pct 1.01 tightened_1pct 0.99} {
         set k [expr {[dict get $r side] eq "max" ? $f : 1.0 / $f}]
         set r2 [dict replace $rows $id [dict replace $r limit [expr {[dict get $r limit] * $k}]]]
         set t [lsearch -index 0 -inline [limit_ties $r2 $sz] $id]

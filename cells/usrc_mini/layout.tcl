@@ -366,6 +366,17 @@ proc lay::ring {x1 y1 x2 y2} {
 }
 
 # ------------------------------------------------------------------ periphery
+# One periphery device at (x, y) with its drain and source lifted to their Metal3 tracks
+# (T: net -> track y); the contact columns' x are recorded per net in the dict endsvar.
+proc lay::periph_dev {inst w l x y dnet snet T endsvar} {
+    upvar 1 $endsvar ends
+    mos $inst $w $l $x $y 0
+    stack13 [g $inst dx] [dict get $T $dnet]
+    stack13 [g $inst sx] [dict get $T $snet]
+    dict lappend ends $dnet [g $inst dx]
+    dict lappend ends $snet [g $inst sx]
+}
+
 # Cascodes (left, CR1 CA CB CR2) and switches (right, SAP SAN SBP SBN) in one row centred
 # on the array's middle row gap, right of the array ring. Metal3 tracks (y from the middle
 # gap): NA -0.9, NR -0.3, UMIRR +0.3, NB +0.9, CA +1.5, CB -1.5 over the cascodes;
@@ -387,10 +398,7 @@ proc lay::draw_periphery {A x0} {
     set sw   {XSAP OUTP DA CA  XSAN OUTN DAB CA  XSBP OUTP DB CB  XSBN OUTN DBB CB}
     set ends {}
     foreach {inst d gn s} $casc {
-        mos $inst $wc $lc $x $ym 0
-        stack13 [g $inst dx] [dict get $T $d]
-        stack13 [g $inst sx] [dict get $T $s]
-        dict lappend ends $d [g $inst dx]; dict lappend ends $s [g $inst sx]
+        periph_dev $inst $wc $lc $x $ym $d $s $T ends
         set x [expr {$x + $pitch}]
     }
     # UCAS: Metal1 across the top poly contacts (0.21 um above the S/D columns)
@@ -401,10 +409,7 @@ proc lay::draw_periphery {A x0} {
     set x [expr {$x + 0.5}]
     set gpads {}
     foreach {inst d gn s} $sw {
-        mos $inst $ww $lw $x $ym 0
-        stack13 [g $inst dx] [dict get $T $d]
-        stack13 [g $inst sx] [dict get $T $s]
-        dict lappend ends $d [g $inst dx]; dict lappend ends $s [g $inst sx]
+        periph_dev $inst $ww $lw $x $ym $d $s $T ends
         # gate: Metal1 riser from the top poly contact to a 0.5 x 0.5 um pin pad
         set gx [g $inst x]; set gy [g $inst gtop]
         rect metal1 [expr {$gx - [g $inst ghx]}] [expr {$gy - 0.08}] [expr {$gx + [g $inst ghx]}] [expr {$gy + 0.08}]

@@ -16,5 +16,7 @@ set bad {
     bad_count       {^condition mc_samples_ci} {40}                  {forty}                {not a count}
     unknown_command {^row area }           {^row area }              {rwo area }            {unknown command 'rwo'}
     duplicate_row   {^row sfdr }           {^row sfdr }              {row sndr }            {already defined}
+    res_not_number  {^row usrc_ab_sys }    {res 0.0001}              {res tiny}             {res 'tiny' is not a number}
+    res_negative    {^row usrc_ab_sys }    {res 0.0001}              {res -0.0001}          {res '-0.0001' is not positive}
     unbalanced      {^row vocm }           {brief \{output}          {brief \{\{output}     {unbalanced}
 }

@@ -13,12 +13,12 @@
 # B, equal to 1e-13 relative in the schematic, keep the first offered, unit A of S1; the smallest
 # real differences, A/B on the rc netlist and supply steps, are 2.7e-12 A), i_leak
 # 10 x abstol = 1e-14 A (leakage differences the operating point does not resolve),
-# ab_sys 1e-6 (reltol: the A/B difference is noise).
+# ab_sys the resolution of its spec row (res 0.0001 % = 1e-6, reltol: the A/B difference
+# is noise; the datasheet rounds to the same).
 
 namespace eval hbench::dc {
     variable res_unit 1e-13
     variable res_leak 1e-14
-    variable res_ab   1e-6
 }
 
 proc hbench::dc::jobs {ctx} {
@@ -49,7 +49,8 @@ proc hbench::dc::groups {run} {
 
 # Per condition: on-currents A and B in S1 and S2, off-side currents in S3 and S4.
 proc hbench::dc::reduce {ctx runs} {
-    variable res_unit; variable res_leak; variable res_ab
+    variable res_unit; variable res_leak
+    set res_ab [hsim::row_res $ctx ab_sys_max 1e-6]
     set acc {}
     set ran {}
     set abstols {}

@@ -64,9 +64,10 @@ that was not produced, fails it by name (`tests/test_gates.tcl`). Sign-off steps
 antenna rules, LVS, geometry, R+C extraction) record a failure as a gate result and the
 build goes on; only a missing tool, kit or input stops it.
 
-`make unmet` (and CI) prints the binding rows of blocks not built yet (now the six DAC
-rows) and the state of the built cells' gates. No release is cut while the list holds a row
-or a gate misses (`make release` refuses).
+`make unmet` (and CI) prints every binding row not yet measured or not met: a row of a
+built cell there is marked GATE MISSED and fails `make test`, so a green CI lists only the
+rows of blocks not built yet (now the six DAC rows). No release is cut while the list holds
+a row (`make release` refuses).
 
 ## Packages
 

@@ -59,7 +59,9 @@ without figures, `upstream_failed`, exit 1) and their rows fail by name.
 
 `make test` gates every binding row of every built cell (a folder in `cells/`) on the
 results it just produced (`tests/test_gates.tcl`): a miss or a missing figure is a FAIL.
-The unmet list holds only the binding rows of blocks not built yet.
+The unmet list holds every binding row not yet measured or not met; a built cell's row there
+is marked GATE MISSED and fails `make test`, so a green CI lists only rows of blocks not
+built yet.
 
 ## result.tcl
 

@@ -10,7 +10,7 @@ positive inside the limit. `brief` is the brief's figure, printed beside the lim
 | usrc_i_min | binding | I_REF 16 uA ideal, both units, both switch states, outputs at v_sum | 7.9985 uA (corner ss, temp -40, vdd 3, state S1, unit A) | 7.9985 uA (corner ss, temp -40, vdd 3, state S1, unit A) | >= 7.92 uA | 0.07854 / 0.07853 | pass | unary unit 16 LSB = 8 uA (LSB 0.5 uA) |
 | usrc_i_max | binding | I_REF 16 uA ideal, both units, both switch states, outputs at v_sum | 7.9996 uA (corner ff, temp 125, vdd 3.6, state S1, unit A) | 7.9996 uA (corner ff, temp 125, vdd 3.6, state S1, unit B) | <= 8.08 uA | 0.08035 / 0.08037 | pass | unary unit 16 LSB = 8 uA (LSB 0.5 uA) |
 | usrc_leak | binding | off switch, its output at v_sum | 0.00011063 nA (corner tt, temp 125, vdd 3, state S3, side OUTN) | 0.00011213 nA (corner tt, temp 125, vdd 3, state S3, side OUTN) | <= 5 nA | 5 / 5 | pass | (none: from the LSB) |
-| usrc_ab_sys | binding | \|I_A - I_B\| / I without mismatch: the layout's systematic error | 0 % (corner tt, temp -40, vdd 3, state S1) | 3.1871e-05 % (corner tt, temp -40, vdd 3, state S1) | <= 0.1 % | 0.1 / 0.09997 | pass | (none: from DNL/INL) |
+| usrc_ab_sys | binding | \|I_A - I_B\| / I without mismatch: the layout's systematic error | < 0.0001 % (corner tt, temp -40, vdd 3, state S1) | < 0.0001 % (corner tt, temp -40, vdd 3, state S1) | <= 0.1 % | 0.1 / 0.1 | pass | (none: from DNL/INL) |
 | usrc_sigma | binding | sigma of (I_A - I_B)/I over the Monte Carlo samples, tt_mismatch 27 C 3.3 V | 0.54466 % (corner tt, temp 27, vdd 3.3, state S1, section mos_tt_mismatch) | 0.55776 % (corner tt, temp 27, vdd 3.3, state S1, section mos_tt_mismatch) | <= 0.68 % | 0.1353 / 0.1222 | pass | (none: from DNL/INL <= 0.5 LSB) |
 | usrc_rout | binding | unit A on OUTP, dV/dI at v_sum | 126.51 MOhm (corner ss, temp 125, vdd 3, state S1) | 125.76 MOhm (corner ss, temp 125, vdd 3, state S1) | >= 30 MOhm | 96.51 / 95.76 | pass | (none: from INL) |
 | usrc_comp | binding | lowest output voltage with the unit within 0.1 % of its value at 1.65 V | 0.5359 V (corner ss, temp 125, vdd 3, state S1) | 0.5367 V (corner ss, temp 125, vdd 3, state S1) | <= 0.60 V | 0.0641 / 0.0633 | pass | (none: from the 2 V output swing) |
