@@ -77,10 +77,10 @@ the machine has them; no package is fetched at run time.
 
 ## What a run costs (measured December 2026)
 
-`make test` from a clean `build/`: 167 s on 8 cores; the whole `.ci/run` on a fresh clone
-pinned to 2 cores (taskset) 286 s, of which the tests' own DRC/LVS runs of the planted
-faults take 95 s. KLayout DRC of the cell (main, extra and antenna rules, one thread)
+`make test` from a clean `build/`: 130 s on 8 cores; the whole `.ci/run` on a fresh clone
+pinned to 2 cores (taskset) 247 s, of which the tests' own DRC/LVS runs of the planted
+faults take 91 s. KLayout DRC of the cell (main, extra and antenna rules, one thread)
 about 16 s, LVS about 5 s, Magic R+C extraction about 3 s. `make` (400 Monte Carlo
-samples, 5 corners) after `make test`: 41 s on 8 cores. Step times of a run are in
+samples, 5 corners) after `make test`: 33 s on 8 cores. Step times of a run are in
 `build/usrc_mini/times.<mode>.md` (never in the datasheet, which must be byte-identical
 for the same seeds).
