@@ -37,6 +37,33 @@ proc hovrat::kitdir {} {
     return $k
 }
 
+# The kit's local mismatch coefficients of one hv MOS model (sg13g2_moshv_mismatch.lib):
+# dict A_VT (V um, delvto_mm: 1-sigma VT shift of a 1 um^2 device) and A_beta (relative
+# um, factuo_mm: 1-sigma mobility factor of a 1 um^2 device). dev: hv_nmos | hv_pmos.
+# The Monte Carlo checks keep a parser of their own (tests/agree_rout_mc.tcl).
+proc hovrat::kit_mismatch {kitdir {dev hv_nmos}} {
+    set f [file join $kitdir libs.tech ngspice models sg13g2_moshv_mismatch.lib]
+    if {![file readable $f]} {
+        error "nokit: $f not readable (is \$PDK_ROOT/ihp-sg13g2 the IHP SG13G2 kit?)"
+    }
+    set fh [open $f]; set lines [split [read $fh] \n]; close $fh
+    set got {}
+    set n 0
+    foreach line $lines {
+        incr n
+        if {[regexp "^\\s*\\.param\\s+sg13g2_${dev}_(delvto|factuo)_mm\\s*=\\s*(\\S+)" $line -> k v]} {
+            if {![string is double -strict $v]} {
+                error "$f:$n: $dev ${k}_mm is not a number: $v"
+            }
+            dict set got $k $v
+        }
+    }
+    foreach k {delvto factuo} {
+        if {![dict exists $got $k]} { error "$f: no sg13g2_${dev}_${k}_mm line" }
+    }
+    return [dict create A_VT [dict get $got delvto] A_beta [dict get $got factuo]]
+}
+
 # Path of a tool, or an error naming it.
 proc hovrat::need_tool {name} {
     set p [auto_execok $name]
@@ -269,7 +296,7 @@ proc hovrat::spice_rundir {dir} {
 
 namespace eval hovrat {
     variable row_keys_required {cell kind brief limit unit side stat bench figure netlists cond}
-    variable row_keys_optional {fig why res}
+    variable row_keys_optional {fig why res pending}
     variable kinds  {binding stretch}
     variable sides  {min max}
     variable stats  {typical worst sigma mean+3sigma count sign-off}
@@ -610,6 +637,7 @@ proc hovrat::unmet {mode {path ""}} {
             }
         }
         set why [join $why {; }]
+        if {[dict exists $row pending]} { set why "$why; [dict get $row pending]" }
         if {[cell_built [dict get $row cell]]} { set why "GATE MISSED (built cell, make test fails): $why" }
         lappend out [list $id [dict get $row cell] $why]
     }

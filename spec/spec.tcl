@@ -22,6 +22,8 @@
 #   netlists  the netlists it is gated on: schematic rc | layout (sign-off steps)
 #   cond      the condition, in words (for the datasheet and the measurement plan)
 #   why       (optional) where a limit not in the brief comes from
+#   pending   (optional) what the figure still lacks (blocks still ideal): the unmet list
+#             prints it
 #   res       (optional) the figure's resolution in `unit` (its numerical noise floor):
 #             the datasheet rounds to it and prints "< res" below it
 
@@ -44,14 +46,21 @@ condition comp_drop       0.001
 condition i_ref           16e-6
 condition netlists        {schematic rc}
 condition top_temp        125
+# the cascode bias of the array benches (cells/usrc_array/benches/bias.sp): the replica
+# (ucas_replica into a diode-connected hv nmos W/L 1/4 um) and the edges of the UCAS
+# window the bias block must meet (rows bias_ucas_lo, bias_ucas_hi)
+condition ucas_replica    4e-6
+condition ucas_window     {1.20 1.30}
 
 # ------------------------------------------------------------------ the DAC (brief rows)
 row dnl      cell dac kind binding brief {DNL <= 0.5 LSB} fig 0.5 limit 0.5 unit LSB side max \
     stat mean+3sigma bench - figure dnl netlists {schematic rc} \
-    cond {all 256 codes, Monte Carlo mismatch, tt 27 C 3.3 V}
+    cond {all 256 codes, Monte Carlo mismatch, tt 27 C 3.3 V} \
+    pending {the array's share is row arr_dnl; still ideal: the 15:1 divider (/16, issue 7), the op-amp and R_F (ideal transimpedance, issue 9), the switch drivers (ideal gate levels, issue 8), the bias block (ideal I_REF and UCAS)}
 row inl      cell dac kind binding brief {INL <= 0.5 LSB} fig 0.5 limit 0.5 unit LSB side max \
     stat mean+3sigma bench - figure inl netlists {schematic rc} \
-    cond {end-point line, all 256 codes, Monte Carlo mismatch, tt 27 C 3.3 V}
+    cond {end-point line, all 256 codes, Monte Carlo mismatch, tt 27 C 3.3 V} \
+    pending {the array's share is row arr_inl; still ideal: the 15:1 divider (/16, issue 7), the op-amp and R_F (ideal transimpedance, issue 9), the switch drivers (ideal gate levels, issue 8), the bias block (ideal I_REF and UCAS)}
 row fs_err   cell dac kind binding brief {full-scale error within 5 % across corners at -40 C and 125 C} fig 5 \
     limit 5 unit % side max stat worst bench - figure fs_err netlists {schematic rc} \
     cond {every corner at -40 C and 125 C (the kit's top modelled temperature), 3.0-3.6 V}
@@ -127,3 +136,67 @@ row usrc_geom   cell usrc_mini kind binding brief {(sign-off)} limit 0 unit coun
 row usrc_ext    cell usrc_mini kind binding brief {(sign-off)} limit 1 unit count side min \
     stat sign-off bench extract figure verified netlists layout \
     cond {Magic R+C extraction: pins, devices and sizes equal the schematic's; DC unit currents within 0.5 % of the schematic's}
+
+# ------------------------------------------------------------------ the unit-source array usrc_array
+# Hand analysis: cells/usrc_array/sizing.tcl (sections 1-7); each limit below is computed
+# there (sizing dict key `limits`) and tests/test_spec.tcl ties the two.
+row arr_i_min   cell usrc_array kind binding brief {unary unit 16 LSB = 8 uA (LSB 0.5 uA)} \
+    limit 7.92 unit uA side min stat worst bench dc figure i_unit_min netlists {schematic rc} \
+    cond {I_REF 16 uA ideal, every unit and bit unit, UCAS replica and both window edges, outputs at v_sum} \
+    why {8 uA - 1 %: the mirror's systematic error (sizing.tcl section 7)}
+row arr_i_max   cell usrc_array kind binding brief {unary unit 16 LSB = 8 uA (LSB 0.5 uA)} \
+    limit 8.08 unit uA side max stat worst bench dc figure i_unit_max netlists {schematic rc} \
+    cond {I_REF 16 uA ideal, every unit and bit unit, UCAS replica and both window edges, outputs at v_sum} \
+    why {8 uA + 1 % (sizing.tcl section 7)}
+row arr_wt_sys  cell usrc_array kind binding brief {binary weights 1:2:4:8} \
+    limit 0.1 unit % side max stat worst bench dc figure wt_sys_max netlists {schematic rc} res 0.0001 \
+    cond {|I_Bj / (2^j x mean unary unit) - 1| without mismatch, every bit} \
+    why {systematic weight error 5 x below the random single-unit budget sigma_U,max (sizing.tcl section 7)}
+row arr_leak    cell usrc_array kind binding brief {(none: from the LSB)} \
+    limit 5 unit nA side max stat worst bench dc figure i_leak_max netlists {schematic rc} \
+    cond {off switch of every unit, its output at v_sum} \
+    why {1 % of an LSB (sizing.tcl section 7)}
+row arr_sigma   cell usrc_array kind binding brief {(none: from DNL/INL <= 0.5 LSB)} \
+    limit 0.68 unit % side max stat sigma bench mc figure sigma_pair netlists {schematic rc} \
+    cond {sigma of (I_Ui - I_Uj)/I over unary unit pairs and Monte Carlo samples, tt_mismatch 27 C 3.3 V, UCAS replica} \
+    why {Pelgrom budget of the whole DAC: sqrt(2) x sigma_U,max (sizing.tcl section 2)}
+row arr_dnl     cell usrc_array kind binding brief {DNL <= 0.5 LSB (the array's share)} \
+    limit 0.44 unit LSB side max stat mean+3sigma bench mc figure dnl_m3s netlists {schematic rc} \
+    cond {max |DNL| over 256 codes per sample, transistor-level unit currents, ideal /16 and transimpedance, tt_mismatch 27 C 3.3 V} \
+    why {the array's 80 % of the DNL variance: 0.5 x sqrt(0.8) rounded down (sizing.tcl section 2)}
+row arr_inl     cell usrc_array kind binding brief {INL <= 0.5 LSB (the array's share)} \
+    limit 0.44 unit LSB side max stat mean+3sigma bench mc figure inl_m3s netlists {schematic rc} \
+    cond {max |INL| (end-point) over 256 codes per sample, transistor-level unit currents, ideal /16 and transimpedance, tt_mismatch 27 C 3.3 V} \
+    why {the array's 80 % of the INL variance: 0.5 x sqrt(0.8) rounded down (sizing.tcl section 2)}
+row arr_rout    cell usrc_array kind binding brief {(none: from INL)} \
+    limit 30 unit MOhm side min stat worst bench rout figure rout_min netlists {schematic rc} \
+    cond {every unary unit on OUTP, dV/dI at v_sum, UCAS replica and both window edges} \
+    why {15 units x 0.1 V / R_out <= 0.1 LSB (sizing.tcl section 7)}
+row arr_comp    cell usrc_array kind binding brief {(none: from the 2 V output swing)} \
+    limit 0.60 unit V side max stat worst bench rout figure comp_max netlists {schematic rc} \
+    cond {lowest output voltage with the unit within 0.1 % of its value at 1.65 V, UCAS replica and both window edges} \
+    why {summing nodes at <= 0.7 V for 2 V per output at VDD 3.0 V (sizing.tcl section 7)}
+row arr_drc     cell usrc_array kind binding brief {(sign-off)} limit 0 unit count side max \
+    stat sign-off bench drc figure faults netlists layout \
+    cond {KLayout deck, main, extra and antenna rules (FEOL and BEOL), no density}
+row arr_lvs     cell usrc_array kind binding brief {(sign-off)} limit 1 unit count side min \
+    stat sign-off bench lvs figure match netlists layout \
+    cond {KLayout deck, deep mode, pins and device sizes against the CDL form}
+row arr_geom    cell usrc_array kind binding brief {(sign-off)} limit 0 unit count side max \
+    stat sign-off bench geom figure faults netlists layout \
+    cond {dummy ring complete around the 8 x 8 array, no metal over the source devices, every unit, bit and the reference on one common centroid in the sizing's placement}
+row arr_ext     cell usrc_array kind binding brief {(sign-off)} limit 1 unit count side min \
+    stat sign-off bench extract figure verified netlists layout \
+    cond {Magic R+C extraction: pins, devices and sizes equal the schematic's; DC unit currents within 0.5 % of the schematic's}
+
+# ------------------------------------------------------------------ the bias block (not built)
+# The UCAS window the array's benches ran at its edges (condition ucas_window): the bias
+# block inherits it.
+row bias_ucas_lo cell bias kind binding brief {(none: the array's cascode bias window)} \
+    limit 1.20 unit V side min stat worst bench - figure ucas_min netlists {schematic rc} \
+    cond {UCAS over every corner, temperature and supply, array loaded} \
+    why {the low edge of ucas_window: below it the array's unit current or output resistance leaves its rows (cells/usrc_array benches dc, rout)}
+row bias_ucas_hi cell bias kind binding brief {(none: the array's cascode bias window)} \
+    limit 1.30 unit V side max stat worst bench - figure ucas_max netlists {schematic rc} \
+    cond {UCAS over every corner, temperature and supply, array loaded} \
+    why {the high edge of ucas_window: above it the array's compliance leaves row arr_comp (cells/usrc_array bench rout)}

@@ -60,28 +60,7 @@ namespace eval usrc_mini {}
 
 # Kit mismatch coefficients: hv nmos delvto_mm (V um) and factuo_mm (relative um).
 proc usrc_mini::kit_mismatch {kitdir} {
-    set f [file join $kitdir libs.tech ngspice models sg13g2_moshv_mismatch.lib]
-    if {![file readable $f]} {
-        error "nokit: $f not readable (is \$PDK_ROOT/ihp-sg13g2 the IHP SG13G2 kit?)"
-    }
-    set fh [open $f]; set lines [split [read $fh] \n]; close $fh
-    set got {}
-    set n 0
-    foreach line $lines {
-        incr n
-        if {[regexp {^\s*\.param\s+sg13g2_hv_nmos_(delvto|factuo)_mm\s*=\s*(\S+)} $line -> k v]} {
-            if {![string is double -strict $v]} {
-                error "$f:$n: hv nmos ${k}_mm is not a number: $v"
-            }
-            dict set got $k $v
-        }
-    }
-    foreach k {delvto factuo} {
-        if {![dict exists $got $k]} { error "$f: no sg13g2_hv_nmos_${k}_mm line" }
-    }
-    # delvto_mm is the 1-sigma VT shift of a 1 um^2 device in V; factuo_mm the 1-sigma
-    # relative mobility factor of a 1 um^2 device.
-    return [dict create A_VT [dict get $got delvto] A_beta [dict get $got factuo]]
+    return [hovrat::kit_mismatch $kitdir hv_nmos]
 }
 
 proc usrc_mini::round_to {x grid} {
