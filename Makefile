@@ -1,15 +1,16 @@
 # Hovrat: the flow of every cell, and the tests.
 #   make        the main job: every step of every cell, full corner set, 400 Monte Carlo
-#               samples, writes cells/<cell>/datasheet.md; fails when a binding row of a
-#               built cell misses
+#               samples, writes cells/<cell>/datasheet.md (its plots in cells/<cell>/datasheet/);
+#               fails when a binding row of a built cell misses
 #   make test   the short forms (ci corner set, 40 samples), the planted faults and the
 #               tests, including the gates of every built cell on the results just made
 #               (tests/test_gates.tcl); ends with `N passed, N failed`
 #   make CELL=x / make test CELL=x   the same for one cell
+#   make plots MODE=ci|full   the datasheet plots alone (flow/plot.tcl), from the results there are
 # The kit is expected at $PDK_ROOT/ihp-sg13g2.
 #
 # A cell is a folder cells/<cell>/ with its declaration cell.tcl (pins, benches, netlists;
-# layout variants in variants.tcl), read here through flow/cellinfo.tcl: this file names
+# layout variants), read here through flow/cellinfo.tcl: this file names
 # no cell. BUILD (default build) is where everything is written; EXTRACT_FROM (default
 # ok) is the layout variant the R+C extraction and the rc benches take (the tests point it
 # at a planted fault to prove that a failing extraction is a recorded gate result).
@@ -36,12 +37,13 @@ GATED = rc=0; $(1) || rc=$$?; [ $$rc -le 1 ]
 # one field of a cell's declaration (flow/cellinfo.tcl); an empty answer stops make
 cellinfo = $(or $(shell $(TCL) flow/cellinfo.tcl $(1) $(2)),$(error cells/$(1)/cell.tcl: no $(2) (see tclsh flow/cellinfo.tcl $(1) $(2))))
 
-.PHONY: all test flow variants env unmet gates release clean
+.PHONY: all test flow variants env unmet gates plots release clean
 .DELETE_ON_ERROR:
 
 all: env
 	$(MAKE) -j$(JOBS) MODE=full CELL="$(CELL)" flow
 	for c in $(CELL); do \
+	  $(TCL) flow/plot.tcl full $$c cells/$$c/datasheet && \
 	  $(TCL) flow/report.tcl datasheet full $$c cells/$$c/datasheet.md && \
 	  $(TCL) flow/report.tcl times full $$c $(BUILD)/$$c/times.full.md || exit 1; done
 	$(TCL) flow/report.tcl unmet full
@@ -50,6 +52,7 @@ all: env
 test: env
 	$(MAKE) -j$(JOBS) MODE=ci CELL="$(CELL)" flow variants
 	for c in $(CELL); do \
+	  $(TCL) flow/plot.tcl ci $$c $(BUILD)/$$c/datasheet.ci && \
 	  $(TCL) flow/report.tcl datasheet ci $$c $(BUILD)/$$c/datasheet.ci.md && \
 	  $(TCL) flow/report.tcl times ci $$c $(BUILD)/$$c/times.ci.md || exit 1; done
 	$(TCL) flow/report.tcl unmet ci
@@ -64,6 +67,13 @@ unmet:
 gates:
 	$(TCL) flow/report.tcl gates $(MODE) $(CELL)
 
+# the plots a cell declares (cell.tcl key plots; none: nothing to do), drawn from the results
+# there are; the PNGs go beside the datasheet: cells/<cell>/datasheet/ (full, committed with
+# cells/<cell>/datasheet.md) or $(BUILD)/<cell>/datasheet.ci/ (ci)
+plots:
+	for c in $(CELL); do \
+	  $(TCL) flow/plot.tcl $(MODE) $$c $(if $(filter full,$(MODE)),cells/$$c/datasheet,$(BUILD)/$$c/datasheet.ci) || exit 1; done
+
 release:
 	$(TCL) flow/report.tcl release full
 
@@ -74,22 +84,24 @@ flow: $(foreach c,$(CELL),flow-$(c))
 variants: $(foreach c,$(CELL),variants-$(c))
 
 # ------------------------------------------------------------------ the rules of one cell
-# $(1) the cell. The layouts of the planted faults are built once by variants-<cell>;
-# tests/test_drc_lvs.tcl and tests/test_geom_extract.tcl run their gates on them.
+# $(1) the cell. The layouts of the planted faults are built once by variants-<cell>, with
+# the result of the gate each fault's declaration names (build/<cell>/<gate>/<variant>/);
+# the tests read those and run the other gates they check on the same layouts.
 define CELLRULES
 B_$(1)        := $(BUILD)/$(1)
-BENCHES_$(1)  := $(call cellinfo,$(1),benches)
-NETLISTS_$(1) := $(call cellinfo,$(1),netlists)
+RUNS_$(1)     := $(call cellinfo,$(1),benchruns)
 FAULTS_$(1)   := $(shell $(TCL) flow/cellinfo.tcl $(1) faults)
+FGATES_$(1)   := $(shell $(TCL) flow/cellinfo.tcl $(1) faultgates)
 SRC_$(1)      := cells/$(1)/cell.tcl cells/$(1)/sizing.tcl cells/$(1)/$(1).sp
-LAYSRC_$(1)   := cells/$(1)/layout.tcl $(wildcard cells/$(1)/variants.tcl)
+LAYSRC_$(1)   := cells/$(1)/layout.tcl cells/$(1)/cell.tcl lib/layout.tcl
 BENCHSRC_$(1) := flow/sim.tcl $(wildcard cells/$(1)/benches/*)
 
 .PHONY: flow-$(1) variants-$(1)
 flow-$(1): $$(B_$(1))/drc/ok/result.tcl $$(B_$(1))/lvs/ok/result.tcl $$(B_$(1))/geom/ok/result.tcl \
       $$(B_$(1))/extract/result.tcl \
-      $$(foreach b,$$(BENCHES_$(1)),$$(foreach n,$$(NETLISTS_$(1)),$$(B_$(1))/sim/$$(MODE)/$$(b)-$$(n)/result.tcl))
-variants-$(1): $$(foreach v,$$(FAULTS_$(1)),$$(B_$(1))/layout/$$(v)/$(1).gds)
+      $$(foreach r,$$(RUNS_$(1)),$$(B_$(1))/sim/$$(MODE)/$$(r)/result.tcl)
+variants-$(1): $$(foreach v,$$(FAULTS_$(1)),$$(B_$(1))/layout/$$(v)/$(1).gds) \
+      $$(foreach g,$$(FGATES_$(1)),$$(B_$(1))/$$(g)/result.tcl)
 
 $$(B_$(1))/netlist/$(1).sim.spice $$(B_$(1))/netlist/$(1).cdl &: $$(SRC_$(1)) $(LIB) flow/netlist.tcl
 	$(TCL) flow/netlist.tcl $(1) $$(B_$(1))/netlist
@@ -121,3 +133,10 @@ $$(B_$(1))/sim/$$(MODE)/%-rc/result.tcl: $$(B_$(1))/extract/result.tcl $$(BENCHS
 	$$(call GATED,$(TCL) flow/sim.tcl $(1) $$* rc $$(MODE) -out $$(@D))
 endef
 $(foreach c,$(CELLS),$(eval $(call CELLRULES,$(c))))
+
+# a bench that reads another bench's result (cell.tcl reads) runs after it
+define BENCHDEP
+$(BUILD)/$(1)/sim/$(MODE)/$(2)/result.tcl: $(BUILD)/$(1)/sim/$(MODE)/$(3)/result.tcl
+endef
+$(foreach c,$(CELLS),$(foreach d,$(shell $(TCL) flow/cellinfo.tcl $(c) benchdeps),\
+  $(eval $(call BENCHDEP,$(c),$(word 1,$(subst :, ,$(d))),$(word 2,$(subst :, ,$(d)))))))

@@ -560,11 +560,26 @@ proc gds::isect {r s} {
 proc gds::and {a b} {
     set ua [union $a]; set ub [union $b]
     set out {}
+    # sweep in x: both lists sorted by their left edge; each piece of A meets only the
+    # pieces of B whose left edge lies before its right edge and that reach past its left
+    set ua [lsort -integer -index 0 $ua]
+    set ub [lsort -integer -index 0 $ub]
+    set nb [llength $ub]
+    set start 0
+    set active {}
     foreach r $ua {
-        foreach s $ub {
+        lassign $r x1 - x2
+        while {$start < $nb && [lindex $ub $start 0] < $x2} { lappend active [lindex $ub $start]; incr start }
+        set keep {}
+        foreach s $active {
+            # a piece of B that ends at or left of this piece's left edge meets no later
+            # piece of A either (their left edges only grow): drop it
+            if {[lindex $s 2] <= $x1} continue
+            lappend keep $s
             set i [isect $r $s]
             if {[llength $i]} { lappend out $i }
         }
+        set active $keep
     }
     return $out
 }
@@ -581,12 +596,18 @@ proc gds::touch {r s} {
 # Group disjoint rectangles into connected components. Returns a list of
 # {bbox area rects}.
 proc gds::components {rects} {
+    # sorted by left edge, a rectangle can touch only the later ones whose left edge is
+    # at or before its right edge (a sweep in x; the order of the result is by left edge)
+    set rects [lsort -integer -index 0 $rects]
     set n [llength $rects]
     for {set i 0} {$i < $n} {incr i} { set p($i) $i }
     for {set i 0} {$i < $n} {incr i} {
         set ri [lindex $rects $i]
+        set xr [lindex $ri 2]
         for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            if {[touch $ri [lindex $rects $j]]} {
+            set rj [lindex $rects $j]
+            if {[lindex $rj 0] > $xr} break
+            if {[touch $ri $rj]} {
                 set a [_find p $i]; set b [_find p $j]
                 if {$a != $b} { set p($a) $b }
             }
@@ -624,6 +645,42 @@ proc gds::layer_offgrid {flat keys} {
     set out {}
     foreach k $keys {
         if {[dict exists $flat offgrid $k]} { lappend out {*}[dict get $flat offgrid $k] }
+    }
+    return $out
+}
+
+# A coarse spatial index of rectangles: dict {bx by} -> rectangles touching that bin of
+# size bin (dbu). gds::near gives the rectangles of the bins a box touches (each once).
+proc gds::index {rects bin} {
+    set idx [dict create bin $bin]
+    set n 0
+    foreach r $rects {
+        lassign $r a b c d
+        for {set i [expr {$a / $bin}]} {$i <= $c / $bin} {incr i} {
+            for {set j [expr {$b / $bin}]} {$j <= $d / $bin} {incr j} {
+                dict lappend idx $i,$j $n
+            }
+        }
+        dict set idx r$n $r
+        incr n
+    }
+    return $idx
+}
+
+proc gds::near {idx box} {
+    set bin [dict get $idx bin]
+    lassign $box a b c d
+    set seen {}
+    set out {}
+    for {set i [expr {$a / $bin}]} {$i <= $c / $bin} {incr i} {
+        for {set j [expr {$b / $bin}]} {$j <= $d / $bin} {incr j} {
+            if {![dict exists $idx $i,$j]} continue
+            foreach n [dict get $idx $i,$j] {
+                if {[dict exists $seen $n]} continue
+                dict set seen $n 1
+                lappend out [dict get $idx r$n]
+            }
+        }
     }
     return $out
 }

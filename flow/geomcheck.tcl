@@ -28,11 +28,11 @@
 #              ring) and the unit centroids (means of their channel centres) must lie on
 #              the array centre within half the 5 nm grid (2.5 nm), which also puts them
 #              within 5 nm of each other. The placement is the variant's own from
-#              cells/<cell>/variants.tcl, else the sizing's; the variant is $HOVRAT_VARIANT,
-#              else the rundir's last folder name, and must be one of variants.tcl (an
+#              declaration (cell.tcl variants), else the sizing's; the variant is
+#              $HOVRAT_VARIANT, else the rundir's last folder name, and must be declared (an
 #              unknown one is an error). Only
 #              -nocentroid (the synthetic test layouts, which have no nets) skips this
-#              part, refused for a variant of variants.tcl, and the result records it as
+#              part, refused for a declared variant, and the result records it as
 #              skipped (centroid_checked 0).
 # Non-manhattan shapes on these layers are checked by their bounding box (conservative).
 #
@@ -245,7 +245,17 @@ proc geom::check {flat sz} {
     set missing [llength $missing_list]
     if {$nunits == 0} { set missing [expr {$R * $C}] }
 
-    # (b) metal over unit channels, (c) Metal2+ over array Activ
+    # (b) metal over unit channels, (c) Metal2+ over array Activ; each metal level's
+    # rectangles in a spatial index of 20 um bins (only the bins a device touches are
+    # searched)
+    set bin [expr {int(20.0 / $dbu)}]
+    set midx {}
+    foreach ln $metal_layers {
+        set keys {}
+        foreach dt $metal_dts { lappend keys $ln/$dt }
+        dict set midx $ln [gds::index [concat [gds::layer $flat $keys] [gds::layer_offgrid $flat $keys]] $bin]
+    }
+    set tidx [gds::index $tgo $bin]
     set moc {}
     set m2a {}
     set tgo_missing {}
@@ -258,7 +268,7 @@ proc geom::check {flat sz} {
         foreach r $rects {
             lassign $r a b c d
             set need [expr {$need + ($c - $a) * ($d - $b)}]
-            foreach t $tgo {
+            foreach t [gds::near $tidx $r] {
                 set i [gds::isect $r $t]
                 if {[llength $i]} {
                     lassign $i a b c d
@@ -270,13 +280,10 @@ proc geom::check {flat sz} {
             lappend tgo_missing [list row [lindex $sl 0] col [lindex $sl 1] bbox [umbox $dbu $bb]]
         }
         foreach ln $metal_layers {
-            set keys {}
-            foreach dt $metal_dts { lappend keys $ln/$dt }
-            set mr [gds::layer $flat $keys]
-            set mo [gds::layer_offgrid $flat $keys]
+            set cand [gds::near [dict get $midx $ln] $bb]
             set hit {}
             foreach r $rects {
-                foreach m [concat $mr $mo] {
+                foreach m $cand {
                     set i [gds::isect $r $m]
                     if {[llength $i]} { lappend hit $i }
                 }
@@ -293,10 +300,8 @@ proc geom::check {flat sz} {
                 foreach r [lindex $ac 2] { if {[llength [gds::isect $r $bb]]} { set ok 1; break } }
                 if {$ok} {
                     foreach ln [lrange $metal_layers 1 end] {
-                        set keys {}
-                        foreach dt $metal_dts { lappend keys $ln/$dt }
                         set hit {}
-                        foreach m [concat [gds::layer $flat $keys] [gds::layer_offgrid $flat $keys]] {
+                        foreach m [gds::near [dict get $midx $ln] [lindex $ac 0]] {
                             foreach r [lindex $ac 2] {
                                 set i [gds::isect $r $m]
                                 if {[llength $i]} { lappend hit $i }
@@ -654,17 +659,15 @@ proc geom::main {argv} {
         if {![file exists $gdsf]} { error "missing file: $gdsf (has the layout step run?)" }
         set decl [hovrat::cell $cell]
         set sz [array_of $decl [hovrat::cell_sizing $cell]]
-        set vfile [file join [dict get $decl dir] variants.tcl]
+        set vfile [dict get $decl file]
         if {!$docentroid && $variant in [dict get $decl variants]} {
             error "-nocentroid given for the layout variant $variant: the centroid part of a\
                    variant of $vfile is never skipped"
         }
         if {$docentroid} {
-            if {$variant ni [dict get $decl variants]} {
-                error "$vfile: unknown layout variant '$variant' (known: [dict get $decl variants])"
-            }
-            # the placement drawn: the variant's own (variants.tcl) or the sizing's
-            set v [::${cell}::variant $variant]
+            # the placement drawn: the variant's own (cell.tcl variants) or the sizing's;
+            # an unknown variant is an error naming cell.tcl
+            set v [hovrat::variant $cell $variant]
             set placement [expr {[llength [dict get $v placement]] ? [dict get $v placement] : [dict get $sz placement]}]
             if {[llength $placement] != [dict get $sz rows]
                 || [lsort -unique [lmap row $placement {llength $row}]] ne [dict get $sz cols]} {

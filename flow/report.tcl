@@ -11,6 +11,8 @@
 # HOVRAT_SPEC overrides the spec table (tests use it for altered tables). The datasheet
 # holds only what the seeds and the table determine (no times, no dates), so the same
 # seed gives a byte-identical file; step times go to the separate `times` report.
+# The datasheet also holds the sections a cell adds (cells/<cell>/datasheet_notes.tcl, proc
+# cell_notes) and links the plots it declares as flow/plot.tcl recorded them (plots_part).
 
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
 
@@ -43,6 +45,59 @@ proc where_text {m} {
     set parts {}
     dict for {k v} [dict get $m where] { lappend parts "$k $v" }
     return " ([join $parts {, }])"
+}
+
+# The cell's own datasheet sections: cells/<cell>/datasheet_notes.tcl, when the cell has
+# one, defines proc <cell>::datasheet_notes {ctx} (ctx: cell, mode, sizing) returning
+# markdown lines (its sections, each starting with a "## " heading); they follow the
+# sizing table. Figures there come from the sizing dict or result files, never a clock.
+proc cell_notes {mode cell sz} {
+    set f [file join [hovrat::root] cells $cell datasheet_notes.tcl]
+    if {![file exists $f]} { return {} }
+    if {[info commands ::${cell}::datasheet_notes] eq ""} { uplevel #0 [list source $f] }
+    if {[info commands ::${cell}::datasheet_notes] eq ""} { error "$f: defines no proc ${cell}::datasheet_notes" }
+    if {[catch {::${cell}::datasheet_notes [dict create cell $cell mode $mode sizing $sz]} lines]} {
+        error "$f: $lines"
+    }
+    return [concat [list ""] $lines]
+}
+
+# A path relative to a folder (both made absolute): the datasheet's links.
+proc relpath {dir path} {
+    set a [file split [file normalize $dir]]
+    set b [file split [file normalize $path]]
+    set i 0
+    while {$i < [llength $a] && $i < [llength $b] && [lindex $a $i] eq [lindex $b $i]} { incr i }
+    set up [lrepeat [expr {[llength $a] - $i}] ..]
+    return [join [concat $up [lrange $b $i end]] /]
+}
+
+# The plots a cell declares (cell.tcl key plots), as the plot step (flow/plot.tcl) of this
+# mode recorded them in build/<cell>/plots/<mode>/<name>/result.tcl: a drawn plot is
+# linked relative to the datasheet (out), a skipped one named with its reason. Nothing
+# for a cell without plots.
+proc plots_part {mode cell out} {
+    set d [hovrat::cell $cell]
+    if {![dict exists $d plots] || ![llength [dict get $d plots]]} { return {} }
+    set L [list "" "## Plots (flow/plot.tcl, cells/$cell/plots/; mode $mode)" ""]
+    foreach name [dict get $d plots] {
+        set f [file join [hovrat::build_dir] $cell plots $mode $name result.tcl]
+        if {![file exists $f]} {
+            lappend L "- $name: not drawn (the plot step has not run in mode $mode)" ""
+            continue
+        }
+        set r [hovrat::read_result $f]
+        set png [expr {[dict exists $r detail png] ? [dict get $r detail png] : ""}]
+        if {[dict get $r state] eq "drawn" && [file exists $png]} {
+            lappend L "!\[$name\]([relpath [file dirname $out] $png])" "" \
+                "[dict get $r detail caption]." ""
+        } elseif {[dict get $r state] eq "skipped"} {
+            lappend L "- $name: not drawn: [dict get $r detail reason]" ""
+        } else {
+            lappend L "- $name: not drawn (its PNG is missing: run the plot step again)" ""
+        }
+    }
+    return [lrange $L 0 end-1]
 }
 
 proc datasheet {mode cell out} {
@@ -99,22 +154,33 @@ proc datasheet {mode cell out} {
             if {[dict exists $sz $k]} { lappend L "| $what | [format %.4g [dict get $sz $k]] |" }
         }
     }
+    if {![info exists sz]} { set sz {} }
+    lappend L {*}[cell_notes $mode $cell $sz]
+    lappend L {*}[plots_part $mode $cell $out]
     lappend L "" "## Conditions of this run (spec table, mode $mode)" ""
     set c [hovrat::spec_conditions $mode [spec_path]]
     dict for {k val} $c { lappend L "- $k: $val" }
     lappend L "" "## Conditions the benches ran (read back from ngspice: model section of the deck," \
-        "sensor temperature, supply; I_REF and v_sum of the deck)" ""
-    lappend L "| bench | netlist | sections | temps (C) | supplies (V) | I_REF (A) | v_sum (V) | samples |" \
-        "|---|---|---|---|---|---|---|---|"
-    set simdir [file join [hovrat::build_dir] $cell sim $mode]
-    foreach f [lsort [glob -nocomplain -directory $simdir */result.tcl]] {
-        if {[catch {hovrat::read_result $f} r] || ![dict exists $r conditions]} continue
-        set rc [dict get $r conditions]
-        set cols [list [dict get $r step] [dict get $r netlist]]
-        foreach k {sections temps supplies i_ref v_sum samples} {
-            lappend cols [expr {[dict exists $rc $k] ? [dict get $rc $k] : "-"}]
+        "sensor temperature, supply; I_REF and v_sum of the deck; other: what the bench read back" \
+        "besides)" ""
+    lappend L "| bench | netlist | sections | temps (C) | supplies (V) | I_REF (A) | v_sum (V) | samples | other |" \
+        "|---|---|---|---|---|---|---|---|---|"
+    set decl [hovrat::cell $cell]
+    set std {corners sections temps supplies i_ref v_sum samples seed_base}
+    dict for {b nls} [dict get $decl bench_netlists] {
+        foreach nl $nls {
+            set f [hovrat::result_path $cell $b $nl $mode]
+            if {![file exists $f] || [catch {hovrat::read_result $f} r] || ![dict exists $r conditions]} continue
+            set rc [dict get $r conditions]
+            set cols [list [dict get $r step] [dict get $r netlist]]
+            foreach k {sections temps supplies i_ref v_sum samples} {
+                lappend cols [expr {[dict exists $rc $k] ? [dict get $rc $k] : "-"}]
+            }
+            set other {}
+            dict for {k kv} $rc { if {$k ni $std && $kv ne ""} { lappend other "$k {$kv}" } }
+            lappend cols [expr {[llength $other] ? [join $other {, }] : "-"}]
+            lappend L "| [join $cols { | }] |"
         }
-        lappend L "| [join $cols { | }] |"
     }
     lappend L ""
     hovrat::write_file $out [join $L \n]

@@ -502,8 +502,9 @@ proc hsim::main {argv} {
     if {$bench ni [dict get $decl benches]} {
         error "unknown bench '$bench' (cells/$cell/cell.tcl declares: [dict get $decl benches])\n[usage]"
     }
-    if {$kind ni [dict get $decl netlists]} {
-        error "netlist must be one of [dict get $decl netlists], got '$kind'\n[usage]"
+    set bnl [dict get $decl bench_netlists $bench]
+    if {$kind ni $bnl} {
+        error "netlist must be one of $bnl (cells/$cell/cell.tcl, bench $bench), got '$kind'\n[usage]"
     }
     if {$mode ni {ci full}} { error "mode must be ci or full, got '$mode'\n[usage]" }
     set opts [dict create -netlist "" -out "" -sample "" -jobs "" -benchdir "" -runs ""]

@@ -319,10 +319,16 @@ proc hovrat::cell_built {cell} {
     return [file isdirectory [file join [root] cells $cell]]
 }
 
-# A cell's declaration (cells/<cell>/cell.tcl, proc <cell>::cell) with its layout variants
-# (cells/<cell>/variants.tcl, proc <cell>::variant_names, when there): a dict with pins,
-# benches, netlists, variants and what the cell declares for geom and extract. The shared
-# flow takes every cell-specific name from here. Errors name the file.
+# A cell's declaration (cells/<cell>/cell.tcl, proc <cell>::cell): a dict with
+#   pins           the subckt pins in order
+#   benches        the bench names, in run order
+#   bench_netlists bench -> the netlists it runs on (cell.tcl: benches {name {netlists} ..})
+#   netlists       every netlist some bench runs on
+#   reads          bench -> the benches whose results it reads (on the same netlist)
+#   variants       the layout variant names, ok first (cell.tcl: variants {name {..} ..};
+#                  hovrat::variant gives one in full)
+# and what the cell declares for conditions, geom, extract, plots. The shared flow takes
+# every cell-specific name from here. Errors name the file.
 proc hovrat::cell {cell} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} { error "bad input: '$cell' is not a cell name" }
     set dir [file join [root] cells $cell]
@@ -331,24 +337,79 @@ proc hovrat::cell {cell} {
     if {[info commands ::${cell}::cell] eq ""} { uplevel #0 [list source $f] }
     if {[info commands ::${cell}::cell] eq ""} { error "$f: defines no proc ${cell}::cell" }
     set d [::${cell}::cell]
-    foreach k {pins benches netlists} {
+    foreach k {pins benches} {
         if {![dict exists $d $k] || ![llength [dict get $d $k]]} { error "$f: the declaration has no $k" }
     }
-    foreach b [dict get $d benches] {
+    # benches: {name {netlist ..} ..}
+    set bn [dict get $d benches]
+    if {[llength $bn] % 2} { error "$f: benches must be pairs {bench {netlists}}, got {$bn}" }
+    set names {}; set nets {}
+    dict for {b nl} $bn {
+        if {![llength $nl]} { error "$f: bench $b runs on no netlist" }
+        foreach n $nl {
+            if {$n ni {schematic rc}} { error "$f: bench $b: netlist '$n' is not schematic or rc" }
+            if {$n ni $nets} { lappend nets $n }
+        }
         if {![file readable [file join $dir benches $b.tcl]]} {
             error "$f: bench $b has no script [file join $dir benches $b.tcl]"
         }
+        lappend names $b
     }
-    set v [file join $dir variants.tcl]
-    if {[file readable $v]} {
-        if {[info commands ::${cell}::variant_names] eq ""} { uplevel #0 [list source $v] }
-        dict set d variants [::${cell}::variant_names]
+    dict set d benches $names
+    dict set d bench_netlists $bn
+    # reads: bench -> the benches whose results (same netlist) it reads
+    if {[dict exists $d reads]} {
+        dict for {b rs} [dict get $d reads] {
+            foreach r [concat [list $b] $rs] {
+                if {$r ni $names} { error "$f: reads: '$r' is not a bench of the cell" }
+            }
+        }
     } else {
+        dict set d reads {}
+    }
+    dict set d netlists $nets
+    # variants: {name {drawing .. gate .. verdict .. ..} ..}; ok is always there
+    if {[dict exists $d variants]} {
+        set vt [dict get $d variants]
+        if {[llength $vt] % 2} { error "$f: variants must be pairs {name {..}}" }
+        dict set d variant_table $vt
+        set vn [dict keys $vt]
+        if {"ok" ni $vn} { error "$f: the variants declare no ok (the cell itself)" }
+        dict set d variants [concat ok [lsearch -all -inline -not -exact $vn ok]]
+    } else {
+        dict set d variant_table {ok {drawing ok gate all verdict pass}}
         dict set d variants ok
     }
     dict set d name $cell
     dict set d dir $dir
+    dict set d file $f
     return $d
+}
+
+# One layout variant of a cell in full: its declaration (cell.tcl variants) with the
+# cell's variant_defaults merged under its params, and its name. Keys: drawing params
+# placement gate (drc lvs geom, all for ok) verdict (pass fail) rule (the DRC rule that
+# must fire) twin (the just-inside twin of a fault, or the fault of a twin) brief.
+# An unknown name is an error naming cell.tcl.
+proc hovrat::variant {cell name} {
+    set d [cell $cell]
+    set vt [dict get $d variant_table]
+    if {![dict exists $vt $name]} {
+        error "[dict get $d file]: unknown layout variant '$name' (known: [dict keys $vt])"
+    }
+    set v [dict merge {drawing ok params {} placement {} gate all verdict pass rule {} twin {} brief {}} \
+        [dict get $vt $name]]
+    set defaults [expr {[dict exists $d variant_defaults] ? [dict get $d variant_defaults] : {}}]
+    dict set v params [dict merge $defaults [dict get $v params]]
+    foreach k [dict keys $v] {
+        if {$k ni {drawing params placement gate verdict rule twin brief}} {
+            error "[dict get $d file]: variant $name: unknown key '$k'"
+        }
+    }
+    if {[dict get $v gate] ni {all drc lvs geom}} { error "[dict get $d file]: variant $name: gate '[dict get $v gate]' is not drc, lvs, geom (or all)" }
+    if {[dict get $v verdict] ni {pass fail}} { error "[dict get $d file]: variant $name: verdict '[dict get $v verdict]' is not pass or fail" }
+    dict set v name $name
+    return $v
 }
 
 # The sizing dict of a cell (cells/<cell>/sizing.tcl, proc <cell>::sizing kitdir).
@@ -507,12 +568,19 @@ proc hovrat::spec_conditions {mode {path ""}} {
         full { set corners [dict get $c corners];    set n [dict get $c mc_samples_full] }
         default { error "hovrat::spec_conditions: mode must be ci or full, got '$mode'" }
     }
-    return [dict create corners $corners temps [dict get $c temps] \
+    set out [dict create corners $corners temps [dict get $c temps] \
         supplies [dict get $c supplies] seed_base [dict get $c seed_base] samples $n \
         mc_corner [dict get $c mc_corner] mc_temp [dict get $c mc_temp] \
         mc_supply [dict get $c mc_supply] v_sum [dict get $c v_sum] \
         i_ref [dict get $c i_ref] comp_vref [dict get $c comp_vref] \
         comp_drop [dict get $c comp_drop] netlists [dict get $c netlists]]
+    # every other condition of the table as it stands (cell-specific ones: the benches
+    # that use them read them here)
+    dict for {k v} $c {
+        if {$k in {corners_ci mc_samples_ci mc_samples_full} || [dict exists $out $k]} continue
+        dict set out $k $v
+    }
+    return $out
 }
 
 # Value (SI) of a row's figure in the row's unit.

@@ -50,7 +50,17 @@ condition top_temp        125
 # (ucas_replica into a diode-connected hv nmos W/L 1/4 um) and the edges of the UCAS
 # window the bias block must meet (rows bias_ucas_lo, bias_ucas_hi)
 condition ucas_replica    4e-6
-condition ucas_window     {1.20 1.30}
+# window (bench scan of an ideal UCAS on a 10 mV grid, every corner, temperature, supply):
+# every unit within 8 uA +- 1 % for 0.90..1.60 V, R_out >= 30 MOhm for 1.10..1.34 V,
+# compliance <= 0.60 V only for 1.196..1.302 V, so compliance sets both edges. UCAS -
+# V_GS(cascode) is the mirror device's V_DS: low, the mirror leaves saturation first at
+# ss 125 C (largest V_GS); high, the cascode's source sits so high that the output needs
+# more than 0.60 V at ff 125 C (smallest V_GS). The cascode V_GS spread over the corners
+# (about 150 mV; the replica's UCAS spans 1.11..1.27 V) eats most of each corner's own
+# 230-250 mV range. Edges 1.22 and 1.28 V keep 24 and 22 mV of UCAS (about 7 sigma of a
+# cascode's random V_T) for the R+C netlist's drops: compliance <= 0.556 / 0.588 V and
+# R_out >= 109 / 64 MOhm there.
+condition ucas_window     {1.22 1.28}
 
 # ------------------------------------------------------------------ the DAC (brief rows)
 row dnl      cell dac kind binding brief {DNL <= 0.5 LSB} fig 0.5 limit 0.5 unit LSB side max \
@@ -193,10 +203,10 @@ row arr_ext     cell usrc_array kind binding brief {(sign-off)} limit 1 unit cou
 # The UCAS window the array's benches ran at its edges (condition ucas_window): the bias
 # block inherits it.
 row bias_ucas_lo cell bias kind binding brief {(none: the array's cascode bias window)} \
-    limit 1.20 unit V side min stat worst bench - figure ucas_min netlists {schematic rc} \
+    limit 1.22 unit V side min stat worst bench - figure ucas_min netlists {schematic rc} \
     cond {UCAS over every corner, temperature and supply, array loaded} \
-    why {the low edge of ucas_window: below it the array's unit current or output resistance leaves its rows (cells/usrc_array benches dc, rout)}
+    why {the low edge of ucas_window: below 1.196 V the array's compliance leaves row arr_comp (the mirror leaves saturation, ss 125 C; cells/usrc_array bench rout)}
 row bias_ucas_hi cell bias kind binding brief {(none: the array's cascode bias window)} \
-    limit 1.30 unit V side max stat worst bench - figure ucas_max netlists {schematic rc} \
+    limit 1.28 unit V side max stat worst bench - figure ucas_max netlists {schematic rc} \
     cond {UCAS over every corner, temperature and supply, array loaded} \
-    why {the high edge of ucas_window: above it the array's compliance leaves row arr_comp (cells/usrc_array bench rout)}
+    why {the high edge of ucas_window: above 1.302 V the array's compliance leaves row arr_comp (ff 125 C; cells/usrc_array bench rout)}

@@ -64,6 +64,16 @@ proc consist::result {bench result want} {
             }
         }
     }
+    # a cell-specific condition the bench records under the spec table's own name (e.g.
+    # the array's ucas_window, ucas_replica) must be the table's value
+    foreach k [dict keys $got] {
+        if {$k in {corners sections temps supplies i_ref v_sum samples seed_base comp_vref comp_drop}} continue
+        if {![dict exists $want $k]} continue
+        set a [dict get $got $k]; set b [dict get $want $k]
+        if {[llength $a] != [llength $b] || ![same_set $a $b]} {
+            lappend bad "$bench: ran $k {$a}, spec {$b}"
+        }
+    }
     if {$bench in {rout rout_check}} {
         foreach k {comp_vref comp_drop} {
             if {![dict exists $got $k] || abs([dict get $got $k] - [dict get $want $k]) > 1e-12} {

@@ -79,23 +79,21 @@ proc job_done {name ch lf} {
     set ::jobevent $name
 }
 
-# The flow's own sign-off of the ok cell (make's build/usrc_mini/<step>/ok), when it is
-# there and newer than the layout script, is read instead of run a second time.
-set reuse_ok {}
-foreach step {drc lvs} {
-    set f [file join build usrc_mini $step ok result.tcl]
-    if {[file exists $f] && [file mtime $f] >= [file mtime [file join cells usrc_mini layout.tcl]]
-        && [file mtime $f] >= [file mtime [file join flow $step.tcl]]} {
-        dict set reuse_ok $step [file dirname $f]
-    }
+# The flow's own sign-off runs (make's build/usrc_mini/<step>/<case>: the ok cell and the
+# faults' declared gates, `make variants`), when there and newer than their layout and the
+# step's script, are read instead of run a second time.
+set reuse {}
+proc reusable {step c} {
+    set f [file join build usrc_mini $step $c result.tcl]
+    set gds [file join build usrc_mini layout $c usrc_mini.gds]
+    expr {[file exists $f] && [file exists $gds] && [file mtime $f] >= [file mtime $gds]
+          && [file mtime $f] >= [file mtime [file join flow $step.tcl]]}
 }
 
 proc result {step c} {
-    global T reuse_ok
+    global T reuse
     set f [file join $T $step $c result.tcl]
-    if {$c eq "ok" && [dict exists $reuse_ok $step]} {
-        set f [file join [dict get $reuse_ok $step] result.tcl]
-    }
+    if {[dict exists $reuse $step/$c]} { set f [dict get $reuse $step/$c] }
     if {[catch {hovrat::read_result $f} r]} { return {} }
     return $r
 }
@@ -123,15 +121,22 @@ foreach c [lsort -unique [concat $drc_cases $lvs_cases]] {
 }
 
 # --------------------------------------------------------------- DRC and LVS
+foreach step {drc lvs} {
+    foreach c [set ${step}_cases] {
+        if {$c in $built && [reusable $step $c]} {
+            dict set reuse $step/$c [file join build usrc_mini $step $c result.tcl]
+        }
+    }
+}
 set jobs {}
 foreach c $drc_cases {
-    if {$c ni $built || ($c eq "ok" && [dict exists $reuse_ok drc])} continue
+    if {$c ni $built || [dict exists $reuse drc/$c]} continue
     dict set jobs drc/$c [dict create env [dict create HOVRAT_VARIANT $c] \
         log [file join $T drc $c.log] \
         cmd [list tclsh flow/drc.tcl [file join $L $c usrc_mini.gds] usrc_mini [file join $T drc $c]]]
 }
 foreach c $lvs_cases {
-    if {$c ni $built || ($c eq "ok" && [dict exists $reuse_ok lvs])} continue
+    if {$c ni $built || [dict exists $reuse lvs/$c]} continue
     dict set jobs lvs/$c [dict create env [dict create HOVRAT_VARIANT $c] \
         log [file join $T lvs $c.log] \
         cmd [list tclsh flow/lvs.tcl [file join $L $c usrc_mini.gds] $cdl usrc_mini [file join $T lvs $c]]]
@@ -168,10 +173,10 @@ foreach step {drc lvs} {
 set t0 [clock milliseconds]
 set codes [run_jobs $jobs]
 puts "drc+lvs: [hovrat::since $t0] s"
-dict for {step dir} $reuse_ok {
-    set r [hovrat::read_result [file join $dir result.tcl]]
-    dict set codes $step/ok [expr {[dict get $r verdict] eq "pass" ? 0 : 1}]
-    puts "$step ok: the flow's run in $dir"
+dict for {job f} $reuse {
+    set r [hovrat::read_result $f]
+    dict set codes $job [expr {[dict get $r verdict] eq "pass" ? 0 : 1}]
+    puts "$job: the flow's run in [file dirname $f]"
 }
 
 proc code {job} { global codes; expr {[dict exists $codes $job] ? [dict get $codes $job] : "not run"} }

@@ -212,7 +212,7 @@ proc make_case {name opts} {
 
 # geom: the synthetic cases have no nets (no contacts, metal or pins), so they skip the
 # common-centroid part explicitly (-nocentroid); geomv runs the full check, centroid part
-# included, as the flow does, on a layout variant of cells/usrc_mini/variants.tcl.
+# included, as the flow does, on a layout variant declared in cells/usrc_mini/cell.tcl.
 proc geom {gds case} {
     global T
     set dir [file join $T geom $case]
@@ -314,7 +314,7 @@ check geom_nocentroid_refused {[dict get $r rc] == 2 && [string match "*-nocentr
     "exit [dict get $r rc]: [dict get $r out]"
 # a variant geomcheck does not know is an error, not a skipped check
 set r [run_tcl {env HOVRAT_VARIANT=no_such_variant} flow/geomcheck.tcl [file join $T cases grid_complete.gds] [file join $T geom unknown_variant] usrc_mini]
-check geom_unknown_variant {[dict get $r rc] == 2 && [string match "*variants.tcl: unknown layout variant 'no_such_variant'*" [dict get $r out]]} \
+check geom_unknown_variant {[dict get $r rc] == 2 && [string match "*cell.tcl: unknown layout variant 'no_such_variant'*" [dict get $r out]]} \
     "exit [dict get $r rc]: [dict get $r out]"
 
 # fault positions are named: the missing corner dummy is slot row 0 col 0 at (0,0)

@@ -40,47 +40,54 @@ check min_ties_and_replaces {[lindex [dict get $acc h] 1] eq "third"} "kept [dic
 set main [hovrat::build_dir]
 set rep [file join $main tests repro]
 file delete -force $rep
-file mkdir [file join $rep usrc_mini]
-foreach d {netlist layout/ok drc/ok lvs/ok geom/ok extract} {
-    set src [file join $main usrc_mini $d]
-    if {![file isdirectory $src]} { check repro_setup 0 "no $src (run make test first)"; done }
-    file mkdir [file dirname [file join $rep usrc_mini $d]]
-    exec cp -a $src [file join $rep usrc_mini $d]
+set cells [hovrat::built_cells]
+foreach cell $cells {
+    file mkdir [file join $rep $cell]
+    foreach d {netlist layout/ok drc/ok lvs/ok geom/ok extract} {
+        set src [file join $main $cell $d]
+        if {![file isdirectory $src]} { check repro_setup 0 "no $src (run make test first)"; done }
+        file mkdir [file dirname [file join $rep $cell $d]]
+        exec cp -a $src [file join $rep $cell $d]
+    }
 }
 proc readf {f} { set fh [open $f rb]; set t [read $fh]; close $fh; return $t }
 set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 2}]
 set rc [catch {exec make -s -C $root BUILD=$rep MODE=ci -j$jobs flow < /dev/null 2>@1} out]
 check repro_flow_ran {$rc == 0} [string range $out end-600 end]
-foreach f [lsort [glob -directory [file join $main usrc_mini sim ci] */result.tcl]] {
-    set run [file tail [file dirname $f]]
-    set g [file join $rep usrc_mini sim ci $run result.tcl]
-    if {![file exists $g]} { check repeat:$run 0 "the second run wrote no $g"; continue }
-    set r1 [hovrat::read_result $f]; set r2 [hovrat::read_result $g]
-    check repeat_figures:$run {[dict get $r1 figures] eq [dict get $r2 figures]} \
-        "{[dict get $r2 figures]} vs the flow's {[dict get $r1 figures]}"
-    check repeat_where:$run {[dict get $r1 where] eq [dict get $r2 where]} \
-        "{[dict get $r2 where]} vs the flow's {[dict get $r1 where]}"
-    set s1 [file join [file dirname $f] samples.tcl]
-    if {[file exists $s1]} {
-        set s2 [file join [file dirname $g] samples.tcl]
-        check repeat_samples:$run {[file exists $s2] && [readf $s1] eq [readf $s2]} "samples.tcl differs"
+set texts {}
+foreach cell $cells {
+    foreach f [lsort [glob -directory [file join $main $cell sim ci] */result.tcl]] {
+        set run [file tail [file dirname $f]]
+        set g [file join $rep $cell sim ci $run result.tcl]
+        if {![file exists $g]} { check repeat:$cell:$run 0 "the second run wrote no $g"; continue }
+        set r1 [hovrat::read_result $f]; set r2 [hovrat::read_result $g]
+        check repeat_figures:$cell:$run {[dict get $r1 figures] eq [dict get $r2 figures]} \
+            "{[dict get $r2 figures]} vs the flow's {[dict get $r1 figures]}"
+        check repeat_where:$cell:$run {[dict get $r1 where] eq [dict get $r2 where]} \
+            "{[dict get $r2 where]} vs the flow's {[dict get $r1 where]}"
+        set s1 [file join [file dirname $f] samples.tcl]
+        if {[file exists $s1]} {
+            set s2 [file join [file dirname $g] samples.tcl]
+            check repeat_samples:$cell:$run {[file exists $s2] && [readf $s1] eq [readf $s2]} "samples.tcl differs"
+        }
     }
+    set a [file join $rep datasheet.$cell.main.md]
+    set b [file join $rep datasheet.$cell.repro.md]
+    set r1 [run_tcl [list env HOVRAT_BUILD=$main] flow/report.tcl datasheet ci $cell $a]
+    set r2 [run_tcl [list env HOVRAT_BUILD=$rep] flow/report.tcl datasheet ci $cell $b]
+    check repro_datasheets_written:$cell {[dict get $r1 rc] == 0 && [dict get $r2 rc] == 0} "[dict get $r1 out] [dict get $r2 out]"
+    set ta [readf $a]; set tb [readf $b]
+    set first ""
+    foreach la [split $ta \n] lb [split $tb \n] {
+        if {$la ne $lb} { set first "main: $la | repro: $lb"; break }
+    }
+    check datasheet_byte_identical:$cell {$ta eq $tb} $first
+    dict set texts $cell $ta
 }
-set a [file join $rep datasheet.main.md]
-set b [file join $rep datasheet.repro.md]
-set r1 [run_tcl [list env HOVRAT_BUILD=$main] flow/report.tcl datasheet ci usrc_mini $a]
-set r2 [run_tcl [list env HOVRAT_BUILD=$rep] flow/report.tcl datasheet ci usrc_mini $b]
-check repro_datasheets_written {[dict get $r1 rc] == 0 && [dict get $r2 rc] == 0} "[dict get $r1 out] [dict get $r2 out]"
-set ta [readf $a]; set tb [readf $b]
-set first ""
-foreach la [split $ta \n] lb [split $tb \n] {
-    if {$la ne $lb} { set first "main: $la | repro: $lb"; break }
-}
-check datasheet_byte_identical {$ta eq $tb} $first
 # nothing in it that changes from run to run by itself: no time, no date, no path of
 # this machine (the checkout, the build folder, the kit)
 set bad {}
-foreach line [split $ta \n] {
+foreach line [split [join [dict values $texts] \n] \n] {
     if {[regexp -nocase {seconds|\m20[0-9][0-9]-[0-9][0-9]-} $line]} { lappend bad $line }
     foreach p [list $root $main $::env(PDK_ROOT)] {
         if {$p ne "" && [string first $p $line] >= 0} { lappend bad $line }
@@ -88,8 +95,7 @@ foreach line [split $ta \n] {
 }
 # a row with a stated resolution prints below it as "< res" (its noise never shows)
 set abrow [dict get [hovrat::spec_load] rows usrc_ab_sys]
-set abline [lindex [regexp -inline -line {^\| usrc_ab_sys .*$} $ta] 0]
-check datasheet_res_rounding {[string match "*< [dict get $abrow res] %*" $abline]} \
-    [lindex [regexp -inline -line {^\| usrc_ab_sys .*$} $ta] 0]
+set abline [lindex [regexp -inline -line {^\| usrc_ab_sys .*$} [dict get $texts usrc_mini]] 0]
+check datasheet_res_rounding {[string match "*< [dict get $abrow res] %*" $abline]} $abline
 check datasheet_no_times_or_paths {![llength $bad]} [lindex $bad 0]
 done

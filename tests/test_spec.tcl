@@ -27,8 +27,8 @@ foreach need {dnl inl fs_err settling power vocm sndr sfdr area iref_acc mirror_
 # every limit the hand analysis derives (sizing.tcl, dict key limits: row -> SI value) is
 # the spec table's limit of that row, within 0.5 % (the table's rounding); a limit moved in
 # the table alone (loosened or tightened by 2) fails
-source [file join $root cells usrc_mini sizing.tcl]
-set sz [usrc_mini::sizing [hovrat::kitdir]]
+set sizings {}
+foreach cell [hovrat::built_cells] { dict set sizings $cell [hovrat::cell_sizing $cell [hovrat::kitdir]] }
 proc limit_ties {rows sz} {
     set out {}
     dict for {id si} [dict get $sz limits] {
@@ -41,23 +41,27 @@ proc limit_ties {rows sz} {
     }
     return $out
 }
-foreach t [limit_ties $rows $sz] {
-    lassign $t id ok why
-    check "limit_is_sizing:$id" {$ok} $why
-}
-check limits_cover_rows {[llength [dict keys [dict get $sz limits]]] >= 7} [dict keys [dict get $sz limits]]
-# proof: each limit loosened by 2 (and tightened by 2) in a copy of the table fails its tie
-foreach id [dict keys [dict get $sz limits]] {
-    set r [dict get $rows $id]
-    foreach {how f} {loosened 2.0 tightened 0.5 loosened_1pct 1.01 tightened_1pct 0.99} {
-        set k [expr {[dict get $r side] eq "max" ? $f : 1.0 / $f}]
-        set r2 [dict replace $rows $id [dict replace $r limit [expr {[dict get $r limit] * $k}]]]
-        set t [lsearch -index 0 -inline [limit_ties $r2 $sz] $id]
-        check "limit_tie_catches_$how:$id" {![lindex $t 1]} "limit x $k still tied: [lindex $t 2]"
+dict for {cell sz} $sizings {
+    foreach t [limit_ties $rows $sz] {
+        lassign $t id ok why
+        check "limit_is_sizing:$id" {$ok} $why
+        check "limit_row_of_cell:$id" {[dict exists $rows $id] && [dict get $rows $id cell] eq $cell} \
+            "row $id is not a row of $cell"
     }
+    check "limits_cover_rows:$cell" {[llength [dict keys [dict get $sz limits]]] >= 7} [dict keys [dict get $sz limits]]
+    # proof: each limit loosened by 2 (and tightened by 2) in a copy of the table fails its tie
+    foreach id [dict keys [dict get $sz limits]] {
+        set r [dict get $rows $id]
+        foreach {how f} {loosened 2.0 tightened 0.5 loosened_1pct 1.01 tightened_1pct 0.99} {
+            set k [expr {[dict get $r side] eq "max" ? $f : 1.0 / $f}]
+            set r2 [dict replace $rows $id [dict replace $r limit [expr {[dict get $r limit] * $k}]]]
+            set t [lsearch -index 0 -inline [limit_ties $r2 $sz] $id]
+            check "limit_tie_catches_$how:$id" {![lindex $t 1]} "limit x $k still tied: [lindex $t 2]"
+        }
+    }
+    check "sizing_predicts_inside_budget:$cell" {[dict get $sz sigpair_pred] < [dict get $sz sigpair_max]} \
+        "predicted [dict get $sz sigpair_pred] vs budget [dict get $sz sigpair_max]"
 }
-check sizing_predicts_inside_budget {[dict get $sz sigpair_pred] < [dict get $sz sigpair_max]} \
-    "predicted [dict get $sz sigpair_pred] vs budget [dict get $sz sigpair_max]"
 
 # ---- malformed tables: each one generated from the real table by one change
 set fh [open [hovrat::spec_file]]; set text [read $fh]; close $fh
@@ -100,24 +104,17 @@ foreach {name pat from to want} $bad {
     }
 }
 
-# ---- gates: just past and just inside every binding row of usrc_mini, end to end
-set cellrows {}
-foreach id [dict get $spec order] {
-    set r [dict get $rows $id]
-    if {[dict get $r cell] eq "usrc_mini" && [dict get $r kind] eq "binding"} { lappend cellrows $id }
-}
-check gate_rows_present {[llength $cellrows] >= 11} "usrc_mini rows: $cellrows"
-
+# ---- gates: just past and just inside every binding row of every built cell, end to end
 array set scale [dict get $hovrat::units]
 # write one result per bench with every figure at a chosen value
-proc fake_build {dir values} {
+proc fake_build {dir cell values} {
     global rows
     file delete -force $dir
     set byres {}
     dict for {id si} $values {
         set r [dict get $rows $id]
         foreach nl [dict get $r netlists] {
-            set p [hovrat::result_path usrc_mini [dict get $r bench] $nl ci]
+            set p [hovrat::result_path $cell [dict get $r bench] $nl ci]
             dict set byres $p [dict get $r figure] $si
         }
     }
@@ -139,31 +136,42 @@ proc at {id where} {
 }
 set fake [file join $root build tests fake]
 set ::env(HOVRAT_BUILD) $fake
-set inside {}
-foreach id $cellrows { dict set inside $id [at $id in] }
-fake_build $fake $inside
-set r [run_tcl [list env HOVRAT_BUILD=$fake] flow/report.tcl gates ci usrc_mini]
-check gates_all_inside_pass {[dict get $r rc] == 0} [dict get $r out]
-foreach id $cellrows {
-    set row [dict get $rows $id]
-    set v [dict replace $inside $id [at $id out]]
-    fake_build $fake $v
-    set r [run_tcl [list env HOVRAT_BUILD=$fake] flow/report.tcl gates ci usrc_mini]
-    check "gate_past_limit:$id:[dict get $row side]" \
-        {[dict get $r rc] == 1 && [string match "*$id*" [dict get $r out]]} [dict get $r out]
-    # the verdict in both directions, directly
-    check "verdict:$id:inside" {[dict get [hovrat::verdict $row [at $id in]] verdict] eq "pass"} ""
-    check "verdict:$id:past"   {[dict get [hovrat::verdict $row [at $id out]] verdict] eq "fail"} ""
+set allinside {}
+foreach cell [hovrat::built_cells] {
+    set cellrows {}
+    foreach id [dict get $spec order] {
+        set r [dict get $rows $id]
+        if {[dict get $r cell] eq $cell && [dict get $r kind] eq "binding"} { lappend cellrows $id }
+    }
+    check "gate_rows_present:$cell" {[llength $cellrows] >= 11} "$cell rows: $cellrows"
+    set inside {}
+    foreach id $cellrows { dict set inside $id [at $id in] }
+    dict set allinside $cell $inside
+    fake_build $fake $cell $inside
+    set r [run_tcl [list env HOVRAT_BUILD=$fake] flow/report.tcl gates ci $cell]
+    check "gates_all_inside_pass:$cell" {[dict get $r rc] == 0} [dict get $r out]
+    foreach id $cellrows {
+        set row [dict get $rows $id]
+        set v [dict replace $inside $id [at $id out]]
+        fake_build $fake $cell $v
+        set r [run_tcl [list env HOVRAT_BUILD=$fake] flow/report.tcl gates ci $cell]
+        check "gate_past_limit:$id:[dict get $row side]" \
+            {[dict get $r rc] == 1 && [string match "*$id*" [dict get $r out]]} [dict get $r out]
+        # the verdict in both directions, directly
+        check "verdict:$id:inside" {[dict get [hovrat::verdict $row [at $id in]] verdict] eq "pass"} ""
+        check "verdict:$id:past"   {[dict get [hovrat::verdict $row [at $id out]] verdict] eq "fail"} ""
+    }
+    # a gate also fails on a missing figure and on a missing netlist pair
+    set id0 [lindex $cellrows 0]
+    fake_build $fake $cell [dict remove $inside $id0]
+    set r [run_tcl [list env HOVRAT_BUILD=$fake] flow/report.tcl gates ci $cell]
+    check "gate_missing_figure_fails:$cell" {[dict get $r rc] == 1} [dict get $r out]
+    fake_build $fake $cell $inside
+    file delete -force [file dirname [hovrat::result_path $cell [dict get $rows $id0 bench] rc ci]]
+    set r [run_tcl [list env HOVRAT_BUILD=$fake] flow/report.tcl gates ci $cell]
+    check "gate_missing_rc_run_fails:$cell" {[dict get $r rc] == 1 && [string match "*$id0 (rc)*" [dict get $r out]]} \
+        [dict get $r out]
 }
-# a gate also fails on a missing figure and on a missing netlist pair
-fake_build $fake [dict remove $inside usrc_rout]
-set r [run_tcl [list env HOVRAT_BUILD=$fake] flow/report.tcl gates ci usrc_mini]
-check gate_missing_figure_fails {[dict get $r rc] == 1} [dict get $r out]
-fake_build $fake $inside
-file delete -force [file dirname [hovrat::result_path usrc_mini mc rc ci]]
-set r [run_tcl [list env HOVRAT_BUILD=$fake] flow/report.tcl gates ci usrc_mini]
-check gate_missing_rc_run_fails {[dict get $r rc] == 1 && [string match "*usrc_sigma (rc)*" [dict get $r out]]} \
-    [dict get $r out]
 # every stretch row is printed but never gates: past its limit, `gates dac` ignores it
 foreach id [dict get $spec order] {
     set row [dict get $rows $id]
@@ -172,7 +180,16 @@ foreach id [dict get $spec order] {
     }
 }
 # the unmet list of the real table holds every binding DAC row (not built yet)
-fake_build $fake $inside
+file delete -force $fake
+dict for {cell inside} $allinside {
+    set byres {}
+    dict for {id si} $inside {
+        foreach nl [dict get $rows $id netlists] {
+            dict set byres [hovrat::result_path $cell [dict get $rows $id bench] $nl ci] [dict get $rows $id figure] $si
+        }
+    }
+    dict for {p figs} $byres { hovrat::write_result $p [dict create step fake figures $figs seconds 0] }
+}
 set u [hovrat::unmet ci]
 foreach id [dict get $spec order] {
     set row [dict get $rows $id]
@@ -180,7 +197,9 @@ foreach id [dict get $spec order] {
         check "unmet_holds:$id" {[lsearch -index 0 $u $id] >= 0} $u
     }
 }
-check unmet_without_met_rows {[lsearch -index 0 $u usrc_rout] < 0} $u
+foreach cell [hovrat::built_cells] {
+    check "unmet_without_met_rows:$cell" {![llength [lsearch -all -index 1 $u $cell]]} $u
+}
 set r [run_tcl [list env HOVRAT_BUILD=$fake] flow/report.tcl release ci]
 check release_refused_while_unmet {[dict get $r rc] == 1} [dict get $r out]
 file delete -force $fake

@@ -2,12 +2,37 @@
 # Plain Tcl, no packages, no kit: the Makefile reads it through flow/cellinfo.tcl.
 #
 #   pins       the subckt pins, in order (source netlist, CDL, extracted netlist, benches)
-#   benches    the simulation benches (cells/usrc_mini/benches/<bench>.tcl), in run order
-#   netlists   the netlists every bench runs on (schematic = the source netlist's sim form,
-#              rc = the R+C extraction)
+#   benches    the simulation benches (cells/usrc_mini/benches/<bench>.tcl), in run order,
+#              each with the netlists it runs on (schematic = the source netlist's sim
+#              form, rc = the R+C extraction)
+#   reads      (optional) bench -> the benches whose results it reads (the Makefile runs
+#              it after them)
+#   plots      (optional) the datasheet plots, cells/<cell>/plots/<name>.tcl (flow/plot.tcl)
 #   conditions the conditions read from the deck that ran (flow/sim.tcl): condition ->
 #              the bench deck element whose `dc` value it is (bias.sp, the decks)
-#   variants   (from variants.tcl) the layout variants: the cell (ok) and its planted faults
+#   variants   the layout variants, the cell (ok) and its planted faults, one table read by
+#              layout.tcl (what to draw), the Makefile (which gate each fault's result is
+#              made by) and flow/geomcheck.tcl (the placement the drawing must follow);
+#              hovrat::variant fills in the defaults. Per variant:
+#                drawing    the drawing that carries the fault (layout.tcl branches on it)
+#                params     drawing sizes, merged over variant_defaults (um):
+#                             missize  relative W growth of XMA1 (drawing missized)
+#                             cutgap   gap of the two Metal1 tabs (drawing spacing_cut;
+#                                      M1.b is 0.18)
+#                             sliver   width of the isolated GatPoly stripe (drawing
+#                                      feol_sliver; Gat.a 0.13 in the kit deck
+#                                      rule_decks/feol/5_8_gatpoly.drc)
+#                placement  the array placement drawn, rows of unit names with the top
+#                           active row first (the form of `placement` in sizing.tcl); {}
+#                           draws and checks the sizing's own
+#                gate       the gate that must catch the fault: drc, lvs, geom; all: the cell
+#                verdict    what that gate must say: fail for a fault, pass for a twin
+#                rule       the DRC rule that must fire (gate drc, verdict fail), else {}
+#                twin       the fault's just-inside twin (or the twin's fault), {} if none
+#                brief      one line
+#              The tests keep their own copy of the expectations (tests/test_drc_lvs.tcl,
+#              tests/test_geom_extract.tcl): this table says what is drawn, the tests what
+#              must happen.
 #   geom       what the geometry check (flow/geomcheck.tcl) needs of the unit-source array:
 #                sizing  the sizing-dict keys of the unit device W, L, the active rows and
 #                        columns, the dummy ring depth and the placement (rows of unit names,
@@ -26,14 +51,50 @@ namespace eval usrc_mini {}
 proc usrc_mini::cell {} {
     return {
         pins     {UMIRR UCAS DA DAB DB DBB OUTP OUTN VSS}
-        benches  {dc rout mc dc_check rout_check mc_check}
-        netlists {schematic rc}
+        benches  {dc {schematic rc} rout {schematic rc} mc {schematic rc}
+                  dc_check {schematic rc} rout_check {schematic rc} mc_check {schematic rc}}
         conditions {i_ref IREF v_sum VOUTN}
         geom {
             sizing {w w_s l l_s rows rows cols cols ring ring placement placement}
             nets   {ground VSS mirror UMIRR cascode UCAS reference R
                     pairs {A {DA DAB} B {DB DBB}}}
         }
+        variant_defaults {missize 0.10 cutgap 0.17 sliver 0.13}
+        variants {
+        ok              {drawing ok          params {}              placement {}
+                         gate all  verdict pass rule {} twin {}
+                         brief {the cell}}
+        gate_short      {drawing gate_short  params {}              placement {}
+                         gate lvs  verdict fail rule {} twin {}
+                         brief {DA and DAB strapped together in Metal1}}
+        spacing_cut     {drawing spacing_cut params {cutgap 0.17}   placement {}
+                         gate drc  verdict fail rule M1.b twin spacing_at_rule
+                         brief {two Metal1 tabs 0.17 um apart, M1.b - 0.01 um}}
+        spacing_at_rule {drawing spacing_cut params {cutgap 0.18}   placement {}
+                         gate drc  verdict pass rule {} twin spacing_cut
+                         brief {the same tabs exactly 0.18 um apart}}
+        feol_sliver     {drawing feol_sliver params {sliver 0.125}  placement {}
+                         gate drc  verdict fail rule Gat.a twin feol_at_rule
+                         brief {isolated GatPoly stripe 0.125 um wide, Gat.a - one 5 nm step}}
+        feol_at_rule    {drawing feol_sliver params {sliver 0.13}   placement {}
+                         gate drc  verdict pass rule {} twin feol_sliver
+                         brief {the same stripe exactly 0.13 um wide}}
+        no_dummy        {drawing no_dummy    params {}              placement {}
+                         gate geom verdict fail rule {} twin placement_mirror
+                         brief {ring dummy XMD2 left out}}
+        missized        {drawing missized    params {missize 0.10}  placement {}
+                         gate lvs  verdict fail rule {} twin missized_1step
+                         brief {XMA1 drawn 10 % wider than the netlist}}
+        missized_1step  {drawing missized    params {missize 0.0011} placement {}
+                         gate lvs  verdict fail rule {} twin missized
+                         brief {XMA1 drawn one 10 nm step wider}}
+        placement_swap  {drawing ok          params {}              placement {{R A B R} {R A B R}}
+                         gate geom verdict fail rule {} twin placement_mirror
+                         brief {array drawn R A B R / R A B R: A left of B in both rows, no common centroid}}
+        placement_mirror {drawing ok         params {}              placement {{R B A R} {R A B R}}
+                         gate geom verdict pass rule {} twin placement_swap
+                         brief {array drawn R B A R / R A B R: the mirror image, still common centroid}}
+    }
         extract {
             deck    extract_check.sp
             figures {I_AB {iop1 {2 I_UNIT}} I_A {iop2 {1 I_UNIT}} I_B {ion2 {1 I_UNIT}}}

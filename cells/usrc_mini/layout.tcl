@@ -3,7 +3,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         cells/usrc_mini/layout.tcl
 #
-# env HOVRAT_VARIANT  the layout variant (default ok), from cells/usrc_mini/variants.tcl
+# env HOVRAT_VARIANT  the layout variant (default ok), from cells/{c}/cell.tcl (variants)
 #                     (the one table of variants, also read by flow/geomcheck.tcl):
 #     ok               the cell
 #     gate_short       DA and DAB strapped together in Metal1          (LVS must fail)
@@ -47,14 +47,14 @@
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root lib hovrat.tcl]
+source [file join $root lib layout.tcl]
 source [file join $root cells usrc_mini sizing.tcl]
 
 set variant ok
 if {[info exists ::env(HOVRAT_VARIANT)] && $::env(HOVRAT_VARIANT) ne ""} {
     set variant $::env(HOVRAT_VARIANT)
 }
-source [file join $root cells usrc_mini variants.tcl]
-if {[catch {usrc_mini::variant $variant} V]} {
+if {[catch {hovrat::variant usrc_mini $variant} V]} {
     puts stderr "layout.tcl: $V"
     exit 2
 }
@@ -75,7 +75,7 @@ cd $out
 
 namespace eval lay {
     variable S
-    variable variant    ;# the drawing (variants.tcl), not the variant's name
+    variable variant    ;# the drawing (cell.tcl variants), not the variant's name
     variable missize
     variable cutgap
     variable sliver
@@ -88,95 +88,18 @@ set lay::missize [dict get $V params missize]
 set lay::cutgap [dict get $V params cutgap]
 set lay::sliver [dict get $V params sliver]
 if {[llength [dict get $V placement]]} {
-    set want {}; set got {}
-    foreach row [dict get $S placement] { foreach k $row { dict incr want $k } }
-    foreach row [dict get $V placement] { foreach k $row { dict incr got $k } }
-    if {[llength [dict get $V placement]] != [dict get $S rows]
-        || [lsort -unique [lmap row [dict get $V placement] {llength $row}]] ne [dict get $S cols]
-        || [lsort -stride 2 $want] ne [lsort -stride 2 $got]} {
-        puts stderr "layout.tcl: variant $variant: placement {[dict get $V placement]} does not\
-            rearrange the sizing's {[dict get $S placement]}"
+    set why [lay::placement_check [dict get $S placement] [dict get $V placement] \
+                 [dict get $S rows] [dict get $S cols]]
+    if {$why ne ""} {
+        puts stderr "layout.tcl: variant $variant: $why"
         exit 2
     }
     dict set S placement [dict get $V placement]
 }
 set lay::S $S
 
-# ------------------------------------------------------------------ drawing primitives
-# All coordinates in um; the Magic grid is 5 nm, every value below is on it.
-proc lay::um {v} { return [format %.3fum $v] }
-
-proc lay::rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# A cut of `via` (via1 | via2) at (x, y): 0.2 um square in Magic, which the kit's output
-# rules turn into one 0.19 um cut. The metal below and the metal above get 0.3 x 0.5 um
-# pads (area rules M1.d 0.09, M2.d/M3.d 0.144 um2; end-of-line enclosure 0.05 um), long
-# side vertical (v) or horizontal (h), each chosen to lie along the wire it lands on.
-proc lay::via {via x y lodir hidir} {
-    lassign [dict get {via1 {metal1 metal2} via2 {metal2 metal3}} $via] lo hi
-    foreach layer [list $lo $hi] dir [list $lodir $hidir] {
-        if {$dir eq "v"} { set hw 0.15; set hh 0.25 } else { set hw 0.25; set hh 0.15 }
-        rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
-    }
-    rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Metal1 -> Metal3 stack at (x, y) (Via1 and Via2 stacked on one Metal2 pad): the Metal1
-# pad runs along a contact column (vertical), the Metal3 pad along a track (horizontal).
-proc lay::stack13 {x y} {
-    via via1 $x $y v v
-    via via2 $x $y v h
-}
-
-proc lay::pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
-}
-
-# ------------------------------------------------------------------ one device
-# Place a kit sg13_hv_nmos (one finger, no vias from the generator: all routing is drawn
-# here) with its centre at (x, y). Records the terminal geometry, taken from the
-# generator's drawing rules (sg13g2::mos_draw, checked against the placed bounding box):
-#   S/D contact columns centred at x -+ (l/2 + 0.19), Metal1 0.26 um wide,
-#   y -+ (w/2 - 0.07); poly contact Metal1 strips y -+ (w/2 + 0.14 .. w/2 + 0.30),
-#   x -+ (l/2 - 0.02); device box -+ (l/2 + 0.34) x -+ (w/2 + 0.37) (w/2 + 0.18 below
-#   without the bottom contact). botc 0 (periphery): top poly contact only, as an
-#   unconnected bottom contact strip of a short device is below the Metal1 area rule.
-proc lay::mos {inst w l x y {botc 1}} {
-    variable G
-    set hx [expr {$l / 2.0 + 0.34}]
-    set hy [expr {$w / 2.0 + 0.37}]                 ;# poly end with a poly contact
-    set hb [expr {$botc ? $hy : $w / 2.0 + 0.18}]   ;# plain poly end-cap below
-    box values [um [expr {$x - $hx}]] [um [expr {$y - $hb}]] [um [expr {$x - $hx}]] [um [expr {$y - $hb}]]
-    magic::gencell sg13g2::sg13_hv_nmos $inst w $w l $l nf 1 m 1 guard 0 \
-        topc 1 botc $botc viasrc 0 viadrn 0 viagate 0 conn_gates 0
-    select cell $inst
-    set got [box values]
-    select clear
-    set want [list [expr {$x - $hx}] [expr {$y - $hb}] [expr {$x + $hx}] [expr {$y + $hy}]]
-    foreach a $got b $want {
-        if {abs($a - $b) > 0.003} {
-            error "lay::mos $inst: generator box {$got} is not the expected {$want}:\
-                   kit generator changed?"
-        }
-    }
-    set sd [expr {$l / 2.0 + 0.19}]
-    dict set G $inst [dict create x $x y $y w $w l $l \
-        dx [expr {$x - $sd}] sx [expr {$x + $sd}] \
-        coltop [expr {$y + $w / 2.0 - 0.07}] colbot [expr {$y - $w / 2.0 + 0.07}] \
-        gtop [expr {$y + $w / 2.0 + 0.22}] gbot [expr {$y - $w / 2.0 - 0.22}] \
-        ghx [expr {$l / 2.0 - 0.02}] hx $hx hy $hy]
-    return [dict get $G $inst]
-}
-
-proc lay::g {inst key} { variable G; return [dict get $G $inst $key] }
+# The drawing primitives (lay::rect, via, stack, pin, mos, g, dummy_frame, ring,
+# array_roles) are lib/layout.tcl's.
 
 # ------------------------------------------------------------------ the array
 # Pitches: column gap 2.6 um between Activ edges (VSS Metal1 + two Metal2 drain tracks),
@@ -201,49 +124,25 @@ proc lay::array_geometry {} {
 
 # Role of grid cell (r, c): {D} dummy, or {A|B|R name} from the sizing placement
 # (first placement row = top active row). Instance names follow the source netlist.
-proc lay::array_roles {} {
+# Role of grid cell (r, c): {D} dummy, or {A|B|R name} from the sizing placement
+# (first placement row = top active row). Instance names follow the source netlist.
+proc lay::roles {} {
     variable S
-    set ring [dict get $S ring]
-    set rows [dict get $S rows]; set cols [dict get $S cols]
-    set nr [expr {$rows + 2 * $ring}]; set nc [expr {$cols + 2 * $ring}]
-    set roles {}
-    set cnt [dict create A 0 B 0 R 0]
-    set nd 0
-    for {set r [expr {$nr - 1}]} {$r >= 0} {incr r -1} {
-        for {set c 0} {$c < $nc} {incr c} {
-            set ar [expr {$nr - 1 - $r - $ring}]   ;# placement row index, top first
-            set ac [expr {$c - $ring}]
-            if {$ar < 0 || $ar >= $rows || $ac < 0 || $ac >= $cols} {
-                dict set roles $r,$c [list D XMD[incr nd]]
-            } else {
-                set k [lindex [dict get $S placement] $ar $ac]
-                dict incr cnt $k
-                dict set roles $r,$c [list $k XM$k[dict get $cnt $k]]
-            }
-        }
-    }
-    return $roles
+    return [array_roles [dict get $S placement] [dict get $S ring] XM%s%d]
 }
 
-# Dummy: Metal1 frame around the channel tying D, S and G, strapped to the ring side(s)
-# it faces. ring: dict with x1 y1 x2 y2 (inner edge of the ring).
+# Dummy: Metal1 frame around the channel tying D, S and G, strapped to the ring side it
+# faces. ring: dict with x1 y1 x2 y2 (inner edge of the ring).
 proc lay::dummy_wiring {inst r c A ring} {
-    set x [g $inst x]; set y [g $inst y]; set w [g $inst w]; set l [g $inst l]
-    set xo [expr {$l / 2.0 + 0.32}]; set xi [expr {$l / 2.0 + 0.06}]
-    set yo [expr {$w / 2.0 + 0.30}]; set yi [expr {$w / 2.0 + 0.14}]
-    rect metal1 [expr {$x - $xo}] [expr {$y - $yo}] [expr {$x - $xi}] [expr {$y + $yo}]
-    rect metal1 [expr {$x + $xi}] [expr {$y - $yo}] [expr {$x + $xo}] [expr {$y + $yo}]
-    rect metal1 [expr {$x - $xo}] [expr {$y + $yi}] [expr {$x + $xo}] [expr {$y + $yo}]
-    rect metal1 [expr {$x - $xo}] [expr {$y - $yo}] [expr {$x + $xo}] [expr {$y - $yi}]
     set nr [dict get $A nr]; set nc [dict get $A nc]
     if {$r == 0} {
-        rect metal1 [expr {$x - 1.0}] [dict get $ring y1] [expr {$x + 1.0}] [expr {$y - $yi}]
+        dummy_frame $inst bottom [dict get $ring y1]
     } elseif {$r == $nr - 1} {
-        rect metal1 [expr {$x - 1.0}] [expr {$y + $yi}] [expr {$x + 1.0}] [dict get $ring y2]
+        dummy_frame $inst top [dict get $ring y2]
     } elseif {$c == 0} {
-        rect metal1 [dict get $ring x1] [expr {$y - 0.5}] [expr {$x - $xi}] [expr {$y + 0.5}]
+        dummy_frame $inst left [dict get $ring x1]
     } else {
-        rect metal1 [expr {$x + $xi}] [expr {$y - 0.5}] [dict get $ring x2] [expr {$y + 0.5}]
+        dummy_frame $inst right [dict get $ring x2]
     }
 }
 
@@ -280,7 +179,7 @@ proc lay::draw_array {} {
     variable variant
     variable missize
     set A [array_geometry]
-    set roles [array_roles]
+    set roles [roles]
     set w [dict get $A w]; set l [dict get $A l]
     set px [dict get $A px]; set py [dict get $A py]
     set nr [dict get $A nr]; set nc [dict get $A nc]
@@ -334,35 +233,11 @@ proc lay::draw_array {} {
                 [expr {$c2 * $px + ($l / 2.0 - 0.02)}] [expr {$r2 * $py - $w / 2.0 - 0.14}]
     set ux {}
     for {set c $c1} {$c <= $c2} {incr c} {
-        stack13 [expr {$c * $px}] [dict get $track UMIRR]
+        stack [expr {$c * $px}] [dict get $track UMIRR] 1 3 v h
         lappend ux [expr {$c * $px}]
     }
     dict set A m3start UMIRR [expr {[lindex $ux 0] - 0.25}]
     return $A
-}
-
-# ------------------------------------------------------------------ p+ ring
-# A 0.6 um p+ substrate tie (hv p+ diffusion, contact strip, Metal1) on the rectangle
-# x1 y1 x2 y2 (inner edge).
-proc lay::ring {x1 y1 x2 y2} {
-    set t 0.6
-    foreach {a b c d} [list \
-        [expr {$x1 - $t}] [expr {$y1 - $t}] [expr {$x2 + $t}] $y1 \
-        [expr {$x1 - $t}] $y2 [expr {$x2 + $t}] [expr {$y2 + $t}] \
-        [expr {$x1 - $t}] $y1 $x1 $y2 \
-        $x2 $y1 [expr {$x2 + $t}] $y2] {
-        rect hvpsd $a $b $c $d
-        rect metal1 $a $b $c $d
-    }
-    # contact strips 0.16 um wide in the middle of each side (cut rows by the kit rules)
-    set m [expr {$t / 2.0}]
-    foreach {a b c d} [list \
-        [expr {$x1 - $t + 0.15}] [expr {$y1 - $m - 0.08}] [expr {$x2 + $t - 0.15}] [expr {$y1 - $m + 0.08}] \
-        [expr {$x1 - $t + 0.15}] [expr {$y2 + $m - 0.08}] [expr {$x2 + $t - 0.15}] [expr {$y2 + $m + 0.08}] \
-        [expr {$x1 - $m - 0.08}] [expr {$y1 - $t + 0.15}] [expr {$x1 - $m + 0.08}] [expr {$y2 + $t - 0.15}] \
-        [expr {$x2 + $m - 0.08}] [expr {$y1 - $t + 0.15}] [expr {$x2 + $m + 0.08}] [expr {$y2 + $t - 0.15}]] {
-        rect hvpsc $a $b $c $d
-    }
 }
 
 # ------------------------------------------------------------------ periphery
@@ -371,8 +246,8 @@ proc lay::ring {x1 y1 x2 y2} {
 proc lay::periph_dev {inst w l x y dnet snet T endsvar} {
     upvar 1 $endsvar ends
     mos $inst $w $l $x $y 0
-    stack13 [g $inst dx] [dict get $T $dnet]
-    stack13 [g $inst sx] [dict get $T $snet]
+    stack [g $inst dx] [dict get $T $dnet] 1 3 v h
+    stack [g $inst sx] [dict get $T $snet] 1 3 v h
     dict lappend ends $dnet [g $inst dx]
     dict lappend ends $snet [g $inst sx]
 }

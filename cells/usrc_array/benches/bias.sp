@@ -6,6 +6,7 @@ IREF vdd umirr dc {{IREF}}
 * cascode bias, one of (spec conditions ucas_replica, ucas_window):
 *   replica  ICAS (ucas_replica) into a diode-connected kit device (tracks the corner)
 *   lo / hi  an ideal source at an edge of the UCAS window the bias block must meet
+* or all three in one deck, switched by alter (common.tcl: arr::ucas_switched, ucas_select)
 {{UCASBIAS}}
 * condition read-back: temperature sensor, an ideal 1 kOhm with tc1 1e-3/K (tnom 27 C)
 * at 1 V; every record prints its = -i(vtsens), vdd = v(vdd) and ucas = v(ucas)

@@ -1,4 +1,412 @@
-# placeholder until the mc bench is written (issue 6 work in progress)
-namespace eval hbench::mc {}
-proc hbench::mc::jobs {ctx} { error "usrc_array mc bench: not written yet" }
-proc hbench::mc::reduce {ctx runs} { error "usrc_array mc bench: not written yet" }
+# Bench mc: mismatch of the whole unit-source array by Monte Carlo, and the 8-bit
+# transfer it gives (rows arr_sigma, arr_dnl, arr_inl).
+#
+# Condition: mos_<mc_corner>_mismatch at mc_temp, mc_supply of the spec conditions (tt,
+# 27 C, 3.3 V), I_REF ideal, UCAS from the replica (ICAS = condition ucas_replica into a
+# diode-connected hv nmos W/L 1/4 um, as the spine's bias), OUTP OUTN DP DN held at v_sum
+# by ideal sources. Sample k: `setseed seed_base+k; reset; op` (decks mc.sp, mc_sample.sp).
+# The samples are split into contiguous chunks, one ngspice process each; -sample K runs
+# sample K alone (same draw: the same kit devices are parsed in the same order).
+#
+# How one operating point gives every unit's current. The four output pins of the cell
+# separate only four currents per operating point; 15 unary units and 4 bits need 19.
+# Through pins alone that takes one operating point per unit (steer one unit to OUTP, the
+# others to OUTN; bits likewise on DP/DN): 15 operating points per sample (14 plus the
+# total). Measured on one thread (schematic, ngspice 45, 193 hv MOS): `reset` (re-parse
+# and draw) about 0.25 s, the first op 0.017 s; this bench 0.32 - 0.35 s per sample; each
+# further op after an `alter` of the gates 0.024 s (mc_check's 256-code sweep: 6.3 s for
+# a draw and 256 ops), so the pin route would cost about 0.33 + 14 x 0.024 = 0.67 s per
+# sample, twice this bench. Instead this bench runs ONE op at code 255
+# (every unary unit on OUTP, every bit on DP) and reads each group's current as the
+# current its switch devices on the OUTP/DP side draw from that pin: the PSP channel
+# current `ids` of each (PSP reports its op values in its own orientation, drain = the
+# terminal the current enters: measured, a switch written source first, as Magic may
+# write it, gives the same ids, and its `ise` is -ids). The switch devices are found by connectivity, not by instance name: Magic's R+C extraction
+# renames every device (X0, X1, ...; nets a_<x>_<y>, pins as <PIN>.t<n>, see
+# build/usrc_mini/extract/usrc_mini.rc.spice), so the bench parses the netlist the deck
+# includes and takes the sg13_hv_nmos devices whose gate is pin T<k> (unit U<k>, drain or
+# source on OUTP) or B<j> (bit j: its 2^j parallel switches, on DP), and T<k>B / B<j>B for
+# the off side (OUTN, DN: their leakage, detail only). Works on the schematic and the rc
+# netlist alike. The same op's pin currents check the identification: the sum of the
+# unary switch currents must equal I(OUTP) and the sum of the bit switch currents I(DP)
+# within sum_tol of the array's total current (else an error naming the log): a device
+# missed, doubled or misread fails.
+#
+# Per sample, in Tcl: the 256-code transfer by usrc_array::transfer (sizing.tcl: unary
+# U<k> on from code 16 k, bits by the code's low nibble, binary half through an ideal /16,
+# ideal transimpedance: output = I_OUTP + I_DP / 16), in LSB = I_REF / 32 of the deck;
+# end-point DNL (255 steps) and INL (256 codes) by usrc_array::dnl_inl; max |DNL|, max |INL|.
+#
+# Figures (SI; relative and LSB as plain numbers):
+#   dnl_m3s, inl_m3s  mean + 3 sigma (sample standard deviation) over the samples of the
+#                     per-sample max |DNL|, max |INL| (LSB)
+#   sigma_pair        estimator: d = (I_a - I_b) / ((I_a + I_b) / 2) for the 7 disjoint
+#                     unary pairs (U1,U2), (U3,U4), ..., (U13,U14) of every sample; the
+#                     sample standard deviation of all 7 n values of d (pooled)
+#   mean_pair         their mean
+#   sigma_unit        e = I_Uk / m_s - 1 with m_s the mean of the 15 unary units of sample
+#                     s (the reference's own mismatch moves every unit alike and drops out
+#                     of DNL and INL); sqrt(sum e^2 / (n (15 - 1))) over the 15 n values
+# Detail: worst sample (largest max |INL|, ties: the lowest index) with its seed, max |DNL|
+# and max |INL|, the sample with the largest max |DNL|, mean and std of max |DNL| and max
+# |INL|, seconds per sample (wall time of each process's sample loop, ngspice's own clock,
+# one thread, summed over the processes / samples), the largest sum-check error and
+# off-side leakage, the files below.
+# With -sample K: figures max_dnl, max_inl of that sample; the group currents in detail.
+#
+# Files beside result.tcl (one Tcl list a line; a plotting helper reads them):
+#   samples.tcl   one line per sample, k ascending:
+#                     k seed I_U1 I_U2 ... I_U15 I_B0 I_B1 I_B2 I_B3
+#                 the group currents in A (%.9e): U<k> the unary unit that turns on at
+#                 code 16 k, B<j> the whole bit j (2^j units, before the /16). The figures
+#                 are computed from these printed digits.
+#   dnl_inl.tcl   one line per sample, k ascending:
+#                     k max|DNL| max|INL|                (LSB, %.6e)
+#                 then one last line for the worst sample (largest max |INL|):
+#                     worst k seed {DNL} {INL}
+#                 DNL: 255 values, element n = step from code n to n+1 minus 1 (end-point
+#                 LSB); INL: 256 values, element n = code n (end-point line, %.6e).
+#
+# Conditions read back from what ran: the model section of the decks, temperature (sensor)
+# and supply of every sample, the seed of every sample (the deck's setseed line; seed_base
+# = seed - k must be one number), the sample count (records), v_sum (VOUTP of the deck),
+# the cascode bias (ICAS of the deck, UCAS read back).
+
+namespace eval hbench::mc {
+    # sum of the switch currents against the pin current, relative to the array's total
+    # current I(OUTP) + I(OUTN) + I(DP) + I(DN) (measured: below 1e-9; one unit is 3 %)
+    variable sum_tol 1e-6
+    # the DAC's output side of the code-255 op: the switch currents (vector prefix) and
+    # the pins they flow into (OUTP for the unary units, DP for the bits); the other side
+    # (in_, OUTN, DN) carries only the off switches' leakage
+    variable side {sw ip unary iop bits idp}
+}
+
+if {[info commands ::usrc_array::transfer] eq ""} {
+    source [file join [hovrat::root] cells usrc_array sizing.tcl]
+}
+
+# The groups in the order of samples.tcl's columns, and their unit counts.
+proc hbench::mc::groups {} {
+    set g {}
+    for {set k 1} {$k <= 15} {incr k} { lappend g U$k }
+    return [concat $g {B0 B1 B2 B3}]
+}
+proc hbench::mc::units {g} {
+    if {[string match U* $g]} { return 1 }
+    return [expr {1 << [string range $g 1 end]}]
+}
+
+# The list of sample indices this run covers.
+proc hbench::mc::indices {ctx} {
+    if {[dict get $ctx sample] ne ""} { return [list [dict get $ctx sample]] }
+    set n [dict get $ctx cond samples]
+    if {$n < 2} { error "mc: samples must be at least 2 for a standard deviation, got $n" }
+    set ks {}
+    for {set k 0} {$k < $n} {incr k} { lappend ks $k }
+    return $ks
+}
+
+# The switch devices of every group in the usrc_array subcircuit of a netlist, by gate
+# pin: dict group -> {P {inst ...} N {...}}; each device must have its drain or its source
+# on the output net (OUTP, DP on side P; OUTN, DN on side N). Net names
+# are compared without an extraction suffix (.t<n>, .n<n>). Errors name the netlist and line.
+proc hbench::mc::switches {netlist} {
+    set fh [open $netlist]; set text [read $fh]; close $fh
+    set lines {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end 1 "[lindex $lines end 1] $rest"
+        } else {
+            lappend lines [list $n $line]
+        }
+    }
+    set gate {}
+    for {set k 1} {$k <= 15} {incr k} {
+        dict set gate T$k [list U$k P OUTP]; dict set gate T${k}B [list U$k N OUTN]
+    }
+    foreach j {0 1 2 3} {
+        dict set gate B$j [list B$j P DP]; dict set gate B${j}B [list B$j N DN]
+    }
+    set in 0
+    set sw {}
+    foreach l $lines {
+        lassign $l n t
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $t -> s]} { set in [string equal -nocase $s usrc_array]; continue }
+        if {[regexp -nocase {^\s*\.ends} $t]} { set in 0; continue }
+        if {!$in || ![regexp -nocase {^\s*x} $t]} continue
+        set toks [regexp -all -inline {\S+} $t]
+        if {![string equal -nocase [lindex $toks 5] sg13_hv_nmos]} continue
+        set nets {}
+        foreach x [lrange $toks 1 3] { lappend nets [string toupper [regsub {\.[tn]\d+$} $x ""]] }
+        lassign $nets d g s
+        if {![dict exists $gate $g]} continue
+        lassign [dict get $gate $g] grp side out
+        if {$d ne $out && $s ne $out} {
+            error "$netlist:$n: switch [lindex $toks 0] (gate $g) connects neither drain nor source to $out"
+        }
+        set have [expr {[dict exists $sw $grp $side] ? [dict get $sw $grp $side] : {}}]
+        dict set sw $grp $side [linsert $have end [string tolower [lindex $toks 0]]]
+    }
+    foreach g [groups] {
+        foreach side {P N} {
+            set have [expr {[dict exists $sw $g] && [dict exists [dict get $sw $g] $side]
+                ? [llength [dict get $sw $g $side]] : 0}]
+            if {$have != [units $g]} {
+                error "$netlist: group $g has $have switch devices on side $side gated by its pin, expected [units $g]"
+            }
+        }
+    }
+    return $sw
+}
+
+# ngspice lines that compute every group's switch currents after an op (vectors ip_<g>,
+# side P, and in_<g>, side N) and print them.
+proc hbench::mc::devlets {sw} {
+    set lets {}; set names {}
+    foreach g [groups] {
+        foreach side {P N} pre {ip in} {
+            set terms {}
+            foreach d [dict get $sw $g $side] {
+                lappend terms "+ @n.x1.$d.nsg13_hv_nmos\[ids\]"
+            }
+            set name ${pre}_[string tolower $g]
+            lappend lets "let $name = 0 [join $terms { }]"
+            lappend names $name
+        }
+    }
+    return [list [join $lets \n] "print [join $names { }]"]
+}
+
+# The cascode bias of the Monte Carlo: the replica (condition ucas_replica).
+proc hbench::mc::ucas_bias {} {
+    set icas [dict get [hovrat::spec_load] conditions ucas_replica]
+    return "ICAS vdd ucas dc $icas\nXMBC ucas ucas 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1"
+}
+
+# Gate sources for code 255 (every unary unit to OUTP, every bit to DP) at gate level vg.
+proc hbench::mc::gates_255 {vg} {
+    set lines {}; set nodes {}
+    for {set k 1} {$k <= 15} {incr k} {
+        lappend lines "VT$k t$k 0 dc $vg" "VT${k}B t${k}b 0 dc 0"
+        lappend nodes t$k t${k}b
+    }
+    foreach j {0 1 2 3} {
+        lappend lines "VB$j b$j 0 dc $vg" "VB${j}B b${j}b 0 dc 0"
+        lappend nodes b$j b${j}b
+    }
+    return [list [join $lines \n] [join $nodes { }]]
+}
+
+proc hbench::mc::jobs {ctx} {
+    set ks [indices $ctx]
+    set c [dict get $ctx cond]
+    set base [dict get $c seed_base]
+    set nch [expr {min([dict get $ctx maxjobs], [llength $ks])}]
+    set per [expr {int(ceil([llength $ks] / double($nch)))}]
+    lassign [devlets [switches [dict get $ctx netlist]]] lets prints
+    set tpl [string map [list "{{DEVLETS}}" $lets "{{DEVPRINT}}" $prints] \
+        [hsim::readfile [file join [hsim::benchdir] mc_sample.sp]]]
+    lassign [gates_255 [dict get $c mc_supply]] gates nodes
+    set jobs {}
+    for {set i 0} {$i < [llength $ks]} {incr i $per} {
+        set chunk [lrange $ks $i [expr {$i + $per - 1}]]
+        set body {}
+        foreach k $chunk {
+            append body [string map [list "{{K}}" $k "{{SEED}}" [expr {$base + $k}]] $tpl]
+        }
+        set name [format "k%d-%d" [lindex $chunk 0] [lindex $chunk end]]
+        lappend jobs [dict create name $name deck [hsim::deck $ctx mc.sp \
+            [dict create CHUNK $name SAMPLES $body SEED_BASE $base \
+                UCASBIAS [ucas_bias] GATES $gates GATENODES $nodes \
+                MCCORNER [dict get $c mc_corner] MCTEMP [dict get $c mc_temp] \
+                MCSUPPLY [dict get $c mc_supply] VDD0 [dict get $c mc_supply]]]]
+    }
+    return $jobs
+}
+
+# The seeds the deck of a run set before each sample: dict k -> N (`setseed N` lines that
+# precede the sample's echo in the deck that ran).
+proc hbench::mc::deck_seeds {run} {
+    set f [file join [dict get $run dir] deck.sp]
+    set seeds {}
+    set cur ""
+    set n 0
+    foreach line [split [hsim::readfile $f] \n] {
+        incr n
+        if {[regexp {^\s*setseed\s+(\S+)} $line -> s]} {
+            if {![string is integer -strict $s]} { error "$f:$n: setseed '$s' is not an integer" }
+            set cur $s
+        } elseif {[regexp {^\s*echo\s+"@ sample (\d+)} $line -> k]} {
+            if {$cur eq ""} { error "$f:$n: sample $k has no setseed before it" }
+            dict set seeds $k $cur
+            set cur ""
+        }
+    }
+    return $seeds
+}
+
+# Seconds of a run's sample loop: ngspice's clock after "@ clock start" and "@ clock end".
+proc hbench::mc::loop_seconds {run} {
+    set t {}
+    set at ""
+    foreach line [split [hsim::readfile [dict get $run log]] \n] {
+        if {[regexp {^@ clock (start|end)} $line -> at]} continue
+        if {$at ne "" && [regexp {^Total elapsed time \(seconds\) = (\S+)} $line -> s]} {
+            dict set t $at $s
+            set at ""
+        }
+    }
+    if {![dict exists $t start] || ![dict exists $t end]} {
+        error "[dict get $run log]: no clock of the sample loop (rusage lines after @ clock start/end)"
+    }
+    return [expr {[dict get $t end] - [dict get $t start]}]
+}
+
+proc hbench::mc::reduce {ctx runs} {
+    variable sum_tol; variable side
+    set ks [indices $ctx]
+    set gs [groups]
+    set got {}
+    set ranacc {}
+    set where ""
+    set bases {}
+    set secs 0.0
+    set sumerr 0.0; set leak 0.0
+    set ucas {}
+    set vsum ""; set icas ""; set iref ""
+    dict for {name run} $runs {
+        hsim::rec $run end {}
+        set secs [expr {$secs + [loop_seconds $run]}]
+        foreach {var elem} {vsum VOUTP icas ICAS iref IREF} {
+            set v [hsim::deck_value $run $elem]
+            if {[set $var] eq ""} { set $var $v } elseif {[set $var] != $v} {
+                error "[dict get $run dir]/deck.sp: $elem $v, another chunk ran [set $var]"
+            }
+        }
+        set seeds [deck_seeds $run]
+        set need {iop ion idp idn its vdd ucas}
+        foreach g $gs { lappend need ip_[string tolower $g] in_[string tolower $g] }
+        foreach r [dict get $run records] {
+            if {[lindex [lindex $r 0] 0] ne "sample"} continue
+            lassign [lindex $r 0] - k seed
+            set v [hsim::rec $run [lindex $r 0] $need]
+            # what ran: model section and corner of the deck, sensor temperature, supply
+            set w [hsim::ran ranacc $run $v [lindex $r 0]]
+            if {$where eq ""} {
+                set where $w
+            } elseif {$w ne $where} {
+                error "[dict get $run log]: sample $k ran at {$w}, sample [lindex [dict keys $got] 0] at {$where}"
+            }
+            # the seed of the deck that ran (its setseed line), not the one the bench meant
+            if {![dict exists $seeds $k]} { error "[dict get $run dir]/deck.sp: no setseed for sample $k" }
+            set s [dict get $seeds $k]
+            if {$s != $seed} { error "[dict get $run dir]/deck.sp: sample $k echoes seed $seed, ran setseed $s" }
+            if {[dict exists $got $k]} { error "mc: sample $k twice in the logs" }
+            dict set bases [expr {$s - $k}] 1
+            # the switch identification against the pin currents of the same op
+            set su 0.0; set sb 0.0; set cur {}
+            foreach g $gs {
+                set i [dict get $v [dict get $side sw]_[string tolower $g]]
+                lappend cur $i
+                if {[string match U* $g]} { set su [expr {$su + $i}] } else { set sb [expr {$sb + $i}] }
+                set leak [expr {max($leak, abs([dict get $v in_[string tolower $g]]))}]
+            }
+            set itot [expr {[dict get $v iop] + [dict get $v ion] + [dict get $v idp] + [dict get $v idn]}]
+            foreach {sum pin what} [list $su [dict get $v [dict get $side unary]] "unary switches against their pin" \
+                                         $sb [dict get $v [dict get $side bits]] "bit switches against their pin"] {
+                set e [expr {abs($sum - $pin) / abs($itot)}]
+                if {$e > $sum_tol} {
+                    error "[dict get $run log]: sample $k: the $what differ by [format %.3g $e] (of the total current, limit $sum_tol): the switch devices are misidentified"
+                }
+                set sumerr [expr {max($sumerr, $e)}]
+            }
+            lappend ucas [dict get $v ucas]
+            dict set got $k [list $s $cur]
+        }
+    }
+    if {[dict size $bases] != 1} { error "mc: the samples ran with seed bases {[dict keys $bases]} (setseed base+k)" }
+    if {[dict size $got] != [llength $ks]} {
+        error "mc: the logs hold [dict size $got] samples, this run covers [llength $ks]"
+    }
+    set base [lindex [dict keys $bases] 0]
+    set iunit [expr {$iref / 2.0}]
+    set out [dict get $ctx out]
+
+    # per sample: the printed form is the record, the figures use the same digits
+    set slines {}; set dlines {}
+    set maxd {}; set maxi {}
+    set pairs {}; set q 0.0; set nq 0
+    set worst ""; set wv -1.0; set wd ""; set wdv -1.0
+    foreach k $ks {
+        if {![dict exists $got $k]} { error "mc: sample $k missing from the logs" }
+        lassign [dict get $got $k] seed cur
+        set cur [lmap i $cur { format %.9e $i }]
+        lappend slines [concat $k $seed $cur]
+        set cd {}
+        foreach g $gs i $cur { dict set cd $g [expr {$i / $iunit}] }
+        lassign [usrc_array::dnl_inl [usrc_array::transfer $cd]] dnl inl
+        set md [usrc_array::maxabs $dnl]; set mi [usrc_array::maxabs $inl]
+        lappend maxd $md; lappend maxi $mi
+        lappend dlines [list $k [format %.6e $md] [format %.6e $mi]]
+        if {$mi > $wv} { set worst $k; set wv $mi; set wvec [list $seed $dnl $inl] }
+        if {$md > $wdv} { set wd $k; set wdv $md }
+        # unary pairs (U1,U2) ... (U13,U14), and each unit against its sample's mean
+        set u [lrange $cur 0 14]
+        for {set p 0} {$p < 14} {incr p 2} {
+            set a [lindex $u $p]; set b [lindex $u [expr {$p + 1}]]
+            lappend pairs [expr {($a - $b) / (($a + $b) / 2.0)}]
+        }
+        set m [expr {[tcl::mathop::+ {*}$u] / 15.0}]
+        foreach i $u { set q [expr {$q + ($i / $m - 1.0) ** 2}] }
+        incr nq 14
+    }
+    set sfile [hovrat::write_file [file join $out samples.tcl] "[join $slines \n]\n"]
+    lassign $wvec wseed wdnl winl
+    lappend dlines [list worst $worst $wseed [lmap x $wdnl { format %.6e $x }] [lmap x $winl { format %.6e $x }]]
+    set dfile [hovrat::write_file [file join $out dnl_inl.tcl] "[join $dlines \n]\n"]
+
+    set conditions [hsim::ran_conditions $ranacc $base [dict size $got]]
+    dict set conditions v_sum $vsum
+    dict set conditions ucas_bias replica
+    dict set conditions i_cas $icas
+    lassign [hsim::meanstd $ucas] um
+    dict set conditions ucas [format %.4f $um]
+    set where [dict merge $where [dict create state code255 ucas replica \
+        section [lindex [dict get $conditions sections] 0]]]
+    set detail [dict create samples_file $sfile dnl_inl_file $dfile groups $gs \
+        seconds_per_sample [format %.4f [expr {$secs / [llength $ks]}]] \
+        route {one op at code 255; group currents = ids of the OUTP/DP switch devices found by gate pin, sums checked against I(OUTP), I(DP)} \
+        sum_err_max [format %.3g $sumerr] leak_off_max [format %.3g $leak] lsb [expr {$iref / 32.0}]]
+    if {[llength $ks] == 1} {
+        set k [lindex $ks 0]
+        dict set detail sample $k
+        dict set detail seed [expr {$base + $k}]
+        dict set detail currents [lrange [lindex $slines 0] 2 end]
+        return [dict create conditions [dict merge $conditions [dict create sample $k]] \
+            figures [dict create max_dnl [lindex $maxd 0] max_inl [lindex $maxi 0]] \
+            where [dict create max_dnl $where max_inl $where] detail $detail]
+    }
+    lassign [hsim::meanstd $maxd] md sd
+    lassign [hsim::meanstd $maxi] mi si
+    lassign [hsim::meanstd $pairs] mp sp
+    set su [expr {sqrt($q / $nq)}]
+    set figures [dict create dnl_m3s [expr {$md + 3.0 * $sd}] inl_m3s [expr {$mi + 3.0 * $si}] \
+        sigma_pair $sp mean_pair $mp sigma_unit $su]
+    dict set detail worst_sample $worst
+    dict set detail worst_seed [expr {$base + $worst}]
+    dict set detail worst_max_dnl [lindex $maxd [lsearch -exact $ks $worst]]
+    dict set detail worst_max_inl $wv
+    dict set detail worst_dnl_sample $wd
+    dict set detail worst_dnl_max $wdv
+    dict set detail max_dnl_mean $md
+    dict set detail max_dnl_std $sd
+    dict set detail max_inl_mean $mi
+    dict set detail max_inl_std $si
+    dict set detail pairs_per_sample 7
+    set wh {}
+    foreach f [dict keys $figures] { dict set wh $f $where }
+    return [dict create conditions $conditions figures $figures where $wh detail $detail]
+}

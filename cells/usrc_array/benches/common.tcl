@@ -1,0 +1,187 @@
+# common.tcl: helpers of the usrc_array benches (sourced by a bench script from its own
+# folder: [file join [hsim::benchdir] common.tcl], so -benchdir copies stay whole).
+# Namespace ::hbench::arr (absolute: sim.tcl sources bench scripts inside a proc). Pure Tcl; needs lib/hovrat.tcl (hovrat::spec_load, hovrat::cell).
+#
+# Cascode bias (bias.sp token {{UCASBIAS}}): three modes, from the spec table's conditions
+#   replica  ICAS = condition ucas_replica into a diode-connected sg13_hv_nmos W/L 1/4 um
+#            (the spine's bias: UCAS tracks corner and temperature)
+#   lo, hi   an ideal source at the low / high edge of condition ucas_window
+#
+#   arr::ucas_spec                -> dict {replica I lo V hi V} (validated; errors name
+#                                    spec/spec.tcl and the line)
+#   arr::ucas_modes               -> {replica lo hi} (the fixed loop order of the benches)
+#   arr::ucas_fixed mode          -> {{UCASBIAS}} text of one mode alone
+#   arr::ucas_switched            -> {{UCASBIAS}} text holding all three modes in one deck:
+#                                    ICAS + XMBC as above, VCAS (vcas node) joined to ucas by
+#                                    RCAS; starts in mode replica
+#   arr::ucas_select mode         -> .control lines (list) that put a switched deck in mode:
+#                                    replica: ICAS on, RCAS 1e15 Ohm (VCAS off the node:
+#                                    < 1e-15 A); lo/hi: ICAS 0, VCAS at the edge, RCAS
+#                                    1 mOhm (the replica diode's few uA move UCAS by nV)
+#   arr::ucas_rb value            -> v(ucas) as read back into conditions and where
+#                                    (rounded to 0.1 mV, as text)
+# The window itself and why it is where it is: spec/spec.tcl, the comment at condition
+# ucas_window (an ideal-UCAS scan of the array over every corner, temperature and supply).
+#
+# Switch gates (bias.sp tokens {{GATES}}, {{GATENODES}}): one ideal source per gate pin,
+# V<PIN> on node <pin> (lower case), e.g. VT1 t1, VT1B t1b, VB0 b0.
+#   arr::gate_pins                -> the gate pins in the cell's pin order (cell.tcl)
+#   arr::gatenodes                -> {{GATENODES}} text (node names in pin order)
+#   arr::gates levels high        -> {{GATES}} text: levels a dict pin -> 0|1, high the
+#                                    gate-high level (a number or a .control variable, e.g.
+#                                    $v; the deck's initial value is then 0 for every pin)
+#   arr::state upos bpos          -> levels: unary units (numbers 1..15) in upos steered to
+#                                    OUTP (T<k> 1, T<k>B 0), the others to OUTN; bits (0..3)
+#                                    in bpos to DP, the others to DN
+#   arr::code n                   -> levels of DAC code n (0..255): U1..U(n>>4) to OUTP,
+#                                    bit j to DP when bit j of n is set
+#   arr::alters from to high      -> .control lines (list) `alter v<pin> dc=<level>` for the
+#                                    pins whose level differs (from "" : every pin)
+
+namespace eval ::hbench::arr {
+    variable nunary 15
+    variable nbits 4
+    # the replica's diode device (as the spine's bias.sp)
+    variable replica_dev "sg13_hv_nmos w=1u l=4u ng=1 m=1"
+}
+
+# The spec table's line of a condition (for error messages), or "" when not found.
+proc ::hbench::arr::spec_line {path name} {
+    set n 0
+    set fh [open $path]
+    foreach line [split [read $fh] \n] {
+        incr n
+        if {[regexp "^\\s*condition\\s+$name\\s" $line]} { close $fh; return $n }
+    }
+    close $fh
+    return ""
+}
+
+proc ::hbench::arr::ucas_spec {} {
+    set s [hovrat::spec_load]
+    set f [dict get $s file]
+    set c [dict get $s conditions]
+    foreach k {ucas_replica ucas_window} {
+        if {![dict exists $c $k]} { error "$f: condition $k is missing (the usrc_array benches need it)" }
+    }
+    set at "$f:[spec_line $f ucas_replica]"
+    set i [dict get $c ucas_replica]
+    if {![string is double -strict $i] || !($i > 0 && $i < 1e-3)} {
+        error "$at: condition ucas_replica: '$i' is not a current in A (0 .. 1 mA)"
+    }
+    set at "$f:[spec_line $f ucas_window]"
+    set w [dict get $c ucas_window]
+    if {[catch {llength $w} n] || $n != 2} {
+        error "$at: condition ucas_window: '$w' is not {lo hi}"
+    }
+    lassign $w lo hi
+    foreach x [list $lo $hi] {
+        if {![string is double -strict $x] || !($x > 0 && $x < 3.6)} {
+            error "$at: condition ucas_window: '$x' is not a voltage in V (0 .. 3.6)"
+        }
+    }
+    if {!($lo < $hi)} { error "$at: condition ucas_window: lo $lo is not below hi $hi" }
+    return [dict create replica $i lo $lo hi $hi]
+}
+
+proc ::hbench::arr::ucas_modes {} { return {replica lo hi} }
+
+proc ::hbench::arr::ucas_fixed {mode} {
+    variable replica_dev
+    set u [ucas_spec]
+    switch -- $mode {
+        replica { return "ICAS vdd ucas dc [dict get $u replica]\nXMBC ucas ucas 0 0 $replica_dev" }
+        lo - hi { return "VCAS ucas 0 dc [dict get $u $mode]" }
+    }
+    error "hbench::arr::ucas_fixed: mode must be replica, lo or hi, got '$mode'"
+}
+
+proc ::hbench::arr::ucas_switched {} {
+    variable replica_dev
+    set u [ucas_spec]
+    return [join [list \
+        "ICAS vdd ucas dc [dict get $u replica]" \
+        "XMBC ucas ucas 0 0 $replica_dev" \
+        "VCAS vcas 0 dc [dict get $u lo]" \
+        "RCAS vcas ucas 1e15"] \n]
+}
+
+proc ::hbench::arr::ucas_select {mode} {
+    set u [ucas_spec]
+    switch -- $mode {
+        replica {
+            return [list "alter icas dc=[dict get $u replica]" "alter rcas = 1e15"]
+        }
+        lo - hi {
+            return [list "alter icas dc=0" "alter vcas dc=[dict get $u $mode]" "alter rcas = 1e-3"]
+        }
+    }
+    error "hbench::arr::ucas_select: mode must be replica, lo or hi, got '$mode'"
+}
+
+proc ::hbench::arr::ucas_rb {v} {
+    return [format %.6g [expr {round($v * 1e4) / 1e4}]]
+}
+
+proc ::hbench::arr::gate_pins {} {
+    set d [hovrat::cell usrc_array]
+    set out {}
+    foreach p [dict get $d pins] {
+        if {[regexp {^(T\d+B?|B\dB?)$} $p]} { lappend out $p }
+    }
+    variable nunary; variable nbits
+    if {[llength $out] != 2 * ($nunary + $nbits)} {
+        error "[dict get $d file]: expected [expr {2 * ($nunary + $nbits)}] gate pins, the pins are {[dict get $d pins]}"
+    }
+    return $out
+}
+
+proc ::hbench::arr::gatenodes {} {
+    return [join [lmap p [gate_pins] { string tolower $p }] " "]
+}
+
+proc ::hbench::arr::gates {levels high} {
+    set lines {}
+    foreach p [gate_pins] {
+        if {![dict exists $levels $p]} { error "hbench::arr::gates: no level for gate pin $p" }
+        set l [expr {[dict get $levels $p] ? $high : 0}]
+        if {![string is double -strict $l]} { set l 0 }
+        lappend lines "V$p [string tolower $p] 0 dc $l"
+    }
+    return [join $lines \n]
+}
+
+proc ::hbench::arr::state {upos bpos} {
+    variable nunary; variable nbits
+    set lv {}
+    for {set k 1} {$k <= $nunary} {incr k} {
+        set on [expr {$k in $upos}]
+        dict set lv T$k $on
+        dict set lv T${k}B [expr {!$on}]
+    }
+    for {set j 0} {$j < $nbits} {incr j} {
+        set on [expr {$j in $bpos}]
+        dict set lv B$j $on
+        dict set lv B${j}B [expr {!$on}]
+    }
+    return $lv
+}
+
+proc ::hbench::arr::code {n} {
+    if {![string is integer -strict $n] || $n < 0 || $n > 255} { error "hbench::arr::code: '$n' is not a code 0..255" }
+    set u {}
+    for {set k 1} {$k <= ($n >> 4)} {incr k} { lappend u $k }
+    set b {}
+    foreach j {0 1 2 3} { if {$n & (1 << $j)} { lappend b $j } }
+    return [state $u $b]
+}
+
+proc ::hbench::arr::alters {from to high} {
+    set out {}
+    foreach p [gate_pins] {
+        set l [dict get $to $p]
+        if {$from ne "" && [dict get $from $p] == $l} continue
+        lappend out "alter v[string tolower $p] dc=[expr {$l ? $high : 0}]"
+    }
+    return $out
+}

@@ -1,0 +1,36 @@
+* usrc_array bench dc, corner {{CORNER}}: every unit's current through the pins.
+* OUTP, OUTN, DP, DN held at v_sum by ideal sources; the cell sinks I(pin) = -i(v<pin>).
+* Per temperature, supply and cascode bias mode (replica, window lo, window hi: the
+* switched bias of common.tcl, selected by alter) the switch gates step through the states
+* of dc.tcl (gate level = supply, set by alter):
+*   S0        every unary unit to OUTN, every bit to DN (OUTP, DP: off-switch leakage)
+*   S<k>      k = 1..15: unit U<k> alone to OUTP (I(OUTP) = I_U<k>); for k = 1..4 bit
+*             B<k-1> alone to DP (I(DP) = I_B<k-1>), else every bit to DN
+*   S16       every unit to OUTP, every bit to DP (OUTN, DN: off-switch leakage)
+* Every record prints the four pin currents with the read-back its = -i(vtsens),
+* vdd = v(vdd) and ucas = v(ucas).
+.lib {{MODELLIB}} mos_{{CORNER}}
+.include {{NETLIST}}
+{{OPTIONS}}
+.options reltol=1e-6 abstol=1e-15 vntol=1e-10
+* solver hint (bench-only): a start near the bias lines lets Newton converge without
+* gmin stepping (measured 0.024 s per operating point instead of 0.115 s)
+.nodeset v(umirr)=0.86 v(ucas)=1.2
+{{BIAS}}
+VOUTP outp 0 dc {{VSUM}}
+VOUTN outn 0 dc {{VSUM}}
+VDP dp 0 dc {{VSUM}}
+VDN dn 0 dc {{VSUM}}
+
+.control
+set numdgt=12
+foreach t {{TEMPS}}
+  option temp=$t
+  foreach v {{SUPPLIES}}
+    alter vdd dc=$v
+{{STATES}}
+  end
+end
+echo "@ end"
+.endc
+.end

@@ -1,0 +1,91 @@
+# test_array_faults.tcl: the planted faults of usrc_array, each caught by the gate named
+# for it, and each just-inside twin passing.
+#
+#   tclsh tests/test_array_faults.tcl ?-mode ci|full?
+#
+# Layout faults: `make variants` built every variant of cells/usrc_array/cell.tcl (variants) and
+# ran the gate its declaration names (build/usrc_array/<gate>/<variant>/result.tcl); this
+# test holds those results against its own copy of what must happen (below), and reads the
+# detail that says why (the DRC rule, the LVS size or net, the geometry fault kind).
+# Netlist fault (the brief's): one unary unit (both halves of U1) 10 % wider in the
+# schematic netlist (tests/cases/usrc_array_wideU1.sim.spice, written here) must fail row
+# arr_dnl on bench mc; its twin 0.5 % wider must pass. Each runs bench mc in the mode's
+# short form into build/tests/array_faults/.
+source [file join [file dirname [info script]] .. lib hovrat.tcl]
+source [file join [file dirname [info script]] testlib.tcl]
+set root [hovrat::root]
+set cell usrc_array
+set mode ci
+if {[lindex $argv 0] eq "-mode"} { set mode [lindex $argv 1] }
+set B [file join [hovrat::build_dir] $cell]
+
+# ---- layout faults: variant -> {gate verdict what}; what: the DRC rule that alone must
+# fire, or for LVS/geom a word of the detail that names the fault kind
+set expect {
+    ok               {gate all  verdict pass what {}}
+    unit_wide        {gate lvs  verdict fail what size}
+    unit_wide_1step  {gate lvs  verdict fail what size}
+    gate_short       {gate lvs  verdict fail what net}
+    gate_gap         {gate lvs  verdict pass what {}}
+    spacing_cut      {gate drc  verdict fail what M1.b}
+    spacing_at_rule  {gate drc  verdict pass what {}}
+    no_dummy         {gate geom verdict fail what missing}
+    placement_swap   {gate geom verdict fail what centroid}
+    placement_mirror {gate geom verdict pass what {}}
+}
+set decl [hovrat::cell $cell]
+check faults_declared {[lsort [dict get $decl variants]] eq [lsort [dict keys $expect]]} \
+    "cell.tcl declares {[dict get $decl variants]}, this test expects {[dict keys $expect]}"
+dict for {v e} $expect {
+    if {$v eq "ok"} continue
+    if {$v ni [dict get $decl variants]} continue
+    set d [hovrat::variant $cell $v]
+    check "fault_gate_declared:$v" {[dict get $d gate] eq [dict get $e gate] && [dict get $d verdict] eq [dict get $e verdict]} \
+        "cell.tcl: gate [dict get $d gate] verdict [dict get $d verdict]; expected [dict get $e gate] [dict get $e verdict]"
+    set f [file join $B [dict get $e gate] $v result.tcl]
+    if {![check "fault_ran:$v" {[file exists $f]} "no $f (make variants)"]} continue
+    set r [hovrat::read_result $f]
+    check "fault_verdict:$v" {[dict get $r verdict] eq [dict get $e verdict]} \
+        "[dict get $e gate] says [dict get $r verdict], expected [dict get $e verdict]"
+    set what [dict get $e what]
+    switch -- [dict get $e gate] {
+        drc {
+            set rules [dict get $r detail rules]
+            set off [dict get $r figures tables_off]
+            if {$what ne ""} {
+                check "fault_rule:$v" {[dict keys $rules] eq [list $what]} "rules fired: $rules, expected $what alone"
+            } else {
+                check "fault_clean:$v" {[dict get $r figures violations] == 0} "rules fired: $rules"
+            }
+            check "fault_tables_ran:$v" {$off == 0} "tables_off $off"
+        }
+        lvs - geom {
+            if {$what ne ""} {
+                set txt [string tolower [dict get $r detail]]
+                check "fault_kind:$v" {[string first $what $txt] >= 0} \
+                    "the [dict get $e gate] detail does not mention '$what': [string range $txt 0 300]"
+            }
+        }
+    }
+}
+
+# ---- the brief's netlist fault: U1 10 % wider fails arr_dnl; 0.5 % wider passes
+set sz [hovrat::cell_sizing $cell]
+set src [file join $root cells $cell $cell.sp]
+set rows [dict get [hovrat::spec_load] rows]
+set out [file join [hovrat::build_dir] tests array_faults]
+foreach {name f want} {wideU1 1.10 fail wideU1_in 1.005 pass} {
+    set w [expr {$f * [dict get $sz w_s]}]
+    set nl [file join $root tests cases ${cell}_$name.sim.spice]
+    hovrat::write_file $nl "[hovrat::netlist $src $sz sim [dict create XMU1_1 [dict create w $w] XMU1_2 [dict create w $w]]]\n"
+    set d [file join $out mc-$name]
+    set rc [catch {exec tclsh [file join $root flow sim.tcl] $cell mc schematic $mode -netlist $nl -out $d < /dev/null 2>@1} msg]
+    if {![check "netfault_ran:$name" {$rc == 0} [string range $msg end-400 end]]} continue
+    set r [hovrat::read_result [file join $d result.tcl]]
+    set v [dict get $r figures dnl_m3s]
+    set verdict [dict get [hovrat::verdict [dict get $rows arr_dnl] $v] verdict]
+    check "netfault_arr_dnl:$name" {$verdict eq $want} \
+        "U1 w x $f: dnl_m3s [format %.3f $v] LSB gives $verdict on arr_dnl (limit [dict get $rows arr_dnl limit]), expected $want"
+    check "netfault_variant:$name" {[dict get $r variant] eq "${cell}_$name"} "variant [dict get $r variant]"
+}
+done

@@ -21,9 +21,24 @@ Makefile line names a cell. `make CELL=x` and `make test CELL=x` run one cell.
 | geometry | `flow/geomcheck.tcl` (reads GDS in Tcl, its own Magic extraction for the nets) | GDS + sizing | `B/geom/<variant>/result.tcl` |
 | extract | `flow/extract.tcl` (Magic R+C; DC check with the cell's `extract_check.sp`) | GDS (`EXTRACT_FROM`, default ok) | `B/extract/result.tcl`, `B/extract/<cell>.rc.spice` |
 | benches | `flow/sim.tcl <cell> <bench> ...` + `cells/<cell>/benches/*.tcl` | sim netlist or RC netlist | `B/sim/<mode>/<bench>-<netlist>/result.tcl` |
-| datasheet | `flow/report.tcl datasheet` | `spec/spec.tcl` + all result.tcl | `cells/<cell>/datasheet.md` (make), `B/datasheet.ci.md` (make test) |
+| datasheet | `flow/report.tcl datasheet` | `spec/spec.tcl` + all result.tcl, the plot records, `cells/<cell>/datasheet_notes.tcl` | `cells/<cell>/datasheet.md` (make), `B/datasheet.ci.md` (make test) |
+| plots | `flow/plot.tcl <mode> <cell> <pngdir>` + `cells/<cell>/plots/<name>.tcl` (gnuplot) | the result files each plot names | `B/plots/<mode>/<name>/` (data, script, record `result.tcl`), PNG in `cells/<cell>/datasheet/` (make) or `B/datasheet.ci/` (make test) |
 | times | `flow/report.tcl times` | all result.tcl | `B/times.<mode>.md` (a record, never in the datasheet) |
 | gates | `flow/report.tcl gates`, `tests/test_gates.tcl` | spec + results | exit 1 / FAIL lines on a miss |
+
+The plots and the cell's own datasheet sections. A cell declares its plots in `cell.tcl`
+(key `plots`: names, in datasheet order); plot `<name>` is `cells/<cell>/plots/<name>.tcl`
+with proc `<cell>::plot::<name> {ctx}` (ctx: cell, mode, build folder, sizing dict), which
+reads result files and returns the data files, the gnuplot commands, a size and a caption,
+or `skip <why>` while its inputs are missing (the datasheet then names the plot as not
+drawn; the step exits 0). `flow/plot.tcl` adds the terminal (pngcairo, fixed size and
+font: the same inputs give a byte-identical PNG, nothing variable is embedded), runs
+gnuplot and copies the PNG beside the datasheet; `make` runs it before each datasheet,
+`make plots MODE=ci|full` alone. A cell without `plots` gets no plot section (the step
+does nothing for it). Extra datasheet sections: `cells/<cell>/datasheet_notes.tcl` with proc
+`<cell>::datasheet_notes {ctx}` (ctx: cell, mode, sizing) returning markdown lines, placed
+after the sizing table (usrc_array: its mismatch budget, placement, switching order and
+gradient INL from the sizing dict).
 
 Layout variants of usrc_mini (declared in `cells/usrc_mini/variants.tcl`, read by
 `layout.tcl` and `geomcheck.tcl`): `ok` (the cell) and the planted faults with their
