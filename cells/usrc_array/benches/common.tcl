@@ -1,6 +1,7 @@
 # common.tcl: helpers of the usrc_array benches (sourced by a bench script from its own
 # folder: [file join [hsim::benchdir] common.tcl], so -benchdir copies stay whole).
-# Namespace ::hbench::arr (absolute: sim.tcl sources bench scripts inside a proc). Pure Tcl; needs lib/hovrat.tcl (hovrat::spec_load, hovrat::cell).
+# Namespace ::hbench::arr (absolute: sim.tcl sources bench scripts inside a proc). Pure
+# Tcl; needs lib/hovrat.tcl (hovrat::spec_load, hovrat::cell).
 #
 # Cascode bias (bias.sp token {{UCASBIAS}}): three modes, from the spec table's conditions
 #   replica  ICAS = condition ucas_replica into a diode-connected sg13_hv_nmos W/L 1/4 um
@@ -12,12 +13,19 @@
 #   arr::ucas_modes               -> {replica lo hi} (the fixed loop order of the benches)
 #   arr::ucas_fixed mode          -> {{UCASBIAS}} text of one mode alone
 #   arr::ucas_switched            -> {{UCASBIAS}} text holding all three modes in one deck:
-#                                    ICAS + XMBC as above, VCAS (vcas node) joined to ucas by
-#                                    RCAS; starts in mode replica
+#                                    ICAS + XMBC as above on node urep, VCAS (node vcas) at
+#                                    a window edge, and the ideal source BCAS driving ucas
+#                                    with v(urep) or v(vcas) as VKCAS says (1 or 0); starts
+#                                    in mode replica. (The cascode gates draw no DC current,
+#                                    so the replica's UCAS is that of the diode alone.)
 #   arr::ucas_select mode         -> .control lines (list) that put a switched deck in mode:
-#                                    replica: ICAS on, RCAS 1e15 Ohm (VCAS off the node:
-#                                    < 1e-15 A); lo/hi: ICAS 0, VCAS at the edge, RCAS
-#                                    1 mOhm (the replica diode's few uA move UCAS by nV)
+#                                    replica: VKCAS 1; lo/hi: VKCAS 0, VCAS at the edge.
+#                                    A deck with the switched bias sets its nodeset on
+#                                    v(urep), never on v(ucas): a nodeset on the node BCAS
+#                                    drives sent the R+C netlist's operating points into
+#                                    gmin and source stepping (measured; with tight
+#                                    tolerances some then converged 1e-4 off)
+#   arr::solver ctx               -> {{SOLVER}} text: ".options klu" for the rc netlist
 #   arr::ucas_rb value            -> v(ucas) as read back into conditions and where
 #                                    (rounded to 0.1 mV, as text)
 # The window itself and why it is where it is: spec/spec.tcl, the comment at condition
@@ -86,6 +94,13 @@ proc ::hbench::arr::ucas_spec {} {
 
 proc ::hbench::arr::ucas_modes {} { return {replica lo hi} }
 
+# The {{SOLVER}} line of a deck: KLU on the R+C netlist, Sparse 1.3 (ngspice's default) on
+# the schematic (measured: KLU halves the R+C netlist's cost; on the schematic it met
+# singular pivots at PSP's internal noise nodes and fell back to gmin stepping).
+proc ::hbench::arr::solver {ctx} {
+    return [expr {[dict get $ctx kind] eq "rc" ? ".options klu" : "* Sparse 1.3 (default)"}]
+}
+
 proc ::hbench::arr::ucas_fixed {mode} {
     variable replica_dev
     set u [ucas_spec]
@@ -100,21 +115,18 @@ proc ::hbench::arr::ucas_switched {} {
     variable replica_dev
     set u [ucas_spec]
     return [join [list \
-        "ICAS vdd ucas dc [dict get $u replica]" \
-        "XMBC ucas ucas 0 0 $replica_dev" \
+        "ICAS vdd urep dc [dict get $u replica]" \
+        "XMBC urep urep 0 0 $replica_dev" \
         "VCAS vcas 0 dc [dict get $u lo]" \
-        "RCAS vcas ucas 1e15"] \n]
+        "VKCAS kcas 0 dc 1" \
+        "BCAS ucas 0 v = v(kcas) * v(urep) + (1 - v(kcas)) * v(vcas)"] \n]
 }
 
 proc ::hbench::arr::ucas_select {mode} {
     set u [ucas_spec]
     switch -- $mode {
-        replica {
-            return [list "alter icas dc=[dict get $u replica]" "alter rcas = 1e15"]
-        }
-        lo - hi {
-            return [list "alter icas dc=0" "alter vcas dc=[dict get $u $mode]" "alter rcas = 1e-3"]
-        }
+        replica { return [list "alter vkcas dc=1"] }
+        lo - hi { return [list "alter vkcas dc=0" "alter vcas dc=[dict get $u $mode]"] }
     }
     error "hbench::arr::ucas_select: mode must be replica, lo or hi, got '$mode'"
 }

@@ -13,9 +13,18 @@
 .include {{NETLIST}}
 {{OPTIONS}}
 .options reltol=1e-6 abstol=1e-15 vntol=1e-10
+* solver (dc.tcl etc. fill it by netlist): KLU on the R+C netlist (an operating point of its
+* 8000 elements 0.17 s instead of 0.35 s with Sparse 1.3), Sparse 1.3 on the schematic
+* (KLU hit singular pivots on PSP's internal noise nodes there: gmin stepping, slower)
+{{SOLVER}}
 * solver hint (bench-only): a start near the bias lines lets Newton converge without
-* gmin stepping (measured 0.024 s per operating point instead of 0.115 s)
-.nodeset v(umirr)=0.86 v(ucas)=1.2
+* gmin stepping (0.024 s per operating point instead of 0.115 s, schematic). Not on
+* ucas: BCAS drives it, and a nodeset on a source-driven node sent nearly every
+* operating point of the R+C netlist into gmin and source stepping (measured)
+.nodeset v(umirr)=0.86 v(urep)=1.2
+* only what the records use (the R+C netlist has 5870 nodes: smaller plots, about 10 %
+* faster there)
+.save i(voutp) i(voutn) i(vdp) i(vdn) i(vtsens) v(vdd) v(ucas)
 {{BIAS}}
 VOUTP outp 0 dc {{VSUM}}
 VOUTN outn 0 dc {{VSUM}}

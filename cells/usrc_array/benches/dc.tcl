@@ -79,7 +79,7 @@ proc hbench::dc::jobs {ctx} {
         set map [dict create CORNER $c STATES [states_text $c] \
             UCASBIAS [::hbench::arr::ucas_switched] \
             GATES [::hbench::arr::gates [levels 0] 0] \
-            GATENODES [::hbench::arr::gatenodes]]
+            GATENODES [::hbench::arr::gatenodes] SOLVER [::hbench::arr::solver $ctx]]
         lappend jobs [dict create name $c deck [hsim::deck $ctx dc.sp $map]]
     }
     return $jobs

@@ -10,7 +10,16 @@
 .include {{NETLIST}}
 {{OPTIONS}}
 .options reltol=1e-6 abstol=1e-15 vntol=1e-12
-.nodeset v(umirr)=0.86 v(ucas)=1.2
+* solver (dc.tcl etc. fill it by netlist): KLU on the R+C netlist (an operating point of its
+* 8000 elements 0.17 s instead of 0.35 s with Sparse 1.3), Sparse 1.3 on the schematic
+* (KLU hit singular pivots on PSP's internal noise nodes there: gmin stepping, slower)
+{{SOLVER}}
+* solver hint (bench-only): a start near the mirror gate line; the replica's deck adds
+* one for ucas (a nodeset on the ideal source's node of the lo / hi decks would fight it)
+.nodeset v(umirr)=0.86
+* only what the records use (the R+C netlist has 5870 nodes: smaller plots, about 10 %
+* faster there)
+.save v(tiap) v(outp) v(tian) v(outn) v(tiadp) v(dp) v(tiadn) v(dn) i(vtsens) v(vdd) v(ucas)
 {{BIAS}}
 VSEL sel 0 dc 0
 * transimpedance stages: the reference is v_sum, the stages hold the nodes at it

@@ -98,7 +98,7 @@ proc hbench::dc_check::gate_lines {ctx} {
 proc hbench::dc_check::ucas_lines {mode} {
     set c [dict get [hovrat::spec_load] conditions]
     switch -- $mode {
-        replica { return "ICAS vdd ucas dc [dict get $c ucas_replica]\nXMBC ucas ucas 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1" }
+        replica { return "ICAS vdd ucas dc [dict get $c ucas_replica]\nXMBC ucas ucas 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1\n.nodeset v(ucas)=1.2" }
         lo { return "VCAS ucas 0 dc [lindex [dict get $c ucas_window] 0]" }
         hi { return "VCAS ucas 0 dc [lindex [dict get $c ucas_window] 1]" }
     }
@@ -114,7 +114,8 @@ proc hbench::dc_check::jobs {ctx} {
         foreach m $modes {
             set map [dict create CORNER $c MODE $m RF $rf GAIN $gain NPTS $n \
                 SELMAX [expr {$n - 1}] UCASBIAS [ucas_lines $m] \
-                GATES [gate_lines $ctx] GATENODES $nodes]
+                GATES [gate_lines $ctx] GATENODES $nodes \
+                SOLVER [expr {[dict get $ctx kind] eq "rc" ? ".options klu" : "* Sparse 1.3"}]]
             lappend jobs [dict create name $c-$m deck [hsim::deck $ctx dc_check.sp $map]]
         }
     }

@@ -4,18 +4,36 @@ Everything a step writes goes below `build/` (ignored; `make BUILD=dir` moves it
 `$HOVRAT_BUILD` tells the scripts). `B = build/<cell>`.
 
 One flow serves every cell: a cell is a folder `cells/<cell>/` that declares what the flow
-needs in `cell.tcl` (proc `<cell>::cell`: pins in order, benches, netlists, the deck
-elements its conditions are read from, what the geometry check and the extraction check
-need), its layout variants in `variants.tcl`, its sizing in `sizing.tcl` (proc
-`<cell>::sizing`), its source netlist `<cell>.sp`, layout `layout.tcl` and benches in
-`benches/`. `lib/hovrat.tcl` (`hovrat::cell`, `hovrat::cell_sizing`) reads them; the
-Makefile reads the declaration through `flow/cellinfo.tcl`; no flow script and no
-Makefile line names a cell. `make CELL=x` and `make test CELL=x` run one cell.
+needs in one small Tcl file, `cell.tcl` (proc `<cell>::cell`): pins in order, its benches
+with the netlists each runs on (`benches {dc {schematic rc} ...}`), which bench reads
+another's result (`reads`), its plots, the deck elements its conditions are read from,
+what the geometry check and the extraction check need, and its layout variants (the cell
+`ok`, each planted fault with the gate that must catch it and its just-inside twin:
+`variants {name {drawing .. params .. placement .. gate .. verdict .. rule .. twin ..
+brief ..}}`, read through `hovrat::variant`). Besides it: its sizing in `sizing.tcl` (proc
+`<cell>::sizing`), its source netlist `<cell>.sp`, layout `layout.tcl` (on the shared
+drawing library `lib/layout.tcl`) and benches in `benches/`. `lib/hovrat.tcl`
+(`hovrat::cell`, `hovrat::variant`, `hovrat::cell_sizing`) reads them; the Makefile reads
+the declaration through `flow/cellinfo.tcl`; no flow script, library and no Makefile line
+names a cell. `make CELL=x` and `make test CELL=x` run one cell; adding a cell is adding a
+folder.
+
+The cells now: `usrc_mini` (the spine: two unary units and the reference on a 2x2 common
+centroid, the smallest regression cell) and `usrc_array` (the DAC core's unit-source
+array: 15 unary units, the binary bits of 8 + 4 + 2 + 1 units and the 2-unit reference,
+each unit in two halves on one 8 x 8 common centroid in a ring of 36 dummies, cascodes and
+switch pairs outside, pins on the cell edge on a 0.5 um grid).
+
+`lib/layout.tcl` (namespace `lay`, Magic Tcl) holds the drawing primitives every layout
+uses: rectangles, via stacks Metal1..Metal5, pins (on the cell edge, snapped to the
+grid), kit device placement (`magic::gencell`, box checked, terminal geometry recorded),
+dummy wiring, p+ rings and ties, the array's scan-order naming, cell open and write.
+Every parameter is checked before anything is drawn.
 
 | step | script | input | output |
 |---|---|---|---|
 | netlist | `flow/netlist.tcl` (`hovrat::netlist`) | `cells/<cell>/<cell>.sp`, `sizing.tcl` | `B/netlist/<cell>.sim.spice`, `B/netlist/<cell>.cdl` |
-| layout | `cells/<cell>/layout.tcl` (Magic, batch) | `sizing.tcl`, `variants.tcl` | `B/layout/<variant>/<cell>.gds` |
+| layout | `cells/<cell>/layout.tcl` (Magic, batch, `lib/layout.tcl`) | `sizing.tcl`, `cell.tcl` variants | `B/layout/<variant>/<cell>.gds` |
 | drc | `flow/drc.tcl` | GDS | `B/drc/<variant>/result.tcl` |
 | lvs | `flow/lvs.tcl` | GDS + CDL | `B/lvs/<variant>/result.tcl` |
 | geometry | `flow/geomcheck.tcl` (reads GDS in Tcl, its own Magic extraction for the nets) | GDS + sizing | `B/geom/<variant>/result.tcl` |
@@ -40,29 +58,49 @@ does nothing for it). Extra datasheet sections: `cells/<cell>/datasheet_notes.tc
 after the sizing table (usrc_array: its mismatch budget, placement, switching order and
 gradient INL from the sizing dict).
 
-Layout variants of usrc_mini (declared in `cells/usrc_mini/variants.tcl`, read by
-`layout.tcl` and `geomcheck.tcl`): `ok` (the cell) and the planted faults with their
-just-inside twins, each caught by the gate the declaration names:
+Layout variants (declared in each `cell.tcl`, read by `layout.tcl`, the Makefile and
+`geomcheck.tcl`): `ok` (the cell) and the planted faults with their just-inside twins.
+`make variants` builds every variant's layout and runs the gate its declaration names
+(`B/<gate>/<variant>/result.tcl`); the tests hold those results against their own copy of
+what must happen (`tests/test_drc_lvs.tcl`, `tests/test_geom_extract.tcl` for usrc_mini,
+`tests/test_array_faults.tcl` for usrc_array) and run the other gates they check.
+
+usrc_mini:
 
 | variant | fault | gate that must catch it | its twin (must pass) |
 |---|---|---|---|
 | gate_short | DA and DAB strapped in Metal1 | LVS | - |
 | spacing_cut | two Metal1 tabs 0.17 um apart (M1.b 0.18) | DRC M1.b | spacing_at_rule (0.18 um) |
 | feol_sliver | GatPoly stripe 0.125 um wide (Gat.a 0.13) | DRC Gat.a | feol_at_rule (0.13 um) |
-| no_dummy | ring dummy XMD2 left out | geometry | - |
-| missized | XMA1 drawn 10 % wide | LVS (size), extraction | - |
-| missized_1step | XMA1 drawn one 10 nm step wide | LVS (size) | - |
+| no_dummy | ring dummy XMD2 left out | geometry | placement_mirror |
+| missized | XMA1 drawn 10 % wide | LVS (size), extraction | missized_1step (one 10 nm step: LVS has no tolerance, fails too) |
 | placement_swap | array R A B R / R A B R | geometry (centroid) | placement_mirror (R B A R / R A B R, declared placement) |
+
+usrc_array:
+
+| variant | fault | gate that must catch it | its twin |
+|---|---|---|---|
+| unit_wide | XMU1_1 (a half of unary unit U1) drawn 10 % wide | LVS (size) | unit_wide_1step (one 10 nm step: fails too) |
+| gate_short | the gate lines of T1 and T2 strapped in Metal1 | LVS | gate_gap (the strap cut by 0.18 um: LVS and DRC pass) |
+| spacing_cut | two Metal1 tabs in an array column gap 0.17 um apart | DRC M1.b | spacing_at_rule (0.18 um: pass) |
+| no_dummy | ring dummy XMD2 left out | geometry | placement_mirror (the placement's mirror image: pass) |
+| placement_swap | R and U14 swapped in the top row | geometry (centroid) | placement_mirror |
+
+The brief's netlist fault, one unary unit 10 % wide in the schematic netlist, fails row
+arr_dnl on bench mc (`tests/test_array_faults.tcl`, twin 0.5 % wide passes).
 
 DRC (`flow/drc.tcl`) runs the kit deck's main, extra and antenna rules (FEOL and BEOL) on one
 thread and reads from the deck's own log which tables ran: detail `tables {main 1 extra 1
 antenna 1 feol 1 beol 1}`, figure `tables_off`; figure `faults` = violations + tables_off
-(row usrc_drc). The geometry check (`flow/geomcheck.tcl`) finds each array device's unit
-by connectivity from its own Magic extraction (drain -> cascode -> UMIRR for R, -> switch
-pair gated by DA/DAB for A, DB/DBB for B) and requires the A, B and R centroids on the
-array centre within half the 5 nm grid and the roles in the declared placement (figures
-`centroid_offset_max`, `centroid_spread` in m, `centroid_faults`, `placement_mismatch`,
-all inside `faults`, row usrc_geom).
+(rows usrc_drc, arr_drc). The geometry check (`flow/geomcheck.tcl`) finds each array
+device's unit by connectivity from its own Magic extraction (drain -> cascode(s) -> the
+mirror pin for the reference, or -> the switch pair whose gates are the pins the cell
+declares for a unit: DA/DAB for A, T<k>/T<k>B for U<k>, B<j>/B<j>B for bit j) and requires
+every unit's centroid on the array centre within half the 5 nm grid and the roles in the
+declared placement (figures `centroid_offset_max`, `centroid_spread` in m,
+`centroid_faults`, `placement_mismatch`, all inside `faults`, rows usrc_geom, arr_geom).
+Its metal and ThickGateOx searches use a 20 um spatial index (`gds::index`), its Boolean
+AND and connected components an x sweep: about 3 s for the 10 x 10 array.
 
 ## Gates
 
