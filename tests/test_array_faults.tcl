@@ -19,19 +19,33 @@ set mode ci
 if {[lindex $argv 0] eq "-mode"} { set mode [lindex $argv 1] }
 set B [file join [hovrat::build_dir] $cell]
 
-# ---- layout faults: variant -> {gate verdict what}; what: the DRC rule that alone must
-# fire, or for LVS/geom a word of the detail that names the fault kind
+# ---- layout faults: variant -> {gate verdict what}; what: for DRC the rule that alone must
+# fire; for LVS and geometry an expression on the result r that says the gate saw this
+# fault and not another (the LVS size status of the planted device, the merged net, the
+# geometry figure of the missing place or of the moved centroids)
 set expect {
     ok               {gate all  verdict pass what {}}
-    unit_wide        {gate lvs  verdict fail what size}
-    unit_wide_1step  {gate lvs  verdict fail what size}
-    gate_short       {gate lvs  verdict fail what net}
+    unit_wide        {gate lvs  verdict fail what {[lvs_size $r MU1_1]}}
+    unit_wide_1step  {gate lvs  verdict fail what {[lvs_size $r MU1_1]}}
+    gate_short       {gate lvs  verdict fail what {[lvs_msg $r {Net T1,T2 *}]}}
     gate_gap         {gate lvs  verdict pass what {}}
     spacing_cut      {gate drc  verdict fail what M1.b}
     spacing_at_rule  {gate drc  verdict pass what {}}
-    no_dummy         {gate geom verdict fail what missing}
-    placement_swap   {gate geom verdict fail what centroid}
+    no_dummy         {gate geom verdict fail what {[dict get $r figures missing] == 1 && [dict get $r figures centroid_faults] == 0}}
+    placement_swap   {gate geom verdict fail what {[dict get $r figures centroid_faults] == 2 && [dict get $r figures missing] == 0}}
     placement_mirror {gate geom verdict pass what {}}
+}
+# LVS saw a W mismatch on the schematic device name (KLayout merges the unit's parallel
+# halves, so the name is the first half's)
+proc lvs_size {r name} {
+    foreach d [dict get $r detail devices] {
+        if {[string toupper [dict get $d status]] eq "W" && [string toupper [dict get $d schematic name]] eq $name} { return 1 }
+    }
+    return 0
+}
+proc lvs_msg {r pat} {
+    foreach m [dict get $r detail messages] { if {[string match $pat $m]} { return 1 } }
+    return 0
 }
 set decl [hovrat::cell $cell]
 check faults_declared {[lsort [dict get $decl variants]] eq [lsort [dict keys $expect]]} \
@@ -42,6 +56,8 @@ dict for {v e} $expect {
     set d [hovrat::variant $cell $v]
     check "fault_gate_declared:$v" {[dict get $d gate] eq [dict get $e gate] && [dict get $d verdict] eq [dict get $e verdict]} \
         "cell.tcl: gate [dict get $d gate] verdict [dict get $d verdict]; expected [dict get $e gate] [dict get $e verdict]"
+    check "fault_twin_declared:$v" {[dict get $d twin] ne "" && [dict get $d twin] in [dict get $decl variants]} \
+        "twin '[dict get $d twin]'"
     set f [file join $B [dict get $e gate] $v result.tcl]
     if {![check "fault_ran:$v" {[file exists $f]} "no $f (make variants)"]} continue
     set r [hovrat::read_result $f]
@@ -61,12 +77,24 @@ dict for {v e} $expect {
         }
         lvs - geom {
             if {$what ne ""} {
-                set txt [string tolower [dict get $r detail]]
-                check "fault_kind:$v" {[string first $what $txt] >= 0} \
-                    "the [dict get $e gate] detail does not mention '$what': [string range $txt 0 300]"
+                check "fault_kind:$v" $what "the [dict get $e gate] result does not show this fault: [string range [dict get $r detail] 0 300]"
             }
         }
     }
+}
+# the LVS twin is DRC clean too (its strap's gap is exactly the M1.b rule): the flow's run
+# when there, else one here (build/<cell>/test/drc/gate_gap)
+set v gate_gap
+set f [file join $B drc $v result.tcl]
+if {![file exists $f]} {
+    set d [file join $B test drc $v]
+    catch {exec env HOVRAT_VARIANT=$v tclsh [file join $root flow drc.tcl] [file join $B layout $v $cell.gds] $cell $d < /dev/null 2>@1}
+    set f [file join $d result.tcl]
+}
+if {[check "twin_drc_ran:$v" {[file exists $f]} "no $f"]} {
+    set r [hovrat::read_result $f]
+    check "twin_clean:$v:drc" {[dict get $r verdict] eq "pass" && [dict get $r figures violations] == 0} \
+        "drc says [dict get $r verdict]: [dict get $r detail rules]"
 }
 
 # ---- the brief's netlist fault: U1 10 % wider fails arr_dnl; 0.5 % wider passes

@@ -71,11 +71,21 @@ foreach cell $cells {
             check repeat_samples:$cell:$run {[file exists $s2] && [readf $s1] eq [readf $s2]} "samples.tcl differs"
         }
     }
-    set a [file join $rep datasheet.$cell.main.md]
-    set b [file join $rep datasheet.$cell.repro.md]
+    # each tree's plots and datasheet at the same place in the tree (as make test writes
+    # them), so their links to the plots read alike
+    set a [file join $main $cell datasheet.ci.md]
+    set b [file join $rep $cell datasheet.ci.md]
+    foreach tree [list $main $rep] {
+        set r [run_tcl [list env HOVRAT_BUILD=$tree] flow/plot.tcl ci $cell [file join $tree $cell datasheet.ci]]
+        check repro_plots_drawn:$cell:[expr {$tree eq $main ? "main" : "repro"}] {[dict get $r rc] == 0} [dict get $r out]
+    }
     set r1 [run_tcl [list env HOVRAT_BUILD=$main] flow/report.tcl datasheet ci $cell $a]
     set r2 [run_tcl [list env HOVRAT_BUILD=$rep] flow/report.tcl datasheet ci $cell $b]
     check repro_datasheets_written:$cell {[dict get $r1 rc] == 0 && [dict get $r2 rc] == 0} "[dict get $r1 out] [dict get $r2 out]"
+    foreach png [lsort [glob -nocomplain -directory [file join $main $cell datasheet.ci] *.png]] {
+        set q [file join $rep $cell datasheet.ci [file tail $png]]
+        check "plot_byte_identical:$cell:[file tail $png]" {[file exists $q] && [readf $png] eq [readf $q]} "$q differs"
+    }
     set ta [readf $a]; set tb [readf $b]
     set first ""
     foreach la [split $ta \n] lb [split $tb \n] {
