@@ -180,11 +180,11 @@ row arr_inl     cell usrc_array kind binding brief {INL <= 0.5 LSB (the array's 
     why {the array's 80 % of the INL variance: 0.5 x sqrt(0.8) rounded down (sizing.tcl section 2)}
 row arr_rout    cell usrc_array kind binding brief {(none: from INL)} \
     limit 30 unit MOhm side min stat worst bench rout figure rout_min netlists {schematic rc} \
-    cond {every unary unit on OUTP, dV/dI at v_sum, UCAS replica and both window edges} \
+    cond {units U1 U8 U12 U15 on OUTP and every bit on DP (per unit), dV/dI at v_sum, UCAS replica and both window edges} \
     why {15 units x 0.1 V / R_out <= 0.1 LSB (sizing.tcl section 7)}
 row arr_comp    cell usrc_array kind binding brief {(none: from the 2 V output swing)} \
     limit 0.60 unit V side max stat worst bench rout figure comp_max netlists {schematic rc} \
-    cond {lowest output voltage with the unit within 0.1 % of its value at 1.65 V, UCAS replica and both window edges} \
+    cond {units U1 U8 U12 U15 on OUTP and every bit on DP: lowest output voltage with the unit within 0.1 % of its value at 1.65 V, UCAS replica and both window edges} \
     why {summing nodes at <= 0.7 V for 2 V per output at VDD 3.0 V (sizing.tcl section 7)}
 row arr_drc     cell usrc_array kind binding brief {(sign-off)} limit 0 unit count side max \
     stat sign-off bench drc figure faults netlists layout \

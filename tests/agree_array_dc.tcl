@@ -40,7 +40,8 @@
 #     factor 2 is caught for any weight error above 1e-6 (on the schematic only a planted
 #     error shows it: tests/test_mut_array_dc.tcl).
 #   off-side currents (raw, per condition, UCAS mode and side): 2 % relative wherever
-#     either route is above 100 x abstol (1e-13 A; abstol 1e-15 in both decks) and
+#     either route is above 100 x abstol (1e-13 A: abstol 1e-15 in both decks, dc's read
+#     from the deck that ran) and
 #     i_leak_max (per off switch): 2 % relative, both positive (agree_dc.tcl's reasons:
 #     the operating point's absolute error <= abstol is <= 1 % there). Measured: 405
 #     currents above the floor (the 125 C ones, 1.7e-12 A) within 3.4e-4 / 1.1e-3,
@@ -65,7 +66,8 @@ namespace eval agree {
     variable arr_tol_unit 1e-5
     variable arr_tol_wt 1e-6
     variable arr_tol_off 0.02
-    variable arr_off_floor 1e-13
+    # the floor of the off-side comparison, in units of the decks' abstol
+    variable arr_off_floor_x 100.0
     variable arr_tol_rout 0.05
     variable arr_tol_comp 1e-3
     # v(ucas) read back to 0.1 mV by each route: one rounding step apart at most
@@ -198,7 +200,12 @@ proc agree::arr_units_each {dc chk} {
 
 # The raw off-side currents per condition, mode and side. -> list of {name ok why}
 proc agree::arr_offside {dc chk} {
-    variable arr_tol_off; variable arr_off_floor
+    variable arr_tol_off; variable arr_off_floor_x
+    # dc records the abstol of the deck that ran (detail abstol); dc_check's deck has the
+    # same .options line but its result does not record it: used when it does
+    set abst [detail $dc abstol]
+    if {[dict exists $chk detail abstol]} { set abst [expr {max($abst, [dict get $chk detail abstol])}] }
+    set arr_off_floor [expr {$arr_off_floor_x * $abst}]
     # dc_check offers a side at several walk points (DN at points 0 and 5..15): all count
     set rb {}
     foreach r [detail $chk offside] {

@@ -13,6 +13,7 @@ proc usrc_array::cell {} {
         pins     $pins \
         benches  {dc {schematic rc} rout {schematic rc} mc {schematic rc}
                   dc_check {schematic rc} rout_check {schematic rc} mc_check {schematic rc}} \
+        pin_grid 0.5 \
         reads    {mc_check mc} \
         plots    {array dnl_inl mc_hist} \
         conditions {i_ref IREF v_sum VOUTN ucas_replica ICAS} \

@@ -7,6 +7,8 @@
 #              form, rc = the R+C extraction)
 #   reads      (optional) bench -> the benches whose results it reads (the Makefile runs
 #              it after them)
+#   pin_grid   (optional) the pins are on the cell edge, centres on this grid (um) from
+#              the cell box's lower-left corner (tests/test_pins.tcl)
 #   plots      (optional) the datasheet plots, cells/<cell>/plots/<name>.tcl (flow/plot.tcl)
 #   conditions the conditions read from the deck that ran (flow/sim.tcl): condition ->
 #              the bench deck element whose `dc` value it is (bias.sp, the decks)

@@ -20,9 +20,10 @@
 #   every state, so the total is the state-independent 30 units).
 # Figures (SI): i_unit_min, i_unit_max (every unary unit and every bit unit, every
 # condition), i_unit_typ (mean of the unary units at tt 27 C 3.3 V, replica), wt_sys_max,
-# i_leak_max, sum_err_max; where: {corner temp vdd ucas_mode ucas ...} read back (ucas =
-# v(ucas) of the records, to 0.1 mV) plus unit, bit or side.
-# Detail: the per-unit currents at the typical condition (tt 27 C 3.3 V, replica), the
+# i_leak_max; where: {corner temp vdd ucas_mode ucas ...} read back (ucas = v(ucas) of the
+# records, to 0.1 mV) plus unit, bit or side.
+# Detail: sum_err_max {value where} (the bench's own conservation check, not a figure), the
+# per-unit currents at the typical condition (tt 27 C 3.3 V, replica), the
 # table of every condition's currents, the off-side currents, the resolutions.
 #
 # Conditions read back: the corner from the deck's .lib section, temperature and supply
@@ -198,7 +199,7 @@ proc hbench::dc::reduce {ctx runs} {
         dict set figures i_unit_typ [dict get $typ mean]
         dict set where i_unit_typ [concat [dict get $typ where] unit {U1..U15}]
     }
-    foreach k {wt_sys_max i_leak_max sum_err_max} {
+    foreach k {wt_sys_max i_leak_max} {
         dict set figures $k [lindex [dict get $acc $k] 0]
         dict set where $k [lindex [dict get $acc $k] 1]
     }
@@ -212,6 +213,7 @@ proc hbench::dc::reduce {ctx runs} {
             typical_where [expr {$typ eq "" ? {} : [dict get $typ where]}] \
             columns [concat {corner temp vdd ucas_mode ucas} $ucols] table $table \
             offside_columns {corner temp vdd ucas_mode ucas side current switches} offside $offside \
+            sum_err_max [dict get $acc sum_err_max] \
             res [dict create i_unit $res_unit i_leak $res_leak wt_sys $res_wt] \
             abstol [tcl::mathfunc::max {*}$abstols]]]
 }

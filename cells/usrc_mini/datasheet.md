@@ -50,21 +50,25 @@ positive inside the limit. `brief` is the brief's figure, printed beside the lim
 - comp_vref: 1.65
 - comp_drop: 0.001
 - netlists: schematic rc
+- top_temp: 125
+- ucas_replica: 4e-6
+- ucas_window: 1.22 1.28
 
 ## Conditions the benches ran (read back from ngspice: model section of the deck,
-sensor temperature, supply; I_REF and v_sum of the deck)
+sensor temperature, supply; I_REF and v_sum of the deck; other: what the bench read back
+besides)
 
-| bench | netlist | sections | temps (C) | supplies (V) | I_REF (A) | v_sum (V) | samples |
-|---|---|---|---|---|---|---|---|
-| dc | rc | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 |
-| dc | schematic | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 |
-| dc_check | rc | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 |
-| dc_check | schematic | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 |
-| mc | rc | mos_tt_mismatch | 27 | 3.3 | 1.6e-5 | 0.7 | 400 |
-| mc | schematic | mos_tt_mismatch | 27 | 3.3 | 1.6e-5 | 0.7 | 400 |
-| mc_check | rc | mos_tt mos_tt_mismatch | 27 | 3.3 | 1.6e-5 | 0.7 | 400 |
-| mc_check | schematic | mos_tt mos_tt_mismatch | 27 | 3.3 | 1.6e-5 | 0.7 | 400 |
-| rout | rc | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 |
-| rout | schematic | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 |
-| rout_check | rc | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 |
-| rout_check | schematic | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 |
+| bench | netlist | sections | temps (C) | supplies (V) | I_REF (A) | v_sum (V) | samples | other |
+|---|---|---|---|---|---|---|---|---|
+| dc | schematic | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 | - |
+| dc | rc | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 | - |
+| rout | schematic | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 | comp_vref {1.65}, comp_drop {0.001} |
+| rout | rc | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 | comp_vref {1.65}, comp_drop {0.001} |
+| mc | schematic | mos_tt_mismatch | 27 | 3.3 | 1.6e-5 | 0.7 | 400 | - |
+| mc | rc | mos_tt_mismatch | 27 | 3.3 | 1.6e-5 | 0.7 | 400 | - |
+| dc_check | schematic | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 | - |
+| dc_check | rc | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 | - |
+| rout_check | schematic | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 | comp_vref {1.65}, comp_drop {0.001} |
+| rout_check | rc | mos_tt mos_ss mos_ff mos_sf mos_fs | -40 27 125 | 3 3.3 3.6 | 1.6e-5 | 0.7 | 0 | comp_vref {1.65}, comp_drop {0.001} |
+| mc_check | schematic | mos_tt mos_tt_mismatch | 27 | 3.3 | 1.6e-5 | 0.7 | 400 | - |
+| mc_check | rc | mos_tt mos_tt_mismatch | 27 | 3.3 | 1.6e-5 | 0.7 | 400 | - |
