@@ -31,8 +31,8 @@
 #   - no model library is included (the benches load the kit models).
 # Magic's hv MOS carry no ng/m: the model defaults ng=1 m=1 hold (all devices one finger).
 # The dummies (D=G=S=B=VSS) come out with one merged S/D terminal (as=ps=0 on the other:
-# the model then computes its own, harmless on an all-VSS device); they are the 16
-# extraction warnings (figure magic_ext_warnings).
+# the model then computes its own, harmless on an all-VSS device); they are Magic's
+# extraction warnings, one per dummy (figure magic_ext_warnings).
 # Resistor bodies (rppd, rsil) float in DC in Magic's netlist: a bench on it needs
 # `.option rshunt` (flow/sim.tcl sets it for rc); metal resistors are plain R.
 #

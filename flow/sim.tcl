@@ -164,6 +164,16 @@ proc hsim::meanstd {xs} {
     return [list $m [expr {sqrt($q / ($n - 1))}]]
 }
 
+# Mean and sample standard deviation, two passes (the Monte Carlo checks' own; the
+# benches' figures use hsim::meanstd). At least two values.
+proc hsim::mean_sd {xs} {
+    set n [llength $xs]
+    set m [expr {[tcl::mathop::+ 0.0 {*}$xs] / $n}]
+    set q 0.0
+    foreach x $xs { set q [expr {$q + ($x - $m) * ($x - $m)}] }
+    return [list $m [expr {sqrt($q / ($n - 1))}]]
+}
+
 # Keeps the worst case: figure name, value, where-dict, kind max|min. Ties are broken
 # deterministically: a later value replaces the kept one only when it is worse by more
 # than res (absolute, in the figure's SI unit; default 0) plus 1e-9 of its size, so
@@ -195,6 +205,95 @@ proc hsim::row_res {ctx figure default} {
         }
     }
     return $default
+}
+
+# ---------------------------------------------------------------- Monte Carlo samples
+# A Monte Carlo bench draws sample k with `setseed seed_base+k; reset` (its sample
+# template carries {{K}} and {{SEED}} and echoes "@ sample K SEED"); the samples are split
+# into contiguous chunks, one ngspice process each (at most maxjobs); -sample K runs
+# sample K alone.
+
+# The list of sample indices this run covers.
+proc hsim::mc_indices {ctx} {
+    if {[dict get $ctx sample] ne ""} { return [list [dict get $ctx sample]] }
+    set n [dict get $ctx cond samples]
+    if {$n < 2} { error "[dict get $ctx bench]: samples must be at least 2 for a standard deviation, got $n" }
+    set ks {}
+    for {set k 0} {$k < $n} {incr k} { lappend ks $k }
+    return $ks
+}
+
+# The jobs of the samples ks: per chunk k<first>-<last> the deck template mc.sp with
+# CHUNK (the job name), SAMPLES (the sample template tpl once per sample, {{K}} and
+# {{SEED}} filled) and SEED_BASE, plus the bench's own tokens map.
+proc hsim::mc_jobs {ctx ks tpl map} {
+    set base [dict get $ctx cond seed_base]
+    set nch [expr {min([dict get $ctx maxjobs], [llength $ks])}]
+    set per [expr {int(ceil([llength $ks] / double($nch)))}]
+    set jobs {}
+    for {set i 0} {$i < [llength $ks]} {incr i $per} {
+        set chunk [lrange $ks $i [expr {$i + $per - 1}]]
+        set body {}
+        foreach k $chunk {
+            append body [string map [list "{{K}}" $k "{{SEED}}" [expr {$base + $k}]] $tpl]
+        }
+        set name [format "k%d-%d" [lindex $chunk 0] [lindex $chunk end]]
+        lappend jobs [dict create name $name deck [hsim::deck $ctx mc.sp  [dict merge [dict create CHUNK $name SAMPLES $body SEED_BASE $base] $map]]]
+    }
+    return $jobs
+}
+
+# The seeds the deck of a run set before each sample: dict k -> N (`setseed N` lines that
+# precede the sample's echo in the deck that ran).
+proc hsim::deck_seeds {run} {
+    set f [file join [dict get $run dir] deck.sp]
+    set seeds {}
+    set cur ""
+    set n 0
+    foreach line [split [hsim::readfile $f] \n] {
+        incr n
+        if {[regexp {^\s*setseed\s+(\S+)} $line -> s]} {
+            if {![string is integer -strict $s]} { error "$f:$n: setseed '$s' is not an integer" }
+            set cur $s
+        } elseif {[regexp {^\s*echo\s+"@ sample (\d+)} $line -> k]} {
+            if {$cur eq ""} { error "$f:$n: sample $k has no setseed before it" }
+            dict set seeds $k $cur
+            set cur ""
+        }
+    }
+    return $seeds
+}
+
+# One sample record (tag "sample K SEED") of a run: its values (each name in need must be
+# there), what ran (hsim::ran into the caller's ranaccvar; every sample must have run at
+# the caller's wherevar, the first one sets it), the seed of the deck that ran (seeds:
+# hsim::deck_seeds of the run; it must be the one the record echoes) and its base s - k
+# (a key of the caller's basesvar). gotvar: the caller's dict of samples read so far, keyed
+# by k (a sample twice is an error). Returns {k seed values}.
+proc hsim::mc_sample {run tag need seeds ranaccvar wherevar basesvar gotvar} {
+    upvar 1 $ranaccvar ranacc $wherevar where $basesvar bases $gotvar got
+    lassign $tag - k seed
+    set v [hsim::rec $run $tag $need]
+    # what ran: model section and corner of the deck, sensor temperature, supply
+    set w [hsim::ran ranacc $run $v $tag]
+    if {$where eq ""} {
+        set where $w
+    } elseif {$w ne $where} {
+        error "[dict get $run log]: sample $k ran at {$w}, sample [lindex [dict keys $got] 0] at {$where}"
+    }
+    # the seed of the deck that ran (its setseed line), not the one the bench meant
+    if {![dict exists $seeds $k]} { error "[dict get $run dir]/deck.sp: no setseed for sample $k" }
+    set s [dict get $seeds $k]
+    if {$s != $seed} { error "[dict get $run dir]/deck.sp: sample $k echoes seed $seed, ran setseed $s" }
+    if {[dict exists $got $k]} { error "mc: sample $k twice in the logs" }
+    dict set bases [expr {$s - $k}] 1
+    return [list $k $s $v]
+}
+
+# The one seed base all samples ran with (bases: the keys hsim::mc_sample collected).
+proc hsim::mc_base {bases} {
+    if {[dict size $bases] != 1} { error "mc: the samples ran with seed bases {[dict keys $bases]} (setseed base+k)" }
+    return [lindex [dict keys $bases] 0]
 }
 
 # ---------------------------------------------------------------- conditions read back

@@ -64,6 +64,36 @@ proc hovrat::kit_mismatch {kitdir {dev hv_nmos}} {
     return [dict create A_VT [dict get $got delvto] A_beta [dict get $got factuo]]
 }
 
+# x rounded up onto grid (1e-9 of a grid step of slack: 0.1 * 3 stays 0.3).
+proc hovrat::round_to {x grid} {
+    return [expr {$grid * ceil($x / $grid - 1e-9)}]
+}
+
+# The Pelgrom sizing of a unit current source (hv nmos, square law, strong inversion):
+# a unit of two halves of drain current i_half each must have relative current sigma
+# sig_des. sigma(I)/I = Aeff / sqrt(W L) with Aeff = hypot(gm/I A_VT, A_beta) and
+# gm/I = 2 / Vov; W/L from the square law I = kp/2 W/L Vov^2 (kp 81e-6 A/V^2: tt 27 C,
+# L 9 um, near 4 uA; Vov 0.30 V). W and L of a half rounded up to 0.1 um and held in the
+# hv nmos model range per finger (kit: W 0.3-10 um, L 0.45-10 um; outside: an error
+# naming who). Returns dict Vov kp gm_I Aeff (relative um) WL_unit WL_half (um^2)
+# WoverL W_half L_half (um) sigU_pred (the sigma the rounded W, L give).
+proc hovrat::pelgrom_wl {who sig_des i_half A_VT A_beta {Vov 0.30} {kp 81e-6}} {
+    set gm_I    [expr {2.0 / $Vov}]
+    set Aeff    [expr {hypot($gm_I * $A_VT, $A_beta)}]
+    set WL_unit [expr {($Aeff / $sig_des) ** 2}]        ;# um^2, two halves
+    set WL_half [expr {$WL_unit / 2.0}]
+    set WoverL  [expr {2.0 * $i_half / ($kp * $Vov * $Vov)}]
+    set W_half  [round_to [expr {sqrt($WL_half * $WoverL)}] 0.1]
+    set L_half  [round_to [expr {sqrt($WL_half / $WoverL)}] 0.1]
+    foreach {name v lo hi} [list W $W_half 0.3 10.0 L $L_half 0.45 10.0] {
+        if {$v < $lo || $v > $hi} {
+            error "$who: $name = $v um outside the hv nmos model range $lo..$hi um"
+        }
+    }
+    set sigU_pred [expr {$Aeff / sqrt(2.0 * $W_half * $L_half)}]
+    return [dict create Vov $Vov kp $kp gm_I $gm_I Aeff $Aeff WL_unit $WL_unit  WL_half $WL_half WoverL $WoverL W_half $W_half L_half $L_half sigU_pred $sigU_pred]
+}
+
 # Path of a tool, or an error naming it.
 proc hovrat::need_tool {name} {
     set p [auto_execok $name]

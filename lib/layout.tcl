@@ -21,6 +21,7 @@
 #   lay::tap x1 y1 x2 y2 ?mx?                p+ substrate tie island (latch-up ties)
 #   lay::array_roles placement ring fmt      grid cell -> {group instance} of an array
 #   lay::placement_check <sizing placement> <variant placement> rows cols
+#   lay::setup <root> <cell>                 a layout.tcl's start: variant, output folder, sizing
 #
 # Units: um. The Magic grid is 5 nm; every coordinate handed to these procs must be on
 # it (checked: a value off the grid is an error, never rounded silently).
@@ -373,4 +374,48 @@ proc lay::placement_check {sizing variant rows cols} {
         return "placement {$variant} does not rearrange the sizing's {$sizing}"
     }
     return ""
+}
+
+# The common start of a cell's layout.tcl (batch Magic): the variant from $HOVRAT_VARIANT
+# (default ok, read through hovrat::variant), the output folder from $HOVRAT_OUT (default
+# build/<cell>/layout/<variant>), the sizing (<cell>::sizing: the cell's sizing.tcl must be
+# sourced), the variant's placement checked against the sizing's and put in its place;
+# the folder made, the cell's earlier .mag/.gds files removed, Magic's folder set to it.
+# Any failure: a message on stderr naming layout.tcl, exit 2. Returns dict
+# {variant name V variant-dict S sizing out folder}.
+proc lay::setup {root cell} {
+    set variant ok
+    if {[info exists ::env(HOVRAT_VARIANT)] && $::env(HOVRAT_VARIANT) ne ""} {
+        set variant $::env(HOVRAT_VARIANT)
+    }
+    if {[catch {hovrat::variant $cell $variant} V]} {
+        puts stderr "layout.tcl: $V"
+        exit 2
+    }
+    if {[info exists ::env(HOVRAT_OUT)] && $::env(HOVRAT_OUT) ne ""} {
+        set out [file normalize $::env(HOVRAT_OUT)]
+    } else {
+        set out [file join $root build $cell layout $variant]
+    }
+    if {[catch {hovrat::kitdir; ${cell}::sizing} S]} {
+        puts stderr "layout.tcl: $S"
+        exit 2
+    }
+    file mkdir $out
+    foreach f [glob -nocomplain -directory $out $cell.mag $cell.gds sg13_hv_nmos_*.mag] {
+        file delete $f
+    }
+    cd $out
+    # the variant's placement replaces the sizing's when it has one (same rows and
+    # columns, same number of halves per unit: the netlist is unchanged)
+    if {[llength [dict get $V placement]]} {
+        set why [lay::placement_check [dict get $S placement] [dict get $V placement] \
+                     [dict get $S rows] [dict get $S cols]]
+        if {$why ne ""} {
+            puts stderr "layout.tcl: variant $variant: $why"
+            exit 2
+        }
+        dict set S placement [dict get $V placement]
+    }
+    return [dict create variant $variant V $V S $S out $out]
 }

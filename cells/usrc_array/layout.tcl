@@ -73,28 +73,9 @@ source [file join $root lib hovrat.tcl]
 source [file join $root lib layout.tcl]
 source [file join $root cells usrc_array sizing.tcl]
 
-set variant ok
-if {[info exists ::env(HOVRAT_VARIANT)] && $::env(HOVRAT_VARIANT) ne ""} {
-    set variant $::env(HOVRAT_VARIANT)
-}
-if {[catch {hovrat::variant usrc_array $variant} V]} {
-    puts stderr "layout.tcl: $V"
-    exit 2
-}
-if {[info exists ::env(HOVRAT_OUT)] && $::env(HOVRAT_OUT) ne ""} {
-    set out [file normalize $::env(HOVRAT_OUT)]
-} else {
-    set out [file join $root build usrc_array layout $variant]
-}
-if {[catch {hovrat::kitdir; usrc_array::sizing} S]} {
-    puts stderr "layout.tcl: $S"
-    exit 2
-}
-file mkdir $out
-foreach f [glob -nocomplain -directory $out usrc_array.mag usrc_array.gds sg13_hv_nmos_*.mag] {
-    file delete $f
-}
-cd $out
+set L [lay::setup $root usrc_array]
+set variant [dict get $L variant]; set V [dict get $L V]
+set S [dict get $L S]; set out [dict get $L out]
 
 namespace eval ua {
     namespace path ::lay
@@ -102,15 +83,6 @@ namespace eval ua {
     variable V
     variable drawing
     variable P {}        ;# plan: positions and tracks
-}
-if {[llength [dict get $V placement]]} {
-    set why [lay::placement_check [dict get $S placement] [dict get $V placement] \
-                 [dict get $S rows] [dict get $S cols]]
-    if {$why ne ""} {
-        puts stderr "layout.tcl: variant $variant: $why"
-        exit 2
-    }
-    dict set S placement [dict get $V placement]
 }
 set ua::S $S
 set ua::V $V

@@ -75,10 +75,6 @@
 
 namespace eval usrc_array {}
 
-proc usrc_array::round_to {x grid} {
-    return [expr {$grid * ceil($x / $grid - 1e-9)}]
-}
-
 # The group names and their unit counts, in netlist order.
 proc usrc_array::groups {} {
     set g {}
@@ -381,22 +377,9 @@ proc usrc_array::sizing {{kitdir ""}} {
     set sigU_des [expr {$sigU_max / $margin}]
     set sig_div_max [expr {$lim_total * sqrt($share_div) / (3.0 * 15.0)}]
 
-    # section 3
-    set Vov 0.30
-    set kp 81e-6
-    set gm_I [expr {2.0 / $Vov}]
-    set Aeff [expr {hypot($gm_I * $A_VT, $A_beta)}]
-    set WL_unit [expr {($Aeff / $sigU_des) ** 2}]
-    set WL_half [expr {$WL_unit / 2.0}]
-    set WoverL [expr {2.0 * $I_HALF / ($kp * $Vov * $Vov)}]
-    set W_half [round_to [expr {sqrt($WL_half * $WoverL)}] 0.1]
-    set L_half [round_to [expr {sqrt($WL_half / $WoverL)}] 0.1]
-    foreach {name v lo hi} [list W $W_half 0.3 10.0 L $L_half 0.45 10.0] {
-        if {$v < $lo || $v > $hi} {
-            error "usrc_array sizing: $name = $v um outside the hv nmos model range $lo..$hi um"
-        }
-    }
-    set sigU_pred [expr {$Aeff / sqrt(2.0 * $W_half * $L_half)}]
+    # section 3 (Pelgrom W, L of a half: Vov 0.30 V, kp 81e-6 A/V^2, model range checked)
+    set pw [hovrat::pelgrom_wl "usrc_array sizing" $sigU_des $I_HALF $A_VT $A_beta]
+    dict with pw {}
 
     # section 6
     set gx 6.4; set gy 1.0

@@ -50,28 +50,9 @@ source [file join $root lib hovrat.tcl]
 source [file join $root lib layout.tcl]
 source [file join $root cells usrc_mini sizing.tcl]
 
-set variant ok
-if {[info exists ::env(HOVRAT_VARIANT)] && $::env(HOVRAT_VARIANT) ne ""} {
-    set variant $::env(HOVRAT_VARIANT)
-}
-if {[catch {hovrat::variant usrc_mini $variant} V]} {
-    puts stderr "layout.tcl: $V"
-    exit 2
-}
-if {[info exists ::env(HOVRAT_OUT)] && $::env(HOVRAT_OUT) ne ""} {
-    set out [file normalize $::env(HOVRAT_OUT)]
-} else {
-    set out [file join $root build usrc_mini layout $variant]
-}
-if {[catch {hovrat::kitdir; usrc_mini::sizing} S]} {
-    puts stderr "layout.tcl: $S"
-    exit 2
-}
-file mkdir $out
-foreach f [glob -nocomplain -directory $out usrc_mini.mag usrc_mini.gds sg13_hv_nmos_*.mag] {
-    file delete $f
-}
-cd $out
+set L [lay::setup $root usrc_mini]
+set variant [dict get $L variant]; set V [dict get $L V]
+set S [dict get $L S]; set out [dict get $L out]
 
 namespace eval lay {
     variable S
@@ -81,21 +62,11 @@ namespace eval lay {
     variable sliver
     variable G {}   ;# device geometry per instance
 }
-# the variant's drawing and sizes; its placement replaces the sizing's when it has one
-# (same rows and columns, same number of halves per unit: the netlist is unchanged)
+# the variant's drawing and sizes (its placement is in S: lay::setup)
 set lay::variant [dict get $V drawing]
 set lay::missize [dict get $V params missize]
 set lay::cutgap [dict get $V params cutgap]
 set lay::sliver [dict get $V params sliver]
-if {[llength [dict get $V placement]]} {
-    set why [lay::placement_check [dict get $S placement] [dict get $V placement] \
-                 [dict get $S rows] [dict get $S cols]]
-    if {$why ne ""} {
-        puts stderr "layout.tcl: variant $variant: $why"
-        exit 2
-    }
-    dict set S placement [dict get $V placement]
-}
 set lay::S $S
 
 # The drawing primitives (lay::rect, via, stack, pin, mos, g, dummy_frame, ring,

@@ -63,10 +63,6 @@ proc usrc_mini::kit_mismatch {kitdir} {
     return [hovrat::kit_mismatch $kitdir hv_nmos]
 }
 
-proc usrc_mini::round_to {x grid} {
-    return [expr {$grid * ceil($x / $grid - 1e-9)}]
-}
-
 # Returns the sizing dict. kitdir defaults to $PDK_ROOT/ihp-sg13g2.
 proc usrc_mini::sizing {{kitdir ""}} {
     if {$kitdir eq ""} {
@@ -89,24 +85,10 @@ proc usrc_mini::sizing {{kitdir ""}} {
     set margin    1.25
     set sigU_des  [expr {$sigU_max / $margin}]
 
-    # overdrive and square law (sections 3, 4)
-    set Vov   0.30
-    set kp    81e-6                      ;# A/V^2, tt 27 C, L 9 um, near 4 uA
-    set gm_I  [expr {2.0 / $Vov}]
-    set Aeff  [expr {hypot($gm_I * $A_VT, $A_beta)}]   ;# relative um
-    set WL_unit [expr {($Aeff / $sigU_des) ** 2}]     ;# um^2, two halves
-    set WL_half [expr {$WL_unit / 2.0}]
-    set WoverL  [expr {2.0 * $I_HALF / ($kp * $Vov * $Vov)}]
-    set W_half  [round_to [expr {sqrt($WL_half * $WoverL)}] 0.1]
-    set L_half  [round_to [expr {sqrt($WL_half / $WoverL)}] 0.1]
-
-    # valid range of the hv nmos model per finger (kit: L 0.45-10 um, W 0.3-10 um)
-    foreach {name v lo hi} [list W $W_half 0.3 10.0 L $L_half 0.45 10.0] {
-        if {$v < $lo || $v > $hi} {
-            error "usrc_mini sizing: $name = $v um outside the hv nmos model range $lo..$hi um"
-        }
-    }
-    set sigU_pred [expr {$Aeff / sqrt(2.0 * $W_half * $L_half)}]
+    # overdrive, square law and Pelgrom W, L (sections 3, 4): Vov 0.30 V, kp 81e-6 A/V^2
+    # (tt 27 C, L 9 um, near 4 uA), the hv nmos model range per finger checked
+    set pw [hovrat::pelgrom_wl "usrc_mini sizing" $sigU_des $I_HALF $A_VT $A_beta]
+    dict with pw {}
 
     # limits derived by this analysis (sections 4-7), SI units, keyed by spec row
     set tol_unit 0.01                                   ;# section 7

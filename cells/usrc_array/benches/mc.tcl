@@ -98,14 +98,7 @@ proc hbench::mc::units {g} {
 }
 
 # The list of sample indices this run covers.
-proc hbench::mc::indices {ctx} {
-    if {[dict get $ctx sample] ne ""} { return [list [dict get $ctx sample]] }
-    set n [dict get $ctx cond samples]
-    if {$n < 2} { error "mc: samples must be at least 2 for a standard deviation, got $n" }
-    set ks {}
-    for {set k 0} {$k < $n} {incr k} { lappend ks $k }
-    return $ks
-}
+proc hbench::mc::indices {ctx} { return [hsim::mc_indices $ctx] }
 
 # The switch devices of every group in the usrc_array subcircuit of a netlist, by gate
 # pin: dict group -> {P {inst ...} N {...}}; each device must have its drain or its source
@@ -201,51 +194,15 @@ proc hbench::mc::gates_255 {vg} {
 }
 
 proc hbench::mc::jobs {ctx} {
-    set ks [indices $ctx]
     set c [dict get $ctx cond]
-    set base [dict get $c seed_base]
-    set nch [expr {min([dict get $ctx maxjobs], [llength $ks])}]
-    set per [expr {int(ceil([llength $ks] / double($nch)))}]
     lassign [devlets [switches [dict get $ctx netlist]]] lets prints
     set tpl [string map [list "{{DEVLETS}}" $lets "{{DEVPRINT}}" $prints] \
         [hsim::readfile [file join [hsim::benchdir] mc_sample.sp]]]
     lassign [gates_255 [dict get $c mc_supply]] gates nodes
-    set jobs {}
-    for {set i 0} {$i < [llength $ks]} {incr i $per} {
-        set chunk [lrange $ks $i [expr {$i + $per - 1}]]
-        set body {}
-        foreach k $chunk {
-            append body [string map [list "{{K}}" $k "{{SEED}}" [expr {$base + $k}]] $tpl]
-        }
-        set name [format "k%d-%d" [lindex $chunk 0] [lindex $chunk end]]
-        lappend jobs [dict create name $name deck [hsim::deck $ctx mc.sp \
-            [dict create CHUNK $name SAMPLES $body SEED_BASE $base \
-                UCASBIAS [ucas_bias] GATES $gates GATENODES $nodes \
-                MCCORNER [dict get $c mc_corner] MCTEMP [dict get $c mc_temp] \
-                MCSUPPLY [dict get $c mc_supply] VDD0 [dict get $c mc_supply]]]]
-    }
-    return $jobs
-}
-
-# The seeds the deck of a run set before each sample: dict k -> N (`setseed N` lines that
-# precede the sample's echo in the deck that ran).
-proc hbench::mc::deck_seeds {run} {
-    set f [file join [dict get $run dir] deck.sp]
-    set seeds {}
-    set cur ""
-    set n 0
-    foreach line [split [hsim::readfile $f] \n] {
-        incr n
-        if {[regexp {^\s*setseed\s+(\S+)} $line -> s]} {
-            if {![string is integer -strict $s]} { error "$f:$n: setseed '$s' is not an integer" }
-            set cur $s
-        } elseif {[regexp {^\s*echo\s+"@ sample (\d+)} $line -> k]} {
-            if {$cur eq ""} { error "$f:$n: sample $k has no setseed before it" }
-            dict set seeds $k $cur
-            set cur ""
-        }
-    }
-    return $seeds
+    return [hsim::mc_jobs $ctx [indices $ctx] $tpl \
+        [dict create UCASBIAS [ucas_bias] GATES $gates GATENODES $nodes \
+            MCCORNER [dict get $c mc_corner] MCTEMP [dict get $c mc_temp] \
+            MCSUPPLY [dict get $c mc_supply] VDD0 [dict get $c mc_supply]]]
 }
 
 # Seconds of a run's sample loop: ngspice's clock after "@ clock start" and "@ clock end".
@@ -286,26 +243,12 @@ proc hbench::mc::reduce {ctx runs} {
                 error "[dict get $run dir]/deck.sp: $elem $v, another chunk ran [set $var]"
             }
         }
-        set seeds [deck_seeds $run]
+        set seeds [hsim::deck_seeds $run]
         set need {iop ion idp idn its vdd ucas}
         foreach g $gs { lappend need ip_[string tolower $g] in_[string tolower $g] }
         foreach r [dict get $run records] {
             if {[lindex [lindex $r 0] 0] ne "sample"} continue
-            lassign [lindex $r 0] - k seed
-            set v [hsim::rec $run [lindex $r 0] $need]
-            # what ran: model section and corner of the deck, sensor temperature, supply
-            set w [hsim::ran ranacc $run $v [lindex $r 0]]
-            if {$where eq ""} {
-                set where $w
-            } elseif {$w ne $where} {
-                error "[dict get $run log]: sample $k ran at {$w}, sample [lindex [dict keys $got] 0] at {$where}"
-            }
-            # the seed of the deck that ran (its setseed line), not the one the bench meant
-            if {![dict exists $seeds $k]} { error "[dict get $run dir]/deck.sp: no setseed for sample $k" }
-            set s [dict get $seeds $k]
-            if {$s != $seed} { error "[dict get $run dir]/deck.sp: sample $k echoes seed $seed, ran setseed $s" }
-            if {[dict exists $got $k]} { error "mc: sample $k twice in the logs" }
-            dict set bases [expr {$s - $k}] 1
+            lassign [hsim::mc_sample $run [lindex $r 0] $need $seeds ranacc where bases got] k s v
             # the switch identification against the pin currents of the same op
             set su 0.0; set sb 0.0; set cur {}
             foreach g $gs {
@@ -327,11 +270,10 @@ proc hbench::mc::reduce {ctx runs} {
             dict set got $k [list $s $cur]
         }
     }
-    if {[dict size $bases] != 1} { error "mc: the samples ran with seed bases {[dict keys $bases]} (setseed base+k)" }
     if {[dict size $got] != [llength $ks]} {
         error "mc: the logs hold [dict size $got] samples, this run covers [llength $ks]"
     }
-    set base [lindex [dict keys $bases] 0]
+    set base [hsim::mc_base $bases]
     set iunit [expr {$iref / 2.0}]
     set out [dict get $ctx out]
 

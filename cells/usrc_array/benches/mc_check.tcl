@@ -158,14 +158,6 @@ proc hbench::mc_check::absmax {xs} {
     return $m
 }
 
-proc hbench::mc_check::mean_sd {xs} {
-    set n [llength $xs]
-    set m [expr {[tcl::mathop::+ 0.0 {*}$xs] / $n}]
-    set q 0.0
-    foreach x $xs { set q [expr {$q + ($x - $m) * ($x - $m)}] }
-    return [list $m [expr {sqrt($q / ($n - 1))}]]
-}
-
 # ---------------------------------------------------------------- jobs
 
 # The samples to check: mc's worst first, then the fixed ones.
@@ -392,9 +384,9 @@ proc hbench::mc_check::reduce {ctx runs} {
     if {[dict size $smp] != [dict size [dict get $di max]]} {
         set rerr 1e9
     }
-    lassign [mean_sd $maxd] a sa
-    lassign [mean_sd $maxi] b sb
-    lassign [mean_sd $pairs] - sp
+    lassign [hsim::mean_sd $maxd] a sa
+    lassign [hsim::mean_sd $maxi] b sb
+    lassign [hsim::mean_sd $pairs] - sp
     set re [dict create dnl_m3s [expr {$a + 3.0 * $sa}] inl_m3s [expr {$b + 3.0 * $sb}] \
         sigma_pair $sp sigma_unit [expr {sqrt($q / $nq)}]]
     set stat_err 0.0

@@ -9,57 +9,14 @@
 
 namespace eval hbench::mc {}
 
-# The list of sample indices this run covers.
-proc hbench::mc::indices {ctx} {
-    if {[dict get $ctx sample] ne ""} { return [list [dict get $ctx sample]] }
-    set n [dict get $ctx cond samples]
-    if {$n < 2} { error "mc: samples must be at least 2 for a standard deviation, got $n" }
-    set ks {}
-    for {set k 0} {$k < $n} {incr k} { lappend ks $k }
-    return $ks
-}
+# The list of sample indices this run covers (hsim::mc_indices).
+proc hbench::mc::indices {ctx} { return [hsim::mc_indices $ctx] }
 
 proc hbench::mc::jobs {ctx} {
-    set ks [indices $ctx]
-    set base [dict get $ctx cond seed_base]
-    set nch [expr {min([dict get $ctx maxjobs], [llength $ks])}]
-    set per [expr {int(ceil([llength $ks] / double($nch)))}]
-    set tpl [hsim::readfile [file join [hsim::benchdir] mc_sample.sp]]
-    set jobs {}
-    for {set i 0} {$i < [llength $ks]} {incr i $per} {
-        set chunk [lrange $ks $i [expr {$i + $per - 1}]]
-        set body {}
-        foreach k $chunk {
-            append body [string map [list "{{K}}" $k "{{SEED}}" [expr {$base + $k}]] $tpl]
-        }
-        set name [format "k%d-%d" [lindex $chunk 0] [lindex $chunk end]]
-        lappend jobs [dict create name $name deck [hsim::deck $ctx mc.sp \
-            [dict create CHUNK $name SAMPLES $body SEED_BASE $base \
-                MCCORNER [dict get $ctx cond mc_corner] MCTEMP [dict get $ctx cond mc_temp] \
-                MCSUPPLY [dict get $ctx cond mc_supply] VDD0 [dict get $ctx cond mc_supply]]]]
-    }
-    return $jobs
-}
-
-# The seeds the deck of a run set before each sample: dict k -> N (`setseed N` lines that
-# precede the sample's echo in the deck that ran).
-proc hbench::mc::deck_seeds {run} {
-    set f [file join [dict get $run dir] deck.sp]
-    set seeds {}
-    set cur ""
-    set n 0
-    foreach line [split [hsim::readfile $f] \n] {
-        incr n
-        if {[regexp {^\s*setseed\s+(\S+)} $line -> s]} {
-            if {![string is integer -strict $s]} { error "$f:$n: setseed '$s' is not an integer" }
-            set cur $s
-        } elseif {[regexp {^\s*echo\s+"@ sample (\d+)} $line -> k]} {
-            if {$cur eq ""} { error "$f:$n: sample $k has no setseed before it" }
-            dict set seeds $k $cur
-            set cur ""
-        }
-    }
-    return $seeds
+    set c [dict get $ctx cond]
+    return [hsim::mc_jobs $ctx [indices $ctx] [hsim::readfile [file join [hsim::benchdir] mc_sample.sp]] \
+        [dict create MCCORNER [dict get $c mc_corner] MCTEMP [dict get $c mc_temp] \
+            MCSUPPLY [dict get $c mc_supply] VDD0 [dict get $c mc_supply]]]
 }
 
 proc hbench::mc::reduce {ctx runs} {
@@ -70,28 +27,14 @@ proc hbench::mc::reduce {ctx runs} {
     set bases {}
     dict for {name run} $runs {
         hsim::rec $run end {}
-        set seeds [deck_seeds $run]
+        set seeds [hsim::deck_seeds $run]
         foreach r [dict get $run records] {
             if {[lindex [lindex $r 0] 0] ne "sample"} continue
-            lassign [lindex $r 0] - k seed
-            set v [hsim::rec $run [lindex $r 0] {ia ib its vdd}]
-            # what ran: model section and corner of the deck, sensor temperature, supply
-            set w [hsim::ran ranacc $run $v [lindex $r 0]]
-            if {$where eq ""} {
-                set where $w
-            } elseif {$w ne $where} {
-                error "[dict get $run log]: sample $k ran at {$w}, sample [lindex [dict keys $got] 0] at {$where}"
-            }
-            # the seed of the deck that ran (its setseed line), not the one the bench meant
-            if {![dict exists $seeds $k]} { error "[dict get $run dir]/deck.sp: no setseed for sample $k" }
-            set s [dict get $seeds $k]
-            if {$s != $seed} { error "[dict get $run dir]/deck.sp: sample $k echoes seed $seed, ran setseed $s" }
-            dict set bases [expr {$s - $k}] 1
+            lassign [hsim::mc_sample $run [lindex $r 0] {ia ib its vdd} $seeds ranacc where bases got] k s v
             dict set got $k [list [dict get $v ia] [dict get $v ib]]
         }
     }
-    if {[dict size $bases] != 1} { error "mc: the samples ran with seed bases {[dict keys $bases]} (setseed base+k)" }
-    set base [lindex [dict keys $bases] 0]
+    set base [hsim::mc_base $bases]
     set lines {}
     set pair {}; set ia_l {}
     foreach k $ks {

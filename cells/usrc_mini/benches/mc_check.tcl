@@ -245,15 +245,6 @@ proc hbench::mc_check::seeds_ran {run} {
     return $out
 }
 
-# Mean and sample standard deviation (two passes).
-proc hbench::mc_check::mean_sd {xs} {
-    set n [llength $xs]
-    set m [expr {[tcl::mathop::+ 0.0 {*}$xs] / $n}]
-    set q 0.0
-    foreach x $xs { set q [expr {$q + ($x - $m) * ($x - $m)}] }
-    return [list $m [expr {sqrt($q / ($n - 1))}]]
-}
-
 # ---------------------------------------------------------------- reduction
 
 proc hbench::mc_check::reduce {ctx runs} {
@@ -334,7 +325,7 @@ proc hbench::mc_check::reduce {ctx runs} {
     }
     set pfile [file join [dict get $ctx out] pairs.tcl]
     hovrat::write_file $pfile "[join $lines \n]\n"
-    lassign [mean_sd $pairs] pmean psd
+    lassign [hsim::mean_sd $pairs] pmean psd
 
     # (b) the Pelgrom prediction: kit coefficients of the section the paired decks ran,
     # mirror devices of the netlist they ran
