@@ -93,10 +93,18 @@ tools and the kit are used where the machine has them; no package is fetched at 
 
 ## What a run costs (measured December 2026)
 
-`make test` from a clean `build/`: 130 s on 8 cores; the whole `.ci/run` on a fresh clone
-pinned to 2 cores (taskset) 247 s, of which the tests' own DRC/LVS runs of the planted
-faults take 91 s. KLayout DRC of the cell (main, extra and antenna rules, one thread)
-about 16 s, LVS about 5 s, Magic R+C extraction about 3 s. `make` (400 Monte Carlo
-samples, 5 corners) after `make test`: 33 s on 8 cores. Step times of a run are in
-`build/usrc_mini/times.<mode>.md` (never in the datasheet, which must be byte-identical
-for the same seeds).
+- `.ci/run` on a fresh clone pinned to 2 cores (taskset), both cells: 1649 s (27.5 min),
+  1137 passed, 0 failed. The largest parts: the array's rc benches (rout 252 s, rout_check
+  239 s, mc_check 172 s, dc 101 s), `test_repro` (578 s: every bench of both cells again)
+  and `test_mut_array_dc` (172 s).
+- `make test` on 8 cores from a clean `build/`: about 11.5 min; `make` (full: 5 corners,
+  400 Monte Carlo samples) after it: about 7 min.
+- The array's sign-off on 2 cores: KLayout DRC (main, extra and antenna rules, one
+  thread) 14 s, LVS 3.5 s, Magic R+C extraction with its DC check 30 s, geometry check
+  3.2 s; the spine's: 14 s, 3.8 s, 1.5 s, 0.4 s.
+- One Monte Carlo sample of the whole array (one op, 193 devices, one thread): 0.32 s on
+  the schematic, 0.59 s on the R+C netlist (5870 equations); a full 256-code transistor
+  sweep of one sample: 5.3 s and 55 s (17 and 94 samples' worth).
+
+Step times of a run are in `build/<cell>/times.<mode>.md` (never in the datasheet, which
+must be byte-identical for the same seeds).
