@@ -71,7 +71,7 @@ proc hsim::deck {ctx name map} {
         NETLIST  [dict get $ctx netlist] \
         OPTIONS  [dict get $ctx spice_options] \
         IREF     [dict get $ctx cond i_ref] \
-        ICAS     4e-6 \
+        ICAS     [dict get $ctx cond ucas_replica] \
         VDD0     3.3 \
         VSUM     [dict get $ctx cond v_sum] \
         TEMPS    [dict get $ctx cond temps] \
@@ -339,6 +339,38 @@ proc hsim::deck_corner {run} {
         error "[file join [dict get $run dir] deck.sp]: model section '$sec' is not a cornerMOShv.lib section"
     }
     return $c
+}
+
+# The abstol of the deck that ran (its .options line): the floor below which a bench's
+# or an agreement's relative comparison of small currents means nothing.
+proc hsim::deck_abstol {run} {
+    set f [file join [dict get $run dir] deck.sp]
+    if {![regexp -nocase -line {^\s*\.options?\s.*\mabstol=(\S+)} [hsim::readfile $f] -> a]
+            || ![string is double -strict $a]} {
+        error "$f: no abstol=<number> on an .options line of the deck that ran"
+    }
+    return $a
+}
+
+# The records of a run grouped by condition, in log order: records tagged
+# "<condition> S<k>" (a switch state k) give a list of {condition {S<k> vals ...}}; the
+# record `end` is skipped, any other tag is an error naming the log. states: the state
+# names allowed (a regexp, e.g. {S[1-4]}).
+proc hsim::state_groups {run {states {S\d+}}} {
+    set order {}
+    set g {}
+    foreach r [dict get $run records] {
+        lassign $r tag vals
+        if {$tag eq "end"} continue
+        if {![regexp "^(.*\\S)\\s+($states)\$" $tag -> label st]} {
+            error "[dict get $run log]: unexpected record '$tag'"
+        }
+        if {![dict exists $g $label]} { lappend order $label }
+        dict set g $label $st $vals
+    }
+    set out {}
+    foreach label $order { lappend out [list $label [dict get $g $label]] }
+    return $out
 }
 
 # The value of an element line of the deck that ran: `<name> n1 n2 dc <value>` (the first

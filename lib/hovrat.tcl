@@ -549,7 +549,7 @@ proc hovrat::spec_load {{path ""}} {
     }
     if {$buf ne ""} { error "$path:$start: unbalanced braces or quotes" }
     spec_check_conditions $path $conds $clines
-    return [dict create conditions $conds rows $rows order $order file $path]
+    return [dict create conditions $conds rows $rows order $order file $path clines $clines]
 }
 
 proc hovrat::spec_check_conditions {path conds clines} {
@@ -584,6 +584,24 @@ proc hovrat::spec_check_conditions {path conds clines} {
     }
     foreach nl [dict get $conds netlists] {
         if {$nl ni {schematic rc}} { error "[apply $at netlists]: condition netlists: '$nl' is not schematic or rc" }
+    }
+    # the cascode bias of the array benches (optional here; a bench that needs them says so)
+    if {[dict exists $conds ucas_replica]} {
+        set i [dict get $conds ucas_replica]
+        if {![string is double -strict $i] || !($i > 0 && $i < 1e-3)} {
+            error "[apply $at ucas_replica]: condition ucas_replica: '$i' is not a current in A (0 .. 1 mA)"
+        }
+    }
+    if {[dict exists $conds ucas_window]} {
+        set w [dict get $conds ucas_window]
+        if {[catch {llength $w} n] || $n != 2} { error "[apply $at ucas_window]: condition ucas_window: '$w' is not {lo hi}" }
+        lassign $w lo hi
+        foreach x [list $lo $hi] {
+            if {![string is double -strict $x] || !($x > 0 && $x < 3.6)} {
+                error "[apply $at ucas_window]: condition ucas_window: '$x' is not a voltage in V (0 .. 3.6)"
+            }
+        }
+        if {!($lo < $hi)} { error "[apply $at ucas_window]: condition ucas_window: lo $lo is not below hi $hi" }
     }
 }
 

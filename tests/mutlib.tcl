@@ -11,6 +11,17 @@
 #   mut::simdir bench kind mode   the flow's own result folder of a bench
 #   mut::mode argv script  the -mode ci|full argument of a proof script (default ci)
 #   mut::failing checks    the names of the failing comparisons of a list of {name ok why}
+#   mut::gate row si       the verdict (pass/fail) of spec row `row` on an SI value
+#   mut::fig res name      a figure of a result, or an error naming the bench
+#   mut::runbench bench netlist dir prefix
+#       runs a bench of mut::cell on a planted netlist (schematic, mode mut::runmode) into
+#       dir; the result, or "" after a FAIL check named <prefix><tag> (tag: dir's name)
+#   mut::plant cell name text   writes a planted netlist tests/cases/<cell>_<name>.sim.spice
+#   mut::before_ends cell text lines   lines inserted before `.ends <cell>`; "" if none
+#   mut::leak_cases name nl i want row nsw_side runbench agree prefix
+#       a planted leak (nl, i A per off switch at OUTN) run through dc and dc_check: the
+#       row's verdict want, side OUTN and the size on each, then the agreement; the pair
+#       of results (dict dc .. dc_check ..) or "" when a run failed
 #   mut::prove name bench muts base mode out agree
 #       one mutation proof on both netlists: a copy of the benches with the mutations
 #       muts (as copy_benches), the flow's runs of bench re-reduced by it, put in place of
@@ -21,6 +32,7 @@ source [file join [file dirname [info script]] .. lib hovrat.tcl]
 
 namespace eval mut {
     variable root [hovrat::root]
+    variable runmode ci          ;# the mode planted netlists run in (mut::mode sets it)
     variable cell usrc_mini      ;# the cell whose benches the proofs mutate
 }
 
@@ -70,6 +82,7 @@ proc mut::mode {argv script} {
         }
     }
     if {$mode ni {ci full}} { puts stderr "mode must be ci or full"; exit 2 }
+    variable runmode $mode
     return $mode
 }
 
@@ -97,4 +110,62 @@ proc mut::prove {name bench muts base mode out agree} {
         lappend out_l [list $tag [expr {[llength $f] > 0}] "the agreement accepts the mutated $bench"]
     }
     return $out_l
+}
+
+proc mut::gate {row si} {
+    variable spec_rows
+    if {![info exists spec_rows]} { set spec_rows [dict get [hovrat::spec_load] rows] }
+    return [dict get [hovrat::verdict [dict get $spec_rows $row] $si] verdict]
+}
+
+proc mut::fig {res name} {
+    if {![dict exists $res figures $name]} { error "no figure $name in [dict get $res step]" }
+    return [dict get $res figures $name]
+}
+
+proc mut::runbench {bench netlist dir prefix} {
+    variable runmode
+    lassign [mut::sim $bench schematic $runmode -netlist $netlist -out $dir] rc msg
+    if {$rc != 0} {
+        check $prefix[file tail $dir] 0 "exit $rc: [string range $msg 0 600]"
+        return ""
+    }
+    return [hovrat::read_result [file join $dir result.tcl]]
+}
+
+proc mut::plant {cell name text} {
+    variable root
+    set nl [file join $root tests cases ${cell}_$name.sim.spice]
+    hovrat::write_file $nl "$text\n"
+    return $nl
+}
+
+proc mut::before_ends {cell text lines} {
+    set t [regsub "\n\\.ends $cell" $text "\n[join $lines \n]\n.ends $cell"]
+    return [expr {$t eq $text ? "" : $t}]
+}
+
+# The planted-leak case both cells' dc proofs run: check names <prefix><name>_<row>_<b>,
+# <prefix><name>_side_<b>, <prefix><name>_size_<b>, then <prefix><name>_<agreement case>.
+proc mut::leak_cases {name nl i want row runbench agree prefix} {
+    set rr {}
+    foreach b {dc dc_check} {
+        # the caller's commands (its runbench is not mut::runbench)
+        set res [uplevel 1 [list {*}$runbench $b $nl $b-$name]]
+        if {$res eq ""} continue
+        dict set rr $b $res
+        set lk [fig $res i_leak_max]
+        check $prefix${name}_${row}_$b {[gate $row $lk] eq $want} \
+            "$b: i_leak_max $lk A with $i A planted per off switch gives [gate $row $lk], expected $want"
+        check $prefix${name}_side_$b {[dict get $res where i_leak_max side] eq "OUTN"} \
+            "$b: worst leak at side [dict get $res where i_leak_max side], planted at OUTN"
+        check $prefix${name}_size_$b {abs($lk / $i - 1.0) < 0.01} \
+            "$b: i_leak_max $lk A, planted $i A per off switch"
+    }
+    if {[dict size $rr] != 2} { return "" }
+    foreach c [uplevel 1 [list {*}$agree [dict get $rr dc] [dict get $rr dc_check]]] {
+        lassign $c cname ok why
+        check $prefix${name}_$cname {$ok} $why
+    }
+    return $rr
 }

@@ -9,7 +9,8 @@
 # detail that says why (the DRC rule, the LVS size or net, the geometry fault kind).
 # Netlist fault (the brief's): one unary unit (both halves of U1) 10 % wider in the
 # schematic netlist (tests/cases/usrc_array_wideU1.sim.spice, written here) must fail row
-# arr_dnl on bench mc; its twin 0.5 % wider must pass. Each runs bench mc in the mode's
+# arr_dnl on bench mc; its twin 0.5 % wider must pass. The same unit drawn 10 % wide fails
+# the R+C extraction gate too (arr_ext: devices and U1's DC current). Each runs bench mc in the mode's
 # short form into build/tests/array_faults/.
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
 source [file join [file dirname [info script]] testlib.tcl]
@@ -95,6 +96,29 @@ if {[check "twin_drc_ran:$v" {[file exists $f]} "no $f"]} {
     set r [hovrat::read_result $f]
     check "twin_clean:$v:drc" {[dict get $r verdict] eq "pass" && [dict get $r figures violations] == 0} \
         "drc says [dict get $r verdict]: [dict get $r detail rules]"
+}
+
+# ---- the extraction gate (row arr_ext) on the unit drawn 10 % wide: the R+C netlist's
+# devices differ from the schematic's and U1's DC current moves past the 0.5 % window,
+# named; the ok cell's extraction (the flow's, gated by arr_ext) is the passing twin
+set d [file join $B test extract unit_wide]
+set rc [catch {exec tclsh [file join $root flow extract.tcl] [file join $B layout unit_wide $cell.gds] $d $cell < /dev/null 2>@1} msg opts]
+set code [expr {$rc ? [lindex [dict get $opts -errorcode] 2] : 0}]
+if {[check ext_unit_wide_fails {$code == 1 && [file exists [file join $d result.tcl]]} "exit $code: [string range $msg end-300 end]"]} {
+    set r [hovrat::read_result [file join $d result.tcl]]
+    check ext_unit_wide_verdict {[dict get $r verdict] eq "fail" && [dict get $r figures verified] == 0} \
+        "verdict [dict get $r verdict], verified [dict get $r figures verified]"
+    set dcm [expr {[dict exists $r detail dc_mismatch] ? [dict get $r detail dc_mismatch] : {}}]
+    check ext_unit_wide_dc_names_U1 {[llength $dcm] == 1 && [lindex $dcm 0 0] eq "I_U1" && [lindex $dcm 0 2] > 0.005} \
+        "dc_mismatch {$dcm}"
+    set dd [expr {[dict exists $r detail devices_differ_rc] ? [dict get $r detail devices_differ_rc] : {}}]
+    check ext_unit_wide_devices_differ {[string match "*w=10010n*" $dd]} "devices_differ_rc {$dd}"
+}
+set f [file join $B extract result.tcl]
+if {[check ext_ok_ran {[file exists $f]} "no $f"]} {
+    set r [hovrat::read_result $f]
+    check ext_ok_verified {[dict get $r verdict] eq "pass" && [dict get $r figures verified] == 1} \
+        "verdict [dict get $r verdict]"
 }
 
 # ---- the brief's netlist fault: U1 10 % wider fails arr_dnl; 0.5 % wider passes

@@ -78,4 +78,23 @@ foreach cell [hovrat::built_cells] {
         "hand [format %.3g [dict get $sz sigpair_pred]], from simulated gm/Id [format %.3g $pred]"
   }
 }
+# the Monte Carlo pair sigma of every cell against its hand Pelgrom prediction (sizing.tcl
+# sigpair_pred, from the kit's mismatch coefficients and the hand gm/I): a route that
+# shares nothing with the bench but the kit file. Within 15 %: the sample sigma of 40
+# samples (7 pairs each in the array, one in the spine) scatters by 4 to 11 %; a unit sigma
+# reported for the pair's (1/sqrt 2, -29 %) or twice it fails
+proc hand_sigma_ok {sim pred} { expr {abs($sim / $pred - 1.0) < 0.15} }
+foreach cell [hovrat::built_cells] {
+  set sz [hovrat::cell_sizing $cell [hovrat::kitdir]]
+  set pred [dict get $sz sigpair_pred]
+  foreach nl [dict get $c netlists] {
+    set p [hovrat::result_path $cell mc $nl $mode]
+    if {![check "mc_ran:$cell:$nl" {[file exists $p]} "no $p"]} continue
+    set sim [dict get [hovrat::read_result $p] figures sigma_pair]
+    check "hand_pelgrom_sigma_pair:$cell:$nl" {[hand_sigma_ok $sim $pred]} \
+        "Monte Carlo [format %.4g $sim], hand Pelgrom [format %.4g $pred]"
+    check "hand_pelgrom_catches_unit_for_pair:$cell:$nl" {![hand_sigma_ok [expr {$sim / sqrt(2.0)}] $pred]} ""
+    check "hand_pelgrom_catches_pair_x2:$cell:$nl" {![hand_sigma_ok [expr {$sim * 2.0}] $pred]} ""
+  }
+}
 done

@@ -37,7 +37,6 @@ set root [hovrat::root]
 set out [file join [hovrat::build_dir] tests mut_array_dc]
 set cases [file join $root tests cases]
 set want [hovrat::spec_conditions $mode]
-set spec_rows [dict get [hovrat::spec_load] rows]
 set benches {dc dc_check rout rout_check}
 
 set kinds schematic
@@ -47,14 +46,8 @@ if {[file exists [file join [hovrat::build_dir] usrc_array extract usrc_array.rc
     puts "  (usrc_array has no R+C netlist yet: the proofs run on the schematic only)"
 }
 
-proc gate {id si} {
-    global spec_rows
-    return [dict get [hovrat::verdict [dict get $spec_rows $id] $si] verdict]
-}
-proc fig {res name} {
-    if {![dict exists $res figures $name]} { error "no figure $name in [dict get $res step]" }
-    return [dict get $res figures $name]
-}
+interp alias {} gate {} mut::gate
+interp alias {} fig {} mut::fig
 # The agreement of a pair dict bench -> result: dc with dc_check, rout with rout_check.
 proc agree_of {pair} {
     set out {}
@@ -62,18 +55,11 @@ proc agree_of {pair} {
     if {[dict exists $pair rout]} { lappend out {*}[agree::array_rout [dict get $pair rout] [dict get $pair rout_check]] }
     return $out
 }
-proc agree_leak {pair} { return [agree::array_leak [dict get $pair dc] [dict get $pair dc_check]] }
 # Run a bench on a planted netlist into build/tests/mut_array_dc/<tag>; the result, or ""
 # after a FAIL.
 proc runbench {bench netlist tag} {
-    global mode out
-    set d [file join $out $tag]
-    lassign [mut::sim $bench schematic $mode -netlist $netlist -out $d] rc msg
-    if {$rc != 0} {
-        check run_array_$tag 0 "exit $rc: [string range $msg 0 600]"
-        return ""
-    }
-    return [hovrat::read_result [file join $d result.tcl]]
+    global out
+    return [mut::runbench $bench $netlist [file join $out $tag] run_array_]
 }
 
 # ---------------------------------------------------------------- control
@@ -186,17 +172,8 @@ foreach {name bench mkinds what muts} $mutations {
 
 # ---------------------------------------------------------------- planted netlists
 set good [hovrat::netlist [file join $root cells usrc_array usrc_array.sp] [hovrat::cell_sizing usrc_array] sim]
-proc plant {name text} {
-    global cases
-    set nl [file join $cases usrc_array_$name.sim.spice]
-    hovrat::write_file $nl "$text\n"
-    return $nl
-}
-# Insert lines before the end of the cell's subcircuit; "" when not found.
-proc before_ends {text lines} {
-    set t [regsub {\n\.ends usrc_array} $text "\n[join $lines \n]\n.ends usrc_array"]
-    return [expr {$t eq $text ? "" : $t}]
-}
+proc plant {name text} { return [mut::plant usrc_array $name $text] }
+proc before_ends {text lines} { return [mut::before_ends usrc_array $text $lines] }
 
 # Weight error: bit B3's sources through RDEGB3 to VSS (body stays at VSS). Measured: 4 Ohm
 # gives wt_sys_max 2.51e-3 (B3 low), so 1.75 Ohm ~ 1.1e-3 and 1.43 Ohm ~ 0.9e-3.
@@ -270,27 +247,8 @@ foreach {name i verdict} $leaks {
         "* planted (test input): an ideal leak from OUTN to VSS, $i A per off switch at v_sum" \
         "RLEAKN OUTN VSS $r"]]
     if {$t eq ""} { check fault_array_$name 0 "could not plant the leak"; continue }
-    set nl [plant $name $t]
-    set rr {}
-    foreach b {dc dc_check} {
-        set res [runbench $b $nl $b-$name]
-        if {$res eq ""} continue
-        dict set rr $b $res
-        set lk [fig $res i_leak_max]
-        check fault_array_${name}_arr_leak_$b {[gate arr_leak $lk] eq $verdict} \
-            "$b: i_leak_max $lk A with $i A planted per off switch gives [gate arr_leak $lk], expected $verdict"
-        check fault_array_${name}_side_$b {[dict get $res where i_leak_max side] eq "OUTN"} \
-            "$b: worst leak at side [dict get $res where i_leak_max side], planted at OUTN"
-        check fault_array_${name}_size_$b {abs($lk / $i - 1.0) < 0.01} \
-            "$b: i_leak_max $lk A, planted $i A per off switch"
-    }
-    if {[dict size $rr] == 2} {
-        dict set leakruns $name $rr
-        foreach c [agree_leak $rr] {
-            lassign $c cname ok why
-            check fault_array_${name}_$cname {$ok} $why
-        }
-    }
+    set rr [mut::leak_cases $name [plant $name $t] $i $verdict arr_leak runbench agree::array_leak fault_array_]
+    if {$rr ne ""} { dict set leakruns $name $rr }
 }
 # Swapped side labels in dc's off-side table: the good cell leaks alike on every side, so
 # only the one-sided planted leak tells; dc's run of leakpast re-reduced (no simulation).

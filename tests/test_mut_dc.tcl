@@ -23,25 +23,12 @@ set mode [mut::mode $argv test_mut_dc.tcl]
 
 set out [file join [hovrat::build_dir] tests mut_dc]
 set cases [file join $root tests cases]
-set spec_rows [dict get [hovrat::spec_load] rows]
-proc gate {id si} {
-    global spec_rows
-    return [dict get [hovrat::verdict [dict get $spec_rows $id] $si] verdict]
-}
-proc fig {res name} {
-    if {![dict exists $res figures $name]} { error "no figure $name in [dict get $res step]" }
-    return [dict get $res figures $name]
-}
+interp alias {} gate {} mut::gate
+interp alias {} fig {} mut::fig
 # Run a bench on a netlist into build/tests/mut_dc/<tag>; the result dict, or "" after a FAIL.
 proc runbench {bench netlist tag} {
-    global mode out
-    set d [file join $out $tag]
-    lassign [mut::sim $bench schematic $mode -netlist $netlist -out $d] rc msg
-    if {$rc != 0} {
-        check run_$tag 0 "exit $rc: [string range $msg 0 600]"
-        return ""
-    }
-    return [hovrat::read_result [file join $d result.tcl]]
+    global out
+    return [mut::runbench $bench $netlist [file join $out $tag] run_]
 }
 
 # ---------------------------------------------------------------- planted netlists
@@ -112,29 +99,13 @@ set leaks {
 set leakruns {}
 foreach {name i want} $leaks {
     set r [format %.6g [expr {$vsum / (2.0 * $i)}]]
-    set t [regsub {\n\.ends usrc_mini} $good "\n* planted (test input): an ideal leak from OUTN to VSS, $i A per off switch at v_sum\nRLEAKN OUTN VSS $r\n.ends usrc_mini"]
-    if {$t eq $good} { check fault_$name 0 "could not plant the leak"; continue }
-    set nl [file join $cases usrc_mini_$name.sim.spice]
-    hovrat::write_file $nl "$t\n"
-    set rr {}
-    foreach b {dc dc_check} {
-        set res [runbench $b $nl $b-$name]
-        if {$res eq ""} continue
-        dict set rr $b $res
-        set lk [fig $res i_leak_max]
-        check fault_${name}_usrc_leak_$b {[gate usrc_leak $lk] eq $want} \
-            "$b: i_leak_max $lk A with $i A planted per off switch gives [gate usrc_leak $lk], expected $want"
-        check fault_${name}_side_$b {[dict get $res where i_leak_max side] eq "OUTN"} \
-            "$b: worst leak at side [dict get $res where i_leak_max side], planted at OUTN"
-        check fault_${name}_size_$b {abs($lk / $i - 1.0) < 0.01} \
-            "$b: i_leak_max $lk A, planted $i A per off switch"
-    }
-    if {[dict size $rr] == 2} {
+    set t [mut::before_ends usrc_mini $good [list \
+        "* planted (test input): an ideal leak from OUTN to VSS, $i A per off switch at v_sum" \
+        "RLEAKN OUTN VSS $r"]]
+    if {$t eq ""} { check fault_$name 0 "could not plant the leak"; continue }
+    set nl [mut::plant usrc_mini $name $t]
+    if {[mut::leak_cases $name $nl $i $want usrc_leak runbench agree::dc_leak fault_] ne ""} {
         dict set leakruns $name 1
-        foreach c [agree::dc_leak [dict get $rr dc] [dict get $rr dc_check]] {
-            lassign $c cname ok why
-            check fault_${name}_$cname {$ok} $why
-        }
     }
 }
 

@@ -18,5 +18,7 @@ set bad {
     duplicate_row   {^row sfdr }           {^row sfdr }              {row sndr }            {already defined}
     res_not_number  {^row usrc_ab_sys }    {res 0.0001}              {res tiny}             {res 'tiny' is not a number}
     res_negative    {^row usrc_ab_sys }    {res 0.0001}              {res -0.0001}          {res '-0.0001' is not positive}
+    ucas_reversed   {^condition ucas_window} {1.22 1.28}             {1.28 1.22}            {lo 1.28 is not below hi 1.22}
+    ucas_not_current {^condition ucas_replica} {4e-6}                {4uA}                  {is not a current}
     unbalanced      {^row vocm }           {brief \{output}          {brief \{\{output}     {unbalanced}
 }

@@ -8,8 +8,8 @@
 #            (the spine's bias: UCAS tracks corner and temperature)
 #   lo, hi   an ideal source at the low / high edge of condition ucas_window
 #
-#   arr::ucas_spec                -> dict {replica I lo V hi V} (validated; errors name
-#                                    spec/spec.tcl and the line)
+#   arr::ucas_spec                -> dict {replica I lo V hi V} (validated by the spec
+#                                    reader; errors name spec/spec.tcl and the line)
 #   arr::ucas_modes               -> {replica lo hi} (the fixed loop order of the benches)
 #   arr::ucas_fixed mode          -> {{UCASBIAS}} text of one mode alone
 #   arr::ucas_switched            -> {{UCASBIAS}} text holding all three modes in one deck:
@@ -53,43 +53,16 @@ namespace eval ::hbench::arr {
     variable replica_dev "sg13_hv_nmos w=1u l=4u ng=1 m=1"
 }
 
-# The spec table's line of a condition (for error messages), or "" when not found.
-proc ::hbench::arr::spec_line {path name} {
-    set n 0
-    set fh [open $path]
-    foreach line [split [read $fh] \n] {
-        incr n
-        if {[regexp "^\\s*condition\\s+$name\\s" $line]} { close $fh; return $n }
-    }
-    close $fh
-    return ""
-}
-
+# The cascode bias conditions (validated by the spec reader, hovrat::spec_load, with the
+# file and line of a bad value).
 proc ::hbench::arr::ucas_spec {} {
     set s [hovrat::spec_load]
-    set f [dict get $s file]
     set c [dict get $s conditions]
     foreach k {ucas_replica ucas_window} {
-        if {![dict exists $c $k]} { error "$f: condition $k is missing (the usrc_array benches need it)" }
+        if {![dict exists $c $k]} { error "[dict get $s file]: condition $k is missing (the usrc_array benches need it)" }
     }
-    set at "$f:[spec_line $f ucas_replica]"
-    set i [dict get $c ucas_replica]
-    if {![string is double -strict $i] || !($i > 0 && $i < 1e-3)} {
-        error "$at: condition ucas_replica: '$i' is not a current in A (0 .. 1 mA)"
-    }
-    set at "$f:[spec_line $f ucas_window]"
-    set w [dict get $c ucas_window]
-    if {[catch {llength $w} n] || $n != 2} {
-        error "$at: condition ucas_window: '$w' is not {lo hi}"
-    }
-    lassign $w lo hi
-    foreach x [list $lo $hi] {
-        if {![string is double -strict $x] || !($x > 0 && $x < 3.6)} {
-            error "$at: condition ucas_window: '$x' is not a voltage in V (0 .. 3.6)"
-        }
-    }
-    if {!($lo < $hi)} { error "$at: condition ucas_window: lo $lo is not below hi $hi" }
-    return [dict create replica $i lo $lo hi $hi]
+    lassign [dict get $c ucas_window] lo hi
+    return [dict create replica [dict get $c ucas_replica] lo $lo hi $hi]
 }
 
 proc ::hbench::arr::ucas_modes {} { return {replica lo hi} }

@@ -86,26 +86,6 @@ proc hbench::dc::jobs {ctx} {
     return $jobs
 }
 
-# The records of a run grouped by condition, in log order: list of {label {S<k> vals ..}}.
-proc hbench::dc::groups {run} {
-    set order {}
-    set g {}
-    foreach r [dict get $run records] {
-        lassign $r tag vals
-        if {$tag eq "end"} continue
-        if {![regexp {^(\S+ \S+ \S+ (\S+))\s+(S\d+)$} $tag -> label mode s]} {
-            error "[dict get $run log]: unexpected record '$tag'"
-        }
-        if {$mode ni [::hbench::arr::ucas_modes]} {
-            error "[dict get $run log]: record '$tag': unknown UCAS mode '$mode'"
-        }
-        if {![dict exists $g $label]} { lappend order $label }
-        dict set g $label $s $vals
-    }
-    set out {}
-    foreach label $order { lappend out [list $label [dict get $g $label]] }
-    return $out
-}
 
 proc hbench::dc::reduce {ctx runs} {
     variable res_unit; variable res_leak; variable nstates
@@ -121,10 +101,14 @@ proc hbench::dc::reduce {ctx runs} {
     foreach job [dict get $ctx cond corners] {
         set run [dict get $runs $job]
         hsim::rec $run end {}
-        lappend abstols [deck_abstol $run]
-        foreach grp [groups $run] {
+        lappend abstols [hsim::deck_abstol $run]
+        foreach grp [hsim::state_groups $run] {
             lassign $grp label states
+            # <corner> <temp> <vdd> <ucas mode>
             set mode [lindex $label 3]
+            if {[llength $label] != 4 || $mode ni [::hbench::arr::ucas_modes]} {
+                error "[dict get $run log]: record '$label': not '<corner> <temp> <vdd> <UCAS mode>'"
+            }
             set rb ""
             for {set s 0} {$s < $nstates} {incr s} {
                 if {![dict exists $states S$s]} {
@@ -234,13 +218,3 @@ proc hbench::dc::ucas_conditions {cond rb} {
     return $cond
 }
 
-# The abstol of the deck that ran (its .options line): the floor for comparing off-side
-# currents.
-proc hbench::dc::deck_abstol {run} {
-    set f [file join [dict get $run dir] deck.sp]
-    if {![regexp -nocase -line {^\s*\.options?\s.*\mabstol=(\S+)} [hsim::readfile $f] -> a]
-            || ![string is double -strict $a]} {
-        error "$f: no abstol=<number> on an .options line of the deck that ran"
-    }
-    return $a
-}

@@ -310,5 +310,6 @@ proc hbench::dc_check::reduce {ctx runs} {
             columns $cols table $table \
             offside_columns {corner temp vdd ucas_mode ucas side current switches} offside $offside \
             walk $pts v_node_dev_max $dev rf_ohm $rf tia_gain $gain \
+            abstol [tcl::mathfunc::max {*}[lmap r [dict values $runs] {hsim::deck_abstol $r}]] \
             res [dict create i_unit $res_unit i_leak $res_leak wt_sys $res_wt]]]
 }

@@ -82,6 +82,7 @@ namespace eval hbench::mc {
     variable side {sw ip unary iop bits idp}
 }
 
+source [file join [hsim::benchdir] common.tcl]
 if {[info commands ::usrc_array::transfer] eq ""} {
     source [file join [hovrat::root] cells usrc_array sizing.tcl]
 }
@@ -173,34 +174,17 @@ proc hbench::mc::devlets {sw} {
     return [list [join $lets \n] "print [join $names { }]"]
 }
 
-# The cascode bias of the Monte Carlo: the replica (condition ucas_replica).
-proc hbench::mc::ucas_bias {} {
-    set icas [dict get [hovrat::spec_load] conditions ucas_replica]
-    return "ICAS vdd ucas dc $icas\nXMBC ucas ucas 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1"
-}
-
-# Gate sources for code 255 (every unary unit to OUTP, every bit to DP) at gate level vg.
-proc hbench::mc::gates_255 {vg} {
-    set lines {}; set nodes {}
-    for {set k 1} {$k <= 15} {incr k} {
-        lappend lines "VT$k t$k 0 dc $vg" "VT${k}B t${k}b 0 dc 0"
-        lappend nodes t$k t${k}b
-    }
-    foreach j {0 1 2 3} {
-        lappend lines "VB$j b$j 0 dc $vg" "VB${j}B b${j}b 0 dc 0"
-        lappend nodes b$j b${j}b
-    }
-    return [list [join $lines \n] [join $nodes { }]]
-}
-
 proc hbench::mc::jobs {ctx} {
     set c [dict get $ctx cond]
     lassign [devlets [switches [dict get $ctx netlist]]] lets prints
     set tpl [string map [list "{{DEVLETS}}" $lets "{{DEVPRINT}}" $prints] \
         [hsim::readfile [file join [hsim::benchdir] mc_sample.sp]]]
-    lassign [gates_255 [dict get $c mc_supply]] gates nodes
+    # the replica cascode bias and the gate sources of code 255 (every unary unit to OUTP,
+    # every bit to DP), as the other benches of the cell write them (common.tcl)
+    set gates [::hbench::arr::gates [::hbench::arr::code 255] [dict get $c mc_supply]]
     return [hsim::mc_jobs $ctx [indices $ctx] $tpl \
-        [dict create UCASBIAS [ucas_bias] GATES $gates GATENODES $nodes \
+        [dict create UCASBIAS [::hbench::arr::ucas_fixed replica] GATES $gates \
+            GATENODES [::hbench::arr::gatenodes] \
             MCCORNER [dict get $c mc_corner] MCTEMP [dict get $c mc_temp] \
             MCSUPPLY [dict get $c mc_supply] VDD0 [dict get $c mc_supply]]]
 }

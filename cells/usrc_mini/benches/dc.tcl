@@ -29,23 +29,6 @@ proc hbench::dc::jobs {ctx} {
     return $jobs
 }
 
-# The records of a run grouped by condition, in log order: list of {label {S1 vals ...}}.
-proc hbench::dc::groups {run} {
-    set order {}
-    set g {}
-    foreach r [dict get $run records] {
-        lassign $r tag vals
-        if {$tag eq "end"} continue
-        if {![regexp {^(.*\S)\s+(S[1-4])$} $tag -> label s]} {
-            error "[dict get $run log]: unexpected record '$tag'"
-        }
-        if {![dict exists $g $label]} { lappend order $label }
-        dict set g $label $s $vals
-    }
-    set out {}
-    foreach label $order { lappend out [list $label [dict get $g $label]] }
-    return $out
-}
 
 # Per condition: on-currents A and B in S1 and S2, off-side currents in S3 and S4.
 proc hbench::dc::reduce {ctx runs} {
@@ -63,8 +46,8 @@ proc hbench::dc::reduce {ctx runs} {
     foreach job [dict get $ctx cond corners] {
         set run [dict get $runs $job]
         hsim::rec $run end {}
-        lappend abstols [deck_abstol $run]
-        foreach grp [groups $run] {
+        lappend abstols [hsim::deck_abstol $run]
+        foreach grp [hsim::state_groups $run {S[1-4]}] {
             lassign $grp label states
             set rb {}
             foreach s {S1 S2 S3 S4} {
@@ -141,13 +124,3 @@ proc hbench::dc::reduce {ctx runs} {
             abstol [tcl::mathfunc::max {*}$abstols]]]
 }
 
-# The abstol of the deck that ran (its .options line): the agreement's floor for comparing
-# off-side currents relatively.
-proc hbench::dc::deck_abstol {run} {
-    set f [file join [dict get $run dir] deck.sp]
-    if {![regexp -nocase -line {^\s*\.options?\s.*\mabstol=(\S+)} [hsim::readfile $f] -> a]
-            || ![string is double -strict $a]} {
-        error "$f: no abstol=<number> on an .options line of the deck that ran"
-    }
-    return $a
-}

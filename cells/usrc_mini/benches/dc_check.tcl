@@ -130,7 +130,7 @@ proc hbench::dc_check::reduce {ctx runs} {
     foreach job [dict get $ctx cond corners] {
         set run [dict get $runs $job]
         hsim::rec $run end {}
-        lappend abstols [deck_abstol $run]
+        lappend abstols [hsim::deck_abstol $run]
         foreach r [dict get $run records] {
             if {![regexp {^(\S+) (\S+) (\S+) done$} [lindex $r 0] -> - tt vv]} continue
             set f [file join [dict get $run dir] tran_${tt}_${vv}.dat]
@@ -269,12 +269,3 @@ proc hbench::dc_check::mean {xs} {
     return [expr {$s / [llength $xs]}]
 }
 
-# The abstol of the deck that ran (its .options line), recorded for the agreement.
-proc hbench::dc_check::deck_abstol {run} {
-    set f [file join [dict get $run dir] deck.sp]
-    if {![regexp -nocase -line {^\s*\.options?\s.*\mabstol=(\S+)} [hsim::readfile $f] -> a]
-            || ![string is double -strict $a]} {
-        error "$f: no abstol=<number> on an .options line of the deck that ran"
-    }
-    return $a
-}
