@@ -93,10 +93,10 @@ tools and the kit are used where the machine has them; no package is fetched at 
 
 ## What a run costs (measured December 2026)
 
-- `.ci/run` on a fresh clone pinned to 2 cores (taskset), both cells: 1649 s (27.5 min),
-  1137 passed, 0 failed. The largest parts: the array's rc benches (rout 252 s, rout_check
-  239 s, mc_check 172 s, dc 101 s), `test_repro` (578 s: every bench of both cells again)
-  and `test_mut_array_dc` (172 s).
+- `.ci/run` on a fresh clone pinned to 2 cores (taskset), both cells: 1859 s (31 min),
+  1161 passed, 0 failed. The largest parts: the array's rc benches (rout about 250 s,
+  rout_check 240 s, mc_check 170 s, dc 100 s), `test_repro` (650 s: every bench of both
+  cells again) and `test_mut_array_dc` (236 s).
 - `make test` on 8 cores from a clean `build/`: about 11.5 min; `make` (full: 5 corners,
   400 Monte Carlo samples) after it: about 7 min.
 - The array's sign-off on 2 cores: KLayout DRC (main, extra and antenna rules, one
