@@ -134,6 +134,15 @@ $$(B_$(1))/sim/$$(MODE)/%-rc/result.tcl: $$(B_$(1))/extract/result.tcl $$(BENCHS
 endef
 $(foreach c,$(CELLS),$(eval $(call CELLRULES,$(c))))
 
+# a bench that includes another cell's netlist (cell.tcl uses) runs after that netlist is
+# made: the schematic by the other cell's netlist step, the R+C by its extraction
+define USEDEP
+$(BUILD)/$(1)/sim/$(MODE)/$(2)-schematic/result.tcl: $(BUILD)/$(3)/netlist/$(3).sim.spice
+$(BUILD)/$(1)/sim/$(MODE)/$(2)-rc/result.tcl: $(BUILD)/$(3)/extract/result.tcl
+endef
+$(foreach c,$(CELLS),$(foreach d,$(shell $(TCL) flow/cellinfo.tcl $(c) benchuses),\
+  $(eval $(call USEDEP,$(c),$(patsubst %-schematic,%,$(patsubst %-rc,%,$(word 1,$(subst :, ,$(d))))),$(word 2,$(subst :, ,$(d)))))))
+
 # a bench that reads another bench's result (cell.tcl reads) runs after it
 define BENCHDEP
 $(BUILD)/$(1)/sim/$(MODE)/$(2)/result.tcl: $(BUILD)/$(1)/sim/$(MODE)/$(3)/result.tcl

@@ -6,7 +6,8 @@
 # The cell (its top cell in the GDS, its subckt) declares its pins and the DC verification
 # bench in cells/<cell>/cell.tcl (hovrat::cell, key extract).
 #
-# Magic (batch, the kit's magicrc) reads the GDS, flattens the top cell (subcell labels
+# Magic (batch, the kit's magicrc) reads the GDS (the cells that hold a resistor body
+# flattened while it reads: ext::flat_cells, below), flattens the top cell (subcell labels
 # dropped, top-level labels and ports kept), extracts with the ngspice() style, then
 #   extract do resistance; extract all; ext2sim; extresist all (tolerance 10);
 #   ext2spice cthresh 0 rthresh 0, extresist off  -> <outdir>/<cell>.c.spice (C only)
@@ -20,6 +21,14 @@
 #     and writes as/ad/ps/pd from the drawn diffusion, so the model's pre-layout
 #     estimates (pre_layout=1: outer fringe cfrw, longer lov/dlq) would count them twice;
 #     pre_layout only changes charge/capacitance terms, not the DC current;
+#   - every kit resistor (rppd, rsil, rhigh) gets postsim=1: Magic's R network draws the
+#     poly-contact cuts of each head (tech `contact pc 15000` mOhm per cut: measured 2.50
+#     ohm per head of a 2.2 um wide rppd, 6 cuts; the network changes by exactly the cut
+#     count when the cut resistance is changed) and the body's capacitance to its
+#     surroundings; postsim=1 takes the same two out of the model (head rz = (rzspec -
+#     rqrc)/w, rqrc/w = 2.05 ohm at 2.2 um; body area/perimeter caps reduced), so each is
+#     counted once. The C-only netlist gets it too (its body caps are Magic's); it draws
+#     no R, so its heads lack rqrc/w: it is a capacitance record, no bench runs on it;
 #   - capacitors: Magic 8.3.629's RC output lumps each resistive net's whole capacitance
 #     (coupling included) to the substrate and keeps some coupling caps as well (up to
 #     1.5x per net measured); the RC netlist therefore takes Magic's R network and devices
@@ -30,21 +39,36 @@
 #     the cell's p+ tap Magic already names the substrate VSS);
 #   - no model library is included (the benches load the kit models).
 # Magic's hv MOS carry no ng/m: the model defaults ng=1 m=1 hold (all devices one finger).
+# Magic writes a kit resistor as `X<n> a b sub rppd l=5.1u w=2.2u` (no b, ps or m: the
+# model defaults b=0 m=1 hold for the generator's straight bar 0 body); the device
+# comparison takes model, w, l and m (m expanded into copies) of MOS and resistors alike.
+# Resistor cells and the GDS read: Magic's GDS input makes the resistor types (pres, nres,
+# xres) only where POLYRES/RESDEF and EXTBLOCK meet within one cell, and the EXTBLOCK
+# of a Magic-drawn rppd is the top cell's MASKHINTS_EXTBLOCK (kit-notes) while POLYRES
+# is in the generator's cell: read as is, the resistors vanish (measured: a 1-rppd cell
+# extracts to two wires and caps). The cells that hold a resistor marker (POLYRES,
+# RESDEF; the kit's cifin layer numbers), and every cell above one, except the top, are
+# therefore flattened on input (`gds flatglob`), their labels dropped like the flatten
+# below; a cell without resistors reads exactly as before.
 # The dummies (D=G=S=B=VSS) come out with one merged S/D terminal (as=ps=0 on the other:
 # the model then computes its own, harmless on an all-VSS device); they are Magic's
 # extraction warnings, one per dummy (figure magic_ext_warnings).
-# Resistor bodies (rppd, rsil) float in DC in Magic's netlist: a bench on it needs
-# `.option rshunt` (flow/sim.tcl sets it for rc); metal resistors are plain R.
+# Resistor bodies (rppd, rsil, rhigh) float in DC in Magic's netlist (the body is a node of
+# its own, joined to the heads and the substrate by capacitors only): a bench on it needs
+# `.option rshunt` (flow/sim.tcl sets it for rc; the extraction check deck of a resistor
+# cell sets it, on both netlists); metal resistors are plain R.
 #
 # Verification (all must hold for verdict pass):
 #   - device count and the multiset of (model, W, L) equal the schematic's (the sim form
 #     of cells/<cell>/<cell>.sp with its sizing.tcl, generated here, not read from the
 #     netlist step); pins equal the schematic's, in order; pre_layout=0 on every MOS;
-#     no .lib/.include;
-#   - the cell's DC bench (cell.tcl extract deck, own .spiceinit, one thread) on the
-#     schematic and the RC netlist: each declared figure of the RC netlist within 0.5 % of
-#     the schematic's and within 10 % of its declared nominal (a wrong mirror or a swapped
-#     switch fails).
+#     postsim=1 on every kit resistor; no .lib/.include;
+#   - the cell's DC bench (cell.tcl extract deck, own .spiceinit, one thread; tokens @LIB@
+#     cornerMOShv.lib, @RESLIB@ cornerRES.lib, @NET@ the netlist) on the schematic and the
+#     RC netlist: each declared figure {key {factor sizing-key} ?tol?} of the RC netlist
+#     within tol (relative; default ext::tol_rel, 0.5 %) of the schematic's and within
+#     10 % of its nominal (a wrong mirror or a swapped switch fails). A resistor cell's deck
+#     sets `.option rshunt` itself (the bodies float in DC).
 # Result <outdir>/result.tcl: step extract, verdict, seconds, figures {verified 1|0 devices N
 # rc_elements N ccap_total F r_elements N c_elements N c_only_ccap_total F <figure>_rc ...}
 # (the cell's extraction row gates `verified`).
@@ -59,7 +83,14 @@ namespace eval ext {
     variable cell ""       ;# the cell of this run (ext::main)
     variable decl {}       ;# its declaration (hovrat::cell)
     variable tol_rel 0.005
+    variable mos_re {^sg13_(hv|lv)_[np]mos$}
+    variable res_models {rppd rsil rhigh}
+    # the kit's cifin layers that mark a resistor body (read from ihp-sg13g2-cifin.tech)
+    variable res_markers {POLYRES RESDEF}
 }
+
+proc ext::is_mos {model} { variable mos_re; return [regexp $mos_re $model] }
+proc ext::is_res {model} { variable res_models; return [expr {$model in $res_models}] }
 
 # SPICE number with an optional scale suffix (f p n u m k meg g t) and unit letters.
 proc ext::num {s} {
@@ -137,7 +168,7 @@ proc ext::rewrite {text flatname pins src} {
     set magpins {}
     variable cell
     lappend out "* $cell post-layout netlist ([expr {[string match *rc* $src] ? {R+C} : {C only}}]) from Magic"
-    lappend out "* written by flow/extract.tcl; MOS carry pre_layout=0 (parasitics come from the layout);"
+    lappend out "* written by flow/extract.tcl; MOS carry pre_layout=0, kit resistors postsim=1 (parasitics come from the layout);"
     lappend out "* the substrate node of Magic's parasitic caps is VSS; no model library included."
     foreach l [lines $text] {
         set t [string trim $l]
@@ -161,8 +192,11 @@ proc ext::rewrite {text flatname pins src} {
             # name n1 n2 value: only nodes 1 and 2 were candidates; value 0 is not a node
             set new [lreplace $new 3 3 [lindex $toks 3]]
         }
-        if {$c eq "X" && [lsearch -regexp $toks {^sg13_(hv|lv)_[np]mos$}] >= 0} {
-            if {[lsearch -regexp $toks {^pre_layout=}] < 0} { lappend new pre_layout=0 }
+        if {$c eq "X"} {
+            # the model: the last token that is no parameter
+            set model [lindex [lsearch -all -inline -not -regexp $toks {=}] end]
+            if {[is_mos $model] && [lsearch -regexp $toks {^pre_layout=}] < 0} { lappend new pre_layout=0 }
+            if {[is_res $model] && [lsearch -regexp $toks {^postsim=}] < 0} { lappend new postsim=1 }
         }
         lappend out [join $new]
     }
@@ -248,10 +282,71 @@ proc ext::merge_caps {rctext ctext} {
     return [list [join $out \n] $cmagic [lsort -unique $floating]]
 }
 
-proc ext::magic_script {gds top flat dir} {
-    return [string map [list @GDS@ $gds @TOP@ $top @FLAT@ $flat @DIR@ $dir] {
+# The cells of a GDS to flatten on input so that Magic sees a resistor's marker and the
+# EXTBLOCK above it in one cell (see the header): every cell that holds a resistor marker
+# layer (ext::res_markers, GDS numbers from the kit's cifin rules) or uses such a cell at
+# any depth, except the top. A GDS the Tcl reader cannot parse gives none (Magic then
+# reports what is wrong with it); a kit without the cifin file is an error.
+proc ext::flat_cells {gdsfile top kit} {
+    variable res_markers
+    set cif [file join $kit libs.tech magic ihp-sg13g2-cifin.tech]
+    if {![file readable $cif]} { error "nokit: $cif not readable" }
+    set fh [open $cif]; set ctext [read $fh]; close $fh
+    set marks {}
+    foreach m $res_markers {
+        if {![regexp -line "^\\s*calma\\s+$m\\s+(\\d+)\\s+(\\d+)\\s*$" $ctext -> ln dt]} {
+            error "$cif: no `calma $m <layer> <datatype>` line"
+        }
+        lappend marks $ln/$dt
+    }
+    if {![llength [info commands ::gds::read]]} {
+        source [file join [hovrat::root] flow gds.tcl]
+    }
+    if {[catch {gds::read $gdsfile} lib]} { return {} }
+    # per cell: does it hold a marker, which cells does it use
+    set holds {}; set uses {}
+    dict for {c els} [dict get $lib cells] {
+        dict set holds $c 0
+        dict set uses $c {}
+        foreach el $els {
+            set k [dict get $el kind]
+            if {$k in {SREF AREF}} {
+                dict lappend uses $c [dict get $el sname]
+            } elseif {$k eq "BOUNDARY" || $k eq "PATH" || $k eq "BOX"} {
+                if {"[dict get $el layer]/[dict get $el datatype]" in $marks} { dict set holds $c 1 }
+            }
+        }
+    }
+    # a cell is flattened when it holds a marker or any cell below it does
+    set memo {}
+    set out {}
+    foreach c [lsort [dict keys $holds]] {
+        if {$c ne $top && [has_marker $c $holds $uses memo {}]} { lappend out $c }
+    }
+    return $out
+}
+
+proc ext::has_marker {c holds uses memovar stack} {
+    upvar 1 $memovar memo
+    if {[dict exists $memo $c]} { return [dict get $memo $c] }
+    if {![dict exists $holds $c] || $c in $stack} { return 0 }
+    set r [dict get $holds $c]
+    foreach s [lsort -unique [dict get $uses $c]] {
+        if {!$r && [has_marker $s $holds $uses memo [concat $stack [list $c]]]} { set r 1 }
+    }
+    dict set memo $c $r
+    return $r
+}
+
+proc ext::magic_script {gds top flat dir {flatcells {}}} {
+    set fl ""
+    foreach c $flatcells {
+        # flatglob takes a glob pattern: escape the pattern characters of a cell name
+        append fl "gds flatglob [list [regsub -all {([][*?\\])} $c {\\\1}]]\n"
+    }
+    return [string map [list @GDS@ $gds @TOP@ $top @FLAT@ $flat @DIR@ $dir @FLATGLOB@ $fl] {
 crashbackups stop
-gds read @GDS@
+@FLATGLOB@gds read @GDS@
 if {[lsearch [cellname list allcells] @TOP@] < 0} {
     puts "EXTRACT-ERROR: no cell @TOP@ in @GDS@"
     quit -noprompt
@@ -298,17 +393,19 @@ quit -noprompt
 }]
 }
 
-# Write and run the cell's verification bench (cell.tcl extract deck: tokens @LIB@ @NET@,
-# `RES key value` lines) on one netlist; returns dict key -> value.
+# Write and run the cell's verification bench (cell.tcl extract deck: tokens @LIB@ (the
+# kit's cornerMOShv.lib), @RESLIB@ (cornerRES.lib), @NET@ (the netlist); `RES key value`
+# lines) on one netlist; returns dict key -> value.
 proc ext::bench {dir netfile kit tag} {
     variable cell; variable decl
     hovrat::spice_rundir $dir
     set lib [file join $kit libs.tech ngspice models cornerMOShv.lib]
+    set reslib [file join $kit libs.tech ngspice models cornerRES.lib]
     set tpl [file join [dict get $decl dir] [dict get $decl extract deck]]
     if {![file readable $tpl]} { error "bad input: $tpl: the extraction check deck of $cell is missing" }
     set fh [open $tpl]; set text [read $fh]; close $fh
     set cir [file join $dir $tag.cir]
-    hovrat::write_file $cir [string map [list @LIB@ $lib @NET@ $netfile] $text]
+    hovrat::write_file $cir [string map [list @LIB@ $lib @RESLIB@ $reslib @NET@ $netfile] $text]
     set log [file join $dir $tag.log]
     set pwd [pwd]
     cd $dir
@@ -364,10 +461,15 @@ proc ext::check_netlist {text sch tag figvar detvar} {
         }
         dict set det devices_differ_$tag $d1
     }
+    # MOS: pre_layout=0; kit resistors: postsim=1 (the parasitics come from the layout)
     foreach d [dict get $s devices] {
+        set model [lindex $d 1]
         set p [lindex $d 7]
-        if {![dict exists $p pre_layout] || [dict get $p pre_layout] ne "0"} {
+        if {[is_mos $model] && (![dict exists $p pre_layout] || [dict get $p pre_layout] ne "0")} {
             set ok 0; dict lappend det no_pre_layout_0_$tag [lindex $d 0]
+        }
+        if {[is_res $model] && (![dict exists $p postsim] || [dict get $p postsim] ne "1")} {
+            set ok 0; dict lappend det no_postsim_1_$tag [lindex $d 0]
         }
     }
     foreach l [lines $text] {
@@ -384,16 +486,16 @@ proc ext::dc_check {outdir kit schfile netfile sz figvar detvar} {
     set vdir [file join $outdir verify]
     set rs [bench $vdir $schfile $kit sch]
     set rr [bench $vdir $netfile $kit rc]
-    # each declared figure: R+C against the schematic within tol_rel, and within 10 % of
-    # its nominal value (factor x sizing value: a wrong mirror or swapped switch fails)
-    dict for {name spec} [dict get $decl extract figures] {
-        lassign $spec key nominal
+    # each declared figure: R+C against the schematic within its tolerance (default
+    # tol_rel), and within 10 % of its nominal value (factor x sizing value: a wrong mirror
+    # or swapped switch fails)
+    foreach {name key nominal tol} [figure_specs] {
         set a [dict get $rs $key]; set b [dict get $rr $key]
         set rel [expr {$a != 0 ? ($b - $a) / $a : 1.0}]
         dict set fig ${name}_sch [format %.6g $a]
         dict set fig ${name}_rc [format %.6g $b]
         dict set fig ${name}_rel [format %.3g $rel]
-        if {abs($rel) > $tol_rel} { set ok 0; dict lappend det dc_mismatch [list $name rel [format %.3g $rel] limit $tol_rel] }
+        if {abs($rel) > $tol} { set ok 0; dict lappend det dc_mismatch [list $name rel [format %.3g $rel] limit $tol] }
         lassign $nominal factor szkey
         set want [expr {$factor * [dict get $sz $szkey]}]
         if {abs($b / $want - 1.0) > 0.10} { set ok 0; dict lappend det dc_off_nominal [list $name $b want $want] }
@@ -404,6 +506,33 @@ proc ext::dc_check {outdir kit schfile netfile sz figvar detvar} {
         }
     }
     return $ok
+}
+
+# The declared figures (cell.tcl extract figures: name -> {key {factor sizing-key} ?tol?})
+# as a flat list: name key {factor sizing-key} tol, tol defaulting to ext::tol_rel. A
+# malformed entry is bad input naming the cell's declaration.
+proc ext::figure_specs {} {
+    variable decl; variable cell; variable tol_rel
+    set f cells/$cell/cell.tcl
+    set figs [dict get $decl extract figures]
+    if {[llength $figs] % 2} { error "bad input: $f: extract figures must be pairs: name {key nominal ?tol?}" }
+    set out {}
+    dict for {name spec} $figs {
+        if {[llength $spec] ni {2 3}} {
+            error "bad input: $f: extract figure $name: want {key {factor sizing-key} ?tol?}, got {$spec}"
+        }
+        lassign $spec key nominal tol
+        if {[llength $nominal] != 2 || ![string is double -strict [lindex $nominal 0]]} {
+            error "bad input: $f: extract figure $name: nominal {$nominal} is not {factor sizing-key}"
+        }
+        if {[llength $spec] == 2} {
+            set tol $tol_rel
+        } elseif {![string is double -strict $tol] || $tol <= 0 || $tol >= 1} {
+            error "bad input: $f: extract figure $name: tolerance '$tol' is not a relative number in (0, 1)"
+        }
+        lappend out $name $key $nominal $tol
+    }
+    return $out
 }
 
 proc ext::schematic {outdir kit} {
@@ -439,6 +568,7 @@ proc ext::main {argv} {
         if {![dict exists $decl extract deck] || ![dict exists $decl extract figures]} {
             error "bad input: cells/$cell/cell.tcl declares no extract deck and figures"
         }
+        figure_specs
         set kit [hovrat::kitdir]
         hovrat::need_tool ngspice
         if {![file exists $input]} { error "missing file: $input (has the [expr {$verify_only ? {extract} : {layout}}] step run?)" }
@@ -460,7 +590,9 @@ proc ext::main {argv} {
             file mkdir $mdir
             foreach f [glob -nocomplain -directory $mdir *.ext *.spice *.sim *.nodes] { file delete $f }
             set flat ${top}_flat
-            set script [hovrat::write_file [file join $mdir extract.tcl] [magic_script $input $top $flat $mdir]]
+            set flatcells [flat_cells $input $top $kit]
+            if {[llength $flatcells]} { dict set det flat_on_input $flatcells }
+            set script [hovrat::write_file [file join $mdir extract.tcl] [magic_script $input $top $flat $mdir $flatcells]]
             set mlog [file join $mdir magic.log]
             set pwd [pwd]
             cd $mdir
@@ -526,7 +658,22 @@ proc ext::main {argv} {
     dict set fig verified [expr {$verdict eq "pass"}]
     dict set res verdict $verdict
     dict set res seconds [hovrat::since $t0]
-    dict set res conditions {corners {mos_tt} temps {27} supplies {DA 3.3 OUTP 0.7 OUTN 0.7}}
+    # the model sections and temperature the R+C run loaded, read back from its deck
+    # and its voltage sources (name and dc value: the supplies and held nodes it ran)
+    set corners {}; set temps {}; set vsrc {}
+    if {![catch {open [file join $outdir verify rc.cir]} fh]} {
+        foreach l [split [read $fh] \n] {
+            if {[regexp -nocase {^\s*\.lib\s+\S+\s+(\S+)} $l -> sec]} { lappend corners $sec }
+            if {[regexp -nocase {^\s*\.temp\s+(\S+)} $l -> tv]} { lappend temps $tv }
+            if {[regexp -nocase {^\s*(v\w*)\s+\S+\s+\S+\s+(?:dc\s+)?([-+0-9.eE]+[a-zA-Z]*)\s*$} $l -> vn vv]} {
+                lappend vsrc [string toupper $vn] $vv
+            }
+        }
+        close $fh
+    }
+    if {![llength $corners]} { set corners mos_tt }
+    if {![llength $temps]} { set temps 27 }
+    dict set res conditions [dict create corners $corners temps $temps supplies $vsrc]
     dict set res figures $fig
     set d [list input $input netlist $rcfile pre_layout 0 substrate_node VSS]
     if {!$verify_only} { lappend d c_netlist [file join $outdir $cell.c.spice] }

@@ -147,10 +147,16 @@ proc datasheet {mode cell out} {
         set sz [${cell}::sizing [hovrat::kitdir]]
         lappend L "" "## Sizing (from the hand analysis)" ""
         lappend L "| quantity | value |" "|---|---|"
+        # the Monte Carlo sigma the cell's budget is on: the unit pair's, or the figure its
+        # sizing names (key hand_sigma: the divider's ratio error)
+        set sigwhat pair
+        if {[dict exists $sz hand_sigma figure]} { set sigwhat [string map {_ " "} [dict get $sz hand_sigma figure]] }
         foreach {k what} {w_s "array half W (um)" l_s "array half L (um)" w_c "cascode W (um)"
                           l_c "cascode L (um)" w_sw "switch W (um)" l_sw "switch L (um)"
                           Vov "design overdrive (V)" A_VT "kit A_VT (V um)" A_beta "kit A_beta (um)"
-                          sigpair_max "pair sigma budget" sigpair_pred "pair sigma predicted"} {
+                          sigpair_max "@ budget" sigpair_pred "@ predicted"
+                          w_r "divider unit W (um)" l_r "divider unit L (um)" R_u "divider unit R typ (ohm)"} {
+            set what [string map [list @ [expr {$sigwhat eq "pair" ? "pair sigma" : $sigwhat}]] $what]
             if {[dict exists $sz $k]} { lappend L "| $what | [format %.4g [dict get $sz $k]] |" }
         }
     }

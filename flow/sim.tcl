@@ -13,7 +13,14 @@
 #
 # Each bench is cells/<cell>/benches/<bench>.tcl (namespace hbench::<bench>: jobs and
 # reduce) with its deck templates cells/<cell>/benches/*.sp (filled by string map; the
-# template bias.sp is the {{BIAS}} token). -benchdir DIR takes the
+# template bias.sp is the {{BIAS}} token; {{MODELLIB}} is cornerMOShv.lib, {{RESLIB}}
+# cornerRES.lib). A bench whose decks include other cells' netlists (cell.tcl uses: bench
+# -> cells) gets them, of the same kind (schematic or rc), as ctx uses (cell -> file;
+# recorded as uses_files in the result); an rc netlist missing because that cell's
+# extraction gate failed is recorded like this cell's own (upstream_failed, exit 1). What
+# a bench runs (cell.tcl runs: the corner loop or the Monte Carlo condition, the model
+# families, a supply or none) is ctx runs (hsim::runs_of); a bench without a supply prints
+# no vdd and its records read back supplies {none}. -benchdir DIR takes the
 # bench scripts and templates from DIR instead (the tests' mutated copies); -runs DIR
 # skips ngspice and reduces the logs already in DIR/run/<job>/ (a re-reduction of an
 # earlier run, e.g. by a mutated bench script: nothing is simulated again).
@@ -36,6 +43,7 @@ namespace eval hsim {
     variable here [file dirname [file normalize [info script]]]
     variable maxjobs 3
     variable cell ""       ;# the cell of this run (hsim::main)
+    variable supply 1      ;# does the bench's deck have a supply (cell.tcl runs; hsim::readback)
 }
 
 if {[info commands hovrat::root] eq ""} {
@@ -68,10 +76,11 @@ proc hsim::deck {ctx name map} {
     if {![file readable $tfile]} { error "$tfile: deck template missing" }
     set common [dict create \
         MODELLIB [dict get $ctx modellib] \
+        RESLIB   [dict get $ctx reslib] \
         NETLIST  [dict get $ctx netlist] \
         OPTIONS  [dict get $ctx spice_options] \
         IREF     [dict get $ctx cond i_ref] \
-        ICAS     [dict get $ctx cond ucas_replica] \
+        ICAS     [expr {[dict exists $ctx cond ucas_replica] ? [dict get $ctx cond ucas_replica] : {}}] \
         VDD0     3.3 \
         VSUM     [dict get $ctx cond v_sum] \
         TEMPS    [dict get $ctx cond temps] \
@@ -223,10 +232,11 @@ proc hsim::mc_indices {ctx} {
     return $ks
 }
 
-# The jobs of the samples ks: per chunk k<first>-<last> the deck template mc.sp with
-# CHUNK (the job name), SAMPLES (the sample template tpl once per sample, {{K}} and
-# {{SEED}} filled) and SEED_BASE, plus the bench's own tokens map.
-proc hsim::mc_jobs {ctx ks tpl map} {
+# The jobs of the samples ks: per chunk k<first>-<last> the deck template deck (default
+# mc.sp; a cell with more than one Monte Carlo bench names each its own) with CHUNK (the
+# job name), SAMPLES (the sample template tpl once per sample, {{K}} and {{SEED}} filled)
+# and SEED_BASE, plus the bench's own tokens map.
+proc hsim::mc_jobs {ctx ks tpl map {deck mc.sp}} {
     set base [dict get $ctx cond seed_base]
     set nch [expr {min([dict get $ctx maxjobs], [llength $ks])}]
     set per [expr {int(ceil([llength $ks] / double($nch)))}]
@@ -238,7 +248,7 @@ proc hsim::mc_jobs {ctx ks tpl map} {
             append body [string map [list "{{K}}" $k "{{SEED}}" [expr {$base + $k}]] $tpl]
         }
         set name [format "k%d-%d" [lindex $chunk 0] [lindex $chunk end]]
-        lappend jobs [dict create name $name deck [hsim::deck $ctx mc.sp  [dict merge [dict create CHUNK $name SAMPLES $body SEED_BASE $base] $map]]]
+        lappend jobs [dict create name $name deck [hsim::deck $ctx $deck [dict merge [dict create CHUNK $name SAMPLES $body SEED_BASE $base] $map]]]
     }
     return $jobs
 }
@@ -296,6 +306,26 @@ proc hsim::mc_base {bases} {
     return [lindex [dict keys $bases] 0]
 }
 
+# Seconds of a Monte Carlo bench's sample loop in one run: ngspice's own clock (the
+# `Total elapsed time` of its rusage lines) after the deck's echoes "@ clock start" and
+# "@ clock end" (the benches' detail seconds_per_sample; the checks read their clocks by
+# code of their own). An error names the log when either is missing.
+proc hsim::loop_seconds {run} {
+    set t {}
+    set at ""
+    foreach line [split [hsim::readfile [dict get $run log]] \n] {
+        if {[regexp {^@ clock (start|end)} $line -> at]} continue
+        if {$at ne "" && [regexp {^Total elapsed time \(seconds\) = (\S+)} $line -> s]} {
+            dict set t $at $s
+            set at ""
+        }
+    }
+    if {![dict exists $t start] || ![dict exists $t end]} {
+        error "[dict get $run log]: no clock of the sample loop (rusage lines after @ clock start/end)"
+    }
+    return [expr {[dict get $t end] - [dict get $t start]}]
+}
+
 # ---------------------------------------------------------------- conditions read back
 namespace eval hsim {
     # the temperature sensor of bias.sp: R0 at tnom, tc1
@@ -308,10 +338,20 @@ namespace eval hsim {
 # with it: dict {temp T vdd V} (T rounded to 0.01 C, V to 0.1 mV, as text).
 proc hsim::readback {vals {where ""}} {
     variable ts_r0; variable ts_tc1; variable ts_tnom
-    foreach k {its vdd} {
+    variable supply
+    set need [expr {$supply ? {its vdd} : {its}}]
+    foreach k $need {
         if {![dict exists $vals $k]} {
-            error "$where: the record carries no '$k' (the deck must print its and vdd with every record)"
+            error "$where: the record carries no '$k' (the deck must print [join $need { and }] with every record)"
         }
+    }
+    if {!$supply} {
+        # a bench of a cell without a supply (cell.tcl runs: supply 0): nothing to read back
+        if {[dict exists $vals vdd]} { error "$where: the record carries a supply vdd, but the bench declares none (cell.tcl runs)" }
+        set i [dict get $vals its]
+        if {!($i > 0)} { error "$where: temperature sensor current $i is not positive" }
+        set t [expr {$ts_tnom + (1.0 / ($i * $ts_r0) - 1.0) / $ts_tc1}]
+        return [dict create temp [format %.6g [expr {round($t * 100.0) / 100.0}]] vdd none]
     }
     set i [dict get $vals its]
     if {!($i > 0)} { error "$where: temperature sensor current $i is not positive" }
@@ -331,12 +371,13 @@ proc hsim::deck_sections {run} {
     return $secs
 }
 
-# The corner a run ran: the cornerMOShv section without its mos_ prefix and _mismatch
-# suffix; the full section name is kept as `section` by hsim::ran.
+# The corner a run ran: its first model section (cornerMOShv.lib mos_<c>, or cornerRES.lib
+# res_<c> for a resistor-only deck) without the prefix and the _mismatch suffix; every
+# section name is kept in `sections` by hsim::ran (a deck of MOS and resistors has both).
 proc hsim::deck_corner {run} {
     set sec [lindex [hsim::deck_sections $run] 0]
-    if {![regexp {^mos_(\w+?)(_mismatch)?$} $sec -> c]} {
-        error "[file join [dict get $run dir] deck.sp]: model section '$sec' is not a cornerMOShv.lib section"
+    if {![regexp {^(?:mos|res)_(\w+?)(_mismatch)?$} $sec -> c]} {
+        error "[file join [dict get $run dir] deck.sp]: model section '$sec' is not a cornerMOShv.lib or cornerRES.lib section"
     }
     return $c
 }
@@ -394,9 +435,11 @@ proc hsim::ran {ranvar run vals {tag ""}} {
     upvar 1 $ranvar acc
     set rb [hsim::readback $vals "[dict get $run log]: record '$tag'"]
     set c [hsim::deck_corner $run]
-    foreach {k v} [list corners $c sections [lindex [hsim::deck_sections $run] 0] \
-                       temps [dict get $rb temp] supplies [dict get $rb vdd]] {
-        if {![dict exists $acc $k] || $v ni [dict get $acc $k]} { dict lappend acc $k $v }
+    foreach {k vs} [list corners [list $c] sections [hsim::deck_sections $run] \
+                       temps [list [dict get $rb temp]] supplies [list [dict get $rb vdd]]] {
+        foreach v $vs {
+            if {![dict exists $acc $k] || $v ni [dict get $acc $k]} { dict lappend acc $k $v }
+        }
     }
     return [dict create corner $c temp [dict get $rb temp] vdd [dict get $rb vdd]]
 }
@@ -513,21 +556,21 @@ proc hsim::job_done {name dir ch log args} {
 # records a result without figures and exits 1: the failure stays a gate result, and the
 # build goes on to name it); missing for any other reason it is an error.
 # The standard netlist file of a kind (where the netlist and extract steps write it).
-proc hsim::std_netlist {kind} {
-    variable cell
-    set b [file join [hovrat::build_dir] $cell]
+proc hsim::std_netlist {kind {of ""}} {
+    if {$of eq ""} { set of $hsim::cell }
+    set b [file join [hovrat::build_dir] $of]
     switch -- $kind {
-        schematic { return [file join $b netlist $cell.sim.spice] }
-        rc        { return [file join $b extract $cell.rc.spice] }
+        schematic { return [file join $b netlist $of.sim.spice] }
+        rc        { return [file join $b extract $of.rc.spice] }
     }
     error "netlist kind must be schematic or rc, got '$kind'"
 }
 
-proc hsim::netlist_file {kind} {
-    variable cell
+proc hsim::netlist_file {kind {of ""}} {
+    set cell [expr {$of eq "" ? $hsim::cell : $of}]
     set root [hovrat::root]
     set b [file join [hovrat::build_dir] $cell]
-    set f [std_netlist $kind]
+    set f [std_netlist $kind $cell]
     switch -- $kind {
         schematic {
             set src [file join $root cells $cell $cell.sp]
@@ -617,7 +660,43 @@ proc hsim::check_conditions {cond mode kitdir} {
     if {![regexp {^\w+$} $c] || "mos_[string tolower $c]_mismatch" ni $sections} {
         error "unknown Monte Carlo corner '$c' (spec conditions, mode $mode): cornerMOShv.lib has no section mos_${c}_mismatch"
     }
+    # the resistor corners, when the table has them (cornerRES.lib res_<c>, res_<c>_mismatch)
+    if {[dict exists $cond res_corners] || [dict exists $cond mc_res_corner]} {
+        set lib [file join $kitdir libs.tech ngspice models cornerRES.lib]
+        set rsec {}
+        foreach line [split [hsim::readfile $lib] \n] {
+            if {[regexp -nocase {^\s*\.lib\s+(res_\w+)\s*$} $line -> s]} { lappend rsec [string tolower $s] }
+        }
+        foreach c [expr {[dict exists $cond res_corners] ? [dict get $cond res_corners] : {}}] {
+            if {![regexp {^\w+$} $c] || "res_[string tolower $c]" ni $rsec} {
+                error "unknown resistor corner '$c' (spec conditions res_corners, mode $mode): \$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib has no section res_$c"
+            }
+        }
+        if {[dict exists $cond mc_res_corner]} {
+            set c [dict get $cond mc_res_corner]
+            if {![regexp {^\w+$} $c] || "res_[string tolower $c]_mismatch" ni $rsec} {
+                error "unknown Monte Carlo resistor corner '$c' (spec conditions, mode $mode): cornerRES.lib has no section res_${c}_mismatch"
+            }
+        }
+    }
     return $cond
+}
+
+# What a bench of a cell runs (cells/<cell>/cell.tcl runs): dict set corners|mc, models
+# (mos and/or res), supply 1|0. A cell without `runs`: mc* benches at the Monte Carlo
+# condition, the others over the corners; MOS models; a supply.
+proc hsim::runs_of {decl bench} {
+    set d [dict create set [expr {[string match mc* $bench] ? "mc" : "corners"}] models mos supply 1]
+    if {[dict exists $decl runs $bench]} {
+        set d [dict merge $d [dict get $decl runs $bench]]
+        set f [dict get $decl file]
+        if {[dict get $d set] ni {corners mc}} { error "$f: runs $bench: set '[dict get $d set]' is not corners or mc" }
+        foreach m [dict get $d models] {
+            if {$m ni {mos res}} { error "$f: runs $bench: model family '$m' is not mos or res" }
+        }
+        if {[dict get $d supply] ni {0 1}} { error "$f: runs $bench: supply '[dict get $d supply]' is not 0 or 1" }
+    }
+    return $d
 }
 
 proc hsim::main {argv} {
@@ -697,6 +776,28 @@ proc hsim::main {argv} {
     }
     check_netlist $nl $decl
 
+    # the netlists of the other cells the bench includes (cell.tcl uses), the same kind
+    set uses {}
+    if {[dict exists $decl uses $bench]} {
+        foreach other [dict get $decl uses $bench] {
+            set odecl [hovrat::cell $other]
+            if {[catch {netlist_file $kind $other} onl]} {
+                if {![string match upstream:* $onl]} { error $onl }
+                set out [dict get $opts -out]
+                if {$out eq ""} { set out [file dirname [hovrat::result_path $cell $bench $kind $mode]] }
+                hovrat::write_result [file join $out result.tcl] [dict create step $bench netlist $kind \
+                    variant $variant mode $mode seconds [hovrat::since $t0] upstream_failed "$other: $onl" \
+                    conditions {} figures {} where {} detail [dict create error "$other: $onl"]]
+                puts stderr "sim.tcl: $bench $kind: $other: $onl"
+                return 1
+            }
+            set onl [file normalize $onl]
+            check_netlist $onl $odecl
+            dict set uses $other $onl
+        }
+    }
+    set ::hsim::supply [dict get [runs_of $decl $bench] supply]
+
     set out [dict get $opts -out]
     if {$out eq ""} {
         # where the spec table's reader looks
@@ -711,6 +812,8 @@ proc hsim::main {argv} {
         netlist $nl out $out sample $sample cond $cond kitdir $kitdir \
         sizing [hovrat::cell_sizing $cell $kitdir] maxjobs $maxjobs \
         modellib [file join $kitdir libs.tech ngspice models cornerMOShv.lib] \
+        reslib [file join $kitdir libs.tech ngspice models cornerRES.lib] \
+        uses $uses runs [runs_of $decl $bench] \
         spice_options $options]
 
     set bfile [file join [benchdir] $bench.tcl]
@@ -745,6 +848,7 @@ proc hsim::main {argv} {
         figures [dict get $red figures] \
         where [dict get $red where] \
         detail [dict get $red detail]]
+    if {[dict size $uses]} { dict set result uses_files $uses }
     if {$reuse ne ""} { dict set result reduced_from $reuse }
     hovrat::write_result [file join $out result.tcl] $result
     puts "$bench $kind $mode ($variant): [dict get $result seconds] s -> [file join $out result.tcl]"

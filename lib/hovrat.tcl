@@ -64,6 +64,71 @@ proc hovrat::kit_mismatch {kitdir {dev hv_nmos}} {
     return [dict create A_VT [dict get $got delvto] A_beta [dict get $got factuo]]
 }
 
+# The kit's rppd model figures the hand analysis of a resistor cell uses: dict
+#   rsh      {typ R bcs R wcs R}  sheet resistance (ohm/sq) of cornerRES.lib res_<corner>
+#   smm_rsh  relative sigma of rsh, % um (a 1 um^2 body: Pelgrom, / sqrt(W L))
+#   smm_w smm_l  absolute sigma of the body W and L (um), of a 1 um long / wide body
+#   rzspec   head (contact) resistance, ohm m (each head rzspec / W)
+#   rqrc     the part of a head that an extraction draws itself (postsim=1 removes it)
+#   dw       W offset of the model's effective width (um): weff = w + dw
+#   tc1 tc2 tc1rc  temperature coefficients of body and head (1/K, 1/K^2)
+# from resistors_mod_mismatch.lib (subckt rppd and model res_rppd) and cornerRES.lib.
+# Errors name the file (and line).
+proc hovrat::kit_rppd {kitdir} {
+    set d [file join $kitdir libs.tech ngspice models]
+    set out {}
+    set f [file join $d cornerRES.lib]
+    if {![file readable $f]} { error "nokit: $f not readable (is \$PDK_ROOT/ihp-sg13g2 the IHP SG13G2 kit?)" }
+    set fh [open $f]; set lines [split [read $fh] \n]; close $fh
+    set sec ""; set n 0
+    foreach line $lines {
+        incr n
+        if {[regexp -nocase {^\s*\.lib\s+res_(typ|bcs|wcs)\s*$} $line -> s]} { set sec [string tolower $s]; continue }
+        if {[regexp -nocase {^\s*\.endl} $line]} { set sec ""; continue }
+        if {$sec ne "" && [regexp {^\s*\.param\s+rsh_rppd\s*=\s*(\S+)} $line -> v]} {
+            if {![string is double -strict $v]} { error "$f:$n: rsh_rppd '$v' is not a number" }
+            dict set out rsh $sec $v
+        }
+    }
+    foreach s {typ bcs wcs} {
+        if {![dict exists $out rsh $s]} { error "$f: no rsh_rppd in section res_$s" }
+    }
+    set f [file join $d resistors_mod_mismatch.lib]
+    if {![file readable $f]} { error "nokit: $f not readable" }
+    set fh [open $f]; set lines [split [read $fh] \n]; close $fh
+    set in 0; set n 0
+    foreach line $lines {
+        incr n
+        if {[regexp -nocase {^\s*\.subckt\s+rppd\s} $line]} { set in 1; continue }
+        if {$in && [regexp -nocase {^\s*\.ends} $line]} { set in 0; break }
+        if {!$in} continue
+        foreach {key pat} {
+            smm_rsh {smm_rsh\s*=\s*([-+0-9.eE]+)}
+            smm_w   {smm_w\s*=\s*([-+0-9.eE]+)}
+            smm_l   {smm_l\s*=\s*([-+0-9.eE]+)}
+            rzspec  {rzspec\s*=\s*([-+0-9.eE]+)}
+            rqrc    {rqrc\s*=\s*([-+0-9.eE]+)}
+            dw      {weff\s*=\s*w\s*\+\s*([-+0-9.eE]+)}
+            tc1     {^\s*\+\s*tc1\s*=\s*([-+0-9.eE]+)}
+            tc2     {^\s*\+\s*tc2\s*=\s*([-+0-9.eE]+)}
+            tc1rc   {tc1rc\s*=\s*([-+0-9.eE]+)}
+            xw      {^\s*\+\s*xw\s*=\s*([-+0-9.eE]+)}
+        } {
+            if {![dict exists $out $key] && [regexp $pat $line -> v]} {
+                if {![string is double -strict $v]} { error "$f:$n: rppd $key '$v' is not a number" }
+                dict set out $key $v
+            }
+        }
+    }
+    foreach key {smm_rsh smm_w smm_l rzspec rqrc dw tc1 tc2 tc1rc xw} {
+        if {![dict exists $out $key]} { error "$f: the rppd subckt has no $key" }
+    }
+    # the model's effective width: weff = w + dw (m) in the subckt, and the r3_cmc model
+    # widens it once more by xw (um): the body is rsh L / (W + dw + xw) (kit-notes: +12 nm)
+    dict set out dw [expr {[dict get $out dw] * 1e6 + [dict get $out xw]}]
+    return $out
+}
+
 # x rounded up onto grid (1e-9 of a grid step of slack: 0.1 * 3 stays 0.3).
 proc hovrat::round_to {x grid} {
     return [expr {$grid * ceil($x / $grid - 1e-9)}]
@@ -264,6 +329,24 @@ proc hovrat::read_result {path} {
     return $d
 }
 
+# The lines of a file of one Tcl list a line (the files a bench writes beside its
+# result.tcl, e.g. samples.tcl, dnl_inl.tcl; read by the checks and the plots): list of
+# {n line}, n the line number, blank lines skipped; a line that is not a list is an error
+# naming the file and line.
+proc hovrat::read_lines {path} {
+    set fh [open $path]; set t [read $fh]; close $fh
+    set out {}
+    set n 0
+    foreach line [split $t \n] {
+        incr n
+        if {[string trim $line] eq ""} continue
+        if {[catch {llength $line}]} { error "$path:$n: not a Tcl list" }
+        lappend out [list $n $line]
+    }
+    return $out
+}
+
+
 # The layout variant a sign-off step judges: $HOVRAT_VARIANT, else its run folder's name.
 proc hovrat::variant_of {rundir} {
     if {[info exists ::env(HOVRAT_VARIANT)] && $::env(HOVRAT_VARIANT) ne ""} { return $::env(HOVRAT_VARIANT) }
@@ -333,6 +416,7 @@ namespace eval hovrat {
     variable units  {uA 1e6 nA 1e9 A 1 V 1 mV 1e3 MOhm 1e-6 Ohm 1 % 100 LSB 1 mW 1e3 us 1e6
                      dB 1 dBFS 1 mm2 1 count 1}
     variable kit_corners {tt ss ff sf fs}
+    variable res_corners {typ bcs wcs}
     variable netlist_kinds {schematic rc layout}
 }
 
@@ -554,6 +638,7 @@ proc hovrat::spec_load {{path ""}} {
 
 proc hovrat::spec_check_conditions {path conds clines} {
     variable kit_corners
+    variable res_corners
     foreach k {corners corners_ci temps supplies mc_samples_full mc_samples_ci seed_base
                mc_corner mc_temp mc_supply v_sum i_ref comp_vref comp_drop netlists top_temp} {
         if {![dict exists $conds $k]} { error "$path: condition $k is missing" }
@@ -592,6 +677,28 @@ proc hovrat::spec_check_conditions {path conds clines} {
             error "[apply $at ucas_replica]: condition ucas_replica: '$i' is not a current in A (0 .. 1 mA)"
         }
     }
+    # the resistor corners (cornerRES.lib res_<corner>), optional here like the cascode bias
+    foreach k {res_corners res_corners_ci mc_res_corner} {
+        if {![dict exists $conds $k]} continue
+        if {![llength [dict get $conds $k]]} { error "[apply $at $k]: condition $k: no corner" }
+        foreach c [dict get $conds $k] {
+            if {$c ni $res_corners} {
+                error "[apply $at $k]: condition $k: unknown resistor corner '$c' (the kit has: [join $res_corners {, }])"
+            }
+        }
+    }
+    if {[dict exists $conds ratio_sys_max]} {
+        set v [dict get $conds ratio_sys_max]
+        if {![string is double -strict $v] || !($v > 0 && $v < 0.1)} {
+            error "[apply $at ratio_sys_max]: condition ratio_sys_max: '$v' is not a relative ratio error (0 .. 0.1)"
+        }
+    }
+    if {[dict exists $conds agnd_step]} {
+        set v [dict get $conds agnd_step]
+        if {![string is double -strict $v] || !($v > 0 && $v < 0.1)} {
+            error "[apply $at agnd_step]: condition agnd_step: '$v' is not a voltage step in V (0 .. 0.1)"
+        }
+    }
     if {[dict exists $conds ucas_window]} {
         set w [dict get $conds ucas_window]
         if {[catch {llength $w} n] || $n != 2} { error "[apply $at ucas_window]: condition ucas_window: '$w' is not {lo hi}" }
@@ -623,9 +730,11 @@ proc hovrat::spec_conditions {mode {path ""}} {
         i_ref [dict get $c i_ref] comp_vref [dict get $c comp_vref] \
         comp_drop [dict get $c comp_drop] netlists [dict get $c netlists]]
     # every other condition of the table as it stands (cell-specific ones: the benches
-    # that use them read them here)
+    # that use them read them here); a condition <name>_ci is <name>'s value in mode ci
     dict for {k v} $c {
         if {$k in {corners_ci mc_samples_ci mc_samples_full} || [dict exists $out $k]} continue
+        if {[regexp {^(.+)_ci$} $k -> base] && [dict exists $c $base]} continue
+        if {$mode eq "ci" && [dict exists $c ${k}_ci]} { set v [dict get $c ${k}_ci] }
         dict set out $k $v
     }
     return $out

@@ -16,6 +16,9 @@
 #                                            port on the cell edge, snapped to a grid
 #   lay::mos <inst> w l x y ?botc?           kit sg13_hv_nmos, one finger, checked box
 #   lay::g <inst> <key>                      terminal geometry of a placed device
+#   lay::rppd <inst> w l x y                 kit rppd (bar 0, guard 0), body centred, checked box
+#   lay::viaarr <via> x1 y1 x2 y2            via array region with its two metal pads
+#   lay::extblock {x1 y1 x2 y2 ..}           MASKHINTS_EXTBLOCK of the edit cell (rppd for LVS)
 #   lay::dummy_frame <inst> <side> <edge>    Metal1 frame tying D, S, G; strap to a ring
 #   lay::ring x1 y1 x2 y2 ?t? ?mout?         p+ substrate tie ring (hv p+, contacts, Metal1)
 #   lay::tap x1 y1 x2 y2 ?mx?                p+ substrate tie island (latch-up ties)
@@ -228,6 +231,84 @@ proc lay::g {inst key} {
     if {![dict exists $G $inst]} { error "lay::g: no device $inst placed" }
     if {![dict exists $G $inst $key]} { error "lay::g: no key $key (keys: [dict keys [dict get $G $inst]])" }
     return [dict get $G $inst $key]
+}
+
+# ------------------------------------------------------------------ resistors
+# Place a kit rppd (bar 0: the default bar 1 fails CntB.h1; guard 0; the generator's head
+# via1 row to Metal2 kept, vias 1) with its body centred at (x, y), body length l along y.
+# Records the head geometry, taken from the generator's drawing (sg13g2::rppd, checked
+# against the placed box: w x (l + 0.86) um, heads 0.43 um each):
+#   poly x -+ w/2, y -+ (l/2 + 0.43); body (PolyRes) y -+ l/2
+#   head Metal1 pad x -+ (w/2 - 0.02), y -+ (l/2 + 0.095 .. l/2 + 0.385)
+#   head Metal2 pad (over the via1 row) x -+ (w/2 - 0.07), y -+ (l/2 + 0.055 .. l/2 + 0.425)
+# Keys of lay::g: x y w l hp (poly half height) m1in m1out m1hx (Metal1 pad) m2in m2out
+# m2hx (Metal2 pad). The rppd's third terminal is the substrate under it.
+proc lay::rppd {inst w l x y} {
+    variable G
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $inst]} { error "lay::rppd: bad instance name '$inst'" }
+    if {[dict exists $G $inst]} { error "lay::rppd: instance $inst placed twice" }
+    set dflt [sg13g2::rppd_defaults]
+    if {[num rppd w $w] < [dict get $dflt wmin] || $w > 100.0} { error "lay::rppd $inst: w $w um outside [dict get $dflt wmin] .. 100" }
+    if {[num rppd l $l] < [dict get $dflt lmin] || $l > 500.0} { error "lay::rppd $inst: l $l um outside [dict get $dflt lmin] .. 500" }
+    ongrid rppd w $w; ongrid rppd l $l
+    ongrid rppd x $x; ongrid rppd y $y
+    set hx [expr {$w / 2.0}]
+    set hp [expr {$l / 2.0 + 0.43}]
+    set x0 [expr {$x - $hx}]; set y0 [expr {$y - $hp}]
+    ongrid rppd "box corner x" $x0; ongrid rppd "box corner y" $y0
+    box values [um $x0] [um $y0] [um $x0] [um $y0]
+    magic::gencell sg13g2::rppd $inst w $w l $l m 1 nx 1 bar 0 guard 0 snake 0 dummy 0 vias 1
+    select cell $inst
+    set got [box values]
+    select clear
+    set want [list $x0 $y0 [expr {$x + $hx}] [expr {$y + $hp}]]
+    foreach a $got b $want {
+        if {abs($a - $b) > 0.003} {
+            error "lay::rppd $inst: generator box {$got} is not the expected {$want}:\
+                   kit generator changed?"
+        }
+    }
+    dict set G $inst [dict create x $x y $y w $w l $l hp $hp \
+        m1in [expr {$l / 2.0 + 0.095}] m1out [expr {$l / 2.0 + 0.385}] m1hx [expr {$hx - 0.02}] \
+        m2in [expr {$l / 2.0 + 0.055}] m2out [expr {$l / 2.0 + 0.425}] m2hx [expr {$hx - 0.07}]]
+    return [dict get $G $inst]
+}
+
+# A via array: the cut region x1 y1 x2 y2 of `via` (via1 .. via4; Magic fills it with
+# 0.19 um cuts 0.22 um apart, 0.29 um where the region is 1.43 um or more in both
+# directions: more than 3 x 3 cuts, V*.b1) and the metal below and above it grown by
+# 0.05 um on every side (end-cap enclosure all round). The region must hold one cut
+# (0.2 x 0.2 um).
+proc lay::viaarr {via x1 y1 x2 y2} {
+    variable vias
+    oneof viaarr via $via [dict keys $vias]
+    foreach n {x1 y1 x2 y2} { ongrid viaarr $n [set $n] }
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    if {$x2 - $x1 < 0.2 - 1e-6 || $y2 - $y1 < 0.2 - 1e-6} {
+        error "lay::viaarr: $via region $x1 $y1 $x2 $y2 smaller than one cut (0.2 x 0.2 um)"
+    }
+    lassign [dict get $vias $via] lo hi
+    foreach layer [list $lo $hi] {
+        rect $layer [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    }
+    rect $via $x1 $y1 $x2 $y2
+}
+
+# The KLayout LVS deck recognises rppd only under EXTBlock (111/0), which Magic's rppd does
+# not write (kit-notes): set the edit cell's property MASKHINTS_EXTBLOCK to the rectangles
+# (list of x1 y1 x2 y2 ..., um); `gds write` in the same session writes them as EXTBlock.
+# Each must enclose the resistor poly it covers by 0.18 um (Rppd.d) and keep 0.31 um from
+# any pSD outside it (EXTB.c).
+proc lay::extblock {rects} {
+    if {![llength $rects] || [llength $rects] % 4} { error "lay::extblock: '$rects' is not a list of x1 y1 x2 y2" }
+    set out {}
+    foreach {x1 y1 x2 y2} $rects {
+        foreach n {x1 y1 x2 y2} { ongrid extblock $n [set $n] }
+        if {$x2 - $x1 < 0.31 || $y2 - $y1 < 0.31} { error "lay::extblock: $x1 $y1 $x2 $y2 narrower than 0.31 um (EXTB.a)" }
+        lappend out [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+    }
+    property MASKHINTS_EXTBLOCK [join $out " "]
 }
 
 # ------------------------------------------------------------------ dummies

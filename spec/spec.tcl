@@ -61,16 +61,28 @@ condition ucas_replica    4e-6
 # cascode's random V_T) for the R+C netlist's drops: compliance <= 0.556 / 0.588 V and
 # R_out >= 109 / 64 MOhm there.
 condition ucas_window     {1.22 1.28}
+# the resistor corners of the divider benches (cornerRES.lib res_<corner>): rppd sheet
+# resistance typical, best case (234 ohm/sq) and worst case (286)
+condition res_corners     {typ bcs wcs}
+condition res_corners_ci  {typ bcs wcs}
+condition mc_res_corner   typ
+# the AGND offset the divider's dc bench measures the ratio's sensitivity with (V)
+condition agnd_step       1e-3
+# the divider's systematic ratio budget (its own error, rows div_ratio_*, plus the AGND
+# change over the codes, row amp_agnd): the bench's AGND tolerance (row div_agnd) is the
+# dV that takes |eps| to it (cells/idiv/sizing.tcl sections 2 and 5: 20 % of the divider's
+# share of DNL, rounded down)
+condition ratio_sys_max   0.0025
 
 # ------------------------------------------------------------------ the DAC (brief rows)
 row dnl      cell dac kind binding brief {DNL <= 0.5 LSB} fig 0.5 limit 0.5 unit LSB side max \
     stat mean+3sigma bench - figure dnl netlists {schematic rc} \
     cond {all 256 codes, Monte Carlo mismatch, tt 27 C 3.3 V} \
-    pending {the array's share is row arr_dnl; still ideal: the 15:1 divider (/16, issue 7), the op-amp and R_F (ideal transimpedance, issue 9), the switch drivers (ideal gate levels, issue 8), the bias block (ideal I_REF and UCAS)}
+    pending {the current path's share (array and divider) is row ipath_dnl; still ideal: the op-amp and R_F (ideal transimpedance, issue 9), the switch drivers (ideal gate levels, issue 8), the bias block (ideal I_REF and UCAS)}
 row inl      cell dac kind binding brief {INL <= 0.5 LSB} fig 0.5 limit 0.5 unit LSB side max \
     stat mean+3sigma bench - figure inl netlists {schematic rc} \
     cond {end-point line, all 256 codes, Monte Carlo mismatch, tt 27 C 3.3 V} \
-    pending {the array's share is row arr_inl; still ideal: the 15:1 divider (/16, issue 7), the op-amp and R_F (ideal transimpedance, issue 9), the switch drivers (ideal gate levels, issue 8), the bias block (ideal I_REF and UCAS)}
+    pending {the current path's share (array and divider) is row ipath_inl; still ideal: the op-amp and R_F (ideal transimpedance, issue 9), the switch drivers (ideal gate levels, issue 8), the bias block (ideal I_REF and UCAS)}
 row fs_err   cell dac kind binding brief {full-scale error within 5 % across corners at -40 C and 125 C} fig 5 \
     limit 5 unit % side max stat worst bench - figure fs_err netlists {schematic rc} \
     cond {every corner at -40 C and 125 C (the kit's top modelled temperature), 3.0-3.6 V}
@@ -198,6 +210,65 @@ row arr_geom    cell usrc_array kind binding brief {(sign-off)} limit 0 unit cou
 row arr_ext     cell usrc_array kind binding brief {(sign-off)} limit 1 unit count side min \
     stat sign-off bench extract figure verified netlists layout \
     cond {Magic R+C extraction: pins, devices and sizes equal the schematic's; DC unit currents within 0.5 % of the schematic's}
+
+# ------------------------------------------------------------------ the divider pair idiv
+# Hand analysis: cells/idiv/sizing.tcl (sections 1-7); each limit below is computed there
+# (sizing dict key `limits`) and tests/test_spec.tcl ties the two. The ratio error eps is
+# the DAC's: in the DAC I(DP) + I(DN) is always the binary half's 15 units, so the ratio
+# is the change of I(OUTP) per unit of I(DP) moved from DN to DP, eps_P = 16 (I(OUTP)[15
+# units on DP] - I(OUTP)[15 units on DN]) / 15 units - 1 (likewise N), with OUTP, OUTN,
+# AGND at v_sum; it holds what the AGND wiring the two dividers share couples from one to
+# the other. The resistor corners are condition res_corners.
+row div_ratio_typ cell idiv kind binding brief {15:1 divider (1/16 of the binary half to the summing node)} \
+    limit 0.12 unit % side max stat typical bench dc figure ratio_err_typ netlists {schematic rc} res 0.0001 \
+    cond {|eps| of divider P and N, res_typ 27 C, OUTP OUTN AGND at v_sum, the 15 units moved between DN and DP} \
+    why {half of the systematic 20 % of the divider's share of DNL (0.5 sqrt(0.15) LSB / 15.06 LSB per eps at the major carry; sizing.tcl section 2)}
+row div_ratio_max cell idiv kind binding brief {15:1 divider (1/16 of the binary half to the summing node)} \
+    limit 0.12 unit % side max stat worst bench dc figure ratio_err_max netlists {schematic rc} res 0.0001 \
+    cond {|eps| of divider P and N, every resistor corner and temperature, 15 units and 1 unit moved between DN and DP} \
+    why {as div_ratio_typ, at every corner and temperature (sizing.tcl section 2)}
+row div_pn cell idiv kind binding brief {(none: symmetric divider pair)} \
+    limit 0.12 unit % side max stat worst bench dc figure pn_err_max netlists {schematic rc} res 0.0001 \
+    cond {|r_P / r_N - 1|, every resistor corner and temperature} \
+    why {the P against N difference is a ratio error of one side: the divider's own systematic share (sizing.tcl section 2)}
+row div_sigma cell idiv kind binding brief {(none: from DNL/INL <= 0.5 LSB)} \
+    limit 0.34 unit % side max stat sigma bench mc figure sigma_ratio netlists {schematic rc} \
+    cond {sigma of eps over the Monte Carlo samples, divider P and N pooled, res_typ_mismatch 27 C} \
+    why {80 % of the divider's share of DNL at 3 sigma (sizing.tcl section 2)}
+row div_vdp cell idiv kind binding brief {(none: the binary sources' compliance)} \
+    limit 0.60 unit V side min stat worst bench dc figure vdp_min netlists {schematic rc} \
+    cond {V(DP) (V(DN)) with the largest binary current (15 units at row arr_i_max's limit) on it and none on the other, every resistor corner and temperature, OUTP OUTN AGND at v_sum} \
+    why {the array's compliance limit (row arr_comp): the drop across the divider must keep the binary sources inside it (sizing.tcl section 4)}
+row div_agnd cell idiv kind binding brief {(none: the AGND tolerance the op-amp issue meets)} \
+    limit 0.08 unit mV side min stat worst bench dc figure dv_agnd_tol netlists {schematic rc} res 0.001 \
+    cond {the largest change of V(AGND) - V(OUTP) (either sign) between the codes with 15 units on DP and on DN that keeps |eps| within the systematic budget (condition ratio_sys_max) together with the divider's own error, every resistor corner and temperature} \
+    why {the tolerance row amp_agnd of the op-amp issue must meet: half of the systematic share (sizing.tcl section 5)}
+row ipath_dnl cell idiv kind binding brief {DNL <= 0.5 LSB (the current path's share)} \
+    limit 0.48 unit LSB side max stat mean+3sigma bench ipath figure dnl_m3s netlists {schematic rc} \
+    cond {max |DNL| over 256 codes per sample of the differential output I(OUTP) - I(OUTN), array and both dividers at transistor and resistor level in one netlist, the same sample k for both (mos_tt_mismatch, res_typ_mismatch), ideal transimpedance, 27 C 3.3 V} \
+    why {the array's and the divider's 80 + 15 % of the DNL variance: 0.5 sqrt(0.95) rounded down (cells/usrc_array/sizing.tcl section 2)}
+row ipath_inl cell idiv kind binding brief {INL <= 0.5 LSB (the current path's share)} \
+    limit 0.48 unit LSB side max stat mean+3sigma bench ipath figure inl_m3s netlists {schematic rc} \
+    cond {max |INL| (end-point) over 256 codes per sample of I(OUTP) - I(OUTN), array and both dividers in one netlist, the same sample k for both, ideal transimpedance, 27 C 3.3 V} \
+    why {the array's and the divider's 80 + 15 % of the INL variance: 0.5 sqrt(0.95) rounded down (cells/usrc_array/sizing.tcl section 2)}
+row div_drc     cell idiv kind binding brief {(sign-off)} limit 0 unit count side max \
+    stat sign-off bench drc figure faults netlists layout \
+    cond {KLayout deck, main, extra and antenna rules (FEOL and BEOL), no density}
+row div_lvs     cell idiv kind binding brief {(sign-off)} limit 1 unit count side min \
+    stat sign-off bench lvs figure match netlists layout \
+    cond {KLayout deck, deep mode, pins and resistor sizes against the CDL form}
+row div_geom    cell idiv kind binding brief {(sign-off)} limit 0 unit count side max \
+    stat sign-off bench geom figure faults netlists layout \
+    cond {2 x 31 unit bodies on one lattice between end dummies, no metal over a body, every role by connectivity in the sizing's placement, mirror-symmetric about the centre column, every role's centroid on the axis}
+row div_ext     cell idiv kind binding brief {(sign-off)} limit 1 unit count side min \
+    stat sign-off bench extract figure verified netlists layout \
+    cond {Magic R+C extraction with the rppd heads counted once: pins, resistors and sizes equal the schematic's; divider ratios and drops within the stated windows of the schematic's}
+
+# ------------------------------------------------------------------ the op-amp and AGND follower (not built)
+row amp_agnd cell amp kind binding brief {(none: the divider's AGND tolerance)} \
+    limit 0.08 unit mV side max stat worst bench - figure dv_agnd netlists {schematic rc} \
+    cond {the change of V(AGND) - V(OUTP) and of V(AGND) - V(OUTN) across the 256 codes, every corner, temperature and supply} \
+    why {the divider's tolerance (row div_agnd; cells/idiv/sizing.tcl section 5): a dV that does not change with the code adds dV / R_tot to both summing nodes (offset, output common mode: row vocm), which end-point DNL and INL do not see}
 
 # ------------------------------------------------------------------ the bias block (not built)
 # The UCAS window the array's benches ran at its edges (condition ucas_window): the bias

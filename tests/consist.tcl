@@ -3,9 +3,11 @@
 # the spec table's own values for the mode. Sourced by test_consistency.tcl and the
 # mutation proofs.
 #
-#   consist::result bench result want    -> list of disagreements (empty: consistent)
-# want: hovrat::spec_conditions <mode>. Benches whose name starts with mc run at the Monte
-# Carlo condition (mc_corner, mc_temp, mc_supply); mc and mc_check on its mismatch section.
+#   consist::result bench result want ?decl? -> list of disagreements (empty: consistent)
+# want: hovrat::spec_conditions <mode>; decl: the cell's declaration (hovrat::cell), whose
+# `runs` says what each bench runs (consist::runs); without it, benches whose name starts
+# with mc run at the Monte Carlo condition (mc_corner, mc_temp, mc_supply), mc and mc_check
+# on its mismatch section.
 
 namespace eval consist {}
 
@@ -16,7 +18,48 @@ proc consist::same_set {a b} {
     return 1
 }
 
-proc consist::result {bench result want} {
+# What a bench runs, from its cell's declaration (cells/<cell>/cell.tcl runs; the same
+# defaults as flow/sim.tcl's hsim::runs_of, written here again on purpose): dict set
+# corners|mc, models {mos res}, supply 1|0, nominal 1|0 (an mc-set bench that also runs
+# the nominal sections).
+proc consist::runs {decl bench} {
+    set d [dict create set [expr {[string match mc* $bench] ? "mc" : "corners"}] models mos supply 1 nominal 0]
+    if {[dict exists $decl runs $bench]} { set d [dict merge $d [dict get $decl runs $bench]] }
+    return $d
+}
+
+# The model sections a bench must have run: per family of runs models, <fam>_<corner> over
+# the family's corners (mos: corners, res: res_corners) or <fam>_<mc corner>_mismatch
+# (mos: mc_corner, res: mc_res_corner), plus the nominal <fam>_<mc corner> when runs
+# nominal says so. A cell without runs keeps the old rule by bench name (mc: mismatch,
+# mc_check: both, others: nominal over the corners).
+proc consist::want_sections {decl bench want} {
+    set r [runs $decl $bench]
+    if {![dict exists $decl runs $bench]} {
+        set wc [expr {[dict get $r set] eq "mc" ? [list [dict get $want mc_corner]] : [dict get $want corners]}]
+        set wsec {}
+        foreach c $wc { lappend wsec [expr {$bench eq "mc" ? "mos_${c}_mismatch" : "mos_$c"}] }
+        if {$bench eq "mc_check"} { foreach c $wc { lappend wsec "mos_${c}_mismatch" } }
+        return [list $wc $wsec]
+    }
+    set wc {}; set wsec {}
+    foreach fam [dict get $r models] {
+        if {[dict get $r set] eq "mc"} {
+            set c [dict get $want [expr {$fam eq "mos" ? "mc_corner" : "mc_res_corner"}]]
+            if {![llength $wc]} { lappend wc $c }
+            lappend wsec ${fam}_${c}_mismatch
+            if {[dict get $r nominal]} { lappend wsec ${fam}_$c }
+        } else {
+            foreach c [dict get $want [expr {$fam eq "mos" ? "corners" : "res_corners"}]] {
+                if {[llength [dict get $r models]] == 1 || $fam eq [lindex [dict get $r models] 0]} { lappend wc $c }
+                lappend wsec ${fam}_$c
+            }
+        }
+    }
+    return [list $wc $wsec]
+}
+
+proc consist::result {bench result want {decl {}}} {
     set bad {}
     if {![dict exists $result conditions]} { return [list "$bench: the result records no conditions"] }
     set got [dict get $result conditions]
@@ -26,38 +69,45 @@ proc consist::result {bench result want} {
         }
     }
     if {[llength $bad]} { return $bad }
-    if {[string match mc* $bench]} {
-        set wc [list [dict get $want mc_corner]]
+    set r [runs $decl $bench]
+    if {[dict get $r set] eq "mc"} {
         set wt [list [dict get $want mc_temp]]
         set ws [list [dict get $want mc_supply]]
     } else {
-        set wc [dict get $want corners]
         set wt [dict get $want temps]
         set ws [dict get $want supplies]
     }
+    if {![dict get $r supply]} { set ws none }
+    lassign [want_sections $decl $bench $want] wc wsec
     if {[lsort [dict get $got corners]] ne [lsort $wc]} {
         lappend bad "$bench: ran corners {[dict get $got corners]}, spec {$wc}"
     }
-    set wsec {}
-    foreach c $wc { lappend wsec [expr {$bench eq "mc" ? "mos_${c}_mismatch" : "mos_$c"}] }
-    if {$bench eq "mc_check"} { foreach c $wc { lappend wsec "mos_${c}_mismatch" } }
     if {[lsort [dict get $got sections]] ne [lsort $wsec]} {
         lappend bad "$bench: ran model sections {[dict get $got sections]}, spec {$wsec}"
     }
     if {![same_set [dict get $got temps] $wt]} {
         lappend bad "$bench: ran at temperatures {[dict get $got temps]} C, spec {$wt}"
     }
-    if {![same_set [dict get $got supplies] $ws]} {
+    if {$ws eq "none"} {
+        if {[dict get $got supplies] ne "none"} {
+            lappend bad "$bench: ran at supplies {[dict get $got supplies]} V, the bench declares none (cell.tcl runs)"
+        }
+    } elseif {![same_set [dict get $got supplies] $ws]} {
         lappend bad "$bench: ran at supplies {[dict get $got supplies]} V, spec {$ws}"
     }
-    foreach k {i_ref v_sum} {
+    # I_REF only where the bench has the array's MOS; v_sum always (summing nodes)
+    set need [expr {"mos" in [dict get $r models] ? {i_ref v_sum} : {v_sum}}]
+    # a bench without the array that still records I_REF (e.g. the input it derived from
+    # it, read back) must have run the table's
+    if {"i_ref" ni $need && [dict exists $got i_ref]} { lappend need i_ref }
+    foreach k $need {
         if {![dict exists $got $k]} {
             lappend bad "$bench: the result does not record $k"
         } elseif {abs([dict get $got $k] - [dict get $want $k]) > 1e-9 * max(1e-12, abs([dict get $want $k]))} {
             lappend bad "$bench: ran $k [dict get $got $k], spec [dict get $want $k]"
         }
     }
-    if {$bench in {mc mc_check}} {
+    if {$bench in {mc mc_check} || ([dict exists $decl runs $bench] && [dict get $r set] eq "mc")} {
         foreach k {samples seed_base} {
             if {![dict exists $got $k] || [dict get $got $k] != [dict get $want $k]} {
                 lappend bad "$bench: ran $k [expr {[dict exists $got $k] ? [dict get $got $k] : {none}}], spec [dict get $want $k]"

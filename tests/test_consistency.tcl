@@ -51,11 +51,19 @@ foreach cell [hovrat::built_cells] {
             set r [hovrat::read_result $p]
             check "netlist_recorded:$cell:$b-$nl" {[dict get $r netlist] eq $nl} "result says [dict get $r netlist]"
             # the conditions read back from what ngspice ran, against the spec table
-            set bad [consist::result $b $r $want]
+            set bad [consist::result $b $r $want $decl]
             check "conditions_ran:$cell:$b-$nl" {[llength $bad] == 0} [join $bad {; }]
             if {$nl eq "rc" && [dict exists $r netlist_file]} {
                 check "rc_is_extracted:$cell:$b" {[string match *extract/$cell.rc.spice [dict get $r netlist_file]]} \
                     [dict get $r netlist_file]
+            }
+            # the other cells the bench includes (cell.tcl uses): their netlist of the same kind
+            if {[dict exists $decl uses $b]} {
+                foreach other [dict get $decl uses $b] {
+                    set f [expr {[dict exists $r uses_files $other] ? [dict get $r uses_files $other] : ""}]
+                    set pat [expr {$nl eq "rc" ? "*extract/$other.rc.spice" : "*netlist/$other.sim.spice"}]
+                    check "uses_netlist:$cell:$b-$nl:$other" {[string match $pat $f]} "the result names {$f} for $other"
+                }
             }
         }
     }
@@ -83,18 +91,37 @@ foreach cell [hovrat::built_cells] {
 # shares nothing with the bench but the kit file. Within 15 %: the sample sigma of 40
 # samples (7 pairs each in the array, one in the spine) scatters by 4 to 11 %; a unit sigma
 # reported for the pair's (1/sqrt 2, -29 %) or twice it fails
-proc hand_sigma_ok {sim pred} { expr {abs($sim / $pred - 1.0) < 0.15} }
+# (a cell's sizing may name its own Monte Carlo figure and prediction: key hand_sigma
+# {bench figure pred ?values_per_sample n?}; the divider's is the sigma of its ratio
+# error, P and N pooled: 2 values per sample. With values_per_sample the window is the
+# sample sigma's own scatter, 5 % plus 3 standard errors (1 / sqrt(2 n) of n values):
+# 0.29 for 40 samples (ci: it catches a factor 2, not sqrt 2; the bench check's exact
+# recomputation of mc's statistics catches sqrt 2 there), 0.125 for 400 (full: both))
+proc hand_sigma_ok {sim pred tol} { expr {abs($sim / $pred - 1.0) < $tol} }
 foreach cell [hovrat::built_cells] {
   set sz [hovrat::cell_sizing $cell [hovrat::kitdir]]
-  set pred [dict get $sz sigpair_pred]
+  set hs [dict create bench mc figure sigma_pair pred [dict get $sz sigpair_pred]]
+  if {[dict exists $sz hand_sigma]} { set hs [dict merge $hs [dict get $sz hand_sigma]] }
+  set pred [dict get $hs pred]
   foreach nl [dict get $c netlists] {
-    set p [hovrat::result_path $cell mc $nl $mode]
+    set p [hovrat::result_path $cell [dict get $hs bench] $nl $mode]
     if {![check "mc_ran:$cell:$nl" {[file exists $p]} "no $p"]} continue
-    set sim [dict get [hovrat::read_result $p] figures sigma_pair]
-    check "hand_pelgrom_sigma_pair:$cell:$nl" {[hand_sigma_ok $sim $pred]} \
-        "Monte Carlo [format %.4g $sim], hand Pelgrom [format %.4g $pred]"
-    check "hand_pelgrom_catches_unit_for_pair:$cell:$nl" {![hand_sigma_ok [expr {$sim / sqrt(2.0)}] $pred]} ""
-    check "hand_pelgrom_catches_pair_x2:$cell:$nl" {![hand_sigma_ok [expr {$sim * 2.0}] $pred]} ""
+    set res [hovrat::read_result $p]
+    set sim [dict get $res figures [dict get $hs figure]]
+    set tol 0.15
+    if {[dict exists $hs values_per_sample]} {
+        set n [expr {[dict get $res conditions samples] * [dict get $hs values_per_sample]}]
+        set tol [expr {0.05 + 3.0 / sqrt(2.0 * $n)}]
+    }
+    check "hand_pelgrom_sigma_pair:$cell:$nl" {[hand_sigma_ok $sim $pred $tol]} \
+        "Monte Carlo [format %.4g $sim], hand Pelgrom [format %.4g $pred] (window [format %.3f $tol])"
+    # a unit sigma for the pair's (1/sqrt 2, -29 %) must fall outside the window even
+    # when the sample sigma itself sits at its edge: windows up to 0.145 (29 % / 2)
+    if {![dict exists $hs values_per_sample] || $tol <= 0.5 * (1.0 - 1.0 / sqrt(2.0))} {
+        check "hand_pelgrom_catches_unit_for_pair:$cell:$nl" {![hand_sigma_ok [expr {$sim / sqrt(2.0)}] $pred $tol]} ""
+    }
+    check "hand_pelgrom_catches_pair_x2:$cell:$nl" {![hand_sigma_ok [expr {$sim * 2.0}] $pred $tol]} ""
+    check "hand_pelgrom_catches_pair_half:$cell:$nl" {![hand_sigma_ok [expr {$sim / 2.0}] $pred $tol]} ""
   }
 }
 done

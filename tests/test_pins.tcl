@@ -5,8 +5,8 @@
 # that touches the cell's bounding box, whose centre lies on the pin grid counted from the
 # box's lower-left corner, and no pin is labelled twice. A cell without pin_grid (the spine
 # usrc_mini, pins inside the cell) is named, not checked.
-# The checker is proven on shifted copies of the real pin shapes: half a grid step off,
-# one grid step inside the edge, a missing label.
+# The checker is proven on shifted copies of the real pin shapes: half a grid step off
+# along the edge the pin touches, one grid step inside it, a missing label.
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
 source [file join [file dirname [info script]] testlib.tcl]
 source [file join [hovrat::root] flow gds.tcl]
@@ -73,9 +73,19 @@ foreach cell [hovrat::built_cells] {
     }
     set g [expr {round($grid / [dict get $flat dbu_uu])}]
     lassign [lindex $rs $i] a b c e
+    # the edge the pin touches: half a step along it, one step inward across it
+    set all {}
+    dict for {k rr} [dict get $flat rects] { lappend all {*}$rr }
+    lassign [gds::bbox [concat {*}$all]] bx1 by1 bx2 by2
+    if {$a == $bx1} { set along {0 1}; set in {1 0}
+    } elseif {$c == $bx2} { set along {0 1}; set in {-1 0}
+    } elseif {$b == $by1} { set along {1 0}; set in {0 1}
+    } else { set along {1 0}; set in {0 -1} }
+    set hx [expr {[lindex $along 0] * $g / 2}]; set hy [expr {[lindex $along 1] * $g / 2}]
+    set ix [expr {[lindex $in 0] * $g}]; set iy [expr {[lindex $in 1] * $g}]
     foreach {name r2 tx} [list \
-        half_step  [list $a [expr {$b + $g / 2}] $c [expr {$e + $g / 2}]] 0 \
-        inside     [list [expr {$a + $g}] $b [expr {$c + $g}] $e] 0 \
+        half_step  [list [expr {$a + $hx}] [expr {$b + $hy}] [expr {$c + $hx}] [expr {$e + $hy}]] 0 \
+        inside     [list [expr {$a + $ix}] [expr {$b + $iy}] [expr {$c + $ix}] [expr {$e + $iy}]] 0 \
         unlabelled [list $a $b $c $e] 1] {
         set f2 $flat
         dict set f2 rects $ly/2 [lreplace $rs $i $i $r2]

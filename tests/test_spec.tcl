@@ -49,6 +49,16 @@ dict for {cell sz} $sizings {
             "row $id is not a row of $cell"
     }
     check "limits_cover_rows:$cell" {[llength [dict keys [dict get $sz limits]]] >= 7} [dict keys [dict get $sz limits]]
+    # limits the cell's analysis sets for a block not built yet (sizing key limits_other):
+    # tied like the cell's own, the row belongs to a cell without a folder
+    if {[dict exists $sz limits_other]} {
+        foreach t [limit_ties $rows [dict create limits [dict get $sz limits_other]]] {
+            lassign $t id ok why
+            check "limit_is_sizing:$id" {$ok} $why
+            check "limit_row_of_unbuilt:$id" {[dict exists $rows $id] && ![hovrat::cell_built [dict get $rows $id cell]]} \
+                "row $id belongs to a built cell: it goes in the limits of that cell's sizing"
+        }
+    }
     # proof: each limit loosened by 2 (and tightened by 2) in a copy of the table fails its tie
     foreach id [dict keys [dict get $sz limits]] {
         set r [dict get $rows $id]
@@ -179,7 +189,8 @@ foreach id [dict get $spec order] {
         check "stretch_not_in_unmet:$id" {[lsearch -index 0 [hovrat::unmet ci] $id] < 0} ""
     }
 }
-# the unmet list of the real table holds every binding DAC row (not built yet)
+# the unmet list of the real table holds every binding row of a block not built yet (dac,
+# bias, amp)
 file delete -force $fake
 dict for {cell inside} $allinside {
     set byres {}
@@ -193,7 +204,7 @@ dict for {cell inside} $allinside {
 set u [hovrat::unmet ci]
 foreach id [dict get $spec order] {
     set row [dict get $rows $id]
-    if {[dict get $row cell] eq "dac" && [dict get $row kind] eq "binding"} {
+    if {![hovrat::cell_built [dict get $row cell]] && [dict get $row kind] eq "binding"} {
         check "unmet_holds:$id" {[lsearch -index 0 $u $id] >= 0} $u
     }
 }

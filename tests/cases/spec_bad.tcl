@@ -20,5 +20,9 @@ set bad {
     res_negative    {^row usrc_ab_sys }    {res 0.0001}              {res -0.0001}          {res '-0.0001' is not positive}
     ucas_reversed   {^condition ucas_window} {1.22 1.28}             {1.28 1.22}            {lo 1.28 is not below hi 1.22}
     ucas_not_current {^condition ucas_replica} {4e-6}                {4uA}                  {is not a current}
+    unknown_res_corner {^condition res_corners_ci} {typ bcs wcs}     {typ bcs wc}           {unknown resistor corner 'wc'}
+    unknown_mc_res   {^condition mc_res_corner} {typ}                {nokit}                {unknown resistor corner 'nokit'}
+    ratio_sys_bad    {^condition ratio_sys_max} {0.0025}             {0.25%}                {is not a relative ratio error}
+    agnd_step_bad    {^condition agnd_step}  {1e-3}                  {1}                    {is not a voltage step}
     unbalanced      {^row vocm }           {brief \{output}          {brief \{\{output}     {unbalanced}
 }

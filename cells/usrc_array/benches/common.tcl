@@ -45,6 +45,19 @@
 #                                    bit j to DP when bit j of n is set
 #   arr::alters from to high      -> .control lines (list) `alter v<pin> dc=<level>` for the
 #                                    pins whose level differs (from "" : every pin)
+#
+# Group currents from the switch devices (the benches that read every group's current from
+# one operating point: mc here, ipath of cells/idiv; never their checks):
+#   arr::groups                   -> U1 .. U15 B0 .. B3 (the order of their samples.tcl
+#                                    columns)
+#   arr::units g                  -> the unit count of group g (U<k> 1, B<j> 2^j)
+#   arr::switches netlist         -> the switch devices of every group in the usrc_array
+#                                    subcircuit of the netlist, by gate pin: dict group ->
+#                                    {P {inst ..} N {inst ..}} (T<k>: unit U<k> on OUTP,
+#                                    T<k>B on OUTN; B<j>: bit j on DP, B<j>B on DN)
+#   arr::devlets sw               -> {lets print}: ngspice lines that compute each group's
+#                                    switch current after an op (ip_<g> side P, in_<g> side
+#                                    N; the array is instance X1 of the deck) and print them
 
 namespace eval ::hbench::arr {
     variable nunary 15
@@ -169,4 +182,96 @@ proc ::hbench::arr::alters {from to high} {
         lappend out "alter v[string tolower $p] dc=[expr {$l ? $high : 0}]"
     }
     return $out
+}
+
+# The groups in the order of the benches' samples.tcl columns, and their unit counts.
+proc ::hbench::arr::groups {} {
+    variable nunary; variable nbits
+    set g {}
+    for {set k 1} {$k <= $nunary} {incr k} { lappend g U$k }
+    for {set j 0} {$j < $nbits} {incr j} { lappend g B$j }
+    return $g
+}
+
+proc ::hbench::arr::units {g} {
+    if {[string match U* $g]} { return 1 }
+    return [expr {1 << [string range $g 1 end]}]
+}
+
+# The switch devices by connectivity, not by instance name: Magic's R+C extraction renames
+# every device (X0, X1, ...) and net (a_<x>_<y>, pins as <PIN>.t<n>), so the netlist the
+# deck includes is parsed and the sg13_hv_nmos devices whose gate is a switch pin are
+# taken; each must have its drain or its source on the group's output net (OUTP, DP on side
+# P; OUTN, DN on side N). Net names are compared without an extraction suffix (.t<n>,
+# .n<n>). Every group must have units g devices on each side. Errors name the netlist and
+# line.
+proc ::hbench::arr::switches {netlist} {
+    variable nunary; variable nbits
+    set fh [open $netlist]; set text [read $fh]; close $fh
+    set lines {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end 1 "[lindex $lines end 1] $rest"
+        } else {
+            lappend lines [list $n $line]
+        }
+    }
+    set gate {}
+    for {set k 1} {$k <= $nunary} {incr k} {
+        dict set gate T$k [list U$k P OUTP]; dict set gate T${k}B [list U$k N OUTN]
+    }
+    for {set j 0} {$j < $nbits} {incr j} {
+        dict set gate B$j [list B$j P DP]; dict set gate B${j}B [list B$j N DN]
+    }
+    set in 0
+    set sw {}
+    foreach l $lines {
+        lassign $l n t
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $t -> s]} { set in [string equal -nocase $s usrc_array]; continue }
+        if {[regexp -nocase {^\s*\.ends} $t]} { set in 0; continue }
+        if {!$in || ![regexp -nocase {^\s*x} $t]} continue
+        set toks [regexp -all -inline {\S+} $t]
+        if {![string equal -nocase [lindex $toks 5] sg13_hv_nmos]} continue
+        set nets {}
+        foreach x [lrange $toks 1 3] { lappend nets [string toupper [regsub {\.[tn]\d+$} $x ""]] }
+        lassign $nets d g s
+        if {![dict exists $gate $g]} continue
+        lassign [dict get $gate $g] grp side out
+        if {$d ne $out && $s ne $out} {
+            error "$netlist:$n: switch [lindex $toks 0] (gate $g) connects neither drain nor source to $out"
+        }
+        set have [expr {[dict exists $sw $grp $side] ? [dict get $sw $grp $side] : {}}]
+        dict set sw $grp $side [linsert $have end [string tolower [lindex $toks 0]]]
+    }
+    foreach g [groups] {
+        foreach side {P N} {
+            set have [expr {[dict exists $sw $g] && [dict exists [dict get $sw $g] $side]
+                ? [llength [dict get $sw $g $side]] : 0}]
+            if {$have != [units $g]} {
+                error "$netlist: group $g has $have switch devices on side $side gated by its pin, expected [units $g]"
+            }
+        }
+    }
+    return $sw
+}
+
+# ngspice lines that compute every group's switch currents after an op (vectors ip_<g>,
+# side P, and in_<g>, side N: the PSP channel current `ids` of each device, the array
+# being instance X1 of the deck) and print them: {lets print}.
+proc ::hbench::arr::devlets {sw} {
+    set lets {}; set names {}
+    foreach g [groups] {
+        foreach side {P N} pre {ip in} {
+            set terms {}
+            foreach d [dict get $sw $g $side] {
+                lappend terms "+ @n.x1.$d.nsg13_hv_nmos\[ids\]"
+            }
+            set name ${pre}_[string tolower $g]
+            lappend lets "let $name = 0 [join $terms { }]"
+            lappend names $name
+        }
+    }
+    return [list [join $lets \n] "print [join $names { }]"]
 }

@@ -21,16 +21,17 @@
 # current its switch devices on the OUTP/DP side draw from that pin: the PSP channel
 # current `ids` of each (PSP reports its op values in its own orientation, drain = the
 # terminal the current enters: measured, a switch written source first, as Magic may
-# write it, gives the same ids, and its `ise` is -ids). The switch devices are found by connectivity, not by instance name: Magic's R+C extraction
-# renames every device (X0, X1, ...; nets a_<x>_<y>, pins as <PIN>.t<n>, see
-# build/usrc_mini/extract/usrc_mini.rc.spice), so the bench parses the netlist the deck
-# includes and takes the sg13_hv_nmos devices whose gate is pin T<k> (unit U<k>, drain or
-# source on OUTP) or B<j> (bit j: its 2^j parallel switches, on DP), and T<k>B / B<j>B for
-# the off side (OUTN, DN: their leakage, detail only). Works on the schematic and the rc
-# netlist alike. The same op's pin currents check the identification: the sum of the
-# unary switch currents must equal I(OUTP) and the sum of the bit switch currents I(DP)
-# within sum_tol of the array's total current (else an error naming the log): a device
-# missed, doubled or misread fails.
+# write it, gives the same ids, and its `ise` is -ids). The switch devices are found by
+# connectivity, not by instance name (common.tcl arr::switches, arr::devlets, shared with
+# idiv's bench ipath): Magic's R+C extraction renames every device (X0, X1, ...; nets
+# a_<x>_<y>, pins as <PIN>.t<n>, see build/usrc_mini/extract/usrc_mini.rc.spice), so the
+# bench parses the netlist the deck includes and takes the sg13_hv_nmos devices whose gate
+# is pin T<k> (unit U<k>, drain or source on OUTP) or B<j> (bit j: its 2^j parallel
+# switches, on DP), and T<k>B / B<j>B for the off side (OUTN, DN: their leakage, detail
+# only). Works on the schematic and the rc netlist alike. The same op's pin currents check
+# the identification: the sum of the unary switch currents must equal I(OUTP) and the sum
+# of the bit switch currents I(DP) within sum_tol of the array's total current (else an
+# error naming the log): a device missed, doubled or misread fails.
 #
 # Per sample, in Tcl: the 256-code transfer by usrc_array::transfer (sizing.tcl: unary
 # U<k> on from code 16 k, bits by the code's low nibble, binary half through an ideal /16,
@@ -49,9 +50,9 @@
 #                     of DNL and INL); sqrt(sum e^2 / (n (15 - 1))) over the 15 n values
 # Detail: worst sample (largest max |INL|, ties: the lowest index) with its seed, max |DNL|
 # and max |INL|, the sample with the largest max |DNL|, mean and std of max |DNL| and max
-# |INL|, seconds per sample (wall time of each process's sample loop, ngspice's own clock,
-# one thread, summed over the processes / samples), the largest sum-check error and
-# off-side leakage, the files below.
+# |INL|, seconds per sample (wall time of each process's sample loop, ngspice's own clock
+# read by hsim::loop_seconds, one thread, summed over the processes / samples), the
+# largest sum-check error and off-side leakage, the files below.
 # With -sample K: figures max_dnl, max_inl of that sample; the group currents in detail.
 #
 # Files beside result.tcl (one Tcl list a line; a plotting helper reads them):
@@ -87,96 +88,12 @@ if {[info commands ::usrc_array::transfer] eq ""} {
     source [file join [hovrat::root] cells usrc_array sizing.tcl]
 }
 
-# The groups in the order of samples.tcl's columns, and their unit counts.
-proc hbench::mc::groups {} {
-    set g {}
-    for {set k 1} {$k <= 15} {incr k} { lappend g U$k }
-    return [concat $g {B0 B1 B2 B3}]
-}
-proc hbench::mc::units {g} {
-    if {[string match U* $g]} { return 1 }
-    return [expr {1 << [string range $g 1 end]}]
-}
-
 # The list of sample indices this run covers.
 proc hbench::mc::indices {ctx} { return [hsim::mc_indices $ctx] }
 
-# The switch devices of every group in the usrc_array subcircuit of a netlist, by gate
-# pin: dict group -> {P {inst ...} N {...}}; each device must have its drain or its source
-# on the output net (OUTP, DP on side P; OUTN, DN on side N). Net names
-# are compared without an extraction suffix (.t<n>, .n<n>). Errors name the netlist and line.
-proc hbench::mc::switches {netlist} {
-    set fh [open $netlist]; set text [read $fh]; close $fh
-    set lines {}
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines]} {
-            lset lines end 1 "[lindex $lines end 1] $rest"
-        } else {
-            lappend lines [list $n $line]
-        }
-    }
-    set gate {}
-    for {set k 1} {$k <= 15} {incr k} {
-        dict set gate T$k [list U$k P OUTP]; dict set gate T${k}B [list U$k N OUTN]
-    }
-    foreach j {0 1 2 3} {
-        dict set gate B$j [list B$j P DP]; dict set gate B${j}B [list B$j N DN]
-    }
-    set in 0
-    set sw {}
-    foreach l $lines {
-        lassign $l n t
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $t -> s]} { set in [string equal -nocase $s usrc_array]; continue }
-        if {[regexp -nocase {^\s*\.ends} $t]} { set in 0; continue }
-        if {!$in || ![regexp -nocase {^\s*x} $t]} continue
-        set toks [regexp -all -inline {\S+} $t]
-        if {![string equal -nocase [lindex $toks 5] sg13_hv_nmos]} continue
-        set nets {}
-        foreach x [lrange $toks 1 3] { lappend nets [string toupper [regsub {\.[tn]\d+$} $x ""]] }
-        lassign $nets d g s
-        if {![dict exists $gate $g]} continue
-        lassign [dict get $gate $g] grp side out
-        if {$d ne $out && $s ne $out} {
-            error "$netlist:$n: switch [lindex $toks 0] (gate $g) connects neither drain nor source to $out"
-        }
-        set have [expr {[dict exists $sw $grp $side] ? [dict get $sw $grp $side] : {}}]
-        dict set sw $grp $side [linsert $have end [string tolower [lindex $toks 0]]]
-    }
-    foreach g [groups] {
-        foreach side {P N} {
-            set have [expr {[dict exists $sw $g] && [dict exists [dict get $sw $g] $side]
-                ? [llength [dict get $sw $g $side]] : 0}]
-            if {$have != [units $g]} {
-                error "$netlist: group $g has $have switch devices on side $side gated by its pin, expected [units $g]"
-            }
-        }
-    }
-    return $sw
-}
-
-# ngspice lines that compute every group's switch currents after an op (vectors ip_<g>,
-# side P, and in_<g>, side N) and print them.
-proc hbench::mc::devlets {sw} {
-    set lets {}; set names {}
-    foreach g [groups] {
-        foreach side {P N} pre {ip in} {
-            set terms {}
-            foreach d [dict get $sw $g $side] {
-                lappend terms "+ @n.x1.$d.nsg13_hv_nmos\[ids\]"
-            }
-            set name ${pre}_[string tolower $g]
-            lappend lets "let $name = 0 [join $terms { }]"
-            lappend names $name
-        }
-    }
-    return [list [join $lets \n] "print [join $names { }]"]
-}
-
 proc hbench::mc::jobs {ctx} {
     set c [dict get $ctx cond]
-    lassign [devlets [switches [dict get $ctx netlist]]] lets prints
+    lassign [::hbench::arr::devlets [::hbench::arr::switches [dict get $ctx netlist]]] lets prints
     set tpl [string map [list "{{DEVLETS}}" $lets "{{DEVPRINT}}" $prints] \
         [hsim::readfile [file join [hsim::benchdir] mc_sample.sp]]]
     # the replica cascode bias and the gate sources of code 255 (every unary unit to OUTP,
@@ -189,27 +106,10 @@ proc hbench::mc::jobs {ctx} {
             MCSUPPLY [dict get $c mc_supply] VDD0 [dict get $c mc_supply]]]
 }
 
-# Seconds of a run's sample loop: ngspice's clock after "@ clock start" and "@ clock end".
-proc hbench::mc::loop_seconds {run} {
-    set t {}
-    set at ""
-    foreach line [split [hsim::readfile [dict get $run log]] \n] {
-        if {[regexp {^@ clock (start|end)} $line -> at]} continue
-        if {$at ne "" && [regexp {^Total elapsed time \(seconds\) = (\S+)} $line -> s]} {
-            dict set t $at $s
-            set at ""
-        }
-    }
-    if {![dict exists $t start] || ![dict exists $t end]} {
-        error "[dict get $run log]: no clock of the sample loop (rusage lines after @ clock start/end)"
-    }
-    return [expr {[dict get $t end] - [dict get $t start]}]
-}
-
 proc hbench::mc::reduce {ctx runs} {
     variable sum_tol; variable side
     set ks [indices $ctx]
-    set gs [groups]
+    set gs [::hbench::arr::groups]
     set got {}
     set ranacc {}
     set where ""
@@ -220,7 +120,7 @@ proc hbench::mc::reduce {ctx runs} {
     set vsum ""; set icas ""; set iref ""
     dict for {name run} $runs {
         hsim::rec $run end {}
-        set secs [expr {$secs + [loop_seconds $run]}]
+        set secs [expr {$secs + [hsim::loop_seconds $run]}]
         foreach {var elem} {vsum VOUTP icas ICAS iref IREF} {
             set v [hsim::deck_value $run $elem]
             if {[set $var] eq ""} { set $var $v } elseif {[set $var] != $v} {

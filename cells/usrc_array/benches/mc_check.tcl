@@ -7,6 +7,9 @@
 # computation beyond reading mc's files: mc's result.tcl, samples.tcl and dnl_inl.tcl in
 # the sibling folder mc-<netlist> of this check's own output folder (the flow's layout:
 # build/<cell>/sim/<mode>/mc-<netlist>/ beside .../mc_check-<netlist>/; run bench mc first).
+# The readers of mc's files, the gate levels of a code, the end-point DNL and INL are the
+# checks' shared code (check_common.tcl, sourced by checks only, never by a bench); the
+# behavioural output of a code (beh_out) is this check's alone.
 #
 # Jobs (deck mc_check.sp; one ngspice process each, gates set per code by `alter`, one op
 # per code; the output at code n is I(OUTP) + I(DP) / 16 in LSB = I_REF / 32 of the deck):
@@ -52,82 +55,22 @@
 namespace eval hbench::mc_check {
     variable codes {0 15 16 127 128 239 240 255}
     variable steps {15 127 239}
-    variable nchecked {ci 3 full 5}
 }
 
-# ---------------------------------------------------------------- mc's files (own readers)
+# the checks' readers of a bench's files, the codes' gate states, the end-point DNL and
+# INL (checks only: no bench sources it)
+source [file join [hsim::benchdir] check_common.tcl]
 
-proc hbench::mc_check::mc_dir {ctx} {
-    return [file join [file dirname [dict get $ctx out]] mc-[dict get $ctx kind]]
-}
-
-proc hbench::mc_check::lines_of {f} {
-    if {![file readable $f]} { error "$f: missing (run bench mc first)" }
-    set fh [open $f]; set t [read $fh]; close $fh
-    set out {}
-    set n 0
-    foreach line [split $t \n] {
-        incr n
-        if {[string trim $line] eq ""} continue
-        if {[catch {llength $line}]} { error "$f:$n: not a Tcl list" }
-        lappend out [list $n $line]
-    }
-    return $out
-}
+# ---------------------------------------------------------------- mc's files
 
 # samples.tcl: dict k -> {seed {19 currents}}
 proc hbench::mc_check::read_samples {f} {
-    set out {}
-    foreach l [lines_of $f] {
-        lassign $l n line
-        if {[llength $line] != 21} { error "$f:$n: a line is 'k seed' and 19 currents, got [llength $line] words" }
-        foreach x $line { if {![string is double -strict $x]} { error "$f:$n: '$x' is not a number" } }
-        dict set out [lindex $line 0] [list [lindex $line 1] [lrange $line 2 end]]
-    }
-    if {![dict size $out]} { error "$f: no sample" }
-    return $out
-}
-
-# dnl_inl.tcl: dict max k -> {maxdnl maxinl}, worst {k seed dnl inl}
-proc hbench::mc_check::read_dnl_inl {f} {
-    set max {}; set worst {}
-    foreach l [lines_of $f] {
-        lassign $l n line
-        if {[lindex $line 0] eq "worst"} {
-            if {[llength $line] != 5 || [llength [lindex $line 3]] != 255 || [llength [lindex $line 4]] != 256} {
-                error "$f:$n: the worst line is 'worst k seed {255 DNL} {256 INL}'"
-            }
-            set worst [lrange $line 1 end]
-        } elseif {[llength $line] == 3} {
-            dict set max [lindex $line 0] [lrange $line 1 2]
-        } else {
-            error "$f:$n: a line is 'k max|DNL| max|INL|' or 'worst k seed {DNL} {INL}'"
-        }
-    }
-    if {$worst eq ""} { error "$f: no worst line" }
-    return [dict create max $max worst $worst]
+    return [dict map {k line} [::hbench::chk::sample_lines $f 21 {'k seed' and 19 currents} mc] {
+        list [lindex $line 1] [lrange $line 2 end]
+    }]
 }
 
 # ---------------------------------------------------------------- own code of the transfer
-
-# Gate levels of a code: dict pin -> 0|1 (T<k> on for k <= code / 16, its complement off;
-# B<j> on for bit j of the code's low nibble).
-proc hbench::mc_check::gate_state {code vg} {
-    set st {}
-    set u [expr {$code / 16}]
-    set b [expr {$code % 16}]
-    for {set k 1} {$k <= 15} {incr k} {
-        set on [expr {$k <= $u}]
-        dict set st vt$k [expr {$on ? $vg : 0}]
-        dict set st vt${k}b [expr {$on ? 0 : $vg}]
-    }
-    for {set j 0} {$j < 4} {incr j} {
-        set on [expr {($b >> $j) & 1}]
-        dict set st vb$j [expr {$on ? $vg : 0}]
-        dict set st vb${j}b [expr {$on ? 0 : $vg}]
-    }
-    return $st
-}
 
 # Output (A) of a code from the 19 group currents (U1..U15, B0..B3 in samples.tcl order).
 proc hbench::mc_check::beh_out {cur code} {
@@ -139,74 +82,26 @@ proc hbench::mc_check::beh_out {cur code} {
     return $s
 }
 
-# End-point DNL (255) and INL (256) of a 256-value output list.
-proc hbench::mc_check::endpoint {y} {
-    set l [expr {([lindex $y 255] - [lindex $y 0]) / 255.0}]
-    set d {}; set i {}
-    set y0 [lindex $y 0]
-    for {set n 0} {$n < 256} {incr n} {
-        set yn [lindex $y $n]
-        lappend i [expr {($yn - $y0) / $l - $n}]
-        if {$n < 255} { lappend d [expr {([lindex $y [expr {$n + 1}]] - $yn) / $l - 1.0}] }
-    }
-    return [list $d $i]
-}
-
-proc hbench::mc_check::absmax {xs} {
-    set m 0.0
-    foreach x $xs { set m [expr {max($m, abs($x))}] }
-    return $m
-}
-
 # ---------------------------------------------------------------- jobs
 
-# The samples to check: mc's worst first, then the fixed ones.
-proc hbench::mc_check::choose {ctx} {
-    variable nchecked
-    set r [hovrat::read_result [file join [mc_dir $ctx] result.tcl]]
-    if {![dict exists $r detail worst_sample]} { error "[mc_dir $ctx]/result.tcl: no worst_sample (a -sample run of mc?)" }
-    set n [dict get $r conditions samples]
-    set want [dict get $nchecked [dict get $ctx mode]]
-    set ks [list [dict get $r detail worst_sample]]
-    set cand [list 0 [expr {$n - 1}] [expr {$n / 2}] [expr {$n / 4}] [expr {3 * $n / 4}]]
-    for {set i 1} {$i < $n} {incr i} { lappend cand $i }
-    foreach k $cand {
-        if {[llength $ks] >= $want} break
-        if {$k ni $ks} { lappend ks $k }
-    }
-    return [list $ks [dict get $r conditions seed_base]]
-}
-
-# The control lines of a list of codes from the state of code 0 (the deck's sources).
+# The control lines of a list of codes from the state of code 0 (the deck's sources): per
+# code an op and its record (the pin currents, the sensor, the supply, UCAS).
 proc hbench::mc_check::code_lines {codes vg} {
-    set prev [gate_state 0 $vg]
-    set out {}
-    foreach n $codes {
-        set st [gate_state $n $vg]
-        lappend out "* code $n"
-        dict for {src v} $st {
-            if {[dict get $prev $src] != $v} { lappend out "alter $src dc=$v" }
-        }
-        set prev $st
-        lappend out "op" \
+    return [::hbench::chk::code_lines $codes $vg \
+        [list "op" \
             "let iop = -i(voutp)" "let ion = -i(voutn)" "let idp = -i(vdp)" "let idn = -i(vdn)" \
-            "let its = -i(vtsens)" "let vdd = v(vdd)" "let ucas = v(ucas)" \
-            "echo \"@ code $n\"" "print iop ion idp idn its vdd ucas" "destroy all"
-    }
-    return [join $out \n]
+            "let its = -i(vtsens)" "let vdd = v(vdd)" "let ucas = v(ucas)"] \
+        [list "print iop ion idp idn its vdd ucas" "destroy all"]]
 }
 
 proc hbench::mc_check::jobs {ctx} {
     variable codes
     set c [dict get $ctx cond]
     set vg [dict get $c mc_supply]
-    lassign [choose $ctx] ks base
-    set icas [dict get [hovrat::spec_load] conditions ucas_replica]
-    set gl {}; set gn {}
-    dict for {src v} [gate_state 0 $vg] { lappend gl "[string toupper $src] [string range $src 1 end] 0 dc $v"; lappend gn [string range $src 1 end] }
+    lassign [::hbench::chk::choose $ctx mc] ks base
+    lassign [::hbench::chk::gates $vg] gates gatenodes
     set common [dict create \
-        UCASBIAS "ICAS vdd ucas dc $icas\nXMBC ucas ucas 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1" \
-        GATES [join $gl \n] GATENODES [join $gn { }] \
+        UCASBIAS [::hbench::chk::ucas_replica] GATES $gates GATENODES $gatenodes \
         MCCORNER [dict get $c mc_corner] MCTEMP [dict get $c mc_temp] \
         MCSUPPLY $vg VDD0 $vg]
     set mm mos_[dict get $c mc_corner]_mismatch
@@ -234,22 +129,6 @@ proc hbench::mc_check::jobs {ctx} {
 
 # ---------------------------------------------------------------- reduction
 
-# The sample a deck ran: {k seed} from its setseed line and its "@ sample k seed" echo.
-proc hbench::mc_check::deck_sample {run} {
-    set f [file join [dict get $run dir] deck.sp]
-    set s ""; set k ""; set n 0
-    foreach line [split [hsim::readfile $f] \n] {
-        incr n
-        if {[regexp {^\s*setseed\s+(\S+)\s*$} $line -> s]} continue
-        if {[regexp {^\s*echo\s+"@ sample (\d+) (\d+)"} $line -> k es]} {
-            if {$s eq ""} { error "$f:$n: sample $k without a setseed before it" }
-            if {$es != $s} { error "$f:$n: sample $k echoes seed $es, the deck's setseed is $s" }
-        }
-    }
-    if {$k eq ""} { return {} }
-    return [list $k $s]
-}
-
 # Outputs of a run: dict code -> I(OUTP) + I(DP)/16 (A); conditions accumulated.
 proc hbench::mc_check::outputs {run ranvar} {
     upvar 1 $ranvar ranacc
@@ -265,23 +144,13 @@ proc hbench::mc_check::outputs {run ranvar} {
     return $out
 }
 
-proc hbench::mc_check::clock {run} {
-    set t {}; set at ""
-    foreach line [split [hsim::readfile [dict get $run log]] \n] {
-        if {[regexp {^@ clock (start|end)} $line -> at]} continue
-        if {$at ne "" && [regexp {^Total elapsed time \(seconds\) = (\S+)} $line -> s]} { dict set t $at $s; set at "" }
-    }
-    if {![dict exists $t start] || ![dict exists $t end]} { error "[dict get $run log]: no clock (rusage after @ clock start/end)" }
-    return [expr {[dict get $t end] - [dict get $t start]}]
-}
-
 proc hbench::mc_check::reduce {ctx runs} {
     variable codes; variable steps
     set ranacc {}
-    set md [mc_dir $ctx]
+    set md [::hbench::chk::bench_dir $ctx mc]
     set mcr [hovrat::read_result [file join $md result.tcl]]
     set smp [read_samples [file join $md samples.tcl]]
-    set di [read_dnl_inl [file join $md dnl_inl.tcl]]
+    set di [::hbench::chk::read_dnl_inl [file join $md dnl_inl.tcl] mc]
     set vsum ""; set icas ""; set iref ""
     dict for {name run} $runs {
         hsim::rec $run end {}
@@ -300,8 +169,7 @@ proc hbench::mc_check::reduce {ctx runs} {
     foreach name [lsort [dict keys $runs]] {
         if {![regexp {^c\d+$} $name]} continue
         set run [dict get $runs $name]
-        lassign [deck_sample $run] k seed
-        if {$k eq ""} { error "[dict get $run dir]/deck.sp: no sample drawn" }
+        lassign [::hbench::chk::deck_sample $run] k seed
         dict set bases [expr {$seed - $k}] 1
         set y [outputs $run ranacc]
         foreach n $codes { if {![dict exists $y $n]} { error "[dict get $run log]: no record of code $n" } }
@@ -336,7 +204,7 @@ proc hbench::mc_check::reduce {ctx runs} {
 
     # the sweep: the full transfer of one sample against mc's
     set run [dict get $runs sweep]
-    lassign [deck_sample $run] ks sseed
+    lassign [::hbench::chk::deck_sample $run] ks sseed
     dict set bases [expr {$sseed - $ks}] 1
     set y [outputs $run ranacc]
     set ys {}
@@ -344,10 +212,10 @@ proc hbench::mc_check::reduce {ctx runs} {
         if {![dict exists $y $n]} { error "[dict get $run log]: no record of code $n" }
         lappend ys [dict get $y $n]
     }
-    lassign [endpoint $ys] sdnl sinl
-    set sweep_secs [clock $run]
+    lassign [::hbench::chk::endpoint $ys] sdnl sinl
+    set sweep_secs [::hbench::chk::clock $run]
     lassign [dict get $di max $ks] mdn min
-    set sweep_err [expr {max(abs([absmax $sdnl] - $mdn), abs([absmax $sinl] - $min))}]
+    set sweep_err [expr {max(abs([::hbench::chk::absmax $sdnl] - $mdn), abs([::hbench::chk::absmax $sinl] - $min))}]
     lassign [dict get $di worst] wk wseed wdnl winl
     set worst_mismatch [expr {$wk != $ks}]
     if {!$worst_mismatch} {
@@ -368,8 +236,8 @@ proc hbench::mc_check::reduce {ctx runs} {
         lassign [dict get $smp $k] - cur
         set yk {}
         for {set n 0} {$n < 256} {incr n} { lappend yk [beh_out $cur $n] }
-        lassign [endpoint $yk] d i
-        set a [absmax $d]; set b [absmax $i]
+        lassign [::hbench::chk::endpoint $yk] d i
+        set a [::hbench::chk::absmax $d]; set b [::hbench::chk::absmax $i]
         lappend maxd $a; lappend maxi $b
         if {$b > $rwv} { set rwv $b; set rworst $k }
         if {![dict exists $di max $k]} { error "$md/dnl_inl.tcl: no line of sample $k" }
@@ -414,7 +282,7 @@ proc hbench::mc_check::reduce {ctx runs} {
     foreach f [dict keys $figures] { dict set wh $f $w }
     return [dict create conditions $conditions figures $figures where $wh \
         detail [dict create mc_dir $md checked $table swept_sample $ks \
-            sweep_dnl_max [absmax $sdnl] sweep_inl_max [absmax $sinl] \
+            sweep_dnl_max [::hbench::chk::absmax $sdnl] sweep_inl_max [::hbench::chk::absmax $sinl] \
             recomputed $re recomputed_worst $rworst mc_worst $wk nominal $nom lsb $lsb \
             seconds_per_mc_sample $mcsec sweep_seconds [format %.3f $sweep_secs] \
             sweep_ops 256 sweep_over_mc [format %.2f [expr {$sweep_secs / $mcsec}]]]]

@@ -22,25 +22,7 @@ proc usrc_array::plot::array {ctx} {
         }
         lappend want $row
     }
-    set gf [file join [dict get $ctx build] geom ok result.tcl]
-    set roles ""
-    set inputs {}
-    if {[file exists $gf]} {
-        set g [hovrat::read_result $gf]
-        if {[dict exists $g detail centroid roles]} {
-            set roles [dict get $g detail centroid roles]
-            if {[llength $roles] != $R || [lsearch -not -exact [lmap row $roles {llength $row}] $C] >= 0} {
-                error "$gf: detail centroid roles is not $R x $C (sizing rows, cols, ring)"
-            }
-            set verdict [expr {[dict exists $g verdict] ? [dict get $g verdict] : "?"}]
-            set src "roles of the drawn layout (geometry check, [rel $ctx $gf], verdict $verdict)"
-            lappend inputs [rel $ctx $gf]
-        }
-    }
-    if {$roles eq ""} {
-        set roles $want
-        set src "roles of the sizing placement (no geometry check result)"
-    }
+    lassign [plots::geom_roles $ctx centroid $R $C {sizing rows, cols, ring} $want] roles src inputs
     # kinds and colours
     set col {D #d9d9d9 R #f4a582 U #92c5de B0 #e5f5e0 B1 #c7e9c0 B2 #a1d99b B3 #74c476 ? #ff00ff}
     set w [expr {$px - $gx}]; set h [expr {$py - $gy}]

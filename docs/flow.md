@@ -19,10 +19,42 @@ names a cell. `make CELL=x` and `make test CELL=x` run one cell; adding a cell i
 folder.
 
 The cells now: `usrc_mini` (the spine: two unary units and the reference on a 2x2 common
-centroid, the smallest regression cell) and `usrc_array` (the DAC core's unit-source
+centroid, the smallest regression cell), `usrc_array` (the DAC core's unit-source
 array: 15 unary units, the binary bits of 8 + 4 + 2 + 1 units and the 2-unit reference,
 each unit in two halves on one 8 x 8 common centroid in a ring of 36 dummies, cascodes and
-switch pairs outside, pins on the cell edge on a 0.5 um grid).
+switch pairs outside, pins on the cell edge on a 0.5 um grid) and `idiv` (the two 15:1
+rppd current dividers of the binary half: per divider R_o = 15 units in series to the
+summing node, R_a = 4 strings of 4 to AGND, 62 units of one rppd on 2 x 31 places between
+end dummies, mirror-symmetric about the centre column, P and N interdigitated; its
+benches also run the whole current path, the array and both dividers in one netlist).
+
+Besides the keys above a cell may declare (idiv does):
+
+- `uses {bench {cell ..} ..}`: the other cells whose netlist of the same kind (schematic
+  or rc) a bench's decks include; the Makefile makes them first (the other cell's netlist
+  step, or its extraction for rc: `flow/cellinfo.tcl <cell> benchuses`), `flow/sim.tcl`
+  hands them to the bench as ctx `uses` and records them as `uses_files`; an rc netlist
+  missing because that cell's extraction gate failed is recorded like the cell's own
+  (`upstream_failed`).
+- `runs {bench {set corners|mc models {mos res} supply 0|1 ?nominal 1?} ..}`: what a
+  bench runs: the corner loop or the Monte Carlo condition, the model families of its
+  decks (cornerMOShv.lib `mos_<c>`, cornerRES.lib `res_<c>`; a resistor-only bench loops
+  condition `res_corners`, a Monte Carlo one `mc_res_corner`), whether it has a supply
+  (a resistor network has none: its records print no vdd and read back supplies `none`)
+  and whether an mc-set bench also runs the nominal sections. Without `runs`: mc* benches
+  at the Monte Carlo condition, the others over the corners, MOS models, a supply.
+  `tests/consist.tcl` reads the same declaration to say which sections, corners,
+  temperatures and supplies a bench must have run.
+- deck token `{{RESLIB}}` (cornerRES.lib) beside `{{MODELLIB}}` (cornerMOShv.lib).
+
+Shared bench code stays on one side of the independence line: what the figures' benches
+share with each other (the array's switch devices found by gate pin, the device-current
+lets) is in `cells/usrc_array/benches/common.tcl` (`::hbench::arr`, used by the array's
+mc and idiv's ipath); what the checks share (readers of the benches' files, gate states
+per code, the clock) in `cells/usrc_array/benches/check_common.tcl` (`::hbench::chk`,
+sourced by the checks only, never by a bench); the Monte Carlo sample-loop clock is
+`hsim::loop_seconds`. The plots of both cells share `lib/plots.tcl`.
+- a spec condition `<name>_ci` is `<name>`'s value in mode ci (`res_corners_ci`).
 
 `lib/layout.tcl` (namespace `lay`, Magic Tcl) holds the drawing primitives every layout
 uses: rectangles, via stacks Metal1..Metal5, pins (on the cell edge, snapped to the
@@ -89,6 +121,21 @@ usrc_array:
 The brief's netlist fault, one unary unit 10 % wide in the schematic netlist, fails row
 arr_dnl on bench mc (`tests/test_array_faults.tcl`, twin 0.5 % wide passes).
 
+idiv (`tests/test_idiv_variants.tcl`):
+
+| variant | fault | gate that must catch it | its twin |
+|---|---|---|---|
+| unit_long | XRPO8 (the axis unit of R_o P) drawn 0.5 um (10 %) long | LVS (the merged R_o chain's l), extraction (devices) | unit_long_1step (10 nm: fails too) |
+| spacing_cut | two Metal1 tabs on a P and an N net 0.17 um apart | DRC M1.b alone | spacing_at_rule (0.18 um: DRC and LVS pass) |
+| no_dummy | end dummy XRD2 left out | geometry (missing end dummy) | placement_flip |
+| placement_swap | NA and PO swapped at the top left | geometry (mirror symmetry, PO and NA centroids) | placement_flip (rows exchanged: P and N trade places, still symmetric; DRC, LVS pass) |
+
+The brief's netlist fault, the ratio drawn 14:1 (R_o of 14 units in both dividers,
+`tests/cases/idiv_ratio14.sim.spice`), fails the ratio rows on bench dc
+(`tests/test_idiv_faults.tcl`) and rows ipath_dnl and ipath_inl on bench ipath
+(`tests/test_ipath_faults.tcl`); its twin `idiv_ratio_in` (eps -0.10 %) passes both, and
+just-past / just-inside netlists stand beside every other divider row.
+
 DRC (`flow/drc.tcl`) runs the kit deck's main, extra and antenna rules (FEOL and BEOL) on one
 thread and reads from the deck's own log which tables ran: detail `tables {main 1 extra 1
 antenna 1 feol 1 beol 1}`, figure `tables_off`; figure `faults` = violations + tables_off
@@ -101,6 +148,42 @@ declared placement (figures `centroid_offset_max`, `centroid_spread` in m,
 `centroid_faults`, `placement_mismatch`, all inside `faults`, rows usrc_geom, arr_geom).
 Its metal and ThickGateOx searches use a 20 um spatial index (`gds::index`), its Boolean
 AND and connected components an x sweep: about 3 s for the 10 x 10 array.
+
+A cell declaring `geom kind resistor` (idiv) gets the resistor-array check instead (the
+MOS check is kind `mos`, the default). A body is PolyRes 128/0 fully covered by pSD 14/0
+and SalBlock 28/0 (Magic's rppd has GatPoly only on the heads, which give the current
+direction); every body of the unit W x L (within half the grid) on one lattice of rows x
+(cols + 2 ends) slots, one orientation, no foreign body in the array, no metal of any
+level over a body. Roles by connectivity: the check writes its own flattened copy of the
+GDS (`<rundir>/geomflat.gds`, EXTBlock added over each body so that Magic sees every
+resistor whatever the hierarchy), extracts it, cuts the pin nets and groups the
+resistors through their inner nets; a group's role is the declared role whose pins (geom
+nets roles: PO {DP OUTP} ...) it touches, each group must be one series chain pin to pin
+(counts and lengths against the sizing's chains), every end-column slot a dummy (both
+ends on VSS). With `mirror vertical` every slot's mirror image about the centre column
+holds the same role (`asymmetric_pairs`), every role's x centroid lies on the axis
+within half the grid and P and N share it; the y centroid may be off by at most py / 2n
++ half the grid (n the role's units: an odd count in 2 rows cannot do better; PO and NO
+sit py / 30 off), figures `centroid_offset_max`, `centroid_y_offset_max`,
+`centroid_faults`, `dummies_missing`, `structure_faults`, all inside `faults` (row
+div_geom). About 1 s.
+
+The R+C extraction (`flow/extract.tcl`) reads resistor cells correctly: Magic makes an
+rppd only where PolyRes and EXTBlock lie in one cell, and the layout puts EXTBlock on the
+top cell (the kit-notes' MASKHINTS recipe) while the generator's cell holds the PolyRes,
+so the flow flattens every cell holding a resistor marker (and the cells above it but the
+top) as Magic reads the GDS (`gds flatglob`, detail `flat_on_input`). Magic's extresist
+draws the heads' poly contacts itself (measured: 2.5 ohm per head of a 2.2 um unit), so
+every rppd, rsil and rhigh of the R+C and C-only netlists gets `postsim=1`, which takes
+the model's own contact part (rqrc / w) out: each head counted once
+(`tests/test_idiv_extract.tcl` proves it on the devices alone, and that a netlist
+without postsim is off by the whole contact part). MOS must carry pre_layout=0 and
+resistors postsim=1 (both checked). Resistor bodies float in DC in Magic's netlist:
+benches on it set `.option rshunt=1e15` (flow/sim.tcl on rc, the check decks
+themselves); without it ngspice warns of a singular matrix and falls back to a
+transient operating point that is 1.2 % off. A declared extraction figure may carry its
+own window: `{key {factor sizing-key} tol}` (default 0.5 %); the deck token `@RESLIB@`
+is cornerRES.lib.
 
 ## Gates
 

@@ -10,7 +10,7 @@ positive inside the limit. `brief` is the brief's figure, printed beside the lim
 | arr_i_min | binding | I_REF 16 uA ideal, every unit and bit unit, UCAS replica and both window edges, outputs at v_sum | 7.9985 uA (corner ss, temp -40, vdd 3, ucas_mode lo, ucas 1.22, unit U1) | 7.9981 uA (corner ss, temp -40, vdd 3, ucas_mode lo, ucas 1.22, bit B3) | >= 7.92 uA | 0.07845 / 0.07815 | pass | unary unit 16 LSB = 8 uA (LSB 0.5 uA) |
 | arr_i_max | binding | I_REF 16 uA ideal, every unit and bit unit, UCAS replica and both window edges, outputs at v_sum | 7.9996 uA (corner ff, temp 125, vdd 3.6, ucas_mode replica, ucas 1.144, unit U1) | 7.9999 uA (corner ff, temp 125, vdd 3.6, ucas_mode replica, ucas 1.144, unit U14) | <= 8.08 uA | 0.08035 / 0.08011 | pass | unary unit 16 LSB = 8 uA (LSB 0.5 uA) |
 | arr_wt_sys | binding | \|I_Bj / (2^j x mean unary unit) - 1\| without mismatch, every bit | < 0.0001 % (corner tt, temp -40, vdd 3, ucas_mode replica, ucas 1.1733, bit B0) | 0.005 % (corner ss, temp -40, vdd 3, ucas_mode lo, ucas 1.22, bit B3) | <= 0.1 % | 0.1 / 0.095 | pass | binary weights 1:2:4:8 |
-| arr_leak | binding | off switch of every unit, its output at v_sum | 0.00011063 nA (corner tt, temp 125, vdd 3, ucas_mode replica, ucas 1.2085, state S0, side OUTP) | 0.00011219 nA (corner tt, temp 125, vdd 3, ucas_mode replica, ucas 1.2085, state S0, side OUTP) | <= 5 nA | 5 / 5 | pass | (none: from the LSB) |
+| arr_leak | binding | off switch of every unit, its output at v_sum | 0.00011063 nA (corner tt, temp 125, vdd 3, ucas_mode replica, ucas 1.2085, state S0, side OUTP) | 0.0001122 nA (corner tt, temp 125, vdd 3, ucas_mode replica, ucas 1.2085, state S0, side OUTP) | <= 5 nA | 5 / 5 | pass | (none: from the LSB) |
 | arr_sigma | binding | sigma of (I_Ui - I_Uj)/I over unary unit pairs and Monte Carlo samples, tt_mismatch 27 C 3.3 V, UCAS replica | 0.53943 % (corner tt, temp 27, vdd 3.3, state code255, ucas replica, section mos_tt_mismatch) | 0.54309 % (corner tt, temp 27, vdd 3.3, state code255, ucas replica, section mos_tt_mismatch) | <= 0.68 % | 0.1406 / 0.1369 | pass | (none: from DNL/INL <= 0.5 LSB) |
 | arr_dnl | binding | max \|DNL\| over 256 codes per sample, transistor-level unit currents, ideal /16 and transimpedance, tt_mismatch 27 C 3.3 V | 0.22331 LSB (corner tt, temp 27, vdd 3.3, state code255, ucas replica, section mos_tt_mismatch) | 0.2251 LSB (corner tt, temp 27, vdd 3.3, state code255, ucas replica, section mos_tt_mismatch) | <= 0.44 LSB | 0.2167 / 0.2149 | pass | DNL <= 0.5 LSB (the array's share) |
 | arr_inl | binding | max \|INL\| (end-point) over 256 codes per sample, transistor-level unit currents, ideal /16 and transimpedance, tt_mismatch 27 C 3.3 V | 0.36064 LSB (corner tt, temp 27, vdd 3.3, state code255, ucas replica, section mos_tt_mismatch) | 0.36793 LSB (corner tt, temp 27, vdd 3.3, state code255, ucas replica, section mos_tt_mismatch) | <= 0.44 LSB | 0.07936 / 0.07207 | pass | INL <= 0.5 LSB (the array's share) |
@@ -101,6 +101,10 @@ Histograms of the per-sample max |DNL| and max |INL| over the Monte Carlo sample
 - top_temp: 125
 - ucas_replica: 4e-6
 - ucas_window: 1.22 1.28
+- res_corners: typ bcs wcs
+- mc_res_corner: typ
+- agnd_step: 1e-3
+- ratio_sys_max: 0.0025
 
 ## Conditions the benches ran (read back from ngspice: model section of the deck,
 sensor temperature, supply; I_REF and v_sum of the deck; other: what the bench read back

@@ -53,6 +53,10 @@ positive inside the limit. `brief` is the brief's figure, printed beside the lim
 - top_temp: 125
 - ucas_replica: 4e-6
 - ucas_window: 1.22 1.28
+- res_corners: typ bcs wcs
+- mc_res_corner: typ
+- agnd_step: 1e-3
+- ratio_sys_max: 0.0025
 
 ## Conditions the benches ran (read back from ngspice: model section of the deck,
 sensor temperature, supply; I_REF and v_sum of the deck; other: what the bench read back
