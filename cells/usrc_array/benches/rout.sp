@@ -10,7 +10,10 @@
 .lib {{MODELLIB}} mos_{{CORNER}}
 .include {{NETLIST}}
 {{OPTIONS}}
-.options reltol=1e-6 abstol=1e-15 vntol=1e-10
+* reltol 1e-9: at 1e-6 one point of a DC sweep on an R+C netlist (Magic extracts its R
+* network in a run-dependent order) converged 0.07 % off its neighbours (ss -40 C 3.0 V,
+* UCAS hi, U8 at 0.46 V: a 2.6 mV compliance step against the check); 1e-9 costs no time
+.options reltol=1e-9 abstol=1e-15 vntol=1e-10
 * solver (dc.tcl etc. fill it by netlist): KLU on the R+C netlist (an operating point of its
 * 8000 elements 0.17 s instead of 0.35 s with Sparse 1.3), Sparse 1.3 on the schematic
 * (KLU hit singular pivots on PSP's internal noise nodes there: gmin stepping, slower)

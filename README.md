@@ -105,18 +105,23 @@ tools and the kit are used where the machine has them; no package is fetched at 
 
 ## What a run costs (measured December 2026)
 
-- `.ci/run` on a fresh clone pinned to 2 cores (taskset), both cells: 1859 s (31 min),
-  1161 passed, 0 failed. The largest parts: the array's rc benches (rout about 250 s,
-  rout_check 240 s, mc_check 170 s, dc 100 s), `test_repro` (650 s: every bench of both
-  cells again) and `test_mut_array_dc` (236 s).
-- `make test` on 8 cores from a clean `build/`: about 11.5 min; `make` (full: 5 corners,
-  400 Monte Carlo samples) after it: about 7 min.
+- `.ci/run` on a fresh clone pinned to 2 cores (taskset), three cells: about 2100 s
+  (35 min; the run before the array's rout fix: 2106 s, 2080 passed, 1 failed). The
+  largest parts: `test_repro` (680 s: every bench of every cell again), the array's rc
+  benches (rout and rout_check about 240 s each), `test_mut_array_dc` (127 s), idiv's
+  dc_check on rc (67 s: a transient per resistor corner) and ipath on rc (40 s).
+- `make test` on 8 cores from a clean `build/`: about 20 min; `make` (full: 5 corners,
+  400 Monte Carlo samples) after it: about 10 min.
 - The array's sign-off on 2 cores: KLayout DRC (main, extra and antenna rules, one
   thread) 14 s, LVS 3.5 s, Magic R+C extraction with its DC check 30 s, geometry check
-  3.2 s; the spine's: 14 s, 3.8 s, 1.5 s, 0.4 s.
+  3.2 s; the spine's: 14 s, 3.8 s, 1.5 s, 0.4 s; the divider's: 21 s, 3.5 s, 4.1 s,
+  1.3 s (its layout 1.5 s a variant).
 - One Monte Carlo sample of the whole array (one op, 193 devices, one thread): 0.32 s on
   the schematic, 0.59 s on the R+C netlist (5870 equations); a full 256-code transistor
-  sweep of one sample: 5.3 s and 55 s (17 and 94 samples' worth).
+  sweep of one sample: 5.3 s and 55 s (17 and 94 samples' worth). One sample of the
+  current path (array and both dividers, two ops): 0.43 s on the schematic, 0.9 to 1.2 s
+  on R+C (2.7 s on the busy 2-core CI machine); one sample of the dividers alone 0.15 s
+  on R+C.
 
 Step times of a run are in `build/<cell>/times.<mode>.md` (never in the datasheet, which
 must be byte-identical for the same seeds).

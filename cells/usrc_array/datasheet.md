@@ -14,7 +14,7 @@ positive inside the limit. `brief` is the brief's figure, printed beside the lim
 | arr_sigma | binding | sigma of (I_Ui - I_Uj)/I over unary unit pairs and Monte Carlo samples, tt_mismatch 27 C 3.3 V, UCAS replica | 0.53943 % (corner tt, temp 27, vdd 3.3, state code255, ucas replica, section mos_tt_mismatch) | 0.54309 % (corner tt, temp 27, vdd 3.3, state code255, ucas replica, section mos_tt_mismatch) | <= 0.68 % | 0.1406 / 0.1369 | pass | (none: from DNL/INL <= 0.5 LSB) |
 | arr_dnl | binding | max \|DNL\| over 256 codes per sample, transistor-level unit currents, ideal /16 and transimpedance, tt_mismatch 27 C 3.3 V | 0.22331 LSB (corner tt, temp 27, vdd 3.3, state code255, ucas replica, section mos_tt_mismatch) | 0.2251 LSB (corner tt, temp 27, vdd 3.3, state code255, ucas replica, section mos_tt_mismatch) | <= 0.44 LSB | 0.2167 / 0.2149 | pass | DNL <= 0.5 LSB (the array's share) |
 | arr_inl | binding | max \|INL\| (end-point) over 256 codes per sample, transistor-level unit currents, ideal /16 and transimpedance, tt_mismatch 27 C 3.3 V | 0.36064 LSB (corner tt, temp 27, vdd 3.3, state code255, ucas replica, section mos_tt_mismatch) | 0.36793 LSB (corner tt, temp 27, vdd 3.3, state code255, ucas replica, section mos_tt_mismatch) | <= 0.44 LSB | 0.07936 / 0.07207 | pass | INL <= 0.5 LSB (the array's share) |
-| arr_rout | binding | units U1 U8 U12 U15 on OUTP and every bit on DP (per unit), dV/dI at v_sum, UCAS replica and both window edges | 64.425 MOhm (corner ff, temp 125, vdd 3, ucas_mode hi, ucas 1.28, unit U1) | 62.598 MOhm (corner ff, temp 125, vdd 3, ucas_mode hi, ucas 1.28, bit B3) | >= 30 MOhm | 34.42 / 32.6 | pass | (none: from INL) |
+| arr_rout | binding | units U1 U8 U12 U15 on OUTP and every bit on DP (per unit), dV/dI at v_sum, UCAS replica and both window edges | 64.426 MOhm (corner ff, temp 125, vdd 3, ucas_mode hi, ucas 1.28, unit U1) | 62.599 MOhm (corner ff, temp 125, vdd 3, ucas_mode hi, ucas 1.28, bit B3) | >= 30 MOhm | 34.43 / 32.6 | pass | (none: from INL) |
 | arr_comp | binding | units U1 U8 U12 U15 on OUTP and every bit on DP: lowest output voltage with the unit within 0.1 % of its value at 1.65 V, UCAS replica and both window edges | 0.5875 V (corner ff, temp 125, vdd 3, ucas_mode hi, ucas 1.28, unit U1) | 0.58924 V (corner ff, temp 125, vdd 3, ucas_mode hi, ucas 1.28, bit B3) | <= 0.60 V | 0.0125 / 0.01076 | pass | (none: from the 2 V output swing) |
 | arr_drc | binding | KLayout deck, main, extra and antenna rules (FEOL and BEOL), no density | 0 count (layout) | 0 count (layout) | <= 0 count | 0 | pass | (sign-off) |
 | arr_lvs | binding | KLayout deck, deep mode, pins and device sizes against the CDL form | 1 count (layout) | 1 count (layout) | >= 1 count | 0 | pass | (sign-off) |
