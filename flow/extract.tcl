@@ -7,7 +7,7 @@
 # bench in cells/<cell>/cell.tcl (hovrat::cell, key extract).
 #
 # Magic (batch, the kit's magicrc) reads the GDS (the cells that hold a resistor body
-# flattened while it reads: ext::flat_cells, below), flattens the top cell (subcell labels
+# flattened while it reads: hovrat::flat_on_read), flattens the top cell (subcell labels
 # dropped, top-level labels and ports kept), extracts with the ngspice() style, then
 #   extract do resistance; extract all; ext2sim; extresist all (tolerance 10);
 #   ext2spice cthresh 0 rthresh 0, extresist off  -> <outdir>/<cell>.c.spice (C only)
@@ -86,7 +86,6 @@ namespace eval ext {
     variable mos_re {^sg13_(hv|lv)_[np]mos$}
     variable res_models {rppd rsil rhigh}
     # the kit's cifin layers that mark a resistor body (read from ihp-sg13g2-cifin.tech)
-    variable res_markers {POLYRES RESDEF}
 }
 
 proc ext::is_mos {model} { variable mos_re; return [regexp $mos_re $model] }
@@ -282,68 +281,8 @@ proc ext::merge_caps {rctext ctext} {
     return [list [join $out \n] $cmagic [lsort -unique $floating]]
 }
 
-# The cells of a GDS to flatten on input so that Magic sees a resistor's marker and the
-# EXTBLOCK above it in one cell (see the header): every cell that holds a resistor marker
-# layer (ext::res_markers, GDS numbers from the kit's cifin rules) or uses such a cell at
-# any depth, except the top. A GDS the Tcl reader cannot parse gives none (Magic then
-# reports what is wrong with it); a kit without the cifin file is an error.
-proc ext::flat_cells {gdsfile top kit} {
-    variable res_markers
-    set cif [file join $kit libs.tech magic ihp-sg13g2-cifin.tech]
-    if {![file readable $cif]} { error "nokit: $cif not readable" }
-    set fh [open $cif]; set ctext [read $fh]; close $fh
-    set marks {}
-    foreach m $res_markers {
-        if {![regexp -line "^\\s*calma\\s+$m\\s+(\\d+)\\s+(\\d+)\\s*$" $ctext -> ln dt]} {
-            error "$cif: no `calma $m <layer> <datatype>` line"
-        }
-        lappend marks $ln/$dt
-    }
-    if {![llength [info commands ::gds::read]]} {
-        source [file join [hovrat::root] flow gds.tcl]
-    }
-    if {[catch {gds::read $gdsfile} lib]} { return {} }
-    # per cell: does it hold a marker, which cells does it use
-    set holds {}; set uses {}
-    dict for {c els} [dict get $lib cells] {
-        dict set holds $c 0
-        dict set uses $c {}
-        foreach el $els {
-            set k [dict get $el kind]
-            if {$k in {SREF AREF}} {
-                dict lappend uses $c [dict get $el sname]
-            } elseif {$k eq "BOUNDARY" || $k eq "PATH" || $k eq "BOX"} {
-                if {"[dict get $el layer]/[dict get $el datatype]" in $marks} { dict set holds $c 1 }
-            }
-        }
-    }
-    # a cell is flattened when it holds a marker or any cell below it does
-    set memo {}
-    set out {}
-    foreach c [lsort [dict keys $holds]] {
-        if {$c ne $top && [has_marker $c $holds $uses memo {}]} { lappend out $c }
-    }
-    return $out
-}
-
-proc ext::has_marker {c holds uses memovar stack} {
-    upvar 1 $memovar memo
-    if {[dict exists $memo $c]} { return [dict get $memo $c] }
-    if {![dict exists $holds $c] || $c in $stack} { return 0 }
-    set r [dict get $holds $c]
-    foreach s [lsort -unique [dict get $uses $c]] {
-        if {!$r && [has_marker $s $holds $uses memo [concat $stack [list $c]]]} { set r 1 }
-    }
-    dict set memo $c $r
-    return $r
-}
-
 proc ext::magic_script {gds top flat dir {flatcells {}}} {
-    set fl ""
-    foreach c $flatcells {
-        # flatglob takes a glob pattern: escape the pattern characters of a cell name
-        append fl "gds flatglob [list [regsub -all {([][*?\\])} $c {\\\1}]]\n"
-    }
+    set fl [hovrat::magic_flatglob $flatcells]
     return [string map [list @GDS@ $gds @TOP@ $top @FLAT@ $flat @DIR@ $dir @FLATGLOB@ $fl] {
 crashbackups stop
 @FLATGLOB@gds read @GDS@
@@ -590,7 +529,7 @@ proc ext::main {argv} {
             file mkdir $mdir
             foreach f [glob -nocomplain -directory $mdir *.ext *.spice *.sim *.nodes] { file delete $f }
             set flat ${top}_flat
-            set flatcells [flat_cells $input $top $kit]
+            set flatcells [hovrat::flat_on_read $input $top]
             if {[llength $flatcells]} { dict set det flat_on_input $flatcells }
             set script [hovrat::write_file [file join $mdir extract.tcl] [magic_script $input $top $flat $mdir $flatcells]]
             set mlog [file join $mdir magic.log]

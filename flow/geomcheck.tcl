@@ -422,10 +422,10 @@ proc geom::check {flat sz} {
 
 # Magic batch script: read the GDS, flatten the top cell (top-level labels and ports kept,
 # subcell labels dropped), extract connectivity only into dir.
-proc geom::magic_script {gds top flat dir} {
-    return [string map [list @GDS@ $gds @TOP@ $top @FLAT@ $flat @DIR@ $dir] {
+proc geom::magic_script {gds top flat dir {flatcells {}}} {
+    return [string map [list @GDS@ $gds @TOP@ $top @FLAT@ $flat @DIR@ $dir @FLATGLOB@ [hovrat::magic_flatglob $flatcells]] {
 crashbackups stop
-gds read {@GDS@}
+@FLATGLOB@gds read {@GDS@}
 if {[lsearch [cellname list allcells] {@TOP@}] < 0} {
     puts "GEOM-ERROR: no cell @TOP@ in @GDS@"
     quit -noprompt
@@ -667,14 +667,16 @@ proc geom::centroid {lat sz placement ext dbu nets} {
     return [list $figures $detail]
 }
 
-# Magic extraction of the GDS in <dir>; returns the geom::read_ext dict.
-proc geom::extract {gdsf top dir} {
+# Magic extraction of the GDS in <dir>; returns the geom::read_ext dict. flatcells: the
+# cells Magic flattens as it reads (hovrat::flat_on_read: a resistor array's generator
+# cells, so that Magic sees its resistors).
+proc geom::extract {gdsf top dir {flatcells {}}} {
     set kit [hovrat::kitdir]
     hovrat::need_tool magic
     file delete -force $dir
     file mkdir $dir
     set flat ${top}_geomflat
-    set script [hovrat::write_file [file join $dir geomext.tcl] [magic_script [file normalize $gdsf] $top $flat $dir]]
+    set script [hovrat::write_file [file join $dir geomext.tcl] [magic_script [file normalize $gdsf] $top $flat $dir $flatcells]]
     set log [file join $dir magic.log]
     set rc [hovrat::run $log magic -dnull -noconsole -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] $script]
     set fh [open $log]; set txt [read $fh]; close $fh
@@ -756,7 +758,7 @@ proc geom::mos_run {decl gdsf rundir variant docentroid} {
 #           it), rows, cols (the active columns), ends (dummy columns at each end) and
 #           the placement (rows of role names, top row first; the end columns not in it);
 #           optional: chains (role -> one chain of places, or a list of chains: the
-#           series chains each role is wired as; the sizing's form, cells/idiv/sizing.tcl)
+#           series chains each role is wired as, each chain a list of places {row col})
 #   nets    {roles {role {pins} ..}}: the pins the series chains of a role end on; D is the
 #           dummies' role (both terminals on its pin)
 #   mirror  vertical: the placement is mirror-symmetric about the lattice's vertical
@@ -774,11 +776,11 @@ proc geom::mos_run {decl gdsf rundir variant docentroid} {
 #              inside the array area is a foreign body.
 #  (b) metal   no metal of any level (Metal1 .. TopMetal2, datatypes 0 and 22) overlaps a
 #              unit body (a shared edge is not an overlap).
-#  (c) roles   Magic extracts a flattened copy of the GDS (<rundir>/geomflat.gds: every
-#              shape, the top cell's labels, EXTBlock 111/0 added over every PolyRes body
-#              grown by 0.18 um as Magic's own output rule does, so that the extraction
-#              does not depend on it either) into <rundir>/magic; every rppd device's two
-#              terminals are read from the .ext. The pin nets cut the devices into
+#  (c) roles   Magic extracts the GDS (connectivity only, into <rundir>/magic), flattening
+#              the resistors' cells as it reads (hovrat::flat_on_read, as the R+C
+#              extraction does: Magic makes a resistor only where its marker and EXTBlock
+#              share a cell; a layout without EXTBlock leaves every body unidentified);
+#              every rppd device's two terminals are read from the .ext. The pin nets cut the devices into
 #              connected components (through their other nets); a component's role is
 #              the role whose pins are exactly the pins it touches. The role matrix must
 #              equal the placement with D in the end columns (placement_mismatch;
@@ -798,8 +800,8 @@ proc geom::mos_run {decl gdsf rundir variant docentroid} {
 #              the rows' positions are half-integer (even row count) or integer (odd)
 #              multiples of py from the middle, so n units' mean is a multiple of
 #              py / (2 n); an odd n in an even row count cannot do better than py / (2 n)
-#              (units split as evenly as they can be: idiv's R_o, 15 units in 2 rows,
-#              py / 30), and any one unit more in a row moves the mean by py / n.
+#              (units split as evenly as they can be: 15 units in 2 rows sit py / 30
+#              off), and any one unit more in a row moves the mean by py / n.
 #  (e) end dummies  every end-column slot holds a body of role D: a missing body is
 #              counted in missing, another role in placement_mismatch; dummies_missing
 #              gives their number (a part of those, not counted twice).
@@ -883,9 +885,8 @@ proc geom::inside_idx {idx x y} {
     return [inside [gds::near $idx [list $p $q [expr {$p + 1}] [expr {$q + 1}]]] $x $y]
 }
 
-# (a) and (b) on a flattened layout. Returns {verdict figures detail lat bodies}; lat: the
-# lattice (dbu) {x0 y0 px py R C slots {r,c -> bbox}}, {} when no unit body was found;
-# bodies: the bboxes of every PolyRes body (for the extraction copy).
+# (a) and (b) on a flattened layout. Returns {verdict figures detail lat}; lat: the
+# lattice (dbu) {x0 y0 px py R C slots {r,c -> bbox}}, {} when no unit body was found.
 proc geom::res_check {flat arr} {
     set dbu [dict get $flat dbu_uu]
     set grid_dbu [expr {0.005 / $dbu}]
@@ -900,11 +901,10 @@ proc geom::res_check {flat arr} {
     set cover [gds::and [gds::layer $flat 14/0] [gds::layer $flat 28/0]]
     set cidx [gds::index $cover $bin]
     set pidx [gds::index [gds::layer $flat 5/0] $bin]
-    set units {}; set foreign {}; set allbb {}
+    set units {}; set foreign {}
     foreach b [gds::components $pres] {
         lassign $b bb area rects
         lassign $bb x1 y1 x2 y2
-        lappend allbb $bb
         set xm [expr {($x1 + $x2) / 2.0}]; set ym [expr {($y1 + $y2) / 2.0}]
         # pSD and SalBlock over the whole body (cover is disjoint, body rects too)
         set cov 0
@@ -954,62 +954,7 @@ proc geom::res_check {flat arr} {
         metal_over_body $n_mob unit_bodies $nunits extra [llength $extra] \
         offpitch [llength $offpitch] foreign_bodies [llength $foreign_in] \
         orientation_mixed [llength $orient]]
-    return [list [expr {$faults == 0 ? "pass" : "fail"}] $figures $detail $lat $allbb]
-}
-
-# ---------------------------------------------------------------- the extraction copy
-# A flattened copy of the layout for Magic: one structure named top holding every
-# rectangle of flat (non-manhattan shapes as their bounding boxes: only more connection,
-# never less), the top cell's own labels (Magic keeps only those: flatten -dotoplabels)
-# and EXTBlock 111/0 over each PolyRes body (Magic reads a body as a resistor only where
-# PolyRes, pSD, SalBlock and EXTBlock meet within one cell: a hierarchical GDS with
-# the mask hint on the top cell, or none, would give no device).
-proc geom::res_flat_gds {lib flat top bodies file} {
-    set dbu [dict get $flat dbu_uu]
-    set g [expr {round(0.18 / $dbu)}]
-    set d [binary format S* {2026 1 1 0 0 0 2026 1 1 0 0 0}]
-    set o [gw_rec 0 2 [binary format S 600]][gw_rec 1 2 $d][gw_str 2 GEOMFLAT]
-    append o [gw_rec 3 5 [gw_real8 [dict get $flat dbu_uu]][gw_real8 [dict get $flat dbu_m]]]
-    append o [gw_rec 5 2 $d][gw_str 6 $top]
-    set shapes [dict get $flat rects]
-    dict for {key bbs} [dict get $flat offgrid] { foreach r $bbs { dict lappend shapes $key $r } }
-    foreach bb $bodies {
-        lassign $bb a b c e
-        dict lappend shapes 111/0 [list [expr {$a - $g}] [expr {$b - $g}] [expr {$c + $g}] [expr {$e + $g}]]
-    }
-    dict for {key rs} $shapes {
-        lassign [split $key /] ln dt
-        set hd [gw_rec 8 0 {}][gw_rec 13 2 [binary format S $ln]][gw_rec 14 2 [binary format S $dt]]
-        foreach r $rs {
-            lassign $r a b c e
-            append o $hd [gw_rec 16 3 [binary format I* [list $a $b $c $b $c $e $a $e $a $b]]] [gw_rec 17 0 {}]
-        }
-    }
-    foreach el [dict get $lib cells $top] {
-        if {[dict get $el kind] ne "TEXT"} continue
-        lassign [dict get $el xy] x y
-        append o [gw_rec 12 0 {}][gw_rec 13 2 [binary format S [dict get $el layer]]] \
-            [gw_rec 22 2 [binary format S [dict get $el datatype]]] [gw_rec 16 3 [binary format I2 [list $x $y]]] \
-            [gw_str 25 [dict get $el string]] [gw_rec 17 0 {}]
-    }
-    append o [gw_rec 7 0 {}][gw_rec 4 0 {}]
-    file mkdir [file dirname $file]
-    set fh [open $file wb]; puts -nonewline $fh $o; close $fh
-    return $file
-}
-proc geom::gw_rec {rt dt payload} {
-    return [binary format Sucucu [expr {4 + [string length $payload]}] $rt $dt]$payload
-}
-proc geom::gw_str {rt s} {
-    if {[string length $s] % 2} { append s "\x00" }
-    return [gw_rec $rt 6 $s]
-}
-# GDSII 8-byte real (positive values: the UNITS record)
-proc geom::gw_real8 {v} {
-    set e 0
-    while {$v >= 1.0} { set v [expr {$v / 16.0}]; incr e }
-    while {$v < 0.0625} { set v [expr {$v * 16.0}]; incr e -1 }
-    return [binary format W [expr {(wide($e + 64) << 56) | wide(round($v * 72057594037927936.0))}]]
+    return [list [expr {$faults == 0 ? "pass" : "fail"}] $figures $detail $lat]
 }
 
 # ---------------------------------------------------------------- (c) - (e) on the nets
@@ -1264,10 +1209,9 @@ proc geom::res_run {decl gdsf rundir variant docentroid} {
     set lib [gds::read $gdsf]
     set top [gds::topcell $lib $cell]
     set flat [gds::flatten $lib $top]
-    lassign [res_check $flat $arr] verdict figures detail lat bodies
+    lassign [res_check $flat $arr] verdict figures detail lat
     if {$docentroid} {
-        set fg [res_flat_gds $lib $flat $top $bodies [file join $rundir geomflat.gds]]
-        set ext [extract $fg $top [file join $rundir magic]]
+        set ext [extract $gdsf $top [file join $rundir magic] [hovrat::flat_on_read $gdsf $top $lib]]
         lassign [res_roles $lat $arr $placement $ext [dict get $flat dbu_uu]] cfig cdet
         set figures [concat $figures $cfig]
         lappend detail roles $cdet

@@ -345,19 +345,15 @@ proc hsim::readback {vals {where ""}} {
             error "$where: the record carries no '$k' (the deck must print [join $need { and }] with every record)"
         }
     }
-    if {!$supply} {
-        # a bench of a cell without a supply (cell.tcl runs: supply 0): nothing to read back
-        if {[dict exists $vals vdd]} { error "$where: the record carries a supply vdd, but the bench declares none (cell.tcl runs)" }
-        set i [dict get $vals its]
-        if {!($i > 0)} { error "$where: temperature sensor current $i is not positive" }
-        set t [expr {$ts_tnom + (1.0 / ($i * $ts_r0) - 1.0) / $ts_tc1}]
-        return [dict create temp [format %.6g [expr {round($t * 100.0) / 100.0}]] vdd none]
+    if {!$supply && [dict exists $vals vdd]} {
+        error "$where: the record carries a supply vdd, but the bench declares none (cell.tcl runs)"
     }
     set i [dict get $vals its]
     if {!($i > 0)} { error "$where: temperature sensor current $i is not positive" }
     set t [expr {$ts_tnom + (1.0 / ($i * $ts_r0) - 1.0) / $ts_tc1}]
-    return [dict create temp [format %.6g [expr {round($t * 100.0) / 100.0}]] \
-        vdd [format %.6g [expr {round([dict get $vals vdd] * 1e4) / 1e4}]]]
+    # a bench of a cell without a supply (cell.tcl runs: supply 0) reads back vdd none
+    set vdd [expr {$supply ? [format %.6g [expr {round([dict get $vals vdd] * 1e4) / 1e4}]] : "none"}]
+    return [dict create temp [format %.6g [expr {round($t * 100.0) / 100.0}]] vdd $vdd]
 }
 
 # The model sections of a run's deck (its `.lib <file> <section>` lines), in order.
@@ -699,6 +695,19 @@ proc hsim::runs_of {decl bench} {
     return $d
 }
 
+# An rc netlist this bench needs is missing because an extraction gate failed (the cell's
+# own, or that of a cell it uses): the bench's result records it (no figures, the reason
+# as upstream_failed and detail error) and the run exits 1, so the failure stays a gate
+# result and the build goes on to name it.
+proc hsim::upstream_failed {cell bench kind mode out variant t0 why} {
+    if {$out eq ""} { set out [file dirname [hovrat::result_path $cell $bench $kind $mode]] }
+    hovrat::write_result [file join $out result.tcl] [dict create step $bench netlist $kind \
+        variant $variant mode $mode seconds [hovrat::since $t0] upstream_failed $why \
+        conditions {} figures {} where {} detail [dict create error $why]]
+    puts stderr "sim.tcl: $bench $kind: $why"
+    return 1
+}
+
 proc hsim::main {argv} {
     variable maxjobs
     variable cell
@@ -763,14 +772,7 @@ proc hsim::main {argv} {
     } else {
         if {[catch {netlist_file $kind} nl]} {
             if {![string match upstream:* $nl]} { error $nl }
-            # the extraction gate failed: record it as this bench's result (no figures)
-            set out [dict get $opts -out]
-            if {$out eq ""} { set out [file dirname [hovrat::result_path $cell $bench $kind $mode]] }
-            hovrat::write_result [file join $out result.tcl] [dict create step $bench netlist $kind \
-                variant ok mode $mode seconds [hovrat::since $t0] upstream_failed $nl \
-                conditions {} figures {} where {} detail [dict create error $nl]]
-            puts stderr "sim.tcl: $bench $kind: $nl"
-            return 1
+            return [upstream_failed $cell $bench $kind $mode [dict get $opts -out] ok $t0 $nl]
         }
         set nl [file normalize $nl]
     }
@@ -783,13 +785,7 @@ proc hsim::main {argv} {
             set odecl [hovrat::cell $other]
             if {[catch {netlist_file $kind $other} onl]} {
                 if {![string match upstream:* $onl]} { error $onl }
-                set out [dict get $opts -out]
-                if {$out eq ""} { set out [file dirname [hovrat::result_path $cell $bench $kind $mode]] }
-                hovrat::write_result [file join $out result.tcl] [dict create step $bench netlist $kind \
-                    variant $variant mode $mode seconds [hovrat::since $t0] upstream_failed "$other: $onl" \
-                    conditions {} figures {} where {} detail [dict create error "$other: $onl"]]
-                puts stderr "sim.tcl: $bench $kind: $other: $onl"
-                return 1
+                return [upstream_failed $cell $bench $kind $mode [dict get $opts -out] $variant $t0 "$other: $onl"]
             }
             set onl [file normalize $onl]
             check_netlist $onl $odecl

@@ -129,6 +129,78 @@ proc hovrat::kit_rppd {kitdir} {
     return $out
 }
 
+# ---------------------------------------------------------------- Magic's GDS read of resistors
+# Magic's GDS input makes the resistor types only where a resistor marker (POLYRES,
+# RESDEF) and EXTBLOCK meet within one cell, and the EXTBLOCK of a Magic-drawn rppd is the
+# top cell's MASKHINTS_EXTBLOCK (kit-notes) while the marker is in the generator's cell:
+# read as is, the resistors vanish. Every Magic read of a layout with resistors (the R+C
+# extraction, the geometry check's connectivity) therefore flattens on input the cells
+# that hold a marker and every cell above one, except the top.
+
+# The cells of a GDS to flatten on input (see above), sorted; the marker layers' GDS
+# numbers from the kit's cifin rules. A GDS the Tcl reader (flow/gds.tcl) cannot parse
+# gives none (Magic then reports what is wrong with it); a kit without the cifin file is
+# an error starting nokit:. lib: the file as gds::read gave it, when the caller has it.
+proc hovrat::flat_on_read {gdsfile top {lib ""}} {
+    set cif [file join [kitdir] libs.tech magic ihp-sg13g2-cifin.tech]
+    if {![file readable $cif]} { error "nokit: $cif not readable" }
+    set fh [open $cif]; set ctext [read $fh]; close $fh
+    set marks {}
+    foreach m {POLYRES RESDEF} {
+        if {![regexp -line "^\\s*calma\\s+$m\\s+(\\d+)\\s+(\\d+)\\s*$" $ctext -> ln dt]} {
+            error "$cif: no `calma $m <layer> <datatype>` line"
+        }
+        lappend marks $ln/$dt
+    }
+    if {![llength [info commands ::gds::read]]} {
+        source [file join [root] flow gds.tcl]
+    }
+    if {$lib eq "" && [catch {gds::read $gdsfile} lib]} { return {} }
+    # per cell: does it hold a marker, which cells does it use
+    set holds {}; set uses {}
+    dict for {c els} [dict get $lib cells] {
+        dict set holds $c 0
+        dict set uses $c {}
+        foreach el $els {
+            set k [dict get $el kind]
+            if {$k in {SREF AREF}} {
+                dict lappend uses $c [dict get $el sname]
+            } elseif {$k eq "BOUNDARY" || $k eq "PATH" || $k eq "BOX"} {
+                if {"[dict get $el layer]/[dict get $el datatype]" in $marks} { dict set holds $c 1 }
+            }
+        }
+    }
+    # a cell is flattened when it holds a marker or any cell below it does
+    set memo {}
+    set out {}
+    foreach c [lsort [dict keys $holds]] {
+        if {$c ne $top && [holds_marker $c $holds $uses memo {}]} { lappend out $c }
+    }
+    return $out
+}
+
+proc hovrat::holds_marker {c holds uses memovar stack} {
+    upvar 1 $memovar memo
+    if {[dict exists $memo $c]} { return [dict get $memo $c] }
+    if {![dict exists $holds $c] || $c in $stack} { return 0 }
+    set r [dict get $holds $c]
+    foreach s [lsort -unique [dict get $uses $c]] {
+        if {!$r && [holds_marker $s $holds $uses memo [concat $stack [list $c]]]} { set r 1 }
+    }
+    dict set memo $c $r
+    return $r
+}
+
+# The Magic script lines that flatten those cells as the GDS is read (before `gds read`).
+proc hovrat::magic_flatglob {cells} {
+    set fl ""
+    foreach c $cells {
+        # flatglob takes a glob pattern: escape the pattern characters of a cell name
+        append fl "gds flatglob [list [regsub -all {([][*?\\])} $c {\\\1}]]\n"
+    }
+    return $fl
+}
+
 # x rounded up onto grid (1e-9 of a grid step of slack: 0.1 * 3 stays 0.3).
 proc hovrat::round_to {x grid} {
     return [expr {$grid * ceil($x / $grid - 1e-9)}]

@@ -15,8 +15,8 @@
 #   plots::nlcolour nl           the colour of a netlist (schematic, rc) in every plot
 #   plots::maxabs xs             the largest |x| (0.0 for none)
 #   plots::dnl_inl_file f ?pside?
-#                                a Monte Carlo bench's dnl_inl.tcl (usrc_array's mc,
-#                                idiv's ipath; the formats in their headers): dict maxima
+#                                a Monte Carlo bench's dnl_inl.tcl (the format its
+#                                bench's header gives): dict maxima
 #                                {{k max|DNL| max|INL|} ..} (k ascending as written),
 #                                worst {k seed dnl {255} inl {256}}; `p k ..` lines (the
 #                                P side) skipped with pside 1, else an error; at least 2

@@ -1,7 +1,6 @@
 # gdswrite.tcl: the tests' own small GDSII writer (namespace gw), shared by
 # tests/test_geom_extract.tcl and tests/test_geom_resistor.tcl for their synthetic layouts.
-# Independent of the flow: it shares nothing with flow/gds.tcl (the reader under test) nor
-# with the extraction copy flow/geomcheck.tcl writes (geom::res_flat_gds).
+# Independent of the flow: it shares nothing with flow/gds.tcl (the reader under test).
 #
 #   gw::lib {name body ..}           a library (units 1 nm) of the structures name -> body
 #   gw::box layer dt x1 y1 x2 y2     a rectangle (BOUNDARY), nm

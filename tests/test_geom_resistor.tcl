@@ -8,7 +8,8 @@
 #                     (2 rows x 31 + 2 end columns, pitches px, py and unit W x L from the
 #                     sizing) of rppd units drawn as the kit's generator draws them (body
 #                     PolyRes 128/0 + pSD 14/0 + SalBlock 28/0, GatPoly 5/0 heads with
-#                     Cont, Metal1, no GatPoly and no EXTBlock under the body), each with one
+#                     Cont, Metal1, no GatPoly under the body; EXTBlock over the array in
+#                     the top cell, as the real layout's mask hint), each with one
 #                     fault; `wired` cases carry the chains of the sizing (idiv::units) in
 #                     Metal2-Metal4 around the bodies and the pins as Metal4 labels, so
 #                     that Magic extracts them
@@ -189,6 +190,11 @@ proc make_case {name opts} {
         }
     }
     foreach e $extra { append top $e }
+    # EXTBlock 111/0 over the whole array in the top cell, as the real layout's mask hint
+    # puts it (noext 1: none; Magic then makes no resistor)
+    if {!([dict exists $opts noext] && [dict get $opts noext])} {
+        append top [gw::box 111 0 -500 -500 [expr {($NC - 1) * $PX + $W + 500}] [expr {($NR - 1) * $PY + $L + 500}]]
+    }
     if {[dict exists $opts wired] && [dict get $opts wired]} {
         set pl [expr {[dict exists $opts placement] ? [dict get $opts placement] : [dict get $SZ placement]}]
         set units [idiv::units [idiv::chains [idiv::roles_of $pl]]]
@@ -397,13 +403,15 @@ check geom_res_wired_po_to_pa {$rc == 1 && [fig $res placement_mismatch] == 1 &&
     && [dict get $res detail roles chains PO] eq 14 && [dict get $res detail roles chains PA] eq {4 4 4 5}} \
     "exit $rc: mismatch $mm :: [string range $out 0 300]"
 puts "synthetic wired cases: [hovrat::since $t0] s"
-# the extraction copy carries EXTBlock, which the synthetic layouts (hierarchical, no
-# EXTBlock at all) lack: without it Magic would see no resistor
-set lib [gds::read [file join $T geom wired_ok geomflat.gds]]
-set flat [gds::flatten $lib idiv]
-check geom_res_flat_copy {[dict size [dict get $lib cells]] == 1 && [llength [gds::layer $flat 111/0]] == 2 * $NC
-    && ![llength [gds::layer [gds::flatten [gds::read [file join $T cases wired_ok.gds]] idiv] 111/0]]} \
-    "cells [dict keys [dict get $lib cells]], [llength [gds::layer $flat 111/0]] EXTBlock shapes"
+# the roles rest on Magic's own read of the resistors (flattened on read, as the R+C
+# extraction reads them: hovrat::flat_on_read names the generator-like unit cells): the
+# same wired layout without EXTBlock has no resistor at any body, every slot unidentified
+check geom_res_flat_on_read {[lsort [hovrat::flat_on_read [file join $T cases wired_ok.gds] idiv]] eq {RH RNS RU}} \
+    "flattened on read: [hovrat::flat_on_read [file join $T cases wired_ok.gds] idiv]"
+set g [make_case wired_noext {wired 1 noext 1}]
+lassign [geom $g wired_noext ok] rc res out
+check geom_res_wired_no_extblock {$rc == 1 && [fig $res units_unidentified] == 2 * $NC && [fig $res unit_bodies] == 2 * $NC} \
+    "exit $rc: unidentified [fig $res units_unidentified] :: [string range $out 0 300]"
 
 # ================================================================ role logic (synthetic extraction)
 # geom::res_roles on the lattice and a .ext of the test's own (1 nm units): each unit of

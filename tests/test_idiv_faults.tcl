@@ -16,9 +16,12 @@
 #               summing node): eps = 16/15 - 1 = +6.7 %: rows div_ratio_typ, div_ratio_max fail
 #   ratio_past  XR<d>O15 of each divider longer so that eps ~ -(L + 0.02 %) = -0.14 %: fail
 #   ratio_in    the same for eps ~ -(L - 0.02 %) = -0.10 %: the ratio rows pass
+#   ratio_past_pos, ratio_in_pos   XR<d>O15 shorter: eps ~ +0.14 % / +0.10 % (the other
+#               side of the ideal ratio: the rows gate |eps|)
 # and the other gates of bench dc and mc, each with a just-past and a just-inside case:
 #   pn_past, pn_in        XRPO15 longer and XRNO15 shorter: |r_P / r_N - 1| ~ L +- 0.02 %
-#                         with each ratio inside (eps -+ 0.07 / 0.05 %): div_pn
+#                         with each ratio inside (eps -+ 0.07 / 0.05 %): div_pn;
+#                         pn_past_neg, pn_in_neg the other way round (P shorter)
 #   vdp_past, vdp_in      every unit longer: V(DP) at wcs 125 C with the largest binary
 #                         current 2 mV below / above the limit 0.60 V: div_vdp
 #   agnd_past, agnd_in    every unit shorter: the AGND tolerance (B R_tot I_out at bcs
@@ -34,7 +37,7 @@
 # Every row of bench dc is checked on every dc case with the verdict it must give (a
 # planted fault moves more than one figure: the expectations below say which), and the
 # figure the case is about must land within twice its intended margin of the limit.
-# Runs (schematic, mode ci): dc and dc_check on 9 netlists, mc on 3, 0.3 - 0.9 s each (11 s in all),
+# Runs (schematic, mode ci): dc and dc_check on 13 netlists, mc on 3, 0.3 - 0.9 s each (15 s in all),
 # into build/tests/idiv_faults/<case>/<bench>-schematic/.
 # Prints `PASS name` / `FAIL name: why`.
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
@@ -144,20 +147,25 @@ if {$n0 + $n1 + $n2 + $n3 != 4} {
         want [list div_ratio_typ fail div_ratio_max fail div_pn pass div_vdp pass div_agnd [lindex [agnd_pred 14 $L 14 $L] 0]] \
         about {ratio_err_typ 0.0666666666667 0.002}]
 }
-# ratio past / in: the last R_o unit of each divider longer by x, eps = -x / (16 + x)
-foreach {name e} [list ratio_past [expr {$Lr + 2e-4}] ratio_in [expr {$Lr - 2e-4}]] {
-    set x [expr {16.0 * $e / (1.0 - $e)}]
+# ratio past / in: the last R_o unit of each divider longer by x, eps = -x / (16 + x);
+# ratio_past_pos / ratio_in_pos: shorter, eps = +e (x = -16 e / (1 + e)): the rows hold
+# |eps| on both sides of the ideal ratio
+foreach {name e sg} [list ratio_past [expr {$Lr + 2e-4}] 1 ratio_in [expr {$Lr - 2e-4}] 1 \
+                          ratio_past_pos [expr {$Lr + 2e-4}] -1 ratio_in_pos [expr {$Lr - 2e-4}] -1] {
+    set x [expr {$sg > 0 ? 16.0 * $e / (1.0 - $e) : -16.0 * $e / (1.0 + $e)}]
     set l [format %.4f [longer $x]]
     set ov [dict create $iP [dict create l $l] $iN [dict create l $l]]
     set verdict [expr {$e > $Lr ? "fail" : "pass"}]
-    dict set cases $name [list nl [planted $name "$iP and $iN drawn l = $l um (R + [format %.3f [expr {100 * $x}]] %): eps ~ -[format %.3f [expr {100 * $e}]] %" $ov] \
+    dict set cases $name [list nl [planted $name "$iP and $iN drawn l = $l um (R [format %+.3f [expr {100 * $x}]] %): eps ~ [format %+.3f [expr {-$sg * 100 * $e}]] %" $ov] \
         benches {dc dc_check} \
         want [list div_ratio_typ $verdict div_ratio_max $verdict div_pn pass div_vdp pass div_agnd [lindex [agnd_pred 15 $l 15 $l] 0]] \
         about [list ratio_err_typ $e 1e-4 edge $Lr]]
 }
-# pn past / in: P's last R_o unit longer, N's shorter: r_P / r_N - 1 = -2x / (16 + x)
-foreach {name p} [list pn_past [expr {$Lpn + 2e-4}] pn_in [expr {$Lpn - 2e-4}]] {
-    set x [expr {16.0 * $p / (2.0 - $p)}]
+# pn past / in: P's last R_o unit longer, N's shorter: r_P / r_N - 1 = -2x / (16 + x);
+# pn_past_neg / pn_in_neg the other way round (P shorter, N longer): both signs
+foreach {name p sg} [list pn_past [expr {$Lpn + 2e-4}] 1 pn_in [expr {$Lpn - 2e-4}] 1 \
+                          pn_past_neg [expr {$Lpn + 2e-4}] -1 pn_in_neg [expr {$Lpn - 2e-4}] -1] {
+    set x [expr {$sg * 16.0 * $p / (2.0 - $p)}]
     set lp [format %.4f [longer $x]]; set ln [format %.4f [longer [expr {-$x}]]]
     set ov [dict create $iP [dict create l $lp] $iN [dict create l $ln]]
     set verdict [expr {$p > $Lpn ? "fail" : "pass"}]
@@ -256,13 +264,22 @@ dict for {name c} $cases {
         check fault_idiv_${name}_agree {![llength $f]} "dc and dc_check disagree on the planted netlist: $f"
     }
 }
-# the P / N side of the pn cases: P's unit is the longer one (its ratio the smaller)
-foreach name {pn_past pn_in} {
+# the P / N side of the pn cases: the longer unit's divider has the smaller ratio (P in
+# pn_past, pn_in; N in the _neg cases); the ratio cases' sign likewise
+foreach {name pl} {pn_past 1 pn_in 1 pn_past_neg 0 pn_in_neg 0} {
     set f [file join $out $name dc-schematic result.tcl]
     if {![file exists $f]} continue
     set r [hovrat::read_result $f]
-    check fault_idiv_${name}_sides {[dict get $r figures ratio_p_typ] < 0.0625 && [dict get $r figures ratio_n_typ] > 0.0625 \
+    set rp [dict get $r figures ratio_p_typ]; set rn [dict get $r figures ratio_n_typ]
+    check fault_idiv_${name}_sides {($pl ? $rp < 0.0625 && $rn > 0.0625 : $rp > 0.0625 && $rn < 0.0625)
         && [dict get $r where ratio_err_max side] in {P N}} \
-        "ratio_p_typ [dict get $r figures ratio_p_typ], ratio_n_typ [dict get $r figures ratio_n_typ]: P drawn longer, N shorter"
+        "ratio_p_typ $rp, ratio_n_typ $rn: [expr {$pl ? {P drawn longer, N shorter} : {P drawn shorter, N longer}}]"
+}
+foreach {name hi} {ratio_past 0 ratio_in 0 ratio_past_pos 1 ratio_in_pos 1} {
+    set f [file join $out $name dc-schematic result.tcl]
+    if {![file exists $f]} continue
+    set r [hovrat::read_result $f]
+    set rp [dict get $r figures ratio_p_typ]
+    check fault_idiv_${name}_sign {$hi ? $rp > 0.0625 : $rp < 0.0625} "ratio_p_typ $rp (planted [expr {$hi ? {above} : {below}}] 1/16)"
 }
 done

@@ -39,39 +39,7 @@ proc lvs_size {r prefix} {
     }
     return 0
 }
-set decl [hovrat::cell $cell]
-check faults_declared {[lsort [dict get $decl variants]] eq [lsort [dict keys $expect]]} \
-    "cell.tcl declares {[dict get $decl variants]}, this test expects {[dict keys $expect]}"
-dict for {v e} $expect {
-    if {$v eq "ok" || $v ni [dict get $decl variants]} continue
-    set d [hovrat::variant $cell $v]
-    check "fault_gate_declared:$v" {[dict get $d gate] eq [dict get $e gate] && [dict get $d verdict] eq [dict get $e verdict]} \
-        "cell.tcl: gate [dict get $d gate] verdict [dict get $d verdict]; expected [dict get $e gate] [dict get $e verdict]"
-    check "fault_twin_declared:$v" {[dict get $d twin] ne "" && [dict get $d twin] in [dict get $decl variants]} \
-        "twin '[dict get $d twin]'"
-    set f [file join $B [dict get $e gate] $v result.tcl]
-    if {![check "fault_ran:$v" {[file exists $f]} "no $f (make variants)"]} continue
-    set r [hovrat::read_result $f]
-    check "fault_verdict:$v" {[dict get $r verdict] eq [dict get $e verdict]} \
-        "[dict get $e gate] says [dict get $r verdict], expected [dict get $e verdict]"
-    set what [dict get $e what]
-    switch -- [dict get $e gate] {
-        drc {
-            set rules [dict get $r detail rules]
-            if {$what ne ""} {
-                check "fault_rule:$v" {[dict keys $rules] eq [list $what]} "rules fired: $rules, expected $what alone"
-            } else {
-                check "fault_clean:$v" {[dict get $r figures violations] == 0} "rules fired: $rules"
-            }
-            check "fault_tables_ran:$v" {[dict get $r figures tables_off] == 0} "tables_off [dict get $r figures tables_off]"
-        }
-        lvs - geom {
-            if {$what ne ""} {
-                check "fault_kind:$v" $what "the [dict get $e gate] result does not show this fault: [string range [dict get $r detail] 0 300]"
-            }
-        }
-    }
-}
+variant_gates $cell $expect
 
 # the twins (and the re-routed placements) through the other sign-off gates: the flow's
 # runs when there, else one here (build/idiv/test/<gate>/<variant>)

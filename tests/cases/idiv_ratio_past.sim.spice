@@ -1,4 +1,4 @@
-* planted (test input, tests/test_idiv_faults.tcl): XRPO15 and XRNO15 drawn l = 5.2205 um (R + 2.243 %): eps ~ -0.140 %
+* planted (test input, tests/test_idiv_faults.tcl): XRPO15 and XRNO15 drawn l = 5.2205 um (R +2.243 %): eps ~ -0.140 %
 * idiv: the 15:1 current divider pair of the DAC core's binary half (issue 7).
 * The one source netlist. `hovrat::netlist` writes from it the simulation form and the
 * LVS form; @name is replaced by the value of name in cells/idiv/sizing.tcl (um).

@@ -154,10 +154,11 @@ MOS check is kind `mos`, the default). A body is PolyRes 128/0 fully covered by 
 and SalBlock 28/0 (Magic's rppd has GatPoly only on the heads, which give the current
 direction); every body of the unit W x L (within half the grid) on one lattice of rows x
 (cols + 2 ends) slots, one orientation, no foreign body in the array, no metal of any
-level over a body. Roles by connectivity: the check writes its own flattened copy of the
-GDS (`<rundir>/geomflat.gds`, EXTBlock added over each body so that Magic sees every
-resistor whatever the hierarchy), extracts it, cuts the pin nets and groups the
-resistors through their inner nets; a group's role is the declared role whose pins (geom
+level over a body. Roles by connectivity: Magic extracts the GDS, flattening the
+resistors' cells as it reads them exactly as the R+C extraction does
+(`hovrat::flat_on_read`, below; a layout without EXTBlock leaves every body
+unidentified); the check cuts the pin nets and groups the resistors through their inner
+nets; a group's role is the declared role whose pins (geom
 nets roles: PO {DP OUTP} ...) it touches, each group must be one series chain pin to pin
 (counts and lengths against the sizing's chains), every end-column slot a dummy (both
 ends on VSS). With `mirror vertical` every slot's mirror image about the centre column
@@ -172,7 +173,8 @@ The R+C extraction (`flow/extract.tcl`) reads resistor cells correctly: Magic ma
 rppd only where PolyRes and EXTBlock lie in one cell, and the layout puts EXTBlock on the
 top cell (the kit-notes' MASKHINTS recipe) while the generator's cell holds the PolyRes,
 so the flow flattens every cell holding a resistor marker (and the cells above it but the
-top) as Magic reads the GDS (`gds flatglob`, detail `flat_on_input`). Magic's extresist
+top) as Magic reads the GDS (`gds flatglob`, detail `flat_on_input`; `hovrat::flat_on_read`
+and `hovrat::magic_flatglob`, shared with the geometry check). Magic's extresist
 draws the heads' poly contacts itself (measured: 2.5 ohm per head of a 2.2 um unit), so
 every rppd, rsil and rhigh of the R+C and C-only netlists gets `postsim=1`, which takes
 the model's own contact part (rqrc / w) out: each head counted once
