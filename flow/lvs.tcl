@@ -9,10 +9,19 @@
 #   - the .lvsdb cross-reference: status 1 (match) of the top circuit pair.
 # The CDL is hovrat::netlist's cdl form (element letters, W/L with units, .subckt with the
 # pin names); KLayout reads it as written (no .GLOBAL needed, pins match by name).
-# Writes <rundir>/result.tcl: step lvs, variant, verdict, seconds, figures {match 1|0},
-# detail {outcome .. status .. unmatched {nets n devices n pins n} devices {..} messages
-# {..} report .. log ..}; a device entry gives the layout and schematic L/W of each
-# unmatched device pair (a size fault shows there).
+# The deck matches the top-level pins by name and never compares the order of the
+# .subckt ports, while every bench and parent places the cell by position. So the ports
+# are held against the cell's declared pins (cells/<topcell>/cell.tcl pins) as well: the
+# CDL's .subckt ports in the declared order, the layout's top-level pins (the deck's
+# extracted top circuit) the declared set (hovrat::subckt_pins, hovrat::port_faults). A
+# port fault fails the gate like a deck mismatch. Two pin labels exchanged in the layout
+# leave the pin set whole; the deck's comparison fails them (the devices on the two
+# nets differ).
+# Writes <rundir>/result.tcl: step lvs, variant, verdict, seconds, figures {match 1|0}
+# (1: the deck matches and no port fault), detail {outcome .. status .. deck 1|0 ports
+# {declared .. cdl .. layout .. faults {..}} unmatched {nets n devices n pins n} devices
+# {..} messages {..} report .. log ..}; a device entry gives the layout and schematic L/W
+# of each unmatched device pair (a size fault shows there).
 # Exit 0 match, 1 mismatch, 2 tool/kit/input error (result with verdict fail, detail
 # {error <message>}).
 
@@ -27,19 +36,33 @@ namespace eval lvs {}
 #   entries   {{kind a b status circuit_layout circuit_schematic} ...} non-matching
 #   messages  {text ...}
 #   dev       {J|H} {circuit} {id} -> {name .. L .. W ..}
+#   pins      {J|H} -> the top circuit's pin names (layout, schematic), in file order
 proc lvs::read_lvsdb {path top} {
     set fh [open $path]; set lines [split [read $fh] \n]; close $fh
     if {![string match {#%lvsdb-klayout*} [lindex $lines 0]]} {
         error "$path: not a KLayout LVS database"
     }
     set sec ""; set circ ""; set dev ""
-    set r [dict create status "" circuits {} entries {} messages {} dev {}]
+    set r [dict create status "" circuits {} entries {} messages {} dev {} pins {J {} H {}}]
     set pair {}
+    set nets {}
     foreach line $lines {
         if {[regexp {^([A-Z])\($} $line -> s]} { set sec $s; set circ ""; set dev ""; continue }
         switch -- $sec {
             J - H {
-                if {[regexp {^ X\((\S+)} $line -> c]} { set circ $c; set dev ""; continue }
+                if {[regexp {^ X\((\S+)} $line -> c]} { set circ $c; set dev ""; set nets {}; continue }
+                if {[string equal -nocase $circ $top]} {
+                    # the top circuit's nets and pins: N(id I(name) ..), P(id I(name)) or
+                    # P(id) (an unnamed pin takes its net's name)
+                    if {[regexp {^  N\((\d+) I\('?([^')]*)'?\)} $line -> id nm]} {
+                        dict set nets $id $nm
+                    } elseif {[regexp {^  P\((\d+)(?: I\('?([^')]*)'?\))?\)} $line -> id nm]} {
+                        if {$nm eq "" && [dict exists $nets $id]} { set nm [dict get $nets $id] }
+                        if {$nm eq ""} { set nm "(unnamed pin $id)" }
+                        dict set r pins $sec [linsert [dict get $r pins $sec] end $nm]
+                        continue
+                    }
+                }
                 if {[regexp {^  D\((\d+) (\S+)} $line -> id model]} {
                     set dev $id
                     dict set r dev $sec $circ $dev [dict create model $model]
@@ -123,10 +146,8 @@ proc lvs::main {argv} {
             if {![file readable $f]} { error "bad input: $f: no such $what file" }
         }
         set gds [file normalize $gds]; set cdl [file normalize $cdl]
-        set fh [open $cdl]; set text [read $fh]; close $fh
-        if {![regexp -nocase -line "^\\s*\\.subckt\\s+[string map {. \\.} $top]\\s" $text]} {
-            error "bad input: $cdl has no .subckt $top"
-        }
+        set declared [dict get [hovrat::cell $top] pins]
+        set cports [hovrat::subckt_pins $cdl $top]
         file delete -force $kdir
         file mkdir $kdir
         set rc [hovrat::run $log $py [file join $kit libs.tech klayout tech lvs run_lvs.py] \
@@ -146,7 +167,10 @@ proc lvs::main {argv} {
         if {$word eq "PASS" && !$dbmatch} {
             error "log says PASS but $report says [dict get $db status] for $top"
         }
-        set match [expr {$word eq "PASS" && $dbmatch}]
+        set deck [expr {$word eq "PASS" && $dbmatch}]
+        set lpins [dict get $db pins J]
+        set faults [hovrat::port_faults $declared $cports $lpins]
+        set match [expr {$deck && ![llength $faults]}]
     } msg]} {
         return [hovrat::step_error $res $resfile $t0 lvs $msg]
     }
@@ -154,12 +178,16 @@ proc lvs::main {argv} {
     dict set res verdict [expr {$match ? "pass" : "fail"}]
     dict set res seconds [hovrat::since $t0]
     dict set res figures [dict create match $match]
-    dict set res detail [dict create outcome $outcome status [dict get $db status] \
+    dict set res detail [dict create outcome $outcome status [dict get $db status] deck $deck \
+        ports [dict create declared $declared cdl $cports layout $lpins faults $faults] \
         unmatched [dict get $sum unmatched] devices [dict get $sum devices] \
         messages [dict get $db messages] report $report log $log]
     hovrat::write_result $resfile $res
-    puts "lvs $variant: [dict get $res verdict] ($outcome)"
+    set why $outcome
+    if {[llength $faults]} { append why "; [llength $faults] port fault(s): [join $faults {; }]" }
+    puts "lvs $variant: [dict get $res verdict] ($why)"
     if {!$match} {
+        foreach f $faults { puts "  port: $f" }
         puts "  unmatched [dict get $sum unmatched]"
         foreach d [dict get $sum devices] { puts "  device $d" }
         foreach m [dict get $db messages] { puts "  $m" }

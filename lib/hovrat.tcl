@@ -356,6 +356,84 @@ proc hovrat::netlist {srcfile sizing form {overrides {}}} {
     return [join $out \n]
 }
 
+# The ports of `.subckt <cell>` in a SPICE or CDL file, in order, as written. The line goes
+# on over the lines right after it whose first non-blank character is + (as the KLayout
+# reader joins them); the ports end at the first parameter (name=value, PARAMS:). The cell
+# name matches in any case (SPICE). Errors name the file and line: no .subckt of the
+# cell, a second one, one without ports.
+proc hovrat::subckt_pins {path cell} {
+    if {![file readable $path]} { error "bad input: $path: no such netlist file" }
+    set fh [open $path]; set lines [split [read $fh] \n]; close $fh
+    set at 0; set ports {}
+    set n [llength $lines]
+    for {set i 0} {$i < $n} {incr i} {
+        if {![regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} [lindex $lines $i] -> name rest]} continue
+        if {![string equal -nocase $name $cell]} continue
+        if {$at} { error "bad input: $path:[expr {$i + 1}]: a second .subckt $cell (the first at line $at)" }
+        set at [expr {$i + 1}]
+        while {$i + 1 < $n && [regexp {^\s*\+(.*)$} [lindex $lines $i+1] -> more]} {
+            incr i
+            append rest " " $more
+        }
+        foreach tok [regexp -all -inline {\S+} $rest] {
+            if {[string equal -nocase $tok PARAMS:]} break
+            if {[string index $tok 0] eq "="} { set ports [lrange $ports 0 end-1]; break }
+            if {[string match *=* $tok]} break
+            lappend ports $tok
+        }
+        if {![llength $ports]} { error "bad input: $path:$at: .subckt $cell has no ports" }
+    }
+    if {!$at} { error "bad input: $path has no .subckt $cell" }
+    return $ports
+}
+
+# The port faults of a cell's LVS inputs against its declared pins (cell.tcl pins, in
+# order): the CDL's .subckt ports must be the declared pins in the declared order (a cell is
+# placed by position, by every bench and parent), the layout's top-level pins the declared
+# set (a layout has no order). Names compare case-blind (SPICE, the deck). Returns a list
+# of readable faults naming the ports; empty when all agree.
+proc hovrat::port_faults {declared cdl layout} {
+    set D [string toupper $declared]; set C [string toupper $cdl]; set L [string toupper $layout]
+    set faults {}
+    set cnt {}
+    foreach p $C { dict incr cnt $p }
+    dict for {p k} $cnt {
+        if {$k > 1} { lappend faults "CDL .subckt: port $p given $k times" }
+    }
+    foreach p $D {
+        if {$p ni $C} { lappend faults "CDL .subckt: declared pin $p missing" }
+    }
+    foreach p [dict keys $cnt] {
+        if {$p ni $D} { lappend faults "CDL .subckt: port $p is not a declared pin" }
+    }
+    if {![llength $faults] && $C ne $D} {
+        set diff {}; set k 0
+        foreach c $C d $D {
+            incr k
+            if {$c ne $d} { lappend diff [list $k $c $d] }
+        }
+        if {[llength $diff] == 2 && [lindex $diff 0 1] eq [lindex $diff 1 2]
+            && [lindex $diff 1 1] eq [lindex $diff 0 2]} {
+            lappend faults "CDL .subckt: ports [lindex $diff 0 2] and [lindex $diff 1 2] exchanged\
+                (positions [lindex $diff 0 0] and [lindex $diff 1 0] hold [lindex $diff 0 1] and\
+                [lindex $diff 1 1])"
+        } else {
+            lappend faults "CDL .subckt: port order differs from the declared pins at\
+                [join [lmap x $diff { format "position %d (%s, declared %s)" {*}$x }] {, }]"
+        }
+    }
+    set lcnt {}
+    foreach p $L { dict incr lcnt $p }
+    dict for {p k} $lcnt {
+        if {$k > 1} { lappend faults "layout: top-level pin $p on $k nets" }
+        if {$p ni $D} { lappend faults "layout: top-level pin $p is not a declared pin" }
+    }
+    foreach p $D {
+        if {![dict exists $lcnt $p]} { lappend faults "layout: declared pin $p has no top-level pin" }
+    }
+    return $faults
+}
+
 proc hovrat::write_file {path text} {
     file mkdir [file dirname $path]
     set fh [open $path w]; puts -nonewline $fh $text; close $fh
