@@ -151,7 +151,7 @@ row usrc_drc    cell usrc_mini kind binding brief {(sign-off)} limit 0 unit coun
     cond {KLayout deck, main, extra and antenna rules (FEOL and BEOL), no density}
 row usrc_lvs    cell usrc_mini kind binding brief {(sign-off)} limit 1 unit count side min \
     stat sign-off bench lvs figure match netlists layout \
-    cond {KLayout deck, deep mode, pins and device sizes against the CDL form}
+    cond {KLayout deck, deep mode, devices, sizes and pin names against the CDL form; the CDL .subckt port order and the layout top-level pins against the declared pins}
 row usrc_geom   cell usrc_mini kind binding brief {(sign-off)} limit 0 unit count side max \
     stat sign-off bench geom figure faults netlists layout \
     cond {dummy ring complete around the active array, no metal over the source devices, A B and R on one common centroid in the sizing's placement}
@@ -203,7 +203,7 @@ row arr_drc     cell usrc_array kind binding brief {(sign-off)} limit 0 unit cou
     cond {KLayout deck, main, extra and antenna rules (FEOL and BEOL), no density}
 row arr_lvs     cell usrc_array kind binding brief {(sign-off)} limit 1 unit count side min \
     stat sign-off bench lvs figure match netlists layout \
-    cond {KLayout deck, deep mode, pins and device sizes against the CDL form}
+    cond {KLayout deck, deep mode, devices, sizes and pin names against the CDL form; the CDL .subckt port order and the layout top-level pins against the declared pins}
 row arr_geom    cell usrc_array kind binding brief {(sign-off)} limit 0 unit count side max \
     stat sign-off bench geom figure faults netlists layout \
     cond {dummy ring complete around the 8 x 8 array, no metal over the source devices, every unit, bit and the reference on one common centroid in the sizing's placement}
@@ -256,7 +256,7 @@ row div_drc     cell idiv kind binding brief {(sign-off)} limit 0 unit count sid
     cond {KLayout deck, main, extra and antenna rules (FEOL and BEOL), no density}
 row div_lvs     cell idiv kind binding brief {(sign-off)} limit 1 unit count side min \
     stat sign-off bench lvs figure match netlists layout \
-    cond {KLayout deck, deep mode, pins and resistor sizes against the CDL form}
+    cond {KLayout deck, deep mode, resistors, sizes and pin names against the CDL form; the CDL .subckt port order and the layout top-level pins against the declared pins}
 row div_geom    cell idiv kind binding brief {(sign-off)} limit 0 unit count side max \
     stat sign-off bench geom figure faults netlists layout \
     cond {2 x 31 unit bodies on one lattice between end dummies, no metal over a body, every role by connectivity in the sizing's placement, mirror-symmetric about the centre column, every role's centroid on the axis}

@@ -1,7 +1,9 @@
 # cell.tcl: what the shared flow needs of usrc_mini (read by hovrat::cell, lib/hovrat.tcl).
 # Plain Tcl, no packages, no kit: the Makefile reads it through flow/cellinfo.tcl.
 #
-#   pins       the subckt pins, in order (source netlist, CDL, extracted netlist, benches)
+#   pins       the subckt pins, in order (source netlist, CDL, extracted netlist, benches);
+#              the LVS gate holds the CDL's .subckt port order and the layout's top-level
+#              pins to them (flow/lvs.tcl)
 #   benches    the simulation benches (cells/usrc_mini/benches/<bench>.tcl), in run order,
 #              each with the netlists it runs on (schematic = the source netlist's sim
 #              form, rc = the R+C extraction)

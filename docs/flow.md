@@ -67,7 +67,7 @@ Every parameter is checked before anything is drawn.
 | netlist | `flow/netlist.tcl` (`hovrat::netlist`) | `cells/<cell>/<cell>.sp`, `sizing.tcl` | `B/netlist/<cell>.sim.spice`, `B/netlist/<cell>.cdl` |
 | layout | `cells/<cell>/layout.tcl` (Magic, batch, `lib/layout.tcl`) | `sizing.tcl`, `cell.tcl` variants | `B/layout/<variant>/<cell>.gds` |
 | drc | `flow/drc.tcl` | GDS | `B/drc/<variant>/result.tcl` |
-| lvs | `flow/lvs.tcl` | GDS + CDL | `B/lvs/<variant>/result.tcl` |
+| lvs | `flow/lvs.tcl` (the kit deck; the ports against `cell.tcl` pins) | GDS + CDL | `B/lvs/<variant>/result.tcl` |
 | geometry | `flow/geomcheck.tcl` (reads GDS in Tcl, its own Magic extraction for the nets) | GDS + sizing | `B/geom/<variant>/result.tcl` |
 | extract | `flow/extract.tcl` (Magic R+C; DC check with the cell's `extract_check.sp`) | GDS (`EXTRACT_FROM`, default ok) | `B/extract/result.tcl`, `B/extract/<cell>.rc.spice` |
 | benches | `flow/sim.tcl <cell> <bench> ...` + `cells/<cell>/benches/*.tcl` | sim netlist or RC netlist | `B/sim/<mode>/<bench>-<netlist>/result.tcl` |
@@ -96,6 +96,17 @@ Layout variants (declared in each `cell.tcl`, read by `layout.tcl`, the Makefile
 (`B/<gate>/<variant>/result.tcl`); the tests hold those results against their own copy of
 what must happen (`tests/test_drc_lvs.tcl`, `tests/test_geom_extract.tcl` for usrc_mini,
 `tests/test_array_faults.tcl` for usrc_array) and run the other gates they check.
+
+The LVS gate also checks the ports. The kit's deck matches the top-level pins by name and
+never compares the order of the `.subckt` ports: it passes a CDL with two ports exchanged,
+one left out, one added or one given twice, while every bench and parent places the cell
+by position. `flow/lvs.tcl` holds the CDL's `.subckt` ports (continuation lines read) to
+the declared pins (`cell.tcl` pins) in their order, and the layout's top-level pins (the
+deck's extracted top circuit) to their set; a fault fails the gate (figure match 0, detail
+ports faults) and names the ports. `tests/test_lvs_ports.tcl` plants these on every cell's
+own layout and CDL, with the split (`+`) form of the line, and two pin labels exchanged in
+the layout: the deck fails that one, as the devices on the two nets differ (two pins that
+were interchangeable in the circuit would pass, and no parent could tell them apart).
 
 usrc_mini:
 

@@ -38,6 +38,9 @@ Workplace:
   per step, never delete another step's output).
 - KLayout extra-rules DRC multithreaded once hung for 28 min: pass --density_thr=1 (or --mp=1)
   and --no_density. run_lvs.py needs --run_mode=deep and exits 0 on a mismatch: read the verdict.
+  It matches the top-level pins by name and never compares the order of the .subckt ports:
+  flow/lvs.tcl holds the CDL's port order and the layout's pin set against the cell's
+  declared pins as well.
 - Read ../shared/kit-notes.md (measured kit/tool facts) before the first flow run; trust what you
   measure over it.
 - Gates: every gate has a case just past its limit (each side, each kind) that must fail and one

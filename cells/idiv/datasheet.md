@@ -16,7 +16,7 @@ positive inside the limit. `brief` is the brief's figure, printed beside the lim
 | ipath_dnl | binding | max \|DNL\| over 256 codes per sample of the differential output I(OUTP) - I(OUTN), array and both dividers at transistor and resistor level in one netlist, the same sample k for both (mos_tt_mismatch, res_typ_mismatch), ideal transimpedance, 27 C 3.3 V | 0.23333 LSB (corner tt, temp 27, vdd 3.3, state code255 code0, ucas replica, sections mos_tt_mismatch res_typ_mismatch) | 0.23394 LSB (corner tt, temp 27, vdd 3.3, state code255 code0, ucas replica, sections mos_tt_mismatch res_typ_mismatch) | <= 0.48 LSB | 0.2467 / 0.2461 | pass | DNL <= 0.5 LSB (the current path's share) |
 | ipath_inl | binding | max \|INL\| (end-point) over 256 codes per sample of I(OUTP) - I(OUTN), array and both dividers in one netlist, the same sample k for both, ideal transimpedance, 27 C 3.3 V | 0.36352 LSB (corner tt, temp 27, vdd 3.3, state code255 code0, ucas replica, sections mos_tt_mismatch res_typ_mismatch) | 0.36991 LSB (corner tt, temp 27, vdd 3.3, state code255 code0, ucas replica, sections mos_tt_mismatch res_typ_mismatch) | <= 0.48 LSB | 0.1165 / 0.1101 | pass | INL <= 0.5 LSB (the current path's share) |
 | div_drc | binding | KLayout deck, main, extra and antenna rules (FEOL and BEOL), no density | 0 count (layout) | 0 count (layout) | <= 0 count | 0 | pass | (sign-off) |
-| div_lvs | binding | KLayout deck, deep mode, pins and resistor sizes against the CDL form | 1 count (layout) | 1 count (layout) | >= 1 count | 0 | pass | (sign-off) |
+| div_lvs | binding | KLayout deck, deep mode, resistors, sizes and pin names against the CDL form; the CDL .subckt port order and the layout top-level pins against the declared pins | 1 count (layout) | 1 count (layout) | >= 1 count | 0 | pass | (sign-off) |
 | div_geom | binding | 2 x 31 unit bodies on one lattice between end dummies, no metal over a body, every role by connectivity in the sizing's placement, mirror-symmetric about the centre column, every role's centroid on the axis | 0 count (layout) | 0 count (layout) | <= 0 count | 0 | pass | (sign-off) |
 | div_ext | binding | Magic R+C extraction with the rppd heads counted once: pins, resistors and sizes equal the schematic's; divider ratios and drops within the stated windows of the schematic's | 1 count (layout) | 1 count (layout) | >= 1 count | 0 | pass | (sign-off) |
 

@@ -15,7 +15,7 @@ positive inside the limit. `brief` is the brief's figure, printed beside the lim
 | usrc_rout | binding | unit A on OUTP, dV/dI at v_sum | 126.51 MOhm (corner ss, temp 125, vdd 3, state S1) | 125.76 MOhm (corner ss, temp 125, vdd 3, state S1) | >= 30 MOhm | 96.51 / 95.76 | pass | (none: from INL) |
 | usrc_comp | binding | lowest output voltage with the unit within 0.1 % of its value at 1.65 V | 0.5359 V (corner ss, temp 125, vdd 3, state S1) | 0.5367 V (corner ss, temp 125, vdd 3, state S1) | <= 0.60 V | 0.0641 / 0.0633 | pass | (none: from the 2 V output swing) |
 | usrc_drc | binding | KLayout deck, main, extra and antenna rules (FEOL and BEOL), no density | 0 count (layout) | 0 count (layout) | <= 0 count | 0 | pass | (sign-off) |
-| usrc_lvs | binding | KLayout deck, deep mode, pins and device sizes against the CDL form | 1 count (layout) | 1 count (layout) | >= 1 count | 0 | pass | (sign-off) |
+| usrc_lvs | binding | KLayout deck, deep mode, devices, sizes and pin names against the CDL form; the CDL .subckt port order and the layout top-level pins against the declared pins | 1 count (layout) | 1 count (layout) | >= 1 count | 0 | pass | (sign-off) |
 | usrc_geom | binding | dummy ring complete around the active array, no metal over the source devices, A B and R on one common centroid in the sizing's placement | 0 count (layout) | 0 count (layout) | <= 0 count | 0 | pass | (sign-off) |
 | usrc_ext | binding | Magic R+C extraction: pins, devices and sizes equal the schematic's; DC unit currents within 0.5 % of the schematic's | 1 count (layout) | 1 count (layout) | >= 1 count | 0 | pass | (sign-off) |
 
