@@ -422,8 +422,15 @@ proc hovrat::port_faults {declared cdl layout} {
                 [join [lmap x $diff { format "position %d (%s, declared %s)" {*}$x }] {, }]"
         }
     }
+    # a net with several pin labels is named by them all, comma-joined (KLayout): a short
     set lcnt {}
-    foreach p $L { dict incr lcnt $p }
+    foreach p $L {
+        set parts [split $p ,]
+        if {[llength $parts] > 1} {
+            lappend faults "layout: pins [join $parts { and }] on one net"
+        }
+        foreach q $parts { dict incr lcnt $q }
+    }
     dict for {p k} $lcnt {
         if {$k > 1} { lappend faults "layout: top-level pin $p on $k nets" }
         if {$p ni $D} { lappend faults "layout: top-level pin $p is not a declared pin" }

@@ -21,8 +21,9 @@
 #   label_swap  the layout with two same-length pin labels exchanged (the CDL as is):
 #               exit 1 by the deck (the devices on the two nets differ), the pin set whole
 # and without KLayout: hovrat::port_faults on the layout's pins (one missing, one extra,
-# one twice) and hovrat::subckt_pins on written files (parameters after the ports, any
-# case, a second .subckt and a missing one named with file and line).
+# one twice, two on one net as KLayout names a short: A,B) and hovrat::subckt_pins on
+# written files (parameters after the ports, any case, a second .subckt and a missing one
+# named with file and line).
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
 source [file join [file dirname [info script]] testlib.tcl]
 set root [hovrat::root]
@@ -253,6 +254,9 @@ dict for {cell p} $plan {
     check "lvs_ports_layout_extra:$cell" {[llength $f] == 1 && [string match "*XPORT*" $f]} $f
     set f [hovrat::port_faults $pins $pins [concat $pins [lindex $pins end]]]
     check "lvs_ports_layout_twice:$cell" {[llength $f] == 1 && [string match "*[lindex $pins end]*2 nets*" $f]} $f
+    set f [hovrat::port_faults $pins $pins [concat [lrange $pins 2 end] [join [lrange $pins 0 1] ,]]]
+    check "lvs_ports_layout_shorted:$cell" {[llength $f] == 1
+        && [string match "*[lindex $pins 0] and [lindex $pins 1] on one net*" $f]} $f
     set f [hovrat::port_faults $pins [string tolower $pins] [string tolower $pins]]
     check "lvs_ports_case_blind:$cell" {$f eq {}} $f
 }
