@@ -16,7 +16,9 @@
 #   mut::runbench bench netlist dir prefix
 #       runs a bench of mut::cell on a planted netlist (schematic, mode mut::runmode) into
 #       dir; the result, or "" after a FAIL check named <prefix><tag> (tag: dir's name)
-#   mut::plant cell name text   writes a planted netlist tests/cases/<cell>_<name>.sim.spice
+#   mut::plant cell name what text ?users?
+#       writes a planted netlist tests/cases/<cell>_<name>.sim.spice (plant_netlist of
+#       testlib.tcl: what was changed and the other tests that use it, in its first lines)
 #   mut::before_ends cell text lines   lines inserted before `.ends <cell>`; "" if none
 #   mut::leak_cases name nl i want row nsw_side runbench agree prefix
 #       a planted leak (nl, i A per off switch at OUTN) run through dc and dc_check: the
@@ -133,11 +135,9 @@ proc mut::runbench {bench netlist dir prefix} {
     return [hovrat::read_result [file join $dir result.tcl]]
 }
 
-proc mut::plant {cell name text} {
+proc mut::plant {cell name what text {users {}}} {
     variable root
-    set nl [file join $root tests cases ${cell}_$name.sim.spice]
-    hovrat::write_file $nl "$text\n"
-    return $nl
+    return [plant_netlist [file join $root tests cases ${cell}_$name.sim.spice] $cell $what $text $users]
 }
 
 proc mut::before_ends {cell text lines} {

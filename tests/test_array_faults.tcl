@@ -95,7 +95,8 @@ set out [file join [hovrat::build_dir] tests array_faults]
 foreach {name f want} {wideU1 1.10 fail wideU1_in 1.005 pass} {
     set w [expr {$f * [dict get $sz w_s]}]
     set nl [file join $root tests cases ${cell}_$name.sim.spice]
-    hovrat::write_file $nl "[hovrat::netlist $src $sz sim [dict create XMU1_1 [dict create w $w] XMU1_2 [dict create w $w]]]\n"
+    plant_netlist $nl $cell "XMU1_1 and XMU1_2 (both halves of unary unit U1) drawn w = [hovrat::um_text $w] ($f x w_s)" \
+        [hovrat::netlist $src $sz sim [dict create XMU1_1 [dict create w $w] XMU1_2 [dict create w $w]]]
     set d [file join $out mc-$name]
     set rc [catch {exec tclsh [file join $root flow sim.tcl] $cell mc schematic $mode -netlist $nl -out $d < /dev/null 2>@1} msg]
     if {![check "netfault_ran:$name" {$rc == 0} [string range $msg end-400 end]]} continue

@@ -87,11 +87,12 @@ proc length_for {r corner temp} {
     set a [expr {[ru $W [expr {$L + 1.0}] $corner $temp] - [ru $W $L $corner $temp]}]
     return [expr {$L + ($r - [ru $W $L $corner $temp]) / $a}]
 }
-# the sim netlist with overrides (instance -> {w .. l ..}) and a header line
+# the sim netlist with overrides (instance -> {w .. l ..}), what was changed in its first
+# lines (the current path's benches use ratio14 and ratio_in too)
+set users {ratio14 test_ipath_faults.tcl ratio_in test_ipath_faults.tcl}
 proc planted {name what overrides} {
     global src sz
-    set t [hovrat::netlist $src $sz sim $overrides]
-    return [mut::plant idiv $name "* planted (test input, tests/test_idiv_faults.tcl): $what\n$t"]
+    return [mut::plant idiv $name $what [hovrat::netlist $src $sz sim $overrides] [expr {[dict exists $::users $name] ? [dict get $::users $name] : {}}]]
 }
 # every resistor of the cell (the sizing's unit list: the netlist's instances)
 proc every {w l} {
@@ -142,7 +143,7 @@ set n3 [regsub -line "^($iN14 \\S+) $pN " $t "\\1 OUTN " t]
 if {$n0 + $n1 + $n2 + $n3 != 4} {
     check fault_idiv_plant_ratio14 0 "could not plant 14:1 ($n0 $n1 $n2 $n3 of 1 1 1 1 edits)"
 } else {
-    dict set cases ratio14 [list nl [mut::plant idiv ratio14 "* planted (test input, tests/test_idiv_faults.tcl): R_o of each divider 14 units ($iP and $iN removed, $iP14 and $iN14 end on OUTP and OUTN)\n$t"] \
+    dict set cases ratio14 [list nl [mut::plant idiv ratio14 "R_o of each divider 14 units ($iP and $iN removed, $iP14 and $iN14 end on OUTP and OUTN)" $t [dict get $users ratio14]] \
         benches {dc dc_check} \
         want [list div_ratio_typ fail div_ratio_max fail div_pn pass div_vdp pass div_agnd [lindex [agnd_pred 14 $L 14 $L] 0]] \
         about {ratio_err_typ 0.0666666666667 0.002}]

@@ -107,8 +107,8 @@ set src [file join $root cells $cell $cell.sp]
 set lcases {}
 foreach {name l} {long660 6.60 long670 6.70 long685 6.85} {
     set o [dict create XRPO15 [dict create l $l] XRNO15 [dict create l $l]]
-    hovrat::write_file [file join $gen ${cell}_$name.sim.spice] \
-        "* planted (tests/test_ipath_faults.tcl): XRPO15 and XRNO15 drawn l = $l um\n[hovrat::netlist $src $sz sim $o]\n"
+    plant_netlist [file join $gen ${cell}_$name.sim.spice] $cell "XRPO15 and XRNO15 drawn l = $l um" \
+        [hovrat::netlist $src $sz sim $o]
     lappend lcases $name
 }
 # case -> the verdict each row must give

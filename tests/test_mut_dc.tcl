@@ -51,7 +51,8 @@ set wide {
 set figof {usrc_i_max i_unit_max usrc_i_min i_unit_min usrc_ab_sys ab_sys_max usrc_leak i_leak_max}
 foreach {name f want} $wide {
     set nl [file join $cases usrc_mini_$name.sim.spice]
-    hovrat::write_file $nl "[hovrat::netlist $src $siz sim [dict create XMA1 [dict create w [expr {$f * $ws}]]]]\n"
+    plant_netlist $nl usrc_mini "XMA1 (one half of unit A) drawn w = [hovrat::um_text [expr {$f * $ws}]] ($f x w_s)" \
+        [hovrat::netlist $src $siz sim [dict create XMA1 [dict create w [expr {$f * $ws}]]]]
     set r [runbench dc $nl dc-$name]
     if {$r eq ""} continue
     check fault_${name}_variant {[dict get $r variant] eq "usrc_mini_$name"} "variant [dict get $r variant]"
@@ -70,7 +71,7 @@ if {$swapped eq $good} {
     check fault_swapA 0 "could not plant the swap"
 } else {
     set nl [file join $cases usrc_mini_swapA.sim.spice]
-    hovrat::write_file $nl "$swapped\n"
+    plant_netlist $nl usrc_mini "the switch gates of unit A swapped: XSAP (to OUTP) on DAB, XSAN (to OUTN) on DA" $swapped
     set r [runbench dc_check $nl dc_check-swapA]
     if {$r ne ""} {
         check fault_swapA_state_sense {[fig $r state_sense] == -1} \
@@ -99,11 +100,10 @@ set leaks {
 set leakruns {}
 foreach {name i want} $leaks {
     set r [format %.6g [expr {$vsum / (2.0 * $i)}]]
-    set t [mut::before_ends usrc_mini $good [list \
-        "* planted (test input): an ideal leak from OUTN to VSS, $i A per off switch at v_sum" \
-        "RLEAKN OUTN VSS $r"]]
+    set what "an ideal leak RLEAKN ($r ohm) from OUTN to VSS, $i A per off switch at v_sum"
+    set t [mut::before_ends usrc_mini $good [list "* planted (test input): $what" "RLEAKN OUTN VSS $r"]]
     if {$t eq ""} { check fault_$name 0 "could not plant the leak"; continue }
-    set nl [mut::plant usrc_mini $name $t]
+    set nl [mut::plant usrc_mini $name $what $t]
     if {[mut::leak_cases $name $nl $i $want usrc_leak runbench agree::dc_leak fault_] ne ""} {
         dict set leakruns $name 1
     }

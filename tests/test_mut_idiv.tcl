@@ -146,7 +146,8 @@ set planted {}
 # pskew: the last unit of divider P's R_o 1 % longer
 set lastP [lindex [lsearch -all -inline -index 4 [dict get $sz units] PO] end 0]
 set lskew [format %.4f [expr {1.01 * [dict get $sz l_r]}]]
-dict set planted pskew [mut::plant idiv pskew "* planted (test input, tests/test_mut_idiv.tcl): $lastP (the last unit of divider P's R_o) drawn l = $lskew um (1 % longer); divider N exact\n[hovrat::netlist $src $sz sim [dict create $lastP [dict create l $lskew]]]"]
+dict set planted pskew [mut::plant idiv pskew "$lastP (the last unit of divider P's R_o) drawn l = $lskew um (1 % longer); divider N exact" \
+    [hovrat::netlist $src $sz sim [dict create $lastP [dict create l $lskew]]]]
 # agndwire: the AGND line both dividers' R_a share through one resistor
 set rw 0.25
 set t [hovrat::netlist $src $sz sim]
@@ -156,7 +157,7 @@ set t [mut::before_ends idiv $t [list "* the AGND wire both dividers' R_a share 
 if {$n != $nra / 4 || $t eq ""} {
     check mut_idiv_plant_agndwire 0 "could not plant the AGND wire ($n R_a string ends of [expr {$nra / 4}] moved to AGNDW)"
 } else {
-    dict set planted agndwire [mut::plant idiv agndwire "* planted (test input, tests/test_mut_idiv.tcl): every R_a string of both dividers ends on AGNDW, joined to the pin AGND by RWAGND ($rw ohm, a stand-in for the extracted AGND wire the two dividers share)\n$t"]
+    dict set planted agndwire [mut::plant idiv agndwire "every R_a string of both dividers ends on AGNDW, joined to the pin AGND by RWAGND ($rw ohm, a stand-in for the extracted AGND wire the two dividers share)" $t]
 }
 set pl {}
 dict for {name nl} $planted {

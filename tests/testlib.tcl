@@ -6,6 +6,14 @@
 #                           `make variants`): expect {variant {gate g verdict v what w} ..};
 #                           w: for DRC the rule that alone must fire ({} a clean run), for
 #                           LVS and geometry an expression on the result r naming the fault
+#   plant_netlist path cell what text ?users?
+#                           writes a planted-fault copy of the netlist of cell (text: its
+#                           simulation form with the fault in it) to path: the cell netlist's
+#                           own header comment (every comment line before its first
+#                           statement) and any comment calling it the source netlist left
+#                           out, and first lines that say it is a deliberate test fault, what
+#                           was changed (what, one line) and which tests use it (the running
+#                           tests/test_*.tcl, which writes it, and the users named). Returns path.
 #   done                    exits 1 when a check failed
 set ::test_failed 0
 proc check {name cond why} {
@@ -62,5 +70,28 @@ proc variant_gates {cell expect} {
             }
         }
     }
+}
+# A planted copy is a test input, never a netlist of the cell: every one the tests write
+# goes through here, so that each says so in its first lines (tests/test_planted_marks.tcl).
+proc plant_netlist {path cell what text {users {}}} {
+    set test [file tail $::argv0]
+    if {![string match test_*.tcl $test]} { error "plant_netlist $path: not written by a tests/test_*.tcl script ($::argv0)" }
+    if {[string trim $what] eq "" || [string first \n $what] >= 0} {
+        error "plant_netlist $path: what was changed must be said on one line, got '$what'"
+    }
+    set lines [split [string trimright $text \n] \n]
+    set i 0
+    while {$i < [llength $lines] && [regexp {^\s*(\*|$)} [lindex $lines $i]]} { incr i }
+    if {$i == [llength $lines]} { error "plant_netlist $path: the text has no statement" }
+    set body {}
+    foreach l [lrange $lines $i end] {
+        if {[regexp {^\s*\*} $l] && [regexp -nocase {source netlist} $l]} continue
+        lappend body $l
+    }
+    set used "tests/$test, which writes it"
+    foreach u $users { append used ", tests/$u" }
+    set head [list "* DELIBERATE TEST FAULT (planted): [string trim $what]" \
+        "* used by $used; not the netlist of the cell $cell (that is cells/$cell/$cell.sp)"]
+    return [hovrat::write_file $path "[join [concat $head $body] \n]\n"]
 }
 proc done {} { exit $::test_failed }
