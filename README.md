@@ -77,7 +77,7 @@ gnuplot-nox) before calling `make test`; it passes with an empty HOME.
 | `lib/hovrat.tcl` | the glue library: kit and tool checks (and the kit's MOS and rppd model figures the hand analyses use), the netlist generator (simulation and CDL forms from one source), the spec reader, verdicts, result files, the unmet list |
 | `lib/plots.tcl` | what the cells' datasheet plots share (readers of the Monte Carlo files, number formats, the worst-sample DNL/INL plot) |
 | `flow/` | the steps, one flow for every cell (no cell named): `netlist.tcl`, `drc.tcl`, `lvs.tcl`, `geomcheck.tcl` (with `gds.tcl`, a GDS reader), `extract.tcl`, `sim.tcl`, `report.tcl` (unmet list, gates, datasheet, times, release check), `plot.tcl` (the datasheet plots a cell declares, gnuplot), `cellinfo.tcl` (a cell's declaration for the Makefile) |
-| `tests/` | `run.tcl` runs every `test_*.tcl`; `agree_*.tcl` (each figure against its independent check), `consist.tcl` (what ran against the spec) and `mutlib.tcl` (mutated copies of the benches) are shared by the tests and the mutation proofs `test_mut_*.tcl`; `cases/` holds the generated inputs (planted-fault netlists, the malformed-table and malformed-netlist cases, written out to `build/tests/cases` at run time), `gdswrite.tcl` the small GDSII writer of the geometry tests' synthetic layouts, `fixtures/` files taken from elsewhere |
+| `tests/` | `run.tcl` runs every `test_*.tcl`; `agree_*.tcl` (each figure against its independent check), `consist.tcl` (what ran against the spec) and `mutlib.tcl` (mutated copies of the benches) are shared by the tests and the mutation proofs `test_mut_*.tcl`; `cases/` holds the generated inputs (planted-fault netlists, each written by `plant_netlist` of `testlib.tcl`: its first lines say it is a deliberate test fault, what was changed and which tests use it, never that it is the cell's netlist; the malformed-table and malformed-netlist cases, written out to `build/tests/cases` at run time), `gdswrite.tcl` the small GDSII writer of the geometry tests' synthetic layouts, `fixtures/` files taken from elsewhere |
 | `docs/` | `flow.md` (steps and the result format), `rules.md` (the rules every engineer works under) |
 
 Everything a run writes goes to `build/` (ignored): GDS, logs, waveforms, extraction
