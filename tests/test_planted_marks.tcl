@@ -124,7 +124,7 @@ check plant_first_line {[string match "* DELIBERATE TEST FAULT (planted): $what"
 check plant_names_test {[string match "*tests/test_planted_marks.tcl, which writes it*cells/usrc_mini/usrc_mini.sp*" $m2]} "line 2: $m2"
 set wsub [string range $wide [string first ".subckt" $wide] end]
 check plant_body_whole {[string trim $nohead] eq [string trim $wsub]} "the body differs from the planted netlist's"
-check plant_users {[string match "*which writes it, tests/test_ipath_faults.tcl;*" \
+check plant_users {[string match "*which writes it, and by tests/test_ipath_faults.tcl;*" \
     [lindex [split [readf [plant_netlist [file join $T ${cell}_users.sim.spice] $cell $what $wide test_ipath_faults.tcl]] \n] 1]]} \
     "the users are not named on line 2"
 check plant_what_one_line {[catch {plant_netlist [file join $T ${cell}_bad.sim.spice] $cell "two\nlines" $wide}]} \

@@ -89,7 +89,7 @@ proc plant_netlist {path cell what text {users {}}} {
         lappend body $l
     }
     set used "tests/$test, which writes it"
-    foreach u $users { append used ", tests/$u" }
+    foreach u $users { append used ", and by tests/$u" }
     set head [list "* DELIBERATE TEST FAULT (planted): [string trim $what]" \
         "* used by $used; not the netlist of the cell $cell (that is cells/$cell/$cell.sp)"]
     return [hovrat::write_file $path "[join [concat $head $body] \n]\n"]

@@ -1,27 +1,5 @@
-* usrc_array: the unit-source array of the DAC core (issue 6).
-* The one source netlist. `hovrat::netlist` writes from it the simulation form and the
-* LVS form; @name is replaced by the value of name in cells/usrc_array/sizing.tcl (um).
-*
-* 32 units of I_UNIT = 8 uA, each two halves (w_s/l_s, gate UMIRR, source VSS), placed by
-* sizing.tcl (an 8 x 8 array on one common centroid, a ring of 36 dummies around it):
-*   U1..U15  unary units in switching order (U<k> turns on at code 16 k); drain NU<k>,
-*            cascode XMCU<k> (gate UCAS) to CU<k>, switch pair XSU<k>P (gate T<k>, to
-*            OUTP) and XSU<k>N (gate T<k>B, to OUTN)
-*   B0..B3   binary bits of 2^j units; drains NB<j>, one cascode per unit (XMCB<j>_<i>)
-*            to CB<j>, one switch pair per bit made of 2^j unit switches in parallel
-*            (XSB<j>P_<i> gate B<j> to DP, XSB<j>N_<i> gate B<j>B to DN): the inputs of the
-*            15:1 divider
-*   R        the reference, two units (I_REF = 16 uA): drains NR, cascodes XMCR_1, XMCR_2
-*            to UMIRR (diode connection through the cascodes)
-* Cascodes and switches sit outside the array.
-*
-* Pins: UMIRR  reference current in (I_REF = 16 uA), mirror gate line
-*       UCAS   cascode gate line
-*       T<k> T<k>B   switch gates of unary unit k (T<k> high steers it to OUTP)
-*       B<j> B<j>B   switch gates of binary bit j (B<j> high steers it to DP)
-*       OUTP OUTN    unary summing nodes (currents sink into the cell)
-*       DP DN        divider inputs of the binary half
-*       VSS    sources, bulk and substrate
+* DELIBERATE TEST FAULT (planted): an ideal leak RLEAKN (8.48485e+06 ohm) from OUTN to VSS, 5.5e-9 A per off switch at v_sum
+* used by tests/test_mut_array_dc.tcl, which writes it; not the netlist of the cell usrc_array (that is cells/usrc_array/usrc_array.sp)
 .subckt usrc_array UMIRR UCAS T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B T6 T6B T7 T7B T8 T8B T9 T9B T10 T10B T11 T11B T12 T12B T13 T13B T14 T14B T15 T15B B0 B0B B1 B1B B2 B2B B3 B3B OUTP OUTN DP DN VSS
 * reference: four halves, two cascodes
 XMR_1 NR UMIRR VSS VSS sg13_hv_nmos w=9.1u l=8.3u ng=1 m=1
@@ -236,7 +214,6 @@ XMD33 VSS VSS VSS VSS sg13_hv_nmos w=9.1u l=8.3u ng=1 m=1
 XMD34 VSS VSS VSS VSS sg13_hv_nmos w=9.1u l=8.3u ng=1 m=1
 XMD35 VSS VSS VSS VSS sg13_hv_nmos w=9.1u l=8.3u ng=1 m=1
 XMD36 VSS VSS VSS VSS sg13_hv_nmos w=9.1u l=8.3u ng=1 m=1
-* planted (test input): an ideal leak from OUTN to VSS, 5.5e-9 A per off switch at v_sum
+* planted (test input): an ideal leak RLEAKN (8.48485e+06 ohm) from OUTN to VSS, 5.5e-9 A per off switch at v_sum
 RLEAKN OUTN VSS 8.48485e+06
 .ends usrc_array
-

@@ -1,20 +1,5 @@
-* usrc_mini: the spine cell, a mini unit-source array (two unary MSB units A and B).
-* The one source netlist. `hovrat::netlist` writes from it the simulation form
-* (X-calls of the kit subcircuits) and the LVS form (CDL element letters); @name is
-* replaced by the value of name in cells/usrc_mini/sizing.tcl, in um.
-*
-* Array (2 rows x 4 columns of half-unit devices, all w_s/l_s, gates on UMIRR):
-*   R A B R
-*   R B A R
-* ringed by 16 dummies (all terminals on VSS): 4 rows x 6 columns in all.
-* Cascodes (gate UCAS) and the differential switch pairs sit outside the array.
-*
-* Pins: UMIRR  reference current in (I_REF = 16 uA), mirror gate line
-*       UCAS   cascode gate line
-*       DA DAB switch gates of unit A (DA high steers A to OUTP)
-*       DB DBB switch gates of unit B (DB high steers B to OUTP)
-*       OUTP OUTN  summing-node outputs (currents sink into the cell)
-*       VSS    sources, bulk and substrate
+* DELIBERATE TEST FAULT (planted): an ideal leak RLEAKN (8.75e+07 ohm) from OUTN to VSS, 4e-9 A per off switch at v_sum
+* used by tests/test_mut_dc.tcl, which writes it; not the netlist of the cell usrc_mini (that is cells/usrc_mini/usrc_mini.sp)
 .subckt usrc_mini UMIRR UCAS DA DAB DB DBB OUTP OUTN VSS
 * reference: four halves, diode-connected through its cascode pair
 XMR1 NR UMIRR VSS VSS sg13_hv_nmos w=9.1u l=8.3u ng=1 m=1
@@ -52,7 +37,6 @@ XMD13 VSS VSS VSS VSS sg13_hv_nmos w=9.1u l=8.3u ng=1 m=1
 XMD14 VSS VSS VSS VSS sg13_hv_nmos w=9.1u l=8.3u ng=1 m=1
 XMD15 VSS VSS VSS VSS sg13_hv_nmos w=9.1u l=8.3u ng=1 m=1
 XMD16 VSS VSS VSS VSS sg13_hv_nmos w=9.1u l=8.3u ng=1 m=1
-* planted (test input): an ideal leak from OUTN to VSS, 4e-9 A per off switch at v_sum
+* planted (test input): an ideal leak RLEAKN (8.75e+07 ohm) from OUTN to VSS, 4e-9 A per off switch at v_sum
 RLEAKN OUTN VSS 8.75e+07
 .ends usrc_mini
-
