@@ -122,9 +122,11 @@ $$(B_$(1))/geom/%/result.tcl: $$(B_$(1))/layout/%/$(1).gds flow/geomcheck.tcl fl
 	$$(call GATED,HOVRAT_VARIANT=$$* $(TCL) flow/geomcheck.tcl $$< $$(@D) $(1))
 
 # a failing extraction is a recorded gate result; when it wrote no R+C netlist the rc
-# benches record that instead of figures (exit 1), and the build goes on
+# benches record that instead of figures (exit 1), and the build goes on. It extracts at
+# every RC corner the spec table pairs with the corners the cell's rc runs take
+# (<cell>.rc.spice nom, <cell>.rc_<corner>.spice the others)
 $$(B_$(1))/extract/result.tcl $$(B_$(1))/extract/$(1).rc.spice &: $$(B_$(1))/layout/$(EXTRACT_FROM)/$(1).gds \
-      flow/extract.tcl $(LIB) $$(SRC_$(1)) $$(wildcard cells/$(1)/extract_check.sp)
+      flow/extract.tcl $(LIB) $(SPEC) $$(SRC_$(1)) $$(wildcard cells/$(1)/extract_check.sp)
 	$$(call GATED,$(TCL) flow/extract.tcl $$< $$(B_$(1))/extract $(1))
 
 $$(B_$(1))/sim/$$(MODE)/%-schematic/result.tcl: $$(B_$(1))/netlist/$(1).sim.spice $$(BENCHSRC_$(1)) $(SPEC) $(LIB)

@@ -116,7 +116,7 @@ proc ext::lines {text} {
 
 # Summary of a netlist's subckt: pins, devices {name model w l}, R and C counts, C total.
 proc ext::summary {text subckt} {
-    set pins {}; set devs {}; set nr 0; set nc 0; set ctot 0.0; set inside 0
+    set pins {}; set devs {}; set nr 0; set nc 0; set ctot 0.0; set rtot 0.0; set inside 0
     foreach l [lines $text] {
         set t [string trim $l]
         if {$t eq "" || [string index $t 0] eq "*"} continue
@@ -141,11 +141,11 @@ proc ext::summary {text subckt} {
                 set ng [expr {[dict exists $p ng] ? [num [dict get $p ng]] : 1}]
                 lappend devs [list [lindex $toks 0] $model $w $l $m $ng [lrange $pos 0 end-1] $p]
             }
-            R { incr nr }
+            R { incr nr; set rtot [expr {$rtot + [num [lindex $toks 3]]}] }
             C { incr nc; set ctot [expr {$ctot + [num [lindex $toks 3]]}] }
         }
     }
-    return [dict create pins $pins devices $devs r $nr c $nc ctot $ctot]
+    return [dict create pins $pins devices $devs r $nr c $nc ctot $ctot rtot $rtot]
 }
 
 # Multiset key of a device: model, W and L in nm (m and ng expanded into copies).
@@ -161,12 +161,14 @@ proc ext::devkeys {devs} {
 }
 
 # Rewrite Magic's netlist: subckt name and pin order, pre_layout=0, node 0 -> VSS.
-proc ext::rewrite {text flatname pins src} {
+proc ext::rewrite {text flatname pins src {rc nom}} {
     set out {}
     set found 0
     set magpins {}
     variable cell
-    lappend out "* $cell post-layout netlist ([expr {[string match *rc* $src] ? {R+C} : {C only}}]) from Magic"
+    lappend out "* $cell post-layout netlist ([expr {[string match *rc* [file tail $src]] ? {R+C} : {C only}}]) from Magic"
+    # the RC corner, read back by flow/sim.tcl from the netlist a deck included
+    lappend out "* rc_corner $rc: Magic extract style [hovrat::rc_style $rc]"
     lappend out "* written by flow/extract.tcl; MOS carry pre_layout=0, kit resistors postsim=1 (parasitics come from the layout);"
     lappend out "* the substrate node of Magic's parasitic caps is VSS; no model library included."
     foreach l [lines $text] {
@@ -281,9 +283,9 @@ proc ext::merge_caps {rctext ctext} {
     return [list [join $out \n] $cmagic [lsort -unique $floating]]
 }
 
-proc ext::magic_script {gds top flat dir {flatcells {}}} {
+proc ext::magic_script {gds top flat dir {flatcells {}} {style ngspice()}} {
     set fl [hovrat::magic_flatglob $flatcells]
-    return [string map [list @GDS@ $gds @TOP@ $top @FLAT@ $flat @DIR@ $dir @FLATGLOB@ $fl] {
+    return [string map [list @GDS@ $gds @TOP@ $top @FLAT@ $flat @DIR@ $dir @FLATGLOB@ $fl @STYLE@ $style] {
 crashbackups stop
 @FLATGLOB@gds read @GDS@
 if {[lsearch [cellname list allcells] @TOP@] < 0} {
@@ -297,7 +299,7 @@ load @FLAT@
 cellname delete @TOP@
 select top cell
 cd @DIR@
-extract style ngspice()
+extract style @STYLE@
 extract do resistance
 extract all
 set fh [open @DIR@/@FLAT@.ext]
@@ -330,6 +332,54 @@ ext2spice -o @DIR@/magic_rc.spice
 puts "EXTRACT-DONE"
 quit -noprompt
 }]
+}
+
+# One Magic extraction of the GDS at an RC corner (style hovrat::rc_style) in its own
+# folder mdir (emptied of an earlier run's outputs): writes magic_c.spice and
+# magic_rc.spice there; returns the log text. An error names the log: Magic's own
+# EXTRACT-ERROR, an unfinished run, or a style Magic did not take (it keeps the old one).
+proc ext::magic_extract {input top flat mdir flatcells rc kit} {
+    file mkdir $mdir
+    foreach f [glob -nocomplain -directory $mdir *.ext *.spice *.sim *.nodes] { file delete $f }
+    set style [hovrat::rc_style $rc]
+    set script [hovrat::write_file [file join $mdir extract.tcl] [magic_script $input $top $flat $mdir $flatcells $style]]
+    set mlog [file join $mdir magic.log]
+    set pwd [pwd]
+    cd $mdir
+    set mfail [catch {hovrat::run $mlog magic -dnull -noconsole \
+        -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] $script} mrc]
+    cd $pwd
+    if {$mfail} { error "magic: $mrc; see $mlog" }
+    set fh [open $mlog]; set mtxt [read $fh]; close $fh
+    if {[regexp {EXTRACT-ERROR: ([^\n]*)} $mtxt -> m]} { error $m }
+    if {[string first "Extraction style is now \"$style\"" $mtxt] < 0} {
+        error "magic did not take extract style $style (RC corner $rc); see $mlog"
+    }
+    if {![string match *EXTRACT-DONE* $mtxt] || ![file exists [file join $mdir magic_rc.spice]]} {
+        error "magic did not finish (exit $mrc); see $mlog"
+    }
+    return $mtxt
+}
+
+# The RC corners the kit's extraction tech offers: the variants of its style ngspice
+# (nom for ngspice()); an RC corner it lacks is bad input naming the file.
+proc ext::kit_rc_corners {kit corners} {
+    set tf [file join $kit libs.tech magic ihp-sg13g2-extract.tech]
+    if {[catch {open $tf} fh]} { error "bad input: $tf: not readable (the kit's Magic extraction tech)" }
+    set t [read $fh]; close $fh
+    if {![regexp -line {^\s*style\s+ngspice\s+variants\s+(\S+)} $t -> vs]} {
+        error "bad input: $tf: no line 'style ngspice variants ...'"
+    }
+    set have {}
+    foreach v [split $vs ,] {
+        set v [string trim $v ()]
+        lappend have [expr {$v eq "" ? "nom" : $v}]
+    }
+    foreach c $corners {
+        if {$c ni $have || $c eq "lvs"} {
+            error "bad input: RC corner $c (spec conditions rc_pairs, rc_res_pairs, mc_rc_corner): $tf offers style ngspice variants {$have}"
+        }
+    }
 }
 
 # Write and run the cell's verification bench (cell.tcl extract deck: tokens @LIB@ (the
@@ -525,53 +575,63 @@ proc ext::main {argv} {
             set rcfile $input
         } else {
             hovrat::need_tool magic
-            set mdir [file join $outdir magic]
-            file mkdir $mdir
-            foreach f [glob -nocomplain -directory $mdir *.ext *.spice *.sim *.nodes] { file delete $f }
             set flat ${top}_flat
             set flatcells [hovrat::flat_on_read $input $top]
             if {[llength $flatcells]} { dict set det flat_on_input $flatcells }
-            set script [hovrat::write_file [file join $mdir extract.tcl] [magic_script $input $top $flat $mdir $flatcells]]
-            set mlog [file join $mdir magic.log]
-            set pwd [pwd]
-            cd $mdir
-            set mfail [catch {hovrat::run $mlog magic -dnull -noconsole \
-                -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] $script} mrc]
-            cd $pwd
-            if {$mfail} { error "magic: $mrc; see $mlog" }
-            set fh [open $mlog]; set mtxt [read $fh]; close $fh
-            if {[regexp {EXTRACT-ERROR: ([^\n]*)} $mtxt -> m]} { error $m }
-            if {![string match *EXTRACT-DONE* $mtxt] || ![file exists [file join $mdir magic_rc.spice]]} {
-                error "magic did not finish (exit $mrc); see $mlog"
-            }
-            if {[regexp {: (\d+) warnings} $mtxt -> nw]} { dict set fig magic_ext_warnings $nw } else { dict set fig magic_ext_warnings 0 }
             set pins [dict get $sch pins]
-            foreach {tag mf of} [list rc magic_rc.spice $cell.rc.spice c magic_c.spice $cell.c.spice] {
-                set fh [open [file join $mdir $mf]]; set mt [read $fh]; close $fh
-                if {$tag eq "rc"} {
-                    set fh [open [file join $mdir magic_c.spice]]; set ct [read $fh]; close $fh
-                    lassign [merge_caps $mt $ct] mt cmagic floating
-                    dict set fig ccap_total_magic_rc [format %.4g $cmagic]
-                    if {[llength $floating]} { dict set det cap_only_nodes $floating }
+            # one extraction per RC corner the cell's post-layout runs take (nom first:
+            # the one the DC check below verifies); every corner's netlists are checked
+            # alike, and each must have moved from nom the way its name says
+            set rccorners [hovrat::rc_corners_needed $cell]
+            kit_rc_corners $kit $rccorners
+            set rcnets {}
+            foreach rcc $rccorners {
+                set sfx [expr {$rcc eq "nom" ? "" : "_$rcc"}]
+                set mdir [file join $outdir magic$sfx]
+                set mtxt [magic_extract $input $top $flat $mdir $flatcells $rcc $kit]
+                if {[regexp {: (\d+) warnings} $mtxt -> nw]} { dict set fig magic_ext_warnings$sfx $nw } else { dict set fig magic_ext_warnings$sfx 0 }
+                set rcout [hovrat::rc_netlist $outdir $cell $rcc]
+                dict set rcnets $rcc $rcout
+                foreach {tag mf of} [list rc magic_rc.spice $rcout c magic_c.spice [file join $outdir $cell.c$sfx.spice]] {
+                    set fh [open [file join $mdir $mf]]; set mt [read $fh]; close $fh
+                    if {$tag eq "rc"} {
+                        set fh [open [file join $mdir magic_c.spice]]; set ct [read $fh]; close $fh
+                        lassign [merge_caps $mt $ct] mt cmagic floating
+                        dict set fig ccap_total_magic_rc$sfx [format %.4g $cmagic]
+                        if {[llength $floating]} { dict set det cap_only_nodes$sfx $floating }
+                    }
+                    lassign [rewrite $mt $flat $pins [file join $mdir $mf] $rcc] text missing extra magpins
+                    hovrat::write_file $of $text\n
+                    if {[llength $missing]} { set ok 0; dict set det pins_missing_$tag$sfx $missing }
+                    if {[llength $extra]} { dict set det ports_not_in_schematic_$tag$sfx $extra }
+                    lassign [check_netlist $text $sch $tag$sfx fig det] okn s
+                    set ok [expr {$ok && $okn}]
+                    if {$tag eq "rc"} {
+                        dict set fig devices$sfx [llength [dict get $s devices]]
+                        dict set fig rc_elements$sfx [expr {[dict get $s r] + [dict get $s c]}]
+                        dict set fig r_elements$sfx [dict get $s r]
+                        dict set fig c_elements$sfx [dict get $s c]
+                        dict set fig ccap_total$sfx [format %.4g [dict get $s ctot]]
+                        dict set fig r_total$sfx [format %.6g [dict get $s rtot]]
+                    } else {
+                        dict set fig c_only_elements$sfx [dict get $s c]
+                        dict set fig c_only_ccap_total$sfx [format %.4g [dict get $s ctot]]
+                    }
                 }
-                lassign [rewrite $mt $flat $pins [file join $mdir $mf]] text missing extra magpins
-                hovrat::write_file [file join $outdir $of] $text\n
-                if {[llength $missing]} { set ok 0; dict set det pins_missing_$tag $missing }
-                if {[llength $extra]} { dict set det ports_not_in_schematic_$tag $extra }
-                lassign [check_netlist $text $sch $tag fig det] okn s
-                set ok [expr {$ok && $okn}]
-                if {$tag eq "rc"} {
-                    dict set fig devices [llength [dict get $s devices]]
-                    dict set fig rc_elements [expr {[dict get $s r] + [dict get $s c]}]
-                    dict set fig r_elements [dict get $s r]
-                    dict set fig c_elements [dict get $s c]
-                    dict set fig ccap_total [format %.4g [dict get $s ctot]]
-                } else {
-                    dict set fig c_only_elements [dict get $s c]
-                    dict set fig c_only_ccap_total [format %.4g [dict get $s ctot]]
+                # the corner took effect: its total wire R and C against nom's, the way its
+                # name says (h: above, l: below)
+                if {$rcc ne "nom"} {
+                    foreach {q key} {R r_total C ccap_total} {
+                        set hl [string index $rcc [expr {$q eq "R" ? 0 : 2}]]
+                        set a [dict get $fig $key]; set b [dict get $fig $key$sfx]
+                        if {($hl eq "h" && !($b > $a)) || ($hl eq "l" && !($b < $a))} {
+                            set ok 0
+                            dict lappend det rc_corner_not_applied [list $rcc $key $b nom $a]
+                        }
+                    }
                 }
             }
-            set rcfile [file join $outdir $cell.rc.spice]
+            set rcfile [hovrat::rc_netlist $outdir $cell nom]
         }
         set okdc [dc_check $outdir $kit $schfile $rcfile $sz fig det]
         set verdict [expr {$ok && $okdc ? "pass" : "fail"}]
@@ -613,9 +673,10 @@ proc ext::main {argv} {
     if {![llength $corners]} { set corners mos_tt }
     if {![llength $temps]} { set temps 27 }
     dict set res conditions [dict create corners $corners temps $temps supplies $vsrc]
+    if {!$verify_only} { dict set res conditions rc_corners [dict keys $rcnets] }
     dict set res figures $fig
     set d [list input $input netlist $rcfile pre_layout 0 substrate_node VSS]
-    if {!$verify_only} { lappend d c_netlist [file join $outdir $cell.c.spice] }
+    if {!$verify_only} { lappend d c_netlist [file join $outdir $cell.c.spice] rc_netlists $rcnets }
     dict set res detail [concat $d $det]
     hovrat::write_result [file join $outdir result.tcl] $res
     puts "extract $variant: $verdict ($fig) [dict get $res seconds] s"

@@ -489,6 +489,9 @@ namespace eval hovrat {
                      dB 1 dBFS 1 mm2 1 count 1}
     variable kit_corners {tt ss ff sf fs}
     variable res_corners {typ bcs wcs}
+    # the RC corners of the kit's Magic extraction: style ngspice() (nom) and its variants
+    # (hrhc ...: high/low wire and via resistance, high/low capacitance; lvs is no RC corner)
+    variable rc_corners {nom hrhc lrhc hrlc lrlc}
     variable netlist_kinds {schematic rc layout}
 }
 
@@ -759,6 +762,41 @@ proc hovrat::spec_check_conditions {path conds clines} {
             }
         }
     }
+    # the RC corners of the post-layout runs: rc_pairs (device corner -> RC corner) for
+    # every corner of either mode and the Monte Carlo corner; rc_res_pairs (resistor
+    # corner -> RC corner) for every resistor corner, when the table has them;
+    # mc_rc_corner for the Monte Carlo runs
+    if {"rc" in [dict get $conds netlists]} {
+        variable rc_corners
+        foreach k {rc_pairs mc_rc_corner} {
+            if {![dict exists $conds $k]} { error "$path: condition $k is missing (netlists has rc)" }
+        }
+        set need [list rc_pairs [lsort -unique [concat [dict get $conds corners] [dict get $conds corners_ci] [dict get $conds mc_corner]]] kit_corners]
+        if {[dict exists $conds res_corners]} {
+            if {![dict exists $conds rc_res_pairs]} { error "$path: condition rc_res_pairs is missing (the table has res_corners)" }
+            set rc [dict get $conds res_corners]
+            if {[dict exists $conds res_corners_ci]} { lappend rc {*}[dict get $conds res_corners_ci] }
+            if {[dict exists $conds mc_res_corner]} { lappend rc [dict get $conds mc_res_corner] }
+            lappend need rc_res_pairs [lsort -unique $rc] res_corners
+        }
+        foreach {k corners known} $need {
+            set p [dict get $conds $k]
+            if {[catch {dict size $p}] || [llength $p] % 2} {
+                error "[apply $at $k]: condition $k: '$p' is not pairs of corner and RC corner"
+            }
+            variable $known
+            dict for {c r} $p {
+                if {$c ni [set $known]} { error "[apply $at $k]: condition $k: unknown corner '$c' (the kit has: [join [set $known] {, }])" }
+                if {$r ni $rc_corners} { error "[apply $at $k]: condition $k: $c: unknown RC corner '$r' (one of: [join $rc_corners {, }])" }
+            }
+            foreach c $corners {
+                if {![dict exists $p $c]} { error "[apply $at $k]: condition $k: corner $c has no RC corner" }
+            }
+        }
+        if {[dict get $conds mc_rc_corner] ni $rc_corners} {
+            error "[apply $at mc_rc_corner]: condition mc_rc_corner: unknown RC corner '[dict get $conds mc_rc_corner]' (one of: [join $rc_corners {, }])"
+        }
+    }
     if {[dict exists $conds ratio_sys_max]} {
         set v [dict get $conds ratio_sys_max]
         if {![string is double -strict $v] || !($v > 0 && $v < 0.1)} {
@@ -785,6 +823,64 @@ proc hovrat::spec_check_conditions {path conds clines} {
 }
 
 proc hovrat::lambda {args body} { return [list $args $body] }
+
+# ---------------------------------------------------------------- RC corners
+# The Magic extraction style of an RC corner (nom: ngspice(), else ngspice(<corner>)).
+proc hovrat::rc_style {rc} { return [expr {$rc eq "nom" ? "ngspice()" : "ngspice($rc)"}] }
+
+# The R+C netlist of a cell at an RC corner in its extraction folder: nom <cell>.rc.spice
+# (the file the extraction check verifies), the others <cell>.rc_<corner>.spice.
+proc hovrat::rc_netlist {dir cell rc} {
+    return [file join $dir [expr {$rc eq "nom" ? "$cell.rc.spice" : "$cell.rc_$rc.spice"}]]
+}
+
+# The RC corner a post-layout job runs at (conditions: hovrat::spec_conditions): a job of
+# a Monte Carlo bench (runs set mc) at mc_rc_corner; a corner job at its device corner's
+# pair: the MOS section of its deck (mos_<c>) by rc_pairs, a resistor-only deck
+# (res_<c>) by rc_res_pairs. sections: the deck's model sections.
+proc hovrat::rc_corner_of {cond set sections} {
+    if {$set eq "mc"} { return [dict get $cond mc_rc_corner] }
+    foreach fam {mos res} key {rc_pairs rc_res_pairs} {
+        foreach s $sections {
+            if {[regexp "^${fam}_(\w+?)(_mismatch)?\$" $s -> c mm]} {
+                if {$mm ne ""} { return [dict get $cond mc_rc_corner] }
+                if {![dict exists $cond $key $c]} { error "no RC corner for corner $c (spec condition $key)" }
+                return [dict get $cond $key $c]
+            }
+        }
+    }
+    error "no model section in {$sections}: no RC corner"
+}
+
+# The RC corners the post-layout runs of a cell need, over both modes: those of its own
+# rc benches and of the rc benches of the cells that include it (cell.tcl uses). What a
+# bench runs: cell.tcl runs (set corners|mc, models), the defaults of flow/sim.tcl
+# hsim::runs_of (mc* benches: mc; models mos).
+proc hovrat::rc_corners_needed {cell} {
+    set out {}
+    set all {}
+    foreach mode {ci full} { lappend all [spec_conditions $mode] }
+    foreach other [built_cells] {
+        set d [cell $other]
+        foreach b [dict get $d benches] {
+            if {"rc" ni [dict get $d bench_netlists $b]} continue
+            if {$other ne $cell && !([dict exists $d uses $b] && $cell in [dict get $d uses $b])} continue
+            set r [dict create set [expr {[string match mc* $b] ? "mc" : "corners"}] models mos]
+            if {[dict exists $d runs $b]} { set r [dict merge $r [dict get $d runs $b]] }
+            foreach c $all {
+                if {[dict get $r set] eq "mc"} { lappend out [dict get $c mc_rc_corner]; continue }
+                if {"mos" in [dict get $r models]} {
+                    foreach k [dict get $c corners] { lappend out [dict get $c rc_pairs $k] }
+                } else {
+                    foreach k [dict get $c res_corners] { lappend out [dict get $c rc_res_pairs $k] }
+                }
+            }
+        }
+    }
+    # nom first: the corner the extraction check verifies
+    set out [lsort -unique $out]
+    return [concat nom [lsearch -all -inline -not -exact $out nom]]
+}
 
 # The conditions a bench runs in a mode (ci | full), as flow/sim.tcl wants them.
 proc hovrat::spec_conditions {mode {path ""}} {

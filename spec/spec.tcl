@@ -66,6 +66,22 @@ condition ucas_window     {1.22 1.28}
 condition res_corners     {typ bcs wcs}
 condition res_corners_ci  {typ bcs wcs}
 condition mc_res_corner   typ
+# the RC corners of the post-layout (rc) runs: the kit's Magic extraction styles ngspice()
+# (nom) and ngspice(hrhc|lrhc|hrlc|lrlc) (high/low wire and via R, high/low C;
+# libs.tech/magic/ihp-sg13g2-extract.tech), paired with the device and resistor corners.
+# Every post-layout figure is DC: C does not enter it, and its wiring part (drops in the
+# ground and source wiring, the divider's wiring against its rppd) grows with the wire
+# and via R, which the schematic (R = 0) and hr bound from either side: a figure linear
+# in that R (mV drops on 0.5-1 V overdrives and compliances) is worst at one end, and both
+# ends are gated. So every corner that sets a worst case takes hrhc (high R; high C, the
+# slower end for a transient figure), compliance and drops (rows usrc_comp, arr_comp,
+# div_vdp) at ss/ff and wcs, the ratio errors (div_ratio_max, div_pn, div_agnd) at bcs,
+# where the wiring is the largest share of the smaller rppd; the typical corners (tt,
+# typ; the stat typical rows) take nom, as do the Monte Carlo runs (sigma rows at the
+# typical condition). lrhc, hrlc and lrlc lie inside those ends and are not run.
+condition rc_pairs        {tt nom ss hrhc ff hrhc sf hrhc fs hrhc}
+condition rc_res_pairs    {typ nom bcs hrhc wcs hrhc}
+condition mc_rc_corner    nom
 # the AGND offset the divider's dc bench measures the ratio's sensitivity with (V)
 condition agnd_step       1e-3
 # the divider's systematic ratio budget (its own error, rows div_ratio_*, plus the AGND
