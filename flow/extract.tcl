@@ -382,6 +382,21 @@ proc ext::kit_rc_corners {kit corners} {
     }
 }
 
+# Did RC corner rc take effect: its total wire R (figure r_total_<rc>) and capacitance
+# (ccap_total_<rc>) against nom's (r_total, ccap_total), the way its name says (hr/lr:
+# R above/below, hc/lc: C above/below). Returns the disagreements (empty: it did).
+proc ext::rc_moved {rc fig} {
+    set bad {}
+    foreach {pos key} {0 r_total 2 ccap_total} {
+        set hl [string index $rc $pos]
+        set a [dict get $fig $key]; set b [dict get $fig ${key}_$rc]
+        if {($hl eq "h" && !($b > $a)) || ($hl eq "l" && !($b < $a))} {
+            lappend bad [list $rc $key $b nom $a]
+        }
+    }
+    return $bad
+}
+
 # Write and run the cell's verification bench (cell.tcl extract deck: tokens @LIB@ (the
 # kit's cornerMOShv.lib), @RESLIB@ (cornerRES.lib), @NET@ (the netlist); `RES key value`
 # lines) on one netlist; returns dict key -> value.
@@ -618,17 +633,8 @@ proc ext::main {argv} {
                         dict set fig c_only_ccap_total$sfx [format %.4g [dict get $s ctot]]
                     }
                 }
-                # the corner took effect: its total wire R and C against nom's, the way its
-                # name says (h: above, l: below)
                 if {$rcc ne "nom"} {
-                    foreach {q key} {R r_total C ccap_total} {
-                        set hl [string index $rcc [expr {$q eq "R" ? 0 : 2}]]
-                        set a [dict get $fig $key]; set b [dict get $fig $key$sfx]
-                        if {($hl eq "h" && !($b > $a)) || ($hl eq "l" && !($b < $a))} {
-                            set ok 0
-                            dict lappend det rc_corner_not_applied [list $rcc $key $b nom $a]
-                        }
-                    }
+                    foreach m [rc_moved $rcc $fig] { set ok 0; dict lappend det rc_corner_not_applied $m }
                 }
             }
             set rcfile [hovrat::rc_netlist $outdir $cell nom]

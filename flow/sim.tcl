@@ -552,21 +552,22 @@ proc hsim::job_done {name dir ch log args} {
 # records a result without figures and exits 1: the failure stays a gate result, and the
 # build goes on to name it); missing for any other reason it is an error.
 # The standard netlist file of a kind (where the netlist and extract steps write it).
-proc hsim::std_netlist {kind {of ""}} {
+# An rc netlist is that of RC corner rc (default nom: <cell>.rc.spice).
+proc hsim::std_netlist {kind {of ""} {rc nom}} {
     if {$of eq ""} { set of $hsim::cell }
     set b [file join [hovrat::build_dir] $of]
     switch -- $kind {
         schematic { return [file join $b netlist $of.sim.spice] }
-        rc        { return [file join $b extract $of.rc.spice] }
+        rc        { return [hovrat::rc_netlist [file join $b extract] $of $rc] }
     }
     error "netlist kind must be schematic or rc, got '$kind'"
 }
 
-proc hsim::netlist_file {kind {of ""}} {
+proc hsim::netlist_file {kind {of ""} {rc nom}} {
     set cell [expr {$of eq "" ? $hsim::cell : $of}]
     set root [hovrat::root]
     set b [file join [hovrat::build_dir] $cell]
-    set f [std_netlist $kind $cell]
+    set f [std_netlist $kind $cell $rc]
     switch -- $kind {
         schematic {
             set src [file join $root cells $cell $cell.sp]
@@ -586,7 +587,7 @@ proc hsim::netlist_file {kind {of ""}} {
                     set why [expr {[dict exists $res detail error] ? [dict get $res detail error] : "see $r"}]
                     error "upstream: the extraction gate failed and wrote no R+C netlist ($why)"
                 }
-                error "$f: no R+C extracted netlist (run flow/extract.tcl first)"
+                error "$f: no R+C extracted netlist of RC corner $rc (run flow/extract.tcl first)"
             }
             return $f
         }
@@ -625,6 +626,71 @@ proc hsim::check_netlist {f decl} {
     if {$pins ne $want} {
         error "$f:$start: .subckt $cell pins are {$pins}, the benches expect {$want}"
     }
+}
+
+# ---------------------------------------------------------------- RC corners
+# The post-layout jobs of a bench at their RC corners (spec conditions rc_pairs,
+# rc_res_pairs, mc_rc_corner; hovrat::rc_corner_of): each job's deck includes the R+C
+# netlists (this cell's and those of the cells it uses) of the RC corner paired with the
+# model sections of that deck; nom is the netlist the bench was given. One step on the
+# job list, whatever made it. An RC corner's netlist missing because the extraction
+# gate failed raises "upstream: ...", as for nom.
+proc hsim::rc_jobs {ctx jobs} {
+    set set [dict get $ctx runs set]
+    set out {}
+    foreach j $jobs {
+        set secs {}
+        foreach line [split [dict get $j deck] \n] {
+            if {[regexp -nocase {^\s*\.lib\s+\S+\s+(\S+)\s*$} $line -> sec]} { lappend secs [string tolower $sec] }
+        }
+        if {[catch {hovrat::rc_corner_of [dict get $ctx cond] $set $secs} rc]} {
+            error "[dict get $ctx bench] job [dict get $j name]: $rc"
+        }
+        if {$rc ne "nom"} {
+            set map [list [dict get $ctx netlist] [file normalize [netlist_file rc [dict get $ctx cell] $rc]]]
+            dict for {other f} [dict get $ctx uses] {
+                lappend map $f [file normalize [netlist_file rc $other $rc]]
+            }
+            set lines {}
+            foreach line [split [dict get $j deck] \n] {
+                if {[regexp -nocase {^(\s*\.inc(?:lude)?\s+)(\S+)\s*$} $line -> head f] && [dict exists $map $f]} {
+                    set line "$head[dict get $map $f]"
+                }
+                lappend lines $line
+            }
+            dict set j deck [join $lines \n]
+        }
+        lappend out $j
+    }
+    return $out
+}
+
+# What each post-layout run included, read back from the deck that ran: dict job ->
+# {corner C sections {..} rc R files {..}}, R the RC corner the header of every included
+# extracted netlist names (`* rc_corner R`, flow/extract.tcl); included netlists of two
+# RC corners in one deck, or none naming one, are an error naming the deck.
+proc hsim::rc_runs {runs} {
+    set out {}
+    foreach name [lsort [dict keys $runs]] {
+        set run [dict get $runs $name]
+        set f [file join [dict get $run dir] deck.sp]
+        set rcs {}; set files {}
+        foreach line [split [hsim::readfile $f] \n] {
+            if {![regexp -nocase {^\s*\.inc(?:lude)?\s+(\S+)\s*$} $line -> inc]} continue
+            if {[catch {open $inc} fh]} { error "$f: included file $inc not readable" }
+            set head [read $fh 2000]; close $fh
+            if {[regexp -line {^\* rc_corner (\S+):} $head -> rc]} {
+                lappend files $inc
+                if {$rc ni $rcs} { lappend rcs $rc }
+            }
+        }
+        if {[llength $rcs] != 1} {
+            error "$f: the deck includes extracted netlists of RC corners {$rcs} (want exactly one)"
+        }
+        dict set out $name [dict create corner [hsim::deck_corner $run] \
+            sections [hsim::deck_sections $run] rc [lindex $rcs 0] files $files]
+    }
+    return $out
 }
 
 # ---------------------------------------------------------------- main
@@ -822,6 +888,13 @@ proc hsim::main {argv} {
     set rfile [file join $out result.tcl]
     if {[file exists $rfile]} { file rename -force $rfile [file join $out result.prev.tcl] }
     set jobs [hbench::${bench}::jobs $ctx]
+    # post-layout: each job at its RC corner (the planted netlists of -netlist run as given)
+    if {$kind eq "rc" && $variant eq "ok"} {
+        if {[catch {rc_jobs $ctx $jobs} jobs]} {
+            if {![string match upstream:* $jobs]} { error $jobs }
+            return [upstream_failed $cell $bench $kind $mode [dict get $opts -out] $variant $t0 $jobs]
+        }
+    }
     if {$reuse ne ""} {
         set runs [reuse_runs $reuse $jobs]
     } else {
@@ -838,6 +911,15 @@ proc hsim::main {argv} {
             if {![dict exists $conds $k] && ![catch {deck_value $run0 $elem} v]} { dict set conds $k $v }
         }
     }
+    # the RC corner of each post-layout run, read back from its deck (and the list of
+    # them among the conditions)
+    set rcr {}
+    if {$kind eq "rc" && $variant eq "ok"} {
+        set rcr [rc_runs $runs]
+        set rcs {}
+        dict for {j r} $rcr { if {[dict get $r rc] ni $rcs} { lappend rcs [dict get $r rc] } }
+        dict set conds rc_corners $rcs
+    }
     set result [dict create step $bench netlist $kind variant $variant mode $mode \
         seconds [hovrat::since $t0] netlist_file $nl \
         conditions $conds \
@@ -845,6 +927,7 @@ proc hsim::main {argv} {
         where [dict get $red where] \
         detail [dict get $red detail]]
     if {[dict size $uses]} { dict set result uses_files $uses }
+    if {[dict size $rcr]} { dict set result rc_runs $rcr }
     if {$reuse ne ""} { dict set result reduced_from $reuse }
     hovrat::write_result [file join $out result.tcl] $result
     puts "$bench $kind $mode ($variant): [dict get $result seconds] s -> [file join $out result.tcl]"

@@ -842,7 +842,7 @@ proc hovrat::rc_corner_of {cond set sections} {
     if {$set eq "mc"} { return [dict get $cond mc_rc_corner] }
     foreach fam {mos res} key {rc_pairs rc_res_pairs} {
         foreach s $sections {
-            if {[regexp "^${fam}_(\w+?)(_mismatch)?\$" $s -> c mm]} {
+            if {[regexp "^${fam}_(\\w+?)(_mismatch)?\$" $s -> c mm]} {
                 if {$mm ne ""} { return [dict get $cond mc_rc_corner] }
                 if {![dict exists $cond $key $c]} { error "no RC corner for corner $c (spec condition $key)" }
                 return [dict get $cond $key $c]

@@ -133,3 +133,40 @@ proc consist::result {bench result want {decl {}}} {
     }
     return $bad
 }
+
+# The RC corner each post-layout run took (result rc_runs: job -> {corner sections rc},
+# read back by flow/sim.tcl from the netlists its deck included) against the spec table's
+# pairs, written here again on purpose: a Monte Carlo bench's runs (runs set mc) and any
+# deck on a _mismatch section at mc_rc_corner; a corner run at rc_pairs of its MOS
+# section's corner, a resistor-only deck at rc_res_pairs. Every device corner that ran
+# must have run at its pair, and every run's included netlists at one RC corner.
+proc consist::rc_pairs {bench result want {decl {}}} {
+    if {![dict exists $result rc_runs] || ![dict size [dict get $result rc_runs]]} {
+        return [list "$bench: the post-layout result records no rc_runs (the RC corner of each run)"]
+    }
+    set bad {}
+    set mc [expr {[dict get [runs $decl $bench] set] eq "mc"}]
+    dict for {job r} [dict get $result rc_runs] {
+        set secs [dict get $r sections]
+        set wantrc ""
+        if {$mc || [llength [lsearch -all -inline -glob $secs *_mismatch]]} {
+            set wantrc [dict get $want mc_rc_corner]
+            set what "mc_rc_corner"
+        } elseif {[llength [set m [lsearch -all -inline -regexp $secs {^mos_}]]]} {
+            set c [string range [lindex $m 0] 4 end]
+            set what "rc_pairs $c"
+            if {[dict exists $want rc_pairs $c]} { set wantrc [dict get $want rc_pairs $c] }
+        } elseif {[llength [set m [lsearch -all -inline -regexp $secs {^res_}]]]} {
+            set c [string range [lindex $m 0] 4 end]
+            set what "rc_res_pairs $c"
+            if {[dict exists $want rc_res_pairs $c]} { set wantrc [dict get $want rc_res_pairs $c] }
+        } else {
+            lappend bad "$bench: run $job ran sections {$secs}: no device corner"
+            continue
+        }
+        if {[dict get $r rc] ne $wantrc} {
+            lappend bad "$bench: run $job (sections {$secs}) ran at RC corner [dict get $r rc], spec $what: {$wantrc}"
+        }
+    }
+    return $bad
+}

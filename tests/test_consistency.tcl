@@ -57,6 +57,21 @@ foreach cell [hovrat::built_cells] {
                 check "rc_is_extracted:$cell:$b" {[string match *extract/$cell.rc.spice [dict get $r netlist_file]]} \
                     [dict get $r netlist_file]
             }
+            # the RC corner of each post-layout run against the spec table's pairs
+            if {$nl eq "rc"} {
+                set bad [consist::rc_pairs $b $r $want $decl]
+                check "rc_pairs:$cell:$b" {[llength $bad] == 0} [join $bad {; }]
+                if {[dict exists $r rc_runs]} {
+                    dict for {job run} [dict get $r rc_runs] {
+                        foreach f [dict get $run files] {
+                            set rc [dict get $run rc]
+                            set ok [expr {[string match "*extract/$cell.rc*.spice" $f] || [dict exists $decl uses $b]}]
+                            check "rc_netlist_named:$cell:$b:$job:[file tail $f]" {$ok && [file tail $f] eq [file tail [hovrat::rc_netlist . [lindex [split [file tail $f] .] 0] $rc]]} \
+                                "run $job at RC corner $rc included $f"
+                        }
+                    }
+                }
+            }
             # the other cells the bench includes (cell.tcl uses): their netlist of the same kind
             if {[dict exists $decl uses $b]} {
                 foreach other [dict get $decl uses $b] {

@@ -24,5 +24,12 @@ set bad {
     unknown_mc_res   {^condition mc_res_corner} {typ}                {nokit}                {unknown resistor corner 'nokit'}
     ratio_sys_bad    {^condition ratio_sys_max} {0.0025}             {0.25%}                {is not a relative ratio error}
     agnd_step_bad    {^condition agnd_step}  {1e-3}                  {1}                    {is not a voltage step}
+    rc_pair_missing {^condition rc_pairs}  {sf hrhc }                {}                     {corner sf has no RC corner}
+    rc_pair_unknown {^condition rc_pairs}  {ss hrhc}                 {ss hhrc}              {unknown RC corner 'hhrc'}
+    rc_pair_corner  {^condition rc_pairs}  {ff hrhc}                 {xx hrhc}              {unknown corner 'xx'}
+    rc_pair_odd     {^condition rc_pairs}  {fs hrhc}                 {fs}                   {not pairs of corner and RC corner}
+    rc_res_missing  {^condition rc_res_pairs} {bcs hrhc }            {}                     {corner bcs has no RC corner}
+    rc_res_unknown  {^condition rc_res_pairs} {wcs hrhc}             {wcs lvs}              {unknown RC corner 'lvs'}
+    mc_rc_unknown   {^condition mc_rc_corner} {nom}                  {nokit}                {unknown RC corner 'nokit'}
     unbalanced      {^row vocm }           {brief \{output}          {brief \{\{output}     {unbalanced}
 }
