@@ -40,10 +40,14 @@ proc fmtmargin {m row} {
     return [fmtnum $row [dict get $m margin] 4]
 }
 
+# The conditions of a figure's worst case; for a post-layout figure also the RC corner its
+# run took (hovrat::row_measure rc_corner, from the result's rc_runs).
 proc where_text {m} {
-    if {[dict get $m state] ne "measured" || [dict get $m where] eq ""} { return "" }
+    if {[dict get $m state] ne "measured"} { return "" }
     set parts {}
     dict for {k v} [dict get $m where] { lappend parts "$k $v" }
+    if {[dict exists $m rc_corner] && [llength [dict get $m rc_corner]]} { lappend parts "RC [join [dict get $m rc_corner] /]" }
+    if {![llength $parts]} { return "" }
     return " ([join $parts {, }])"
 }
 
@@ -109,6 +113,9 @@ proc datasheet {mode cell out} {
     lappend L "this run (mode `$mode`); do not edit by hand. Hand analysis and sizing:"
     lappend L "cells/$cell/sizing.tcl. Values are SI figures converted to the row's unit; margin is"
     lappend L "positive inside the limit. `brief` is the brief's figure, printed beside the limit."
+    lappend L "A post-layout value names the RC corner (Magic extraction style) its worst case ran on;"
+    lappend L "the pairs of RC and device corners are the spec's conditions rc_pairs, rc_res_pairs and"
+    lappend L "mc_rc_corner."
     lappend L ""
     lappend L "| row | kind | condition | schematic | post-layout (R+C) | limit | margin (sch / rc) | verdict | brief |"
     lappend L "|---|---|---|---|---|---|---|---|---|"

@@ -966,7 +966,18 @@ proc hovrat::row_measure {row netlist mode} {
     set where {}
     if {[dict exists $res where $fig]} { set where [dict get $res where $fig] }
     set secs [expr {[dict exists $res seconds] ? [dict get $res seconds] : ""}]
-    return [dict merge $v [dict create state measured si $si where $where path $p seconds $secs]]
+    set m [dict merge $v [dict create state measured si $si where $where path $p seconds $secs]]
+    # a post-layout figure: the RC corner of the runs at its worst case's corner (all
+    # of the result's runs when the where-dict names no corner), from the result's rc_runs
+    if {[dict exists $res rc_runs]} {
+        set rcs {}
+        dict for {job r} [dict get $res rc_runs] {
+            if {[dict exists $where corner] && [dict get $r corner] ne [dict get $where corner]} continue
+            if {[dict get $r rc] ni $rcs} { lappend rcs [dict get $r rc] }
+        }
+        dict set m rc_corner [lsort $rcs]
+    }
+    return $m
 }
 
 # Every row with its measurements: list of {id row {netlist meas ...}}.

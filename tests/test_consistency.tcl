@@ -33,6 +33,23 @@ foreach cell [hovrat::built_cells] {
         }
     }
 
+    # the extraction ran at every RC corner the cell's post-layout runs take, each netlist
+    # naming its corner in its header
+    set xr [file join [hovrat::build_dir] $cell extract result.tcl]
+    if {[check "extracted:$cell" {[file exists $xr]} "no $xr"]} {
+        set x [hovrat::read_result $xr]
+        set need [hovrat::rc_corners_needed $cell]
+        set got [expr {[dict exists $x conditions rc_corners] ? [dict get $x conditions rc_corners] : {}}]
+        check "extract_rc_corners:$cell" {$got eq $need} "extracted at {$got}, the rc runs take {$need}"
+        foreach rcc $got {
+            set f [hovrat::rc_netlist [file dirname $xr] $cell $rcc]
+            set head ""
+            if {[file exists $f]} { set fh [open $f]; set head [read $fh 2000]; close $fh }
+            check "extract_rc_header:$cell:$rcc" {[regexp -line "^\\* rc_corner $rcc: Magic extract style [string map {( \\( ) \\)} [hovrat::rc_style $rcc]]\$" $head]} \
+                "$f: [string range $head 0 200]"
+        }
+    }
+
     # every row's bench is one the flow runs
     dict for {id row} [dict get $spec rows] {
         set b [dict get $row bench]
@@ -57,20 +74,23 @@ foreach cell [hovrat::built_cells] {
                 check "rc_is_extracted:$cell:$b" {[string match *extract/$cell.rc.spice [dict get $r netlist_file]]} \
                     [dict get $r netlist_file]
             }
-            # the RC corner of each post-layout run against the spec table's pairs
+            # the RC corner of each post-layout run against the spec table's pairs, and the
+            # netlists it included: each the extraction's file of that RC corner
             if {$nl eq "rc"} {
                 set bad [consist::rc_pairs $b $r $want $decl]
                 check "rc_pairs:$cell:$b" {[llength $bad] == 0} [join $bad {; }]
+                set bad {}
                 if {[dict exists $r rc_runs]} {
                     dict for {job run} [dict get $r rc_runs] {
                         foreach f [dict get $run files] {
-                            set rc [dict get $run rc]
-                            set ok [expr {[string match "*extract/$cell.rc*.spice" $f] || [dict exists $decl uses $b]}]
-                            check "rc_netlist_named:$cell:$b:$job:[file tail $f]" {$ok && [file tail $f] eq [file tail [hovrat::rc_netlist . [lindex [split [file tail $f] .] 0] $rc]]} \
-                                "run $job at RC corner $rc included $f"
+                            set of [lindex [split [file tail $f] .] 0]
+                            if {$f ne [file normalize [hovrat::rc_netlist [file join [hovrat::build_dir] $of extract] $of [dict get $run rc]]]} {
+                                lappend bad "run $job at [dict get $run rc] included $f"
+                            }
                         }
                     }
                 }
+                check "rc_netlists_of_corner:$cell:$b" {![llength $bad]} [join $bad {; }]
             }
             # the other cells the bench includes (cell.tcl uses): their netlist of the same kind
             if {[dict exists $decl uses $b]} {
