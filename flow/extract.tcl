@@ -6,9 +6,16 @@
 # The cell (its top cell in the GDS, its subckt) declares its pins and the DC verification
 # bench in cells/<cell>/cell.tcl (hovrat::cell, key extract).
 #
-# Magic (batch, the kit's magicrc) reads the GDS (the cells that hold a resistor body
+# RC corners: the extraction runs once per RC corner the cell's post-layout runs take
+# (hovrat::rc_corners_needed: the spec's rc_pairs, rc_res_pairs, mc_rc_corner over the
+# corners of its rc benches and of the rc benches that include it), nom (style ngspice())
+# first, each in its own folder <outdir>/magic (nom) or magic_<corner> (ext::magic_extract,
+# the one Magic invocation); nom writes <cell>.rc.spice and <cell>.c.spice, another corner
+# <cell>.rc_<corner>.spice and <cell>.c_<corner>.spice, each netlist headed
+# `* rc_corner <corner>: ...` (flow/sim.tcl reads it back). Per corner, Magic
+# (batch, the kit's magicrc) reads the GDS (the cells that hold a resistor body
 # flattened while it reads: hovrat::flat_on_read), flattens the top cell (subcell labels
-# dropped, top-level labels and ports kept), extracts with the ngspice() style, then
+# dropped, top-level labels and ports kept), extracts with the corner's style, then
 #   extract do resistance; extract all; ext2sim; extresist all (tolerance 10);
 #   ext2spice cthresh 0 rthresh 0, extresist off  -> <outdir>/<cell>.c.spice (C only)
 #   ext2spice cthresh 0 rthresh 0, extresist on   -> R network for <cell>.rc.spice
@@ -58,7 +65,8 @@
 # `.option rshunt` (flow/sim.tcl sets it for rc; the extraction check deck of a resistor
 # cell sets it, on both netlists); metal resistors are plain R.
 #
-# Verification (all must hold for verdict pass):
+# Verification (all must hold for verdict pass; the structural checks on every RC
+# corner's netlists, the DC bench on nom's):
 #   - device count and the multiset of (model, W, L) equal the schematic's (the sim form
 #     of cells/<cell>/<cell>.sp with its sizing.tcl, generated here, not read from the
 #     netlist step); pins equal the schematic's, in order; pre_layout=0 on every MOS;
@@ -69,9 +77,13 @@
 #     within tol (relative; default ext::tol_rel, 0.5 %) of the schematic's and within
 #     10 % of its nominal (a wrong mirror or a swapped switch fails). A resistor cell's deck
 #     sets `.option rshunt` itself (the bodies float in DC).
+#   - every RC corner but nom took effect: Magic took its style (its log says so; an
+#     unknown style leaves the old one silently), and its total R and C moved from nom's
+#     the way its name says (ext::rc_moved; detail rc_corner_not_applied).
 # Result <outdir>/result.tcl: step extract, verdict, seconds, figures {verified 1|0 devices N
-# rc_elements N ccap_total F r_elements N c_elements N c_only_ccap_total F <figure>_rc ...}
-# (the cell's extraction row gates `verified`).
+# rc_elements N ccap_total F r_total F r_elements N c_elements N c_only_ccap_total F
+# <figure>_rc ...; the same with suffix _<corner> for each other RC corner}, conditions
+# rc_corners, detail rc_netlists (the cell's extraction row gates `verified`).
 # Exit 0 pass; 1 fail (the verification above, or an extraction that went wrong because of
 # the layout: Magic's error, a netlist ngspice cannot run; recorded with verdict fail and
 # the reason as detail error); 2 error (missing file, tool or kit named: stops the build).

@@ -6,7 +6,9 @@
 # The cell declares its pins, benches and netlists in cells/<cell>/cell.tcl (hovrat::cell).
 # Netlists: schematic = build/<cell>/netlist/<cell>.sim.spice (generated here when
 # missing or older than its sources); rc = build/<cell>/extract/<cell>.rc.spice
-# (flow/extract.tcl). -netlist FILE overrides the file (planted faults; the result's
+# (flow/extract.tcl), and each rc job takes the netlist of the RC corner the spec pairs
+# with its deck's corner (<cell>.rc_<corner>.spice; hsim::rc_jobs), recorded as the
+# result's rc_runs. -netlist FILE overrides the file (planted faults; the result's
 # variant is the file name up to its first dot), -out DIR the output folder (default
 # [hovrat::result_path]: build/<cell>/sim/<mode>/<bench>-<netlist>/), -sample K (a bench
 # with samples) runs sample K alone (default folder .../<bench>-<netlist>-k<K>/).

@@ -69,7 +69,7 @@ Every parameter is checked before anything is drawn.
 | drc | `flow/drc.tcl` | GDS | `B/drc/<variant>/result.tcl` |
 | lvs | `flow/lvs.tcl` | GDS + CDL | `B/lvs/<variant>/result.tcl` |
 | geometry | `flow/geomcheck.tcl` (reads GDS in Tcl, its own Magic extraction for the nets) | GDS + sizing | `B/geom/<variant>/result.tcl` |
-| extract | `flow/extract.tcl` (Magic R+C; DC check with the cell's `extract_check.sp`) | GDS (`EXTRACT_FROM`, default ok) | `B/extract/result.tcl`, `B/extract/<cell>.rc.spice` |
+| extract | `flow/extract.tcl` (Magic R+C at each RC corner the cell's rc runs take; DC check with the cell's `extract_check.sp` on nom) | GDS (`EXTRACT_FROM`, default ok) | `B/extract/result.tcl`, `B/extract/<cell>.rc.spice` (nom), `B/extract/<cell>.rc_<corner>.spice` |
 | benches | `flow/sim.tcl <cell> <bench> ...` + `cells/<cell>/benches/*.tcl` | sim netlist or RC netlist | `B/sim/<mode>/<bench>-<netlist>/result.tcl` |
 | datasheet | `flow/report.tcl datasheet` | `spec/spec.tcl` + all result.tcl, the plot records, `cells/<cell>/datasheet_notes.tcl` | `cells/<cell>/datasheet.md` (make), `B/datasheet.ci.md` (make test) |
 | plots | `flow/plot.tcl <mode> <cell> <pngdir>` + `cells/<cell>/plots/<name>.tcl` (gnuplot) | the result files each plot names | `B/plots/<mode>/<name>/` (data, script, record `result.tcl`), PNG in `cells/<cell>/datasheet/` (make) or `B/datasheet.ci/` (make test) |
@@ -187,6 +187,33 @@ transient operating point that is 1.2 % off. A declared extraction figure may ca
 own window: `{key {factor sizing-key} tol}` (default 0.5 %); the deck token `@RESLIB@`
 is cornerRES.lib.
 
+### RC corners
+
+The kit's Magic style `ngspice` has RC corner variants: `ngspice()` (nom) and
+`ngspice(hrhc|lrhc|hrlc|lrlc)` (high/low wire and via resistance, high/low capacitance;
+`libs.tech/magic/ihp-sg13g2-extract.tech`). The spec table pairs them with the corners:
+`rc_pairs` (device corner -> RC corner), `rc_res_pairs` (resistor corner -> RC corner),
+`mc_rc_corner` (the Monte Carlo runs); now tt, typ and Monte Carlo at nom, every other
+corner at hrhc (why: the comment at the conditions in `spec/spec.tcl`). The extraction
+runs once per RC corner the cell's rc benches and the rc benches of the cells that include
+it take (`hovrat::rc_corners_needed`; now nom and hrhc), each in its own Magic folder
+(`B/extract/magic`, `magic_<corner>`), and writes `<cell>.rc.spice` (nom) and
+`<cell>.rc_<corner>.spice`, each headed `* rc_corner <corner>: Magic extract style ...`.
+Every corner's netlists get the same structural check (pins, devices, pre_layout,
+postsim); a corner whose total R (`r_total_<corner>`) or C (`ccap_total_<corner>`) did
+not move from nom's the way its name says, or a style Magic did not take (it keeps the
+old one silently), fails the extraction. The DC check against the schematic runs on nom
+only (its windows are for the nominal wiring). `flow/sim.tcl` maps a post-layout bench's
+job list onto the netlists in one step (`hsim::rc_jobs`): each job's deck includes this
+cell's and the used cells' netlists of the RC corner paired with its model sections (a
+Monte Carlo bench's jobs at `mc_rc_corner`); planted netlists given with `-netlist` run as
+given. The result records `rc_runs` (job -> device corner, sections, RC corner, files),
+read back from the header of every extracted netlist the deck that ran included, and
+`rc_corners` among its conditions; `tests/test_consistency.tcl` compares the pairs that ran
+with the spec's (`consist::rc_pairs`), and the datasheet names the RC corner of each
+post-layout worst case. There is no temperature in Magic's extraction: wire R is the same
+at -40 and 125 C.
+
 ## Gates
 
 Every sign-off step is a gate with its own result: exit 0 pass, 1 fail (recorded in its
@@ -214,6 +241,8 @@ Every step writes one Tcl dict (plain `key value` text, read with `hovrat::read_
                seed_base N samples N ...}   what ngspice RAN, read back (below)
     figures   {name value name value ...}   SI units (A, V, Ohm, relative)
     where     {name {corner c temp t vdd v ...} ...}   condition of each worst-case figure
+    rc_runs   {job {corner c sections {..} rc r files {..}} ...}   (rc benches) the RC
+              corner of each run, read back from the netlists its deck included
     detail    {...}   step-specific (violations per rule, tables run, LVS messages, ...)
 
 Conditions are read back from what ngspice ran, never copied from the spec table: the
