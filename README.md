@@ -97,6 +97,26 @@ rows of blocks not built yet (now the six DAC rows, the two bias-block rows and 
 op-amp's AGND row). No release is cut while the list holds a row (`make release`
 refuses).
 
+## Post-layout corners
+
+Every post-layout (R+C) figure runs at an RC corner of the kit's Magic extraction
+(`ngspice()` nom and its variants hrhc, lrhc, hrlc, lrlc: high/low wire and via R,
+high/low C) paired with its device or resistor corner by the spec table (conditions
+`rc_pairs`, `rc_res_pairs`, `mc_rc_corner`): tt, typ and the Monte Carlo runs at nom,
+every other corner (ss, ff, sf, fs; bcs, wcs) at hrhc. Each cell is extracted once per
+RC corner its post-layout runs take (now nom and hrhc), the datasheet names the RC
+corner of each post-layout worst case, and `tests/test_consistency.tcl` compares the
+corner pairs that ran with the spec's. What this leaves out, plainly:
+
+- lrhc, hrlc and lrlc are never run. Every post-layout figure is DC, so C does not enter
+  it, and its wiring part grows with the wire R: the schematic (R = 0) and hrhc bound it
+  from both sides for a figure linear in that R (the spec's comment says why each pairing
+  is the worst). The low-R corner is thus exercised only through that bound, not
+  measured.
+- tt and typ run at nom only (the typical rows must be typical); a worst case that
+  needed high R at tt would not be seen.
+- Magic's extraction has no temperature: the wire R is the same at -40 and 125 C.
+
 ## Packages
 
 The glue is plain Tcl 8.6 (`tclsh`); `.ci/run` makes sure Debian's `tcl`, `tcllib`, `make`
