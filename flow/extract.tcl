@@ -611,6 +611,10 @@ proc ext::main {argv} {
             # alike, and each must have moved from nom the way its name says
             set rccorners [hovrat::rc_corners_needed $cell]
             kit_rc_corners $kit $rccorners
+            # no netlist of an earlier run may look current after this one failed
+            foreach f [glob -nocomplain -directory $outdir $cell.rc.spice $cell.rc_*.spice $cell.c.spice $cell.c_*.spice] {
+                file delete $f
+            }
             set rcnets {}
             foreach rcc $rccorners {
                 set sfx [expr {$rcc eq "nom" ? "" : "_$rcc"}]
