@@ -69,16 +69,17 @@ condition mc_res_corner   typ
 # the RC corners of the post-layout (rc) runs: the kit's Magic extraction styles ngspice()
 # (nom) and ngspice(hrhc|lrhc|hrlc|lrlc) (high/low wire and via R, high/low C;
 # libs.tech/magic/ihp-sg13g2-extract.tech), paired with the device and resistor corners.
-# Every post-layout figure is DC: C does not enter it, and its wiring part (drops in the
-# ground and source wiring, the divider's wiring against its rppd) grows with the wire
-# and via R, which the schematic (R = 0) and hr bound from either side: a figure linear
-# in that R (mV drops on 0.5-1 V overdrives and compliances) is worst at one end, and both
-# ends are gated. So every corner that sets a worst case takes hrhc (high R; high C, the
-# slower end for a transient figure), compliance and drops (rows usrc_comp, arr_comp,
-# div_vdp) at ss/ff and wcs, the ratio errors (div_ratio_max, div_pn, div_agnd) at bcs,
-# where the wiring is the largest share of the smaller rppd; the typical corners (tt,
-# typ; the stat typical rows) take nom, as do the Monte Carlo runs (sigma rows at the
-# typical condition). lrhc, hrlc and lrlc lie inside those ends and are not run.
+# Every post-layout figure is DC: C does not enter it, and the wiring moves it
+# monotonically with the wire and via R, from the schematic (R = 0, gated too) to hr. So
+# the worst case is at one end: every corner that sets a worst case takes hrhc (high R;
+# high C, the slower end for a transient figure). Measured (ci, ss/ff 125 C; bcs, wcs):
+# usrc_comp 0.5359 / 0.5364 / 0.5367 / 0.5375 V and usrc_rout 126.5 / 126.1 / 125.8 /
+# 125.0 MOhm (schematic / lrlc / nom / hrhc), div_vdp 0.6203 (schematic) / 0.6199 (lrlc)
+# / 0.6185 V (hrhc) at wcs, div_ratio_max at bcs 0.0012 (lrlc) / 0.0019 % (hrhc);
+# div_agnd (a tolerance that grows with the total R) has its worst at the schematic's
+# end (bcs -40 C: 0.170 / 0.1703 / 0.1736 mV). The typical corners (tt, typ; the stat
+# typical rows) take nom, as do the Monte Carlo runs (sigma rows at the typical
+# condition). lrhc, hrlc and lrlc lie between the ends and are not run.
 condition rc_pairs        {tt nom ss hrhc ff hrhc sf hrhc fs hrhc}
 condition rc_res_pairs    {typ nom bcs hrhc wcs hrhc}
 condition mc_rc_corner    nom
