@@ -75,7 +75,8 @@ condition mc_res_corner   typ
 # high C, the slower end for a transient figure). Measured (ci, ss/ff 125 C; bcs, wcs):
 # usrc_comp 0.5359 / 0.5364 / 0.5367 / 0.5375 V and usrc_rout 126.5 / 126.1 / 125.8 /
 # 125.0 MOhm (schematic / lrlc / nom / hrhc), div_vdp 0.6203 (schematic) / 0.6199 (lrlc)
-# / 0.6185 V (hrhc) at wcs, div_ratio_max at bcs 0.0012 (lrlc) / 0.0019 % (hrhc);
+# / 0.6185 V (hrhc) at wcs, div_ratio_max 0.0019 % at bcs with hrhc (with lrlc bcs
+# stays below typ's 0.0012 %);
 # div_agnd (a tolerance that grows with the total R) has its worst at the schematic's
 # end (bcs -40 C: 0.170 / 0.1703 / 0.1736 mV). The typical corners (tt, typ; the stat
 # typical rows) take nom, as do the Monte Carlo runs (sigma rows at the typical
