@@ -132,8 +132,15 @@ tools and the kit are used where the machine has them; no package is fetched at 
   dc_check on rc (67 s: a transient per resistor corner) and ipath on rc (40 s).
 - `make test` on 8 cores from a clean `build/`: about 20 min; `make` (full: 5 corners,
   400 Monte Carlo samples) after it: about 10 min.
+- The RC corners add one Magic extraction per cell (hrhc beside nom) and no simulation
+  (every rc job runs as before, on the netlist of its RC corner). Measured on a loaded
+  machine (load 25-35 on 8 cores, 3 cores pinned): Magic per corner nom / hrhc 78 / 66 s
+  (array), 23 / 40 s (divider), 26 / 22 s (spine); the whole extraction step 196, 77 and
+  55 s. Scaled to the unloaded figures below (the array's extraction 30 s), the extra
+  extractions, with the test extractions of the planted faults, add about a minute to the
+  2-core CI run (35 min before); the CI run was not repeated on an idle machine.
 - The array's sign-off on 2 cores: KLayout DRC (main, extra and antenna rules, one
-  thread) 14 s, LVS 3.5 s, Magic R+C extraction with its DC check 30 s, geometry check
+  thread) 14 s, LVS 3.5 s, Magic R+C extraction (nom) with its DC check 30 s, geometry check
   3.2 s; the spine's: 14 s, 3.8 s, 1.5 s, 0.4 s; the divider's: 21 s, 3.5 s, 4.1 s,
   1.3 s (its layout 1.5 s a variant).
 - One Monte Carlo sample of the whole array (one op, 193 devices, one thread): 0.32 s on
