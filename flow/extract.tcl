@@ -6,9 +6,16 @@
 # The cell (its top cell in the GDS, its subckt) declares its pins and the DC verification
 # bench in cells/<cell>/cell.tcl (hovrat::cell, key extract).
 #
-# Magic (batch, the kit's magicrc) reads the GDS (the cells that hold a resistor body
+# RC corners: the extraction runs once per RC corner the cell's post-layout runs take
+# (hovrat::rc_corners_needed: the spec's rc_pairs, rc_res_pairs, mc_rc_corner over the
+# corners of its rc benches and of the rc benches that include it), nom (style ngspice())
+# first, each in its own folder <outdir>/magic (nom) or magic_<corner> (ext::magic_extract,
+# the one Magic invocation); nom writes <cell>.rc.spice and <cell>.c.spice, another corner
+# <cell>.rc_<corner>.spice and <cell>.c_<corner>.spice, each netlist headed
+# `* rc_corner <corner>: ...` (flow/sim.tcl reads it back). Per corner, Magic
+# (batch, the kit's magicrc) reads the GDS (the cells that hold a resistor body
 # flattened while it reads: hovrat::flat_on_read), flattens the top cell (subcell labels
-# dropped, top-level labels and ports kept), extracts with the ngspice() style, then
+# dropped, top-level labels and ports kept), extracts with the corner's style, then
 #   extract do resistance; extract all; ext2sim; extresist all (tolerance 10);
 #   ext2spice cthresh 0 rthresh 0, extresist off  -> <outdir>/<cell>.c.spice (C only)
 #   ext2spice cthresh 0 rthresh 0, extresist on   -> R network for <cell>.rc.spice
@@ -58,7 +65,8 @@
 # `.option rshunt` (flow/sim.tcl sets it for rc; the extraction check deck of a resistor
 # cell sets it, on both netlists); metal resistors are plain R.
 #
-# Verification (all must hold for verdict pass):
+# Verification (all must hold for verdict pass; the structural checks on every RC
+# corner's netlists, the DC bench on nom's):
 #   - device count and the multiset of (model, W, L) equal the schematic's (the sim form
 #     of cells/<cell>/<cell>.sp with its sizing.tcl, generated here, not read from the
 #     netlist step); pins equal the schematic's, in order; pre_layout=0 on every MOS;
@@ -69,9 +77,13 @@
 #     within tol (relative; default ext::tol_rel, 0.5 %) of the schematic's and within
 #     10 % of its nominal (a wrong mirror or a swapped switch fails). A resistor cell's deck
 #     sets `.option rshunt` itself (the bodies float in DC).
+#   - every RC corner but nom took effect: Magic took its style (its log says so; an
+#     unknown style leaves the old one silently), and its total R and C moved from nom's
+#     the way its name says (ext::rc_moved; detail rc_corner_not_applied).
 # Result <outdir>/result.tcl: step extract, verdict, seconds, figures {verified 1|0 devices N
-# rc_elements N ccap_total F r_elements N c_elements N c_only_ccap_total F <figure>_rc ...}
-# (the cell's extraction row gates `verified`).
+# rc_elements N ccap_total F r_total F r_elements N c_elements N c_only_ccap_total F
+# <figure>_rc ...; the same with suffix _<corner> for each other RC corner}, conditions
+# rc_corners, detail rc_netlists (the cell's extraction row gates `verified`).
 # Exit 0 pass; 1 fail (the verification above, or an extraction that went wrong because of
 # the layout: Magic's error, a netlist ngspice cannot run; recorded with verdict fail and
 # the reason as detail error); 2 error (missing file, tool or kit named: stops the build).
@@ -116,7 +128,7 @@ proc ext::lines {text} {
 
 # Summary of a netlist's subckt: pins, devices {name model w l}, R and C counts, C total.
 proc ext::summary {text subckt} {
-    set pins {}; set devs {}; set nr 0; set nc 0; set ctot 0.0; set inside 0
+    set pins {}; set devs {}; set nr 0; set nc 0; set ctot 0.0; set rtot 0.0; set inside 0
     foreach l [lines $text] {
         set t [string trim $l]
         if {$t eq "" || [string index $t 0] eq "*"} continue
@@ -141,11 +153,11 @@ proc ext::summary {text subckt} {
                 set ng [expr {[dict exists $p ng] ? [num [dict get $p ng]] : 1}]
                 lappend devs [list [lindex $toks 0] $model $w $l $m $ng [lrange $pos 0 end-1] $p]
             }
-            R { incr nr }
+            R { incr nr; set rtot [expr {$rtot + [num [lindex $toks 3]]}] }
             C { incr nc; set ctot [expr {$ctot + [num [lindex $toks 3]]}] }
         }
     }
-    return [dict create pins $pins devices $devs r $nr c $nc ctot $ctot]
+    return [dict create pins $pins devices $devs r $nr c $nc ctot $ctot rtot $rtot]
 }
 
 # Multiset key of a device: model, W and L in nm (m and ng expanded into copies).
@@ -161,12 +173,14 @@ proc ext::devkeys {devs} {
 }
 
 # Rewrite Magic's netlist: subckt name and pin order, pre_layout=0, node 0 -> VSS.
-proc ext::rewrite {text flatname pins src} {
+proc ext::rewrite {text flatname pins src {rc nom}} {
     set out {}
     set found 0
     set magpins {}
     variable cell
-    lappend out "* $cell post-layout netlist ([expr {[string match *rc* $src] ? {R+C} : {C only}}]) from Magic"
+    lappend out "* $cell post-layout netlist ([expr {[string match *rc* [file tail $src]] ? {R+C} : {C only}}]) from Magic"
+    # the RC corner, read back by flow/sim.tcl from the netlist a deck included
+    lappend out "* rc_corner $rc: Magic extract style [hovrat::rc_style $rc]"
     lappend out "* written by flow/extract.tcl; MOS carry pre_layout=0, kit resistors postsim=1 (parasitics come from the layout);"
     lappend out "* the substrate node of Magic's parasitic caps is VSS; no model library included."
     foreach l [lines $text] {
@@ -281,9 +295,9 @@ proc ext::merge_caps {rctext ctext} {
     return [list [join $out \n] $cmagic [lsort -unique $floating]]
 }
 
-proc ext::magic_script {gds top flat dir {flatcells {}}} {
+proc ext::magic_script {gds top flat dir {flatcells {}} {style ngspice()}} {
     set fl [hovrat::magic_flatglob $flatcells]
-    return [string map [list @GDS@ $gds @TOP@ $top @FLAT@ $flat @DIR@ $dir @FLATGLOB@ $fl] {
+    return [string map [list @GDS@ $gds @TOP@ $top @FLAT@ $flat @DIR@ $dir @FLATGLOB@ $fl @STYLE@ $style] {
 crashbackups stop
 @FLATGLOB@gds read @GDS@
 if {[lsearch [cellname list allcells] @TOP@] < 0} {
@@ -297,7 +311,7 @@ load @FLAT@
 cellname delete @TOP@
 select top cell
 cd @DIR@
-extract style ngspice()
+extract style @STYLE@
 extract do resistance
 extract all
 set fh [open @DIR@/@FLAT@.ext]
@@ -330,6 +344,69 @@ ext2spice -o @DIR@/magic_rc.spice
 puts "EXTRACT-DONE"
 quit -noprompt
 }]
+}
+
+# One Magic extraction of the GDS at an RC corner (style hovrat::rc_style) in its own
+# folder mdir (emptied of an earlier run's outputs): writes magic_c.spice and
+# magic_rc.spice there; returns the log text. An error names the log: Magic's own
+# EXTRACT-ERROR, an unfinished run, or a style Magic did not take (it keeps the old one).
+proc ext::magic_extract {input top flat mdir flatcells rc kit} {
+    file mkdir $mdir
+    foreach f [glob -nocomplain -directory $mdir *.ext *.spice *.sim *.nodes] { file delete $f }
+    set style [hovrat::rc_style $rc]
+    set script [hovrat::write_file [file join $mdir extract.tcl] [magic_script $input $top $flat $mdir $flatcells $style]]
+    set mlog [file join $mdir magic.log]
+    set pwd [pwd]
+    cd $mdir
+    set mfail [catch {hovrat::run $mlog magic -dnull -noconsole \
+        -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] $script} mrc]
+    cd $pwd
+    if {$mfail} { error "magic: $mrc; see $mlog" }
+    set fh [open $mlog]; set mtxt [read $fh]; close $fh
+    if {[regexp {EXTRACT-ERROR: ([^\n]*)} $mtxt -> m]} { error $m }
+    if {[string first "Extraction style is now \"$style\"" $mtxt] < 0} {
+        error "magic did not take extract style $style (RC corner $rc); see $mlog"
+    }
+    if {![string match *EXTRACT-DONE* $mtxt] || ![file exists [file join $mdir magic_rc.spice]]} {
+        error "magic did not finish (exit $mrc); see $mlog"
+    }
+    return $mtxt
+}
+
+# The RC corners the kit's extraction tech offers: the variants of its style ngspice
+# (nom for ngspice()); an RC corner it lacks is bad input naming the file.
+proc ext::kit_rc_corners {kit corners} {
+    set tf [file join $kit libs.tech magic ihp-sg13g2-extract.tech]
+    if {[catch {open $tf} fh]} { error "bad input: $tf: not readable (the kit's Magic extraction tech)" }
+    set t [read $fh]; close $fh
+    if {![regexp -line {^\s*style\s+ngspice\s+variants\s+(\S+)} $t -> vs]} {
+        error "bad input: $tf: no line 'style ngspice variants ...'"
+    }
+    set have {}
+    foreach v [split $vs ,] {
+        set v [string trim $v ()]
+        lappend have [expr {$v eq "" ? "nom" : $v}]
+    }
+    foreach c $corners {
+        if {$c ni $have || $c eq "lvs"} {
+            error "bad input: RC corner $c (spec conditions rc_pairs, rc_res_pairs, mc_rc_corner): $tf offers style ngspice variants {$have}"
+        }
+    }
+}
+
+# Did RC corner rc take effect: its total wire R (figure r_total_<rc>) and capacitance
+# (ccap_total_<rc>) against nom's (r_total, ccap_total), the way its name says (hr/lr:
+# R above/below, hc/lc: C above/below). Returns the disagreements (empty: it did).
+proc ext::rc_moved {rc fig} {
+    set bad {}
+    foreach {pos key} {0 r_total 2 ccap_total} {
+        set hl [string index $rc $pos]
+        set a [dict get $fig $key]; set b [dict get $fig ${key}_$rc]
+        if {($hl eq "h" && !($b > $a)) || ($hl eq "l" && !($b < $a))} {
+            lappend bad [list $rc $key $b nom $a]
+        }
+    }
+    return $bad
 }
 
 # Write and run the cell's verification bench (cell.tcl extract deck: tokens @LIB@ (the
@@ -525,53 +602,58 @@ proc ext::main {argv} {
             set rcfile $input
         } else {
             hovrat::need_tool magic
-            set mdir [file join $outdir magic]
-            file mkdir $mdir
-            foreach f [glob -nocomplain -directory $mdir *.ext *.spice *.sim *.nodes] { file delete $f }
             set flat ${top}_flat
             set flatcells [hovrat::flat_on_read $input $top]
             if {[llength $flatcells]} { dict set det flat_on_input $flatcells }
-            set script [hovrat::write_file [file join $mdir extract.tcl] [magic_script $input $top $flat $mdir $flatcells]]
-            set mlog [file join $mdir magic.log]
-            set pwd [pwd]
-            cd $mdir
-            set mfail [catch {hovrat::run $mlog magic -dnull -noconsole \
-                -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] $script} mrc]
-            cd $pwd
-            if {$mfail} { error "magic: $mrc; see $mlog" }
-            set fh [open $mlog]; set mtxt [read $fh]; close $fh
-            if {[regexp {EXTRACT-ERROR: ([^\n]*)} $mtxt -> m]} { error $m }
-            if {![string match *EXTRACT-DONE* $mtxt] || ![file exists [file join $mdir magic_rc.spice]]} {
-                error "magic did not finish (exit $mrc); see $mlog"
-            }
-            if {[regexp {: (\d+) warnings} $mtxt -> nw]} { dict set fig magic_ext_warnings $nw } else { dict set fig magic_ext_warnings 0 }
             set pins [dict get $sch pins]
-            foreach {tag mf of} [list rc magic_rc.spice $cell.rc.spice c magic_c.spice $cell.c.spice] {
-                set fh [open [file join $mdir $mf]]; set mt [read $fh]; close $fh
-                if {$tag eq "rc"} {
-                    set fh [open [file join $mdir magic_c.spice]]; set ct [read $fh]; close $fh
-                    lassign [merge_caps $mt $ct] mt cmagic floating
-                    dict set fig ccap_total_magic_rc [format %.4g $cmagic]
-                    if {[llength $floating]} { dict set det cap_only_nodes $floating }
+            # one extraction per RC corner the cell's post-layout runs take (nom first:
+            # the one the DC check below verifies); every corner's netlists are checked
+            # alike, and each must have moved from nom the way its name says
+            set rccorners [hovrat::rc_corners_needed $cell]
+            kit_rc_corners $kit $rccorners
+            # no netlist of an earlier run may look current after this one failed
+            foreach f [glob -nocomplain -directory $outdir $cell.rc.spice $cell.rc_*.spice $cell.c.spice $cell.c_*.spice] {
+                file delete $f
+            }
+            set rcnets {}
+            foreach rcc $rccorners {
+                set sfx [expr {$rcc eq "nom" ? "" : "_$rcc"}]
+                set mdir [file join $outdir magic$sfx]
+                set mtxt [magic_extract $input $top $flat $mdir $flatcells $rcc $kit]
+                if {[regexp {: (\d+) warnings} $mtxt -> nw]} { dict set fig magic_ext_warnings$sfx $nw } else { dict set fig magic_ext_warnings$sfx 0 }
+                set rcout [hovrat::rc_netlist $outdir $cell $rcc]
+                dict set rcnets $rcc $rcout
+                foreach {tag mf of} [list rc magic_rc.spice $rcout c magic_c.spice [file join $outdir $cell.c$sfx.spice]] {
+                    set fh [open [file join $mdir $mf]]; set mt [read $fh]; close $fh
+                    if {$tag eq "rc"} {
+                        set fh [open [file join $mdir magic_c.spice]]; set ct [read $fh]; close $fh
+                        lassign [merge_caps $mt $ct] mt cmagic floating
+                        dict set fig ccap_total_magic_rc$sfx [format %.4g $cmagic]
+                        if {[llength $floating]} { dict set det cap_only_nodes$sfx $floating }
+                    }
+                    lassign [rewrite $mt $flat $pins [file join $mdir $mf] $rcc] text missing extra magpins
+                    hovrat::write_file $of $text\n
+                    if {[llength $missing]} { set ok 0; dict set det pins_missing_$tag$sfx $missing }
+                    if {[llength $extra]} { dict set det ports_not_in_schematic_$tag$sfx $extra }
+                    lassign [check_netlist $text $sch $tag$sfx fig det] okn s
+                    set ok [expr {$ok && $okn}]
+                    if {$tag eq "rc"} {
+                        dict set fig devices$sfx [llength [dict get $s devices]]
+                        dict set fig rc_elements$sfx [expr {[dict get $s r] + [dict get $s c]}]
+                        dict set fig r_elements$sfx [dict get $s r]
+                        dict set fig c_elements$sfx [dict get $s c]
+                        dict set fig ccap_total$sfx [format %.4g [dict get $s ctot]]
+                        dict set fig r_total$sfx [format %.6g [dict get $s rtot]]
+                    } else {
+                        dict set fig c_only_elements$sfx [dict get $s c]
+                        dict set fig c_only_ccap_total$sfx [format %.4g [dict get $s ctot]]
+                    }
                 }
-                lassign [rewrite $mt $flat $pins [file join $mdir $mf]] text missing extra magpins
-                hovrat::write_file [file join $outdir $of] $text\n
-                if {[llength $missing]} { set ok 0; dict set det pins_missing_$tag $missing }
-                if {[llength $extra]} { dict set det ports_not_in_schematic_$tag $extra }
-                lassign [check_netlist $text $sch $tag fig det] okn s
-                set ok [expr {$ok && $okn}]
-                if {$tag eq "rc"} {
-                    dict set fig devices [llength [dict get $s devices]]
-                    dict set fig rc_elements [expr {[dict get $s r] + [dict get $s c]}]
-                    dict set fig r_elements [dict get $s r]
-                    dict set fig c_elements [dict get $s c]
-                    dict set fig ccap_total [format %.4g [dict get $s ctot]]
-                } else {
-                    dict set fig c_only_elements [dict get $s c]
-                    dict set fig c_only_ccap_total [format %.4g [dict get $s ctot]]
+                if {$rcc ne "nom"} {
+                    foreach m [rc_moved $rcc $fig] { set ok 0; dict lappend det rc_corner_not_applied $m }
                 }
             }
-            set rcfile [file join $outdir $cell.rc.spice]
+            set rcfile [hovrat::rc_netlist $outdir $cell nom]
         }
         set okdc [dc_check $outdir $kit $schfile $rcfile $sz fig det]
         set verdict [expr {$ok && $okdc ? "pass" : "fail"}]
@@ -613,9 +695,10 @@ proc ext::main {argv} {
     if {![llength $corners]} { set corners mos_tt }
     if {![llength $temps]} { set temps 27 }
     dict set res conditions [dict create corners $corners temps $temps supplies $vsrc]
+    if {!$verify_only} { dict set res conditions rc_corners [dict keys $rcnets] }
     dict set res figures $fig
     set d [list input $input netlist $rcfile pre_layout 0 substrate_node VSS]
-    if {!$verify_only} { lappend d c_netlist [file join $outdir $cell.c.spice] }
+    if {!$verify_only} { lappend d c_netlist [file join $outdir $cell.c.spice] rc_netlists $rcnets }
     dict set res detail [concat $d $det]
     hovrat::write_result [file join $outdir result.tcl] $res
     puts "extract $variant: $verdict ($fig) [dict get $res seconds] s"

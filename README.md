@@ -97,6 +97,26 @@ rows of blocks not built yet (now the six DAC rows, the two bias-block rows and 
 op-amp's AGND row). No release is cut while the list holds a row (`make release`
 refuses).
 
+## Post-layout corners
+
+Every post-layout (R+C) figure runs at an RC corner of the kit's Magic extraction
+(`ngspice()` nom and its variants hrhc, lrhc, hrlc, lrlc: high/low wire and via R,
+high/low C) paired with its device or resistor corner by the spec table (conditions
+`rc_pairs`, `rc_res_pairs`, `mc_rc_corner`): tt, typ and the Monte Carlo runs at nom,
+every other corner (ss, ff, sf, fs; bcs, wcs) at hrhc. Each cell is extracted once per
+RC corner its post-layout runs take (now nom and hrhc), the datasheet names the RC
+corner of each post-layout worst case, and `tests/test_consistency.tcl` compares the
+corner pairs that ran with the spec's. What this leaves out, plainly:
+
+- lrhc, hrlc and lrlc are never run. Every post-layout figure is DC, so C does not enter
+  it, and its wiring part grows with the wire R: the schematic (R = 0) and hrhc bound it
+  from both sides for a figure linear in that R (the spec's comment says why each pairing
+  is the worst). The low-R corner is thus exercised only through that bound, not
+  measured.
+- tt and typ run at nom only (the typical rows must be typical); a worst case that
+  needed high R at tt would not be seen.
+- Magic's extraction has no temperature: the wire R is the same at -40 and 125 C.
+
 ## Packages
 
 The glue is plain Tcl 8.6 (`tclsh`); `.ci/run` makes sure Debian's `tcl`, `tcllib`, `make`
@@ -112,8 +132,15 @@ tools and the kit are used where the machine has them; no package is fetched at 
   dc_check on rc (67 s: a transient per resistor corner) and ipath on rc (40 s).
 - `make test` on 8 cores from a clean `build/`: about 20 min; `make` (full: 5 corners,
   400 Monte Carlo samples) after it: about 10 min.
+- The RC corners add one Magic extraction per cell (hrhc beside nom) and no simulation
+  (every rc job runs as before, on the netlist of its RC corner). Measured on a loaded
+  machine (load 25-35 on 8 cores, 3 cores pinned): Magic per corner nom / hrhc 78 / 66 s
+  (array), 23 / 40 s (divider), 26 / 22 s (spine); the whole extraction step 196, 77 and
+  55 s. Scaled to the unloaded figures below (the array's extraction 30 s), the extra
+  extractions, with the test extractions of the planted faults, add about a minute to the
+  2-core CI run (35 min before); the CI run was not repeated on an idle machine.
 - The array's sign-off on 2 cores: KLayout DRC (main, extra and antenna rules, one
-  thread) 14 s, LVS 3.5 s, Magic R+C extraction with its DC check 30 s, geometry check
+  thread) 14 s, LVS 3.5 s, Magic R+C extraction (nom) with its DC check 30 s, geometry check
   3.2 s; the spine's: 14 s, 3.8 s, 1.5 s, 0.4 s; the divider's: 21 s, 3.5 s, 4.1 s,
   1.3 s (its layout 1.5 s a variant).
 - One Monte Carlo sample of the whole array (one op, 193 devices, one thread): 0.32 s on
