@@ -634,7 +634,7 @@ proc hsim::usage {} {
 }
 
 proc hsim::check_conditions {cond mode kitdir} {
-    foreach k {corners temps supplies seed_base samples v_sum i_ref mc_corner mc_temp mc_supply} {
+    foreach k {corners temps supplies seed_base samples v_sum i_ref mc_conditions} {
         if {![dict exists $cond $k]} {
             error "hovrat::spec_conditions $mode: no '$k' in the conditions"
         }
@@ -652,27 +652,24 @@ proc hsim::check_conditions {cond mode kitdir} {
             error "unknown corner '$c' (spec conditions, mode $mode): \$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib has no section mos_$c"
         }
     }
-    set c [dict get $cond mc_corner]
-    if {![regexp {^\w+$} $c] || "mos_[string tolower $c]_mismatch" ni $sections} {
-        error "unknown Monte Carlo corner '$c' (spec conditions, mode $mode): cornerMOShv.lib has no section mos_${c}_mismatch"
+    # the resistor sections (cornerRES.lib res_<c>, res_<c>_mismatch)
+    set lib [file join $kitdir libs.tech ngspice models cornerRES.lib]
+    set rsec {}
+    foreach line [split [hsim::readfile $lib] \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(res_\w+)\s*$} $line -> s]} { lappend rsec [string tolower $s] }
     }
-    # the resistor corners, when the table has them (cornerRES.lib res_<c>, res_<c>_mismatch)
-    if {[dict exists $cond res_corners] || [dict exists $cond mc_res_corner]} {
-        set lib [file join $kitdir libs.tech ngspice models cornerRES.lib]
-        set rsec {}
-        foreach line [split [hsim::readfile $lib] \n] {
-            if {[regexp -nocase {^\s*\.lib\s+(res_\w+)\s*$} $line -> s]} { lappend rsec [string tolower $s] }
+    foreach q [dict get $cond mc_conditions] {
+        lassign $q c rc
+        if {![regexp {^\w+$} $c] || "mos_[string tolower $c]_mismatch" ni $sections} {
+            error "unknown Monte Carlo corner '$c' of {$q} (spec conditions mc_conditions, mode $mode): \$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib has no section mos_${c}_mismatch"
         }
-        foreach c [expr {[dict exists $cond res_corners] ? [dict get $cond res_corners] : {}}] {
-            if {![regexp {^\w+$} $c] || "res_[string tolower $c]" ni $rsec} {
-                error "unknown resistor corner '$c' (spec conditions res_corners, mode $mode): \$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib has no section res_$c"
-            }
+        if {![regexp {^\w+$} $rc] || "res_[string tolower $rc]_mismatch" ni $rsec} {
+            error "unknown Monte Carlo resistor corner '$rc' of {$q} (spec conditions mc_conditions, mode $mode): \$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib has no section res_${rc}_mismatch"
         }
-        if {[dict exists $cond mc_res_corner]} {
-            set c [dict get $cond mc_res_corner]
-            if {![regexp {^\w+$} $c] || "res_[string tolower $c]_mismatch" ni $rsec} {
-                error "unknown Monte Carlo resistor corner '$c' (spec conditions, mode $mode): cornerRES.lib has no section res_${c}_mismatch"
-            }
+    }
+    foreach c [expr {[dict exists $cond res_corners] ? [dict get $cond res_corners] : {}}] {
+        if {![regexp {^\w+$} $c] || "res_[string tolower $c]" ni $rsec} {
+            error "unknown resistor corner '$c' (spec conditions res_corners, mode $mode): \$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib has no section res_$c"
         }
     }
     return $cond
@@ -756,6 +753,8 @@ proc hsim::main {argv} {
 
     set kitdir [hovrat::kitdir]
     set cond [check_conditions [hovrat::spec_conditions $mode] $mode $kitdir]
+    # the cell's own sample count (spec mc_samples_ci_cells in mode ci)
+    dict set cond samples [hovrat::samples_of $mode $cell]
     if {[dict exists $cond netlists] && $kind ni [dict get $cond netlists]} {
         error "netlist '$kind' is not in the spec conditions' netlists {[dict get $cond netlists]}"
     }
@@ -821,35 +820,226 @@ proc hsim::main {argv} {
     # a failed run must not leave the previous figures looking current: keep them aside
     set rfile [file join $out result.tcl]
     if {[file exists $rfile]} { file rename -force $rfile [file join $out result.prev.tcl] }
-    set jobs [hbench::${bench}::jobs $ctx]
-    if {$reuse ne ""} {
-        set runs [reuse_runs $reuse $jobs]
+    set head [dict create step $bench netlist $kind variant $variant mode $mode]
+    set tail {}
+    if {[dict size $uses]} { dict set tail uses_files $uses }
+    if {$reuse ne ""} { dict set tail reduced_from $reuse }
+    if {[dict get $ctx runs set] ne "mc"} {
+        set jobs [hbench::${bench}::jobs $ctx]
+        set runs [expr {$reuse ne "" ? [reuse_runs $reuse $jobs] : [run_jobs $ctx $jobs]}]
+        set red [hbench::${bench}::reduce $ctx $runs]
+        set result [dict merge $head [dict create seconds [hovrat::since $t0] netlist_file $nl \
+            conditions [decl_conditions $decl $runs [dict get $red conditions]] \
+            figures [dict get $red figures] where [dict get $red where] \
+            detail [dict get $red detail]] $tail]
     } else {
-        set runs [run_jobs $ctx $jobs]
+        set result [mc_run $ctx $decl $reuse $head $tail $t0]
     }
-    set red [hbench::${bench}::reduce $ctx $runs]
+    hovrat::write_result [file join $out result.tcl] $result
+    puts "$bench $kind $mode ($variant): [dict get $result seconds] s -> [file join $out result.tcl]"
+    dict for {k v} [dict get $result figures] { puts [format "  %-16s %s" $k $v] }
+    return 0
+}
 
-    # conditions: what the reduction read back, plus the deck values the cell declares
-    # (cell.tcl `conditions`: condition -> deck element) from the deck that ran
-    set conds [dict get $red conditions]
+# The conditions of a result: what the reduction read back (conds), plus the deck values
+# the cell declares (cell.tcl `conditions`: condition -> deck element) from the deck that
+# ran (the first run of runs).
+proc hsim::decl_conditions {decl runs conds} {
     set run0 [dict get $runs [lindex [dict keys $runs] 0]]
     if {[dict exists $decl conditions]} {
         dict for {k elem} [dict get $decl conditions] {
             if {![dict exists $conds $k] && ![catch {deck_value $run0 $elem} v]} { dict set conds $k $v }
         }
     }
-    set result [dict create step $bench netlist $kind variant $variant mode $mode \
-        seconds [hovrat::since $t0] netlist_file $nl \
-        conditions $conds \
-        figures [dict get $red figures] \
-        where [dict get $red where] \
-        detail [dict get $red detail]]
-    if {[dict size $uses]} { dict set result uses_files $uses }
-    if {$reuse ne ""} { dict set result reduced_from $reuse }
-    hovrat::write_result [file join $out result.tcl] $result
-    puts "$bench $kind $mode ($variant): [dict get $result seconds] s -> [file join $out result.tcl]"
-    dict for {k v} [dict get $red figures] { puts [format "  %-16s %s" $k $v] }
-    return 0
+    return $conds
+}
+
+# ---------------------------------------------------------------- Monte Carlo conditions
+# A Monte Carlo bench (cell.tcl runs: set mc) runs every condition of the spec's
+# mc_conditions (mode ci: mc_conditions_ci), cut to the model families and supply its
+# decks hold (hovrat::mc_bench_conditions): the condition list expands into jobs, each
+# condition's jobs built by the bench's own `jobs` with mc_corner, mc_res_corner, mc_temp,
+# mc_supply of that condition, named <label>-<job> and run in one pool; the same seeds at
+# every condition. Each condition is reduced by the bench's `reduce` alone, into its own
+# folder <out>/../<label>/<bench>-<netlist>/ (its result.tcl and files; a check finds the
+# bench it checks in the sibling folder of the same condition). The result in <out> is
+# the worst of the conditions (hsim::mc_merge). In mode ci an rc run leaves out the
+# conditions of mc_skip_rc_ci (recorded as skipped; the unmet list names them).
+
+# The conditions of this bench run: list of dicts (hovrat::mc_bench_conditions) with the
+# skipped ones marked skip 1.
+proc hsim::mc_conds {ctx} {
+    set c [dict get $ctx cond]
+    set r [dict get $ctx runs]
+    set qs [hovrat::mc_bench_conditions [dict get $c mc_conditions] [dict get $r models] [dict get $r supply]]
+    set skip {}
+    if {[dict get $ctx mode] eq "ci" && [dict get $ctx kind] eq "rc" && [dict exists $c mc_skip_rc_ci]} {
+        set skip [hovrat::mc_norm [dict get $c mc_skip_rc_ci]]
+    }
+    return [lmap q $qs { dict set q skip [expr {[dict get $q from] in $skip}]; set q }]
+}
+
+# The folder of one condition's result, beside the bench's own: <out>/../<label>/<tail>.
+proc hsim::mc_cond_dir {out label} {
+    return [file join [file dirname $out] $label [file tail $out]]
+}
+
+# The context of one condition: the spec's Monte Carlo condition values of that condition
+# (the table's, uncut: a bench uses only what its decks hold) and its own output folder.
+proc hsim::mc_cond_ctx {ctx q} {
+    lassign [dict get $q from] mos res t v
+    set c [dict merge [dict get $ctx cond] [dict create mc_corner $mos mc_res_corner $res mc_temp $t mc_supply $v]]
+    return [dict merge $ctx [dict create cond $c out [mc_cond_dir [dict get $ctx out] [dict get $q label]] \
+        mc_condition [dict get $q label]]]
+}
+
+proc hsim::mc_run {ctx decl reuse head tail t0} {
+    set bench [dict get $ctx bench]
+    set qs [mc_conds $ctx]
+    set run_qs [lmap q $qs { if {[dict get $q skip]} continue; set q }]
+    if {![llength $run_qs]} { error "$bench: every Monte Carlo condition is skipped (spec mc_skip_rc_ci)" }
+    set jobs {}
+    foreach q $run_qs {
+        set cctx [mc_cond_ctx $ctx $q]
+        set rf [file join [dict get $cctx out] result.tcl]
+        if {[file exists $rf]} { file rename -force $rf [file join [dict get $cctx out] result.prev.tcl] }
+        foreach j [hbench::${bench}::jobs $cctx] {
+            dict set j name "[dict get $q label]-[dict get $j name]"
+            lappend jobs $j
+        }
+    }
+    set runs [expr {$reuse ne "" ? [reuse_runs $reuse $jobs] : [run_jobs $ctx $jobs]}]
+    set per {}
+    foreach q $run_qs {
+        set cctx [mc_cond_ctx $ctx $q]
+        set pre "[dict get $q label]-"
+        set cruns {}
+        foreach j $jobs {
+            set name [dict get $j name]
+            if {[string first $pre $name] == 0} {
+                dict set cruns [string range $name [string length $pre] end] [dict get $runs $name]
+            }
+        }
+        set red [hbench::${bench}::reduce $cctx $cruns]
+        set r [dict merge $head [dict create seconds [hovrat::since $t0] \
+            netlist_file [dict get $ctx netlist] mc_condition [dict get $q label] \
+            conditions [decl_conditions $decl $cruns [dict get $red conditions]] \
+            figures [dict get $red figures] where [dict get $red where] detail [dict get $red detail]] $tail]
+        hovrat::write_result [file join [dict get $cctx out] result.tcl] $r
+        lappend per $q $r
+    }
+    set m [mc_merge $ctx $per]
+    set skipped [lmap q $qs { if {![dict get $q skip]} continue; dict get $q from }]
+    if {[llength $skipped]} { dict set m conditions mc_skipped $skipped }
+    return [dict merge $head [dict create seconds [hovrat::since $t0] netlist_file [dict get $ctx netlist]] $m $tail]
+}
+
+# The condition one Monte Carlo result ran, read back: {mos res temp supply} (mos, res: the
+# corners of its _mismatch sections; "-" for a family or a supply it has not).
+proc hsim::mc_readback {res} {
+    set c [dict get $res conditions]
+    set mos -; set r -
+    foreach sec [dict get $c sections] {
+        if {[regexp {^mos_(\w+)_mismatch$} $sec -> x]} { set mos $x }
+        if {[regexp {^res_(\w+)_mismatch$} $sec -> x]} { set r $x }
+    }
+    set t [dict get $c temps]
+    set v [dict get $c supplies]
+    if {$v eq "none"} { set v - }
+    return [list $mos $r [expr {[llength $t] == 1 ? [format %g $t] : $t}] \
+        [expr {[llength $v] == 1 && $v ne "-" ? [format %g $v] : $v}]]
+}
+
+# The side a figure of this bench is gated on (a spec row of the cell and bench with that
+# figure: max or min), else abs: the value largest in magnitude is the worst.
+proc hsim::fig_side {ctx figure} {
+    set s [hovrat::spec_load]
+    foreach id [dict get $s order] {
+        set r [dict get $s rows $id]
+        if {[dict get $r cell] eq [dict get $ctx cell] && [dict get $r bench] eq [dict get $ctx bench]
+                && [dict get $r figure] eq $figure} {
+            return [dict get $r side]
+        }
+    }
+    return abs
+}
+
+# The result of all conditions from per (q result ...): each figure the worst over the
+# conditions (gated: its row's side; others: the largest magnitude) in the conditions'
+# order, a tie keeping the earlier (hsim::worst: within the row's res), its where-dict
+# that condition's plus mc_condition; the detail that of the condition where the bench's
+# first gated figure is worst (the first condition when none is gated) plus the list of
+# conditions (label, folder, figures); the conditions read back merged, with
+# mc_conditions the list each condition read back (hsim::mc_readback).
+proc hsim::mc_merge {ctx per} {
+    set first [lindex $per 1]
+    set figs [dict keys [dict get $first figures]]
+    set acc {}
+    set list {}
+    set rb {}
+    set lead ""
+    foreach {q r} $per {
+        set label [dict get $q label]
+        if {[lsort [dict keys [dict get $r figures]]] ne [lsort $figs]} {
+            error "[dict get $ctx bench]: condition $label has figures {[dict keys [dict get $r figures]]}, the first {$figs}"
+        }
+        set cut {}
+        foreach {k u} {mos "" res "" temp " C" supply " V"} {
+            if {[dict get $q $k] ne "-"} { lappend cut "[dict get $q $k]$u" }
+        }
+        foreach f $figs {
+            set side [fig_side $ctx $f]
+            if {$lead eq "" && $side ne "abs"} { set lead $f }
+            set v [dict get $r figures $f]
+            set w [expr {[dict exists $r where $f] ? [dict get $r where $f] : {}}]
+            dict set w mc_condition [join $cut " "]
+            set tie [row_res $ctx $f 0.0]
+            if {$side eq "abs"} {
+                hsim::worst acc $f [expr {abs($v)}] [list $w $label $v] max $tie
+            } else {
+                hsim::worst acc $f $v [list $w $label $v] $side $tie
+            }
+        }
+        lappend list [dict create label $label condition [dict get $q from] \
+            dir [mc_cond_dir [dict get $ctx out] $label] figures [dict get $r figures]]
+        lappend rb [mc_readback $r]
+    }
+    set figures {}; set where {}; set at {}
+    foreach f $figs {
+        lassign [dict get $acc $f] - wl
+        dict set figures $f [lindex $wl 2]
+        dict set where $f [lindex $wl 0]
+        dict set at $f [lindex $wl 1]
+    }
+    set dlabel [expr {$lead ne "" ? [dict get $at $lead] : [dict get [lindex $per 0] label]}]
+    foreach {q r} $per { if {[dict get $q label] eq $dlabel} { set dres $r } }
+    set detail [dict merge [dict get $dres detail] [dict create mc_conditions $list \
+        detail_condition $dlabel worst_condition $at]]
+    # the conditions read back: lists merged in order; seed base and sample count one
+    set conds {}
+    set vals {}
+    foreach {q r} $per {
+        dict for {k v} [dict get $r conditions] {
+            if {$k in {corners sections temps supplies}} {
+                foreach x $v { if {![dict exists $conds $k] || $x ni [dict get $conds $k]} { dict lappend conds $k $x } }
+                continue
+            }
+            if {![dict exists $conds $k]} { dict set conds $k $v }
+            if {$k in {seed_base samples} && [dict get $conds $k] ne $v} {
+                error "[dict get $ctx bench]: condition [dict get $q label] ran $k $v, the first [dict get $conds $k]"
+            }
+            dict set vals $k [dict get $q label] $v
+        }
+    }
+    # a value read back that differs between the conditions (e.g. the replica's UCAS): the
+    # first condition's, and each condition's under by_condition
+    dict for {k lv} $vals {
+        if {[llength [lsort -unique [dict values $lv]]] > 1} {
+            dict for {l v} $lv { dict set conds by_condition $l $k $v }
+        }
+    }
+    dict set conds mc_conditions $rb
+    return [dict create conditions $conds figures $figures where $where detail $detail]
 }
 
 if {![info exists ::hsim_noauto]} {

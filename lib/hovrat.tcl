@@ -712,11 +712,11 @@ proc hovrat::spec_check_conditions {path conds clines} {
     variable kit_corners
     variable res_corners
     foreach k {corners corners_ci temps supplies mc_samples_full mc_samples_ci seed_base
-               mc_corner mc_temp mc_supply v_sum i_ref comp_vref comp_drop netlists top_temp} {
+               mc_conditions v_sum i_ref comp_vref comp_drop netlists top_temp} {
         if {![dict exists $conds $k]} { error "$path: condition $k is missing" }
     }
     set at [lambda {k} {upvar path path clines clines; return "$path:[dict get $clines $k]"}]
-    foreach k {corners corners_ci mc_corner} {
+    foreach k {corners corners_ci} {
         foreach c [dict get $conds $k] {
             if {$c ni $kit_corners} {
                 error "[apply $at $k]: condition $k: unknown corner '$c' (the kit has: [join $kit_corners {, }])"
@@ -724,13 +724,34 @@ proc hovrat::spec_check_conditions {path conds clines} {
         }
     }
     set top [dict get $conds top_temp]
-    foreach k {temps mc_temp} {
+    # the Monte Carlo conditions: {mos res temp supply} each (hovrat::mc_conditions_check)
+    foreach k {mc_conditions mc_conditions_ci mc_skip_rc_ci} {
+        if {[dict exists $conds $k]} { mc_conditions_check [apply $at $k] $k [dict get $conds $k] $top }
+    }
+    if {[dict exists $conds mc_skip_rc_ci]} {
+        set ci [expr {[dict exists $conds mc_conditions_ci] ? [dict get $conds mc_conditions_ci] : [dict get $conds mc_conditions]}]
+        foreach q [dict get $conds mc_skip_rc_ci] {
+            if {[lindex [mc_norm [list $q]] 0] ni [mc_norm $ci]} {
+                error "[apply $at mc_skip_rc_ci]: condition mc_skip_rc_ci: {$q} is not one of mc_conditions_ci"
+            }
+        }
+    }
+    if {[dict exists $conds mc_samples_ci_cells]} {
+        set v [dict get $conds mc_samples_ci_cells]
+        if {[catch {dict size $v}]} { error "[apply $at mc_samples_ci_cells]: condition mc_samples_ci_cells: '$v' is not {cell count ...}" }
+        dict for {cell n} $v {
+            if {![string is integer -strict $n] || $n < 2} {
+                error "[apply $at mc_samples_ci_cells]: condition mc_samples_ci_cells: $cell: '$n' is not a count of at least 2"
+            }
+        }
+    }
+    foreach k {temps} {
         foreach t [dict get $conds $k] {
             if {![string is double -strict $t]} { error "[apply $at $k]: condition $k: temperature '$t' is not a number" }
             if {$t > $top} { error "[apply $at $k]: condition $k: $t C is above the kit's top modelled $top C" }
         }
     }
-    foreach k {supplies mc_supply v_sum i_ref comp_vref comp_drop} {
+    foreach k {supplies v_sum i_ref comp_vref comp_drop} {
         foreach v [dict get $conds $k] {
             if {![string is double -strict $v]} { error "[apply $at $k]: condition $k: '$v' is not a number" }
         }
@@ -750,7 +771,7 @@ proc hovrat::spec_check_conditions {path conds clines} {
         }
     }
     # the resistor corners (cornerRES.lib res_<corner>), optional here like the cascode bias
-    foreach k {res_corners res_corners_ci mc_res_corner} {
+    foreach k {res_corners res_corners_ci} {
         if {![dict exists $conds $k]} continue
         if {![llength [dict get $conds $k]]} { error "[apply $at $k]: condition $k: no corner" }
         foreach c [dict get $conds $k] {
@@ -786,6 +807,68 @@ proc hovrat::spec_check_conditions {path conds clines} {
 
 proc hovrat::lambda {args body} { return [list $args $body] }
 
+# One list of Monte Carlo conditions of the table ({mos res temp supply} each: a kit MOS
+# corner, a kit resistor corner, a temperature up to top C, a supply); at: "<file>:<line>".
+# An empty list is allowed only for mc_skip_rc_ci.
+proc hovrat::mc_conditions_check {at k v top} {
+    variable kit_corners; variable res_corners
+    if {[catch {llength $v} n]} { error "$at: condition $k: not a list of {mos res temp supply}" }
+    if {$n == 0 && $k ne "mc_skip_rc_ci"} { error "$at: condition $k: no condition" }
+    set seen {}
+    foreach q $v {
+        if {[catch {llength $q} m] || $m != 4} { error "$at: condition $k: {$q} is not {mos res temp supply}" }
+        lassign $q mos res t vdd
+        if {$mos ni $kit_corners} { error "$at: condition $k: {$q}: unknown corner '$mos' (the kit has: [join $kit_corners {, }])" }
+        if {$res ni $res_corners} { error "$at: condition $k: {$q}: unknown resistor corner '$res' (the kit has: [join $res_corners {, }])" }
+        if {![string is double -strict $t]} { error "$at: condition $k: {$q}: temperature '$t' is not a number" }
+        if {$t > $top} { error "$at: condition $k: {$q}: $t C is above the kit's top modelled $top C" }
+        if {![string is double -strict $vdd] || !($vdd > 0)} { error "$at: condition $k: {$q}: supply '$vdd' is not a voltage" }
+        set nq [lindex [mc_norm [list $q]] 0]
+        if {$nq in $seen} { error "$at: condition $k: {$q} given twice" }
+        lappend seen $nq
+    }
+}
+
+# Monte Carlo conditions in one spelling (numbers as %g): list of {mos res temp supply}.
+proc hovrat::mc_norm {qs} {
+    return [lmap q $qs { lassign $q a b t v; list $a $b [format %g $t] [format %g $v] }]
+}
+
+# A Monte Carlo condition's name, also its run folders': tt-typ-27C-3.3V (a minus sign
+# written m: ff-bcs-m40C-3.3V).
+proc hovrat::mc_label {q} {
+    lassign [lindex [mc_norm [list $q]] 0] mos res t v
+    return "$mos-$res-[string map {- m} $t]C-[string map {- m} $v]V"
+}
+
+# The Monte Carlo conditions a bench with model families fams (mos and/or res) and a
+# supply (1) or none (0) runs, from the table's list qs: each condition cut to what the
+# bench's decks hold (a part it has not: "-"), in the table's order, a repeat after the
+# cut dropped (the first kept). List of dicts {label L mos M res R temp T supply V from Q}:
+# the label names the table's condition Q it was first cut from.
+proc hovrat::mc_bench_conditions {qs fams supply} {
+    set out {}; set seen {}
+    foreach q [mc_norm $qs] {
+        lassign $q mos res t v
+        set cut [list [expr {"mos" in $fams ? $mos : "-"}] [expr {"res" in $fams ? $res : "-"}] \
+            $t [expr {$supply ? $v : "-"}]]
+        if {$cut in $seen} continue
+        lappend seen $cut
+        lappend out [dict create label [mc_label $q] mos [lindex $cut 0] res [lindex $cut 1] \
+            temp $t supply [lindex $cut 3] from $q]
+    }
+    return $out
+}
+
+# Samples of the Monte Carlo benches of a cell in a mode: mc_samples_full, mc_samples_ci, or
+# in mode ci the cell's own count in mc_samples_ci_cells.
+proc hovrat::samples_of {mode cell {path ""}} {
+    set c [dict get [spec_load $path] conditions]
+    if {$mode eq "full"} { return [dict get $c mc_samples_full] }
+    if {[dict exists $c mc_samples_ci_cells $cell]} { return [dict get $c mc_samples_ci_cells $cell] }
+    return [dict get $c mc_samples_ci]
+}
+
 # The conditions a bench runs in a mode (ci | full), as flow/sim.tcl wants them.
 proc hovrat::spec_conditions {mode {path ""}} {
     set s [spec_load $path]
@@ -797,14 +880,13 @@ proc hovrat::spec_conditions {mode {path ""}} {
     }
     set out [dict create corners $corners temps [dict get $c temps] \
         supplies [dict get $c supplies] seed_base [dict get $c seed_base] samples $n \
-        mc_corner [dict get $c mc_corner] mc_temp [dict get $c mc_temp] \
-        mc_supply [dict get $c mc_supply] v_sum [dict get $c v_sum] \
+        v_sum [dict get $c v_sum] \
         i_ref [dict get $c i_ref] comp_vref [dict get $c comp_vref] \
         comp_drop [dict get $c comp_drop] netlists [dict get $c netlists]]
     # every other condition of the table as it stands (cell-specific ones: the benches
     # that use them read them here); a condition <name>_ci is <name>'s value in mode ci
     dict for {k v} $c {
-        if {$k in {corners_ci mc_samples_ci mc_samples_full} || [dict exists $out $k]} continue
+        if {$k in {corners_ci mc_samples_ci mc_samples_full mc_samples_ci_cells} || [dict exists $out $k]} continue
         if {[regexp {^(.+)_ci$} $k -> base] && [dict exists $c $base]} continue
         if {$mode eq "ci" && [dict exists $c ${k}_ci]} { set v [dict get $c ${k}_ci] }
         dict set out $k $v

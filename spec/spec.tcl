@@ -17,6 +17,7 @@
 #   side      min (value >= limit passes) | max (value <= limit passes)
 #   stat      typical | worst (over the bench's corners, temperatures, supplies)
 #             | sigma (Monte Carlo) | mean+3sigma (Monte Carlo) | count | sign-off
+#             (a Monte Carlo figure: the worst over the Monte Carlo conditions)
 #   bench     the step whose result.tcl holds the figure (- : no bench yet)
 #   figure    the figure's name in that result (SI units; see docs/flow.md)
 #   netlists  the netlists it is gated on: schematic rc | layout (sign-off steps)
@@ -32,12 +33,23 @@ condition corners         {tt ss ff sf fs}
 condition corners_ci      {tt ss ff}
 condition temps           {-40 27 125}
 condition supplies        {3.0 3.3 3.6}
-condition mc_samples_full 400
-condition mc_samples_ci   40
-condition seed_base       1000
-condition mc_corner       tt
-condition mc_temp         27
-condition mc_supply       3.3
+# Monte Carlo: the conditions, sample counts and seed base of every Monte Carlo bench (one
+# block). A condition is {mos res temp supply}: cornerMOShv.lib mos_<mos>_mismatch,
+# cornerRES.lib res_<res>_mismatch, temperature (C), supply (V); a bench takes the parts its
+# decks hold (cells/<cell>/cell.tcl runs). Every Monte Carlo bench runs each condition with
+# the same seeds (sample k: setseed seed_base+k; reset) and gates the worst; the datasheet
+# names the condition. The first is the typical one (the hand analyses'): ties keep it.
+# make runs mc_conditions, make test mc_conditions_ci (typical and two extremes).
+# mc_samples_ci_cells: cell -> samples of make test where 40 cannot resolve the figure
+# against its limit (the spine's pair sigma: one pair per sample). mc_skip_rc_ci: conditions
+# of make test left out of the R+C runs (cost); the unmet list names each as not run there.
+condition mc_conditions       {{tt typ 27 3.3} {ff bcs -40 3.3} {ss wcs 125 3.3} {tt typ -40 3.3} {ss wcs -40 3.3} {ff bcs 125 3.3}}
+condition mc_conditions_ci    {{tt typ 27 3.3} {ff bcs -40 3.3} {ss wcs 125 3.3}}
+condition mc_samples_full     400
+condition mc_samples_ci       40
+condition mc_samples_ci_cells {usrc_mini 200}
+condition mc_skip_rc_ci       {}
+condition seed_base           1000
 condition v_sum           0.70
 # compliance: the lowest output voltage at which the unit stays within comp_drop of its
 # current at comp_vref (row usrc_comp)
@@ -65,7 +77,6 @@ condition ucas_window     {1.22 1.28}
 # resistance typical, best case (234 ohm/sq) and worst case (286)
 condition res_corners     {typ bcs wcs}
 condition res_corners_ci  {typ bcs wcs}
-condition mc_res_corner   typ
 # the AGND offset the divider's dc bench measures the ratio's sensitivity with (V)
 condition agnd_step       1e-3
 # the divider's systematic ratio budget (its own error, rows div_ratio_*, plus the AGND
@@ -77,11 +88,11 @@ condition ratio_sys_max   0.0025
 # ------------------------------------------------------------------ the DAC (brief rows)
 row dnl      cell dac kind binding brief {DNL <= 0.5 LSB} fig 0.5 limit 0.5 unit LSB side max \
     stat mean+3sigma bench - figure dnl netlists {schematic rc} \
-    cond {all 256 codes, Monte Carlo mismatch, tt 27 C 3.3 V} \
+    cond {all 256 codes, Monte Carlo mismatch, the worst of the Monte Carlo conditions (mc_conditions)} \
     pending {the current path's share (array and divider) is row ipath_dnl; still ideal: the op-amp and R_F (ideal transimpedance, issue 9), the switch drivers (ideal gate levels, issue 8), the bias block (ideal I_REF and UCAS)}
 row inl      cell dac kind binding brief {INL <= 0.5 LSB} fig 0.5 limit 0.5 unit LSB side max \
     stat mean+3sigma bench - figure inl netlists {schematic rc} \
-    cond {end-point line, all 256 codes, Monte Carlo mismatch, tt 27 C 3.3 V} \
+    cond {end-point line, all 256 codes, Monte Carlo mismatch, the worst of the Monte Carlo conditions (mc_conditions)} \
     pending {the current path's share (array and divider) is row ipath_inl; still ideal: the op-amp and R_F (ideal transimpedance, issue 9), the switch drivers (ideal gate levels, issue 8), the bias block (ideal I_REF and UCAS)}
 row fs_err   cell dac kind binding brief {full-scale error within 5 % across corners at -40 C and 125 C} fig 5 \
     limit 5 unit % side max stat worst bench - figure fs_err netlists {schematic rc} \
@@ -134,7 +145,7 @@ row usrc_ab_sys cell usrc_mini kind binding brief {(none: from DNL/INL)} \
     why {common centroid: the systematic A-B error must stay 5 x below the random single-unit budget (sizing.tcl section 7)}
 row usrc_sigma  cell usrc_mini kind binding brief {(none: from DNL/INL <= 0.5 LSB)} \
     limit 0.68 unit % side max stat sigma bench mc figure sigma_pair netlists {schematic rc} \
-    cond {sigma of (I_A - I_B)/I over the Monte Carlo samples, tt_mismatch 27 C 3.3 V} \
+    cond {sigma of (I_A - I_B)/I over the Monte Carlo samples, the worst of the Monte Carlo conditions (mc_conditions)} \
     why {Pelgrom budget: sqrt(2) x sigma_U,max = sqrt(2) x 0.48 % (sizing.tcl section 2)}
 row usrc_rout   cell usrc_mini kind binding brief {(none: from INL)} \
     limit 30 unit MOhm side min stat worst bench rout figure rout_min netlists {schematic rc} \
@@ -180,15 +191,15 @@ row arr_leak    cell usrc_array kind binding brief {(none: from the LSB)} \
     why {1 % of an LSB (sizing.tcl section 7)}
 row arr_sigma   cell usrc_array kind binding brief {(none: from DNL/INL <= 0.5 LSB)} \
     limit 0.68 unit % side max stat sigma bench mc figure sigma_pair netlists {schematic rc} \
-    cond {sigma of (I_Ui - I_Uj)/I over unary unit pairs and Monte Carlo samples, tt_mismatch 27 C 3.3 V, UCAS replica} \
+    cond {sigma of (I_Ui - I_Uj)/I over unary unit pairs and Monte Carlo samples, the worst of the Monte Carlo conditions (mc_conditions), UCAS replica} \
     why {Pelgrom budget of the whole DAC: sqrt(2) x sigma_U,max (sizing.tcl section 2)}
 row arr_dnl     cell usrc_array kind binding brief {DNL <= 0.5 LSB (the array's share)} \
     limit 0.44 unit LSB side max stat mean+3sigma bench mc figure dnl_m3s netlists {schematic rc} \
-    cond {max |DNL| over 256 codes per sample, transistor-level unit currents, ideal /16 and transimpedance, tt_mismatch 27 C 3.3 V} \
+    cond {max |DNL| over 256 codes per sample, transistor-level unit currents, ideal /16 and transimpedance, the worst of the Monte Carlo conditions (mc_conditions)} \
     why {the array's 80 % of the DNL variance: 0.5 x sqrt(0.8) rounded down (sizing.tcl section 2)}
 row arr_inl     cell usrc_array kind binding brief {INL <= 0.5 LSB (the array's share)} \
     limit 0.44 unit LSB side max stat mean+3sigma bench mc figure inl_m3s netlists {schematic rc} \
-    cond {max |INL| (end-point) over 256 codes per sample, transistor-level unit currents, ideal /16 and transimpedance, tt_mismatch 27 C 3.3 V} \
+    cond {max |INL| (end-point) over 256 codes per sample, transistor-level unit currents, ideal /16 and transimpedance, the worst of the Monte Carlo conditions (mc_conditions)} \
     why {the array's 80 % of the INL variance: 0.5 x sqrt(0.8) rounded down (sizing.tcl section 2)}
 row arr_rout    cell usrc_array kind binding brief {(none: from INL)} \
     limit 30 unit MOhm side min stat worst bench rout figure rout_min netlists {schematic rc} \
@@ -233,7 +244,7 @@ row div_pn cell idiv kind binding brief {(none: symmetric divider pair)} \
     why {the P against N difference is a ratio error of one side: the divider's own systematic share (sizing.tcl section 2)}
 row div_sigma cell idiv kind binding brief {(none: from DNL/INL <= 0.5 LSB)} \
     limit 0.34 unit % side max stat sigma bench mc figure sigma_ratio netlists {schematic rc} \
-    cond {sigma of eps over the Monte Carlo samples, divider P and N pooled, res_typ_mismatch 27 C} \
+    cond {sigma of eps over the Monte Carlo samples, divider P and N pooled, the worst of the Monte Carlo conditions (mc_conditions) (resistor corner and temperature)} \
     why {80 % of the divider's share of DNL at 3 sigma (sizing.tcl section 2)}
 row div_vdp cell idiv kind binding brief {(none: the binary sources' compliance)} \
     limit 0.60 unit V side min stat worst bench dc figure vdp_min netlists {schematic rc} \
@@ -245,11 +256,11 @@ row div_agnd cell idiv kind binding brief {(none: the AGND tolerance the op-amp 
     why {the tolerance row amp_agnd of the op-amp issue must meet: half of the systematic share (sizing.tcl section 5)}
 row ipath_dnl cell idiv kind binding brief {DNL <= 0.5 LSB (the current path's share)} \
     limit 0.48 unit LSB side max stat mean+3sigma bench ipath figure dnl_m3s netlists {schematic rc} \
-    cond {max |DNL| over 256 codes per sample of the differential output I(OUTP) - I(OUTN), array and both dividers at transistor and resistor level in one netlist, the same sample k for both (mos_tt_mismatch, res_typ_mismatch), ideal transimpedance, 27 C 3.3 V} \
+    cond {max |DNL| over 256 codes per sample of the differential output I(OUTP) - I(OUTN), array and both dividers at transistor and resistor level in one netlist, the same sample k for both, ideal transimpedance, the worst of the Monte Carlo conditions (mc_conditions)} \
     why {the array's and the divider's 80 + 15 % of the DNL variance: 0.5 sqrt(0.95) rounded down (cells/usrc_array/sizing.tcl section 2)}
 row ipath_inl cell idiv kind binding brief {INL <= 0.5 LSB (the current path's share)} \
     limit 0.48 unit LSB side max stat mean+3sigma bench ipath figure inl_m3s netlists {schematic rc} \
-    cond {max |INL| (end-point) over 256 codes per sample of I(OUTP) - I(OUTN), array and both dividers in one netlist, the same sample k for both, ideal transimpedance, 27 C 3.3 V} \
+    cond {max |INL| (end-point) over 256 codes per sample of I(OUTP) - I(OUTN), array and both dividers in one netlist, the same sample k for both, ideal transimpedance, the worst of the Monte Carlo conditions (mc_conditions)} \
     why {the array's and the divider's 80 + 15 % of the INL variance: 0.5 sqrt(0.95) rounded down (cells/usrc_array/sizing.tcl section 2)}
 row div_drc     cell idiv kind binding brief {(sign-off)} limit 0 unit count side max \
     stat sign-off bench drc figure faults netlists layout \
