@@ -925,6 +925,7 @@ proc hsim::mc_run {ctx decl reuse head tail t0} {
             netlist_file [dict get $ctx netlist] mc_condition [dict get $q label] \
             conditions [decl_conditions $decl $cruns [dict get $red conditions]] \
             figures [dict get $red figures] where [dict get $red where] detail [dict get $red detail]] $tail]
+        dict set r conditions mc_conditions [list [mc_readback $r]]
         hovrat::write_result [file join [dict get $cctx out] result.tcl] $r
         lappend per $q $r
     }
@@ -1020,6 +1021,7 @@ proc hsim::mc_merge {ctx per} {
     set vals {}
     foreach {q r} $per {
         dict for {k v} [dict get $r conditions] {
+            if {$k eq "mc_conditions"} continue
             if {$k in {corners sections temps supplies}} {
                 foreach x $v { if {![dict exists $conds $k] || $x ni [dict get $conds $k]} { dict lappend conds $k $x } }
                 continue

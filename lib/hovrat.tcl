@@ -834,6 +834,12 @@ proc hovrat::mc_norm {qs} {
     return [lmap q $qs { lassign $q a b t v; list $a $b [format %g $t] [format %g $v] }]
 }
 
+# Cut Monte Carlo conditions (hovrat::mc_bench_conditions, or as a result read them back)
+# in one spelling: numbers as %g, any other part ("-", a corner) as it is.
+proc hovrat::mc_norm_cut {qs} {
+    return [lmap q $qs { lmap x $q { expr {[string is double -strict $x] ? [format %g $x] : $x} } }]
+}
+
 # A Monte Carlo condition's name, also its run folders': tt-typ-27C-3.3V (a minus sign
 # written m: ff-bcs-m40C-3.3V).
 proc hovrat::mc_label {q} {
@@ -856,6 +862,18 @@ proc hovrat::mc_bench_conditions {qs fams supply} {
         lappend seen $cut
         lappend out [dict create label [mc_label $q] mos [lindex $cut 0] res [lindex $cut 1] \
             temp $t supply [lindex $cut 3] from $q]
+    }
+    return $out
+}
+
+# The results of each Monte Carlo condition of a bench's result (flow/sim.tcl hsim::mc_run:
+# detail mc_conditions names each condition's folder): list of {label result}, in the
+# table's order; a result of a bench without conditions gives {{"" result}}.
+proc hovrat::mc_results {res} {
+    if {![dict exists $res detail mc_conditions]} { return [list [list "" $res]] }
+    set out {}
+    foreach q [dict get $res detail mc_conditions] {
+        lappend out [list [dict get $q label] [read_result [file join [dict get $q dir] result.tcl]]]
     }
     return $out
 }

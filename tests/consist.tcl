@@ -6,8 +6,11 @@
 #   consist::result bench result want ?decl? -> list of disagreements (empty: consistent)
 # want: hovrat::spec_conditions <mode>; decl: the cell's declaration (hovrat::cell), whose
 # `runs` says what each bench runs (consist::runs); without it, benches whose name starts
-# with mc run at the Monte Carlo condition (mc_corner, mc_temp, mc_supply), mc and mc_check
-# on its mismatch section.
+# with mc run the Monte Carlo conditions (mc_conditions, MOS only), mc and mc_check on the
+# mismatch sections. A Monte Carlo bench must have run every condition of the table (cut
+# to its model families and supply; mode ci: mc_conditions_ci, less mc_skip_rc_ci on rc),
+# in the table's order, each read back (conditions mc_conditions: hsim::mc_readback), and
+# the sample count of its cell (hovrat::samples_of).
 
 namespace eval consist {}
 
@@ -33,27 +36,48 @@ proc consist::runs {decl bench} {
 # (mos: mc_corner, res: mc_res_corner), plus the nominal <fam>_<mc corner> when runs
 # nominal says so. A cell without runs keeps the old rule by bench name (mc: mismatch,
 # mc_check: both, others: nominal over the corners).
-proc consist::want_sections {decl bench want} {
+# The Monte Carlo conditions a bench must have run (the table's, cut to what its decks
+# hold: hovrat::mc_bench_conditions; on rc in mode ci less mc_skip_rc_ci): list of {mos res
+# temp supply} ("-" for a part it has not).
+proc consist::want_mc {decl bench want {mode ""} {kind ""}} {
     set r [runs $decl $bench]
-    if {![dict exists $decl runs $bench]} {
-        set wc [expr {[dict get $r set] eq "mc" ? [list [dict get $want mc_corner]] : [dict get $want corners]}]
-        set wsec {}
-        foreach c $wc { lappend wsec [expr {$bench eq "mc" ? "mos_${c}_mismatch" : "mos_$c"}] }
-        if {$bench eq "mc_check"} { foreach c $wc { lappend wsec "mos_${c}_mismatch" } }
+    set qs [hovrat::mc_bench_conditions [dict get $want mc_conditions] [dict get $r models] [dict get $r supply]]
+    set skip {}
+    if {$mode eq "ci" && $kind eq "rc" && [dict exists $want mc_skip_rc_ci]} { set skip [hovrat::mc_norm [dict get $want mc_skip_rc_ci]] }
+    set out {}
+    foreach q $qs {
+        if {[dict get $q from] in $skip} continue
+        lappend out [list [dict get $q mos] [dict get $q res] [dict get $q temp] [dict get $q supply]]
+    }
+    return $out
+}
+
+proc consist::want_sections {decl bench want {mode ""} {kind ""}} {
+    set r [runs $decl $bench]
+    if {[dict get $r set] eq "mc"} {
+        set wc {}; set wsec {}
+        set nominal [expr {[dict exists $decl runs $bench] ? [dict get $r nominal] : $bench eq "mc_check"}]
+        foreach q [want_mc $decl $bench $want $mode $kind] {
+            lassign $q mos res
+            foreach fam [dict get $r models] {
+                set c [expr {$fam eq "res" ? $res : $mos}]
+                if {$fam eq [lindex [dict get $r models] 0] && $c ni $wc} { lappend wc $c }
+                foreach sec [concat [list ${fam}_${c}_mismatch] [expr {$nominal ? [list ${fam}_$c] : {}}]] {
+                    if {$sec ni $wsec} { lappend wsec $sec }
+                }
+            }
+        }
         return [list $wc $wsec]
+    }
+    if {![dict exists $decl runs $bench]} {
+        set wc [dict get $want corners]
+        return [list $wc [lmap c $wc { string cat mos_ $c }]]
     }
     set wc {}; set wsec {}
     foreach fam [dict get $r models] {
-        if {[dict get $r set] eq "mc"} {
-            set c [dict get $want [expr {$fam eq "mos" ? "mc_corner" : "mc_res_corner"}]]
-            if {![llength $wc]} { lappend wc $c }
-            lappend wsec ${fam}_${c}_mismatch
-            if {[dict get $r nominal]} { lappend wsec ${fam}_$c }
-        } else {
-            foreach c [dict get $want [expr {$fam eq "mos" ? "corners" : "res_corners"}]] {
-                if {[llength [dict get $r models]] == 1 || $fam eq [lindex [dict get $r models] 0]} { lappend wc $c }
-                lappend wsec ${fam}_$c
-            }
+        foreach c [dict get $want [expr {$fam eq "mos" ? "corners" : "res_corners"}]] {
+            if {[llength [dict get $r models]] == 1 || $fam eq [lindex [dict get $r models] 0]} { lappend wc $c }
+            lappend wsec ${fam}_$c
         }
     }
     return [list $wc $wsec]
@@ -70,15 +94,23 @@ proc consist::result {bench result want {decl {}}} {
     }
     if {[llength $bad]} { return $bad }
     set r [runs $decl $bench]
+    set mode [expr {[dict exists $result mode] ? [dict get $result mode] : ""}]
+    set kind [expr {[dict exists $result netlist] ? [dict get $result netlist] : ""}]
     if {[dict get $r set] eq "mc"} {
-        set wt [list [dict get $want mc_temp]]
-        set ws [list [dict get $want mc_supply]]
+        set wq [want_mc $decl $bench $want $mode $kind]
+        set wt [lsort -unique -real [lmap q $wq { lindex $q 2 }]]
+        set ws [lsort -unique -real [lmap q $wq { lindex $q 3 }]]
+        # every condition, in the table's order, as each read back
+        set gq [expr {[dict exists $got mc_conditions] ? [hovrat::mc_norm_cut [dict get $got mc_conditions]] : "none"}]
+        if {$gq ne [hovrat::mc_norm_cut $wq]} {
+            lappend bad "$bench: ran the Monte Carlo conditions {$gq}, spec {[hovrat::mc_norm_cut $wq]}"
+        }
     } else {
         set wt [dict get $want temps]
         set ws [dict get $want supplies]
     }
     if {![dict get $r supply]} { set ws none }
-    lassign [want_sections $decl $bench $want] wc wsec
+    lassign [want_sections $decl $bench $want $mode $kind] wc wsec
     if {[lsort [dict get $got corners]] ne [lsort $wc]} {
         lappend bad "$bench: ran corners {[dict get $got corners]}, spec {$wc}"
     }
@@ -107,17 +139,19 @@ proc consist::result {bench result want {decl {}}} {
             lappend bad "$bench: ran $k [dict get $got $k], spec [dict get $want $k]"
         }
     }
-    if {$bench in {mc mc_check} || ([dict exists $decl runs $bench] && [dict get $r set] eq "mc")} {
+    if {[dict get $r set] eq "mc"} {
+        set wn [dict create seed_base [dict get $want seed_base] samples [dict get $want samples]]
+        if {[dict exists $decl name] && $mode ne ""} { dict set wn samples [hovrat::samples_of $mode [dict get $decl name]] }
         foreach k {samples seed_base} {
-            if {![dict exists $got $k] || [dict get $got $k] != [dict get $want $k]} {
-                lappend bad "$bench: ran $k [expr {[dict exists $got $k] ? [dict get $got $k] : {none}}], spec [dict get $want $k]"
+            if {![dict exists $got $k] || [dict get $got $k] != [dict get $wn $k]} {
+                lappend bad "$bench: ran $k [expr {[dict exists $got $k] ? [dict get $got $k] : {none}}], spec [dict get $wn $k]"
             }
         }
     }
     # a cell-specific condition the bench records under the spec table's own name (e.g.
     # the array's ucas_window, ucas_replica) must be the table's value
     foreach k [dict keys $got] {
-        if {$k in {corners sections temps supplies i_ref v_sum samples seed_base comp_vref comp_drop}} continue
+        if {$k in {corners sections temps supplies i_ref v_sum samples seed_base comp_vref comp_drop mc_conditions}} continue
         if {![dict exists $want $k]} continue
         set a [dict get $got $k]; set b [dict get $want $k]
         if {[llength $a] != [llength $b] || ![same_set $a $b]} {

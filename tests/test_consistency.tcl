@@ -15,6 +15,10 @@ set c [dict get $spec conditions]
 set want [hovrat::spec_conditions $mode]
 
 source [file join $root tests consist.tcl]
+# the typical Monte Carlo condition of a bench (the table's first, cut to the bench's decks)
+proc typical_of {cell bench} {
+    return [lindex [hovrat::mc_norm_cut [consist::want_mc [hovrat::cell $cell] $bench $::want]] 0]
+}
 foreach cell [hovrat::built_cells] {
     # the benches and netlists the flow runs: the cell's declaration (the Makefile reads the
     # same through flow/cellinfo.tcl), against the spec table's netlists
@@ -70,13 +74,16 @@ foreach cell [hovrat::built_cells] {
 }
 
 # the hand analysis (sizing.tcl) against the simulated operating point it assumed, for
-# the cells whose mc_check measures it (figures gm_id, sigma_pair_pred)
+# the cells whose mc_check measures it (figures gm_id, sigma_pair_pred): at the typical
+# condition, the first of the Monte Carlo conditions (the hand analysis's)
 foreach cell [hovrat::built_cells] {
   set sz [hovrat::cell_sizing $cell [hovrat::kitdir]]
   foreach nl [dict get $c netlists] {
     set p [hovrat::result_path $cell mc_check $nl $mode]
     if {![file exists $p]} continue
-    set r [hovrat::read_result $p]
+    lassign [lindex [hovrat::mc_results [hovrat::read_result $p]] 0] label r
+    check "hand_at_typical:$cell:$nl" {[dict get $r conditions mc_conditions] eq [list [typical_of $cell mc_check]]} \
+        "the first condition $label ran {[dict get $r conditions mc_conditions]}"
     if {![dict exists $r figures gm_id]} continue
     set gmid [dict get $r figures gm_id]
     check "hand_gm_over_id:$cell:$nl" {abs($gmid / [dict get $sz gm_I] - 1.0) < 0.15} \
@@ -106,7 +113,10 @@ foreach cell [hovrat::built_cells] {
   foreach nl [dict get $c netlists] {
     set p [hovrat::result_path $cell [dict get $hs bench] $nl $mode]
     if {![check "mc_ran:$cell:$nl" {[file exists $p]} "no $p"]} continue
-    set res [hovrat::read_result $p]
+    lassign [lindex [hovrat::mc_results [hovrat::read_result $p]] 0] label res
+    check "hand_pelgrom_at_typical:$cell:$nl" {[dict get $res conditions mc_conditions] eq [list [typical_of $cell [dict get $hs bench]]]} \
+        "the first condition $label ran {[dict get $res conditions mc_conditions]}"
+
     set sim [dict get $res figures [dict get $hs figure]]
     set tol 0.15
     if {[dict exists $hs values_per_sample]} {
