@@ -1,7 +1,7 @@
 # flow/sim.tcl: the simulation benches of a cell (ngspice).
 #
 #   tclsh flow/sim.tcl <cell> <bench> <schematic|rc> <ci|full> ?-netlist FILE? ?-out DIR?
-#                      ?-sample K? ?-jobs N? ?-benchdir DIR? ?-runs DIR?
+#                      ?-sample K? ?-jobs N? ?-benchdir DIR? ?-runs DIR? ?-mc LABEL|typical?
 #
 # The cell declares its pins, benches and netlists in cells/<cell>/cell.tcl (hovrat::cell).
 # Netlists: schematic = build/<cell>/netlist/<cell>.sim.spice (generated here when
@@ -9,7 +9,10 @@
 # (flow/extract.tcl). -netlist FILE overrides the file (planted faults; the result's
 # variant is the file name up to its first dot), -out DIR the output folder (default
 # [hovrat::result_path]: build/<cell>/sim/<mode>/<bench>-<netlist>/), -sample K (a bench
-# with samples) runs sample K alone (default folder .../<bench>-<netlist>-k<K>/).
+# with samples) runs sample K alone (default folder .../<bench>-<netlist>-k<K>/), -mc LABEL
+# (a Monte Carlo bench) the Monte Carlo condition LABEL alone (typical: the first; the
+# planted-fault tests, tuned there). A Monte Carlo bench runs every Monte Carlo condition
+# (hsim::mc_run below).
 #
 # Each bench is cells/<cell>/benches/<bench>.tcl (namespace hbench::<bench>: jobs and
 # reduce) with its deck templates cells/<cell>/benches/*.sp (filled by string map; the
@@ -630,7 +633,7 @@ proc hsim::check_netlist {f decl} {
 # ---------------------------------------------------------------- main
 
 proc hsim::usage {} {
-    return "usage: tclsh flow/sim.tcl <cell> <bench> <schematic|rc> <ci|full> ?-netlist FILE? ?-out DIR? ?-sample K? ?-jobs N? ?-benchdir DIR? ?-runs DIR?"
+    return "usage: tclsh flow/sim.tcl <cell> <bench> <schematic|rc> <ci|full> ?-netlist FILE? ?-out DIR? ?-sample K? ?-jobs N? ?-benchdir DIR? ?-runs DIR? ?-mc LABEL|typical?"
 }
 
 proc hsim::check_conditions {cond mode kitdir} {
@@ -723,7 +726,7 @@ proc hsim::main {argv} {
         error "netlist must be one of $bnl (cells/$cell/cell.tcl, bench $bench), got '$kind'\n[usage]"
     }
     if {$mode ni {ci full}} { error "mode must be ci or full, got '$mode'\n[usage]" }
-    set opts [dict create -netlist "" -out "" -sample "" -jobs "" -benchdir "" -runs ""]
+    set opts [dict create -netlist "" -out "" -sample "" -jobs "" -benchdir "" -runs "" -mc ""]
     foreach {k v} [lrange $argv 4 end] {
         if {![dict exists $opts $k]} { error "unknown option '$k'\n[usage]" }
         if {$v eq ""} { error "option $k needs a value\n[usage]" }
@@ -809,7 +812,7 @@ proc hsim::main {argv} {
         modellib [file join $kitdir libs.tech ngspice models cornerMOShv.lib] \
         reslib [file join $kitdir libs.tech ngspice models cornerRES.lib] \
         uses $uses runs [runs_of $decl $bench] \
-        spice_options $options]
+        spice_options $options only_mc [dict get $opts -mc]]
 
     set bfile [file join [benchdir] $bench.tcl]
     if {![file readable $bfile]} { error "$bfile: bench script missing" }
@@ -872,6 +875,13 @@ proc hsim::mc_conds {ctx} {
     set c [dict get $ctx cond]
     set r [dict get $ctx runs]
     set qs [hovrat::mc_bench_conditions [dict get $c mc_conditions] [dict get $r models] [dict get $r supply]]
+    # -mc LABEL (or typical: the first) runs that condition alone
+    set only [expr {[dict exists $ctx only_mc] ? [dict get $ctx only_mc] : ""}]
+    if {$only ne ""} {
+        if {$only eq "typical"} { set only [dict get [lindex $qs 0] label] }
+        set qs [lmap q $qs { if {[dict get $q label] ne $only} continue; set q }]
+        if {![llength $qs]} { error "-mc: no Monte Carlo condition $only in this mode" }
+    }
     set skip {}
     if {[dict get $ctx mode] eq "ci" && [dict get $ctx kind] eq "rc" && [dict exists $c mc_skip_rc_ci]} {
         set skip [hovrat::mc_norm [dict get $c mc_skip_rc_ci]]

@@ -404,7 +404,7 @@ proc agree::idiv_flow {mode} {
             }
         }
         if {[dict exists $res mc] && [dict exists $res mc_check]} {
-            foreach c [idiv_mc [dict get $res mc] [dict get $res mc_check]] {
+            foreach c [each agree::idiv_mc [dict get $res mc] [dict get $res mc_check]] {
                 lset c 0 "[lindex $c 0]:$nl"; lappend out $c
             }
         }

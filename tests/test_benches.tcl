@@ -136,23 +136,29 @@ foreach b $order {
 source [file join $root tests agree_dc.tcl]
 source [file join $root tests agree_rout_mc.tcl]
 foreach c [concat [agree::dc $R(dc) $R(dc_check)] [agree::rout $R(rout) $R(rout_check)] \
-                  [agree::mc $R(mc) $R(mc_check)]] {
+                  [agree::each agree::mc $R(mc) $R(mc_check)]] {
     lassign $c name ok why
     check $name $ok $why
 }
 
 # ---------------------------------------------------------------- Monte Carlo repeatability
-# (a second full run gives the same samples byte for byte: tests/test_repro.tcl)
-set lines [split [string trim [readfile [file join $simroot mc-$kind samples.tcl]]] \n]
+# (a second full run gives the same samples byte for byte: tests/test_repro.tcl); sample
+# K alone runs every Monte Carlo condition, each against its line in that condition's run
+set per [hovrat::mc_results $R(mc)]
+set lines [split [string trim [readfile [file join [dict get [lindex $per 0 1] detail samples_file]]]] \n]
 set n [llength $lines]
-check mc_sample_count [expr {$n == [dict get $cond samples]}] "$n samples in samples.tcl"
+check mc_sample_count [expr {$n == [hovrat::samples_of $mode usrc_mini]}] "$n samples in samples.tcl"
 foreach K [lsort -unique -integer [list 0 [expr {$n / 2 + 1}] [expr {$n - 1}]]] {
     set d [file join $testout mc-k$K]
     lassign [sim mc $kind $mode -sample $K -out $d] rc out
     if {$rc != 0} { fail mc_sample_$K "exit $rc: $out"; continue }
-    set alone [string trim [readfile [file join $d samples.tcl]]]
-    set full [lindex $lines $K]
-    check mc_sample_$K [expr {$alone eq $full}] "alone '$alone', in the full run '$full'"
+    foreach lr $per {
+        lassign $lr label r
+        set full [lindex [split [string trim [readfile [dict get $r detail samples_file]]] \n] $K]
+        set f [file join [file dirname $d] $label [file tail $d] samples.tcl]
+        set alone [expr {[file exists $f] ? [string trim [readfile $f]] : "(no $f)"}]
+        check mc_sample_${K}:$label [expr {$alone eq $full}] "alone '$alone', in the full run '$full'"
+    }
 }
 # a sample's draw differs from its neighbour's (the seed is really used)
 check mc_samples_differ [expr {[lindex $lines 0] ne [lindex $lines 1] \
@@ -179,7 +185,7 @@ set script [string map [list @SIM@ $sim @OUT@ [file join $testout dc-xx] @KIND@ 
     source {@SIM@}
     proc hovrat::spec_conditions {mode} {
         return {corners {tt xx} temps {27} supplies {3.3} seed_base 1000 samples 4
-                mc_corner tt mc_temp 27 mc_supply 3.3
+                mc_conditions {{tt typ 27 3.3}}
                 v_sum 0.70 i_ref 16e-6 netlists {schematic rc}}
     }
     if {[catch {hsim::main {usrc_mini dc @KIND@ ci -out {@OUT@}}} msg]} {

@@ -22,7 +22,11 @@
 # Bench ipath runs on each (flow/sim.tcl -netlist: the planted netlist replaces the
 # divider's, the array's comes from cell.tcl uses) in the mode's short form into
 # build/tests/ipath_faults/: 40 samples in ci (the flow has no smaller count), five runs,
-# each about 17 s of ngspice on one core (0.43 s per sample): about 85 s in all.
+# each about 17 s of ngspice on one core (0.43 s per sample): about 85 s in all. They run
+# at the typical Monte Carlo condition alone (flow/sim.tcl -mc typical, the first of the
+# table's), where the lengths above are tuned: what is proved here is the bench's
+# measurement of a planted fault against the rows' limits; the gate's worst over the
+# conditions (each condition alone just past or just inside) is tests/test_mc_conditions.tcl's.
 # Every run must show the fault it was given: the mean eps of each divider against the
 # ratio its chains in the netlist make by hand (the kit's rppd model, cells/idiv/sizing.tcl
 # idiv::r_unit: R_o the series chain from DP to OUTP, R_a the parallel strings from DP to
@@ -127,7 +131,7 @@ foreach name {ratio14 ratio_in long660 long670 long685} {
     set nl [file join [expr {$name in $lcases ? $gen : $cases}] ${cell}_$name.sim.spice]
     if {![check "ipath_fault_case:$name" {[file readable $nl]} "no planted netlist $nl"]} continue
     set d [file join $out ipath-$name]
-    set rc [catch {exec tclsh [file join $root flow sim.tcl] $cell ipath schematic $mode -netlist $nl -out $d < /dev/null 2>@1} msg]
+    set rc [catch {exec tclsh [file join $root flow sim.tcl] $cell ipath schematic $mode -netlist $nl -out $d -mc typical < /dev/null 2>@1} msg]
     if {![check "ipath_fault_ran:$name" {$rc == 0} [string range $msg end-400 end]]} continue
     set r [hovrat::read_result [file join $d result.tcl]]
     check "ipath_fault_variant:$name" {[dict get $r variant] eq "${cell}_$name"} "variant [dict get $r variant]"

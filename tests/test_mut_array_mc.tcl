@@ -76,10 +76,10 @@ foreach kind $kinds {
         }
         check mut_array_control_same_$b-$kind {$same} \
             "re-reduced {[dict get $res figures]}, the flow's {[dict get $flow figures]}: re-run flow/sim.tcl usrc_array $b $kind $mode"
-        set bad [consist::result $b $res $want]
+        set bad [consist::result $b $res $want [hovrat::cell usrc_array]]
         check mut_array_control_consist_$b-$kind {[llength $bad] == 0} [join $bad {; }]
     }
-    set f [mut::failing [agree::array_mc $m $c]]
+    set f [mut::failing [agree::each agree::array_mc $m $c]]
     check mut_array_control_agree_$kind {[llength $f] == 0} "the unmutated re-reduction disagrees: $f"
     if {![llength $f]} { lappend ok_kinds $kind }
 }
@@ -119,7 +119,7 @@ foreach {name what muts} $mutations {
             continue
         }
         lassign $pr m c
-        set f [mut::failing [agree::array_mc $m $c]]
+        set f [mut::failing [agree::each agree::array_mc $m $c]]
         if {[llength $f]} { puts "  $name ($kind) caught by: $f" }
         check $tag {[llength $f] > 0} "$what: the agreement accepts the mutated mc"
     }
@@ -127,20 +127,22 @@ foreach {name what muts} $mutations {
 
 # ---------------------------------------------------------------- repeatability
 # sample K alone (its own ngspice process, `setseed seed_base+K; reset`) gives the same
-# currents, byte for byte, as in the flow's run of all samples: K = mc's worst and 1
+# currents, byte for byte, as in the flow's run of all samples: K = mc's worst (at the
+# worst condition) and 1, at the worst condition's (the result's detail)
 foreach kind $ok_kinds {
     set sd [mut::simdir mc $kind $mode]
-    set lines [split [string trim [readf [file join $sd samples.tcl]]] \n]
     set flow [hovrat::read_result [file join $sd result.tcl]]
+    set label [dict get $flow detail detail_condition]
+    set lines [split [string trim [readf [dict get $flow detail samples_file]]] \n]
     check mut_array_samples_differ_$kind {[lrange [lindex $lines 0] 2 end] ne [lrange [lindex $lines 1] 2 end]} \
         "samples 0 and 1 have the same currents (the seed is not used)"
     foreach K [lsort -unique -integer [list 1 [dict get $flow detail worst_sample]]] {
         set d [file join $out repeat mc-$kind-k$K]
-        lassign [mut::sim mc $kind $mode -sample $K -out $d] rc msg
+        lassign [mut::sim mc $kind $mode -sample $K -out $d -mc $label] rc msg
         if {$rc != 0} { check mut_array_repeat_${kind}_k$K 0 "exit $rc: [string range $msg 0 300]"; continue }
-        set alone [string trim [readf [file join $d samples.tcl]]]
+        set alone [string trim [readf [file join [file dirname $d] $label [file tail $d] samples.tcl]]]
         check mut_array_repeat_${kind}_k$K {$alone eq [lindex $lines $K]} \
-            "sample $K alone '$alone', in the full run '[lindex $lines $K]'"
+            "sample $K alone at $label '$alone', in the full run '[lindex $lines $K]'"
     }
 }
 

@@ -134,7 +134,7 @@ foreach kind $kinds {
     }
     if {!$ok} continue
     set f [mut::failing [concat [agree::idiv_dc [dict get $base $kind dc] [dict get $base $kind dc_check]] \
-        [agree::idiv_mc [dict get $base $kind mc] [dict get $base $kind mc_check]]]]
+        [agree::each agree::idiv_mc [dict get $base $kind mc] [dict get $base $kind mc_check]]]]
     check mut_idiv_control_agree_$kind {[llength $f] == 0} "the unmutated re-reduction disagrees: $f"
     if {![llength $f]} { lappend ok_kinds $kind }
 }
@@ -311,11 +311,11 @@ foreach {name bench targets what muts} $mutations {
             } elseif {$bench eq "mc"} {
                 set m [rered mc $t $bd [mut::simdir mc $t $mode] [file join $out $name mc-$t]]
                 set c [rered mc_check $t $ctl [mut::simdir mc_check $t $mode] [file join $out $name mc_check-$t]]
-                set checks [agree::idiv_mc $m $c]
+                set checks [agree::each agree::idiv_mc $m $c]
             } else {
                 set c [rered mc_check $t $bd [mut::simdir mc_check $t $mode] [file join $out control mc_check-$name-$t]]
                 # (beside control/mc-<kind>: the unmutated mc)
-                set checks [agree::idiv_mc [dict get $base $t mc] $c]
+                set checks [agree::each agree::idiv_mc [dict get $base $t mc] $c]
             }
             set f [mut::failing $checks]
         } err]} {
@@ -366,7 +366,7 @@ foreach {name bench targets need what muts} $dmuts {
                 # the unmutated check, simulated again beside it (it reads the sibling
                 # mc-<kind> and re-runs mc's samples)
                 set c [runmut mc_check $target "" [file join $d mc_check-$kind]]
-                set checks [agree::idiv_mc $m $c]
+                set checks [agree::each agree::idiv_mc $m $c]
             } else {
                 set m [runmut $bench $target $bd [file join $d $bench-$kind]]
                 set pair [expr {$t eq "agndwire" ? [dict get $pl agndwire] : [dict get $base $t]}]
@@ -420,8 +420,10 @@ foreach {name bench what names muts} $cmuts {
 # sits 10 % low, so x sqrt 2 lands at +28 %: in ci the exact recomputation is what
 # catches a sqrt 2); mean_ratio_z rejects a shift of the whole ratio budget (1.5e-3; ci
 # resolves about 1e-3, full 3e-4).
+# (on the typical condition's pair: the first Monte Carlo condition)
 foreach kind $ok_kinds {
-    set m [dict get $base $kind mc]; set c [dict get $base $kind mc_check]
+    set m [lindex [hovrat::mc_results [dict get $base $kind mc]] 0 1]
+    set c [lindex [hovrat::mc_results [dict get $base $kind mc_check]] 0 1]
     set s [dict get $c detail recomputed sigma_ratio]; set pred [dict get $c figures sigma_hand]
     set n2 [expr {2 * [dict get $m conditions samples]}]
     set cases {x1 1.0 1 x2 2.0 0 unit_x3 3.0 0 half 0.5 0}
@@ -444,17 +446,19 @@ foreach kind $ok_kinds {
 }
 
 # ---------------------------------------------------------------- 6. repeatability
+# (at the worst condition: the result's detail)
 foreach kind $ok_kinds {
     set sd [mut::simdir mc $kind $mode]
-    set lines [split [string trim [readf [file join $sd samples.tcl]]] \n]
     set flow [hovrat::read_result [file join $sd result.tcl]]
+    set label [dict get $flow detail detail_condition]
+    set lines [split [string trim [readf [dict get $flow detail samples_file]]] \n]
     check mut_idiv_samples_differ_$kind {[lrange [lindex $lines 0] 2 3] ne [lrange [lindex $lines 1] 2 3]} \
         "samples 0 and 1 have the same ratios (the seed is not used)"
     foreach K [lsort -unique -integer [list 1 [dict get $flow detail worst_sample]]] {
         set d [file join $out repeat mc-$kind-k$K]
-        lassign [mut::sim mc $kind $mode -sample $K -out $d] rc msg
+        lassign [mut::sim mc $kind $mode -sample $K -out $d -mc $label] rc msg
         if {$rc != 0} { check mut_idiv_repeat_${kind}_k$K 0 "exit $rc: [string range $msg 0 300]"; continue }
-        set alone [string trim [readf [file join $d samples.tcl]]]
+        set alone [string trim [readf [file join [file dirname $d] $label [file tail $d] samples.tcl]]]
         check mut_idiv_repeat_${kind}_k$K {$alone eq [lindex $lines $K]} \
             "sample $K alone '$alone', in the full run '[lindex $lines $K]'"
     }

@@ -66,8 +66,8 @@ set divrow [dict get [hovrat::spec_load] rows div_sigma]
 # all comparisons of an ipath result: against its check, the array's mc and (when its
 # result is there: its absence is a FAIL of its own, below) the divider's mc
 proc agree_all {ip chk arr div} {
-    set out [concat [agree::ipath $ip $chk] [agree::ipath_array $ip $arr]]
-    if {$div ne ""} { lappend out {*}[agree::ipath_div $ip $div] }
+    set out [concat [agree::each agree::ipath $ip $chk] [agree::each agree::ipath_array $ip $arr]]
+    if {$div ne ""} { lappend out {*}[agree::each agree::ipath_div $ip $div] }
     return $out
 }
 
@@ -212,11 +212,12 @@ foreach {name what muts} [concat $mutations $rc_mutations] {
 # ---------------------------------------------------------------- repeatability
 # sample K alone (its own ngspice process, `setseed seed_base+K; reset`) gives the same
 # currents and ratios, byte for byte, as in the flow's run of all samples: K = ipath's
-# worst and 1
+# worst (at the worst condition: the result's detail) and 1, at that condition
 foreach kind $ok_kinds {
     set sd [mut::simdir ipath $kind $mode]
-    set lines [split [string trim [readf [file join $sd samples.tcl]]] \n]
     set flow [hovrat::read_result [file join $sd result.tcl]]
+    set label [dict get $flow detail detail_condition]
+    set lines [split [string trim [readf [dict get $flow detail samples_file]]] \n]
     check mut_ipath_samples_differ_$kind {[lrange [lindex $lines 0] 2 end] ne [lrange [lindex $lines 1] 2 end]} \
         "samples 0 and 1 have the same currents (the seed is not used)"
     # the divider's draw changes from sample to sample too (its ratios are not the array's)
@@ -224,9 +225,10 @@ foreach kind $ok_kinds {
         "samples 0 and 1 have the same ratios (the divider is not drawn)"
     foreach K [lsort -unique -integer [list 1 [dict get $flow detail worst_sample]]] {
         set d [file join $out repeat ipath-$kind-k$K]
-        lassign [mut::sim ipath $kind $mode -sample $K -out $d] rc msg
+        lassign [mut::sim ipath $kind $mode -sample $K -out $d -mc $label] rc msg
         if {$rc != 0} { check mut_ipath_repeat_${kind}_k$K 0 "exit $rc: [string range $msg 0 300]"; continue }
         set ra [hovrat::read_result [file join $d result.tcl]]
+        set d [file join [file dirname $d] $label [file tail $d]]
         check mut_ipath_repeat_netlists_${kind}_k$K {[dict get $ra detail netlist_sums] eq [dict get $flow detail netlist_sums]} \
             "sample $K alone ran the netlists {[dict get $ra detail netlist_sums]}, the flow's run {[dict get $flow detail netlist_sums]}: a netlist was re-made since (re-run the flow)"
         set alone [string trim [readf [file join $d samples.tcl]]]

@@ -7,7 +7,7 @@
 # Each mutation is a copy of the benches with one change (tests/mutlib.tcl); the flow's own
 # ngspice runs (build/usrc_mini/sim/<mode>/<bench>-<netlist>/run, made by `make test` or
 # flow/sim.tcl) are reduced again by it: no new simulation, except the Monte Carlo deck
-# run at 125 C, which must run (the 40 ci samples once, schematic) and is caught by
+# run at 125 C, which must run (the ci samples once, schematic, typical condition) and is caught by
 # tests/consist.tcl. An unmutated copy (control) must agree everywhere and reproduce the
 # flow's figures, else the proofs prove nothing. Prints `PASS name` / `FAIL name: why`.
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
@@ -20,11 +20,12 @@ set mode [mut::mode $argv test_mut_rout_mc.tcl]
 
 set out [file join [hovrat::build_dir] tests mut_rout_mc]
 set want [hovrat::spec_conditions $mode]
+set decl [hovrat::cell usrc_mini]
 set benches {rout rout_check mc mc_check}
 
 proc agree_of {pair} {
     return [concat [agree::rout [dict get $pair rout] [dict get $pair rout_check]] \
-                   [agree::mc [dict get $pair mc] [dict get $pair mc_check]]]
+                   [agree::each agree::mc [dict get $pair mc] [dict get $pair mc_check]]]
 }
 
 # ---------------------------------------------------------------- control
@@ -47,7 +48,7 @@ foreach kind {schematic rc} {
         check mut_control_same_$b-$kind {[dict get $flow figures] eq [dict get $res figures] \
             && [dict get $flow where] eq [dict get $res where]} \
             "re-reduced {[dict get $res figures]}, the flow's result {[dict get $flow figures]}: re-run flow/sim.tcl $b $kind $mode"
-        set bad [consist::result $b $res $want]
+        set bad [consist::result $b $res $want $decl]
         check mut_control_consist_$b-$kind {[llength $bad] == 0} [join $bad {; }]
     }
     if {[dict exists $base $kind] && [dict size [dict get $base $kind]] == [llength $benches]} {
@@ -102,7 +103,7 @@ if {[catch {mut::copy_benches $name {rout.tcl {set tol \[dict get \$ctx cond com
         [file join $out $name rout-schematic]} res]} {
     check mut_$name 0 $res
 } else {
-    set bad [consist::result rout $res $want]
+    set bad [consist::result rout $res $want $decl]
     if {[llength $bad]} { puts "  $name caught by consist: [join $bad {; }]" }
     check mut_$name {[llength $bad] > 0 && [string match "*comp_drop*" $bad]} \
         "consist::result accepts rout with twice the threshold comp_drop"
@@ -121,15 +122,16 @@ if {[catch {mut::copy_benches $name {rout_check.tcl {set drop \[dict get \$ctx c
 }
 
 # (e) The Monte Carlo deck run at 125 C under its labels (needs a simulation: the mode's
-# samples once, schematic): the read-back temperature must disagree with the spec.
+# samples once, schematic, at the typical condition alone, 27 C by its label): the
+# read-back temperature must disagree with the spec.
 set bd [mut::copy_benches mc_deck_125 {mc.sp {\.temp \{\{MCTEMP\}\}} {.temp 125}}]
 set d [file join $out mc_deck_125 mc-schematic]
-lassign [mut::sim mc schematic $mode -benchdir $bd -out $d] rc msg
+lassign [mut::sim mc schematic $mode -benchdir $bd -out $d -mc typical] rc msg
 if {$rc != 0} {
     check mut_mc_deck_125 0 "exit $rc: [string range $msg 0 400]"
 } else {
     set r [hovrat::read_result [file join $d result.tcl]]
-    set bad [consist::result mc $r $want]
+    set bad [consist::result mc $r $want $decl]
     if {[llength $bad]} { puts "  mc_deck_125 caught by consist: [join $bad {; }]" }
     check mut_mc_deck_125 {[llength $bad] > 0 && [lsort -real [dict get $r conditions temps]] == 125} \
         "consist::result accepts an mc deck run at 125 C (read back temps {[dict get $r conditions temps]}): {$bad}"
