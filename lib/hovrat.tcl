@@ -1041,6 +1041,24 @@ proc hovrat::unmet {mode {path ""}} {
     return $out
 }
 
+# The Monte Carlo conditions the results of this mode left out (conditions mc_skipped of a
+# row's result): list of {id cell "netlist: not run at {q} ..."}.
+proc hovrat::mc_not_run {mode {path ""}} {
+    set out {}
+    foreach item [spec_status $mode $path] {
+        lassign $item id row meas
+        if {[dict get $row kind] ne "binding"} continue
+        set why {}
+        dict for {nl m} $meas {
+            if {[dict get $m state] ne "measured"} continue
+            if {[catch {read_result [dict get $m path]} r] || ![dict exists $r conditions mc_skipped]} continue
+            foreach q [dict get $r conditions mc_skipped] { lappend why "$nl: not run at {$q}" }
+        }
+        if {[llength $why]} { lappend out [list $id [dict get $row cell] [join $why {; }]] }
+    }
+    return $out
+}
+
 proc hovrat::format_unmet {mode {path ""}} {
     set u [unmet $mode $path]
     set lines [list "unmet list ([llength $u] binding rows not yet measured or not met):"]
@@ -1054,6 +1072,13 @@ proc hovrat::format_unmet {mode {path ""}} {
     foreach cell [lsort $cells] {
         set miss [gate_misses $mode $cell $path]
         lappend lines "gates of built cell $cell: [expr {[llength $miss] ? "[llength $miss] MISSED (make test fails)" : "all binding rows met"}]"
+    }
+    # Monte Carlo conditions a run left out (spec mc_skip_rc_ci: make test's R+C runs only;
+    # make runs every condition): each gated row names them as not run
+    set skipped [mc_not_run $mode $path]
+    if {[llength $skipped]} {
+        lappend lines "Monte Carlo conditions not run ([llength $skipped]; spec mc_skip_rc_ci, mode $mode; make runs them):"
+        foreach r $skipped { lappend lines [format "  %-14s %-10s %s" {*}$r] }
     }
     # stretch rows: measured and printed, never gating
     lappend lines "stretch rows (printed, gate nothing):"

@@ -91,6 +91,19 @@ proc plots::dnl_inl_file {f {pside 0}} {
     return [dict create maxima $maxima worst $worst]
 }
 
+# The folder of a Monte Carlo bench's files (samples.tcl, dnl_inl.tcl) for a plot: the
+# condition whose files the bench's result names (flow/sim.tcl: the condition where the
+# bench's first gated figure is worst, its own folder <label>/<bench>-<netlist>/), else
+# the bench's own folder.
+proc plots::mc_dir {ctx bench nl} {
+    set dir [file join [dict get $ctx build] sim [dict get $ctx mode] $bench-$nl]
+    set rf [file join $dir result.tcl]
+    if {[file exists $rf] && ![catch {hovrat::read_result $rf} r] && [dict exists $r detail detail_condition]} {
+        return [file join [file dirname $dir] [dict get $r detail detail_condition] $bench-$nl]
+    }
+    return $dir
+}
+
 proc plots::figures {rf} {
     if {![file exists $rf]} { return {} }
     set r [hovrat::read_result $rf]

@@ -99,7 +99,7 @@ proc consist::result {bench result want {decl {}}} {
     if {[dict get $r set] eq "mc"} {
         set wq [want_mc $decl $bench $want $mode $kind]
         set wt [lsort -unique -real [lmap q $wq { lindex $q 2 }]]
-        set ws [lsort -unique -real [lmap q $wq { lindex $q 3 }]]
+        set ws [expr {[dict get $r supply] ? [lsort -unique -real [lmap q $wq { lindex $q 3 }]] : "none"}]
         # every condition, in the table's order, as each read back
         set gq [expr {[dict exists $got mc_conditions] ? [hovrat::mc_norm_cut [dict get $got mc_conditions]] : "none"}]
         if {$gq ne [hovrat::mc_norm_cut $wq]} {

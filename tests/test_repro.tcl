@@ -56,8 +56,10 @@ set rc [catch {exec make -s -C $root BUILD=$rep MODE=ci -j$jobs flow < /dev/null
 check repro_flow_ran {$rc == 0} [string range $out end-600 end]
 set texts {}
 foreach cell $cells {
-    foreach f [lsort [glob -directory [file join $main $cell sim ci] */result.tcl]] {
-        set run [file tail [file dirname $f]]
+    # every bench's result, and each Monte Carlo condition's own (<label>/<bench>-<netlist>/)
+    set sd [file join $main $cell sim ci]
+    foreach f [lsort [concat [glob -directory $sd */result.tcl] [glob -nocomplain -directory $sd */*/result.tcl]]] {
+        set run [string range [file dirname $f] [string length $sd]+1 end]
         set g [file join $rep $cell sim ci $run result.tcl]
         if {![file exists $g]} { check repeat:$cell:$run 0 "the second run wrote no $g"; continue }
         set r1 [hovrat::read_result $f]; set r2 [hovrat::read_result $g]

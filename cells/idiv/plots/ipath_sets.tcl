@@ -12,7 +12,7 @@ source [file join [file dirname [info script]] common.tcl]
 proc idiv::plot::ipath_sets {ctx} {
     set out {}
     foreach nl {schematic rc} {
-        set dir [file join [dict get $ctx build] sim [dict get $ctx mode] ipath-$nl]
+        set dir [plots::mc_dir $ctx ipath $nl]
         set f [file join $dir dnl_inl.tcl]
         set sf [file join $dir samples.tcl]
         if {![file readable $f] || ![file readable $sf]} continue

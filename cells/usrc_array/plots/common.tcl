@@ -14,7 +14,7 @@ namespace eval usrc_array::plot { namespace import ::plots::* }
 proc usrc_array::plot::mc_sets {ctx} {
     set out {}
     foreach nl {schematic rc} {
-        set dir [file join [dict get $ctx build] sim [dict get $ctx mode] mc-$nl]
+        set dir [plots::mc_dir $ctx mc $nl]
         set f [file join $dir dnl_inl.tcl]
         if {![file readable $f]} continue
         set rf [file join $dir result.tcl]
