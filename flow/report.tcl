@@ -188,8 +188,47 @@ proc datasheet {mode cell out} {
             lappend L "| [join $cols { | }] |"
         }
     }
+    lappend L {*}[mc_part $mode $cell $s]
     lappend L ""
     hovrat::write_file $out [join $L \n]
+}
+
+# Each Monte Carlo condition's own figures of the rows gated on a Monte Carlo bench
+# (flow/sim.tcl: one result per condition; the row's value above is the worst of them,
+# named there by mc_condition), in the row's unit.
+proc mc_part {mode cell s} {
+    set L {}
+    foreach id [dict get $s order] {
+        set row [dict get $s rows $id]
+        if {[dict get $row cell] ne $cell || [dict get $row bench] eq "-"} continue
+        foreach nl [dict get $row netlists] {
+            if {$nl eq "layout"} continue
+            set f [hovrat::result_path $cell [dict get $row bench] $nl $mode]
+            if {![file exists $f] || [catch {hovrat::read_result $f} r] || ![dict exists $r detail mc_conditions]} continue
+            set fig [dict get $row figure]
+            set vals {}
+            foreach q [dict get $r detail mc_conditions] {
+                set v [expr {[dict exists $q figures $fig] ? "[fmtnum $row [hovrat::to_unit $row [dict get $q figures $fig]]]" : "-"}]
+                lappend vals "[expr {[dict exists $q ran] ? [dict get $q ran] : [dict get $q condition]}]: $v"
+            }
+            if {[dict exists $r conditions mc_skipped]} {
+                foreach q [dict get $r conditions mc_skipped] { lappend vals "$q: not run (mc_skip_rc_ci)" }
+            }
+            lappend rows_out "| $id | $nl | [join $vals {; }] |"
+        }
+    }
+    if {![info exists rows_out]} { return {} }
+    set c [dict get $s conditions]
+    set ci [expr {[dict exists $c mc_conditions_ci] ? [dict get $c mc_conditions_ci] : [dict get $c mc_conditions]}]
+    set skip [expr {[dict exists $c mc_skip_rc_ci] ? [dict get $c mc_skip_rc_ci] : {}}]
+    set runs [list "make runs [join [lmap q [dict get $c mc_conditions] {string cat "{$q}"}] { }];" \
+        "make test runs [join [lmap q $ci {string cat "{$q}"}] { }][expr {[llength $skip] ? ", on the R+C netlist less [join [lmap q $skip {string cat "{$q}"}] { }] (named in the unmet list as not run)" : ""}]."]
+    lappend L "" "## Monte Carlo conditions (each condition's own figure; the table above gates the worst)" "" \
+        "The spec table's conditions (mc_conditions; mode ci: mc_conditions_ci: MOS mismatch corner," \
+        "resistor mismatch corner, temperature, supply), each cut to what the bench's decks hold, the" \
+        "same seeds at each; values in the row's unit. [join $runs { }]" "" "| row | netlist | per condition |" "|---|---|---|"
+    lappend L {*}$rows_out
+    return $L
 }
 
 # The time each flow step took (a record, never a gate): its own file, never the datasheet.

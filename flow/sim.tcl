@@ -1011,7 +1011,7 @@ proc hsim::mc_merge {ctx per} {
                 hsim::worst acc $f $v [list $w $label $v] $side $tie
             }
         }
-        lappend list [dict create label $label condition [dict get $q from] \
+        lappend list [dict create label $label condition [dict get $q from] ran [join $cut " "] \
             dir [mc_cond_dir [dict get $ctx out] $label] figures [dict get $r figures]]
         lappend rb [mc_readback $r]
     }

@@ -34,6 +34,22 @@ What exists now:
   256-code differential transfer gates DNL and INL with no ideal /16 left (bench ipath,
   checked at transistor level at the major carries).
 
+Matching is held at more than one condition: every Monte Carlo bench (the spine's and the
+array's mc, the divider's mc, the current path's ipath, and their checks) runs each
+condition of the spec table's `mc_conditions` with the same seeds, `{MOS mismatch corner,
+resistor mismatch corner, temperature, supply}`: `make` runs six, {tt typ 27 3.3} (the
+typical one, the hand analyses'), {ff bcs -40 3.3}, {ss wcs 125 3.3}, {tt typ -40 3.3},
+{ss wcs -40 3.3}, {ff bcs 125 3.3}; `make test` the first three (`mc_conditions_ci`). A
+row gated on a Monte Carlo figure (usrc_sigma, arr_sigma, arr_dnl, arr_inl, div_sigma,
+ipath_dnl, ipath_inl) takes the worst of the conditions; the datasheet names that
+condition beside the value and lists every condition's own figure. Measured (ci, 40
+samples, schematic): the cold fast corner is the worst for the MOS figures (array INL
+0.317 LSB at tt 27 C, 0.362 at ff -40 C, 0.257 at ss 125 C; the current path's 0.315 /
+0.361 / 0.255 against 0.48), the resistor corners barely move the divider's sigma. The
+spine's pair sigma needs more than 40 samples to be told from its limit at ff -40 C
+(0.594 % at 200 samples against 0.68 %): `make test` runs it at 200
+(`mc_samples_ci_cells`).
+
 The DAC rows of the brief stay in the unmet list until their blocks exist (switch
 drivers, op-amp, bias block); so do the bias block's rows (the UCAS window the array's
 benches ran at) and the op-amp's AGND row (the tolerance the divider leaves it).
@@ -41,11 +57,13 @@ benches ran at) and the op-amp's AGND row (the tolerance the divider leaves it).
 ## Two commands, on a fresh machine
 
     make          # the main job: every step of every cell, full corner set (5 corners x
-                  # 3 temperatures x 3 supplies), 400 Monte Carlo samples; writes
+                  # 3 temperatures x 3 supplies), 400 Monte Carlo samples at six Monte
+                  # Carlo conditions; writes
                   # cells/<cell>/datasheet.md (with the PNG plots a cell declares, in
                   # cells/<cell>/datasheet/), prints the unmet list and fails when a
                   # binding row of a built cell misses
-    make test     # the short forms (corners tt ss ff, 40 samples), the planted faults and
+    make test     # the short forms (corners tt ss ff, 40 samples (the spine 200), three
+                  # Monte Carlo conditions), the planted faults and
                   # the tests, among them the gates of every built cell on the results just
                   # produced; ends with `N passed, N failed`
 

@@ -37,12 +37,29 @@ Besides the keys above a cell may declare (idiv does):
   missing because that cell's extraction gate failed is recorded like the cell's own
   (`upstream_failed`).
 - `runs {bench {set corners|mc models {mos res} supply 0|1 ?nominal 1?} ..}`: what a
-  bench runs: the corner loop or the Monte Carlo condition, the model families of its
+  bench runs: the corner loop or the Monte Carlo conditions, the model families of its
   decks (cornerMOShv.lib `mos_<c>`, cornerRES.lib `res_<c>`; a resistor-only bench loops
-  condition `res_corners`, a Monte Carlo one `mc_res_corner`), whether it has a supply
+  condition `res_corners`), whether it has a supply
   (a resistor network has none: its records print no vdd and read back supplies `none`)
   and whether an mc-set bench also runs the nominal sections. Without `runs`: mc* benches
-  at the Monte Carlo condition, the others over the corners, MOS models, a supply.
+  at the Monte Carlo conditions, the others over the corners, MOS models, a supply.
+- A Monte Carlo bench (set mc) runs every condition of the spec's `mc_conditions` (mode
+  ci: `mc_conditions_ci`; on the R+C netlist less `mc_skip_rc_ci`), each `{mos res temp
+  supply}` cut to its model families and supply (`hovrat::mc_bench_conditions`), the
+  same seeds at each. `flow/sim.tcl` builds each condition's jobs with the bench's own
+  `jobs` (ctx cond `mc_corner`, `mc_res_corner`, `mc_temp`, `mc_supply` of that
+  condition), runs them in one pool (run folders `run/<label>-<job>/`), reduces each
+  condition alone into `B/sim/<mode>/<label>/<bench>-<netlist>/` (result.tcl and the
+  bench's files; a check finds the bench it checks beside it, in the same condition's
+  folder) and writes `B/sim/<mode>/<bench>-<netlist>/result.tcl` with each figure the
+  worst of the conditions (a gated figure by its row's side, others the largest
+  magnitude; ties keep the earlier condition), `where` naming it (`mc_condition`),
+  detail `mc_conditions` (each condition's label, folder, figures), `worst_condition`,
+  and the detail (files) of the condition where the bench's first gated figure is worst
+  (`detail_condition`); conditions `mc_conditions` lists what each condition read back.
+  `-mc LABEL|typical` runs one condition alone (the planted-fault tests tuned at the
+  typical one). Samples: `mc_samples_full`, `mc_samples_ci`, or a cell's own count in
+  mode ci (`mc_samples_ci_cells`, `hovrat::samples_of`).
   `tests/consist.tcl` reads the same declaration to say which sections, corners,
   temperatures and supplies a bench must have run.
 - deck token `{{RESLIB}}` (cornerRES.lib) beside `{{MODELLIB}}` (cornerMOShv.lib).
