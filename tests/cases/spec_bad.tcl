@@ -21,7 +21,13 @@ set bad {
     ucas_reversed   {^condition ucas_window} {1.22 1.28}             {1.28 1.22}            {lo 1.28 is not below hi 1.22}
     ucas_not_current {^condition ucas_replica} {4e-6}                {4uA}                  {is not a current}
     unknown_res_corner {^condition res_corners_ci} {typ bcs wcs}     {typ bcs wc}           {unknown resistor corner 'wc'}
-    unknown_mc_res   {^condition mc_res_corner} {typ}                {nokit}                {unknown resistor corner 'nokit'}
+    unknown_mc_res   {^condition mc_conditions_ci} {ss wcs 125}     {ss nokit 125}         {unknown resistor corner 'nokit'}
+    unknown_mc_mos   {^condition mc_conditions } {ff bcs 125}       {xx bcs 125}           {unknown corner 'xx'}
+    mc_too_hot       {^condition mc_conditions_ci} {ss wcs 125}     {ss wcs 150}           {above the kit's top}
+    mc_short         {^condition mc_conditions } {tt typ -40 3.3}   {tt typ -40}           {is not \{mos res temp supply\}}
+    mc_twice         {^condition mc_conditions_ci} {ss wcs 125 3.3} {ff bcs -40.0 3.3}     {given twice}
+    mc_skip_not_ci   {^condition mc_skip_rc_ci} {\{\}}               {{{tt typ -40 3.3}}}   {is not one of mc_conditions_ci}
+    mc_samples_cell  {^condition mc_samples_ci_cells} {200}          {1}                    {not a count of at least 2}
     ratio_sys_bad    {^condition ratio_sys_max} {0.0025}             {0.25%}                {is not a relative ratio error}
     agnd_step_bad    {^condition agnd_step}  {1e-3}                  {1}                    {is not a voltage step}
     unbalanced      {^row vocm }           {brief \{output}          {brief \{\{output}     {unbalanced}
