@@ -87,7 +87,9 @@ if {[check ext_ok_ran {[file exists $f]} "no $f"]} {
         "verdict [dict get $r verdict]"
 }
 
-# ---- the brief's netlist fault: U1 10 % wider fails arr_dnl; 0.5 % wider passes
+# ---- the brief's netlist fault: U1 10 % wider fails arr_dnl; 0.5 % wider passes (bench
+# mc at the typical Monte Carlo condition alone, flow/sim.tcl -mc typical: the bench's
+# measurement of the fault; the gate's worst over the conditions is tests/test_mc_conditions.tcl's)
 set sz [hovrat::cell_sizing $cell]
 set src [file join $root cells $cell $cell.sp]
 set rows [dict get [hovrat::spec_load] rows]
@@ -97,7 +99,7 @@ foreach {name f want} {wideU1 1.10 fail wideU1_in 1.005 pass} {
     set nl [file join $root tests cases ${cell}_$name.sim.spice]
     hovrat::write_file $nl "[hovrat::netlist $src $sz sim [dict create XMU1_1 [dict create w $w] XMU1_2 [dict create w $w]]]\n"
     set d [file join $out mc-$name]
-    set rc [catch {exec tclsh [file join $root flow sim.tcl] $cell mc schematic $mode -netlist $nl -out $d < /dev/null 2>@1} msg]
+    set rc [catch {exec tclsh [file join $root flow sim.tcl] $cell mc schematic $mode -netlist $nl -out $d -mc typical < /dev/null 2>@1} msg]
     if {![check "netfault_ran:$name" {$rc == 0} [string range $msg end-400 end]]} continue
     set r [hovrat::read_result [file join $d result.tcl]]
     set v [dict get $r figures dnl_m3s]
