@@ -134,4 +134,56 @@ foreach cell [hovrat::built_cells] {
         }
     }
 }
+
+# ---- (3) conditions left out of make test's R+C runs (spec mc_skip_rc_ci): a table naming
+# one leaves it out of what the rc runs must have run (and only there), and the unmet list
+# that make test prints names every row whose result records it as not run
+set fh [open [hovrat::spec_file]]; set text [read $fh]; close $fh
+set ci [dict get [hovrat::spec_load] conditions mc_conditions_ci]
+set q [lindex $ci end]
+set f [file join [hovrat::build_dir] tests mc_conditions spec_skip.tcl]
+hovrat::write_file $f [regsub -line {^condition mc_skip_rc_ci .*$} $text "condition mc_skip_rc_ci [list [list $q]]"]
+set w2 [hovrat::spec_conditions ci $f]
+set decl [hovrat::cell usrc_array]
+set rcq [consist::want_mc $decl mc $w2 ci rc]
+set schq [consist::want_mc $decl mc $w2 ci schematic]
+check mc_skip_rc_only {[llength $rcq] == [llength $ci] - 1 && [llength $schq] == [llength $ci]
+    && [lindex $q 2] ni [lmap x $rcq {lindex $x 2}]} "rc wants {$rcq}, schematic {$schq}"
+set wf [hovrat::spec_conditions full $f]
+check mc_skip_not_in_full {[llength [consist::want_mc $decl mc $wf full rc]] == [llength [dict get $wf mc_conditions]]} \
+    "make (full) runs every condition on rc"
+# a result that records the skipped condition is named in the unmet list as not run
+set B [file join [hovrat::build_dir] tests mc_conditions build]
+file delete -force $B
+set p [hovrat::result_path usrc_array mc rc ci]
+if {[file exists $p]} {
+    set r [hovrat::read_result $p]
+    dict set r conditions mc_skipped [list $q]
+    set save [expr {[info exists ::env(HOVRAT_BUILD)] ? $::env(HOVRAT_BUILD) : ""}]
+    foreach cell [hovrat::built_cells] {
+        foreach b [dict get [hovrat::cell $cell] benches] {
+            foreach nl {schematic rc} {
+                set src [hovrat::result_path $cell $b $nl ci]
+                if {![file exists $src]} continue
+                set dst [string map [list [hovrat::build_dir] $B] $src]
+                file mkdir [file dirname $dst]
+                file copy -force $src $dst
+            }
+        }
+    }
+    hovrat::write_result [string map [list [hovrat::build_dir] $B] $p] $r
+    set ::env(HOVRAT_BUILD) $B
+    set u [hovrat::format_unmet ci $f]
+    if {$save eq ""} { unset ::env(HOVRAT_BUILD) } else { set ::env(HOVRAT_BUILD) $save }
+    foreach id {arr_dnl arr_inl arr_sigma} {
+        check mc_skip_in_unmet:$id {[regexp -line "^  $id +usrc_array +rc: not run at \\{$q\\}" $u]} \
+            [lindex [regexp -inline -line {^Monte Carlo conditions not run.*$} $u] 0]
+    }
+    # only the rows whose results record it (the others ran every condition)
+    regexp {Monte Carlo conditions not run[^\n]*\n(.*?)\nstretch rows} $u -> sect
+    check mc_skip_in_unmet_only_recorded {[info exists sect] && ![string match "*usrc_sigma*" $sect] && ![string match "*ipath*" $sect]} \
+        [expr {[info exists sect] ? $sect : $u}]
+} else {
+    check mc_skip_in_unmet 0 "no $p"
+}
 done
