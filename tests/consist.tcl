@@ -32,8 +32,8 @@ proc consist::runs {decl bench} {
 }
 
 # The model sections a bench must have run: per family of runs models, <fam>_<corner> over
-# the family's corners (mos: corners, res: res_corners) or <fam>_<mc corner>_mismatch
-# (mos: mc_corner, res: mc_res_corner), plus the nominal <fam>_<mc corner> when runs
+# the family's corners (mos: corners, res: res_corners) or <fam>_<c>_mismatch over its
+# Monte Carlo conditions' corners (consist::want_mc), plus the nominal <fam>_<c> when runs
 # nominal says so. A cell without runs keeps the old rule by bench name (mc: mismatch,
 # mc_check: both, others: nominal over the corners).
 # The Monte Carlo conditions a bench must have run (the table's, cut to what its decks

@@ -23,8 +23,8 @@
 # abstol of 1e-15 A against 120 uA).
 #
 # Condition (cell.tcl runs: set mc, models {mos res}, supply): mos_<mc_corner>_mismatch and
-# res_<mc_res_corner>_mismatch in one deck, mc_temp, mc_supply of the spec conditions (tt,
-# typ, 27 C, 3.3 V); the array's bench bias as its own benches write it (its template
+# res_<mc_res_corner>_mismatch in one deck, mc_temp, mc_supply (one Monte Carlo condition
+# of the spec's; flow/sim.tcl runs each); the array's bench bias as its own benches write it (its template
 # cells/usrc_array/benches/bias.sp filled with common.tcl's helpers: VDD, I_REF ideal into
 # UMIRR, UCAS from the replica, one ideal source per switch gate at mc_supply, the
 # temperature sensor); the array's DP, DN wired to the divider's DP, DN through 0 V

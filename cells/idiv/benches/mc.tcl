@@ -2,8 +2,8 @@
 # the ratio as the DAC sees it (bench dc, common.tcl): the change of a divider's summing-node
 # current per input current moved onto its input from the other one, I(DP) + I(DN) held.
 #
-# Condition: cornerRES.lib res_<mc_res_corner>_mismatch (typ) at mc_temp (27 C) of the spec
-# conditions, no supply (cell.tcl runs: supply 0). OUTP, OUTN, AGND held at v_sum by ideal
+# Condition: cornerRES.lib res_<mc_res_corner>_mismatch at mc_temp (one Monte Carlo
+# condition of the spec's; flow/sim.tcl runs each), no supply (cell.tcl runs: supply 0). OUTP, OUTN, AGND held at v_sum by ideal
 # sources; the input sunk out of DP and DN by ideal current sources through 0 V ammeters.
 # Sample k: `setseed seed_base+k; reset` (decks mc.sp, mc_sample.sp) draws every rppd unit
 # again, in parse order, so sample k re-runs alone with the same draw (-sample K); then TWO

@@ -1,8 +1,8 @@
 # Bench mc: mismatch of the whole unit-source array by Monte Carlo, and the 8-bit
 # transfer it gives (rows arr_sigma, arr_dnl, arr_inl).
 #
-# Condition: mos_<mc_corner>_mismatch at mc_temp, mc_supply of the spec conditions (tt,
-# 27 C, 3.3 V), I_REF ideal, UCAS from the replica (ICAS = condition ucas_replica into a
+# Condition: mos_<mc_corner>_mismatch at mc_temp, mc_supply (one Monte Carlo condition of
+# the spec's; flow/sim.tcl runs each), I_REF ideal, UCAS from the replica (ICAS = condition ucas_replica into a
 # diode-connected hv nmos W/L 1/4 um, as the spine's bias), OUTP OUTN DP DN held at v_sum
 # by ideal sources. Sample k: `setseed seed_base+k; reset; op` (decks mc.sp, mc_sample.sp).
 # The samples are split into contiguous chunks, one ngspice process each; -sample K runs

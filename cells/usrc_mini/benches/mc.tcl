@@ -1,5 +1,5 @@
 # Bench mc: pair mismatch of units A and B by Monte Carlo (mos_<mc_corner>_mismatch at
-# mc_temp, mc_supply of the spec conditions: tt, 27 C, 3.3 V; S1). Sample k: `setseed seed_base+k; reset; op`. The samples are split into
+# mc_temp, mc_supply: one Monte Carlo condition of the spec's, flow/sim.tcl runs each; S1). Sample k: `setseed seed_base+k; reset; op`. The samples are split into
 # contiguous chunks, one ngspice process each; -sample K runs sample K alone.
 # Figures: sigma_pair (sample std of (I_A - I_B)/((I_A + I_B)/2)), mean_pair, sigma_unit
 # (std of I_A/mean(I_A)). Writes samples.tcl (one line "k I_A I_B", %.9e) beside result.tcl.
