@@ -42,13 +42,15 @@ condition supplies        {3.0 3.3 3.6}
 # make runs mc_conditions, make test mc_conditions_ci (typical and two extremes).
 # mc_samples_ci_cells: cell -> samples of make test where 40 cannot resolve the figure
 # against its limit (the spine's pair sigma: one pair per sample). mc_skip_rc_ci: conditions
-# of make test left out of the R+C runs (cost); the unmet list names each as not run there.
+# of make test left out of the R+C runs (the CI machine's time: ss 125 C is the mildest for
+# every MOS figure measured, and within 1 % of the worst for the divider's sigma); the
+# unmet list names each as not run there, make runs it.
 condition mc_conditions       {{tt typ 27 3.3} {ff bcs -40 3.3} {ss wcs 125 3.3} {tt typ -40 3.3} {ss wcs -40 3.3} {ff bcs 125 3.3}}
 condition mc_conditions_ci    {{tt typ 27 3.3} {ff bcs -40 3.3} {ss wcs 125 3.3}}
 condition mc_samples_full     400
 condition mc_samples_ci       40
 condition mc_samples_ci_cells {usrc_mini 200}
-condition mc_skip_rc_ci       {}
+condition mc_skip_rc_ci       {{ss wcs 125 3.3}}
 condition seed_base           1000
 condition v_sum           0.70
 # compliance: the lowest output voltage at which the unit stays within comp_drop of its

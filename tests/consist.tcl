@@ -52,6 +52,20 @@ proc consist::want_mc {decl bench want {mode ""} {kind ""}} {
     return $out
 }
 
+# The table's conditions a bench's rc run in mode ci leaves out (mc_skip_rc_ci, among the
+# conditions the bench runs): the result must record them (conditions mc_skipped), so the
+# unmet list names them as not run.
+proc consist::want_skipped {decl bench want {mode ""} {kind ""}} {
+    if {$mode ne "ci" || $kind ne "rc" || ![dict exists $want mc_skip_rc_ci]} { return {} }
+    set r [runs $decl $bench]
+    set skip [hovrat::mc_norm [dict get $want mc_skip_rc_ci]]
+    set out {}
+    foreach q [hovrat::mc_bench_conditions [dict get $want mc_conditions] [dict get $r models] [dict get $r supply]] {
+        if {[dict get $q from] in $skip} { lappend out [dict get $q from] }
+    }
+    return $out
+}
+
 proc consist::want_sections {decl bench want {mode ""} {kind ""}} {
     set r [runs $decl $bench]
     if {[dict get $r set] eq "mc"} {
@@ -99,12 +113,18 @@ proc consist::result {bench result want {decl {}}} {
     if {[dict get $r set] eq "mc"} {
         set wq [want_mc $decl $bench $want $mode $kind]
         set wt [lsort -unique -real [lmap q $wq { lindex $q 2 }]]
-        set ws [expr {[dict get $r supply] ? [lsort -unique -real [lmap q $wq { lindex $q 3 }]] : "none"}]
+        set wsup [expr {[dict get $r supply] ? [lsort -unique -real [lmap q $wq { lindex $q 3 }]] : "none"}]
         # every condition, in the table's order, as each read back
         set gq [expr {[dict exists $got mc_conditions] ? [hovrat::mc_norm_cut [dict get $got mc_conditions]] : "none"}]
         if {$gq ne [hovrat::mc_norm_cut $wq]} {
             lappend bad "$bench: ran the Monte Carlo conditions {$gq}, spec {[hovrat::mc_norm_cut $wq]}"
         }
+        set gsk [expr {[dict exists $got mc_skipped] ? [hovrat::mc_norm [dict get $got mc_skipped]] : {}}]
+        set wsk [want_skipped $decl $bench $want $mode $kind]
+        if {$gsk ne $wsk} {
+            lappend bad "$bench: records the Monte Carlo conditions not run as {$gsk}, spec mc_skip_rc_ci {$wsk}"
+        }
+        set ws $wsup
     } else {
         set wt [dict get $want temps]
         set ws [dict get $want supplies]

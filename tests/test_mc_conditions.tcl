@@ -136,15 +136,17 @@ foreach cell [hovrat::built_cells] {
 }
 
 # ---- (3) conditions left out of make test's R+C runs (spec mc_skip_rc_ci): a table naming
-# one leaves it out of what the rc runs must have run (and only there), and the unmet list
-# that make test prints names every row whose result records it as not run
+# one leaves it out of what the rc runs of mode ci must have run (and only there); every
+# rc result of a Monte Carlo bench in mode ci records what it left out, as the table says
+# (consist: a result that does not record it, or records another, fails), and the unmet
+# list that make test prints names each gated row with the condition not run
 set fh [open [hovrat::spec_file]]; set text [read $fh]; close $fh
-set ci [dict get [hovrat::spec_load] conditions mc_conditions_ci]
+set ci [dict get $spec conditions mc_conditions_ci]
 set q [lindex $ci end]
 set f [file join [hovrat::build_dir] tests mc_conditions spec_skip.tcl]
 hovrat::write_file $f [regsub -line {^condition mc_skip_rc_ci .*$} $text "condition mc_skip_rc_ci [list [list $q]]"]
-set w2 [hovrat::spec_conditions ci $f]
 set decl [hovrat::cell usrc_array]
+set w2 [hovrat::spec_conditions ci $f]
 set rcq [consist::want_mc $decl mc $w2 ci rc]
 set schq [consist::want_mc $decl mc $w2 ci schematic]
 check mc_skip_rc_only {[llength $rcq] == [llength $ci] - 1 && [llength $schq] == [llength $ci]
@@ -152,38 +154,30 @@ check mc_skip_rc_only {[llength $rcq] == [llength $ci] - 1 && [llength $schq] ==
 set wf [hovrat::spec_conditions full $f]
 check mc_skip_not_in_full {[llength [consist::want_mc $decl mc $wf full rc]] == [llength [dict get $wf mc_conditions]]} \
     "make (full) runs every condition on rc"
-# a result that records the skipped condition is named in the unmet list as not run
-set B [file join [hovrat::build_dir] tests mc_conditions build]
-file delete -force $B
-set p [hovrat::result_path usrc_array mc rc ci]
-if {[file exists $p]} {
+set skip [expr {$mode eq "ci" ? [dict get $want mc_skip_rc_ci] : {}}]
+set u [hovrat::format_unmet $mode]
+set sect ""
+regexp {Monte Carlo conditions not run[^\n]*\n(.*?)\nstretch rows} $u -> sect
+check mc_skip_section {[llength $skip] == 0 ? $sect eq "" : $sect ne ""} "the unmet list's section: {$sect}"
+foreach id $mcrows {
+    set row [dict get $spec rows $id]
+    if {"rc" ni [dict get $row netlists]} continue
+    set p [hovrat::result_path [dict get $row cell] [dict get $row bench] rc $mode]
+    if {![file exists $p]} continue
     set r [hovrat::read_result $p]
-    dict set r conditions mc_skipped [list $q]
-    set save [expr {[info exists ::env(HOVRAT_BUILD)] ? $::env(HOVRAT_BUILD) : ""}]
-    foreach cell [hovrat::built_cells] {
-        foreach b [dict get [hovrat::cell $cell] benches] {
-            foreach nl {schematic rc} {
-                set src [hovrat::result_path $cell $b $nl ci]
-                if {![file exists $src]} continue
-                set dst [string map [list [hovrat::build_dir] $B] $src]
-                file mkdir [file dirname $dst]
-                file copy -force $src $dst
-            }
+    set d [hovrat::cell [dict get $row cell]]
+    set wsk [consist::want_skipped $d [dict get $row bench] $want $mode rc]
+    foreach x $wsk {
+        check "mc_skip_named:$id:[hovrat::mc_label $x]" {[regexp -line "^  $id +\\S+ +rc: not run at .*[string map {. \\.} $x]" $sect]} \
+            "the unmet list does not name $id as not run at {$x}: {$sect}"
+    }
+    if {[llength $wsk]} {
+        foreach {case alt} [list unrecorded {} other [list [lindex $ci 0]]] {
+            set r2 $r
+            if {$alt eq {}} { dict unset r2 conditions mc_skipped } else { dict set r2 conditions mc_skipped $alt }
+            set bad [consist::result [dict get $row bench] $r2 $want $d]
+            check "mc_skip_planted_$case:$id" {[lsearch -glob $bad "*not run*"] >= 0} "accepted: {$bad}"
         }
     }
-    hovrat::write_result [string map [list [hovrat::build_dir] $B] $p] $r
-    set ::env(HOVRAT_BUILD) $B
-    set u [hovrat::format_unmet ci $f]
-    if {$save eq ""} { unset ::env(HOVRAT_BUILD) } else { set ::env(HOVRAT_BUILD) $save }
-    foreach id {arr_dnl arr_inl arr_sigma} {
-        check mc_skip_in_unmet:$id {[regexp -line "^  $id +usrc_array +rc: not run at \\{$q\\}" $u]} \
-            [lindex [regexp -inline -line {^Monte Carlo conditions not run.*$} $u] 0]
-    }
-    # only the rows whose results record it (the others ran every condition)
-    regexp {Monte Carlo conditions not run[^\n]*\n(.*?)\nstretch rows} $u -> sect
-    check mc_skip_in_unmet_only_recorded {[info exists sect] && ![string match "*usrc_sigma*" $sect] && ![string match "*ipath*" $sect]} \
-        [expr {[info exists sect] ? $sect : $u}]
-} else {
-    check mc_skip_in_unmet 0 "no $p"
 }
 done
