@@ -26,7 +26,7 @@ set bad {
     mc_too_hot       {^condition mc_conditions_ci} {ss wcs 125}     {ss wcs 150}           {above the kit's top}
     mc_short         {^condition mc_conditions } {tt typ -40 3.3}   {tt typ -40}           {is not \{mos res temp supply\}}
     mc_twice         {^condition mc_conditions_ci} {ss wcs 125 3.3} {ff bcs -40.0 3.3}     {given twice}
-    mc_skip_not_ci   {^condition mc_skip_rc_ci} {\{\}}               {{{tt typ -40 3.3}}}   {is not one of mc_conditions_ci}
+    mc_skip_not_ci   {^condition mc_skip_rc_ci} {ss wcs 125 3.3}     {tt typ -40 3.3}       {is not one of mc_conditions_ci}
     mc_samples_cell  {^condition mc_samples_ci_cells} {200}          {1}                    {not a count of at least 2}
     ratio_sys_bad    {^condition ratio_sys_max} {0.0025}             {0.25%}                {is not a relative ratio error}
     agnd_step_bad    {^condition agnd_step}  {1e-3}                  {1}                    {is not a voltage step}
