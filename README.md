@@ -129,7 +129,21 @@ tools and the kit are used where the machine has them; no package is fetched at 
   benches (rout and rout_check about 240 s each), `test_mut_array_dc` (127 s), idiv's
   dc_check on rc (67 s: a transient per resistor corner) and ipath on rc (40 s).
 - `make test` on 8 cores from a clean `build/`: about 20 min; `make` (full: 5 corners,
-  400 Monte Carlo samples) after it: about 10 min.
+  400 Monte Carlo samples) after it: about 10 min. Both before the Monte Carlo benches ran
+  more than one condition.
+- The Monte Carlo conditions: each Monte Carlo bench costs its one-condition cost times
+  the conditions it runs (the spine's also times 200 / 40 samples in `make test`).
+  Measured with `-jobs 2` on a busy shared machine (CPU seconds of the ngspice runs,
+  schematic, mode ci; one condition before, three after): spine mc 5.6 -> 98.7, its
+  mc_check 5.2 -> 99.8, array mc 37.3 -> 119.7, its mc_check 28.3 -> 93.2, divider mc 2.3
+  -> 5.4, its mc_check 0.7 -> 1.6, ipath 52.0 -> 158.5, ipath_check 11.4 -> 31.0 (in all
+  143 -> 608 s; the machine ran about 2.9 times slower than the CI machine's figures
+  below). The R+C runs cost about three times the schematic's; `make test` runs them at
+  two conditions (`mc_skip_rc_ci` leaves {ss wcs 125 3.3} out, the mildest for every MOS
+  figure, and the unmet list names it as not run). Estimated for `.ci/run` on 2 cores:
+  about 7 to 8 min more than the 35 min above (the flow and `test_repro` each run the
+  benches once), about 43 min; not yet measured on a fresh clone. `make` runs six
+  conditions at 400 samples on both netlists: about six times the Monte Carlo cost it had.
 - The array's sign-off on 2 cores: KLayout DRC (main, extra and antenna rules, one
   thread) 14 s, LVS 3.5 s, Magic R+C extraction with its DC check 30 s, geometry check
   3.2 s; the spine's: 14 s, 3.8 s, 1.5 s, 0.4 s; the divider's: 21 s, 3.5 s, 4.1 s,
