@@ -5,7 +5,8 @@
 #   make test   the short forms (ci corner set, 40 samples), the planted faults and the
 #               tests, including the gates of every built cell on the results just made
 #               (tests/test_gates.tcl); ends with `N passed, N failed`
-#   make CELL=x / make test CELL=x   the same for one cell
+#   make CELL=x / make test CELL=x   the same for one cell (or CELL="x y"): its flow, and the
+#               tests whose first line `# cells:` names only cells of the run (tests/run.tcl)
 #   make plots MODE=ci|full   the datasheet plots alone (flow/plot.tcl), from the results there are
 # The kit is expected at $PDK_ROOT/ihp-sg13g2.
 #
@@ -25,8 +26,16 @@ MAGIC    := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.ma
 EXTRACT_FROM ?= ok
 CELLS    := $(patsubst cells/%/cell.tcl,%,$(wildcard cells/*/cell.tcl))
 CELL     ?= $(CELLS)
+ifeq ($(strip $(CELL)),)
+$(error CELL is empty (cells: $(CELLS)))
+endif
+ifneq ($(filter-out $(CELLS),$(CELL)),)
+$(error CELL: '$(filter-out $(CELLS),$(CELL))' is not a cell (no cells/<cell>/cell.tcl; cells: $(CELLS)))
+endif
 export PDK := ihp-sg13g2
 export HOVRAT_BUILD := $(abspath $(BUILD))
+# the cells of this run, for the tests and the unmet list (hovrat::run_cells)
+export HOVRAT_CELLS := $(strip $(CELL))
 
 LIB      := lib/hovrat.tcl
 SPEC     := spec/spec.tcl

@@ -1,8 +1,10 @@
-# env.tcl: is this machine fit to run the flow? Names what is missing and exits 1.
+# env.tcl: is this machine fit to run the flow? Prints a line for each thing missing and
+# exits 2 (an error: missing kit or tool, as every step of the flow).
 #   tclsh flow/env.tcl
-# Checks the kit ($PDK_ROOT/ihp-sg13g2: `nokit` when absent or not the IHP kit), the
-# tools (magic, netgen, klayout, ngspice; gnuplot for the datasheet plots, flow/plot.tcl) and
-# $PYTHON_EXE with the klayout module.
+# Checks the kit ($PDK_ROOT/ihp-sg13g2: a line starting `nokit:` when PDK_ROOT is unset or
+# the folder is absent or not the IHP kit), the tools (magic, netgen, klayout, ngspice;
+# gnuplot for the datasheet plots, flow/plot.tcl) and $PYTHON_EXE with the klayout module
+# (lines starting `missing tool:`). `make`, `make test` and `.ci/run` call it first.
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
 set bad {}
 if {[catch {hovrat::kitdir} msg]} { lappend bad $msg }
@@ -15,7 +17,7 @@ if {[catch {hovrat::python_exe} py]} {
     lappend bad "missing tool: PYTHON_EXE=$py has no klayout module ($msg)"
 }
 if {[llength $bad]} {
-    foreach b $bad { puts stderr "env: $b" }
-    exit 1
+    foreach b $bad { puts stderr $b }
+    exit 2
 }
 puts "env: kit [hovrat::kitdir]; magic, netgen, klayout, ngspice, gnuplot and \$PYTHON_EXE (klayout) found"

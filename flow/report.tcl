@@ -1,8 +1,10 @@
 # report.tcl: the unmet list, the gates of the built cells, the datasheet, the release check.
 #
-#   tclsh flow/report.tcl unmet     <ci|full>
+#   tclsh flow/report.tcl unmet     <ci|full>            (rows of cells left out of the run,
+#                                                        $HOVRAT_CELLS, are marked so)
 #   tclsh flow/report.tcl gates     <ci|full> ?cell?     exit 1 when a binding row of a built
-#                                                        cell (all built cells by default) misses
+#                                                        cell (the run's cells by default:
+#                                                        $HOVRAT_CELLS, else all) misses
 #   tclsh flow/report.tcl datasheet <ci|full> <cell> <out.md>
 #   tclsh flow/report.tcl times     <ci|full> <cell> <out.md>   flow step times (a record)
 #   tclsh flow/report.tcl release   <ci|full>            exit 1 while the unmet list holds a row
@@ -226,7 +228,7 @@ if {[catch {
         unmet { puts [hovrat::format_unmet $mode [spec_path]] }
         gates {
             set cells [lrange $argv 2 end]
-            if {![llength $cells]} { set cells [hovrat::built_cells] }
+            if {![llength $cells]} { set cells [hovrat::run_cells] }
             set bad 0
             foreach cell $cells {
                 set miss [hovrat::gate_misses $mode $cell [spec_path]]

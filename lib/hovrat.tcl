@@ -22,6 +22,9 @@ proc hovrat::kitdir {} {
         error "nokit: PDK_ROOT is not set; the kit is expected at \$PDK_ROOT/ihp-sg13g2"
     }
     set k [file join $::env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory $k]} {
+        error "nokit: no folder \$PDK_ROOT/ihp-sg13g2 (PDK_ROOT=$::env(PDK_ROOT)); the IHP SG13G2 kit is expected there"
+    }
     foreach f {
         libs.tech/ngspice/models/cornerMOShv.lib
         libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib
@@ -499,10 +502,10 @@ proc hovrat::spec_file {} {
     return [file join [root] spec spec.tcl]
 }
 
-# A cell is built when its folder cells/<cell>/ exists: its binding rows are gated by
-# `make test` (a miss fails); rows of cells not built yet go to the unmet list.
+# A cell is built when it has a declaration cells/<cell>/cell.tcl: its binding rows are
+# gated by `make test` (a miss fails); rows of cells not built yet go to the unmet list.
 proc hovrat::cell_built {cell} {
-    return [file isdirectory [file join [root] cells $cell]]
+    return [file isfile [file join [root] cells $cell cell.tcl]]
 }
 
 # A cell's declaration (cells/<cell>/cell.tcl, proc <cell>::cell): a dict with
@@ -607,9 +610,25 @@ proc hovrat::cell_sizing {cell {kitdir ""}} {
     return [::${cell}::sizing $kitdir]
 }
 
-# The built cells, sorted.
+# The built cells (every cells/<cell>/cell.tcl), sorted.
 proc hovrat::built_cells {} {
-    return [lsort [lmap d [glob -nocomplain -types d -directory [file join [root] cells] *] {file tail $d}]]
+    return [lsort [lmap f [glob -nocomplain -types f -directory [file join [root] cells] */cell.tcl] {
+        file tail [file dirname $f]
+    }]]
+}
+
+# The cells of this run, sorted: $HOVRAT_CELLS (the Makefile exports it from CELL), else
+# every cell. The tests of the other cells are left out (tests/run.tcl) and their rows
+# are not this run's gates (hovrat::unmet). A name that is no cell is an error.
+proc hovrat::run_cells {} {
+    set all [built_cells]
+    if {![info exists ::env(HOVRAT_CELLS)] || [string trim $::env(HOVRAT_CELLS)] eq ""} { return $all }
+    set out {}
+    foreach c $::env(HOVRAT_CELLS) {
+        if {$c ni $all} { error "bad input: HOVRAT_CELLS: '$c' is not a cell (no cells/$c/cell.tcl; cells: $all)" }
+        if {$c ni $out} { lappend out $c }
+    }
+    return [lsort $out]
 }
 
 # Parse the spec table. Returns a dict:
@@ -914,11 +933,13 @@ proc hovrat::gate_misses {mode cell {path ""}} {
 }
 
 # The unmet list: every binding row not yet measured or not met. List of {id cell why}.
-# A row of a built cell (hovrat::cell_built) is also a gate: it is listed with "GATE
-# MISSED" and fails `make test` (tests/test_gates.tcl), so a green CI lists only rows of
-# blocks not built yet.
+# A row of a built cell (hovrat::cell_built) in this run (hovrat::run_cells) is also a
+# gate: it is listed with "GATE MISSED" and fails `make test` (tests/test_gates.tcl), so a
+# green CI lists only rows of blocks not built yet. A row of a built cell left out of the
+# run (make CELL=x) is listed as such: whatever its results say, this run did not make them.
 proc hovrat::unmet {mode {path ""}} {
     set out {}
+    set run [run_cells]
     foreach item [spec_status $mode $path] {
         lassign $item id row meas
         if {[dict get $row kind] ne "binding" || [row_met $meas]} continue
@@ -935,7 +956,11 @@ proc hovrat::unmet {mode {path ""}} {
         }
         set why [join $why {; }]
         if {[dict exists $row pending]} { set why "$why; [dict get $row pending]" }
-        if {[cell_built [dict get $row cell]]} { set why "GATE MISSED (built cell, make test fails): $why" }
+        if {[dict get $row cell] in $run} {
+            set why "GATE MISSED (built cell, make test fails): $why"
+        } elseif {[cell_built [dict get $row cell]]} {
+            set why "cell not in this run (cells: $run): $why"
+        }
         lappend out [list $id [dict get $row cell] $why]
     }
     return $out
@@ -951,7 +976,12 @@ proc hovrat::format_unmet {mode {path ""}} {
         set cell [dict get [lindex $item 1] cell]
         if {[cell_built $cell] && $cell ni $cells} { lappend cells $cell }
     }
+    set run [run_cells]
     foreach cell [lsort $cells] {
+        if {$cell ni $run} {
+            lappend lines "gates of built cell $cell: not in this run (cells: $run)"
+            continue
+        }
         set miss [gate_misses $mode $cell $path]
         lappend lines "gates of built cell $cell: [expr {[llength $miss] ? "[llength $miss] MISSED (make test fails)" : "all binding rows met"}]"
     }

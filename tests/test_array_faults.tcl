@@ -1,3 +1,4 @@
+# cells: usrc_array
 # test_array_faults.tcl: the planted faults of usrc_array, each caught by the gate named
 # for it, and each just-inside twin passing.
 #

@@ -1,3 +1,4 @@
+# cells: usrc_array
 # test_array_sizing.tcl: the hand analysis of usrc_array (cells/usrc_array/sizing.tcl),
 # checked by computations of this file's own (no proc of sizing.tcl is called below the
 # line "---- own routes" except to read the dict):

@@ -1,3 +1,4 @@
+# cells: usrc_mini
 # runs: {-netlist schematic -reuse} {-netlist rc -reuse}
 # tests/test_benches.tcl: the usrc_mini simulation benches against their independent
 # checks (tests/agree_*.tcl), repeatability of the Monte Carlo and error handling.

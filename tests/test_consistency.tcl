@@ -1,3 +1,4 @@
+# cells: each
 # test_consistency.tcl: what the benches actually ran equals the spec table's values, so
 # the table cannot drift from what is simulated: corners (model sections of the decks that
 # ran), temperatures and supplies (read back by the decks' sensor), Monte Carlo seed base
@@ -15,7 +16,7 @@ set c [dict get $spec conditions]
 set want [hovrat::spec_conditions $mode]
 
 source [file join $root tests consist.tcl]
-foreach cell [hovrat::built_cells] {
+foreach cell [hovrat::run_cells] {
     # the benches and netlists the flow runs: the cell's declaration (the Makefile reads the
     # same through flow/cellinfo.tcl), against the spec table's netlists
     set decl [hovrat::cell $cell]
@@ -71,7 +72,7 @@ foreach cell [hovrat::built_cells] {
 
 # the hand analysis (sizing.tcl) against the simulated operating point it assumed, for
 # the cells whose mc_check measures it (figures gm_id, sigma_pair_pred)
-foreach cell [hovrat::built_cells] {
+foreach cell [hovrat::run_cells] {
   set sz [hovrat::cell_sizing $cell [hovrat::kitdir]]
   foreach nl [dict get $c netlists] {
     set p [hovrat::result_path $cell mc_check $nl $mode]
@@ -98,7 +99,7 @@ foreach cell [hovrat::built_cells] {
 # 0.29 for 40 samples (ci: it catches a factor 2, not sqrt 2; the bench check's exact
 # recomputation of mc's statistics catches sqrt 2 there), 0.125 for 400 (full: both))
 proc hand_sigma_ok {sim pred tol} { expr {abs($sim / $pred - 1.0) < $tol} }
-foreach cell [hovrat::built_cells] {
+foreach cell [hovrat::run_cells] {
   set sz [hovrat::cell_sizing $cell [hovrat::kitdir]]
   set hs [dict create bench mc figure sigma_pair pred [dict get $sz sigpair_pred]]
   if {[dict exists $sz hand_sigma]} { set hs [dict merge $hs [dict get $sz hand_sigma]] }

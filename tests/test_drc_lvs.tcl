@@ -1,3 +1,4 @@
+# cells: usrc_mini
 # test_drc_lvs.tcl: the DRC and LVS gates on the usrc_mini layout and its planted faults.
 #
 #   tclsh tests/test_drc_lvs.tcl

@@ -1,5 +1,9 @@
+# cells: none
 # test_env.tcl: bad input gets a clear error, and nothing already computed is lost.
-#  - an unknown or missing kit: `nokit`, clean failure (env check, netlist, benches, make)
+#  - no kit (PDK_ROOT unset, an empty folder, a folder that is not there) or another kit
+#    at $PDK_ROOT/ihp-sg13g2: a line starting `nokit:` and exit 2 from the env check, the
+#    netlist and the benches, and from the entry points `make`, `make test` and `.ci/run`
+#    before any flow step (their build folder is never made)
 #  - a missing tool is named
 #  - a malformed source netlist names the file and line
 #  - result files written before the failures are untouched
@@ -14,23 +18,49 @@ foreach f [glob -nocomplain -types f build/usrc_mini/*/*/result.tcl build/usrc_m
     dict set before $f [file mtime $f]
 }
 
-# ---- unknown kit: a folder that is not the IHP kit, and no folder at all
-set fake [file join $root build tests fakekit]
-file mkdir [file join $fake ihp-sg13g2 libs.tech]
-foreach pdk [list $fake /nonexistent-kit-root] {
-    set tag [expr {$pdk eq $fake ? "unknown" : "missing"}]
-    set r [run_tcl [list env PDK_ROOT=$pdk] flow/env.tcl]
-    check "nokit_env:$tag" {[dict get $r rc] == 1 && [string match "*nokit*" [dict get $r out]]} [dict get $r out]
-    set r [run_tcl [list env PDK_ROOT=$pdk] flow/netlist.tcl usrc_mini build/tests/nokit-netlist]
+# ---- no kit, or another kit: PDK_ROOT unset, an empty folder, no folder at all, and
+# $PDK_ROOT/ihp-sg13g2 pointing at a kit folder of another name (nokit) holding files of
+# its own but not the IHP kit's
+set kits [file join $root build tests kits]
+file delete -force $kits
+file mkdir [file join $kits empty] [file join $kits other nokit libs.tech ngspice models]
+hovrat::write_file [file join $kits other nokit libs.tech ngspice models models.lib] "* nokit\n"
+file link -symbolic [file join $kits other ihp-sg13g2] nokit
+set nokits [dict create unset {env -u PDK_ROOT} empty [list env PDK_ROOT=[file join $kits empty]] \
+    missing {env PDK_ROOT=/nonexistent-kit-root} other [list env PDK_ROOT=[file join $kits other]]]
+dict for {tag pre} $nokits {
+    set r [run_tcl $pre flow/env.tcl]
+    check "nokit_env:$tag" {[dict get $r rc] == 2 && [regexp -line {^nokit: } [dict get $r out]]} [dict get $r out]
+    set r [run_tcl $pre flow/netlist.tcl usrc_mini build/tests/nokit-netlist]
     check "nokit_netlist:$tag" {[dict get $r rc] == 2 && [string match "*nokit*" [dict get $r out]]} [dict get $r out]
     if {[file exists flow/sim.tcl]} {
-        set r [run_tcl [list env PDK_ROOT=$pdk] flow/sim.tcl usrc_mini dc schematic ci -out build/tests/nokit-sim]
+        set r [run_tcl $pre flow/sim.tcl usrc_mini dc schematic ci -out build/tests/nokit-sim]
         check "nokit_sim:$tag" {[dict get $r rc] == 2 && [string match "*nokit*" [dict get $r out]]} [dict get $r out]
     }
 }
-set rc [catch {exec env PDK_ROOT=/nonexistent-kit-root make -s -C $root env < /dev/null 2>@1} out]
-check nokit_make {$rc && [string match "*nokit*" $out]} $out
 check nokit_left_no_netlist {![file exists build/tests/nokit-netlist/usrc_mini.cdl]} "a netlist was written without a kit"
+# the entry points (README): `make`, `make test`, `.ci/run` stop before any flow step
+# with a line starting `nokit:` and exit 2; each is given a build folder of its own (make
+# BUILD=..., read from the environment by the Makefile under .ci/run) that must never
+# appear. MAKEFLAGS of an enclosing make is dropped so that BUILD is this one.
+proc entry_point {pre cmd} {
+    set pre [linsert $pre 1 -u MAKEFLAGS -u MFLAGS -u MAKELEVEL]
+    set rc [catch {exec {*}$pre {*}$cmd < /dev/null 2>@1} out opts]
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
+    }
+    return [list $rc $out]
+}
+dict for {tag pre} $nokits {
+    if {$tag eq "missing"} continue
+    foreach {ep cmd} {make {make -C . BUILD=@ all} make_test {make -C . BUILD=@ test} ci {env BUILD=@ bash .ci/run}} {
+        set b [file join $kits build-$tag-$ep]
+        lassign [entry_point $pre [string map [list @ $b] $cmd]] rc out
+        check "nokit_entry:$ep:$tag" {$rc == 2 && [regexp -line {^nokit: } $out]} "exit $rc: [string range $out end-600 end]"
+        check "nokit_entry_no_step:$ep:$tag" {![file exists $b]} "$b was made: a flow step ran"
+    }
+}
 
 # ---- a missing tool is named: PATH holding tclsh alone
 set bin [file join $root build tests onlytcl]
@@ -39,11 +69,11 @@ file delete -force [file join $bin tclsh]
 file link -symbolic [file join $bin tclsh] [lindex [auto_execok tclsh] 0]
 set r [run_tcl [list env PATH=$bin] flow/env.tcl]
 foreach t {magic netgen klayout ngspice} {
-    check "missing_tool_named:$t" {[dict get $r rc] == 1 && [string match "*missing tool: $t*" [dict get $r out]]} \
+    check "missing_tool_named:$t" {[dict get $r rc] == 2 && [regexp -line "^missing tool: $t " [dict get $r out]]} \
         [dict get $r out]
 }
 set r [run_tcl [list env PYTHON_EXE=] flow/env.tcl]
-check missing_python_named {[dict get $r rc] == 1 && [string match "*PYTHON_EXE*" [dict get $r out]]} [dict get $r out]
+check missing_python_named {[dict get $r rc] == 2 && [regexp -line {^missing tool: PYTHON_EXE} [dict get $r out]]} [dict get $r out]
 if {[file exists flow/sim.tcl]} {
     set r [run_tcl [list env PATH=$bin] flow/sim.tcl usrc_mini dc schematic ci -out build/tests/notool-sim]
     check missing_tool_sim {[dict get $r rc] == 2 && [string match "*ngspice*" [dict get $r out]]} [dict get $r out]

@@ -1,3 +1,4 @@
+# cells: usrc_mini
 # test_extract_gate.tcl: a failing R+C extraction is a recorded gate result (row usrc_ext),
 # like DRC, LVS and geometry: flow/extract.tcl writes verdict fail and exits 1, make goes on
 # (the rc benches record that they could not run when no netlist was written), and the

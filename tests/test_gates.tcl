@@ -1,5 +1,7 @@
-# test_gates.tcl: `make test` holds the real results of every built cell against the spec
-# table: every binding row of a cell that exists (cells/<cell>/) must be measured on every
+# cells: each
+# test_gates.tcl: `make test` holds the real results of every cell of the run against the
+# spec table (hovrat::run_cells: `make test CELL=x` takes x, else every cells/<cell>/cell.tcl):
+# every binding row of such a cell must be measured on every
 # netlist it is gated on, in this run's results (mode ci unless given), and met. A miss is
 # a FAIL here, so `make test` fails; only rows of blocks not built yet go to the unmet list.
 #   tclsh tests/test_gates.tcl ?mode?
@@ -14,8 +16,8 @@ set root [hovrat::root]
 set spec [hovrat::spec_load]
 set rows [dict get $spec rows]
 
-set cells [hovrat::built_cells]
-check built_cells_found {[llength $cells] > 0} "no folder under cells/"
+set cells [hovrat::run_cells]
+check built_cells_found {[llength $cells] > 0} "no cells/<cell>/cell.tcl"
 set status [hovrat::spec_status $mode]
 foreach cell $cells {
     set n 0
@@ -35,11 +37,11 @@ foreach cell $cells {
     }
     check "gates_present:$cell" {$n > 0} "built cell $cell has no binding row in [hovrat::spec_file]"
 }
-# the unmet list holds every binding row not met; with the built cells' gates met (above)
-# it holds only rows of blocks not built yet
+# the unmet list holds every binding row not met; with the gates of the run's cells met
+# (above) it holds only rows of blocks not built yet or of cells left out of the run
 foreach u [hovrat::unmet $mode] {
     lassign $u id cell why
-    check "unmet_not_built:$id" {![hovrat::cell_built $cell]} "row $id of built cell $cell in the unmet list: $why"
+    check "unmet_not_built:$id" {$cell ni $cells} "row $id of built cell $cell in the unmet list: $why"
 }
 
 if {![info exists ::env(HOVRAT_NESTED)]} {

@@ -1,3 +1,4 @@
+# cells: usrc_mini
 # test_geom_extract.tcl: the geometry check (flow/geomcheck.tcl, flow/gds.tcl) and the
 # R+C extraction (flow/extract.tcl).
 #

@@ -1,3 +1,4 @@
+# cells: idiv
 # test_geom_resistor.tcl: the geometry check of a resistor array (flow/geomcheck.tcl, geom
 # kind resistor) on idiv's declaration (cells/idiv/cell.tcl geom) and sizing.
 #

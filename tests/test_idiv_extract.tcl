@@ -1,3 +1,4 @@
+# cells: idiv
 # test_idiv_extract.tcl: the R+C extraction of the resistor cell idiv (flow/extract.tcl on
 # the kit's rppd), on the flow's own extraction of the real cell.
 #

@@ -1,3 +1,4 @@
+# cells: idiv
 # test_idiv_faults.tcl: the planted netlist faults of the divider pair idiv, each caught by
 # the spec row named for it (hovrat::verdict on the bench's figure, the gate the flow
 # applies), each just-inside twin passing; and the two routes (dc / dc_check) agreeing on

@@ -1,3 +1,4 @@
+# cells: idiv
 # test_idiv_sizing.tcl: the hand analysis of the divider pair (cells/idiv/sizing.tcl) and
 # its one source netlist (cells/idiv/idiv.sp), checked by computations of this file's own
 # (below "---- own routes" no proc of sizing.tcl is called; the dict is only read):

@@ -1,3 +1,4 @@
+# cells: idiv
 # test_idiv_variants.tcl: the planted layout faults of idiv, each caught by the gate named
 # for it and by nothing else it should not trip, and each just-inside twin passing.
 #

@@ -1,3 +1,4 @@
+# cells: idiv
 # test_ipath_faults.tcl: planted divider faults caught by the current path's gates (rows
 # ipath_dnl, ipath_inl on bench ipath), each with a case just inside that passes.
 #

@@ -1,3 +1,4 @@
+# cells: usrc_array
 # test_mut_array_dc.tcl: mutation proofs for the usrc_array benches dc and rout against
 # their independent checks dc_check and rout_check (tests/agree_array_dc.tcl), and the
 # planted faults of the gates arr_wt_sys and arr_leak (each just past its limit must

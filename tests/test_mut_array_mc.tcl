@@ -1,3 +1,4 @@
+# cells: usrc_array
 # test_mut_array_mc.tcl: mutation proofs for bench mc of usrc_array against its check
 # mc_check (tests/agree_array_mc.tcl), and the repeatability of a Monte Carlo sample.
 #

@@ -1,3 +1,4 @@
+# cells: usrc_mini
 # test_mut_dc.tcl: the dc benches' planted faults (each gate past its limit must fail, a
 # just-inside twin must pass, on the gate the flow applies: hovrat::verdict on the spec
 # row), repeatability of their worst-case conditions, and mutation proofs that

@@ -1,3 +1,4 @@
+# cells: idiv
 # test_mut_idiv.tcl: the idiv benches against their checks on the flow's own results, and
 # the mutation proofs of every comparison (tests/agree_idiv.tcl) and of the conditions'
 # read-back (tests/consist.tcl).

@@ -1,3 +1,4 @@
+# cells: idiv usrc_array
 # test_mut_ipath.tcl: mutation proofs for bench ipath of idiv (the current path: the array
 # and the divider pair in one netlist) against its check ipath_check and the array's own
 # mc (tests/agree_ipath.tcl), the agreement of its ratio statistics with the divider's

@@ -1,3 +1,4 @@
+# cells: usrc_mini
 # test_mut_rout_mc.tcl: mutation proofs for benches rout and mc against their independent
 # checks rout_check and mc_check (tests/agree_rout_mc.tcl) and the read-back conditions
 # (tests/consist.tcl).

@@ -1,3 +1,4 @@
+# cells: each
 # test_pins.tcl: the pins of every built cell that declares a pin grid (cell.tcl key
 # pin_grid, um) sit on the cell's edge where a parent cell can route to them: for each
 # declared pin, the drawn layout (build/<cell>/layout/ok/<cell>.gds, read with
@@ -46,7 +47,7 @@ proc pin_faults {flat pins grid} {
 }
 
 set checked 0
-foreach cell [hovrat::built_cells] {
+foreach cell [hovrat::run_cells] {
     set d [hovrat::cell $cell]
     if {![dict exists $d pin_grid]} {
         puts "info: $cell declares no pin_grid (its pins are not on the cell edge yet)"

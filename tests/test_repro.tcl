@@ -1,3 +1,4 @@
+# cells: each
 # test_repro.tcl: results and datasheets are reproducible: the same seeds give
 # byte-identical figures, worst-case conditions, Monte Carlo samples and datasheet.
 #   tclsh tests/test_repro.tcl
@@ -40,10 +41,20 @@ check min_ties_and_replaces {[lindex [dict get $acc h] 1] eq "third"} "kept [dic
 set main [hovrat::build_dir]
 set rep [file join $main tests repro]
 file delete -force $rep
-set cells [hovrat::built_cells]
+set cells [hovrat::run_cells]
+# the run's cells, and the netlists and extractions of the cells their benches include
+# (cell.tcl uses), so the second run extracts nothing
+set copy {}
 foreach cell $cells {
+    dict lappend copy $cell netlist layout/ok drc/ok lvs/ok geom/ok extract
+    set decl [hovrat::cell $cell]
+    if {[dict exists $decl uses]} {
+        foreach o [concat {*}[dict values [dict get $decl uses]]] { dict lappend copy $o netlist layout/ok extract }
+    }
+}
+dict for {cell ds} $copy {
     file mkdir [file join $rep $cell]
-    foreach d {netlist layout/ok drc/ok lvs/ok geom/ok extract} {
+    foreach d [lsort -unique $ds] {
         set src [file join $main $cell $d]
         if {![file isdirectory $src]} { check repro_setup 0 "no $src (run make test first)"; done }
         file mkdir [file dirname [file join $rep $cell $d]]
@@ -52,7 +63,7 @@ foreach cell $cells {
 }
 proc readf {f} { set fh [open $f rb]; set t [read $fh]; close $fh; return $t }
 set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 2}]
-set rc [catch {exec make -s -C $root BUILD=$rep MODE=ci -j$jobs flow < /dev/null 2>@1} out]
+set rc [catch {exec make -s -C $root BUILD=$rep MODE=ci CELL=$cells -j$jobs flow < /dev/null 2>@1} out]
 check repro_flow_ran {$rc == 0} [string range $out end-600 end]
 set texts {}
 foreach cell $cells {

@@ -1,3 +1,4 @@
+# cells: none
 # test_spec.tcl: the spec table, its reader and the row gates.
 #  - the table loads; the brief's rows keep the brief's figures (issue 2: no revision yet)
 #  - malformed tables (tests/cases/spec_bad.tcl, written out to build/tests/cases/) fail

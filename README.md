@@ -50,7 +50,14 @@ benches ran at) and the op-amp's AGND row (the tolerance the divider leaves it).
                   # produced; ends with `N passed, N failed`
 
 `make CELL=x` and `make test CELL=x` take one cell (every folder `cells/<cell>/` with a
-`cell.tcl` declaration is a cell; the flow names none).
+`cell.tcl` declaration is a cell; the flow names none; `CELL="x y"` takes several): the
+flow steps of that cell (and the netlists and extractions of the cells its benches
+include, cell.tcl `uses`: idiv's current-path benches include usrc_array's), then the
+tests that need only the cells of the run. Each `tests/test_*.tcl` names on its first
+line the cells it needs (`# cells: usrc_mini`, or `each` for the tests run over the cells
+of the run, or `none`); `tests/run.tcl` names the test files it leaves out, and the unmet
+list marks the rows of the cells left out `cell not in this run`. A name that is not a
+cell stops make with an error naming it.
 
 Both set up what they need (run folders under `build/`, a `.spiceinit` in each ngspice
 run folder). `.ci/run` also installs the Debian packages it uses (tcl, tcllib, make,
@@ -60,12 +67,15 @@ gnuplot-nox) before calling `make test`; it passes with an empty HOME.
 
 - The kit is expected at `$PDK_ROOT/ihp-sg13g2` (IHP SG13G2 0.3.0 was used). `$PDK` is
   not read (it may name another kit); the Makefile exports `PDK=ihp-sg13g2` for the kit's
-  own scripts. Without the kit, or with another one there, every entry point stops with a
-  message starting `nokit:` and exit 1 (`make`, `make test`, `.ci/run`).
+  own scripts. Without the kit (PDK_ROOT unset, or no `ihp-sg13g2` folder there), or with
+  another one there, every entry point (`make`, `make test`, `.ci/run`) stops before any
+  flow step with a line starting `nokit:` and exit 2. Exit 2 is what every error of the
+  flow (a missing kit, tool or input) gives, and make's own status for any failed recipe,
+  a failed test included: the `nokit:` line tells the two apart.
 - Tools as found on PATH: magic 8.3, netgen 1.5, KLayout 0.30 with `$PYTHON_EXE` holding
   the `klayout` module (for the kit's `run_drc.py` / `run_lvs.py`), ngspice 45 with OSDI,
   tclsh 8.6, gnuplot 6 (the datasheet plots, terminal pngcairo). A missing one is named
-  (`missing tool: ...`).
+  on a line starting `missing tool:`, and the entry points stop the same way (exit 2).
 
 ## The tree
 
@@ -77,7 +87,7 @@ gnuplot-nox) before calling `make test`; it passes with an empty HOME.
 | `lib/hovrat.tcl` | the glue library: kit and tool checks (and the kit's MOS and rppd model figures the hand analyses use), the netlist generator (simulation and CDL forms from one source), the spec reader, verdicts, result files, the unmet list |
 | `lib/plots.tcl` | what the cells' datasheet plots share (readers of the Monte Carlo files, number formats, the worst-sample DNL/INL plot) |
 | `flow/` | the steps, one flow for every cell (no cell named): `netlist.tcl`, `drc.tcl`, `lvs.tcl`, `geomcheck.tcl` (with `gds.tcl`, a GDS reader), `extract.tcl`, `sim.tcl`, `report.tcl` (unmet list, gates, datasheet, times, release check), `plot.tcl` (the datasheet plots a cell declares, gnuplot), `cellinfo.tcl` (a cell's declaration for the Makefile) |
-| `tests/` | `run.tcl` runs every `test_*.tcl`; `agree_*.tcl` (each figure against its independent check), `consist.tcl` (what ran against the spec) and `mutlib.tcl` (mutated copies of the benches) are shared by the tests and the mutation proofs `test_mut_*.tcl`; `cases/` holds the generated inputs (planted-fault netlists, the malformed-table and malformed-netlist cases, written out to `build/tests/cases` at run time), `gdswrite.tcl` the small GDSII writer of the geometry tests' synthetic layouts, `fixtures/` files taken from elsewhere |
+| `tests/` | `run.tcl` runs every `test_*.tcl` whose cells (its first line, `# cells:`) are in the run; `agree_*.tcl` (each figure against its independent check), `consist.tcl` (what ran against the spec) and `mutlib.tcl` (mutated copies of the benches) are shared by the tests and the mutation proofs `test_mut_*.tcl`; `cases/` holds the generated inputs (planted-fault netlists, the malformed-table and malformed-netlist cases, written out to `build/tests/cases` at run time), `gdswrite.tcl` the small GDSII writer of the geometry tests' synthetic layouts, `fixtures/` files taken from elsewhere |
 | `docs/` | `flow.md` (steps and the result format), `rules.md` (the rules every engineer works under) |
 
 Everything a run writes goes to `build/` (ignored): GDS, logs, waveforms, extraction
@@ -85,14 +95,15 @@ output and reports databases are never committed.
 
 ## Gates and the unmet list
 
-Every binding row of a built cell (a folder in `cells/`, now `usrc_mini`, `usrc_array` and
-`idiv`) is a gate: `make test` holds the results it just produced against the spec table and a miss, or a figure
+Every binding row of a built cell (a folder in `cells/` with a `cell.tcl`, now `usrc_mini`,
+`usrc_array` and `idiv`) is a gate of every run that takes the cell: `make test` holds the results it just produced against the spec table and a miss, or a figure
 that was not produced, fails it by name (`tests/test_gates.tcl`). Sign-off steps (DRC with
 antenna rules, LVS, geometry, R+C extraction) record a failure as a gate result and the
 build goes on; only a missing tool, kit or input stops it.
 
 `make unmet` (and CI) prints every binding row not yet measured or not met: a row of a
-built cell there is marked GATE MISSED and fails `make test`, so a green CI lists only the
+built cell of the run there is marked GATE MISSED and fails `make test` (a row of a cell
+left out by `CELL=x`: `cell not in this run`), so a green CI lists only the
 rows of blocks not built yet (now the six DAC rows, the two bias-block rows and the
 op-amp's AGND row). No release is cut while the list holds a row (`make release`
 refuses).

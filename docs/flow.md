@@ -15,8 +15,14 @@ brief ..}}`, read through `hovrat::variant`). Besides it: its sizing in `sizing.
 drawing library `lib/layout.tcl`) and benches in `benches/`. `lib/hovrat.tcl`
 (`hovrat::cell`, `hovrat::variant`, `hovrat::cell_sizing`) reads them; the Makefile reads
 the declaration through `flow/cellinfo.tcl`; no flow script, library and no Makefile line
-names a cell. `make CELL=x` and `make test CELL=x` run one cell; adding a cell is adding a
-folder.
+names a cell. `make CELL=x` and `make test CELL=x` run one cell (`CELL="x y"` several):
+its flow steps (and the netlists and extractions of the cells its benches include,
+cell.tcl `uses`), then the tests of that cell alone. Each `tests/test_*.tcl` says on its
+first line which cells it needs: `# cells: <cell> ...` (run when all are in the run),
+`# cells: each` (run always, over the run's cells: `hovrat::run_cells`, which reads
+`$HOVRAT_CELLS`, exported by the Makefile from CELL) or `# cells: none` (needs no cell's
+results); `tests/run.tcl` names the files it leaves out, and a file without the line
+fails. Adding a cell is adding a folder.
 
 The cells now: `usrc_mini` (the spine: two unary units and the reference on a 2x2 common
 centroid, the smallest regression cell), `usrc_array` (the DAC core's unit-source
@@ -195,11 +201,12 @@ stops). This holds for DRC, LVS, geometry and the R+C extraction (row `usrc_ext`
 `verified`). When the extraction wrote no R+C netlist the rc benches record that (a result
 without figures, `upstream_failed`, exit 1) and their rows fail by name.
 
-`make test` gates every binding row of every built cell (a folder in `cells/`) on the
-results it just produced (`tests/test_gates.tcl`): a miss or a missing figure is a FAIL.
-The unmet list holds every binding row not yet measured or not met; a built cell's row there
-is marked GATE MISSED and fails `make test`, so a green CI lists only rows of blocks not
-built yet.
+`make test` gates every binding row of every cell of the run (`CELL`, default every
+`cells/<cell>/cell.tcl`) on the results it just produced (`tests/test_gates.tcl`): a miss
+or a missing figure is a FAIL. The unmet list holds every binding row not yet measured or
+not met; a row there of a cell of the run is marked GATE MISSED and fails `make test`, so
+a green CI lists only rows of blocks not built yet; a row of a built cell left out of the
+run is marked `cell not in this run` (its results, if any, are not this run's).
 
 ## result.tcl
 
