@@ -4,8 +4,9 @@
 # declared pin, the drawn layout (build/<cell>/layout/ok/<cell>.gds, read with
 # flow/gds.tcl) has a label of that name on a pin shape (layer/2, the kit's pin purpose)
 # that touches the cell's bounding box, whose centre lies on the pin grid counted from the
-# box's lower-left corner, and no pin is labelled twice. A cell without pin_grid (the spine
-# usrc_mini, pins inside the cell) is named, not checked.
+# box's lower-left corner, and no pin is labelled twice. The cells: those of the run
+# (hovrat::run_cells). A cell without pin_grid (the spine usrc_mini, pins inside the cell)
+# is named, not checked.
 # The checker is proven on shifted copies of the real pin shapes: half a grid step off
 # along the edge the pin touches, one grid step inside it, a missing label.
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
@@ -95,5 +96,9 @@ foreach cell [hovrat::run_cells] {
             "pin $p moved ($name): [pin_faults $f2 [list $p] $grid]"
     }
 }
-check pins_cells_checked {$checked >= 1} "no built cell declares pin_grid"
+# not vacuous: some cell declares a pin grid (a run without such a cell, make test
+# CELL=usrc_mini, checks no layout here and says so)
+set declared [lmap c [hovrat::built_cells] { if {![dict exists [hovrat::cell $c] pin_grid]} continue; set c }]
+check pins_grid_declared {[llength $declared] >= 1} "no cell declares pin_grid"
+if {!$checked} { puts "info: no cell of this run ([hovrat::run_cells]) declares pin_grid (cells that do: $declared)" }
 done
