@@ -114,9 +114,12 @@ foreach line [split [join [dict values $texts] \n] \n] {
         if {$p ne "" && [string first $p $line] >= 0} { lappend bad $line }
     }
 }
-# a row with a stated resolution prints below it as "< res" (its noise never shows)
+# a row with a stated resolution prints below it as "< res" (its noise never shows): row
+# usrc_ab_sys, whose figure is noise, when its cell is in the run
 set abrow [dict get [hovrat::spec_load] rows usrc_ab_sys]
-set abline [lindex [regexp -inline -line {^\| usrc_ab_sys .*$} [dict get $texts usrc_mini]] 0]
-check datasheet_res_rounding {[string match "*< [dict get $abrow res] %*" $abline]} $abline
+if {[dict exists $texts [dict get $abrow cell]]} {
+    set abline [lindex [regexp -inline -line {^\| usrc_ab_sys .*$} [dict get $texts [dict get $abrow cell]]] 0]
+    check datasheet_res_rounding {[string match "*< [dict get $abrow res] %*" $abline]} $abline
+}
 check datasheet_no_times_or_paths {![llength $bad]} [lindex $bad 0]
 done
