@@ -1,3 +1,4 @@
+# cells: each
 # test_consistency.tcl: what the benches actually ran equals the spec table's values, so
 # the table cannot drift from what is simulated: corners (model sections of the decks that
 # ran), temperatures and supplies (read back by the decks' sensor), Monte Carlo seed base
@@ -19,7 +20,7 @@ source [file join $root tests consist.tcl]
 proc typical_of {cell bench} {
     return [lindex [hovrat::mc_norm_cut [consist::want_mc [hovrat::cell $cell] $bench $::want]] 0]
 }
-foreach cell [hovrat::built_cells] {
+foreach cell [hovrat::run_cells] {
     # the benches and netlists the flow runs: the cell's declaration (the Makefile reads the
     # same through flow/cellinfo.tcl), against the spec table's netlists
     set decl [hovrat::cell $cell]
@@ -111,7 +112,7 @@ foreach cell [hovrat::built_cells] {
 # the hand analysis (sizing.tcl) against the simulated operating point it assumed, for
 # the cells whose mc_check measures it (figures gm_id, sigma_pair_pred): at the typical
 # condition, the first of the Monte Carlo conditions (the hand analysis's)
-foreach cell [hovrat::built_cells] {
+foreach cell [hovrat::run_cells] {
   set sz [hovrat::cell_sizing $cell [hovrat::kitdir]]
   foreach nl [dict get $c netlists] {
     set p [hovrat::result_path $cell mc_check $nl $mode]
@@ -140,7 +141,7 @@ foreach cell [hovrat::built_cells] {
 # 0.29 for 40 samples (ci: it catches a factor 2, not sqrt 2; the bench check's exact
 # recomputation of mc's statistics catches sqrt 2 there), 0.125 for 400 (full: both))
 proc hand_sigma_ok {sim pred tol} { expr {abs($sim / $pred - 1.0) < $tol} }
-foreach cell [hovrat::built_cells] {
+foreach cell [hovrat::run_cells] {
   set sz [hovrat::cell_sizing $cell [hovrat::kitdir]]
   set hs [dict create bench mc figure sigma_pair pred [dict get $sz sigpair_pred]]
   if {[dict exists $sz hand_sigma]} { set hs [dict merge $hs [dict get $sz hand_sigma]] }

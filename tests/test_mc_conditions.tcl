@@ -88,7 +88,7 @@ foreach id $mcrows {
     set row [dict get $spec rows $id]
     dict lappend benches [dict get $row cell] [dict get $row bench]
 }
-foreach cell [hovrat::built_cells] {
+foreach cell [hovrat::run_cells] {
     set decl [hovrat::cell $cell]
     foreach bench [dict get $decl benches] {
         if {[dict get [hsim::runs_of $decl $bench] set] ne "mc"} continue

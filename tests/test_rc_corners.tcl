@@ -1,4 +1,4 @@
-# cells:
+# cells: none
 # test_rc_corners.tcl: the RC corners of the post-layout runs, on made-up inputs (no flow
 # result needed; tests/test_consistency.tcl holds the flow's own results against the spec):
 #  - hovrat::rc_corner_of: the RC corner of a job from its bench's set and deck sections;
