@@ -4,7 +4,8 @@
 #               fails when a binding row of a built cell misses
 #   make test   the short forms (ci corner set, 40 samples), the planted faults and the
 #               tests, including the gates of every built cell on the results just made
-#               (tests/test_gates.tcl); ends with `N passed, N failed`
+#               (tests/test_gates.tcl), `N passed, N failed`, then the unmet list (rows
+#               and items of spec/spec.tcl not yet met or done)
 #   make CELL=x / make test CELL=x   the same for one cell
 #   make plots MODE=ci|full   the datasheet plots alone (flow/plot.tcl), from the results there are
 # The kit is expected at $PDK_ROOT/ihp-sg13g2.
@@ -55,8 +56,7 @@ test: env
 	  $(TCL) flow/plot.tcl ci $$c $(BUILD)/$$c/datasheet.ci && \
 	  $(TCL) flow/report.tcl datasheet ci $$c $(BUILD)/$$c/datasheet.ci.md && \
 	  $(TCL) flow/report.tcl times ci $$c $(BUILD)/$$c/times.ci.md || exit 1; done
-	$(TCL) flow/report.tcl unmet ci
-	$(TCL) tests/run.tcl
+	rc=0; $(TCL) tests/run.tcl || rc=$$?; $(TCL) flow/report.tcl unmet ci; exit $$rc
 
 env:
 	@$(TCL) flow/env.tcl
@@ -74,6 +74,7 @@ plots:
 	for c in $(CELL); do \
 	  $(TCL) flow/plot.tcl $(MODE) $$c $(if $(filter full,$(MODE)),cells/$$c/datasheet,$(BUILD)/$$c/datasheet.ci) || exit 1; done
 
+# refuses (exit 1, naming each) while a binding row or an item of kind release is unmet
 release:
 	$(TCL) flow/report.tcl release full
 

@@ -1,12 +1,14 @@
-# report.tcl: the unmet list, the gates of the built cells, the datasheet, the release check.
+# report.tcl: the unmet list (rows and items), the gates of the built cells, the datasheet, the release check.
 #
 #   tclsh flow/report.tcl unmet     <ci|full>
 #   tclsh flow/report.tcl gates     <ci|full> ?cell?     exit 1 when a binding row of a built
 #                                                        cell (all built cells by default) misses
 #   tclsh flow/report.tcl datasheet <ci|full> <cell> <out.md>
 #   tclsh flow/report.tcl times     <ci|full> <cell> <out.md>   flow step times (a record)
-#   tclsh flow/report.tcl release   <ci|full>            exit 1 while the unmet list holds a row
-#                                                        or a built cell misses a gate
+#   tclsh flow/report.tcl release   <ci|full>            exit 1, naming every blocker, while the
+#                                                        unmet list holds a row (a built cell's
+#                                                        missed gate is one) or an item of kind
+#                                                        release (spec/spec.tcl section items)
 #
 # HOVRAT_SPEC overrides the spec table (tests use it for altered tables). The datasheet
 # holds only what the seeds and the table determine (no times, no dates), so the same
@@ -251,16 +253,14 @@ if {[catch {
             puts "times: $out"
         }
         release {
-            set u [hovrat::unmet $mode [spec_path]]
             puts [hovrat::format_unmet $mode [spec_path]]
-            set miss 0
-            foreach cell [hovrat::built_cells] {
-                incr miss [llength [hovrat::gate_misses $mode $cell [spec_path]]]
-            }
-            if {[llength $u] || $miss} {
-                puts "no release while the unmet list holds a row or a built cell misses a gate"
+            set b [hovrat::release_blockers $mode [spec_path]]
+            if {[llength $b]} {
+                puts "no release: [llength $b] blockers (the rows of the unmet list, a built cell's missed gate among them, and the items not done):"
+                foreach x $b { puts "  $x" }
                 exit 1
             }
+            puts "release: no row unmet, every item of kind release done"
         }
         default { error "unknown command '$cmd'" }
     }

@@ -490,6 +490,13 @@ namespace eval hovrat {
     variable kit_corners {tt ss ff sf fs}
     variable res_corners {typ bcs wcs}
     variable netlist_kinds {schematic rc layout}
+    # items (spec command `item`): what the specification asks for that is not a row
+    variable item_keys_required {kind what done}
+    variable item_keys_optional {note}
+    variable item_kinds {release next}
+    # criterion kind -> its fields (hovrat::spec_item checks the form, criterion_met the fact)
+    variable criterion_fields {cell {cell} variant {cell variant} case {cell case}
+                               bench {cell bench} file {path}}
 }
 
 # The spec table: spec/spec.tcl, or $HOVRAT_SPEC when set (the tests' altered tables; every
@@ -621,7 +628,7 @@ proc hovrat::spec_load {{path ""}} {
     if {$path eq ""} { set path [spec_file] }
     if {![file readable $path]} { error "$path: spec table not readable" }
     set fh [open $path]; set lines [split [read $fh] \n]; close $fh
-    set conds {}; set clines {}; set rows {}; set order {}
+    set conds {}; set clines {}; set rows {}; set order {}; set items {}; set iorder {}
     set buf ""; set start 0; set n 0
     foreach line $lines {
         incr n
@@ -698,14 +705,88 @@ proc hovrat::spec_load {{path ""}} {
                 dict set rows $id $r
                 lappend order $id
             }
+            item {
+                set id [lindex $words 1]
+                if {[dict exists $items $id]} {
+                    error "$path:$start: item $id already defined at line [dict get $items $id line]"
+                }
+                if {[dict exists $rows $id]} {
+                    error "$path:$start: item $id: a row of that id is defined at line [dict get $rows $id line]"
+                }
+                dict set items $id [spec_item $path $start $words]
+                lappend iorder $id
+            }
             default {
-                error "$path:$start: unknown command '[lindex $words 0]' (condition or row)"
+                error "$path:$start: unknown command '[lindex $words 0]' (condition, row or item)"
             }
         }
     }
     if {$buf ne ""} { error "$path:$start: unbalanced braces or quotes" }
     spec_check_conditions $path $conds $clines
-    return [dict create conditions $conds rows $rows order $order file $path clines $clines]
+    dict for {id it} $items {
+        if {[dict exists $rows $id]} {
+            error "$path:[dict get $it line]: item $id: a row of that id is defined at line [dict get $rows $id line]"
+        }
+    }
+    return [dict create conditions $conds rows $rows order $order file $path clines $clines \
+        items $items iorder $iorder]
+}
+
+# One `item` command of the spec table (hovrat::spec_load): its dict {kind what done note
+# line}. The criteria of `done` are checked for form here (kind known, every field there);
+# whether they hold is hovrat::criterion_met. Errors: "<file>:<line>: item <id>: <what>".
+proc hovrat::spec_item {path start words} {
+    variable item_keys_required; variable item_keys_optional; variable item_kinds
+    variable criterion_fields
+    set id [lindex $words 1]
+    if {$id eq "" || ![regexp {^[a-z][a-z0-9_]*$} $id]} {
+        error "$path:$start: item id '$id' must be lower case letters, digits and _"
+    }
+    set kv [lrange $words 2 end]
+    if {[llength $kv] % 2} { error "$path:$start: item $id: keys and values do not pair up" }
+    set it [dict create line $start]
+    foreach {k v} $kv {
+        if {$k ni $item_keys_required && $k ni $item_keys_optional} {
+            error "$path:$start: item $id: unknown key '$k' (keys: [join [concat $item_keys_required $item_keys_optional] {, }])"
+        }
+        if {[dict exists $it $k]} { error "$path:$start: item $id: key $k given twice" }
+        dict set it $k $v
+    }
+    foreach k $item_keys_required {
+        if {![dict exists $it $k]} { error "$path:$start: item $id: missing key '$k'" }
+    }
+    if {[dict get $it kind] ni $item_kinds} {
+        error "$path:$start: item $id: kind '[dict get $it kind]' is not one of: [join $item_kinds {, }]"
+    }
+    if {[string trim [dict get $it what]] eq ""} { error "$path:$start: item $id: what is empty" }
+    set done [dict get $it done]
+    if {[catch {llength $done} n] || $n == 0} {
+        error "$path:$start: item $id: done holds no criterion (one or more of: [join [dict keys $criterion_fields] {, }])"
+    }
+    foreach c $done {
+        if {[catch {llength $c} n] || $n == 0} { error "$path:$start: item $id: an empty criterion in done" }
+        set ck [lindex $c 0]
+        if {![dict exists $criterion_fields $ck]} {
+            error "$path:$start: item $id: criterion {$c}: unknown kind '$ck' (one of: [join [dict keys $criterion_fields] {, }])"
+        }
+        set fields [dict get $criterion_fields $ck]
+        set args [lrange $c 1 end]
+        if {[llength $args] < [llength $fields]} {
+            error "$path:$start: item $id: criterion {$c}: missing field <[lindex $fields [llength $args]]> ($ck takes [join [lmap f $fields {string cat < $f >}] { }])"
+        }
+        if {[llength $args] > [llength $fields]} {
+            error "$path:$start: item $id: criterion {$c}: too many fields ($ck takes [join [lmap f $fields {string cat < $f >}] { }])"
+        }
+        foreach f $fields a $args {
+            set ok [expr {$f eq "path"
+                ? [regexp {^[A-Za-z0-9_.][A-Za-z0-9_./-]*$} $a] && ![regexp {(^|/)\.\.(/|$)} $a]
+                : [regexp {^[A-Za-z_][A-Za-z0-9_]*$} $a]}]
+            if {!$ok} {
+                error "$path:$start: item $id: criterion {$c}: <$f> '$a' is not [expr {$f eq "path" ? "a path relative to the project root" : "a name (letters, digits, _)"}]"
+            }
+        }
+    }
+    return $it
 }
 
 proc hovrat::spec_check_conditions {path conds clines} {
@@ -941,10 +1022,133 @@ proc hovrat::unmet {mode {path ""}} {
     return $out
 }
 
+# ---------------------------------------------------------------- items of the spec table
+
+# Does one criterion of an item's `done` hold (spec/spec.tcl, section items)? {1 ""} or
+# {0 why}. mode: ci | full (the results a bench criterion reads); path: the spec table.
+proc hovrat::criterion_met {crit mode {path ""}} {
+    variable criterion_fields
+    set k [lindex $crit 0]
+    if {![dict exists $criterion_fields $k] || [llength $crit] != [llength [dict get $criterion_fields $k]] + 1} {
+        error "hovrat::criterion_met: malformed criterion {$crit}"
+    }
+    set root [root]
+    switch -- $k {
+        file {
+            set p [lindex $crit 1]
+            if {[file exists [file join $root $p]]} { return {1 ""} }
+            return [list 0 "no file $p"]
+        }
+        cell {
+            set c [lindex $crit 1]
+            if {[file readable [file join $root cells $c cell.tcl]]} { return {1 ""} }
+            return [list 0 "cell $c not built (no cells/$c/cell.tcl)"]
+        }
+        case {
+            lassign $crit - c name
+            set p tests/cases/${c}_$name.sim.spice
+            if {[file exists [file join $root $p]]} { return {1 ""} }
+            return [list 0 "no planted netlist $p"]
+        }
+        variant {
+            lassign $crit - c name
+            if {![file readable [file join $root cells $c cell.tcl]]} {
+                return [list 0 "variant $name: cell $c not built (no cells/$c/cell.tcl)"]
+            }
+            if {[catch {variant $c $name} v]} { return [list 0 $v] }
+            set gates [expr {[dict get $v gate] eq "all" ? {drc lvs geom} : [dict get $v gate]}]
+            foreach g $gates {
+                set f [file join [build_dir] $c $g $name result.tcl]
+                if {![file exists $f]} { return [list 0 "variant $c $name: its $g gate has not run (no build/$c/$g/$name/result.tcl)"] }
+                if {[catch {read_result $f} r]} { return [list 0 $r] }
+                set got [expr {[dict exists $r verdict] ? [dict get $r verdict] : "none"}]
+                if {$got ne [dict get $v verdict]} {
+                    return [list 0 "variant $c $name: $g gave $got, declared [dict get $v verdict]"]
+                }
+            }
+            return {1 ""}
+        }
+        bench {
+            lassign $crit - c b
+            if {![file readable [file join $root cells $c cell.tcl]]} {
+                return [list 0 "bench $b: cell $c not built (no cells/$c/cell.tcl)"]
+            }
+            if {[catch {cell $c} d]} { return [list 0 $d] }
+            if {$b ni [dict get $d benches]} { return [list 0 "bench $b not declared by cells/$c/cell.tcl"] }
+            foreach nl [dict get $d bench_netlists $b] {
+                set f [result_path $c $b $nl $mode]
+                if {![file exists $f]} { return [list 0 "bench $c $b ($nl) not run in mode $mode"] }
+                if {[catch {read_result $f} r]} { return [list 0 $r] }
+                if {![dict exists $r figures] || ![dict size [dict get $r figures]]} {
+                    return [list 0 "bench $c $b ($nl): a result without figures"]
+                }
+            }
+            foreach st [spec_status $mode $path] {
+                lassign $st id row meas
+                if {[dict get $row cell] ne $c || [dict get $row bench] ne $b || [dict get $row kind] ne "binding"} continue
+                if {![row_met $meas]} { return [list 0 "bench $c $b: row $id not met"] }
+            }
+            return {1 ""}
+        }
+    }
+}
+
+# Every item of the spec table with its state: list of {id item done whys}, in table
+# order; whys: why each criterion not met fails (empty when done).
+proc hovrat::item_status {mode {path ""}} {
+    set s [spec_load $path]
+    set out {}
+    foreach id [dict get $s iorder] {
+        set it [dict get $s items $id]
+        set whys {}
+        foreach c [dict get $it done] {
+            lassign [criterion_met $c $mode $path] ok why
+            if {!$ok} { lappend whys $why }
+        }
+        lappend out [list $id $it [expr {![llength $whys]}] $whys]
+    }
+    return $out
+}
+
+# The items not done: list of {id kind why} (why: the criteria not met, then the item's
+# note). kinds: which item kinds (release next).
+proc hovrat::unmet_items {mode {path ""} {kinds {release next}}} {
+    set out {}
+    foreach st [item_status $mode $path] {
+        lassign $st id it done whys
+        if {$done || [dict get $it kind] ni $kinds} continue
+        set why "[dict get $it what]: [join $whys {; }]"
+        if {[dict exists $it note]} { append why "; [dict get $it note]" }
+        lappend out [list $id [dict get $it kind] $why]
+    }
+    return $out
+}
+
+# What stops a release: every binding row of the unmet list (a built cell's missed gate is
+# one: it is listed there as GATE MISSED) and every item of kind release not done; one line
+# each ("row <id> (<cell>): ...", "item <id>: ..."). Empty: a release may be cut. Items of
+# kind next never block.
+proc hovrat::release_blockers {mode {path ""}} {
+    set out {}
+    foreach r [unmet $mode $path] { lappend out "row [lindex $r 0] ([lindex $r 1]): [lindex $r 2]" }
+    foreach i [unmet_items $mode $path release] { lappend out "item [lindex $i 0]: [lindex $i 2]" }
+    return $out
+}
+
+# The unmet list as `make unmet`, `make test` and CI print it: the count, the binding rows
+# not yet measured or not met, the items of kind release not done, then apart the items
+# of kind next (printed, blocking nothing now), the gates of the built cells and the
+# stretch rows.
 proc hovrat::format_unmet {mode {path ""}} {
     set u [unmet $mode $path]
-    set lines [list "unmet list ([llength $u] binding rows not yet measured or not met):"]
+    set ir [unmet_items $mode $path release]
+    set in [unmet_items $mode $path next]
+    set lines [list "unmet list ([expr {[llength $u] + [llength $ir]}]: [llength $u] binding rows not yet measured or not met, [llength $ir] items not done):"]
     foreach r $u { lappend lines [format "  %-14s %-10s %s" {*}$r] }
+    lappend lines "items not done ([llength $ir]; spec/spec.tcl section items, each blocks the release):"
+    foreach r $ir { lappend lines [format "  %-16s %s" [lindex $r 0] [lindex $r 2]] }
+    lappend lines "next release, not done ([llength $in]; printed, block nothing now):"
+    foreach r $in { lappend lines [format "  %-16s %s" [lindex $r 0] [lindex $r 2]] }
     # the built cells: their binding rows are gates (a miss fails make test)
     set cells {}
     foreach item [spec_status $mode $path] {

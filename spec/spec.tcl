@@ -281,3 +281,79 @@ row bias_ucas_hi cell bias kind binding brief {(none: the array's cascode bias w
     limit 1.28 unit V side max stat worst bench - figure ucas_max netlists {schematic rc} \
     cond {UCAS over every corner, temperature and supply, array loaded} \
     why {the high edge of ucas_window: above 1.302 V the array's compliance leaves row arr_comp (ff 125 C; cells/usrc_array bench rout)}
+
+# ------------------------------------------------------------------ items (not rows)
+# What the specification asks for that is not a figure: its blocks and cells, the planted
+# faults its acceptance section lists, its acceptance runs, its views, and the items it
+# sets for the next release. The unmet list prints every item not done; an item of kind
+# release blocks `make release` (flow/report.tcl release) like a row, an item of kind next
+# is printed apart and blocks nothing.
+#
+#   item <id> kind release|next what {the specification's words} done {criterion ...} \
+#       ?note {what exists instead, or what it still lacks}?
+#
+# An item is done when every criterion of `done` holds (hovrat::criterion_met):
+#   {cell <cell>}            cells/<cell>/cell.tcl exists: the cell is built
+#   {variant <cell> <name>}  the cell declares layout variant <name> (cell.tcl variants) and
+#                            the gate it names gave the declared verdict
+#                            (build/<cell>/<gate>/<name>/result.tcl)
+#   {case <cell> <name>}     the planted netlist tests/cases/<cell>_<name>.sim.spice exists
+#   {bench <cell> <bench>}   the cell declares the bench, it ran on every netlist it declares
+#                            (a result with figures, in the unmet list's mode) and every
+#                            binding row of that bench is met
+#   {file <path>}            the file exists (a path relative to the project root)
+
+# blocks and cells of the tile
+item bandgap kind release what {bandgap reference of the bias chain} \
+    done {{cell bandgap}}
+item vi_conv kind release what {V-I converter: I_REF 16 uA from the bandgap voltage across R_0} \
+    done {{cell vi}} \
+    note {the array and divider benches take an ideal I_REF}
+item bias kind release what {bias block: the array's cascode bias UCAS inside the window (rows bias_ucas_lo, bias_ucas_hi)} \
+    done {{cell bias}} \
+    note {the array benches take UCAS from an ideal replica (cells/usrc_array/benches/bias.sp)}
+item opamp kind release what {fully differential op-amp with CMFB (transimpedance stage, AGND follower; row amp_agnd)} \
+    done {{cell amp}} \
+    note {the current path's benches end in an ideal transimpedance}
+item r_f kind release what {R_F ~15.7 kOhm in rppd per side (2 V per output)} \
+    done {{cell rf}}
+item decoder kind release what {4-bit thermometer decoder of the unary half} \
+    done {{cell decoder}}
+item drivers kind release what {switch drivers of every unary unit and binary bit} \
+    done {{cell drivers}} \
+    note {the benches set the switch gates to ideal levels}
+item dac kind release what {the DAC core assembled: array, divider pair, decoder, drivers, op-amp with R_F (the DAC rows)} \
+    done {{cell dac}}
+item trim kind release what {3-bit trim of R_0 (I_REF accuracy, stretch row iref_acc)} \
+    done {{cell trim}}
+item mux kind release what {analog test mux} \
+    done {{cell mux}}
+item pads kind release what {sg13g2_io pads of the tile} \
+    done {{cell pads}}
+item tile kind release what {the test tile: DAC, bias chain, trim, test mux and pads} \
+    done {{cell tile}}
+item meas_plan kind release what {measurement plan of the tile} \
+    done {{file docs/measurement_plan.md}}
+item views kind release what {the tile's views: layout, CDL and simulation netlists, datasheet} \
+    done {{cell tile} {file cells/tile/datasheet.md}}
+
+# planted faults of the acceptance section, each with the case or variant that plants it
+# and the test that holds the gate catching it (and its just-inside twin)
+item fault_unit_wide kind release what {one unary unit 10 % wide in the netlist (DNL)} \
+    done {{case usrc_array wideU1} {case usrc_array wideU1_in} {file tests/test_array_faults.tcl} {bench usrc_array mc}}
+item fault_ratio14 kind release what {the divider ratio drawn 14:1 (DNL at the major carries)} \
+    done {{case idiv ratio14} {case idiv ratio_in} {file tests/test_idiv_faults.tcl} {file tests/test_ipath_faults.tcl} {bench idiv ipath}}
+item fault_rf_rsil kind release what {R_F drawn in rsil instead of rppd (full-scale error over temperature)} \
+    done {{cell rf} {case rf rsil} {file tests/test_rf_faults.tcl}} \
+    note {no cell draws R_F yet; the gate that must catch it is row fs_err (no bench yet)}
+
+# acceptance runs
+item run_carries kind release what {transistor-level transient runs at the major carries 15-16, 127-128 and 239-240} \
+    done {{bench idiv carries}} \
+    note {bench ipath_check takes DC operating points at codes 0, 7, 8, 15, 16, 127, 128, 239, 240, 255 (gates set by alter, one op per code); no deck runs a transient there}
+
+# next release (printed apart, blocks nothing now)
+item opt_10bit kind next what {10-bit option, 6+4 segmentation (63 unary units, 4-bit binary half)} \
+    done {{cell dac10}}
+item port_sky130 kind next what {port of the bias chain to sky130} \
+    done {{cell bias_sky130}}
