@@ -5,6 +5,7 @@
 #
 #   condition <name> <value>
 #   row <id> key value ...
+#   item <id> key value ...   (what is not a figure: section items, at the end)
 #
 # Row keys (all required unless marked):
 #   cell      the cell the row belongs to (dac = the whole converter, not built yet)

@@ -81,9 +81,15 @@ proc line_of {lines pattern} {
     foreach l $lines { incr i; if {[regexp -- $pattern $l]} { return $i } }
     error "no line matches $pattern"
 }
-# the cases: tests/cases/spec_bad.tcl (one change each to the real table); the changed
-# tables are written to build/tests/cases/ at run time, never committed
-source [file join $root tests cases spec_bad.tcl]
+# the cases: tests/cases/spec_bad*.tcl (one change each to the real table: spec_bad.tcl
+# the rows and conditions, spec_bad_items.tcl the items); the changed tables are written
+# to build/tests/cases/ at run time, never committed
+set allbad {}
+foreach f [lsort [glob -directory [file join $root tests cases] spec_bad*.tcl]] {
+    source $f
+    lappend allbad {*}$bad
+}
+set bad $allbad
 set casedir [file join $root build tests cases]
 file mkdir $casedir
 foreach {name pat from to want} $bad {
@@ -107,10 +113,12 @@ foreach {name pat from to want} $bad {
             "line $ln expected: $msg"
     }
     # the report names the file and line too, and exits 2 (not a gate failure)
-    if {$name eq "bad_side"} {
-        set r [run_tcl [list env HOVRAT_SPEC=$f] flow/report.tcl unmet ci]
-        check "malformed_report:$name" {[dict get $r rc] == 2 && [string match "*spec_bad_bad_side.tcl:$ln:*" [dict get $r out]]} \
-            [dict get $r out]
+    if {$name in {bad_side item_unknown_criterion}} {
+        foreach cmd {unmet release} {
+            set r [run_tcl [list env HOVRAT_SPEC=$f] flow/report.tcl $cmd ci]
+            check "malformed_report:$cmd:$name" {[dict get $r rc] == 2 && [string match "*spec_bad_$name.tcl:$ln:*$want*" [dict get $r out]]} \
+                [dict get $r out]
+        }
     }
 }
 
@@ -213,5 +221,133 @@ foreach cell [hovrat::built_cells] {
 }
 set r [run_tcl [list env HOVRAT_BUILD=$fake] flow/report.tcl release ci]
 check release_refused_while_unmet {[dict get $r rc] == 1} [dict get $r out]
+
+# ---- items (spec/spec.tcl section items): the criteria, the unmet list, the release check
+# The fake build above holds every binding row of every built cell just inside its limit.
+set sitems [dict get $spec items]
+set rel [hovrat::release_blockers ci]
+foreach st [hovrat::item_status ci] {
+    lassign $st id it isdone whys
+    set listed [expr {[lsearch -index 0 [hovrat::unmet_items ci] $id] >= 0}]
+    check "item_listed_iff_not_done:$id" {$listed == !$isdone} "done $isdone, listed $listed: $whys"
+    set blocks [expr {[lsearch -glob $rel "item $id: *"] >= 0}]
+    check "item_blocks_iff_release_not_done:$id" \
+        {$blocks == (!$isdone && [dict get $it kind] eq "release")} "blocks $blocks: $whys"
+}
+# the acceptance items not built yet are listed and block the release; a block with rows but
+# no folder (dac, amp, bias) has an item that asks for its cell
+foreach id {run_carries fault_rf_rsil} {
+    check "acceptance_item_blocks:$id" {[lsearch -glob $rel "item $id: *"] >= 0} $rel
+}
+set cellcrit {}
+dict for {id it} $sitems {
+    foreach c [dict get $it done] { if {[lindex $c 0] eq "cell"} { lappend cellcrit [lindex $c 1] } }
+}
+foreach id [dict get $spec order] {
+    set c [dict get $rows $id cell]
+    if {![hovrat::cell_built $c]} {
+        check "unbuilt_cell_has_item:$c:$id" {$c in $cellcrit} "row $id of cell $c: no item asks for cells/$c"
+    }
+}
+set r [run_tcl [list env HOVRAT_BUILD=$fake] flow/report.tcl release ci]
+foreach id {run_carries fault_rf_rsil} {
+    check "release_names_item:$id" {[dict get $r rc] == 1 && [string match "*item $id: *" [dict get $r out]]} [dict get $r out]
+}
+set r [run_tcl [list env HOVRAT_BUILD=$fake] flow/report.tcl unmet ci]
+# the items after the rows, the next-release items in a part of their own below them
+set ol [split [dict get $r out] \n]
+set i_items [lsearch -regexp $ol {^items not done \(}]
+set i_next [lsearch -regexp $ol {^next release, not done \(}]
+set i_gates [lsearch -regexp $ol {^gates of built cell }]
+proc at_line {ol pat} { return [lsearch -regexp $ol $pat] }
+check unmet_prints_items {[dict get $r rc] == 0 && $i_items > [at_line $ol {^  bias_ucas_hi }]
+    && $i_items < [at_line $ol {^  run_carries }] && [at_line $ol {^  fault_rf_rsil }] < $i_next
+    && [at_line $ol {^  run_carries }] < $i_next
+    && $i_next < [at_line $ol {^  opt_10bit }] && [at_line $ol {^  port_sky130 }] < $i_gates} [dict get $r out]
+check unmet_count_first {[regexp {^unmet list \((\d+): (\d+) binding rows [^,]*, (\d+) items not done\):} [dict get $r out] -> n nr ni]
+    && $n == $nr + $ni && $nr == [llength [hovrat::unmet ci]] && $ni == [llength [hovrat::unmet_items ci {} release]]} \
+    [lindex [split [dict get $r out] \n] 0]
+
+# each criterion kind, met and not met, on the fake build
+proc crit {c} { return [lindex [hovrat::criterion_met $c ci] 0] }
+check crit_cell_met      {[crit {cell usrc_mini}]} ""
+check crit_cell_unmet    {![crit {cell nocell}]} ""
+check crit_file_met      {[crit {file README.md}]} ""
+check crit_file_unmet    {![crit {file docs/nofile.md}]} ""
+check crit_case_met      {[crit {case idiv ratio14}]} ""
+check crit_case_unmet    {![crit {case idiv ratio13}]} ""
+check crit_bench_met     {[crit {bench idiv ipath}]} [hovrat::criterion_met {bench idiv ipath} ci]
+check crit_bench_undeclared {![crit {bench idiv carries}]} ""
+check crit_bench_unbuilt {![crit {bench nocell ipath}]} ""
+# a variant: declared, and its gate gave the declared verdict
+set vf [file join $fake usrc_mini geom no_dummy result.tcl]
+hovrat::write_result $vf [dict create step geom variant no_dummy verdict fail seconds 0 figures {faults 1}]
+check crit_variant_met   {[crit {variant usrc_mini no_dummy}]} [hovrat::criterion_met {variant usrc_mini no_dummy} ci]
+hovrat::write_result $vf [dict create step geom variant no_dummy verdict pass seconds 0 figures {faults 0}]
+check crit_variant_wrong_verdict {![crit {variant usrc_mini no_dummy}]} ""
+file delete $vf
+check crit_variant_not_run {![crit {variant usrc_mini no_dummy}]} ""
+check crit_variant_undeclared {![crit {variant usrc_mini nosuch}]} ""
+check crit_variant_unbuilt {![crit {variant nocell ok}]} ""
+# a bench whose row misses, or whose run on one of its netlists is missing, is not done
+set pr [hovrat::result_path idiv ipath rc ci]
+set keep [hovrat::read_result $pr]
+hovrat::write_result $pr [dict replace $keep figures [dict replace [dict get $keep figures] dnl_m3s [at ipath_dnl out]]]
+check crit_bench_row_missed {![crit {bench idiv ipath}]
+    && [string match "*row ipath_dnl*" [lindex [hovrat::criterion_met {bench idiv ipath} ci] 1]]} ""
+file delete $pr
+check crit_bench_not_run {![crit {bench idiv ipath}]} ""
+hovrat::write_result $pr $keep
+
+# a table with no unmet row (the built cells' rows, all inside; no row of an unbuilt block):
+# the release is cut with every item done, refused by one release item alone, and not by
+# a next-release item (printed apart)
+proc commands_of {lines pattern} {
+    # the first lines of the commands whose first line matches
+    set out {}; set i 0
+    foreach l $lines { incr i; if {[regexp -- $pattern $l]} { lappend out $i } }
+    return $out
+}
+proc drop_commands {lines starts} {
+    foreach ln [lsort -integer -decreasing $starts] {
+        set last [expr {$ln - 1}]
+        while {[string index [lindex $lines $last] end] eq "\\"} { incr last }
+        set lines [lreplace $lines [expr {$ln - 1}] $last]
+    }
+    return $lines
+}
+set drop [commands_of $lines {^item }]
+foreach id [dict get $spec order] {
+    set row [dict get $rows $id]
+    if {![hovrat::cell_built [dict get $row cell]] && [dict get $row kind] eq "binding"} {
+        lappend drop [dict get $row line]
+    }
+}
+set base [drop_commands $lines $drop]
+proc table_with {name base items} {
+    set f [file join $::casedir items_$name.tcl]
+    hovrat::write_file $f "[join $base \n]\n[join $items \n]\n"
+    return $f
+}
+set met   {item t_met kind release what {a done item} done {{cell usrc_mini} {file README.md} {case idiv ratio14} {bench idiv ipath}}}
+set unmet {item t_unmet kind release what {a block not built} done {{cell usrc_mini} {cell nocell}}}
+set next  {item t_next kind next what {a next-release block} done {{cell nocell_next}}}
+set f [table_with met $base [list $met]]
+set r [run_tcl [list env HOVRAT_BUILD=$fake HOVRAT_SPEC=$f] flow/report.tcl release ci]
+check release_cut_when_all_done {[dict get $r rc] == 0 && ![string match "*t_met*" [dict get $r out]]} [dict get $r out]
+check item_met_not_listed {![llength [hovrat::unmet_items ci $f]]} [hovrat::unmet_items ci $f]
+set f [table_with unmet $base [list $met $unmet]]
+set r [run_tcl [list env HOVRAT_BUILD=$fake HOVRAT_SPEC=$f] flow/report.tcl release ci]
+check release_refused_by_one_item {[dict get $r rc] == 1 && [string match "*no release: 1 blocker*item t_unmet: *cell nocell not built*" [dict get $r out]]
+    && ![string match "*t_met*" [dict get $r out]]} [dict get $r out]
+check unmet_item_listed {[lsearch -index 0 [hovrat::unmet_items ci $f] t_unmet] >= 0 && [lsearch -index 0 [hovrat::unmet_items ci $f] t_met] < 0} ""
+set f [table_with next $base [list $met $next]]
+set r [run_tcl [list env HOVRAT_BUILD=$fake HOVRAT_SPEC=$f] flow/report.tcl release ci]
+check release_not_blocked_by_next {[dict get $r rc] == 0} [dict get $r out]
+check next_printed_apart {[regexp {items not done \(0;[^\n]*\nnext release, not done \(1;[^\n]*\n  t_next +a next-release block: cell nocell_next not built} [dict get $r out]]} [dict get $r out]
+# one row alone (an unbuilt block's) still refuses it
+set f [table_with row [drop_commands $lines [commands_of $lines {^item }]] [list $met]]
+set r [run_tcl [list env HOVRAT_BUILD=$fake HOVRAT_SPEC=$f] flow/report.tcl release ci]
+check release_refused_by_rows {[dict get $r rc] == 1 && [string match "*row dnl (dac): *" [dict get $r out]]} [dict get $r out]
 file delete -force $fake
 done

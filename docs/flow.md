@@ -197,9 +197,30 @@ without figures, `upstream_failed`, exit 1) and their rows fail by name.
 
 `make test` gates every binding row of every built cell (a folder in `cells/`) on the
 results it just produced (`tests/test_gates.tcl`): a miss or a missing figure is a FAIL.
-The unmet list holds every binding row not yet measured or not met; a built cell's row there
-is marked GATE MISSED and fails `make test`, so a green CI lists only rows of blocks not
-built yet.
+The unmet list (`flow/report.tcl unmet`, printed by `make unmet`, by `make test` after the
+tests and by CI) holds rows and items, the count first:
+
+- every binding row not yet measured or not met; a built cell's row there is marked GATE
+  MISSED and fails `make test`, so a green CI lists only rows of blocks not built yet;
+- every item of kind `release` not done: what the specification asks for that is not a
+  figure (section items of `spec/spec.tcl`: its blocks and cells, each planted fault of its
+  acceptance section, its acceptance runs such as `run_carries`, the transients at the
+  major carries, its views and the measurement plan), each with the criteria not met and
+  its note;
+- apart, the items of kind `next` (the next release's: the 10-bit 6+4 option, the sky130
+  port of the bias chain), printed, blocking nothing now.
+
+An item is done when every criterion of its `done` list holds (`hovrat::criterion_met`,
+`hovrat::item_status`): `{cell c}` cells/c/cell.tcl exists; `{variant c v}` the cell
+declares layout variant v and its gate gave the declared verdict; `{case c n}` the planted
+netlist tests/cases/c_n.sim.spice exists; `{bench c b}` the cell declares bench b, it ran
+on every netlist it declares in the list's mode and every binding row of that bench is
+met; `{file p}` the file exists. A malformed item (unknown key or criterion kind, a
+missing key or field) is an error naming the file and the item's line.
+
+`make release` (`flow/report.tcl release full`) prints the list and refuses (exit 1),
+naming every blocker (`hovrat::release_blockers`: each unmet row and each item of kind
+release not done), until there is none.
 
 ## result.tcl
 
