@@ -994,7 +994,8 @@ proc hovrat::gate_misses {mode cell {path ""}} {
     return $miss
 }
 
-# The unmet list: every binding row not yet measured or not met. List of {id cell why}.
+# The rows of the unmet list: every binding row not yet measured or not met. List of
+# {id cell why}. (Its items: hovrat::unmet_items; both printed by hovrat::format_unmet.)
 # A row of a built cell (hovrat::cell_built) is also a gate: it is listed with "GATE
 # MISSED" and fails `make test` (tests/test_gates.tcl), so a green CI lists only rows of
 # blocks not built yet.

@@ -1,10 +1,14 @@
 # test_spec.tcl: the spec table, its reader and the row gates.
 #  - the table loads; the brief's rows keep the brief's figures (issue 2: no revision yet)
-#  - malformed tables (tests/cases/spec_bad.tcl, written out to build/tests/cases/) fail
-#    with file and line
+#  - malformed tables (tests/cases/spec_bad*.tcl, written out to build/tests/cases/) fail
+#    with file and line, malformed items among them
 #  - every binding row of a built cell: a value just past its limit fails the gate, one
 #    just inside passes, end to end through result files and `report.tcl gates`
 #  - the unmet list holds every binding row of the DAC (not built yet)
+#  - items (spec/spec.tcl section items): each criterion kind met and not met; an item
+#    listed exactly when not done; one release item alone refuses the release, a
+#    next-release item is printed apart and does not; the acceptance items not built
+#    (run_carries, fault_rf_rsil) are listed and block
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
 source [file join [file dirname [info script]] testlib.tcl]
 
