@@ -969,20 +969,19 @@ proc hovrat::spec_check_conditions {path conds clines} {
         }
     }
     # the RC corners of the post-layout runs: rc_pairs (device corner -> RC corner) for
-    # every corner of either mode and the Monte Carlo corner; rc_res_pairs (resistor
-    # corner -> RC corner) for every resistor corner, when the table has them;
-    # mc_rc_corner for the Monte Carlo runs
+    # every corner of either mode; rc_res_pairs (resistor corner -> RC corner) for every
+    # resistor corner, when the table has them; mc_rc_corner for every Monte Carlo
+    # condition (its decks' _mismatch sections: hovrat::rc_corner_of)
     if {"rc" in [dict get $conds netlists]} {
         variable rc_corners
         foreach k {rc_pairs mc_rc_corner} {
             if {![dict exists $conds $k]} { error "$path: condition $k is missing (netlists has rc)" }
         }
-        set need [list rc_pairs [lsort -unique [concat [dict get $conds corners] [dict get $conds corners_ci] [dict get $conds mc_corner]]] kit_corners]
+        set need [list rc_pairs [lsort -unique [concat [dict get $conds corners] [dict get $conds corners_ci]]] kit_corners]
         if {[dict exists $conds res_corners]} {
             if {![dict exists $conds rc_res_pairs]} { error "$path: condition rc_res_pairs is missing (the table has res_corners)" }
             set rc [dict get $conds res_corners]
             if {[dict exists $conds res_corners_ci]} { lappend rc {*}[dict get $conds res_corners_ci] }
-            if {[dict exists $conds mc_res_corner]} { lappend rc [dict get $conds mc_res_corner] }
             lappend need rc_res_pairs [lsort -unique $rc] res_corners
         }
         foreach {k corners known} $need {
