@@ -1,12 +1,13 @@
 # env.tcl: is this machine fit to run the flow? Names what is missing and exits 1.
 #   tclsh flow/env.tcl
 # Checks the kit ($PDK_ROOT/ihp-sg13g2: `nokit` when absent or not the IHP kit), the
-# tools (magic, netgen, klayout, ngspice; gnuplot for the datasheet plots, flow/plot.tcl) and
+# tools (magic, setarch for its repeatable runs (hovrat::magic_batch), netgen, klayout,
+# ngspice; gnuplot for the datasheet plots, flow/plot.tcl) and
 # $PYTHON_EXE with the klayout module.
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
 set bad {}
 if {[catch {hovrat::kitdir} msg]} { lappend bad $msg }
-foreach t {magic netgen klayout ngspice gnuplot} {
+foreach t {magic setarch netgen klayout ngspice gnuplot} {
     if {[catch {hovrat::need_tool $t} msg]} { lappend bad $msg }
 }
 if {[catch {hovrat::python_exe} py]} {
@@ -18,4 +19,4 @@ if {[llength $bad]} {
     foreach b $bad { puts stderr "env: $b" }
     exit 1
 }
-puts "env: kit [hovrat::kitdir]; magic, netgen, klayout, ngspice, gnuplot and \$PYTHON_EXE (klayout) found"
+puts "env: kit [hovrat::kitdir]; magic, setarch, netgen, klayout, ngspice, gnuplot and \$PYTHON_EXE (klayout) found"

@@ -267,8 +267,11 @@ proc ext::merge_caps {rctext ctext} {
             }
             lappend new [dict get $map $n]
         }
-        lappend caps "Cx[incr k] [join $new] [lindex $toks 3]"
+        lappend caps [list {*}$new [lindex $toks 3]]
     }
+    # in a fixed order (by nodes, then value), named in that order: the merged part of the
+    # netlist does not follow the order Magic wrote the C-only netlist in
+    set caps [lmap c [lsort -dictionary $caps] { string cat "Cx[incr k] " [join $c] }]
     # insert the capacitors before .ends
     set out {}
     foreach l $body {
@@ -531,16 +534,17 @@ proc ext::main {argv} {
             set flat ${top}_flat
             set flatcells [hovrat::flat_on_read $input $top]
             if {[llength $flatcells]} { dict set det flat_on_input $flatcells }
-            set script [hovrat::write_file [file join $mdir extract.tcl] [magic_script $input $top $flat $mdir $flatcells]]
+            # staged (hovrat::magic_batch): the GDS as layout.gds in Magic's own folder,
+            # every path relative to it, so that the same GDS gives the same network
             set mlog [file join $mdir magic.log]
-            set pwd [pwd]
-            cd $mdir
-            set mfail [catch {hovrat::run $mlog magic -dnull -noconsole \
-                -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] $script} mrc]
-            cd $pwd
-            if {$mfail} { error "magic: $mrc; see $mlog" }
+            set mfail [catch {hovrat::magic_batch $mdir \
+                [magic_script layout.gds $top $flat . $flatcells] [list layout.gds $input]} mrc]
+            if {$mfail} {
+                if {[regexp {^(missing tool|missing file|nokit)} $mrc]} { error $mrc }
+                error "magic: $mrc; see $mlog"
+            }
             set fh [open $mlog]; set mtxt [read $fh]; close $fh
-            if {[regexp {EXTRACT-ERROR: ([^\n]*)} $mtxt -> m]} { error $m }
+            if {[regexp {EXTRACT-ERROR: ([^\n]*)} $mtxt -> m]} { error [string map [list layout.gds $input] $m] }
             if {![string match *EXTRACT-DONE* $mtxt] || ![file exists [file join $mdir magic_rc.spice]]} {
                 error "magic did not finish (exit $mrc); see $mlog"
             }

@@ -671,16 +671,15 @@ proc geom::centroid {lat sz placement ext dbu nets} {
 # cells Magic flattens as it reads (hovrat::flat_on_read: a resistor array's generator
 # cells, so that Magic sees its resistors).
 proc geom::extract {gdsf top dir {flatcells {}}} {
-    set kit [hovrat::kitdir]
-    hovrat::need_tool magic
     file delete -force $dir
     file mkdir $dir
     set flat ${top}_geomflat
-    set script [hovrat::write_file [file join $dir geomext.tcl] [magic_script [file normalize $gdsf] $top $flat $dir $flatcells]]
+    # staged like the R+C extraction (hovrat::magic_batch): the GDS as layout.gds
     set log [file join $dir magic.log]
-    set rc [hovrat::run $log magic -dnull -noconsole -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] $script]
+    set rc [hovrat::magic_batch $dir [magic_script layout.gds $top $flat . $flatcells] \
+        [list layout.gds [file normalize $gdsf]]]
     set fh [open $log]; set txt [read $fh]; close $fh
-    if {[regexp {GEOM-ERROR: ([^\n]*)} $txt -> m]} { error "magic: $m (see $log)" }
+    if {[regexp {GEOM-ERROR: ([^\n]*)} $txt -> m]} { error "magic: [string map [list layout.gds $gdsf] $m] (see $log)" }
     if {![string match *GEOM-EXTRACT-DONE* $txt]} { error "magic did not finish (exit $rc); see $log" }
     return [read_ext [file join $dir $flat.ext]]
 }

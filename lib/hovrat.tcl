@@ -454,6 +454,50 @@ proc hovrat::run {logfile args} {
     error "[lindex $args 0]: $msg"
 }
 
+# Magic in batch mode, staged so that the same input gives the same output. Magic's
+# R+C extraction (extresist) orders nodes and resistors by their memory addresses, so
+# its network (resistor count and values) moved from run to run with the heap layout:
+# address randomisation, the environment's size, the lengths of the paths it was given.
+# So Magic runs without address randomisation (setarch -R), in a fixed minimal
+# environment (env -i: PATH, PDK_ROOT, PDK, HOME the run folder), in a fresh folder of
+# fixed name length (/tmp/hvx.XXXXXXXX) holding its inputs under fixed names, and the
+# script names every file relative to it. What stays: the Magic build, the kit path and
+# the C library (the README says so).
+#   rundir  receives every file Magic wrote, and its log (log name)
+#   script  the Magic script text (relative paths only)
+#   inputs  {name file ...}: each file is copied into the run folder as name
+# Returns Magic's exit code; a missing tool is an error starting "missing tool".
+proc hovrat::magic_batch {rundir script inputs {log magic.log}} {
+    set kit [kitdir]
+    set magic [need_tool magic]
+    if {[auto_execok setarch] eq ""} {
+        error "missing tool: setarch is not on PATH (util-linux; Magic runs without address randomisation so that an extraction is repeatable)"
+    }
+    set tmp [exec mktemp -d /tmp/hvx.XXXXXXXX]
+    try {
+        dict for {name f} $inputs {
+            if {![file readable $f]} { error "missing file: $f" }
+            file copy -force $f [file join $tmp $name]
+        }
+        write_file [file join $tmp run.tcl] $script
+        set path [join [list [file dirname $magic] /usr/local/bin /usr/bin /bin] :]
+        set rc [catch {exec setarch $::tcl_platform(machine) -R env -i -C $tmp \
+            PATH=$path PDK_ROOT=$::env(PDK_ROOT) PDK=ihp-sg13g2 HOME=$tmp \
+            magic -dnull -noconsole -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] \
+            run.tcl >& [file join $tmp $log] < /dev/null} msg opts]
+        file mkdir $rundir
+        foreach f [glob -nocomplain -directory $tmp -tails *] {
+            if {![dict exists $inputs $f]} { file copy -force [file join $tmp $f] $rundir }
+        }
+    } finally {
+        file delete -force $tmp
+    }
+    if {$rc == 0} { return 0 }
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} { return [lindex $ec 2] }
+    error "magic: $msg"
+}
+
 # The last error-looking lines of a tool's log, for a message that names the cause.
 proc hovrat::log_tail {log {n 3}} {
     if {[catch {open $log} fh]} { return "no log $log" }
