@@ -502,15 +502,29 @@ proc hsim::run_jobs {ctx jobs} {
 
 # One finished ngspice run folder -> {dir log records}; an error naming the log when
 # ngspice failed (exit code, or an error line in its log).
+# A "singular matrix" warning passes only when ngspice recovered from it by stepping:
+# the next outcome of its operating-point aids after the warning is a gmin or source
+# stepping "completed" note (the solution with the normal gmin then holds). A warning
+# followed by the transient-op fallback (which answers a floating node with a wrong
+# value, about 1 % off on a floating resistor body) or by no recovery at all fails.
 proc hsim::collect {name dir rc} {
     set log [file join $dir ngspice.log]
     if {![file exists $log]} { error "ngspice run $name: no log $log" }
     set bad {}
+    set pending {}
     foreach line [split [hsim::readfile $log] \n] {
-        if {[regexp -nocase {^\s*(error|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix)} $line]} {
+        if {[regexp -nocase {^\s*(error|.*simulation\(s\) aborted|.*timestep too small)} $line]} {
             lappend bad [string trim $line]
+        } elseif {[regexp -nocase {singular matrix} $line]} {
+            lappend pending [string trim $line]
+        } elseif {[regexp -nocase {^\s*note: (dynamic gmin|true gmin|spice3 gmin|source) stepping completed} $line]} {
+            set pending {}
+        } elseif {[regexp -nocase {^\s*note: transient op started} $line] && [llength $pending]} {
+            lappend bad {*}$pending [string trim $line]
+            set pending {}
         }
     }
+    lappend bad {*}$pending
     if {$rc != 0 || [llength $bad] > 0} {
         error "ngspice run $name failed (exit $rc), log $log: [join [lrange $bad 0 2] {; }]"
     }
