@@ -3,11 +3,9 @@
 #   tclsh tests/test_repro.tcl
 # Copies the sign-off results of the flow's own tree (layouts, DRC, LVS, geometry, netlists
 # and the R+C extraction) into build/tests/repro/ and runs make there for the rest (every
-# bench, both netlists, ci mode). The extraction is copied, not re-run: Magic 8.3's
-# extresist builds its R network in an order that changes from run to run (hash order),
-# so two extractions of one layout differ in their last digits and the noise-level figure
-# ab_sys (rc) in its fourth; the seeds make the simulations, not the extractor,
-# repeatable. Every bench's figures and
+# bench, both netlists, ci mode). The extraction is copied, not re-run (it costs minutes;
+# its own repeatability, Magic run staged, is tests/test_extract_repeat.tcl's). Every
+# bench's figures and
 # where-dicts (and the Monte Carlo samples file) must be byte-identical to the flow's own,
 # then the datasheets of both trees are written and compared byte for byte. The datasheet holds no time, date or
 # path; ties between worst-case conditions are broken in a fixed order (flow/sim.tcl

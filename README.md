@@ -64,8 +64,9 @@ gnuplot-nox) before calling `make test`; it passes with an empty HOME.
   message starting `nokit:` and exit 1 (`make`, `make test`, `.ci/run`).
 - Tools as found on PATH: magic 8.3, netgen 1.5, KLayout 0.30 with `$PYTHON_EXE` holding
   the `klayout` module (for the kit's `run_drc.py` / `run_lvs.py`), ngspice 45 with OSDI,
-  tclsh 8.6, gnuplot 6 (the datasheet plots, terminal pngcairo). A missing one is named
-  (`missing tool: ...`).
+  tclsh 8.6, gnuplot 6 (the datasheet plots, terminal pngcairo), and `setarch` and
+  `mktemp` (util-linux, coreutils) for Magic's repeatable runs (below). A missing one is
+  named (`missing tool: ...`).
 
 ## The tree
 
@@ -125,3 +126,32 @@ tools and the kit are used where the machine has them; no package is fetched at 
 
 Step times of a run are in `build/<cell>/times.<mode>.md` (never in the datasheet, which
 must be byte-identical for the same seeds).
+
+## Repeatability: what the byte-identical datasheet depends on
+
+The same sources and seeds give the same datasheet byte for byte: `make` on a fresh clone
+writes the committed `cells/<cell>/datasheet.md` unchanged. The simulations are repeatable
+by their seeds; the layout step writes the same GDS every run. Magic's R+C extraction
+(`extresist`) is not repeatable by itself: it orders the nodes and resistors of its network
+by their memory addresses, so one GDS gave a different network from run to run (idiv 5533
+to 5543 resistors, the array 7227 to 7237), and the post-layout figures moved in their
+sixth digit (one such netlist even stopped the array's rout bench with a singular matrix).
+The flow therefore runs Magic staged (`hovrat::magic_batch`, for the R+C extraction and the
+geometry check): without address randomisation (`setarch -R`), in a fixed minimal
+environment (`env -i`: PATH, PDK_ROOT, PDK and HOME the run folder), in a fresh folder of
+fixed name length (`/tmp/hvx.XXXXXXXX`) holding the GDS under a fixed name, every path
+relative. The capacitors the flow merges into the R+C netlist are written in a sorted
+order. Then the netlist is byte-identical whatever folder, path or environment `make` runs
+from (`tests/test_extract_repeat.tcl`).
+
+What it still depends on: the same Magic build, the same kit path (`$PDK_ROOT`: its length
+enters Magic's memory layout) and the same C library (its allocator). With another of
+these the extraction is equally valid but may be another network, and the post-layout
+columns of the datasheets may differ from the committed ones in their last digits; the
+schematic columns do not depend on them. The committed datasheets were made with magic
+8.3.629 and glibc 2.41 on x86_64; `make` reproduces them byte for byte where these and the
+kit path are those of the machine that wrote them.
+
+A "singular matrix" warning in an ngspice log fails the bench unless ngspice recovered from
+it by gmin or source stepping (its transient-op fallback gives a wrong answer on a floating
+node, so it is not accepted: `tests/test_sim_log.tcl`).

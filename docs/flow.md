@@ -183,9 +183,24 @@ without postsim is off by the whole contact part). MOS must carry pre_layout=0 a
 resistors postsim=1 (both checked). Resistor bodies float in DC in Magic's netlist:
 benches on it set `.option rshunt=1e15` (flow/sim.tcl on rc, the check decks
 themselves); without it ngspice warns of a singular matrix and falls back to a
-transient operating point that is 1.2 % off. A declared extraction figure may carry its
+transient operating point that is 1.2 % off. A bench whose ngspice log holds a "singular
+matrix" warning therefore fails, unless gmin or source stepping recovered from it (a
+"stepping completed" note after the warning and no transient-op fallback:
+`hsim::collect`, `tests/test_sim_log.tcl`). A declared extraction figure may carry its
 own window: `{key {factor sizing-key} tol}` (default 0.5 %); the deck token `@RESLIB@`
 is cornerRES.lib.
+
+Magic runs staged (`hovrat::magic_batch`; the R+C extraction and the geometry check):
+Magic's extresist orders its R network by memory addresses, so the same GDS gave another
+network (resistor count and values) with every change of the heap layout: address
+randomisation, the environment's size, the lengths of the paths Magic was given. Staged,
+Magic runs under `setarch -R` (no address randomisation; setarch is a required tool),
+with `env -i` and a fixed environment (PATH, PDK_ROOT, PDK, HOME the run folder), in a
+fresh folder of fixed name length (`/tmp/hvx.XXXXXXXX`) that holds the GDS as
+`layout.gds`, with every path relative to it; what Magic wrote is copied back to the step's
+`magic/` folder. The capacitors `ext::merge_caps` places are written sorted by nodes and
+value. The same GDS then gives a byte-identical R+C netlist and result
+(`tests/test_extract_repeat.tcl`), on the same Magic build, kit path and C library.
 
 ## Gates
 
@@ -222,8 +237,9 @@ model section of each deck's `.lib` line, the temperature of a bench-only sensor
 ran. `tests/test_consistency.tcl` compares them with the spec table's values.
 
 Worst cases keep the first condition of the fixed loop order among values equal within
-numerical noise (`hsim::worst`), so the same seeds give a byte-identical datasheet
-(`tests/test_repro.tcl`).
+numerical noise (`hsim::worst`), and the R+C extraction is repeatable (above), so the same
+seeds give a byte-identical datasheet (`tests/test_repro.tcl` for the benches,
+`tests/test_extract_repeat.tcl` for the extraction; README: what it depends on).
 
 The spec table (`spec/spec.tcl`) names, per row, the bench and figure it is read from; the
 datasheet and the gates read figures only from these files.
