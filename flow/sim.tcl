@@ -517,9 +517,9 @@ proc hsim::collect {name dir rc} {
             lappend bad [string trim $line]
         } elseif {[regexp -nocase {singular matrix} $line]} {
             lappend pending [string trim $line]
-        } elseif {[regexp -nocase {^\s*note: (dynamic gmin|true gmin|spice3 gmin|source) stepping completed} $line]} {
+        } elseif {[regexp -nocase {note: (dynamic gmin|true gmin|spice3 gmin|source) stepping completed} $line]} {
             set pending {}
-        } elseif {[regexp -nocase {^\s*note: transient op started} $line] && [llength $pending]} {
+        } elseif {[regexp -nocase {note: transient op started} $line] && [llength $pending]} {
             lappend bad {*}$pending [string trim $line]
             set pending {}
         }

@@ -333,13 +333,10 @@ proc magic_devices {name flatcells} {
     global T kit gds cell
     set d [file normalize [file join $T magic_read $name]]
     file delete -force $d; file mkdir $d
-    set head [ext::magic_script [file normalize $gds] $cell ${cell}_flat $d $flatcells]
+    set head [ext::magic_script layout.gds $cell ${cell}_flat . $flatcells]
     set i [string first "extract do resistance" $head]
     set s "[string range $head 0 [expr {$i - 1}]]extract all\nquit -noprompt\n"
-    hovrat::write_file [file join $d read.tcl] $s
-    set pwd [pwd]; cd $d
-    catch {exec magic -dnull -noconsole -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] read.tcl >& magic.log < /dev/null}
-    cd $pwd
+    catch {hovrat::magic_batch $d $s [list layout.gds [file normalize $gds]]}
     set n 0
     if {![catch {open [file join $d ${cell}_flat.ext]} fh]} {
         foreach l [split [read $fh] \n] { if {[regexp {^device rsubckt rppd } $l]} { incr n } }
