@@ -129,9 +129,8 @@ must be byte-identical for the same seeds).
 
 ## Repeatability: what the byte-identical datasheet depends on
 
-The same sources and seeds give the same datasheet byte for byte: `make` on a fresh clone
-writes the committed `cells/<cell>/datasheet.md` unchanged. The simulations are repeatable
-by their seeds; the layout step writes the same GDS every run. Magic's R+C extraction
+The same sources and seeds give the same datasheet byte for byte. The simulations are
+repeatable by their seeds; the layout step writes the same GDS every run. Magic's R+C extraction
 (`extresist`) is not repeatable by itself: it orders the nodes and resistors of its network
 by their memory addresses, so one GDS gave a different network from run to run (idiv 5533
 to 5543 resistors, the array 7227 to 7237), and the post-layout figures moved in their
@@ -148,9 +147,12 @@ What it still depends on: the same Magic build, the same kit path (`$PDK_ROOT`: 
 enters Magic's memory layout) and the same C library (its allocator). With another of
 these the extraction is equally valid but may be another network, and the post-layout
 columns of the datasheets may differ from the committed ones in their last digits; the
-schematic columns do not depend on them. The committed datasheets were made with magic
-8.3.629 and glibc 2.41 on x86_64; `make` reproduces them byte for byte where these and the
-kit path are those of the machine that wrote them.
+schematic columns do not depend on them. The committed datasheets were written with
+magic 8.3.629 and glibc 2.41 on x86_64, before Magic ran staged: their post-layout columns
+come from one of the networks the unstaged extraction gave, so the first `make` with the
+staged extraction may change them in their last digits (the schematic columns stay). Once
+written by it and committed, `make` reproduces them byte for byte where the Magic build,
+the C library and the kit path are those of the machine that wrote them.
 
 A "singular matrix" warning in an ngspice log fails the bench unless ngspice recovered from
 it by gmin or source stepping (its transient-op fallback gives a wrong answer on a floating
