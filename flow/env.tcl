@@ -2,13 +2,14 @@
 # exits 2 (an error: missing kit or tool, as every step of the flow).
 #   tclsh flow/env.tcl
 # Checks the kit ($PDK_ROOT/ihp-sg13g2: a line starting `nokit:` when PDK_ROOT is unset or
-# the folder is absent or not the IHP kit), the tools (magic, netgen, klayout, ngspice;
-# gnuplot for the datasheet plots, flow/plot.tcl) and $PYTHON_EXE with the klayout module
-# (lines starting `missing tool:`). `make`, `make test` and `.ci/run` call it first.
+# the folder is absent or not the IHP kit), the tools (magic, setarch for its repeatable
+# runs (hovrat::magic_batch), netgen, klayout, ngspice; gnuplot for the datasheet plots,
+# flow/plot.tcl) and $PYTHON_EXE with the klayout module (lines starting `missing tool:`).
+# `make`, `make test` and `.ci/run` call it first.
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
 set bad {}
 if {[catch {hovrat::kitdir} msg]} { lappend bad $msg }
-foreach t {magic netgen klayout ngspice gnuplot} {
+foreach t {magic setarch netgen klayout ngspice gnuplot} {
     if {[catch {hovrat::need_tool $t} msg]} { lappend bad $msg }
 }
 if {[catch {hovrat::python_exe} py]} {
@@ -20,4 +21,4 @@ if {[llength $bad]} {
     foreach b $bad { puts stderr $b }
     exit 2
 }
-puts "env: kit [hovrat::kitdir]; magic, netgen, klayout, ngspice, gnuplot and \$PYTHON_EXE (klayout) found"
+puts "env: kit [hovrat::kitdir]; magic, setarch, netgen, klayout, ngspice, gnuplot and \$PYTHON_EXE (klayout) found"
