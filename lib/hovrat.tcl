@@ -612,7 +612,7 @@ proc hovrat::spice_rundir {dir} {
 # ---------------------------------------------------------------- the spec table
 
 namespace eval hovrat {
-    variable row_keys_required {cell kind brief limit unit side stat bench figure netlists cond}
+    variable row_keys_required {cell kind specified limit unit side stat bench figure netlists cond}
     variable row_keys_optional {fig why res pending}
     variable kinds  {binding stretch}
     variable sides  {min max}
@@ -717,7 +717,7 @@ proc hovrat::cell {cell} {
 # One layout variant of a cell in full: its declaration (cell.tcl variants) with the
 # cell's variant_defaults merged under its params, and its name. Keys: drawing params
 # placement gate (drc lvs geom, all for ok) verdict (pass fail) rule (the DRC rule that
-# must fire) twin (the just-inside twin of a fault, or the fault of a twin) brief.
+# must fire) twin (the just-inside twin of a fault, or the fault of a twin) what.
 # An unknown name is an error naming cell.tcl.
 proc hovrat::variant {cell name} {
     set d [cell $cell]
@@ -725,12 +725,12 @@ proc hovrat::variant {cell name} {
     if {![dict exists $vt $name]} {
         error "[dict get $d file]: unknown layout variant '$name' (known: [dict keys $vt])"
     }
-    set v [dict merge {drawing ok params {} placement {} gate all verdict pass rule {} twin {} brief {}} \
+    set v [dict merge {drawing ok params {} placement {} gate all verdict pass rule {} twin {} what {}} \
         [dict get $vt $name]]
     set defaults [expr {[dict exists $d variant_defaults] ? [dict get $d variant_defaults] : {}}]
     dict set v params [dict merge $defaults [dict get $v params]]
     foreach k [dict keys $v] {
-        if {$k ni {drawing params placement gate verdict rule twin brief}} {
+        if {$k ni {drawing params placement gate verdict rule twin what}} {
             error "[dict get $d file]: variant $name: unknown key '$k'"
         }
     }
@@ -850,7 +850,7 @@ proc hovrat::spec_load {{path ""}} {
                 if {[dict exists $r fig]} {
                     set f [dict get $r fig]; set l [dict get $r limit]
                     if {$f == 0 || $l / $f > 2.0 || $l / $f < 0.5} {
-                        error "$path:$start: row $id: limit $l is more than a factor 2 from the brief's $f"
+                        error "$path:$start: row $id: limit $l is more than a factor 2 from the specification's $f"
                     }
                 }
                 dict set rows $id $r

@@ -8,7 +8,7 @@
 # Used by the mutation proofs (tests/test_mut_array_mc.tcl).
 source [file join [file dirname [info script]] agree_lib.tcl]
 namespace eval agree {
-    # transistor level against mc's assembly (LSB): the brief's 0.02 LSB. Measured (ci,
+    # transistor level against mc's assembly (LSB): the specification's 0.02 LSB. Measured (ci,
     # schematic): steps 6e-10, full scale 3e-9, the swept sample's DNL/INL 5e-8 LSB: the
     # limit is far above the route difference and far below a unit wired to the wrong
     # code (16 sigma_U ~ 0.06 LSB rms per step) or a swapped output side (steps ~ -1 LSB)

@@ -17,7 +17,7 @@
 # Used by the mutation proofs (tests/test_mut_ipath.tcl).
 source [file join [file dirname [info script]] agree_lib.tcl]
 namespace eval agree {
-    # transistor level against ipath's assembly (LSB): the brief's 0.02 LSB. Measured (ci):
+    # transistor level against ipath's assembly (LSB): the specification's 0.02 LSB. Measured (ci):
     # schematic steps 3.9e-6, full scale 1.9e-6, each side 3.9e-6 LSB (the ratio moves by
     # 1e-8 between 7 and 15 bits on: the rppd's voltage dependence); rc 4.2e-6, 1.0e-5,
     # 4.8e-5 with the cross terms x_PN, x_NP in the assembly (without them 0.015 LSB: the

@@ -8,7 +8,7 @@
 # ran the gate its declaration names (build/usrc_array/<gate>/<variant>/result.tcl); this
 # test holds those results against its own copy of what must happen (below), and reads the
 # detail that says why (the DRC rule, the LVS size or net, the geometry fault kind).
-# Netlist fault (the brief's): one unary unit (both halves of U1) 10 % wider in the
+# Netlist fault (the specification's): one unary unit (both halves of U1) 10 % wider in the
 # schematic netlist (tests/cases/usrc_array_wideU1.sim.spice, written here) must fail row
 # arr_dnl on bench mc; its twin 0.5 % wider must pass. The same unit drawn 10 % wide fails
 # the R+C extraction gate too (arr_ext: devices and U1's DC current). Each runs bench mc in the mode's
@@ -88,7 +88,7 @@ if {[check ext_ok_ran {[file exists $f]} "no $f"]} {
         "verdict [dict get $r verdict]"
 }
 
-# ---- the brief's netlist fault: U1 10 % wider fails arr_dnl; 0.5 % wider passes (bench
+# ---- the specification's netlist fault: U1 10 % wider fails arr_dnl; 0.5 % wider passes (bench
 # mc at the typical Monte Carlo condition alone, flow/sim.tcl -mc typical: the bench's
 # measurement of the fault; the gate's worst over the conditions is tests/test_mc_conditions.tcl's)
 set sz [hovrat::cell_sizing $cell]

@@ -11,7 +11,7 @@
 # tests/cases/idiv_<name>.sim.spice (test inputs: the divider netlist only, kit devices
 # only); every length is computed from the sizing and the kit's rppd model (the hand
 # model idiv::r_unit of sizing.tcl, which the dc bench matches to 1e-6), so a resize
-# moves them along. The brief's fault and its twins (kept under these names: the current
+# moves them along. The specification's fault and its twins (kept under these names: the current
 # path's benches ipath use idiv_ratio14 and idiv_ratio_in too):
 #   ratio14     R_o of each divider 14 units (XR<d>O15 removed, XR<d>O14 ends on the
 #               summing node): eps = 16/15 - 1 = +6.7 %: rows div_ratio_typ, div_ratio_max fail
@@ -133,7 +133,7 @@ proc agnd_pred {np lp nn ln} {
 
 # ---------------------------------------------------------------- the planted netlists
 set cases {}
-# the brief's fault: 14:1
+# the specification's fault: 14:1
 set t [hovrat::netlist $src $sz sim {}]
 set n0 [regsub -all -line "^$iP .*\n" $t "" t]
 set n1 [regsub -all -line "^$iN .*\n" $t "" t]

@@ -156,7 +156,7 @@ foreach u $units {
 lassign [solve $pres {OUTP 0.7 AGND 0.701} {}] v cur
 set rtot [expr {0.001 / [dict get $cur AGND]}]
 check r_tot_16_units {abs($rtot / (16.0 * $R0) - 1.0) < 1e-9} "R_tot $rtot, 16 R_u [expr {16 * $R0}]"
-# a 14:1 netlist (the brief's fault): the solver sees 1/15
+# a 14:1 netlist (the specification's fault): the solver sees 1/15
 set u14 {}
 foreach u $units {
     lassign $u inst a b

@@ -4,7 +4,7 @@
 #
 #   tclsh tests/test_ipath_faults.tcl ?-mode ci|full? ?-cases DIR?
 #
-# The brief's fault: the divider's ratio drawn 14:1 in the netlist (R_o of 14 units in both
+# The specification's fault: the divider's ratio drawn 14:1 in the netlist (R_o of 14 units in both
 # dividers: ratio 1/15, eps = 16/15 - 1 = +6.7 %), tests/cases/idiv_ratio14.sim.spice; its
 # twin tests/cases/idiv_ratio_in.sim.spice (eps about -0.10 %, inside the 0.12 % ratio
 # limit of rows div_ratio_typ/max). The ratio fault must fail both rows, the twin pass both.
@@ -32,7 +32,7 @@
 # ratio its chains in the netlist make by hand (the kit's rppd model, cells/idiv/sizing.tcl
 # idiv::r_unit: R_o the series chain from DP to OUTP, R_a the parallel strings from DP to
 # AGND, eps = 16 R_a / (R_a + R_o) - 1; likewise N), within 5 standard errors of the mean
-# plus 2e-4 for the hand model. -cases DIR takes the brief's planted netlists from DIR
+# plus 2e-4 for the hand model. -cases DIR takes the specification's planted netlists from DIR
 # instead of tests/cases (they are another engineer's files: development copies).
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
 source [file join [file dirname [info script]] testlib.tcl]

@@ -187,7 +187,7 @@ set mutations {
 # (x = 6.4e-5 on the extraction measured; the schematic's |x| < 1e-10 leaves nothing to
 # catch), so these run on rc alone.
 set rc_mutations {
-    xtalk_dropped {(g) the cross terms left out of the assembly (the brief's r_P, r_N alone; samples.tcl intact)} {
+    xtalk_dropped {(g) the cross terms left out of the assembly (the specification's r_P, r_N alone; samples.tcl intact)} {
         ipath.tcl {lassign \[assemble \$cur \$rP \$rN \$xPN \$xNP\] P N} {lassign [assemble $cur $rP $rN 0.0 0.0] P N}
     }
     xtalk_dropped_read {(g) the cross terms recorded as 0 (samples.tcl columns x_PN, x_NP)} {

@@ -1,6 +1,6 @@
 # cells: none
 # test_spec.tcl: the spec table, its reader and the row gates.
-#  - the table loads; the brief's rows keep the brief's figures (issue 2: no revision yet)
+#  - the table loads; the specification's rows keep the specification's figures (no revision yet)
 #  - malformed tables (tests/cases/spec_bad*.tcl, written out to build/tests/cases/) fail
 #    with file and line, malformed items among them
 #  - every binding row of a built cell: a value just past its limit fails the gate, one
@@ -23,7 +23,7 @@ foreach id [dict get $spec order] {
     set r [dict get $rows $id]
     if {[dict exists $r fig]} {
         check "brief_figure_kept:$id" {[dict get $r limit] == [dict get $r fig]} \
-            "limit [dict get $r limit] vs the brief's [dict get $r fig]"
+            "limit [dict get $r limit] vs the specification's [dict get $r fig]"
     }
 }
 foreach need {dnl inl fs_err settling power vocm sndr sfdr area iref_acc mirror_rout} {

@@ -53,32 +53,32 @@ proc idiv::cell {} {
         variants {
         ok              {drawing ok          params {}              placement {}
                          gate all  verdict pass rule {} twin {}
-                         brief {the cell}}
+                         what {the cell}}
         unit_long       {drawing unit_long   params {extend 0.5}    placement {}
                          gate lvs  verdict fail rule {} twin unit_long_1step
-                         brief {XRPO8 (the axis unit of R_o P) drawn 0.5 um (10 %) longer than the netlist}}
+                         what {XRPO8 (the axis unit of R_o P) drawn 0.5 um (10 %) longer than the netlist}}
         unit_long_1step {drawing unit_long   params {extend 0.01}   placement {}
                          gate lvs  verdict fail rule {} twin unit_long
-                         brief {XRPO8 drawn one 10 nm step longer (LVS compares l exactly)}}
+                         what {XRPO8 drawn one 10 nm step longer (LVS compares l exactly)}}
         spacing_cut     {drawing spacing_cut params {cutgap 0.17}   placement {}
                          gate drc  verdict fail rule M1.b twin spacing_at_rule
-                         brief {two Metal1 tabs of divider P and N nets 0.17 um apart, M1.b - 0.01 um}}
+                         what {two Metal1 tabs of divider P and N nets 0.17 um apart, M1.b - 0.01 um}}
         spacing_at_rule {drawing spacing_cut params {cutgap 0.18}   placement {}
                          gate drc  verdict pass rule {} twin spacing_cut
-                         brief {the same tabs exactly 0.18 um apart}}
+                         what {the same tabs exactly 0.18 um apart}}
         no_dummy        {drawing no_dummy    params {}              placement {}
                          gate geom verdict fail rule {} twin placement_flip
-                         brief {end dummy XRD2 (top row, right end) left out}}
+                         what {end dummy XRD2 (top row, right end) left out}}
         placement_swap  {drawing ok          params {}
                          placement {{PO NA NO PA NO PO NA PA NA PA NA PA NO PO NO PO NO PO NO PA NA PA NA PA NA PO NO PA NO PO NA}
                                     {PA NO PO NA PO NO PA NA PA NA PA NA PO NO PO NO PO NO PO NA PA NA PA NA PA NO PO NA PO NO PA}}
                          gate geom verdict fail rule {} twin placement_flip
-                         brief {top row's first two places swapped (NA and PO): the mirror symmetry and the PO and NA centroids broken}}
+                         what {top row's first two places swapped (NA and PO): the mirror symmetry and the PO and NA centroids broken}}
         placement_flip  {drawing ok          params {}
                          placement {{PA NO PO NA PO NO PA NA PA NA PA NA PO NO PO NO PO NO PO NA PA NA PA NA PA NO PO NA PO NO PA}
                                     {NA PO NO PA NO PO NA PA NA PA NA PA NO PO NO PO NO PO NO PA NA PA NA PA NA PO NO PA NO PO NA}}
                          gate geom verdict pass rule {} twin placement_swap
-                         brief {the placement's rows exchanged (P and N trade places): still mirror-symmetric, every centroid on the axis}}
+                         what {the placement's rows exchanged (P and N trade places): still mirror-symmetric, every centroid on the axis}}
     }
         extract {
             deck    extract_check.sp

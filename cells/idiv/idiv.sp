@@ -1,4 +1,4 @@
-* idiv: the 15:1 current divider pair of the DAC core's binary half (issue 7).
+* idiv: the 15:1 current divider pair of the DAC core's binary half.
 * The one source netlist. `hovrat::netlist` writes from it the simulation form and the
 * LVS form; @name is replaced by the value of name in cells/idiv/sizing.tcl (um).
 *

@@ -12,7 +12,7 @@
 #    input node DP. Two branches feed it:
 #      R_o  DP -> OUTP (the summing node): 15 unit resistors in series      R_o = 15 R_u
 #      R_a  DP -> AGND (analog ground, held at the summing-node voltage by the op-amp
-#           issue's follower): 4 parallel strings of 4 units in series      R_a =    R_u
+#           block's follower): 4 parallel strings of 4 units in series      R_a =    R_u
 #    With V(AGND) = V(OUTP) the current splits by conductance: I_OUTP = I_in R_a / (R_a +
 #    R_o) = I_in / 16, I_AGND = 15/16 I_in. Every branch is made of the one unit resistor,
 #    so the ratio is exact whatever the sheet resistance, the corner or the temperature.
@@ -34,7 +34,7 @@
 #                    one half for the divider's own error (rows div_ratio_typ/_max: the
 #                    layout's wires and contacts; the P/N difference, row div_pn)
 #                    one half for the change of dV over the codes (row amp_agnd of the
-#                    op-amp issue, below)
+#                    op-amp block, below)
 #
 # 3. Unit size. Per unit resistor (kit model, resistors_mod_mismatch.lib: body mismatch
 #    smm_rsh % um Pelgrom, W and L edges smm_w, smm_l; the heads do not vary):
@@ -57,7 +57,7 @@
 #    the codes that keeps |eps| within the systematic share is
 #        dV_max = eps_agnd I_out,fs R_tot          (I_out,fs = 15 units / 16, R_tot 16 R_u)
 #    at the smallest R_tot (bcs sheet, -40 C) and the smallest unit current (arr_i_min),
-#    rounded down to 0.01 mV: row amp_agnd of the op-amp issue (the limit it must meet) and
+#    rounded down to 0.01 mV: row amp_agnd of the op-amp block (the limit it must meet) and
 #    row div_agnd (the tolerance the divider bench measures must reach it). A dV that does
 #    not change with the code only adds dV / R_tot to both summing nodes (an offset and an
 #    output common-mode shift, rows vocm), which end-point DNL and INL do not see.
@@ -571,7 +571,7 @@ proc idiv::sizing {{kitdir ""}} {
         ipath_dnl     $lim_path \
         ipath_inl     $lim_path \
     ]
-    # limits this analysis sets for a block not built yet (the op-amp issue's AGND row)
+    # limits this analysis sets for a block not built yet (the op-amp block's AGND row)
     set limits_other [dict create amp_agnd $dv_max]
 
     return [dict create \

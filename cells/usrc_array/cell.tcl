@@ -24,28 +24,28 @@ proc usrc_array::cell {} {
         variants {
         ok              {drawing ok          params {}               placement {}
                          gate all  verdict pass rule {} twin {}
-                         brief {the cell}}
+                         what {the cell}}
         unit_wide       {drawing unit_wide   params {missize 0.10}   placement {}
                          gate lvs  verdict fail rule {} twin unit_wide_1step
-                         brief {XMU1_1 (one half of unary unit U1) drawn 10 % wider than the netlist}}
+                         what {XMU1_1 (one half of unary unit U1) drawn 10 % wider than the netlist}}
         unit_wide_1step {drawing unit_wide   params {missize 0.0011} placement {}
                          gate lvs  verdict fail rule {} twin unit_wide
-                         brief {XMU1_1 drawn one 10 nm W step wider (LVS compares W exactly)}}
+                         what {XMU1_1 drawn one 10 nm W step wider (LVS compares W exactly)}}
         gate_short      {drawing gate_short  params {strapgap 0}     placement {}
                          gate lvs  verdict fail rule {} twin gate_gap
-                         brief {gate lines of T1 and T2 strapped in Metal1 (Via1 from their Metal2 risers)}}
+                         what {gate lines of T1 and T2 strapped in Metal1 (Via1 from their Metal2 risers)}}
         gate_gap        {drawing gate_short  params {strapgap 0.18}  placement {}
                          gate lvs  verdict pass rule {} twin gate_short
-                         brief {the same strap cut by a 0.18 um gap (M1.b): no short, DRC clean}}
+                         what {the same strap cut by a 0.18 um gap (M1.b): no short, DRC clean}}
         spacing_cut     {drawing spacing_cut params {cutgap 0.17}    placement {}
                          gate drc  verdict fail rule M1.b twin spacing_at_rule
-                         brief {two Metal1 tabs in an array column gap 0.17 um apart, M1.b - 0.01 um}}
+                         what {two Metal1 tabs in an array column gap 0.17 um apart, M1.b - 0.01 um}}
         spacing_at_rule {drawing spacing_cut params {cutgap 0.18}    placement {}
                          gate drc  verdict pass rule {} twin spacing_cut
-                         brief {the same tabs exactly 0.18 um apart}}
+                         what {the same tabs exactly 0.18 um apart}}
         no_dummy        {drawing no_dummy    params {}               placement {}
                          gate geom verdict fail rule {} twin placement_mirror
-                         brief {ring dummy XMD2 left out}}
+                         what {ring dummy XMD2 left out}}
         placement_mirror {drawing ok         params {}
                          placement {{B2 U12 U4 U10 U7 U2 U14 R}
                                     {B3 U9 U15 B3 B2 U11 U6 B1}
@@ -56,7 +56,7 @@ proc usrc_array::cell {} {
                                     {B1 U6 U11 B2 B3 U15 U9 B3}
                                     {R U14 U2 U7 U10 U4 U12 B2}}
                          gate geom verdict pass rule {} twin placement_swap
-                         brief {the placement's mirror image (every row reversed): every unit still on the common centroid}}
+                         what {the placement's mirror image (every row reversed): every unit still on the common centroid}}
         placement_swap  {drawing ok          params {}
                          placement {{U14 R U2 U7 U10 U4 U12 B2}
                                     {B1 U6 U11 B2 B3 U15 U9 B3}
@@ -67,7 +67,7 @@ proc usrc_array::cell {} {
                                     {B3 U9 U15 B3 B2 U11 U6 B1}
                                     {B2 U12 U4 U10 U7 U2 U14 R}}
                          gate geom verdict fail rule {} twin placement_mirror
-                         brief {top row's first two places swapped (R and U14): the R and U14 centroids leave the centre}}
+                         what {top row's first two places swapped (R and U14): the R and U14 centroids leave the centre}}
     } \
         extract {
             deck    extract_check.sp

@@ -27,8 +27,8 @@
 #    gives sigma_INL = k_inl sigma_U and sigma_DNL = k_dnl sigma_U.
 #    The DAC's 0.5 LSB (rows dnl, inl, mean + 3 sigma) is shared by variance:
 #        array (unary and binary units)   80 %   -> 0.5 sqrt(0.8)  = 0.447 LSB
-#        divider ratio (issue 7)          15 %   -> 0.5 sqrt(0.15) = 0.194 LSB
-#        op-amp and R_F (issue 9)          5 %   -> 0.5 sqrt(0.05) = 0.112 LSB
+#        divider ratio (cell idiv)        15 %   -> 0.5 sqrt(0.15) = 0.194 LSB
+#        op-amp and R_F (its own block)    5 %   -> 0.5 sqrt(0.05) = 0.112 LSB
 #    The divider's ratio error eps gives INL 14 eps and DNL 15 eps at most (b = 15 at the
 #    major carry), so its share asks sigma(eps) <= 0.194 / (3 * 15) = 0.43 %. The op-amp's
 #    share covers what the summing-node movement and the finite loop gain make of the

@@ -1,4 +1,4 @@
-* usrc_array: the unit-source array of the DAC core (issue 6).
+* usrc_array: the unit-source array of the DAC core.
 * The one source netlist. `hovrat::netlist` writes from it the simulation form and the
 * LVS form; @name is replaced by the value of name in cells/usrc_array/sizing.tcl (um).
 *

@@ -33,7 +33,7 @@
 #                verdict    what that gate must say: fail for a fault, pass for a twin
 #                rule       the DRC rule that must fire (gate drc, verdict fail), else {}
 #                twin       the fault's just-inside twin (or the twin's fault), {} if none
-#                brief      one line
+#                what       one line
 #              The tests keep their own copy of the expectations (tests/test_drc_lvs.tcl,
 #              tests/test_geom_extract.tcl): this table says what is drawn, the tests what
 #              must happen.
@@ -67,37 +67,37 @@ proc usrc_mini::cell {} {
         variants {
         ok              {drawing ok          params {}              placement {}
                          gate all  verdict pass rule {} twin {}
-                         brief {the cell}}
+                         what {the cell}}
         gate_short      {drawing gate_short  params {}              placement {}
                          gate lvs  verdict fail rule {} twin {}
-                         brief {DA and DAB strapped together in Metal1}}
+                         what {DA and DAB strapped together in Metal1}}
         spacing_cut     {drawing spacing_cut params {cutgap 0.17}   placement {}
                          gate drc  verdict fail rule M1.b twin spacing_at_rule
-                         brief {two Metal1 tabs 0.17 um apart, M1.b - 0.01 um}}
+                         what {two Metal1 tabs 0.17 um apart, M1.b - 0.01 um}}
         spacing_at_rule {drawing spacing_cut params {cutgap 0.18}   placement {}
                          gate drc  verdict pass rule {} twin spacing_cut
-                         brief {the same tabs exactly 0.18 um apart}}
+                         what {the same tabs exactly 0.18 um apart}}
         feol_sliver     {drawing feol_sliver params {sliver 0.125}  placement {}
                          gate drc  verdict fail rule Gat.a twin feol_at_rule
-                         brief {isolated GatPoly stripe 0.125 um wide, Gat.a - one 5 nm step}}
+                         what {isolated GatPoly stripe 0.125 um wide, Gat.a - one 5 nm step}}
         feol_at_rule    {drawing feol_sliver params {sliver 0.13}   placement {}
                          gate drc  verdict pass rule {} twin feol_sliver
-                         brief {the same stripe exactly 0.13 um wide}}
+                         what {the same stripe exactly 0.13 um wide}}
         no_dummy        {drawing no_dummy    params {}              placement {}
                          gate geom verdict fail rule {} twin placement_mirror
-                         brief {ring dummy XMD2 left out}}
+                         what {ring dummy XMD2 left out}}
         missized        {drawing missized    params {missize 0.10}  placement {}
                          gate lvs  verdict fail rule {} twin missized_1step
-                         brief {XMA1 drawn 10 % wider than the netlist}}
+                         what {XMA1 drawn 10 % wider than the netlist}}
         missized_1step  {drawing missized    params {missize 0.0011} placement {}
                          gate lvs  verdict fail rule {} twin missized
-                         brief {XMA1 drawn one 10 nm step wider}}
+                         what {XMA1 drawn one 10 nm step wider}}
         placement_swap  {drawing ok          params {}              placement {{R A B R} {R A B R}}
                          gate geom verdict fail rule {} twin placement_mirror
-                         brief {array drawn R A B R / R A B R: A left of B in both rows, no common centroid}}
+                         what {array drawn R A B R / R A B R: A left of B in both rows, no common centroid}}
         placement_mirror {drawing ok         params {}              placement {{R B A R} {R A B R}}
                          gate geom verdict pass rule {} twin placement_swap
-                         brief {array drawn R B A R / R A B R: the mirror image, still common centroid}}
+                         what {array drawn R B A R / R A B R: the mirror image, still common centroid}}
     }
         extract {
             deck    extract_check.sp

@@ -37,5 +37,5 @@ set bad {
     rc_res_missing  {^condition rc_res_pairs} {bcs hrhc }            {}                     {corner bcs has no RC corner}
     rc_res_unknown  {^condition rc_res_pairs} {wcs hrhc}             {wcs lvs}              {unknown RC corner 'lvs'}
     mc_rc_unknown   {^condition mc_rc_corner} {nom}                  {nokit}                {unknown RC corner 'nokit'}
-    unbalanced      {^row vocm }           {brief \{output}          {brief \{\{output}     {unbalanced}
+    unbalanced      {^row vocm }           {specified \{output}      {specified \{\{output}     {unbalanced}
 }

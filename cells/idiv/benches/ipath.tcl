@@ -14,11 +14,11 @@
 # draws current from OUTN (and one into DN from OUTP). Measured on the R+C extractions
 # under way (December 2026): 7.6 nA, then 2.7 nA after a rewiring, from OUTN for the full
 # 120 uA into DP: x = 6.4e-5, 2.3e-5, which lowers the differential binary half by 16 x =
-# 0.10 %, 0.036 % (0.015, 0.005 LSB at the major carries; the first left the brief's
+# 0.10 %, 0.036 % (0.015, 0.005 LSB at the major carries; the first left the specification's
 # assembly 0.0153 LSB from the transistor-level steps, against a check limit of 0.02).
 # The divider pair is linear, so two operating points give its whole 2 x 2 transfer:
 # besides r_P, r_N the cross terms x_PN = I(OUTN) / I(DP) (at code 255, DN carrying
-# leakage only) and x_NP = I(OUTP) / I(DN) (at code 0). The brief's assembly (r_P, r_N
+# leakage only) and x_NP = I(OUTP) / I(DN) (at code 0). The specification's assembly (r_P, r_N
 # alone) is this one with x = 0, which the schematic gives (|x| below 1e-10: the solver's
 # abstol of 1e-15 A against 120 uA).
 #

@@ -29,7 +29,7 @@ What exists now:
   centre column, pins on the cell edge. Its benches gate the ratio as the DAC sees it
   (the 15 binary units moved between DP and DN) over the resistor corners and
   temperatures, its Monte Carlo sigma, the drop that keeps the binary sources in
-  compliance and the AGND tolerance it leaves the op-amp issue; and the **current path**:
+  compliance and the AGND tolerance it leaves the op-amp block; and the **current path**:
   the array and both dividers in one netlist, one draw per sample for both, whose
   256-code differential transfer gates DNL and INL with no ideal /16 left (bench ipath).
   Its check, bench ipath_check, takes DC operating points of the whole current path at
@@ -55,7 +55,7 @@ spine's pair sigma needs more than 40 samples to be told from its limit at ff -4
 (0.594 % at 200 samples against 0.68 %): `make test` runs it at 200
 (`mc_samples_ci_cells`).
 
-The DAC rows of the brief stay in the unmet list until their blocks exist (switch
+The DAC rows of the specification stay in the unmet list until their blocks exist (switch
 drivers, op-amp, bias block); so do the bias block's rows (the UCAS window the array's
 benches ran at) and the op-amp's AGND row (the tolerance the divider leaves it). Beside
 the rows the list holds the items of the specification not built yet (section items of

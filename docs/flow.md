@@ -10,7 +10,7 @@ another's result (`reads`), its plots, the deck elements its conditions are read
 what the geometry check and the extraction check need, and its layout variants (the cell
 `ok`, each planted fault with the gate that must catch it and its just-inside twin:
 `variants {name {drawing .. params .. placement .. gate .. verdict .. rule .. twin ..
-brief ..}}`, read through `hovrat::variant`). Besides it: its sizing in `sizing.tcl` (proc
+what ..}}`, read through `hovrat::variant`). Besides it: its sizing in `sizing.tcl` (proc
 `<cell>::sizing`), its source netlist `<cell>.sp`, layout `layout.tcl` (on the shared
 drawing library `lib/layout.tcl`) and benches in `benches/`. `lib/hovrat.tcl`
 (`hovrat::cell`, `hovrat::variant`, `hovrat::cell_sizing`) reads them; the Makefile reads
@@ -152,7 +152,7 @@ usrc_array:
 | no_dummy | ring dummy XMD2 left out | geometry | placement_mirror (the placement's mirror image: pass) |
 | placement_swap | R and U14 swapped in the top row | geometry (centroid) | placement_mirror |
 
-The brief's netlist fault, one unary unit 10 % wide in the schematic netlist, fails row
+The specification's netlist fault, one unary unit 10 % wide in the schematic netlist, fails row
 arr_dnl on bench mc (`tests/test_array_faults.tcl`, twin 0.5 % wide passes).
 
 idiv (`tests/test_idiv_variants.tcl`):
@@ -164,7 +164,7 @@ idiv (`tests/test_idiv_variants.tcl`):
 | no_dummy | end dummy XRD2 left out | geometry (missing end dummy) | placement_flip |
 | placement_swap | NA and PO swapped at the top left | geometry (mirror symmetry, PO and NA centroids) | placement_flip (rows exchanged: P and N trade places, still symmetric; DRC, LVS pass) |
 
-The brief's netlist fault, the ratio drawn 14:1 (R_o of 14 units in both dividers,
+The specification's netlist fault, the ratio drawn 14:1 (R_o of 14 units in both dividers,
 `tests/cases/idiv_ratio14.sim.spice`), fails the ratio rows on bench dc
 (`tests/test_idiv_faults.tcl`) and rows ipath_dnl and ipath_inl on bench ipath
 (`tests/test_ipath_faults.tcl`); its twin `idiv_ratio_in` (eps -0.10 %) passes both, and

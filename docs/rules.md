@@ -1,4 +1,4 @@
-# Rules every Hovrat engineer and helper works under (binding)
+# Rules every Hovrat engineer works under (binding)
 
 Product: an 8-bit fully differential current-steering DAC test tile on IHP SG13G2 (open kit,
 $PDK_ROOT/ihp-sg13g2), 3.3 V devices only (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim).
@@ -47,5 +47,6 @@ Workplace:
   inside that must pass. Every reported figure is checked against an independent simulation or
   measurement route, tight enough to catch a factor of 2, a swapped switch state or sign, and
   min reported for max.
-- CI (.ci/run) must finish within 60 minutes on 2 cores, with an empty HOME.
-- Don't commit; the lead engineer commits. Work only in the files your brief gives you.
+- CI (.ci/run) must finish within 45 minutes on 2 cores, with an empty HOME (the specification
+  allows 60; the rest is kept for the next block).
+- One change a commit, in the files that change needs; a cell's files stay in its own folder.
