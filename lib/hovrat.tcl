@@ -808,25 +808,10 @@ proc hovrat::spec_load {{path ""}} {
             }
             row {
                 set id [lindex $words 1]
-                if {$id eq "" || ![regexp {^[a-z][a-z0-9_]*$} $id]} {
-                    error "$path:$start: row id '$id' must be lower case letters, digits and _"
-                }
                 if {[dict exists $rows $id]} {
                     error "$path:$start: row $id already defined at line [dict get $rows $id line]"
                 }
-                set kv [lrange $words 2 end]
-                if {[llength $kv] % 2} { error "$path:$start: row $id: keys and values do not pair up" }
-                set r [dict create line $start]
-                foreach {k v} $kv {
-                    if {$k ni $row_keys_required && $k ni $row_keys_optional} {
-                        error "$path:$start: row $id: unknown key '$k'"
-                    }
-                    if {[dict exists $r $k]} { error "$path:$start: row $id: key $k given twice" }
-                    dict set r $k $v
-                }
-                foreach k $row_keys_required {
-                    if {![dict exists $r $k]} { error "$path:$start: row $id: missing key '$k'" }
-                }
+                set r [spec_keyed row $path $start $words $row_keys_required $row_keys_optional]
                 set chk [list \
                     kind  $kinds  side $sides  stat $stats  unit [dict keys $units]]
                 foreach {k allowed} $chk {
@@ -883,6 +868,30 @@ proc hovrat::spec_load {{path ""}} {
         items $items iorder $iorder]
 }
 
+# The keys and values of a `row` or `item` command of the spec table (words: the command;
+# its id the second word): {line <line> key value ...}, every required key there, no
+# other key than those. Errors: "<file>:<line>: <what> <id>: ...".
+proc hovrat::spec_keyed {what path start words required optional} {
+    set id [lindex $words 1]
+    if {$id eq "" || ![regexp {^[a-z][a-z0-9_]*$} $id]} {
+        error "$path:$start: $what id '$id' must be lower case letters, digits and _"
+    }
+    set kv [lrange $words 2 end]
+    if {[llength $kv] % 2} { error "$path:$start: $what $id: keys and values do not pair up" }
+    set d [dict create line $start]
+    foreach {k v} $kv {
+        if {$k ni $required && $k ni $optional} {
+            error "$path:$start: $what $id: unknown key '$k' (keys: [join [concat $required $optional] {, }])"
+        }
+        if {[dict exists $d $k]} { error "$path:$start: $what $id: key $k given twice" }
+        dict set d $k $v
+    }
+    foreach k $required {
+        if {![dict exists $d $k]} { error "$path:$start: $what $id: missing key '$k'" }
+    }
+    return $d
+}
+
 # One `item` command of the spec table (hovrat::spec_load): its dict {kind what done note
 # line}. The criteria of `done` are checked for form here (kind known, every field there);
 # whether they hold is hovrat::criterion_met. Errors: "<file>:<line>: item <id>: <what>".
@@ -890,22 +899,7 @@ proc hovrat::spec_item {path start words} {
     variable item_keys_required; variable item_keys_optional; variable item_kinds
     variable criterion_fields
     set id [lindex $words 1]
-    if {$id eq "" || ![regexp {^[a-z][a-z0-9_]*$} $id]} {
-        error "$path:$start: item id '$id' must be lower case letters, digits and _"
-    }
-    set kv [lrange $words 2 end]
-    if {[llength $kv] % 2} { error "$path:$start: item $id: keys and values do not pair up" }
-    set it [dict create line $start]
-    foreach {k v} $kv {
-        if {$k ni $item_keys_required && $k ni $item_keys_optional} {
-            error "$path:$start: item $id: unknown key '$k' (keys: [join [concat $item_keys_required $item_keys_optional] {, }])"
-        }
-        if {[dict exists $it $k]} { error "$path:$start: item $id: key $k given twice" }
-        dict set it $k $v
-    }
-    foreach k $item_keys_required {
-        if {![dict exists $it $k]} { error "$path:$start: item $id: missing key '$k'" }
-    }
+    set it [spec_keyed item $path $start $words $item_keys_required $item_keys_optional]
     if {[dict get $it kind] ni $item_kinds} {
         error "$path:$start: item $id: kind '[dict get $it kind]' is not one of: [join $item_kinds {, }]"
     }

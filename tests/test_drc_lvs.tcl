@@ -40,45 +40,7 @@ proc report {name ok why} {
     if {$ok} { puts "PASS $name" } else { puts "FAIL $name: $why"; incr failed }
 }
 
-# --------------------------------------------------------------- job pool
-# jobs: name -> {cmd {..} env {..}}; run at most maxjobs at once; returns name -> exit code.
-proc run_jobs {jobs} {
-    global maxjobs
-    set queue [dict keys $jobs]
-    set ::running {}
-    set ::codes {}
-    while {[llength $queue] || [dict size $::running]} {
-        while {[llength $queue] && [dict size $::running] < $maxjobs} {
-            set queue [lassign $queue name]
-            set j [dict get $jobs $name]
-            set envs {}
-            dict for {k v} [dict get $j env] { lappend envs $k=$v }
-            set log [dict get $j log]
-            file mkdir [file dirname $log]
-            set ch [open |[list env {*}$envs {*}[dict get $j cmd] < /dev/null 2>@1] r]
-            set lf [open $log w]
-            dict set ::running $name $ch
-            fileevent $ch readable [list job_done $name $ch $lf]
-        }
-        vwait ::jobevent
-    }
-    return $::codes
-}
-
-proc job_done {name ch lf} {
-    puts -nonewline $lf [read $ch]
-    if {![eof $ch]} return
-    close $lf
-    fconfigure $ch -blocking 1
-    set code 0
-    if {[catch {close $ch} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
-    dict unset ::running $name
-    dict set ::codes $name $code
-    set ::jobevent $name
-}
+source [file join [file dirname [info script]] pool.tcl]
 
 # The flow's own sign-off runs (make's build/usrc_mini/<step>/<case>: the ok cell and the
 # faults' declared gates, `make variants`), when there and newer than their layout and the
@@ -172,7 +134,7 @@ foreach step {drc lvs} {
         log [file join $T $step nokit.log] cmd [list tclsh flow/$step.tcl {*}$args]]
 }
 set t0 [clock milliseconds]
-set codes [run_jobs $jobs]
+set codes [pool::run $jobs $maxjobs]
 puts "drc+lvs: [hovrat::since $t0] s"
 dict for {job f} $reuse {
     set r [hovrat::read_result $f]

@@ -159,32 +159,14 @@ foreach cell $cells {
 }
 
 # ------------------------------------------------------------ run them, 3 at once
-proc job_done {name ch} {
-    append ::out($name) [read $ch]
-    if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    set code 0
-    if {[catch {close $ch} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-    }
-    dict unset ::running $name
-    dict set ::codes $name $code
-    set ::jobevent $name
+source [file join [file dirname [info script]] pool.tcl]
+set pjobs {}
+dict for {name cmd} $jobs {
+    dict set pjobs $name [dict create cmd $cmd env [dict create HOVRAT_VARIANT [lindex [split $name /] 1]] \
+        log [file join [dict get $plan [lindex [split $name /] 0] T] [lindex [split $name /] 1].log]]
 }
-set queue [dict keys $jobs]
-set running {}; set codes {}
 set t0 [clock milliseconds]
-while {[llength $queue] || [dict size $running]} {
-    while {[llength $queue] && [dict size $running] < 3} {
-        set queue [lassign $queue name]
-        set ::out($name) ""
-        set ch [open |[list env HOVRAT_VARIANT=[lindex [split $name /] 1] {*}[dict get $jobs $name] < /dev/null 2>@1] r]
-        dict set running $name $ch
-        fileevent $ch readable [list job_done $name $ch]
-    }
-    vwait ::jobevent
-}
+set codes [pool::run $pjobs 3]
 puts "info: [dict size $jobs] LVS runs in [hovrat::since $t0] s"
 
 # ------------------------------------------------------------ what came out
@@ -212,7 +194,7 @@ dict for {cell p} $plan {
         if {![dict exists $codes $cell/$c]} continue
         set code [dict get $codes $cell/$c]
         set r [res $cell $c]
-        set why "exit $code: [string range [string trim $::out($cell/$c)] 0 300]"
+        set why "exit $code: [string range [string trim [slurp [dict get $pjobs $cell/$c log]]] 0 300]"
         if {$r ne "" && [dict exists $r detail deck]} { puts "info: $cell $c: the deck alone says [expr {[dict get $r detail deck] ? {match} : {mismatch}}]" }
         switch -- $c {
             ok - cont_ok {
