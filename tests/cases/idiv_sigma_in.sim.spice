@@ -1,22 +1,5 @@
-* planted (test input, tests/test_idiv_faults.tcl): every unit w = 1.078 um l = 2.500 um: hand sigma of eps 1.030 x the limit
-* idiv: the 15:1 current divider pair of the DAC core's binary half (issue 7).
-* The one source netlist. `hovrat::netlist` writes from it the simulation form and the
-* LVS form; @name is replaced by the value of name in cells/idiv/sizing.tcl (um).
-*
-* Every resistor is the one unit rppd of W/L w_r/l_r (sizing.tcl section 3); its third
-* terminal (the substrate under the body) is VSS. Per divider (P: DP, OUTP; N: DN, OUTN):
-*   R_o  XR<d>O1 .. XR<d>O15   15 units in series from the input node to the summing node
-*   R_a  XR<d>A<s>_1 .. _4     4 strings (s = 1..4) of 4 units in series, input node to AGND
-* so that 1/16 of the current the binary half sinks out of DP reaches it from OUTP and
-* 15/16 from AGND (section 1). The units are placed by sizing.tcl (2 rows of 31 between
-* end dummies, mirror-symmetric about the centre column, P and N interdigitated; the
-* chains run through the places in the order written here: section 6).
-*   XRD1 .. XRD4   end dummies (both terminals on VSS)
-*
-* Pins: DP DN     divider inputs (the binary half's switch pairs sink current out of them)
-*       OUTP OUTN summing nodes (1/16 of the input current)
-*       AGND      analog ground (15/16), held at the summing-node voltage
-*       VSS       substrate under the resistor bodies, the dummies
+* DELIBERATE TEST FAULT (planted): every unit w = 1.078 um l = 2.500 um: hand sigma of eps 1.030 x the limit
+* used by tests/test_idiv_faults.tcl, which writes it; not the netlist of the cell idiv (that is cells/idiv/idiv.sp)
 .subckt idiv DP DN OUTP OUTN AGND VSS
 * divider P, R_o (DP -> OUTP)
 XRPO1 DP PO1 VSS rppd w=1.078u l=2.5u b=0 m=1
@@ -90,4 +73,3 @@ XRD2 VSS VSS VSS rppd w=1.078u l=2.5u b=0 m=1
 XRD3 VSS VSS VSS rppd w=1.078u l=2.5u b=0 m=1
 XRD4 VSS VSS VSS rppd w=1.078u l=2.5u b=0 m=1
 .ends idiv
-
