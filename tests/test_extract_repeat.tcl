@@ -1,3 +1,4 @@
+# cells: usrc_mini
 # test_extract_repeat.tcl: the R+C extraction is repeatable: one GDS gives one R+C network
 # and one set of post-layout figures, whatever folder, path length or environment it runs
 # from (Magic runs staged: hovrat::magic_batch).

@@ -1,3 +1,4 @@
+# cells: none
 # test_sim_log.tcl: flow/sim.tcl's reading of an ngspice log (hsim::collect) on a
 # "singular matrix" warning: passed only when ngspice recovered by gmin or source stepping.
 #
