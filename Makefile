@@ -47,7 +47,7 @@ GATED = rc=0; $(1) || rc=$$?; [ $$rc -le 1 ]
 # one field of a cell's declaration (flow/cellinfo.tcl); an empty answer stops make
 cellinfo = $(or $(shell $(TCL) flow/cellinfo.tcl $(1) $(2)),$(error cells/$(1)/cell.tcl: no $(2) (see tclsh flow/cellinfo.tcl $(1) $(2))))
 
-.PHONY: all test flow variants env unmet gates plots release clean
+.PHONY: all test flow variants env unmet gates plots release repro clean
 .DELETE_ON_ERROR:
 
 all: env
@@ -86,6 +86,11 @@ plots:
 # refuses (exit 1, naming each) while a binding row or an item of kind release is unmet
 release:
 	$(TCL) flow/report.tcl release full
+
+# every bench of the run's cells simulated again and compared byte for byte with the results
+# make test left (make test itself reduces them again from its own runs: tests/test_repro.tcl)
+repro:
+	$(TCL) tests/test_repro.tcl -full
 
 clean:
 	rm -rf $(BUILD)

@@ -1,16 +1,20 @@
 # cells: each
-# test_repro.tcl: results and datasheets are reproducible: the same seeds give
+# test_repro.tcl: results and datasheets are reproducible: the same runs give
 # byte-identical figures, worst-case conditions, Monte Carlo samples and datasheet.
-#   tclsh tests/test_repro.tcl
+#   tclsh tests/test_repro.tcl          the short form (make test): every bench of the run's
+#                                       cells reduced again from the flow's own ngspice runs
+#   tclsh tests/test_repro.tcl -full    (make repro) every bench simulated again
 # Copies the sign-off results of the flow's own tree (layouts, DRC, LVS, geometry, netlists
-# and the R+C extraction) into build/tests/repro/ and runs make there for the rest (every
-# bench, both netlists, ci mode). The extraction is copied, not re-run (it costs minutes;
-# its own repeatability, Magic run staged, is tests/test_extract_repeat.tcl's). Every
-# bench's figures and
-# where-dicts (and the Monte Carlo samples file) must be byte-identical to the flow's own,
-# then the datasheets of both trees are written and compared byte for byte. The datasheet holds no time, date or
-# path; ties between worst-case conditions are broken in a fixed order (flow/sim.tcl
-# hsim::worst), so any difference is a reproducibility fault, named by its first line.
+# and the R+C extraction) into build/tests/repro/; the extraction is copied, not re-run (its
+# own repeatability, Magic run staged, is tests/test_extract_repeat.tcl's). The short form
+# reduces every bench again there from the flow's runs (flow/sim.tcl -runs), a bench after
+# the benches it reads; that a sample re-run alone by its seed repeats its draw is checked
+# by tests/test_benches.tcl and test_mut_*. Every bench's figures and where-dicts (and
+# the Monte Carlo samples file) must be byte-identical to the flow's own, then the plots
+# and datasheets of both trees are written and compared byte for byte. The datasheet holds
+# no time, date or path; ties between worst-case conditions are broken in a fixed order
+# (flow/sim.tcl hsim::worst), so any difference is a reproducibility fault, named by its
+# first line.
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
 source [file join [file dirname [info script]] testlib.tcl]
 set root [hovrat::root]
@@ -60,9 +64,34 @@ dict for {cell ds} $copy {
     }
 }
 proc readf {f} { set fh [open $f rb]; set t [read $fh]; close $fh; return $t }
-set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 2}]
-set rc [catch {exec make -s -C $root BUILD=$rep MODE=ci CELL=$cells -j$jobs flow < /dev/null 2>@1} out]
-check repro_flow_ran {$rc == 0} [string range $out end-600 end]
+if {"-full" in $argv} {
+    set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 2}]
+    set rc [catch {exec make -s -C $root BUILD=$rep MODE=ci CELL=$cells -j$jobs flow < /dev/null 2>@1} out]
+    check repro_flow_ran {$rc == 0} [string range $out end-600 end]
+} else {
+    foreach cell $cells {
+        set runs [exec tclsh [file join $root flow cellinfo.tcl] $cell benchruns]
+        set deps {}
+        foreach d [exec tclsh [file join $root flow cellinfo.tcl] $cell benchdeps] {
+            lassign [split $d :] a b
+            dict lappend deps $a $b
+        }
+        set done {}
+        while {[llength $done] < [llength $runs]} {
+            set before [llength $done]
+            foreach run $runs {
+                if {$run in $done} continue
+                if {[dict exists $deps $run] && [llength [lmap b [dict get $deps $run] { if {$b in $done} continue; set b }]]} continue
+                regexp {^(.+)-(schematic|rc)$} $run -> bench nl
+                set r [run_tcl [list env HOVRAT_BUILD=$rep] flow/sim.tcl $cell $bench $nl ci \
+                    -runs [file join $main $cell sim ci $run] -out [file join $rep $cell sim ci $run]]
+                check repro_reduced:$cell:$run {[dict get $r rc] <= 1} [string range [dict get $r out] end-400 end]
+                lappend done $run
+            }
+            if {[llength $done] == $before} { check repro_order:$cell 0 "the benches read one another in a cycle: $deps"; break }
+        }
+    }
+}
 set texts {}
 foreach cell $cells {
     # every bench's result, and each Monte Carlo condition's own (<label>/<bench>-<netlist>/)
