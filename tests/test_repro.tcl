@@ -94,9 +94,22 @@ if {"-full" in $argv} {
 }
 set texts {}
 foreach cell $cells {
-    # every bench's result, and each Monte Carlo condition's own (<label>/<bench>-<netlist>/)
+    # every bench run the flow made (cell.tcl), and each Monte Carlo condition's own
+    # result (<label>/<bench>-<netlist>/, named by the bench's result)
     set sd [file join $main $cell sim ci]
-    foreach f [lsort [concat [glob -directory $sd */result.tcl] [glob -nocomplain -directory $sd */*/result.tcl]]] {
+    set fs {}
+    foreach run [exec tclsh [file join $root flow cellinfo.tcl] $cell benchruns] {
+        set f [file join $sd $run result.tcl]
+        lappend fs $f
+        if {[file exists $f] && ![catch {hovrat::read_result $f} r] && [dict exists $r detail mc_conditions]} {
+            foreach q [dict get $r detail mc_conditions] {
+                set d [dict get $q dir]
+                lappend fs [file join $sd [file tail [file dirname $d]] [file tail $d] result.tcl]
+            }
+        }
+    }
+    foreach f $fs {
+        if {![file exists $f]} { check repeat:$cell:$f 0 "the flow wrote no $f"; continue }
         set run [string range [file dirname $f] [string length $sd]+1 end]
         set g [file join $rep $cell sim ci $run result.tcl]
         if {![file exists $g]} { check repeat:$cell:$run 0 "the second run wrote no $g"; continue }
