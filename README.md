@@ -89,6 +89,13 @@ of the run, or `none`); `tests/run.tcl` names the test files it leaves out, and 
 list marks the rows of the cells left out `cell not in this run`. A name that is not a
 cell stops make with an error naming it.
 
+`make test`'s reproducibility test (`tests/test_repro.tcl`) reduces every bench again from
+the flow's own ngspice runs and compares figures, worst cases, samples, plots and
+datasheets byte for byte; that a Monte Carlo sample re-run alone by its seed repeats its
+draw is checked by the sample re-runs of `tests/test_benches.tcl` and `test_mut_*`.
+`make repro` simulates every bench of the run's cells again and compares the same (about
+as long as the benches of `make test` themselves).
+
 Both set up what they need (run folders under `build/`, a `.spiceinit` in each ngspice
 run folder). `.ci/run` also installs the Debian packages it uses (tcl, tcllib, make,
 gnuplot-nox) before calling `make test`; it passes with an empty HOME.

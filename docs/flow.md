@@ -325,7 +325,9 @@ ran. `tests/test_consistency.tcl` compares them with the spec table's values.
 
 Worst cases keep the first condition of the fixed loop order among values equal within
 numerical noise (`hsim::worst`), and the R+C extraction is repeatable (above), so the same
-seeds give a byte-identical datasheet (`tests/test_repro.tcl` for the benches,
+seeds give a byte-identical datasheet (`tests/test_repro.tcl` for the reductions, plots
+and datasheets, its `-full` form, `make repro`, for the simulations too; the sample
+re-runs of `tests/test_benches.tcl` and `test_mut_*` for the draws;
 `tests/test_extract_repeat.tcl` for the extraction; README: what it depends on).
 
 The spec table (`spec/spec.tcl`) names, per row, the bench and figure it is read from; the
