@@ -184,34 +184,22 @@ tools and the kit are used where the machine has them; no package is fetched at 
 
 ## What a run costs (measured December 2026)
 
-- `.ci/run` on a fresh clone pinned to 2 cores (taskset), three cells: about 2100 s
-  (35 min; the run before the array's rout fix: 2106 s, 2080 passed, 1 failed). The
-  largest parts: `test_repro` (680 s: every bench of every cell again), the array's rc
-  benches (rout and rout_check about 240 s each), `test_mut_array_dc` (127 s), idiv's
-  dc_check on rc (67 s: a transient per resistor corner) and ipath on rc (40 s).
-- `make test` on 8 cores from a clean `build/`: about 20 min; `make` (full: 5 corners,
-  400 Monte Carlo samples) after it: about 10 min. Both before the Monte Carlo benches ran
-  more than one condition.
-- The Monte Carlo conditions: each Monte Carlo bench costs its one-condition cost times
-  the conditions it runs (the spine's also times 200 / 40 samples in `make test`).
-  Measured with `-jobs 2` on a busy shared machine (CPU seconds of the ngspice runs,
-  schematic, mode ci; one condition before, three after): spine mc 5.6 -> 98.7, its
-  mc_check 5.2 -> 99.8, array mc 37.3 -> 119.7, its mc_check 28.3 -> 93.2, divider mc 2.3
-  -> 5.4, its mc_check 0.7 -> 1.6, ipath 52.0 -> 158.5, ipath_check 11.4 -> 31.0 (in all
-  143 -> 608 s; the machine ran about 2.9 times slower than the CI machine's figures
-  below). The R+C runs cost about three times the schematic's; `make test` runs them at
-  two conditions (`mc_skip_rc_ci` leaves {ss wcs 125 3.3} out, the mildest for every MOS
-  figure, and the unmet list names it as not run). Estimated for `.ci/run` on 2 cores:
-  about 7 to 8 min more than the 35 min above (the flow and `test_repro` each run the
-  benches once), about 43 min; not yet measured on a fresh clone. `make` runs six
-  conditions at 400 samples on both netlists: about six times the Monte Carlo cost it had.
+- `.ci/run` on a fresh clone pinned to 2 cores (taskset), three cells, three Monte Carlo
+  conditions, RC corners nom and hrhc: 3106 s (51.8 min; 2863 passed, 0 failed, the three
+  cases passed) while the other six cores of the machine ran the full `make`; on an
+  otherwise idle machine: not yet measured.
+  The largest parts, from `build/<cell>/times.ci.md` and the test summary of that run: the
+  flow 29 min (the array's rc benches: rout 409 s, rout_check 361 s, dc 271 s, mc_check
+  265 s), the tests 22 min (`test_mut_array_dc` 257 s, `test_mut_ipath` 127 s,
+  `test_mut_array_mc` 123 s, `test_mut_idiv` 91 s, `test_array_faults` 85 s,
+  `test_drc_lvs` 81 s, `test_lvs_ports` 66 s, `test_repro` 54 s: every bench reduced
+  again from the flow's runs), the three cases about 5 min.
+- `make` (full: 5 corners, six Monte Carlo conditions at 400 samples on both netlists)
+  after `make test`, with 4 jobs on a busy 8-core machine: about 105 min, most of it the
+  Monte Carlo benches on the R+C netlists (the array's mc on rc 1687 s, the current
+  path's ipath on rc about an hour).
 - The RC corners add one Magic extraction per cell (hrhc beside nom) and no simulation
-  (every rc job runs as before, on the netlist of its RC corner). Measured on a loaded
-  machine (load 25-35 on 8 cores, 3 cores pinned): Magic per corner nom / hrhc 78 / 66 s
-  (array), 23 / 40 s (divider), 26 / 22 s (spine); the whole extraction step 196, 77 and
-  55 s. Scaled to the unloaded figures below (the array's extraction 30 s), the extra
-  extractions, with the test extractions of the planted faults, add about a minute to the
-  2-core CI run (35 min before); the CI run was not repeated on an idle machine.
+  (every rc job runs on the netlist of its RC corner).
 - The array's sign-off on 2 cores: KLayout DRC (main, extra and antenna rules, one
   thread) 14 s, LVS 3.5 s, Magic R+C extraction (nom) with its DC check 30 s, geometry check
   3.2 s; the spine's: 14 s, 3.8 s, 1.5 s, 0.4 s; the divider's: 21 s, 3.5 s, 4.1 s,
@@ -246,12 +234,12 @@ What it still depends on: the same Magic build, the same kit path (`$PDK_ROOT`: 
 enters Magic's memory layout) and the same C library (its allocator). With another of
 these the extraction is equally valid but may be another network, and the post-layout
 columns of the datasheets may differ from the committed ones in their last digits; the
-schematic columns do not depend on them. The committed datasheets were written with
-magic 8.3.629 and glibc 2.41 on x86_64, before Magic ran staged: their post-layout columns
-come from one of the networks the unstaged extraction gave, so the first `make` with the
-staged extraction may change them in their last digits (the schematic columns stay). Once
-written by it and committed, `make` reproduces them byte for byte where the Magic build,
-the C library and the kit path are those of the machine that wrote them.
+schematic columns do not depend on them. The committed datasheets were written by `make`
+with the staged extraction (magic 8.3.629, glibc 2.41, x86_64); `make` reproduces them byte
+for byte where the Magic build, the C library and the kit path are those of the machine
+that wrote them. A second full `make` on a fresh clone was not run to show it (about two
+hours here); `make test` shows it for its own short form (`tests/test_repro.tcl`) and the
+extraction for its part (`tests/test_extract_repeat.tcl`, the case c-extract-repeat).
 
 A "singular matrix" warning in an ngspice log fails the bench unless ngspice recovered from
 it by gmin or source stepping (its transient-op fallback gives a wrong answer on a floating
