@@ -53,7 +53,10 @@ samples, schematic): the cold fast corner is the worst for the MOS figures (arra
 0.361 / 0.255 against 0.48), the resistor corners barely move the divider's sigma. The
 spine's pair sigma needs more than 40 samples to be told from its limit at ff -40 C
 (0.594 % at 200 samples against 0.68 %): `make test` runs it at 200
-(`mc_samples_ci_cells`).
+(`mc_samples_ci_cells`). On the R+C netlists `make test` leaves {ss wcs 125 3.3} out
+(`mc_skip_rc_ci`, for CI's time: the mildest condition for every MOS figure, though the
+worst, by about 1 %, for the divider's sigma); the unmet list names every row that
+condition did not run for, and `make` runs it.
 
 The DAC rows of the specification stay in the unmet list until their blocks exist (switch
 drivers, op-amp, bias block); so do the bias block's rows (the UCAS window the array's
