@@ -1,13 +1,16 @@
 # Hovrat: the flow of every cell, and the tests.
 #   make        the main job: every step of every cell, full corner set, 400 Monte Carlo
-#               samples, writes cells/<cell>/datasheet.md (its plots in cells/<cell>/datasheet/);
+#               samples at the six Monte Carlo conditions (spec mc_conditions), writes
+#               cells/<cell>/datasheet.md (its plots in cells/<cell>/datasheet/);
 #               fails when a binding row of a built cell misses
-#   make test   the short forms (ci corner set, 40 samples), the planted faults and the
+#   make test   the short forms (ci corner set, three Monte Carlo conditions, 40 samples; the
+#               spine 200: spec mc_samples_ci_cells), the planted faults and the
 #               tests, including the gates of every built cell on the results just made
 #               (tests/test_gates.tcl), `N passed, N failed`, then the unmet list (rows
 #               and items of spec/spec.tcl not yet met or done)
 #   make CELL=x / make test CELL=x   the same for one cell (or CELL="x y"): its flow, and the
 #               tests whose first line `# cells:` names only cells of the run (tests/run.tcl)
+#   make repro  every bench simulated again and compared with make test's results
 #   make plots MODE=ci|full   the datasheet plots alone (flow/plot.tcl), from the results there are
 # The kit is expected at $PDK_ROOT/ihp-sg13g2.
 #
