@@ -180,7 +180,7 @@ row usrc_comp   cell usrc_mini kind binding specified {(none: from the 2 V outpu
 # sign-off gates of the spine cell
 row usrc_drc    cell usrc_mini kind binding specified {(sign-off)} limit 0 unit count side max \
     stat sign-off bench drc figure faults netlists layout \
-    cond {KLayout deck, main, extra and antenna rules (FEOL and BEOL), no density}
+    cond {KLayout full deck, every rule group run (main, FEOL, BEOL, non-precheck, off-grid, angle, pin, forbidden, recommended, extra, antenna), no density or fill}
 row usrc_lvs    cell usrc_mini kind binding specified {(sign-off)} limit 1 unit count side min \
     stat sign-off bench lvs figure match netlists layout \
     cond {KLayout deck, deep mode, devices, sizes and pin names against the CDL form; the CDL .subckt port order and the layout top-level pins against the declared pins}
@@ -232,7 +232,7 @@ row arr_comp    cell usrc_array kind binding specified {(none: from the 2 V outp
     why {summing nodes at <= 0.7 V for 2 V per output at VDD 3.0 V (sizing.tcl section 7)}
 row arr_drc     cell usrc_array kind binding specified {(sign-off)} limit 0 unit count side max \
     stat sign-off bench drc figure faults netlists layout \
-    cond {KLayout deck, main, extra and antenna rules (FEOL and BEOL), no density}
+    cond {KLayout full deck, every rule group run (main, FEOL, BEOL, non-precheck, off-grid, angle, pin, forbidden, recommended, extra, antenna), no density or fill}
 row arr_lvs     cell usrc_array kind binding specified {(sign-off)} limit 1 unit count side min \
     stat sign-off bench lvs figure match netlists layout \
     cond {KLayout deck, deep mode, devices, sizes and pin names against the CDL form; the CDL .subckt port order and the layout top-level pins against the declared pins}
@@ -285,7 +285,7 @@ row ipath_inl cell idiv kind binding specified {INL <= 0.5 LSB (the current path
     why {the array's and the divider's 80 + 15 % of the INL variance: 0.5 sqrt(0.95) rounded down (cells/usrc_array/sizing.tcl section 2)}
 row div_drc     cell idiv kind binding specified {(sign-off)} limit 0 unit count side max \
     stat sign-off bench drc figure faults netlists layout \
-    cond {KLayout deck, main, extra and antenna rules (FEOL and BEOL), no density}
+    cond {KLayout full deck, every rule group run (main, FEOL, BEOL, non-precheck, off-grid, angle, pin, forbidden, recommended, extra, antenna), no density or fill}
 row div_lvs     cell idiv kind binding specified {(sign-off)} limit 1 unit count side min \
     stat sign-off bench lvs figure match netlists layout \
     cond {KLayout deck, deep mode, resistors, sizes and pin names against the CDL form; the CDL .subckt port order and the layout top-level pins against the declared pins}

@@ -209,10 +209,15 @@ tools and the kit are used where the machine has them; no package is fetched at 
   path's ipath on rc about an hour).
 - The RC corners add one Magic extraction per cell (hrhc beside nom) and no simulation
   (every rc job runs on the netlist of its RC corner).
-- The array's sign-off on 2 cores: KLayout DRC (main, extra and antenna rules, one
-  thread) 14 s, LVS 3.5 s, Magic R+C extraction (nom) with its DC check 30 s, geometry check
+- The array's sign-off on 2 cores: KLayout DRC (the kit's full deck with its antenna
+  rules, one thread) 14 s, LVS 3.5 s, Magic R+C extraction (nom) with its DC check 30 s, geometry check
   3.2 s; the spine's: 14 s, 3.8 s, 1.5 s, 0.4 s; the divider's: 21 s, 3.5 s, 4.1 s,
   1.3 s (its layout 1.5 s a variant).
+- The DRC gate's rule groups and shape plants (`tests/test_drc_groups.tcl`, usrc_mini):
+  four KLayout runs, two at once, and 34 verdicts on copies of the ok run's log and report,
+  42 s (70 s of CPU) on the shared 8-core machine, where one DRC run took 16 s (usrc_mini),
+  19.5 s (usrc_array), 20 s (idiv). The shapes run on usrc_mini alone: every cell's own run
+  holds that the off-grid and angle groups ran, and three cells would add about 2 min.
 - One Monte Carlo sample of the whole array (one op, 193 devices, one thread): 0.32 s on
   the schematic, 0.59 s on the R+C netlist (5870 equations); a full 256-code transistor
   sweep of one sample: 5.3 s and 55 s (17 and 94 samples' worth). One sample of the

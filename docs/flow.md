@@ -170,10 +170,36 @@ The specification's netlist fault, the ratio drawn 14:1 (R_o of 14 units in both
 (`tests/test_ipath_faults.tcl`); its twin `idiv_ratio_in` (eps -0.10 %) passes both, and
 just-past / just-inside netlists stand beside every other divider row.
 
-DRC (`flow/drc.tcl`) runs the kit deck's main, extra and antenna rules (FEOL and BEOL) on one
-thread and reads from the deck's own log which tables ran: detail `tables {main 1 extra 1
-antenna 1 feol 1 beol 1}`, figure `tables_off`; figure `faults` = violations + tables_off
-(rows usrc_drc, arr_drc). The geometry check (`flow/geomcheck.tcl`) finds each array
+DRC (`flow/drc.tcl`) runs the kit's full deck on one thread (`run_drc.py --antenna
+--no_density`, nothing else off: density and fill wait for the finished tile) and holds that
+every rule group of it ran, read from the deck's own log and its report: main (tables
+`main`, the kit's rule values, the report written by the kit's `ihp-sg13g2.drc`), feol, beol,
+nonprecheck (the rules `--precheck_drc` leaves out), offgrid, angle, pin, forbidden, extra
+(`sg13g2_maximal.drc`), antenna and recommended. `run_drc.py` turns groups off while the
+deck still runs clean (`--no_feol`, `--no_beol`, `--no_offgrid`, `--no_angle`,
+`--no_recommended`, `--precheck_drc`, `--disable_extra_rules`, no `--antenna`,
+`--table=...`, `--antenna_only`, `--density_only`, `--mp` above 1, `--drc_json`); each of
+these, run for real on usrc_mini, fails the gate naming the groups it left out (each
+`--no_*` switch, `--precheck_drc`, `--disable_extra_rules` and a missing `--antenna` its
+own group alone, `--drc_json` main; `--mp` above 1 splits main into runs whose logs say
+FEOL, BEOL, PIN and FORBIDDEN off, so it fails too; `--run_mode=flat` runs every group and
+passes). A group's
+evidence: its switch line (`OFFGRID enabled: true`, ...) and table lines in the log, and a
+list of its rules each listed as a category of the report (KLayout lists every rule a deck
+executed, violated or not) and executed per the log; a recommended rule inside the BEOL
+tables is asked of recommended only when beol ran. Detail `tables {main 1 feol 1 ...}` (the
+groups), `tables_off {group why ...}`, figure `tables_off`; figure `faults` = violations +
+tables_off (rows usrc_drc, arr_drc, div_drc). `tclsh flow/drc.tcl -judge <log> <report>
+<rundir>` gives the verdict on a finished run's log and report again.
+`tests/test_drc_groups.tcl` removes each group's evidence alone from a copy of usrc_mini's
+ok run (from the log, the report, both: the gate must fail naming that group), plants an
+off-grid Metal1 box (1 nm off the 5 nm grid) and a Metal1 edge at 56.3 degrees on copies
+of the ok GDS (`tests/cases/usrc_mini_drc_shapes.tcl`; metal1_drw_Offgrid,
+metal1_drw_Angle45) beside their twins (on grid, 45 degrees: pass), and runs a copy of
+`flow/drc.tcl` with `--no_offgrid --no_angle --no_recommended` added, which must fail
+naming those three. The shapes run on usrc_mini alone: those rules are per layer, every
+cell's own sign-off run holds that their groups ran, and a DRC run costs 16 to 20 s a cell.
+The geometry check (`flow/geomcheck.tcl`) finds each array
 device's unit by connectivity from its own Magic extraction (drain -> cascode(s) -> the
 mirror pin for the reference, or -> the switch pair whose gates are the pins the cell
 declares for a unit: DA/DAB for A, T<k>/T<k>B for U<k>, B<j>/B<j>B for bit j) and requires
