@@ -18,7 +18,7 @@ mc_rc_corner.
 | div_agnd | binding | the largest change of V(AGND) - V(OUTP) (either sign) between the codes with 15 units on DP and on DN that keeps \|eps\| within the systematic budget (condition ratio_sys_max) together with the divider's own error, every resistor corner and temperature | 0.17 mV (corner bcs, temp -40, vdd none, side P, agnd high) | 0.174 mV (corner bcs, temp -40, vdd none, side P, agnd low, RC hrhc) | >= 0.08 mV | 0.09 / 0.094 | pass | (none: the AGND tolerance the op-amp block meets) |
 | ipath_dnl | binding | max \|DNL\| over 256 codes per sample of the differential output I(OUTP) - I(OUTN), array and both dividers at transistor and resistor level in one netlist, the same sample k for both, ideal transimpedance, the worst of the Monte Carlo conditions (mc_conditions) | 0.26396 LSB (corner ff, temp -40, vdd 3.3, state code255 code0, ucas replica, sections mos_ff_mismatch res_bcs_mismatch, mc_condition ff bcs -40 C 3.3 V) | 0.26526 LSB (corner ff, temp -40, vdd 3.3, state code255 code0, ucas replica, sections mos_ff_mismatch res_bcs_mismatch, mc_condition ff bcs -40 C 3.3 V, RC nom) | <= 0.48 LSB | 0.216 / 0.2147 | pass | DNL <= 0.5 LSB (the current path's share) |
 | ipath_inl | binding | max \|INL\| (end-point) over 256 codes per sample of I(OUTP) - I(OUTN), array and both dividers in one netlist, the same sample k for both, ideal transimpedance, the worst of the Monte Carlo conditions (mc_conditions) | 0.41465 LSB (corner ff, temp -40, vdd 3.3, state code255 code0, ucas replica, sections mos_ff_mismatch res_bcs_mismatch, mc_condition ff bcs -40 C 3.3 V) | 0.42271 LSB (corner ff, temp -40, vdd 3.3, state code255 code0, ucas replica, sections mos_ff_mismatch res_bcs_mismatch, mc_condition ff bcs -40 C 3.3 V, RC nom) | <= 0.48 LSB | 0.06535 / 0.05729 | pass | INL <= 0.5 LSB (the current path's share) |
-| div_drc | binding | KLayout deck, main, extra and antenna rules (FEOL and BEOL), no density | 0 count (layout) | 0 count (layout) | <= 0 count | 0 | pass | (sign-off) |
+| div_drc | binding | KLayout full deck, every rule group run (main, FEOL, BEOL, non-precheck, off-grid, angle, pin, forbidden, recommended, extra, antenna), no density or fill | 0 count (layout) | 0 count (layout) | <= 0 count | 0 | pass | (sign-off) |
 | div_lvs | binding | KLayout deck, deep mode, resistors, sizes and pin names against the CDL form; the CDL .subckt port order and the layout top-level pins against the declared pins | 1 count (layout) | 1 count (layout) | >= 1 count | 0 | pass | (sign-off) |
 | div_geom | binding | 2 x 31 unit bodies on one lattice between end dummies, no metal over a body, every role by connectivity in the sizing's placement, mirror-symmetric about the centre column, every role's centroid on the axis | 0 count (layout) | 0 count (layout) | <= 0 count | 0 | pass | (sign-off) |
 | div_ext | binding | Magic R+C extraction with the rppd heads counted once: pins, resistors and sizes equal the schematic's; divider ratios and drops within the stated windows of the schematic's | 1 count (layout) | 1 count (layout) | >= 1 count | 0 | pass | (sign-off) |

@@ -19,7 +19,7 @@ mc_rc_corner.
 | arr_inl | binding | max \|INL\| (end-point) over 256 codes per sample, transistor-level unit currents, ideal /16 and transimpedance, the worst of the Monte Carlo conditions (mc_conditions) | 0.41222 LSB (corner ff, temp -40, vdd 3.3, state code255, ucas replica, section mos_ff_mismatch, mc_condition ff -40 C 3.3 V) | 0.42103 LSB (corner ff, temp -40, vdd 3.3, state code255, ucas replica, section mos_ff_mismatch, mc_condition ff -40 C 3.3 V, RC nom) | <= 0.44 LSB | 0.02778 / 0.01897 | pass | INL <= 0.5 LSB (the array's share) |
 | arr_rout | binding | units U1 U8 U12 U15 on OUTP and every bit on DP (per unit), dV/dI at v_sum, UCAS replica and both window edges | 64.426 MOhm (corner ff, temp 125, vdd 3, ucas_mode hi, ucas 1.28, unit U1) | 61.425 MOhm (corner ff, temp 125, vdd 3, ucas_mode hi, ucas 1.28, bit B3, RC hrhc) | >= 30 MOhm | 34.43 / 31.43 | pass | (none: from INL) |
 | arr_comp | binding | units U1 U8 U12 U15 on OUTP and every bit on DP: lowest output voltage with the unit within 0.1 % of its value at 1.65 V, UCAS replica and both window edges | 0.5875 V (corner ff, temp 125, vdd 3, ucas_mode hi, ucas 1.28, unit U1) | 0.59039 V (corner ff, temp 125, vdd 3, ucas_mode hi, ucas 1.28, bit B3, RC hrhc) | <= 0.60 V | 0.0125 / 0.009608 | pass | (none: from the 2 V output swing) |
-| arr_drc | binding | KLayout deck, main, extra and antenna rules (FEOL and BEOL), no density | 0 count (layout) | 0 count (layout) | <= 0 count | 0 | pass | (sign-off) |
+| arr_drc | binding | KLayout full deck, every rule group run (main, FEOL, BEOL, non-precheck, off-grid, angle, pin, forbidden, recommended, extra, antenna), no density or fill | 0 count (layout) | 0 count (layout) | <= 0 count | 0 | pass | (sign-off) |
 | arr_lvs | binding | KLayout deck, deep mode, devices, sizes and pin names against the CDL form; the CDL .subckt port order and the layout top-level pins against the declared pins | 1 count (layout) | 1 count (layout) | >= 1 count | 0 | pass | (sign-off) |
 | arr_geom | binding | dummy ring complete around the 8 x 8 array, no metal over the source devices, every unit, bit and the reference on one common centroid in the sizing's placement | 0 count (layout) | 0 count (layout) | <= 0 count | 0 | pass | (sign-off) |
 | arr_ext | binding | Magic R+C extraction: pins, devices and sizes equal the schematic's; DC unit currents within 0.5 % of the schematic's | 1 count (layout) | 1 count (layout) | >= 1 count | 0 | pass | (sign-off) |

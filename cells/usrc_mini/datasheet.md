@@ -17,7 +17,7 @@ mc_rc_corner.
 | usrc_sigma | binding | sigma of (I_A - I_B)/I over the Monte Carlo samples, the worst of the Monte Carlo conditions (mc_conditions) | 0.62346 % (corner ff, temp -40, vdd 3.3, state S1, section mos_ff_mismatch, mc_condition ff -40 C 3.3 V) | 0.6386 % (corner ff, temp -40, vdd 3.3, state S1, section mos_ff_mismatch, mc_condition ff -40 C 3.3 V, RC nom) | <= 0.68 % | 0.05654 / 0.0414 | pass | (none: from DNL/INL <= 0.5 LSB) |
 | usrc_rout | binding | unit A on OUTP, dV/dI at v_sum | 126.51 MOhm (corner ss, temp 125, vdd 3, state S1) | 125.04 MOhm (corner ss, temp 125, vdd 3, state S1, RC hrhc) | >= 30 MOhm | 96.51 / 95.04 | pass | (none: from INL) |
 | usrc_comp | binding | lowest output voltage with the unit within 0.1 % of its value at 1.65 V | 0.5359 V (corner ss, temp 125, vdd 3, state S1) | 0.53748 V (corner ss, temp 125, vdd 3, state S1, RC hrhc) | <= 0.60 V | 0.0641 / 0.06252 | pass | (none: from the 2 V output swing) |
-| usrc_drc | binding | KLayout deck, main, extra and antenna rules (FEOL and BEOL), no density | 0 count (layout) | 0 count (layout) | <= 0 count | 0 | pass | (sign-off) |
+| usrc_drc | binding | KLayout full deck, every rule group run (main, FEOL, BEOL, non-precheck, off-grid, angle, pin, forbidden, recommended, extra, antenna), no density or fill | 0 count (layout) | 0 count (layout) | <= 0 count | 0 | pass | (sign-off) |
 | usrc_lvs | binding | KLayout deck, deep mode, devices, sizes and pin names against the CDL form; the CDL .subckt port order and the layout top-level pins against the declared pins | 1 count (layout) | 1 count (layout) | >= 1 count | 0 | pass | (sign-off) |
 | usrc_geom | binding | dummy ring complete around the active array, no metal over the source devices, A B and R on one common centroid in the sizing's placement | 0 count (layout) | 0 count (layout) | <= 0 count | 0 | pass | (sign-off) |
 | usrc_ext | binding | Magic R+C extraction: pins, devices and sizes equal the schematic's; DC unit currents within 0.5 % of the schematic's | 1 count (layout) | 1 count (layout) | >= 1 count | 0 | pass | (sign-off) |
