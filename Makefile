@@ -102,9 +102,10 @@ flow: $(foreach c,$(CELL),flow-$(c))
 variants: $(foreach c,$(CELL),variants-$(c))
 
 # ------------------------------------------------------------------ the rules of one cell
-# $(1) the cell. The layouts of the planted faults are built once by variants-<cell>, with
-# the result of the gate each fault's declaration names (build/<cell>/<gate>/<variant>/);
-# the tests read those and run the other gates they check on the same layouts.
+# $(1) the cell. The layouts of the planted faults (each a patch on a copy of the cell's
+# sources, tests/plant_layout.tcl) are built once by variants-<cell>, with the result of
+# the gate each fault's declaration names (build/<cell>/<gate>/<variant>/); the tests read
+# those and run the other gates they check on the same layouts.
 define CELLRULES
 B_$(1)        := $(BUILD)/$(1)
 RUNS_$(1)     := $(call cellinfo,$(1),benchruns)
@@ -112,6 +113,7 @@ FAULTS_$(1)   := $(shell $(TCL) flow/cellinfo.tcl $(1) faults)
 FGATES_$(1)   := $(shell $(TCL) flow/cellinfo.tcl $(1) faultgates)
 SRC_$(1)      := cells/$(1)/cell.tcl cells/$(1)/sizing.tcl cells/$(1)/$(1).sp
 LAYSRC_$(1)   := cells/$(1)/layout.tcl cells/$(1)/cell.tcl lib/layout.tcl
+PATCHES_$(1)  := $(wildcard tests/cases/$(1)_*.layout.patch)
 BENCHSRC_$(1) := flow/sim.tcl $(wildcard cells/$(1)/benches/*)
 
 .PHONY: flow-$(1) variants-$(1)
@@ -124,20 +126,35 @@ variants-$(1): $$(foreach v,$$(FAULTS_$(1)),$$(B_$(1))/layout/$$(v)/$(1).gds) \
 $$(B_$(1))/netlist/$(1).sim.spice $$(B_$(1))/netlist/$(1).cdl &: $$(SRC_$(1)) $(LIB) flow/netlist.tcl
 	$(TCL) flow/netlist.tcl $(1) $$(B_$(1))/netlist
 
-$$(B_$(1))/layout/%/$(1).gds: $$(LAYSRC_$(1)) $$(SRC_$(1)) $(LIB)
+# the cell: its own generator, which draws the cell only
+$$(B_$(1))/layout/ok/$(1).gds: $$(LAYSRC_$(1)) $$(SRC_$(1)) $(LIB)
 	mkdir -p $$(@D)
-	HOVRAT_VARIANT=$$* HOVRAT_OUT=$$(abspath $$(@D)) \
-	  $(TCL) flow/timed.tcl $(1) layout-$$* $$(@D)/magic.log $(MAGIC) cells/$(1)/layout.tcl
+	HOVRAT_OUT=$$(abspath $$(@D)) \
+	  $(TCL) flow/timed.tcl $(1) layout-ok $$(@D)/magic.log $(MAGIC) cells/$(1)/layout.tcl
+	test -s $$@
+
+# a planted layout fault (or its twin): the generator of a copy of the cell's sources with
+# the variant's patch applied (tests/plant_layout.tcl, in $(B)/<cell>/planted/<variant>/)
+$$(B_$(1))/layout/%/$(1).gds: $$(LAYSRC_$(1)) $$(SRC_$(1)) $(LIB) tests/plant_layout.tcl $$(PATCHES_$(1))
+	mkdir -p $$(@D)
+	$(TCL) tests/plant_layout.tcl $(1) $$* $$(B_$(1))/planted/$$*/layout
+	HOVRAT_OUT=$$(abspath $$(@D)) \
+	  $(TCL) flow/timed.tcl $(1) layout-$$* $$(@D)/magic.log $(MAGIC) $$(B_$(1))/planted/$$*/layout/cells/$(1)/layout.tcl
 	test -s $$@
 
 $$(B_$(1))/drc/%/result.tcl: $$(B_$(1))/layout/%/$(1).gds flow/drc.tcl $(LIB)
-	$$(call GATED,HOVRAT_VARIANT=$$* $(TCL) flow/drc.tcl $$< $(1) $$(@D))
+	$$(call GATED,$(TCL) flow/drc.tcl $$< $(1) $$(@D))
 
 $$(B_$(1))/lvs/%/result.tcl: $$(B_$(1))/layout/%/$(1).gds $$(B_$(1))/netlist/$(1).cdl flow/lvs.tcl $(LIB)
-	$$(call GATED,HOVRAT_VARIANT=$$* $(TCL) flow/lvs.tcl $$< $$(B_$(1))/netlist/$(1).cdl $(1) $$(@D))
+	$$(call GATED,$(TCL) flow/lvs.tcl $$< $$(B_$(1))/netlist/$(1).cdl $(1) $$(@D))
 
-$$(B_$(1))/geom/%/result.tcl: $$(B_$(1))/layout/%/$(1).gds flow/geomcheck.tcl flow/gds.tcl $(LIB) $$(SRC_$(1)) $$(LAYSRC_$(1))
-	$$(call GATED,HOVRAT_VARIANT=$$* $(TCL) flow/geomcheck.tcl $$< $$(@D) $(1))
+# the geometry check reads the sizing (placement, unit sizes): the cell's own, and for a
+# planted variant that of its patched copy (a placement patch changes drawing and check alike)
+$$(B_$(1))/geom/ok/result.tcl: $$(B_$(1))/layout/ok/$(1).gds flow/geomcheck.tcl flow/gds.tcl $(LIB) $$(SRC_$(1)) $$(LAYSRC_$(1))
+	$$(call GATED,$(TCL) flow/geomcheck.tcl $$< $$(@D) $(1))
+$$(B_$(1))/geom/%/result.tcl: $$(B_$(1))/layout/%/$(1).gds flow/geomcheck.tcl flow/gds.tcl $(LIB) $$(SRC_$(1)) $$(LAYSRC_$(1)) tests/plant_layout.tcl $$(PATCHES_$(1))
+	$(TCL) tests/plant_layout.tcl $(1) $$* $$(B_$(1))/planted/$$*/geom
+	$$(call GATED,$(TCL) $$(B_$(1))/planted/$$*/geom/flow/geomcheck.tcl $$< $$(@D) $(1))
 
 # a failing extraction is a recorded gate result; when it wrote no R+C netlist the rc
 # benches record that instead of figures (exit 1), and the build goes on. It extracts at

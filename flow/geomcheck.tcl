@@ -31,13 +31,12 @@
 #              declaration, geom nets). The role matrix must equal the placement (D in the
 #              ring) and the unit centroids (means of their channel centres) must lie on
 #              the array centre within half the 5 nm grid (2.5 nm), which also puts them
-#              within 5 nm of each other. The placement is the variant's own from
-#              declaration (cell.tcl variants), else the sizing's; the variant is
-#              $HOVRAT_VARIANT, else the rundir's last folder name, and must be declared (an
-#              unknown one is an error). Only
-#              -nocentroid (the synthetic test layouts, which have no nets) skips this
-#              part, refused for a declared variant, and the result records it as
-#              skipped (centroid_checked 0).
+#              within 5 nm of each other. The placement is the sizing's (a planted
+#              placement variant is a patch on a copy of the sizing, checked by that
+#              copy's geomcheck: tests/plant_layout.tcl); the variant recorded is the
+#              rundir's last folder name. Only -nocentroid (the synthetic test layouts,
+#              which have no nets) skips this part, refused in a run folder named after a
+#              declared variant, and the result records it as skipped (centroid_checked 0).
 # Non-manhattan shapes on these layers are checked by their bounding box (conservative).
 #
 # Writes <rundir>/result.tcl (step geom, variant):
@@ -52,8 +51,7 @@
 #   detail  positions of every fault (um; slot row 0 = lowest y, col 0 = lowest x);
 #           centroid {placement tol_um centre {x y} centroids {A {devices expected x y dx dy
 #           ok} ..} roles {top row first ..} placement_mismatch {..} units_unidentified {..}}
-# Exit 0 pass, 1 fail, 2 error (missing/malformed file, no kit, no magic, unknown variant,
-# bad arguments).
+# Exit 0 pass, 1 fail, 2 error (missing/malformed file, no kit, no magic, bad arguments).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib hovrat.tcl]
@@ -702,10 +700,11 @@ proc geom::array_of {decl sz} {
     return $arr
 }
 
-# The placement a layout variant draws, for both kinds: the variant's own (cell.tcl
-# variants), else the sizing's (arr placement), rows x cols of the array (arr); an unknown
-# variant is an error naming cell.tcl. docentroid 0 (-nocentroid, the synthetic layouts
-# without nets): "", refused for a declared variant (part: the part it would skip).
+# The placement the layout must follow, for both kinds: the sizing's (arr placement), rows
+# x cols of the array (arr). A planted placement variant is a patch on a copy of the
+# sizing, checked by that copy's geomcheck (tests/plant_layout.tcl). docentroid 0
+# (-nocentroid, the synthetic layouts without nets): "", refused where the run folder is
+# one the flow writes, named after a declared variant (part: the part it would skip).
 proc geom::placement_of {decl variant arr docentroid part} {
     set vfile [dict get $decl file]
     if {!$docentroid} {
@@ -715,11 +714,10 @@ proc geom::placement_of {decl variant arr docentroid part} {
         }
         return ""
     }
-    set v [hovrat::variant [dict get $decl name] $variant]
-    set placement [expr {[llength [dict get $v placement]] ? [dict get $v placement] : [dict get $arr placement]}]
+    set placement [dict get $arr placement]
     if {[llength $placement] != [dict get $arr rows]
         || [lsort -unique [lmap row $placement {llength $row}]] ne [dict get $arr cols]} {
-        error "$vfile: variant $variant: placement {$placement} is not\
+        error "[file join [dict get $decl dir] sizing.tcl]: placement {$placement} is not\
                [dict get $arr rows] rows of [dict get $arr cols]"
     }
     return $placement
@@ -1201,7 +1199,7 @@ proc geom::res_run {decl gdsf rundir variant docentroid} {
     foreach row $placement {
         foreach r $row {
             if {$r eq "D" || ![dict exists $arr roles $r]} {
-                error "[dict get $decl file]: variant $variant: placement role '$r' is not a role of geom nets roles (D only in the end columns)"
+                error "[file join [dict get $decl dir] sizing.tcl]: placement role '$r' is not a role of geom nets roles (D only in the end columns)"
             }
         }
     }

@@ -507,9 +507,8 @@ proc hovrat::read_lines {path} {
 }
 
 
-# The layout variant a sign-off step judges: $HOVRAT_VARIANT, else its run folder's name.
+# The layout variant a sign-off step judges: its run folder's name (build/<cell>/<step>/<variant>).
 proc hovrat::variant_of {rundir} {
-    if {[info exists ::env(HOVRAT_VARIANT)] && $::env(HOVRAT_VARIANT) ne ""} { return $::env(HOVRAT_VARIANT) }
     return [file tail $rundir]
 }
 
@@ -653,8 +652,8 @@ proc hovrat::cell_built {cell} {
 #   bench_netlists bench -> the netlists it runs on (cell.tcl: benches {name {netlists} ..})
 #   netlists       every netlist some bench runs on
 #   reads          bench -> the benches whose results it reads (on the same netlist)
-#   variants       the layout variant names, ok first (cell.tcl: variants {name {..} ..};
-#                  hovrat::variant gives one in full)
+#   variants       the layout variant names, ok first: the cell and its planted layout
+#                  faults (cell.tcl: variants {name {..} ..}; hovrat::variant gives one in full)
 # and what the cell declares for conditions, geom, extract, plots. The shared flow takes
 # every cell-specific name from here. Errors name the file.
 proc hovrat::cell {cell} {
@@ -696,7 +695,7 @@ proc hovrat::cell {cell} {
         dict set d reads {}
     }
     dict set d netlists $nets
-    # variants: {name {drawing .. gate .. verdict .. ..} ..}; ok is always there
+    # variants: {name {patch .. gate .. verdict .. ..} ..}; ok is always there
     if {[dict exists $d variants]} {
         set vt [dict get $d variants]
         if {[llength $vt] % 2} { error "$f: variants must be pairs {name {..}}" }
@@ -705,7 +704,7 @@ proc hovrat::cell {cell} {
         if {"ok" ni $vn} { error "$f: the variants declare no ok (the cell itself)" }
         dict set d variants [concat ok [lsearch -all -inline -not -exact $vn ok]]
     } else {
-        dict set d variant_table {ok {drawing ok gate all verdict pass}}
+        dict set d variant_table {ok {gate all verdict pass}}
         dict set d variants ok
     }
     dict set d name $cell
@@ -714,28 +713,30 @@ proc hovrat::cell {cell} {
     return $d
 }
 
-# One layout variant of a cell in full: its declaration (cell.tcl variants) with the
-# cell's variant_defaults merged under its params, and its name. Keys: drawing params
-# placement gate (drc lvs geom, all for ok) verdict (pass fail) rule (the DRC rule that
-# must fire) twin (the just-inside twin of a fault, or the fault of a twin) what.
-# An unknown name is an error naming cell.tcl.
+# One layout variant of a cell in full: its declaration (cell.tcl variants) and its name.
+# Keys: patch (a planted fault: the patch, repo-relative, that tests/plant_layout.tcl
+# applies to a copy of the cell's sources; {} for ok, the cell itself), gate (drc lvs geom,
+# all for ok), verdict (pass fail), rule (the DRC rule that must fire), twin (the
+# just-inside twin of a fault, or the fault of a twin), what. An unknown name, an unknown
+# key, ok with a patch or a fault without one is an error naming cell.tcl.
 proc hovrat::variant {cell name} {
     set d [cell $cell]
+    set f [dict get $d file]
     set vt [dict get $d variant_table]
     if {![dict exists $vt $name]} {
-        error "[dict get $d file]: unknown layout variant '$name' (known: [dict keys $vt])"
+        error "$f: unknown layout variant '$name' (known: [dict keys $vt])"
     }
-    set v [dict merge {drawing ok params {} placement {} gate all verdict pass rule {} twin {} what {}} \
-        [dict get $vt $name]]
-    set defaults [expr {[dict exists $d variant_defaults] ? [dict get $d variant_defaults] : {}}]
-    dict set v params [dict merge $defaults [dict get $v params]]
+    set v [dict merge {patch {} gate all verdict pass rule {} twin {} what {}} [dict get $vt $name]]
     foreach k [dict keys $v] {
-        if {$k ni {drawing params placement gate verdict rule twin what}} {
-            error "[dict get $d file]: variant $name: unknown key '$k'"
+        if {$k ni {patch gate verdict rule twin what}} {
+            error "$f: variant $name: unknown key '$k'"
         }
     }
-    if {[dict get $v gate] ni {all drc lvs geom}} { error "[dict get $d file]: variant $name: gate '[dict get $v gate]' is not drc, lvs, geom (or all)" }
-    if {[dict get $v verdict] ni {pass fail}} { error "[dict get $d file]: variant $name: verdict '[dict get $v verdict]' is not pass or fail" }
+    if {[dict get $v gate] ni {all drc lvs geom}} { error "$f: variant $name: gate '[dict get $v gate]' is not drc, lvs, geom (or all)" }
+    if {[dict get $v verdict] ni {pass fail}} { error "$f: variant $name: verdict '[dict get $v verdict]' is not pass or fail" }
+    if {($name eq "ok") != ([dict get $v patch] eq "")} {
+        error "$f: variant $name: [expr {$name eq "ok" ? "the cell itself takes no patch" : "a planted variant names its patch"}]"
+    }
     dict set v name $name
     return $v
 }

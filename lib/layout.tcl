@@ -23,8 +23,7 @@
 #   lay::ring x1 y1 x2 y2 ?t? ?mout?         p+ substrate tie ring (hv p+, contacts, Metal1)
 #   lay::tap x1 y1 x2 y2 ?mx?                p+ substrate tie island (latch-up ties)
 #   lay::array_roles placement ring fmt      grid cell -> {group instance} of an array
-#   lay::placement_check <sizing placement> <variant placement> rows cols
-#   lay::setup <root> <cell>                 a layout.tcl's start: variant, output folder, sizing
+#   lay::setup <root> <cell>                 a layout.tcl's start: output folder, sizing
 #
 # Units: um. The Magic grid is 5 nm; every coordinate handed to these procs must be on
 # it (checked: a value off the grid is an error, never rounded silently).
@@ -443,40 +442,17 @@ proc lay::array_roles {placement ring fmt} {
     return $roles
 }
 
-# A variant's placement must rearrange the sizing's (same rows, columns and number of
-# places per group: the netlist is unchanged). Returns "" when it does, else the reason.
-proc lay::placement_check {sizing variant rows cols} {
-    set want {}; set got {}
-    foreach row $sizing { foreach k $row { dict incr want $k } }
-    foreach row $variant { foreach k $row { dict incr got $k } }
-    if {[llength $variant] != $rows
-        || [lsort -unique [lmap row $variant {llength $row}]] ne $cols
-        || [lsort -stride 2 $want] ne [lsort -stride 2 $got]} {
-        return "placement {$variant} does not rearrange the sizing's {$sizing}"
-    }
-    return ""
-}
-
-# The common start of a cell's layout.tcl (batch Magic): the variant from $HOVRAT_VARIANT
-# (default ok, read through hovrat::variant), the output folder from $HOVRAT_OUT (default
-# build/<cell>/layout/<variant>), the sizing (<cell>::sizing: the cell's sizing.tcl must be
-# sourced), the variant's placement checked against the sizing's and put in its place;
-# the folder made, the cell's earlier .mag/.gds files removed, Magic's folder set to it.
-# Any failure: a message on stderr naming layout.tcl, exit 2. Returns dict
-# {variant name V variant-dict S sizing out folder}.
+# The common start of a cell's layout.tcl (batch Magic): the output folder from $HOVRAT_OUT
+# (default build/<cell>/layout/ok), the sizing (<cell>::sizing: the cell's sizing.tcl must be
+# sourced); the folder made, the cell's earlier .mag/.gds files removed, Magic's folder set
+# to it. A generator draws the cell only: a planted layout fault is a patch on a copy of
+# the cell's sources (tests/plant_layout.tcl). Any failure: a message on stderr naming
+# layout.tcl, exit 2. Returns dict {S sizing out folder}.
 proc lay::setup {root cell} {
-    set variant ok
-    if {[info exists ::env(HOVRAT_VARIANT)] && $::env(HOVRAT_VARIANT) ne ""} {
-        set variant $::env(HOVRAT_VARIANT)
-    }
-    if {[catch {hovrat::variant $cell $variant} V]} {
-        puts stderr "layout.tcl: $V"
-        exit 2
-    }
     if {[info exists ::env(HOVRAT_OUT)] && $::env(HOVRAT_OUT) ne ""} {
         set out [file normalize $::env(HOVRAT_OUT)]
     } else {
-        set out [file join $root build $cell layout $variant]
+        set out [file join $root build $cell layout ok]
     }
     if {[catch {hovrat::kitdir; ${cell}::sizing} S]} {
         puts stderr "layout.tcl: $S"
@@ -487,16 +463,5 @@ proc lay::setup {root cell} {
         file delete $f
     }
     cd $out
-    # the variant's placement replaces the sizing's when it has one (same rows and
-    # columns, same number of halves per unit: the netlist is unchanged)
-    if {[llength [dict get $V placement]]} {
-        set why [lay::placement_check [dict get $S placement] [dict get $V placement] \
-                     [dict get $S rows] [dict get $S cols]]
-        if {$why ne ""} {
-            puts stderr "layout.tcl: variant $variant: $why"
-            exit 2
-        }
-        dict set S placement [dict get $V placement]
-    }
-    return [dict create variant $variant V $V S $S out $out]
+    return [dict create S $S out $out]
 }

@@ -49,34 +49,29 @@ proc idiv::cell {} {
             nets   {roles {PO {DP OUTP} PA {AGND DP} NO {DN OUTN} NA {AGND DN} D {VSS}}}
             mirror vertical
         }
-        variant_defaults {extend 0.5 cutgap 0.17}
         variants {
-        ok              {drawing ok          params {}              placement {}
-                         gate all  verdict pass rule {} twin {}
+        ok               {patch {}
+                         gate all verdict pass rule {} twin {}
                          what {the cell}}
-        unit_long       {drawing unit_long   params {extend 0.5}    placement {}
-                         gate lvs  verdict fail rule {} twin unit_long_1step
+        unit_long        {patch tests/cases/idiv_unit_long.layout.patch
+                         gate lvs verdict fail rule {} twin unit_long_1step
                          what {XRPO8 (the axis unit of R_o P) drawn 0.5 um (10 %) longer than the netlist}}
-        unit_long_1step {drawing unit_long   params {extend 0.01}   placement {}
-                         gate lvs  verdict fail rule {} twin unit_long
+        unit_long_1step  {patch tests/cases/idiv_unit_long_1step.layout.patch
+                         gate lvs verdict fail rule {} twin unit_long
                          what {XRPO8 drawn one 10 nm step longer (LVS compares l exactly)}}
-        spacing_cut     {drawing spacing_cut params {cutgap 0.17}   placement {}
-                         gate drc  verdict fail rule M1.b twin spacing_at_rule
+        spacing_cut      {patch tests/cases/idiv_spacing_cut.layout.patch
+                         gate drc verdict fail rule M1.b twin spacing_at_rule
                          what {two Metal1 tabs of divider P and N nets 0.17 um apart, M1.b - 0.01 um}}
-        spacing_at_rule {drawing spacing_cut params {cutgap 0.18}   placement {}
-                         gate drc  verdict pass rule {} twin spacing_cut
+        spacing_at_rule  {patch tests/cases/idiv_spacing_at_rule.layout.patch
+                         gate drc verdict pass rule {} twin spacing_cut
                          what {the same tabs exactly 0.18 um apart}}
-        no_dummy        {drawing no_dummy    params {}              placement {}
+        no_dummy         {patch tests/cases/idiv_no_dummy.layout.patch
                          gate geom verdict fail rule {} twin placement_flip
                          what {end dummy XRD2 (top row, right end) left out}}
-        placement_swap  {drawing ok          params {}
-                         placement {{PO NA NO PA NO PO NA PA NA PA NA PA NO PO NO PO NO PO NO PA NA PA NA PA NA PO NO PA NO PO NA}
-                                    {PA NO PO NA PO NO PA NA PA NA PA NA PO NO PO NO PO NO PO NA PA NA PA NA PA NO PO NA PO NO PA}}
+        placement_swap   {patch tests/cases/idiv_placement_swap.layout.patch
                          gate geom verdict fail rule {} twin placement_flip
                          what {top row's first two places swapped (NA and PO): the mirror symmetry and the PO and NA centroids broken}}
-        placement_flip  {drawing ok          params {}
-                         placement {{PA NO PO NA PO NO PA NA PA NA PA NA PO NO PO NO PO NO PO NA PA NA PA NA PA NO PO NA PO NO PA}
-                                    {NA PO NO PA NO PO NA PA NA PA NA PA NO PO NO PO NO PO NO PA NA PA NA PA NA PO NO PA NO PO NA}}
+        placement_flip   {patch tests/cases/idiv_placement_flip.layout.patch
                          gate geom verdict pass rule {} twin placement_swap
                          what {the placement's rows exchanged (P and N trade places): still mirror-symmetric, every centroid on the axis}}
     }

@@ -4,20 +4,13 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         cells/idiv/layout.tcl
 #
-# env HOVRAT_VARIANT  the layout variant (default ok), from cells/idiv/cell.tcl (variants):
-#     ok               the cell
-#     unit_long        XRPO8 drawn `extend` (0.5 um) longer than the netlist    (LVS must fail)
-#     unit_long_1step  XRPO8 drawn 0.01 um longer: LVS fails too (l compared exactly)
-#     spacing_cut      two Metal1 tabs on a P and an N net 0.17 um apart (M1.b) (DRC must fail)
-#     spacing_at_rule  the same tabs 0.18 um apart                              (DRC, LVS pass)
-#     no_dummy         end dummy XRD2 left out                                  (geometry fails)
-#     placement_swap, placement_flip   drawn from the variant's placement, chains re-derived
-# env HOVRAT_OUT      output folder (default build/idiv/layout/<variant>)
-# Writes HOVRAT_OUT/idiv.gds and the .mag files; top cell idiv.
+# env HOVRAT_OUT      output folder (default build/idiv/layout/ok)
+# Writes HOVRAT_OUT/idiv.gds and the .mag files; top cell idiv. It draws the cell only;
+# the planted layout faults are patches on a copy (cell.tcl variants).
 #
 # Every size comes from idiv::sizing (w_r l_r unit, rows cols ends, placement, gx gy px py);
-# the instances, their nets and places from idiv::units of the (variant's) placement, so the
-# chains follow the placement drawn.
+# the instances, their nets and places from idiv::units of the placement, so the chains
+# follow the placement drawn.
 #
 # Floorplan (um; the cell's lower-left corner is the origin, its edges on the 0.5 um grid):
 #
@@ -85,7 +78,6 @@ source [file join $root lib layout.tcl]
 source [file join $root cells idiv sizing.tcl]
 
 set L [lay::setup $root idiv]
-set variant [dict get $L variant]; set V [dict get $L V]
 set S [dict get $L S]; set out [dict get $L out]
 # the generator's cells of an earlier run (lay::setup clears the MOS ones only)
 foreach f [glob -nocomplain -directory $out rppd_*.mag] { file delete $f }
@@ -93,8 +85,6 @@ foreach f [glob -nocomplain -directory $out rppd_*.mag] { file delete $f }
 namespace eval idv {
     namespace path ::lay
     variable S
-    variable V
-    variable drawing
     variable P {}        ;# the plan: lattice, heads, nets, segments, rows
     # drawing constants (um)
     variable hn    1.40  ;# node height, from the head's Metal2 pad inner edge
@@ -116,8 +106,6 @@ namespace eval idv {
     variable outl  11.50
 }
 set idv::S $S
-set idv::V $V
-set idv::drawing [dict get $V drawing]
 
 # onto the 5 nm drawing grid (sums of grid values drift by 1e-12)
 proc idv::gr {v} { return [expr {round($v / 0.005) * 0.005}] }
@@ -153,7 +141,7 @@ proc idv::walk {places} {
     return $out
 }
 
-# Units, heads and nets of the (variant's) placement. Sets in P:
+# Units, heads and nets of the placement. Sets in P:
 #   units  inst -> {n1 n2 row col role}
 #   heads  "r,c,s" -> {net inst}             (dummies: VSS)
 #   nets   net -> list of heads "r,c,s"
@@ -325,7 +313,7 @@ proc idv::plan_segments {} {
 # The half of column c's lane (-1 left, 1 right) the riser of the head in M of the unit in
 # row r takes: divider P's heads the left half, N's the right one, so that a link of P and
 # its mirror image in N (the rows exchanged) have the same length; a column whose two units
-# belong to one divider (a variant's placement) the upper head left, the lower one right.
+# belong to one divider the upper head left, the lower one right.
 proc idv::mhalf {r c} {
     variable P
     set h [dict get $P heads]
@@ -637,23 +625,13 @@ proc idv::plan_y {} {
 # The units with their nodes; the dummies' Metal1 ties.
 proc idv::draw_units {} {
     variable P
-    variable V
-    variable drawing
     set w [lat w]; set l [lat l]
-    set long {}
-    if {$drawing eq "unit_long"} { set long XRPO8 }
     lassign [dict get $P ring] RX1 RY1 RX2 RY2
     set bodies {}
     dict for {inst u} [dict get $P units] {
         lassign $u n1 n2 r c role
-        if {$drawing eq "no_dummy" && $inst eq "XRD2"} continue
-        set li $l
-        if {$inst eq $long} {
-            set li [gr [expr {$l + [dict get $V params extend]}]]
-            if {abs($li - $l) < 0.004} { error "unit_long: extend draws no longer unit" }
-        }
         set x [cx $c]; set y [ry $r]
-        rppd $inst $w $li $x $y
+        rppd $inst $w $l $x $y
         lappend bodies [list [expr {$x - $w / 2.0}] [expr {$y - [g $inst hp]}] [expr {$x + $w / 2.0}] [expr {$y + [g $inst hp]}]]
         foreach s {1 -1} {
             node $inst $x $y $s
@@ -884,35 +862,6 @@ proc idv::draw_periphery {} {
     edge_pin VSS metal1 bottom [gr [expr {$RX1 + 4.0}]] $bbox 0.5 1.0 1.0
 }
 
-# Fault: two Metal1 tabs from the top heads of two neighbouring row-1 units, one on a net
-# of divider P, the other of N, meeting in their column gap `cutgap` apart (M1.b 0.18 um).
-proc idv::draw_tabs {} {
-    variable P
-    variable V
-    set gap [dict get $V params cutgap]
-    set heads [dict get $P heads]
-    set ax [expr {([lat cols] - 1) / 2}]
-    set best ""
-    for {set d 0} {$d <= [lat cols]} {incr d} {
-        foreach c [list [expr {$ax + $d}] [expr {$ax - $d - 1}]] {
-            if {$c < 0 || $c + 1 >= [lat cols]} continue
-            set a [lindex [dict get $heads 1,$c,t] 0]; set b [lindex [dict get $heads 1,[expr {$c + 1}],t] 0]
-            set da [divider $a]; set db [divider $b]
-            if {$da ne "" && $db ne "" && $da ne $db} { set best $c; break }
-        }
-        if {$best ne ""} break
-    }
-    if {$best eq ""} { error "spacing_cut: no P/N pair of top heads side by side" }
-    set c $best
-    set ia [lindex [dict get $heads 1,$c,t] 1]; set ib [lindex [dict get $heads 1,[expr {$c + 1}],t] 1]
-    set y [ry 1]
-    set ya [gr [expr {$y + [g $ia m1in]}]]; set yb [gr [expr {$y + [g $ia m1out]}]]
-    set xm [gxc $c]
-    rect metal1 [gr [expr {[cx $c] + [g $ia m1hx] - 0.1}]] $ya [gr [expr {$xm - $gap / 2.0}]] $yb
-    rect metal1 [gr [expr {$xm + $gap / 2.0}]] $ya [gr [expr {[cx [expr {$c + 1}]] - [g $ib m1hx] + 0.1}]] $yb
-    dict set P tabs [list $c $ia $ib]
-}
-
 # The divider (P or N) a net belongs to, "" for AGND and VSS.
 proc idv::divider {net} {
     if {[regexp {^(DP|OUTP|PO|PA)} $net]} { return P }
@@ -922,7 +871,6 @@ proc idv::divider {net} {
 
 proc idv::draw_all {} {
     variable P
-    variable drawing
     plan_lattice
     plan_nets
     plan_segments
@@ -932,7 +880,6 @@ proc idv::draw_all {} {
     draw_units
     draw_routes
     draw_periphery
-    if {$drawing eq "spacing_cut"} { draw_tabs }
     # EXTBlock: one rectangle over every unit's poly, 0.2 um (x) and 0.18 um (y) beyond it
     set bs [dict get $P bodies]
     set x1 [tcl::mathfunc::min {*}[lmap b $bs {lindex $b 0}]]
@@ -953,8 +900,8 @@ if {[catch {
         if {abs($a - $b) > 0.001} { error "cell box {$got} is not the planned {$bbox}" }
     }
 } msg]} {
-    puts stderr "layout.tcl ($variant): $msg\n$::errorInfo"
+    puts stderr "layout.tcl: $msg\n$::errorInfo"
     exit 1
 }
-puts "idiv ($variant): [lindex $got 2] x [lindex $got 3] um"
+puts "idiv: [lindex $got 2] x [lindex $got 3] um"
 quit -noprompt

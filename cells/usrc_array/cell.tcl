@@ -20,52 +20,35 @@ proc usrc_array::cell {} {
         geom [dict create \
             sizing {w w_s l l_s rows rows cols cols ring ring placement placement} \
             nets   [dict create ground VSS mirror UMIRR cascode UCAS reference R pairs $pairs]] \
-        variant_defaults {missize 0.10 cutgap 0.17 strapgap 0} \
         variants {
-        ok              {drawing ok          params {}               placement {}
-                         gate all  verdict pass rule {} twin {}
+        ok               {patch {}
+                         gate all verdict pass rule {} twin {}
                          what {the cell}}
-        unit_wide       {drawing unit_wide   params {missize 0.10}   placement {}
-                         gate lvs  verdict fail rule {} twin unit_wide_1step
+        unit_wide        {patch tests/cases/usrc_array_unit_wide.layout.patch
+                         gate lvs verdict fail rule {} twin unit_wide_1step
                          what {XMU1_1 (one half of unary unit U1) drawn 10 % wider than the netlist}}
-        unit_wide_1step {drawing unit_wide   params {missize 0.0011} placement {}
-                         gate lvs  verdict fail rule {} twin unit_wide
+        unit_wide_1step  {patch tests/cases/usrc_array_unit_wide_1step.layout.patch
+                         gate lvs verdict fail rule {} twin unit_wide
                          what {XMU1_1 drawn one 10 nm W step wider (LVS compares W exactly)}}
-        gate_short      {drawing gate_short  params {strapgap 0}     placement {}
-                         gate lvs  verdict fail rule {} twin gate_gap
+        gate_short       {patch tests/cases/usrc_array_gate_short.layout.patch
+                         gate lvs verdict fail rule {} twin gate_gap
                          what {gate lines of T1 and T2 strapped in Metal1 (Via1 from their Metal2 risers)}}
-        gate_gap        {drawing gate_short  params {strapgap 0.18}  placement {}
-                         gate lvs  verdict pass rule {} twin gate_short
+        gate_gap         {patch tests/cases/usrc_array_gate_gap.layout.patch
+                         gate lvs verdict pass rule {} twin gate_short
                          what {the same strap cut by a 0.18 um gap (M1.b): no short, DRC clean}}
-        spacing_cut     {drawing spacing_cut params {cutgap 0.17}    placement {}
-                         gate drc  verdict fail rule M1.b twin spacing_at_rule
+        spacing_cut      {patch tests/cases/usrc_array_spacing_cut.layout.patch
+                         gate drc verdict fail rule M1.b twin spacing_at_rule
                          what {two Metal1 tabs in an array column gap 0.17 um apart, M1.b - 0.01 um}}
-        spacing_at_rule {drawing spacing_cut params {cutgap 0.18}    placement {}
-                         gate drc  verdict pass rule {} twin spacing_cut
+        spacing_at_rule  {patch tests/cases/usrc_array_spacing_at_rule.layout.patch
+                         gate drc verdict pass rule {} twin spacing_cut
                          what {the same tabs exactly 0.18 um apart}}
-        no_dummy        {drawing no_dummy    params {}               placement {}
+        no_dummy         {patch tests/cases/usrc_array_no_dummy.layout.patch
                          gate geom verdict fail rule {} twin placement_mirror
                          what {ring dummy XMD2 left out}}
-        placement_mirror {drawing ok         params {}
-                         placement {{B2 U12 U4 U10 U7 U2 U14 R}
-                                    {B3 U9 U15 B3 B2 U11 U6 B1}
-                                    {B3 U3 B3 B2 B0 U13 U1 B3}
-                                    {B3 U8 B2 B1 B3 R U5 B3}
-                                    {B3 U5 R B3 B1 B2 U8 B3}
-                                    {B3 U1 U13 B0 B2 B3 U3 B3}
-                                    {B1 U6 U11 B2 B3 U15 U9 B3}
-                                    {R U14 U2 U7 U10 U4 U12 B2}}
+        placement_mirror {patch tests/cases/usrc_array_placement_mirror.layout.patch
                          gate geom verdict pass rule {} twin placement_swap
                          what {the placement's mirror image (every row reversed): every unit still on the common centroid}}
-        placement_swap  {drawing ok          params {}
-                         placement {{U14 R U2 U7 U10 U4 U12 B2}
-                                    {B1 U6 U11 B2 B3 U15 U9 B3}
-                                    {B3 U1 U13 B0 B2 B3 U3 B3}
-                                    {B3 U5 R B3 B1 B2 U8 B3}
-                                    {B3 U8 B2 B1 B3 R U5 B3}
-                                    {B3 U3 B3 B2 B0 U13 U1 B3}
-                                    {B3 U9 U15 B3 B2 U11 U6 B1}
-                                    {B2 U12 U4 U10 U7 U2 U14 R}}
+        placement_swap   {patch tests/cases/usrc_array_placement_swap.layout.patch
                          gate geom verdict fail rule {} twin placement_mirror
                          what {top row's first two places swapped (R and U14): the R and U14 centroids leave the centre}}
     } \

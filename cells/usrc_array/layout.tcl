@@ -4,20 +4,9 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         cells/usrc_array/layout.tcl
 #
-# env HOVRAT_VARIANT  the layout variant (default ok), from cells/{c}/cell.tcl (variants)
-#                     (the one table of variants, also read by flow/geomcheck.tcl):
-#     ok               the cell
-#     unit_wide        XMU1_1 drawn 10 % wider than the netlist             (LVS must fail)
-#     unit_wide_1step  XMU1_1 drawn one 10 nm step wider                    (LVS must fail)
-#     gate_short       gate lines of T1 and T2 strapped in Metal1           (LVS must fail)
-#     gate_gap         the same strap cut by a 0.18 um gap (M1.b)           (LVS, DRC pass)
-#     spacing_cut      two Metal1 tabs in the array 0.17 um apart (M1.b)    (DRC must fail)
-#     spacing_at_rule  the same tabs exactly 0.18 um apart                  (DRC must pass)
-#     no_dummy         ring dummy XMD2 left out                             (geometry must fail)
-#     placement_mirror the placement's mirror image, common centroid        (geometry must pass)
-#     placement_swap   two places of R and U14 swapped                      (geometry must fail)
-# env HOVRAT_OUT      output folder (default build/usrc_array/layout/<variant>)
-# Writes HOVRAT_OUT/usrc_array.gds and the .mag files; top cell usrc_array.
+# env HOVRAT_OUT      output folder (default build/usrc_array/layout/ok)
+# Writes HOVRAT_OUT/usrc_array.gds and the .mag files; top cell usrc_array. It draws the
+# cell only; the planted layout faults are patches on a copy (cell.tcl variants).
 #
 # Every size comes from usrc_array::sizing (w_s l_s unit half, w_c l_c cascode, w_sw l_sw
 # switch, rows cols ring, placement, gx gy px py); instance names follow
@@ -74,19 +63,14 @@ source [file join $root lib layout.tcl]
 source [file join $root cells usrc_array sizing.tcl]
 
 set L [lay::setup $root usrc_array]
-set variant [dict get $L variant]; set V [dict get $L V]
 set S [dict get $L S]; set out [dict get $L out]
 
 namespace eval ua {
     namespace path ::lay
     variable S
-    variable V
-    variable drawing
     variable P {}        ;# plan: positions and tracks
 }
 set ua::S $S
-set ua::V $V
-set ua::drawing [dict get $V drawing]
 
 # ------------------------------------------------------------------ helpers
 # x or y rounded up to the 0.5 um pin grid
@@ -148,29 +132,16 @@ proc ua::A {k} { variable P; return [dict get $P arr $k] }
 proc ua::draw_array {} {
     variable S
     variable P
-    variable V
-    variable drawing
     set nr [A nr]; set nc [A nc]
     set w [A w]; set l [A l]; set hx [A hx]
     lassign [A ring] RX1 RY1 RX2 RY2
     set roles [array_roles [dict get $S placement] 1 XM%s_%d]
-    set skip [expr {$drawing eq "no_dummy" ? "XMD2" : ""}]
-    set wide {}
-    if {$drawing eq "unit_wide"} { set wide XMU1_1 }
     set rises {}
     dict for {rc role} $roles {
         lassign [split $rc ,] r c
         lassign $role grp inst
-        if {$inst eq $skip} continue
         set x [ax $c]; set y [ay $r]
-        set wi $w
-        if {$inst eq $wide} {
-            # wider than the netlist by missize, rounded to the generator's 10 nm W step,
-            # grown about its centre (its stubs and plates follow its own geometry)
-            set wi [expr {round($w * (1.0 + [dict get $V params missize]) / 0.01) * 0.01}]
-            if {abs($wi - $w) < 0.005} { error "unit_wide: missize draws no wider device" }
-        }
-        mos $inst $wi $l $x $y
+        mos $inst $w $l $x $y
         if {$grp eq "D"} {
             if {$r == 0} {
                 dummy_frame $inst bottom $RY1
@@ -233,15 +204,6 @@ proc ua::draw_array {} {
         rect metal2 [expr {$xv - 0.5}] [expr {$ylo - 0.25}] [expr {$xv + 0.5}] [expr {$RY2 + 0.6}]
         lappend rises [list UMIRR $xv $RY2 wide]
     }
-    # fault: two Metal1 tabs in the column gap right of active column 3, 1.5 um above the
-    # mid-height of an active row (clear of the stubs and the UMIRR lines)
-    if {$drawing eq "spacing_cut"} {
-        set xa [expr {[ax 3] + $hx}]
-        set yt [expr {[ay 5] + 1.5}]
-        set g [dict get $V params cutgap]
-        rect metal1 [expr {$xa + 2.5}] $yt [expr {$xa + 3.0}] [expr {$yt + 1.0}]
-        rect metal1 [gr [expr {$xa + 3.0 + $g}]] $yt [gr [expr {$xa + 3.5 + $g}]] [expr {$yt + 1.0}]
-    }
     return $rises
 }
 
@@ -276,8 +238,6 @@ proc ua::sw_list {} {
 proc ua::draw_all {} {
     variable S
     variable P
-    variable V
-    variable drawing
     array_plan
     lassign [A ring] RX1 RY1 RX2 RY2
     set rises [draw_array]
@@ -405,7 +365,7 @@ proc ua::draw_all {} {
     set yCtop [dict get $TC DN]
 
     # ---- the outer ring and the cell's box (edges on the pin grid)
-    set ystrap [expr {$yCtop + 1.5}]       ;# the fault's strap row (gate_short)
+    set ystrap [expr {$yCtop + 1.5}]       ;# a spare Metal1 row above the cascode gates
     set YT [expr {[up5 [expr {$ystrap + 1.0 + 1.0}]] - 1.0}]   ;# inner top edge
     set RM [A RM]
     set bbox [list 0.0 0.0 [expr {$RX2 + $RM}] [expr {$YT + $RM}]]
@@ -440,21 +400,6 @@ proc ua::draw_all {} {
     foreach nn {OUTP OUTN DP DN} { edge_pin $nn metal3 right [dict get $TC $nn] $bbox }
     edge_pin VSS metal1 bottom [gr [expr {$RX1 + 4.0}]] $bbox 0.5 1.0 1.0
 
-    # ---- fault: the gate lines of T1 and T2 strapped in Metal1 (Via1 from the risers),
-    # passing under the T1B riser; strapgap > 0 cuts it between T1B and T2
-    if {$drawing eq "gate_short"} {
-        set x1 [dict get $pinx T1]; set x2 [dict get $pinx T2]; set xb [dict get $pinx T1B]
-        via via1 $x1 $ystrap h v
-        via via1 $x2 $ystrap h v
-        set gap [dict get $V params strapgap]
-        if {$gap <= 0} {
-            rect metal1 $x1 [expr {$ystrap - 0.15}] $x2 [expr {$ystrap + 0.15}]
-        } else {
-            set xm [expr {($xb + $x2) / 2.0}]
-            rect metal1 $x1 [expr {$ystrap - 0.15}] [gr [expr {$xm - $gap / 2.0}]] [expr {$ystrap + 0.15}]
-            rect metal1 [gr [expr {$xm + $gap / 2.0}]] [expr {$ystrap - 0.15}] $x2 [expr {$ystrap + 0.15}]
-        }
-    }
     return $bbox
 }
 
@@ -468,8 +413,8 @@ if {[catch {
         if {abs($a - $b) > 0.001} { error "cell box {$got} is not the planned {$bbox}" }
     }
 } msg]} {
-    puts stderr "layout.tcl ($variant): $msg\n$::errorInfo"
+    puts stderr "layout.tcl: $msg\n$::errorInfo"
     exit 1
 }
-puts "usrc_array ($variant): [lindex $got 2] x [lindex $got 3] um"
+puts "usrc_array: [lindex $got 2] x [lindex $got 3] um"
 quit -noprompt

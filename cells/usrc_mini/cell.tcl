@@ -14,28 +14,21 @@
 #   plots      (optional) the datasheet plots, cells/<cell>/plots/<name>.tcl (flow/plot.tcl)
 #   conditions the conditions read from the deck that ran (flow/sim.tcl): condition ->
 #              the bench deck element whose `dc` value it is (bias.sp, the decks)
-#   variants   the layout variants, the cell (ok) and its planted faults, one table read by
-#              layout.tcl (what to draw), the Makefile (which gate each fault's result is
-#              made by) and flow/geomcheck.tcl (the placement the drawing must follow);
-#              hovrat::variant fills in the defaults. Per variant:
-#                drawing    the drawing that carries the fault (layout.tcl branches on it)
-#                params     drawing sizes, merged over variant_defaults (um):
-#                             missize  relative W growth of XMA1 (drawing missized)
-#                             cutgap   gap of the two Metal1 tabs (drawing spacing_cut;
-#                                      M1.b is 0.18)
-#                             sliver   width of the isolated GatPoly stripe (drawing
-#                                      feol_sliver; Gat.a 0.13 in the kit deck
-#                                      rule_decks/feol/5_8_gatpoly.drc)
-#                placement  the array placement drawn, rows of unit names with the top
-#                           active row first (the form of `placement` in sizing.tcl); {}
-#                           draws and checks the sizing's own
+#   variants   the layout variants: the cell (ok) and its planted layout faults with their
+#              just-inside twins, read by the Makefile (make variants: which gate each
+#              result is made by) and the spec items. The cell's generator draws the cell
+#              only; each planted variant is a patch that tests/plant_layout.tcl applies to a
+#              copy of the cell's sources (layout.tcl, sizing.tcl), whose first lines say
+#              it is a deliberate test change. Per variant:
+#                patch      the patch (repo-relative, tests/cases/<cell>_<variant>.layout.patch);
+#                           {} for ok
 #                gate       the gate that must catch the fault: drc, lvs, geom; all: the cell
 #                verdict    what that gate must say: fail for a fault, pass for a twin
 #                rule       the DRC rule that must fire (gate drc, verdict fail), else {}
 #                twin       the fault's just-inside twin (or the twin's fault), {} if none
 #                what       one line
 #              The tests keep their own copy of the expectations (tests/test_drc_lvs.tcl,
-#              tests/test_geom_extract.tcl): this table says what is drawn, the tests what
+#              tests/test_geom_extract.tcl): the patch says what is drawn, the tests what
 #              must happen.
 #   geom       what the geometry check (flow/geomcheck.tcl) needs of the unit-source array:
 #                sizing  the sizing-dict keys of the unit device W, L, the active rows and
@@ -63,39 +56,38 @@ proc usrc_mini::cell {} {
             nets   {ground VSS mirror UMIRR cascode UCAS reference R
                     pairs {A {DA DAB} B {DB DBB}}}
         }
-        variant_defaults {missize 0.10 cutgap 0.17 sliver 0.13}
         variants {
-        ok              {drawing ok          params {}              placement {}
-                         gate all  verdict pass rule {} twin {}
+        ok               {patch {}
+                         gate all verdict pass rule {} twin {}
                          what {the cell}}
-        gate_short      {drawing gate_short  params {}              placement {}
-                         gate lvs  verdict fail rule {} twin {}
+        gate_short       {patch tests/cases/usrc_mini_gate_short.layout.patch
+                         gate lvs verdict fail rule {} twin {}
                          what {DA and DAB strapped together in Metal1}}
-        spacing_cut     {drawing spacing_cut params {cutgap 0.17}   placement {}
-                         gate drc  verdict fail rule M1.b twin spacing_at_rule
+        spacing_cut      {patch tests/cases/usrc_mini_spacing_cut.layout.patch
+                         gate drc verdict fail rule M1.b twin spacing_at_rule
                          what {two Metal1 tabs 0.17 um apart, M1.b - 0.01 um}}
-        spacing_at_rule {drawing spacing_cut params {cutgap 0.18}   placement {}
-                         gate drc  verdict pass rule {} twin spacing_cut
+        spacing_at_rule  {patch tests/cases/usrc_mini_spacing_at_rule.layout.patch
+                         gate drc verdict pass rule {} twin spacing_cut
                          what {the same tabs exactly 0.18 um apart}}
-        feol_sliver     {drawing feol_sliver params {sliver 0.125}  placement {}
-                         gate drc  verdict fail rule Gat.a twin feol_at_rule
+        feol_sliver      {patch tests/cases/usrc_mini_feol_sliver.layout.patch
+                         gate drc verdict fail rule Gat.a twin feol_at_rule
                          what {isolated GatPoly stripe 0.125 um wide, Gat.a - one 5 nm step}}
-        feol_at_rule    {drawing feol_sliver params {sliver 0.13}   placement {}
-                         gate drc  verdict pass rule {} twin feol_sliver
+        feol_at_rule     {patch tests/cases/usrc_mini_feol_at_rule.layout.patch
+                         gate drc verdict pass rule {} twin feol_sliver
                          what {the same stripe exactly 0.13 um wide}}
-        no_dummy        {drawing no_dummy    params {}              placement {}
+        no_dummy         {patch tests/cases/usrc_mini_no_dummy.layout.patch
                          gate geom verdict fail rule {} twin placement_mirror
                          what {ring dummy XMD2 left out}}
-        missized        {drawing missized    params {missize 0.10}  placement {}
-                         gate lvs  verdict fail rule {} twin missized_1step
+        missized         {patch tests/cases/usrc_mini_missized.layout.patch
+                         gate lvs verdict fail rule {} twin missized_1step
                          what {XMA1 drawn 10 % wider than the netlist}}
-        missized_1step  {drawing missized    params {missize 0.0011} placement {}
-                         gate lvs  verdict fail rule {} twin missized
+        missized_1step   {patch tests/cases/usrc_mini_missized_1step.layout.patch
+                         gate lvs verdict fail rule {} twin missized
                          what {XMA1 drawn one 10 nm step wider}}
-        placement_swap  {drawing ok          params {}              placement {{R A B R} {R A B R}}
+        placement_swap   {patch tests/cases/usrc_mini_placement_swap.layout.patch
                          gate geom verdict fail rule {} twin placement_mirror
                          what {array drawn R A B R / R A B R: A left of B in both rows, no common centroid}}
-        placement_mirror {drawing ok         params {}              placement {{R B A R} {R A B R}}
+        placement_mirror {patch tests/cases/usrc_mini_placement_mirror.layout.patch
                          gate geom verdict pass rule {} twin placement_swap
                          what {array drawn R B A R / R A B R: the mirror image, still common centroid}}
     }

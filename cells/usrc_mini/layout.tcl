@@ -3,21 +3,9 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         cells/usrc_mini/layout.tcl
 #
-# env HOVRAT_VARIANT  the layout variant (default ok), from cells/{c}/cell.tcl (variants)
-#                     (the one table of variants, also read by flow/geomcheck.tcl):
-#     ok               the cell
-#     gate_short       DA and DAB strapped together in Metal1          (LVS must fail)
-#     spacing_cut      two Metal1 tabs 0.17 um apart, M1.b - 0.01 um   (DRC must fail)
-#     spacing_at_rule  the same tabs exactly 0.18 um apart             (DRC must pass)
-#     feol_sliver      isolated GatPoly stripe 0.125 um wide, Gat.a 0.13 (DRC must fail)
-#     feol_at_rule     the same stripe exactly 0.13 um wide            (DRC must pass)
-#     no_dummy         ring dummy XMD2 left out                        (geometry must fail)
-#     missized         XMA1 drawn 10 % wider than the netlist          (LVS must fail)
-#     missized_1step   XMA1 drawn one 10 nm step wider                 (LVS must fail)
-#     placement_swap   array R A B R / R A B R, no common centroid     (geometry must fail)
-#     placement_mirror array R B A R / R A B R, common centroid        (geometry must pass)
-# env HOVRAT_OUT      output folder (default build/usrc_mini/layout/<variant>)
-# Writes HOVRAT_OUT/usrc_mini.gds and the .mag files; top cell usrc_mini.
+# env HOVRAT_OUT      output folder (default build/usrc_mini/layout/ok)
+# Writes HOVRAT_OUT/usrc_mini.gds and the .mag files; top cell usrc_mini. It draws the cell
+# only; the planted layout faults are patches on a copy (cell.tcl variants).
 #
 # Floorplan (um, origin = centre of array device row 0 / column 0):
 #
@@ -51,22 +39,12 @@ source [file join $root lib layout.tcl]
 source [file join $root cells usrc_mini sizing.tcl]
 
 set L [lay::setup $root usrc_mini]
-set variant [dict get $L variant]; set V [dict get $L V]
 set S [dict get $L S]; set out [dict get $L out]
 
 namespace eval lay {
     variable S
-    variable variant    ;# the drawing (cell.tcl variants), not the variant's name
-    variable missize
-    variable cutgap
-    variable sliver
     variable G {}   ;# device geometry per instance
 }
-# the variant's drawing and sizes (its placement is in S: lay::setup)
-set lay::variant [dict get $V drawing]
-set lay::missize [dict get $V params missize]
-set lay::cutgap [dict get $V params cutgap]
-set lay::sliver [dict get $V params sliver]
 set lay::S $S
 
 # The drawing primitives (lay::rect, via, stack, pin, mos, g, dummy_frame, ring,
@@ -147,8 +125,6 @@ proc lay::active_wiring {inst down ys tracky A} {
 
 proc lay::draw_array {} {
     variable S
-    variable variant
-    variable missize
     set A [array_geometry]
     set roles [roles]
     set w [dict get $A w]; set l [dict get $A l]
@@ -163,26 +139,13 @@ proc lay::draw_array {} {
     set ring [dict create x1 [expr {-[dict get $A hx] - 1.2}] y1 [expr {-[dict get $A hy] - 1.2}] \
         x2 [expr {($nc - 1) * $px + [dict get $A hx] + 1.2}] y2 [expr {($nr - 1) * $py + [dict get $A hy] + 1.2}]]
     dict set A ring $ring
-    # fault variants that touch the array
-    set skip {}
-    if {$variant eq "no_dummy"} { set skip XMD2 }   ;# top row, second column
-    set wide {}
-    if {$variant eq "missized"} { set wide XMA1 }
     set rlo [dict get $S ring]                       ;# lower active row
     set xs {}
     dict for {rc role} $roles {
         lassign [split $rc ,] r c
         lassign $role kind inst
-        if {$inst in $skip} continue
         set x [expr {$c * $px}]; set y [expr {$r * $py}]
-        set wi $w
-        if {$inst in $wide} {
-            # wider than the netlist by missize (10 %); grown away from the middle row gap
-            # so that the routing there is unchanged (drain stub at the row's height)
-            set wi [expr {round($w * (1.0 + $missize) / 0.01) * 0.01}]
-            set y [expr {$y + ($r == $rlo ? -1 : 1) * ($wi - $w) / 2.0}]
-        }
-        mos $inst $wi $l $x $y
+        mos $inst $w $l $x $y
         if {$kind eq "D"} {
             dummy_wiring $inst $r $c $A $ring
         } else {
@@ -231,7 +194,6 @@ proc lay::periph_dev {inst w l x y dnet snet T endsvar} {
 # switch gates on Metal1 pads above each switch.
 proc lay::draw_periphery {A x0} {
     variable S
-    variable variant
     set ym [dict get $A ym]
     set wc [dict get $S w_c]; set lc [dict get $S l_c]
     set ww [dict get $S w_sw]; set lw [dict get $S l_sw]
@@ -284,12 +246,6 @@ proc lay::draw_periphery {A x0} {
     pin UMIRR metal3 [expr {$xu + 1.0}] [expr {$y - 0.15}] [expr {$xu + 1.5}] [expr {$y + 0.15}]
     set gy [g $first gtop]
     pin UCAS metal1 [expr {[g $first x] - 0.25}] [expr {$gy - 0.08}] [expr {[g $first x] + 0.25}] [expr {$gy + 0.08}]
-    # fault: DA and DAB gate pads shorted by a Metal1 strap
-    if {$variant eq "gate_short"} {
-        lassign [dict get $gpads DA] xa ya
-        lassign [dict get $gpads DAB] xb yb
-        rect metal1 $xa [expr {$ya - 0.1}] $xb [expr {$yb + 0.1}]
-    }
     return $xend
 }
 
@@ -311,30 +267,13 @@ if {[catch {
     lay::pin VSS metal1 [dict get $ring x1] [expr {[dict get $ring y1] - 0.6}] \
                         [expr {[dict get $ring x1] + 2.0}] [dict get $ring y1]
 
-    # fault: two Metal1 tabs below the ring, 0.17 um apart (M1.b is 0.18 um)
-    if {$lay::variant eq "spacing_cut"} {
-        set y0 [expr {[dict get $ring y1] - 0.6}]
-        set xt [expr {[dict get $ring x1] + 4.0}]
-        set xt2 [expr {$xt + 0.5 + $lay::cutgap}]
-        lay::rect metal1 $xt [expr {$y0 - 1.0}] [expr {$xt + 0.5}] $y0
-        lay::rect metal1 $xt2 [expr {$y0 - 1.0}] [expr {$xt2 + 0.5}] $y0
-    }
-    # fault: an isolated GatPoly stripe below the ring, sliver um wide and 2 um long
-    # (Gat.a: min. GatPoly width 0.13 um; 2 x 0.125 = 0.25 um2 is above the Gat.e area
-    # rule 0.09 um2; 0.6 um clear of the ring's p+ Activ, Gat.d is 0.07 um; no gate, so
-    # no antenna ratio)
-    if {$lay::variant eq "feol_sliver"} {
-        set y0 [expr {[dict get $ring y1] - 0.6}]
-        set xs [expr {[dict get $ring x1] + 8.0}]
-        lay::rect poly $xs [expr {$y0 - 2.6}] [expr {$xs + $lay::sliver}] [expr {$y0 - 0.6}]
-    }
 } msg]} {
-    puts stderr "layout.tcl ($variant): $msg\n$::errorInfo"
+    puts stderr "layout.tcl: $msg\n$::errorInfo"
     exit 1
 }
 
 select top cell
-puts "usrc_mini ($variant): [box values] um"
+puts "usrc_mini: [box values] um"
 # GDS first (a drc check before gds write dropped layers, kit-notes), then the .mag files
 gds write [file join $out usrc_mini.gds]
 writeall force
