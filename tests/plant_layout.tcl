@@ -10,14 +10,12 @@
 # geometry check, which reads the copy's sizing (a placement patch changes both alike).
 # A patch must say in its first three lines that it is a deliberate test change and what
 # it changes, and may touch only files of cells/<cell>/. Exit 0 done; 2 error (named).
+# Sourced, it defines plant::patch_of and plant::apply (errors raised, not exits).
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
 
 namespace eval plant {}
 
-proc plant::fail {msg} {
-    puts stderr "plant_layout: $msg"
-    exit 2
-}
+proc plant::fail {msg} { error "plant_layout: $msg" }
 
 # The files a unified diff changes (its +++ lines), repo-relative after -p1.
 proc plant::targets {text} {
@@ -28,13 +26,18 @@ proc plant::targets {text} {
     return $out
 }
 
-proc plant::run {cell variant dir} {
-    set root [hovrat::root]
+# The declared patch of a variant, repo-relative.
+proc plant::patch_of {cell variant} {
     if {[catch {hovrat::variant $cell $variant} v]} { fail $v }
     set rel [dict get $v patch]
     if {$rel eq ""} { fail "cells/$cell/cell.tcl: variant $variant is the cell itself: no patch to plant" }
-    set pf [file join $root $rel]
-    if {![file readable $pf]} { fail "cells/$cell/cell.tcl: variant $variant: no patch $rel" }
+    return $rel
+}
+
+# The patch pf (shown as rel) applied to a fresh copy of the sources in dir.
+proc plant::apply {cell pf rel dir} {
+    set root [hovrat::root]
+    if {![file readable $pf]} { fail "cells/$cell/cell.tcl: no patch $rel" }
     set fh [open $pf]; set text [read $fh]; close $fh
     set head [join [lrange [split $text \n] 0 2] \n]
     if {![regexp -nocase {deliberate[^:\n]*:[ \t]*\S} $head]} {
@@ -58,12 +61,21 @@ proc plant::run {cell variant dir} {
     if {[catch {exec patch -p1 --fuzz=0 --batch --no-backup-if-mismatch -d $dir -i $pf 2>@1} out]} {
         fail "$rel does not apply to the sources of cells/$cell: $out"
     }
-    puts "plant_layout: $cell $variant: $rel applied to a copy in $dir"
+    return "plant_layout: $cell: $rel applied to a copy in $dir"
 }
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh tests/plant_layout.tcl <cell> <variant> <dir>"
-    exit 2
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh tests/plant_layout.tcl <cell> <variant> <dir>"
+        exit 2
+    }
+    lassign $argv cell variant dir
+    if {[catch {
+        if {[auto_execok patch] eq ""} { plant::fail "missing tool: patch (apt package patch)" }
+        set rel [plant::patch_of $cell $variant]
+        puts [plant::apply $cell [file join [hovrat::root] $rel] $rel $dir]
+    } msg]} {
+        puts stderr $msg
+        exit 2
+    }
 }
-if {[auto_execok patch] eq ""} { plant::fail "missing tool: patch (apt package patch)" }
-plant::run {*}$argv

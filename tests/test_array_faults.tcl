@@ -56,7 +56,7 @@ set v gate_gap
 set f [file join $B drc $v result.tcl]
 if {![file exists $f]} {
     set d [file join $B test drc $v]
-    catch {exec env HOVRAT_VARIANT=$v tclsh [file join $root flow drc.tcl] [file join $B layout $v $cell.gds] $cell $d < /dev/null 2>@1}
+    catch {exec tclsh [file join $root flow drc.tcl] [file join $B layout $v $cell.gds] $cell $d < /dev/null 2>@1}
     set f [file join $d result.tcl]
 }
 if {[check "twin_drc_ran:$v" {[file exists $f]} "no $f"]} {

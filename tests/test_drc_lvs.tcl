@@ -94,13 +94,13 @@ foreach step {drc lvs} {
 set jobs {}
 foreach c $drc_cases {
     if {$c ni $built || [dict exists $reuse drc/$c]} continue
-    dict set jobs drc/$c [dict create env [dict create HOVRAT_VARIANT $c] \
+    dict set jobs drc/$c [dict create env {} \
         log [file join $T drc $c.log] \
         cmd [list tclsh flow/drc.tcl [file join $L $c usrc_mini.gds] usrc_mini [file join $T drc $c]]]
 }
 foreach c $lvs_cases {
     if {$c ni $built || [dict exists $reuse lvs/$c]} continue
-    dict set jobs lvs/$c [dict create env [dict create HOVRAT_VARIANT $c] \
+    dict set jobs lvs/$c [dict create env {} \
         log [file join $T lvs $c.log] \
         cmd [list tclsh flow/lvs.tcl [file join $L $c usrc_mini.gds] $cdl usrc_mini [file join $T lvs $c]]]
 }
@@ -120,7 +120,7 @@ dict for {m edit} $mutations {
         continue
     }
     set mf [hovrat::write_file [file join $T drc_mut $m.tcl] $txt2]
-    dict set jobs drc_mut/$m [dict create env [dict create HOVRAT_VARIANT ok] \
+    dict set jobs drc_mut/$m [dict create env {} \
         log [file join $T drc_mut $m.log] \
         cmd [list tclsh $mf [file join $L ok usrc_mini.gds] usrc_mini [file join $T drc_mut $m]]]
     lappend mutated $m

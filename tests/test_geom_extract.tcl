@@ -5,9 +5,9 @@
 #   tclsh tests/test_geom_extract.tcl
 #
 # Everything is written below build/usrc_mini/test/geom_extract/ (never committed):
-# The real cell's layouts (ok, no_dummy, missized, missized_1step, placement_swap,
-# placement_mirror) are the ones `make flow variants` built in
-# build/usrc_mini/layout/<case>/, and the ok cell's extraction is the
+# The real cell's layouts (ok, and the planted no_dummy, missized, missized_1step,
+# placement_swap, placement_mirror: patches on copies, tests/plant_layout.tcl) are the ones
+# `make flow variants` built in build/usrc_mini/layout/<case>/, and the ok cell's extraction is the
 # flow's own (build/usrc_mini/extract/): neither is run a second time here.
 #   cases/<case>.gds synthetic layouts from the tests' small GDSII writer
 #                    (tests/gdswrite.tcl): a 4 x 6 grid of unit devices (Activ 1/0,
@@ -29,7 +29,7 @@
 #                 (centroid 2 nm) pass, 6 nm (3 nm) fail, along x and y (geom::centroid on a
 #                 synthetic extraction); placement_swap (R A B R / R A B R) fails with A and B
 #                 half a column pitch off, its mirror twin (R B A R / R A B R) passes; the
-#                 role matrix against the declared placement: swap and mirror checked as the
+#                 role matrix against the sizing.s placement: swap and mirror checked as the
 #                 cell fail on 2 and 4 slots; a missing pin leaves units unidentified (fail)
 #   extraction    devices and W/L exact; DC within 0.5 %: a source resistor that moves I_A
 #                 by about 0.6 % (170 Ohm) fails, one that moves it by 0.44 % (125 Ohm) passes
@@ -146,7 +146,9 @@ proc make_case {name opts} {
 
 # geom: the synthetic cases have no nets (no contacts, metal or pins), so they skip the
 # common-centroid part explicitly (-nocentroid); geomv runs the full check, centroid part
-# included, as the flow does, on a layout variant declared in cells/usrc_mini/cell.tcl.
+# included, as the flow does: for ok the cell's own geomcheck, for a planted variant of
+# cells/usrc_mini/cell.tcl that of a copy of the sources with its patch applied
+# (planted_tree), which reads the copy's sizing.
 proc geom {gds case} {
     global T
     set dir [file join $T geom $case]
@@ -156,11 +158,15 @@ proc geom {gds case} {
     catch {set res [hovrat::read_result [file join $dir result.tcl]]}
     return [list [dict get $r rc] $res [dict get $r out]]
 }
-proc geomv {gds case variant} {
+proc geomv {gds case variant {prefix {}}} {
     global T
     set dir [file join $T geom $case]
     file delete -force $dir
-    set r [run_tcl [list env HOVRAT_VARIANT=$variant] flow/geomcheck.tcl $gds $dir usrc_mini]
+    set script flow/geomcheck.tcl
+    if {$variant ne "ok"} {
+        set script [file join [planted_tree usrc_mini $variant [file join $T planted $variant]] flow geomcheck.tcl]
+    }
+    set r [run_tcl $prefix $script $gds $dir usrc_mini]
     set res {}
     catch {set res [hovrat::read_result [file join $dir result.tcl]]}
     return [list [dict get $r rc] $res [dict get $r out]]
@@ -242,14 +248,13 @@ lassign [geomv [file join $T cases grid_complete.gds] centroid_no_nets ok] rc re
 set why [expr {[dict exists $res detail centroid units_unidentified] ? [lindex [dict get $res detail centroid units_unidentified] 0] : {}}]
 check geom_centroid_no_nets {$rc == 1 && [fig $res centroid_checked] == 1 && [fig $res units_unidentified] == 24
     && [fig $res placement_mismatch] == 24 && [fig $res faults] >= 24 && [dict exists $why why]} "exit $rc: [string range $out 0 300]"
-# -nocentroid is refused for a layout variant of the cell (the flow can never skip it)
-set r [run_tcl {env HOVRAT_VARIANT=ok} flow/geomcheck.tcl -nocentroid [file join $T cases grid_complete.gds] [file join $T geom nocentroid_ok] usrc_mini]
-check geom_nocentroid_refused {[dict get $r rc] == 2 && [string match "*-nocentroid given for the layout variant ok*" [dict get $r out]]} \
-    "exit [dict get $r rc]: [dict get $r out]"
-# a variant geomcheck does not know is an error, not a skipped check
-set r [run_tcl {env HOVRAT_VARIANT=no_such_variant} flow/geomcheck.tcl [file join $T cases grid_complete.gds] [file join $T geom unknown_variant] usrc_mini]
-check geom_unknown_variant {[dict get $r rc] == 2 && [string match "*cell.tcl: unknown layout variant 'no_such_variant'*" [dict get $r out]]} \
-    "exit [dict get $r rc]: [dict get $r out]"
+# -nocentroid is refused in a run folder the flow writes (named after a layout variant of
+# the cell, build/<cell>/geom/<variant>): the flow can never skip it
+foreach v {ok placement_swap} {
+    set r [run_tcl {} flow/geomcheck.tcl -nocentroid [file join $T cases grid_complete.gds] [file join $T geom nocentroid $v] usrc_mini]
+    check geom_nocentroid_refused_$v {[dict get $r rc] == 2 && [string match "*-nocentroid given for the layout variant $v*" [dict get $r out]]} \
+        "exit [dict get $r rc]: [dict get $r out]"
+}
 
 # fault positions are named: the missing corner dummy is slot row 0 col 0 at (0,0)
 set r [hovrat::read_result [file join $T geom dummy_missing_corner result.tcl]]
@@ -346,9 +351,11 @@ lassign [geomv [file join $L placement_mirror usrc_mini.gds] cell_placement_mirr
 check geom_cell_placement_mirror {$rc == 0 && [fig $res faults] == 0 && [fig $res centroid_faults] == 0
     && [fig $res placement_mismatch] == 0 && [fig $res centroid_offset_max] == 0
     && [dict get $res detail centroid roles] eq {{D D D D D D} {D R B A R D} {D R A B R D} {D D D D D D}}} "exit $rc: $out"
-# the role matrix must follow the declared placement: the same two layouts checked as the
-# cell (sizing placement R A B R / R B A R) fail on it, naming the slots
-lassign [geomv [file join $L placement_swap usrc_mini.gds] swap_as_ok ok] rc res out
+# the role matrix must follow the sizing's placement: the same two layouts checked by the
+# cell's own geomcheck (sizing placement R A B R / R B A R) fail on it, naming the slots;
+# no environment makes the cell's check take another placement (the variable that once
+# chose one is set here to the swap's name)
+lassign [geomv [file join $L placement_swap usrc_mini.gds] swap_as_ok ok {env HOVRAT_VARIANT=placement_swap}] rc res out
 set mm [expr {[dict exists $res detail centroid placement_mismatch] ? [dict get $res detail centroid placement_mismatch] : {}}]
 check geom_placement_vs_sizing_swap {$rc == 1 && [fig $res placement_mismatch] == 2 && [fig $res centroid_faults] == 2
     && [lsort [lmap e $mm {list [dict get $e row] [dict get $e col] [dict get $e want] [dict get $e got]}]] eq {{1 2 B A} {1 3 A B}}} \
@@ -570,7 +577,7 @@ foreach {name gap want} {close_m3_40nm 40 1 close_m3_100nm 100 1} {
 }
 set r [run_tcl {env PDK_ROOT=/nonexistent} flow/extract.tcl [file join $L ok usrc_mini.gds] [file join $T extract nokit] usrc_mini]
 check extract_nokit {[dict get $r rc] == 2 && [string match "*nokit*" [dict get $r out]]} "exit [dict get $r rc]: [dict get $r out]"
-set r [run_tcl {env PDK_ROOT=/nonexistent HOVRAT_VARIANT=ok} flow/geomcheck.tcl [file join $L ok usrc_mini.gds] [file join $T geom nokit] usrc_mini]
+set r [run_tcl {env PDK_ROOT=/nonexistent} flow/geomcheck.tcl [file join $L ok usrc_mini.gds] [file join $T geom nokit] usrc_mini]
 check geom_nokit {[dict get $r rc] == 2 && [string match "*nokit*" [dict get $r out]]} "exit [dict get $r rc]: [dict get $r out]"
 
 done

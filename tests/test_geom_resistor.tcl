@@ -47,7 +47,7 @@
 #                 no_dummy fails on missing 1 (top row, right end) alone; placement_swap on
 #                 2 asymmetric pairs and the PO and NA centroids; placement_flip passes
 #   errors        an unknown kind, a role pin that is no pin, an unsupported mirror, an
-#                 unknown variant, -nocentroid on a variant, a missing GDS, no kit
+#                 -nocentroid in a variant's run folder, a missing GDS, no kit
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib hovrat.tcl]
@@ -212,8 +212,11 @@ proc geom {gds case {variant ""}} {
     file delete -force $dir
     if {$variant eq ""} {
         set r [run_tcl {} flow/geomcheck.tcl -nocentroid $gds $dir idiv]
+    } elseif {$variant eq "ok"} {
+        set r [run_tcl {} flow/geomcheck.tcl $gds $dir idiv]
     } else {
-        set r [run_tcl [list env HOVRAT_VARIANT=$variant] flow/geomcheck.tcl $gds $dir idiv]
+        # a planted variant: the geomcheck of a copy of the sources with its patch applied
+        set r [run_tcl {} [file join [planted $variant] flow geomcheck.tcl] $gds $dir idiv]
     }
     set res {}
     catch {set res [hovrat::read_result [file join $dir result.tcl]]}
@@ -305,10 +308,20 @@ if {[catch {hovrat::kitdir; hovrat::need_tool magic} msg]} {
     done
 }
 set decl [hovrat::cell idiv]
+# a planted variant's copy of the sources (tests/plant_layout.tcl), made once per run
+proc planted {variant} {
+    global T
+    set dir [file join $T planted $variant]
+    if {![file exists [file join $dir cells idiv sizing.tcl]]} { planted_tree idiv $variant $dir }
+    return $dir
+}
+# the placement a variant draws: the sizing's, for a planted variant that of its copy
 proc placement_of {variant} {
     global SZ
-    set v [hovrat::variant idiv $variant]
-    return [expr {[llength [dict get $v placement]] ? [dict get $v placement] : [dict get $SZ placement]}]
+    if {$variant eq "ok"} { return [dict get $SZ placement] }
+    set r [run_tcl {} tests/sizing_of.tcl [planted $variant] idiv placement]
+    if {[dict get $r rc]} { error "the sizing of the planted $variant: [dict get $r out]" }
+    return [dict get $r out]
 }
 proc cen {res u k} {
     if {[dict exists $res detail roles centroids $u $k]} { return [dict get $res detail roles centroids $u $k] }
@@ -529,15 +542,13 @@ check geom_res_role_pin_unknown {[catch {geom::res_array_of $bad $SZ} m] && [str
 set bad [dict replace $decl geom [dict replace [dict get $decl geom] mirror horizontal]]
 check geom_res_mirror_unsupported {[catch {geom::res_array_of $bad $SZ} m] && [string match "*mirror 'horizontal' is not supported*" $m]} "no error"
 set good [file join $T cases grid_complete.gds]
-set r [run_tcl {env HOVRAT_VARIANT=ok} flow/geomcheck.tcl -nocentroid $good [file join $T geom nocentroid_ok] idiv]
+# -nocentroid is refused in a run folder named after a layout variant (the flow's)
+set r [run_tcl {} flow/geomcheck.tcl -nocentroid $good [file join $T geom nocentroid ok] idiv]
 check geom_res_nocentroid_refused {[dict get $r rc] == 2 && [string match "*-nocentroid given for the layout variant ok*" [dict get $r out]]} \
     "exit [dict get $r rc]: [dict get $r out]"
-set r [run_tcl {env HOVRAT_VARIANT=no_such_variant} flow/geomcheck.tcl $good [file join $T geom unknown_variant] idiv]
-check geom_res_unknown_variant {[dict get $r rc] == 2 && [string match "*cell.tcl: unknown layout variant 'no_such_variant'*" [dict get $r out]]} \
-    "exit [dict get $r rc]: [dict get $r out]"
-set r [run_tcl {env HOVRAT_VARIANT=ok} flow/geomcheck.tcl [file join $T cases no_such.gds] [file join $T geom nofile] idiv]
+set r [run_tcl {} flow/geomcheck.tcl [file join $T cases no_such.gds] [file join $T geom nofile] idiv]
 check geom_res_missing_file {[dict get $r rc] == 2 && [string match "*missing file*no_such.gds*" [dict get $r out]]} "exit [dict get $r rc]: [dict get $r out]"
-set r [run_tcl {env PDK_ROOT=/nonexistent HOVRAT_VARIANT=ok} flow/geomcheck.tcl $good [file join $T geom nokit] idiv]
+set r [run_tcl {env PDK_ROOT=/nonexistent} flow/geomcheck.tcl $good [file join $T geom nokit] idiv]
 check geom_res_nokit {[dict get $r rc] == 2 && [string match "*nokit*" [dict get $r out]]} "exit [dict get $r rc]: [dict get $r out]"
 # the unwired grid run as the cell: Magic finds its 66 resistors (heads contacted, no
 # wire), but none touches a pin: every role unidentified, named
@@ -548,8 +559,9 @@ check geom_res_no_nets {$rc == 1 && [fig $res centroid_checked] == 1 && [fig $re
     "exit $rc: [string range $out 0 300]"
 
 # ================================================================ the real cell
-# build/idiv/layout/<variant>/idiv.gds, drawn by cells/idiv/layout.tcl (make CELL=idiv
-# variants-idiv); each run here as the flow runs it (HOVRAT_VARIANT)
+# build/idiv/layout/<variant>/idiv.gds, drawn by cells/idiv/layout.tcl and, for a planted
+# variant, by that of a copy with its patch applied (make CELL=idiv variants-idiv); each
+# checked here as the flow checks it (a planted one by its copy's geomcheck)
 set LD [file join [hovrat::build_dir] idiv layout]
 set t0 [clock milliseconds]
 foreach v {ok no_dummy placement_swap placement_flip} {

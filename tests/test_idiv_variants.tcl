@@ -51,8 +51,8 @@ proc gate_run {gate v} {
     set d [file join $B test $gate $v]
     set gds [file join $B layout $v $cell.gds]
     switch -- $gate {
-        drc { catch {exec env HOVRAT_VARIANT=$v tclsh [file join $root flow drc.tcl] $gds $cell $d < /dev/null 2>@1} }
-        lvs { catch {exec env HOVRAT_VARIANT=$v tclsh [file join $root flow lvs.tcl] $gds [file join $B netlist $cell.cdl] $cell $d < /dev/null 2>@1} }
+        drc { catch {exec tclsh [file join $root flow drc.tcl] $gds $cell $d < /dev/null 2>@1} }
+        lvs { catch {exec tclsh [file join $root flow lvs.tcl] $gds [file join $B netlist $cell.cdl] $cell $d < /dev/null 2>@1} }
     }
     return [file join $d result.tcl]
 }
@@ -74,7 +74,7 @@ if {[check ext_unit_long_fails {$code == 1 && [file exists [file join $d result.
         "verdict [dict get $r verdict], verified [dict get $r figures verified]"
     set dd [expr {[dict exists $r detail devices_differ_rc] ? [dict get $r detail devices_differ_rc] : {}}]
     set sz [hovrat::cell_sizing $cell]
-    set lnm [format %.0f [expr {([dict get $sz l_r] + [dict get [hovrat::variant $cell unit_long] params extend]) * 1e3}]]
+    set lnm [format %.0f [expr {([dict get $sz l_r] + 0.5) * 1e3}]]   ;# the unit_long patch: XRPO8 0.5 um longer
     check ext_unit_long_devices_differ {[string match "*l=${lnm}n*" $dd]} "devices_differ_rc {$dd} (want l=${lnm}n)"
 }
 set f [file join $B extract result.tcl]

@@ -162,7 +162,7 @@ foreach cell $cells {
 source [file join [file dirname [info script]] pool.tcl]
 set pjobs {}
 dict for {name cmd} $jobs {
-    dict set pjobs $name [dict create cmd $cmd env [dict create HOVRAT_VARIANT [lindex [split $name /] 1]] \
+    dict set pjobs $name [dict create cmd $cmd env {} \
         log [file join [dict get $plan [lindex [split $name /] 0] T] [lindex [split $name /] 1].log]]
 }
 set t0 [clock milliseconds]

@@ -1,10 +1,12 @@
 # cells: none
-# test_planted_marks.tcl: every planted-fault netlist in tests/cases/ says what it is.
+# test_planted_marks.tcl: every planted-fault netlist and layout patch in tests/cases/
+# says what it is.
 #
 #   tclsh tests/test_planted_marks.tcl
 #
 # A planted copy (tests/cases/*.sim.spice with a device line; a file of pins alone is a
-# malformed-input case, not a copy) must say in its first three lines that it is a
+# malformed-input case, not a copy), and every planted layout patch (tests/cases/
+# *.layout.patch), must say in its first three lines that it is a
 # deliberate test fault ("planted" or "deliberate"), what was changed (text after the
 # mark's colon) and which test uses it (tests/test_*.tcl, a test that exists); no comment
 # line in it may call it the source netlist, and no line of the cell netlist's own header
@@ -78,6 +80,14 @@ foreach f [lsort [glob -nocomplain -directory [file join $root tests cases] *.si
     check "planted_marks:[file tail $f]" {![llength $why]} "tests/cases/[file tail $f]: [join $why {; }]"
 }
 check planted_copies_found {$n > 0} "no planted netlist under tests/cases"
+# the planted layout variants: patches on a copy of a cell's sources (tests/plant_layout.tcl)
+set n 0
+foreach f [lsort [glob -nocomplain -directory [file join $root tests cases] *.layout.patch]] {
+    incr n
+    set why [marks_faults [readf $f]]
+    check "planted_marks:[file tail $f]" {![llength $why]} "tests/cases/[file tail $f]: [join $why {; }]"
+}
+check planted_patches_found {$n > 0} "no planted layout patch under tests/cases"
 
 # ---------------------------------------------------------------- the checker's own cases
 set T [file join [hovrat::build_dir] tests planted_marks]

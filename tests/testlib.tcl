@@ -35,6 +35,16 @@ proc run_tcl {prefix script args} {
     }
     return [dict create rc $rc out $out]
 }
+# A copy of the project's sources with a planted layout variant's patch applied
+# (tests/plant_layout.tcl) in dir; returns dir. A patch that does not apply stops the test.
+proc planted_tree {cell variant dir} {
+    set r [run_tcl {} tests/plant_layout.tcl $cell $variant $dir]
+    if {[dict get $r rc] != 0} {
+        check "planted_tree:$cell:$variant" 0 [dict get $r out]
+        done
+    }
+    return $dir
+}
 proc variant_gates {cell expect} {
     set B [file join [hovrat::build_dir] $cell]
     set decl [hovrat::cell $cell]

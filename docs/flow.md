@@ -9,8 +9,8 @@ with the netlists each runs on (`benches {dc {schematic rc} ...}`), which bench 
 another's result (`reads`), its plots, the deck elements its conditions are read from,
 what the geometry check and the extraction check need, and its layout variants (the cell
 `ok`, each planted fault with the gate that must catch it and its just-inside twin:
-`variants {name {drawing .. params .. placement .. gate .. verdict .. rule .. twin ..
-what ..}}`, read through `hovrat::variant`). Besides it: its sizing in `sizing.tcl` (proc
+`variants {name {patch .. gate .. verdict .. rule .. twin .. what ..}}`, read through
+`hovrat::variant`). Besides it: its sizing in `sizing.tcl` (proc
 `<cell>::sizing`), its source netlist `<cell>.sp`, layout `layout.tcl` (on the shared
 drawing library `lib/layout.tcl`) and benches in `benches/`. `lib/hovrat.tcl`
 (`hovrat::cell`, `hovrat::variant`, `hovrat::cell_sizing`) reads them; the Makefile reads
@@ -88,7 +88,7 @@ Every parameter is checked before anything is drawn.
 | step | script | input | output |
 |---|---|---|---|
 | netlist | `flow/netlist.tcl` (`hovrat::netlist`) | `cells/<cell>/<cell>.sp`, `sizing.tcl` | `B/netlist/<cell>.sim.spice`, `B/netlist/<cell>.cdl` |
-| layout | `cells/<cell>/layout.tcl` (Magic, batch, `lib/layout.tcl`) | `sizing.tcl`, `cell.tcl` variants | `B/layout/<variant>/<cell>.gds` |
+| layout | `cells/<cell>/layout.tcl` (Magic, batch, `lib/layout.tcl`); a planted variant: that of its patched copy (`tests/plant_layout.tcl`) | `sizing.tcl`; the variant's patch | `B/layout/<variant>/<cell>.gds` |
 | drc | `flow/drc.tcl` | GDS | `B/drc/<variant>/result.tcl` |
 | lvs | `flow/lvs.tcl` (the kit deck; the ports against `cell.tcl` pins) | GDS + CDL | `B/lvs/<variant>/result.tcl` |
 | geometry | `flow/geomcheck.tcl` (reads GDS in Tcl, its own Magic extraction for the nets) | GDS + sizing | `B/geom/<variant>/result.tcl` |
@@ -113,12 +113,25 @@ does nothing for it). Extra datasheet sections: `cells/<cell>/datasheet_notes.tc
 after the sizing table (usrc_array: its mismatch budget, placement, switching order and
 gradient INL from the sizing dict).
 
-Layout variants (declared in each `cell.tcl`, read by `layout.tcl`, the Makefile and
-`geomcheck.tcl`): `ok` (the cell) and the planted faults with their just-inside twins.
-`make variants` builds every variant's layout and runs the gate its declaration names
-(`B/<gate>/<variant>/result.tcl`); the tests hold those results against their own copy of
-what must happen (`tests/test_drc_lvs.tcl`, `tests/test_geom_extract.tcl` for usrc_mini,
-`tests/test_array_faults.tcl` for usrc_array) and run the other gates they check.
+Layout variants (declared in each `cell.tcl`, read by the Makefile and the spec items):
+`ok` (the cell) and the planted faults with their just-inside twins. A cell's generator
+(`layout.tcl`, with its `sizing.tcl`) draws the cell only: no setting of the environment
+makes it draw anything else. Each planted variant is a patch,
+`tests/cases/<cell>_<variant>.layout.patch`, whose first three lines say that it is a
+deliberate test change (a fault, or the just-inside twin of one), what it changes and which
+test reads it; `tests/plant_layout.tcl` applies it (`patch -p1`, no fuzz: a patch that no
+longer fits stops the build, naming it) to a copy of the sources in
+`B/<cell>/planted/<variant>/`, and may touch only `cells/<cell>/`. `make variants` runs
+the copy's generator for `B/layout/<variant>/<cell>.gds` and the gate the declaration
+names (`B/<gate>/<variant>/result.tcl`): DRC and LVS are the flow's own on that GDS (and
+the cell's CDL); the geometry check is the copy's, which reads the copy's sizing, so a
+placement patch (on `sizing.tcl`) changes the drawing and the placement checked alike,
+while the cell's own geometry check on the same GDS fails on the placement. The tests hold
+those results against their own copy of what must happen (`tests/test_drc_lvs.tcl`,
+`tests/test_geom_extract.tcl` for usrc_mini, `tests/test_array_faults.tcl` for
+usrc_array, `tests/test_idiv_variants.tcl` and `tests/test_geom_resistor.tcl` for idiv)
+and run the other gates they check; `tests/test_plant_layout.tcl` holds the patches and
+the generators to the rule above.
 
 The LVS gate also checks the ports. The kit's deck matches the top-level pins by name and
 never compares the order of the `.subckt` ports: it passes a CDL with two ports exchanged,
@@ -140,7 +153,7 @@ usrc_mini:
 | feol_sliver | GatPoly stripe 0.125 um wide (Gat.a 0.13) | DRC Gat.a | feol_at_rule (0.13 um) |
 | no_dummy | ring dummy XMD2 left out | geometry | placement_mirror |
 | missized | XMA1 drawn 10 % wide | LVS (size), extraction | missized_1step (one 10 nm step: LVS has no tolerance, fails too) |
-| placement_swap | array R A B R / R A B R | geometry (centroid) | placement_mirror (R B A R / R A B R, declared placement) |
+| placement_swap | array R A B R / R A B R | geometry (centroid) | placement_mirror (R B A R / R A B R in its patched sizing) |
 
 usrc_array:
 
