@@ -68,7 +68,7 @@ file mkdir $bin
 file delete -force [file join $bin tclsh]
 file link -symbolic [file join $bin tclsh] [lindex [auto_execok tclsh] 0]
 set r [run_tcl [list env PATH=$bin] flow/env.tcl]
-foreach t {magic netgen klayout ngspice} {
+foreach t {magic netgen klayout ngspice setarch gnuplot patch} {
     check "missing_tool_named:$t" {[dict get $r rc] == 2 && [regexp -line "^missing tool: $t " [dict get $r out]]} \
         [dict get $r out]
 }
