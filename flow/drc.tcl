@@ -13,7 +13,7 @@
 # -judge gives the verdict on the log and report of a finished run again, without running
 # the kit (run_drc.py's exit taken from its closing line in the log).
 # Writes <rundir>/result.tcl:
-#   step drc  variant <HOVRAT_VARIANT or rundir name>  verdict pass|fail  seconds
+#   step drc  variant <rundir name>  verdict pass|fail  seconds
 #   figures {violations N tables_off N faults N}
 #       violations  markers in the merged report (summed over item multiplicities)
 #       tables_off  rule groups that did not run (0..11)

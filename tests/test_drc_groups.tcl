@@ -135,7 +135,7 @@ foreach {c want shapes} $drc_shapes {
     report drawn_$c $ok "8/0 right of the cell (nm): $got, want $exp"
     if {!$ok} continue
     dict set shapes_ok $c $gds
-    dict set jobs shape/$c [dict create env [dict create HOVRAT_VARIANT $c] log [file join $T shape $c.log] \
+    dict set jobs shape/$c [dict create env {} log [file join $T shape $c.log] \
         cmd [list tclsh flow/drc.tcl $gds $cell [file join $T shape $c]]]
 }
 
@@ -153,7 +153,7 @@ if {[string first $rootline $src] < 0 || [string first "--no_density --antenna "
 } else {
     set mf [writef [file join $T mut drc_three.tcl] \
         "# DELIBERATE TEST FAULT (planted): a copy of flow/drc.tcl with $sw added to its run_drc.py call\n$mut"]
-    dict set jobs mut/three [dict create env [dict create HOVRAT_VARIANT mut_three] log [file join $T mut three.log] \
+    dict set jobs mut/three [dict create env {} log [file join $T mut three.log] \
         cmd [list tclsh $mf [dict get $shapes_ok offgrid] $cell [file join $T mut three]]]
     set mutated 1
 }
@@ -205,7 +205,7 @@ if {$mutated} {
 proc judge {name log rep} {
     global T
     set d [file join $T judge $name]
-    set code [catch {exec env HOVRAT_VARIANT=$name tclsh flow/drc.tcl -judge $log $rep $d < /dev/null 2>@1} out]
+    set code [catch {exec tclsh flow/drc.tcl -judge $log $rep $d < /dev/null 2>@1} out]
     if {$code} { set code [expr {[lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : -1}] }
     return [list $code [result $d] $out]
 }
