@@ -6,8 +6,9 @@
 # Reads the layout variants that `make variants` built (build/usrc_mini/layout/<case>; the
 # ok cell's DRC and LVS are the flow's own), runs flow/drc.tcl and flow/lvs.tcl on them
 # (at most 4 at once, run folders build/usrc_mini/test/<step>/<case>) and checks, per case:
-#   ok               DRC pass with 0 violations and every rule table run (main with FEOL and
-#                    BEOL, extra, antenna: read from the deck's log), LVS match
+#   ok               DRC pass with 0 violations and every rule group of the kit's full deck
+#                    run (read from the deck's log and report; each group alone off:
+#                    tests/test_drc_groups.tcl), LVS match
 #   spacing_cut      DRC fail, on M1.b only             (gap 0.17 um, rule 0.18 um)
 #   spacing_at_rule  DRC pass                           (same tabs, gap exactly 0.18 um)
 #   feol_sliver      DRC fail, on Gat.a only            (GatPoly 0.125 um wide, rule 0.13 um)
