@@ -16,9 +16,8 @@
 #
 # A cell is a folder cells/<cell>/ with its declaration cell.tcl (pins, benches, netlists;
 # layout variants), read here through flow/cellinfo.tcl: this file names
-# no cell. BUILD (default build) is where everything is written; EXTRACT_FROM (default
-# ok) is the layout variant the R+C extraction and the rc benches take (the tests point it
-# at a planted fault to prove that a failing extraction is a recorded gate result).
+# no cell. BUILD (default build) is where everything is written; the R+C extraction and
+# the rc benches take the cell's own layout (build/<cell>/layout/ok), never a planted one.
 
 SHELL    := /bin/bash
 BUILD    ?= build
@@ -27,7 +26,6 @@ JOBS     ?= $(shell nproc 2>/dev/null || echo 2)
 TCL      := tclsh
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 MAGIC    := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
-EXTRACT_FROM ?= ok
 CELLS    := $(patsubst cells/%/cell.tcl,%,$(wildcard cells/*/cell.tcl))
 CELL     ?= $(CELLS)
 ifeq ($(strip $(CELL)),)
@@ -160,7 +158,7 @@ $$(B_$(1))/geom/%/result.tcl: $$(B_$(1))/layout/%/$(1).gds flow/geomcheck.tcl fl
 # benches record that instead of figures (exit 1), and the build goes on. It extracts at
 # every RC corner the spec table pairs with the corners the cell's rc runs take
 # (<cell>.rc.spice nom, <cell>.rc_<corner>.spice the others)
-$$(B_$(1))/extract/result.tcl $$(B_$(1))/extract/$(1).rc.spice &: $$(B_$(1))/layout/$(EXTRACT_FROM)/$(1).gds \
+$$(B_$(1))/extract/result.tcl $$(B_$(1))/extract/$(1).rc.spice &: $$(B_$(1))/layout/ok/$(1).gds \
       flow/extract.tcl $(LIB) $(SPEC) $$(SRC_$(1)) $$(wildcard cells/$(1)/extract_check.sp)
 	$$(call GATED,$(TCL) flow/extract.tcl $$< $$(B_$(1))/extract $(1))
 

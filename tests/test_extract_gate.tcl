@@ -4,9 +4,12 @@
 # (the rc benches record that they could not run when no netlist was written), and the
 # gates name the failure; only a missing tool, kit or input stops the build (exit 2).
 #   tclsh tests/test_extract_gate.tcl
-# Runs make in its own build trees build/tests/extgate/<case>/ (BUILD=..., EXTRACT_FROM=...):
-#   missized   the extraction of the planted fault XMA1 10 % wide: devices differ from the
-#              schematic -> verdict fail, the R+C netlist is written, bench dc runs on it
+# Runs make in its own build trees build/tests/extgate/<case>/ (BUILD=...), with a copy of a
+# planted layout put where make finds the cell's (layout/ok/usrc_mini.gds, newer than its
+# sources: make takes it as built):
+#   missized   the planted fault XMA1 10 % wide (make variants' layout, a patch on a copy:
+#              tests/plant_layout.tcl): devices differ from the schematic -> verdict fail,
+#              the R+C netlist is written, bench dc runs on it
 #   unreadable a layout Magic cannot read (no cell usrc_mini) -> verdict fail, no netlist:
 #              bench dc (rc) records the upstream failure without figures, exit 1
 # The just-inside twin of the extraction's DC gate is in tests/test_geom_extract.tcl.
@@ -30,7 +33,11 @@ proc res {f} { if {[catch {hovrat::read_result $f} r]} { return {} }; return $r 
 set b [file join $T missized]
 file delete -force $b
 set B [file join $b usrc_mini]
-lassign [make_in $b EXTRACT_FROM=missized $B/extract/result.tcl $B/sim/ci/dc-rc/result.tcl] rc out
+set src [file join [hovrat::build_dir] usrc_mini layout missized usrc_mini.gds]
+if {![check extract_planted_layout:missized {[file exists $src]} "no $src (make variants)"]} { done }
+file mkdir $B/layout/ok
+file copy $src $B/layout/ok/usrc_mini.gds
+lassign [make_in $b $B/extract/result.tcl $B/sim/ci/dc-rc/result.tcl] rc out
 check extract_fail_make_goes_on:missized {$rc == 0} "make exit $rc: [string range $out end-600 end]"
 set r [res $B/extract/result.tcl]
 check extract_fail_recorded:missized {$r ne "" && [dict get $r verdict] eq "fail" \

@@ -92,7 +92,7 @@ Every parameter is checked before anything is drawn.
 | drc | `flow/drc.tcl` | GDS | `B/drc/<variant>/result.tcl` |
 | lvs | `flow/lvs.tcl` (the kit deck; the ports against `cell.tcl` pins) | GDS + CDL | `B/lvs/<variant>/result.tcl` |
 | geometry | `flow/geomcheck.tcl` (reads GDS in Tcl, its own Magic extraction for the nets) | GDS + sizing | `B/geom/<variant>/result.tcl` |
-| extract | `flow/extract.tcl` (Magic R+C at each RC corner the cell's rc runs take; DC check with the cell's `extract_check.sp` on nom) | GDS (`EXTRACT_FROM`, default ok) | `B/extract/result.tcl`, `B/extract/<cell>.rc.spice` (nom), `B/extract/<cell>.rc_<corner>.spice` |
+| extract | `flow/extract.tcl` (Magic R+C at each RC corner the cell's rc runs take; DC check with the cell's `extract_check.sp` on nom) | the cell's GDS (ok) | `B/extract/result.tcl`, `B/extract/<cell>.rc.spice` (nom), `B/extract/<cell>.rc_<corner>.spice` |
 | benches | `flow/sim.tcl <cell> <bench> ...` + `cells/<cell>/benches/*.tcl` | sim netlist or RC netlist | `B/sim/<mode>/<bench>-<netlist>/result.tcl` |
 | datasheet | `flow/report.tcl datasheet` | `spec/spec.tcl` + all result.tcl, the plot records, `cells/<cell>/datasheet_notes.tcl` | `cells/<cell>/datasheet.md` (make), `B/datasheet.ci.md` (make test) |
 | plots | `flow/plot.tcl <mode> <cell> <pngdir>` + `cells/<cell>/plots/<name>.tcl` (gnuplot) | the result files each plot names | `B/plots/<mode>/<name>/` (data, script, record `result.tcl`), PNG in `cells/<cell>/datasheet/` (make) or `B/datasheet.ci/` (make test) |
