@@ -37,6 +37,7 @@ set src [file join [hovrat::build_dir] usrc_mini layout missized usrc_mini.gds]
 if {![check extract_planted_layout:missized {[file exists $src]} "no $src (make variants)"]} { done }
 file mkdir $B/layout/ok
 file copy $src $B/layout/ok/usrc_mini.gds
+file mtime $B/layout/ok/usrc_mini.gds [clock seconds]
 lassign [make_in $b $B/extract/result.tcl $B/sim/ci/dc-rc/result.tcl] rc out
 check extract_fail_make_goes_on:missized {$rc == 0} "make exit $rc: [string range $out end-600 end]"
 set r [res $B/extract/result.tcl]
