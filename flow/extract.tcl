@@ -79,11 +79,18 @@
 #     sets `.option rshunt` itself (the bodies float in DC).
 #   - every RC corner but nom took effect: Magic took its style (its log says so; an
 #     unknown style leaves the old one silently), and its total R and C moved from nom's
-#     the way its name says (ext::rc_moved; detail rc_corner_not_applied).
+#     the way its name says (ext::rc_moved; detail rc_corner_not_applied);
+#   - every RC corner's R+C netlist carries Magic's wiring resistance: its R elements are
+#     those of Magic's magic_rc.spice of the same run, node for node and value for value
+#     (ext::r_held; the rewrite and the merge must not touch an R but name node 0 VSS;
+#     detail r_not_magic, r_not_magic_<corner> for the other corners). That Magic
+#     itself ran as documented above is held from outside: tests/test_rc_wire_r.tcl
+#     (Magic's own run on the same GDS), tests/test_rc_wire_route.tcl (sheet resistance).
 # Result <outdir>/result.tcl: step extract, verdict, seconds, figures {verified 1|0 devices N
-# rc_elements N ccap_total F r_total F r_elements N c_elements N c_only_ccap_total F
-# <figure>_rc ...; the same with suffix _<corner> for each other RC corner}, conditions
-# rc_corners, detail rc_netlists (the cell's extraction row gates `verified`).
+# rc_elements N ccap_total F r_total F r_elements N r_total_magic F r_elements_magic N
+# c_elements N c_only_ccap_total F <figure>_rc ...; the same with suffix _<corner> for each
+# other RC corner}, conditions rc_corners, detail rc_netlists (the cell's extraction row
+# gates `verified`).
 # Exit 0 pass; 1 fail (the verification above, or an extraction that went wrong because of
 # the layout: Magic's error, a netlist ngspice cannot run; recorded with verdict fail and
 # the reason as detail error); 2 error (missing file, tool or kit named: stops the build).
@@ -158,6 +165,49 @@ proc ext::summary {text subckt} {
         }
     }
     return [dict create pins $pins devices $devs r $nr c $nc ctot $ctot rtot $rtot]
+}
+
+# The R elements of a netlist's subckt as a sorted list of {node node value}: the two
+# nodes in sorted order, Magic's substrate node 0 read as VSS (ext::rewrite's one change),
+# the value as a number (one that is no SPICE number kept as its text, marked ?).
+proc ext::relements {text subckt} {
+    set out {}; set inside 0
+    foreach l [lines $text] {
+        set toks [regexp -all -inline {\S+} $l]
+        set k [string tolower [lindex $toks 0]]
+        if {$k eq ".subckt"} { set inside [expr {[lindex $toks 1] eq $subckt}]; continue }
+        if {$k eq ".ends"} { set inside 0; continue }
+        if {!$inside || [string index $k 0] ne "r"} continue
+        set nodes [lsort [lmap n [lrange $toks 1 2] { expr {$n eq "0" ? "VSS" : $n} }]]
+        if {[catch {num [lindex $toks 3]} v]} { set v "?[lindex $toks 3]" }
+        lappend out [list {*}$nodes $v]
+    }
+    return [lsort -index 0 [lsort -index 1 [lsort -dictionary -index 2 $out]]]
+}
+
+# Is a written R+C netlist's wiring resistance Magic's own (the rewrite and the merge
+# must not touch an R element): the R elements of subckt cell in text against those of
+# subckt flat in Magic's netlist mtext (ext::relements), the same nodes, each value
+# within 1e-9 (relative). Returns {magic_count magic_sum why}, why "" when they agree.
+proc ext::r_held {text cell mtext flat} {
+    set a [relements $text $cell]; set m [relements $mtext $flat]
+    set sa 0.0; foreach e $a { if {[string is double -strict [lindex $e 2]]} { set sa [expr {$sa + [lindex $e 2]}] } }
+    set sm 0.0; foreach e $m { if {[string is double -strict [lindex $e 2]]} { set sm [expr {$sm + [lindex $e 2]}] } }
+    set why ""
+    if {[llength $a] != [llength $m]} {
+        set why "[llength $a] R elements, Magic's netlist [llength $m]"
+    } else {
+        foreach x $a y $m {
+            lassign $x xa xb xv; lassign $y ya yb yv
+            if {$xa ne $ya || $xb ne $yb || ![string is double -strict $xv] || ![string is double -strict $yv]
+                    || abs($xv - $yv) > 1e-9 * max(abs($xv), abs($yv))} {
+                set why "R elements differ from Magic's (first: {$x} against {$y})"
+                break
+            }
+        }
+    }
+    if {$why ne ""} { append why "; R sum [format %.6g $sa] ohm, Magic's [format %.6g $sm] ohm" }
+    return [list [llength $m] [format %.6g $sm] $why]
 }
 
 # Multiset key of a device: model, W and L in nm (m and ng expanded into copies).
@@ -629,6 +679,7 @@ proc ext::main {argv} {
                 dict set rcnets $rcc $rcout
                 foreach {tag mf of} [list rc magic_rc.spice $rcout c magic_c.spice [file join $outdir $cell.c$sfx.spice]] {
                     set fh [open [file join $mdir $mf]]; set mt [read $fh]; close $fh
+                    set magic_text $mt
                     if {$tag eq "rc"} {
                         set fh [open [file join $mdir magic_c.spice]]; set ct [read $fh]; close $fh
                         lassign [merge_caps $mt $ct] mt cmagic floating
@@ -648,6 +699,11 @@ proc ext::main {argv} {
                         dict set fig c_elements$sfx [dict get $s c]
                         dict set fig ccap_total$sfx [format %.4g [dict get $s ctot]]
                         dict set fig r_total$sfx [format %.6g [dict get $s rtot]]
+                        # the wiring resistance the benches get is Magic's, element for element
+                        lassign [r_held $text $cell $magic_text $flat] mn ms why
+                        dict set fig r_elements_magic$sfx $mn
+                        dict set fig r_total_magic$sfx $ms
+                        if {$why ne ""} { set ok 0; dict set det r_not_magic$sfx "[file tail $of]: $why" }
                     } else {
                         dict set fig c_only_elements$sfx [dict get $s c]
                         dict set fig c_only_ccap_total$sfx [format %.4g [dict get $s ctot]]
