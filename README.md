@@ -129,7 +129,7 @@ gnuplot-nox) before calling `make test`; it passes with an empty HOME.
 | `lib/hovrat.tcl` | the glue library: kit and tool checks (and the kit's MOS and rppd model figures the hand analyses use), the netlist generator (simulation and CDL forms from one source), the spec reader, verdicts, result files, the unmet list |
 | `lib/plots.tcl` | what the cells' datasheet plots share (readers of the Monte Carlo files, number formats, the worst-sample DNL/INL plot) |
 | `flow/` | the steps, one flow for every cell (no cell named): `netlist.tcl`, `drc.tcl`, `lvs.tcl` (the kit's LVS deck, which matches pins by name only, and the CDL's `.subckt` port order and the layout's top-level pins held against the cell's declared pins), `geomcheck.tcl` (with `gds.tcl`, a GDS reader), `extract.tcl`, `sim.tcl`, `report.tcl` (unmet list, gates, datasheet, times, release check), `plot.tcl` (the datasheet plots a cell declares, gnuplot), `cellinfo.tcl` (a cell's declaration for the Makefile) |
-| `tests/` | `run.tcl` runs every `test_*.tcl` whose cells (its first line, `# cells:`) are in the run; `agree_*.tcl` (each figure against its independent check), `consist.tcl` (what ran against the spec) and `mutlib.tcl` (mutated copies of the benches) are shared by the tests and the mutation proofs `test_mut_*.tcl`; `cases/` holds the generated inputs (planted-fault netlists, each written by `plant_netlist` of `testlib.tcl`: its first lines say it is a deliberate test fault, what was changed and which tests use it, never that it is the cell's netlist; the planted layout faults and their twins, `<cell>_<variant>.layout.patch`, each a patch of the cell's `layout.tcl` or `sizing.tcl` with the same first lines, applied to a copy by `plant_layout.tcl`; the malformed-table and malformed-netlist cases, written out to `build/tests/cases` at run time), `gdswrite.tcl` the small GDSII writer of the geometry tests' synthetic layouts, `fixtures/` files taken from elsewhere |
+| `tests/` | `run.tcl` runs every `test_*.tcl` whose cells (its first line, `# cells:`) are in the run; `agree_*.tcl` (each figure against its independent check), `consist.tcl` (what ran against the spec) and `mutlib.tcl` (mutated copies of the benches) are shared by the tests and the mutation proofs `test_mut_*.tcl`; `cases/` holds the generated inputs (planted-fault netlists, each written by `plant_netlist` of `testlib.tcl`: its first lines say it is a deliberate test fault, what was changed and which tests use it, never that it is the cell's netlist; the planted layout faults and their twins, `<cell>_<variant>.layout.patch`, each a patch of the cell's `layout.tcl` or `sizing.tcl` with the same first lines, applied to a copy by `plant_layout.tcl`; the planted faults of `flow/extract.tcl` as patches `extract_*.patch`, applied to a copy by `test_mut_rc_wire.tcl`; the malformed-table and malformed-netlist cases, written out to `build/tests/cases` at run time), `rcwire.tcl` what the wiring-resistance checks share (their own Magic run, netlist reading, patch applier), `gdswrite.tcl` the small GDSII writer of the geometry tests' synthetic layouts, `fixtures/` files taken from elsewhere |
 | `docs/` | `flow.md` (steps and the result format), `rules.md` (the rules every engineer works under) |
 
 Everything a run writes goes to `build/` (ignored): GDS, logs, waveforms, extraction
@@ -179,6 +179,56 @@ corner pairs that ran with the spec's. What this leaves out, plainly:
 - tt and typ run at nom only (the typical rows must be typical); a worst case that
   needed high R at tt would not be seen.
 - Magic's extraction has no temperature: the wire R is the same at -40 and 125 C.
+
+### The wiring resistance of the R+C netlists
+
+The post-layout part of every figure comes from the wire R (and the poly-contact R of
+the resistor heads) in the R+C netlists, so that R is held three ways, each tight enough
+that a factor of 2, a wrong unit or the wrong Magic style fails:
+
+- the extraction gate (`flow/extract.tcl`, `ext::r_held`): every RC corner's R+C netlist
+  must carry exactly the R elements of Magic's own netlist of the same run, node for node,
+  value for value (figures `r_elements_magic`, `r_total_magic`; detail `r_not_magic`):
+  the rewrite and the capacitor merge may not touch an R;
+- `tests/test_rc_wire_r.tcl`, per cell of the run: every extracted netlist the rc benches'
+  decks under `build/<cell>/sim/ci/` included (the array's netlist in the divider's
+  current-path benches too) against Magic run by the test itself (its own script, the
+  style taken from the RC corner's name) on the signed-off GDS: R count within 1 %, R sum
+  within 2 % (Magic's network moves about 0.3 % from run to run). Known answer, usrc_mini:
+  nom 1324 R, 9160.95 ohm; hrhc 1324 R, 11826.4 ohm. It also runs each cell's extraction
+  check deck (`extract_check.sp`, nom) on the netlist the benches used and on one the test
+  builds from Magic's own, and holds the wiring part (R+C less schematic) of every
+  declared figure within 15 % (measured: within 0.5 %, the divider's two step figures
+  within 5 %; halving the R moves it by 45 to 78 %);
+- `tests/test_rc_wire_route.tcl`: a synthetic GDS with 100 squares of Metal1 and of Metal2
+  between pins, through the flow's own extraction procs at nom and hrhc, against the
+  kit's sheet resistance (its Magic extract tech) x squares within 2 % (measured: exact,
+  11.000 / 8.800 ohm at nom, 13.500 / 10.300 at hrhc).
+
+`tests/test_mut_rc_wire.tcl` proves them with planted faults of `flow/extract.tcl`
+(patches `tests/cases/extract_*.patch` applied to a copy): R halved in the rewrite, in
+the merge, at one RC corner alone, R written with the unit m, nom extracted with style
+ngspice(lrlc); each check fails on the faults it must see and on those RC corners alone,
+and passes on the file as it is. Cost: `test_rc_wire_r` about 27 s on two cores for the
+three cells (Magic's own runs, nom and hrhc: usrc_mini 1.4 s, idiv 4.8 s, usrc_array 9 s
+each; the check decks 9 s), `test_mut_rc_wire` about 22 s, `test_rc_wire_route` 1 s.
+What they leave out, plainly:
+
+- Magic is the reference: they show that the benches run on Magic's wiring R for the
+  same GDS and RC corner, not that Magic's or the kit's numbers are right. The known
+  route holds straight Metal1 and Metal2 only; vias, contacts, diffusion, poly, the
+  resistor heads and bends are Magic's alone. The test's Magic runs use the kit's
+  magicrc and tech and the flow's list of resistor cells to flatten on read
+  (`hovrat::flat_on_read`: without it the resistors vanish and the device check fails).
+- No capacitance is held (every post-layout figure is DC).
+- The count and sum tolerances let a slip through that moves a few elements by less
+  than 2 % of the sum; the gate holds every element, but only against Magic's output of
+  the same run.
+- The wiring part of a figure is held on the extraction check decks at nom only; every
+  other post-layout figure (the benches', at nom and hrhc) is held through its netlist.
+  `make`'s runs (`sim/full`) are not scanned.
+- A changed `extresist tolerance` (0.01 to 1e6) moved neither usrc_mini's nor idiv's
+  network beyond Magic's run-to-run spread: no check can or needs to see it.
 
 ## Packages
 

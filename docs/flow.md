@@ -290,6 +290,18 @@ with the spec's (`consist::rc_pairs`), and the datasheet names the RC corner of 
 post-layout worst case. There is no temperature in Magic's extraction: wire R is the same
 at -40 and 125 C.
 
+The wire R of every netlist is held (README, "The wiring resistance of the R+C
+netlists"): the extraction fails when a written R+C netlist's R elements are not those of
+Magic's `magic_rc.spice` of the same run, node for node and value for value (`ext::r_held`,
+figures `r_elements_magic<_corner>`, `r_total_magic<_corner>`, detail `r_not_magic<_corner>`);
+`tests/test_rc_wire_r.tcl` holds every netlist the rc benches' decks included against
+Magic run by the test on the signed-off GDS (R count 1 %, R sum 2 %; `tests/rcwire.tcl`)
+and the wiring part of the extraction check's figures against the same deck on Magic's
+own netlist (15 %); `tests/test_rc_wire_route.tcl` holds 100 squares of Metal1 and
+Metal2 through the flow's procs against the kit's sheet resistance (2 %);
+`tests/test_mut_rc_wire.tcl` proves them on planted faults (`tests/cases/extract_*.patch`,
+applied to a copy of `flow/extract.tcl`).
+
 Magic runs staged (`hovrat::magic_batch`; the R+C extraction and the geometry check):
 Magic's extresist orders its R network by memory addresses, so the same GDS gave another
 network (resistor count and values) with every change of the heap layout: address
