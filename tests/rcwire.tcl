@@ -19,8 +19,8 @@
 #   rcw::bench_netlists cell    the extracted netlists the cell's rc bench decks included:
 #                               dict file -> {rc R cell C decks N}
 #   rcw::apply_patch src patch dst
-#                               a copy of src with a unified diff applied (each hunk's old
-#                               text must occur exactly once); an error naming the patch
+#                               a copy of src with a unified diff applied (patch, no fuzz);
+#                               an error naming the patch
 #   rcw::patch_marks patch      what the patch's first lines lack ("" when it says it is a
 #                               deliberate test fault, what it changes and which test uses it)
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
@@ -136,36 +136,11 @@ proc rcw::bench_netlists {cell} {
 }
 
 proc rcw::apply_patch {src patch dst} {
-    set fh [open $src]; set text [read $fh]; close $fh
-    set fh [open $patch]; set p [split [string trimright [read $fh] \n] \n]; close $fh
-    set hunks {}; set cur ""
-    foreach l $p {
-        if {[string match "@@*" $l]} {
-            if {$cur ne ""} { lappend hunks $cur }
-            set cur [list {} {}]
-            continue
-        }
-        if {$cur eq "" || [string match "--- *" $l] || [string match "+++ *" $l]} continue
-        set k [string index $l 0]; set body [string range $l 1 end]
-        switch -- $k {
-            " " { lset cur 0 [concat [lindex $cur 0] [list $body]]; lset cur 1 [concat [lindex $cur 1] [list $body]] }
-            "-" { lset cur 0 [concat [lindex $cur 0] [list $body]] }
-            "+" { lset cur 1 [concat [lindex $cur 1] [list $body]] }
-            ""  { lset cur 0 [concat [lindex $cur 0] [list {}]]; lset cur 1 [concat [lindex $cur 1] [list {}]] }
-            default { error "$patch: not a unified diff line: $l" }
-        }
+    file mkdir [file dirname $dst]
+    if {[catch {exec patch --fuzz=0 --batch --no-backup-if-mismatch -o $dst $src -i $patch 2>@1} out]} {
+        error "$patch does not apply to $src: $out"
     }
-    if {$cur ne ""} { lappend hunks $cur }
-    if {![llength $hunks]} { error "$patch: no hunk" }
-    foreach h $hunks {
-        set old [join [lindex $h 0] \n]\n; set new [join [lindex $h 1] \n]\n
-        set i [string first $old $text]
-        if {$i < 0 || [string first $old $text [expr {$i + 1}]] >= 0} {
-            error "$patch: a hunk's text occurs [expr {$i < 0 ? {nowhere} : {more than once}}] in $src (first line: [lindex $h 0 0])"
-        }
-        set text [string replace $text $i [expr {$i + [string length $old] - 1}] $new]
-    }
-    return [hovrat::write_file $dst $text]
+    return $dst
 }
 
 proc rcw::patch_marks {patch} {

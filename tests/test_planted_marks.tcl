@@ -5,8 +5,8 @@
 #   tclsh tests/test_planted_marks.tcl
 #
 # A planted copy (tests/cases/*.sim.spice with a device line; a file of pins alone is a
-# malformed-input case, not a copy), and every planted layout patch (tests/cases/
-# *.layout.patch), must say in its first three lines that it is a
+# malformed-input case, not a copy), and every planted patch (tests/cases/*.patch: layout
+# variants, faults of the flow's scripts), must say in its first three lines that it is a
 # deliberate test fault ("planted" or "deliberate"), what was changed (text after the
 # mark's colon) and which test uses it (tests/test_*.tcl, a test that exists); no comment
 # line in it may call it the source netlist, and no line of the cell netlist's own header
@@ -80,14 +80,15 @@ foreach f [lsort [glob -nocomplain -directory [file join $root tests cases] *.si
     check "planted_marks:[file tail $f]" {![llength $why]} "tests/cases/[file tail $f]: [join $why {; }]"
 }
 check planted_copies_found {$n > 0} "no planted netlist under tests/cases"
-# the planted layout variants: patches on a copy of a cell's sources (tests/plant_layout.tcl)
+# the planted patches: layout variants on a copy of a cell's sources (tests/plant_layout.tcl),
+# faults of the flow's code on a copy of its script (e.g. tests/test_mut_rc_wire.tcl)
 set n 0
-foreach f [lsort [glob -nocomplain -directory [file join $root tests cases] *.layout.patch]] {
+foreach f [lsort [glob -nocomplain -directory [file join $root tests cases] *.patch]] {
     incr n
     set why [marks_faults [readf $f]]
     check "planted_marks:[file tail $f]" {![llength $why]} "tests/cases/[file tail $f]: [join $why {; }]"
 }
-check planted_patches_found {$n > 0} "no planted layout patch under tests/cases"
+check planted_patches_found {$n > 0} "no planted patch under tests/cases"
 
 # ---------------------------------------------------------------- the checker's own cases
 set T [file join [hovrat::build_dir] tests planted_marks]
