@@ -232,8 +232,9 @@ What they leave out, plainly:
 
 ## Packages
 
-The glue is plain Tcl 8.6 (`tclsh`); `.ci/run` makes sure Debian's `tcl`, `tcllib`, `make`
-and `gnuplot-nox` (the datasheet plots) are there (apt-get, only when missing). The EDA
+The glue is plain Tcl 8.6 (`tclsh`); `.ci/run` makes sure Debian's `tcl`, `tcllib`, `make`,
+`gnuplot-nox` (the datasheet plots), `util-linux` (setarch) and `patch` (the planted
+patches) are there (apt-get, only when missing). The EDA
 tools and the kit are used where the machine has them; no package is fetched at run time.
 
 ## What a run costs (measured December 2026)
