@@ -239,22 +239,19 @@ tools and the kit are used where the machine has them; no package is fetched at 
 
 ## What a run costs (measured December 2026)
 
-- `.ci/run` does not end within its 45-minute budget on 2 cores now, and one of its two
-  runs here went past the specification's 60. On a fresh clone pinned to 2 cores (taskset),
-  three cells, three Monte Carlo conditions, RC corners nom and hrhc, it passed twice
-  (2863 passed, 0 failed, the three cases passed): 3106 s (51.8 min) while the other six
-  cores ran the full `make`, and 3892 s (64.9 min) with the machine otherwise idle (this host's
-  speed varied between the two runs: the same test took 257 s in the first, 405 s in the
-  second). Before the Monte Carlo conditions and the RC corners it took about 35 min.
-  The largest parts (first run, from `build/<cell>/times.ci.md` and the test summary):
-  the flow 29 min, most of it the array's benches on the R+C netlist (rout 409 s,
-  rout_check 361 s, dc 271 s, mc_check 265 s, whose two 256-code transistor sweeps on
-  R+C take about 280 s each); the tests 22 min (`test_mut_array_dc` 257 s,
-  `test_mut_ipath` 127 s, `test_mut_array_mc` 123 s, `test_mut_idiv` 91 s,
-  `test_array_faults` 85 s, `test_drc_lvs` 81 s, `test_lvs_ports` 66 s, `test_repro` 54 s:
-  every bench reduced again from the flow's runs); the three cases about 5 min. Not
-  mended yet: bringing it back under 45 min without leaving a check out (the tests run
-  one file at a time; the R+C sweeps dominate the flow).
+- `.ci/run` on a fresh clone pinned to 2 cores (taskset), empty HOME, three cells, three
+  Monte Carlo conditions, RC corners nom and hrhc: 2275 s (37.9 min), 3171 passed, 0
+  failed, the five cases passed, within its 45-minute budget (another run used three other
+  cores of the machine for its first 20 minutes). This host's speed varies: two earlier
+  runs of a smaller suite took 51.8 and 64.9 min here (the same test 257 s in one, 405 s in
+  the other), so the margin is not wide. The largest parts: the flow, most of it the
+  array's benches on the R+C netlist (rout_check 285 s, rout 282 s, dc 217 s, mc_check
+  205 s, whose two 256-code transistor sweeps on R+C dominate); the tests
+  (`test_mut_array_dc` 178 s, `test_mut_array_mc` 101 s, `test_mut_ipath` 96 s,
+  `test_mut_idiv` 67 s, `test_array_faults` 62 s, `test_drc_lvs` 57 s); the five cases
+  about 5 min. The checks of the wiring resistance add about 40 s (`test_rc_wire_r` 23 s,
+  `test_mut_rc_wire` 17 s), the DRC rule groups 32 s (`test_drc_groups`), the planted
+  layout patches 24 s (`test_plant_layout`).
 - `make` (full: 5 corners, six Monte Carlo conditions at 400 samples on both netlists)
   after `make test`, with 4 jobs on a busy 8-core machine: about 105 min, most of it the
   Monte Carlo benches on the R+C netlists (the array's mc on rc 1687 s, the current
