@@ -737,6 +737,10 @@ proc hovrat::variant {cell name} {
     if {($name eq "ok") != ([dict get $v patch] eq "")} {
         error "$f: variant $name: [expr {$name eq "ok" ? "the cell itself takes no patch" : "a planted variant names its patch"}]"
     }
+    # where the Makefile looks for a cell's patches (a changed patch rebuilds its variants)
+    if {$name ne "ok" && ![string match "tests/cases/${cell}_*.layout.patch" [dict get $v patch]]} {
+        error "$f: variant $name: patch [dict get $v patch] is not tests/cases/${cell}_<name>.layout.patch"
+    }
     dict set v name $name
     return $v
 }

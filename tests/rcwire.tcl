@@ -21,8 +21,6 @@
 #   rcw::apply_patch src patch dst
 #                               a copy of src with a unified diff applied (patch, no fuzz);
 #                               an error naming the patch
-#   rcw::patch_marks patch      what the patch's first lines lack ("" when it says it is a
-#                               deliberate test fault, what it changes and which test uses it)
 source [file join [file dirname [info script]] .. lib hovrat.tcl]
 source [file join [file dirname [info script]] pool.tcl]
 
@@ -141,16 +139,6 @@ proc rcw::apply_patch {src patch dst} {
         error "$patch does not apply to $src: $out"
     }
     return $dst
-}
-
-proc rcw::patch_marks {patch} {
-    set fh [open $patch]; set head [join [lrange [split [read $fh] \n] 0 2] \n]; close $fh
-    set why {}
-    if {![regexp -nocase {deliberate test fault[^:\n]*:[ \t]*\S} $head]} { lappend why "its first lines do not say it is a deliberate test fault and what it changes" }
-    set tests [regexp -all -inline {tests/test_\w+\.tcl} $head]
-    if {![llength $tests]} { lappend why "its first lines name no test that uses it" }
-    foreach t $tests { if {![file exists [file join [hovrat::root] $t]]} { lappend why "it names $t, which does not exist" } }
-    return [join $why "; "]
 }
 
 # A copy of flow/extract.tcl with a patch applied (patch "": the file as it is, uncopied),

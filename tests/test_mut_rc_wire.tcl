@@ -53,12 +53,11 @@ set cases [dict create \
     extract_rewrite_r_half_nom  [list tests/cases/extract_rewrite_r_half_nom.patch {gate nom magic nom route nom dc nom}] \
     extract_style_nom_lrlc      [list tests/cases/extract_style_nom_lrlc.patch {gate {} magic nom route nom dc nom}] \
 ]
-# the patches in tests/cases say what they are, and each is proved here
+# each patch of flow/extract.tcl in tests/cases is proved here (what its first lines say is
+# held by tests/test_planted_marks.tcl, for every planted patch)
 set listed [lmap {n c} $cases { lindex $c 0 }]
 foreach p [lsort [glob -nocomplain -directory [file join $root tests cases] extract_*.patch]] {
     set rel tests/cases/[file tail $p]
-    set why [rcw::patch_marks $p]
-    check "patch_marks:[file tail $p]" {$why eq ""} "$rel: $why"
     check "patch_proved:[file tail $p]" {$rel in $listed} "$rel is proved by no case of this test"
 }
 
